@@ -1,0 +1,1 @@
+"""Sizing tool for the cascode_driver block on ihp-sg13g2."""
