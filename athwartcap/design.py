@@ -56,9 +56,9 @@ def devices(design):
     mos = design["transistor"]
     finger = mos["finger_um"]
 
-    def nmos(name, drain, gate, source, fingers):
+    def nmos(name, drain, gate, source, fingers, finger_width=finger, length=mos["l_um"]):
         return Device(name, mos["model"], (drain, gate, source, "VSS"),
-                      {"w": um(finger * fingers), "l": um(mos["l_um"]), "ng": fingers})
+                      {"w": um(finger_width * fingers), "l": um(length), "ng": fingers})
 
     def rppd(name, a, b, key):
         size = design["resistors"][key]
@@ -78,13 +78,16 @@ def devices(design):
         result.append(cmim(f"XCIN{half}", f"IN{half}", gate, "c_in"))
         result.append(rppd(f"XRB{half}", "IBIAS", gate, "r_b"))
         result.append(nmos(f"XMREP{half}", "IBIAS", "IBIAS", "VSS", replica["fingers"]))
-        result.append(nmos(f"XMSTEP{half}", "IBIAS", "IBIAS", f"S{half}", replica["step_fingers"]))
-        result.append(nmos(f"XMSTEPSW{half}", f"S{half}", "LOWPWR", "VSS", replica["step_switch_fingers"]))
+        step = replica["step"]
+        if step["fingers"]:
+            result.append(nmos(f"XMSTEP{half}", "IBIAS", "IBIAS", f"S{half}", step["fingers"], step["finger_um"]))
+            result.append(nmos(f"XMSTEPSW{half}", f"S{half}", "LOWPWR", "VSS", step["switch_fingers"]))
 
         # GROUP B GATE
         result.append(cmim(f"XCAC{half}", gate, gate_b, "c_ac"))
         result.append(rppd(f"XRBB{half}", "IBIAS", gate_b, "r_bb"))
-        result.append(nmos(f"XMSW{half}", gate_b, "LOWPWR", "VSS", design["group_b_switch"]["fingers"]))
+        switch = design["group_b_switch"]
+        result.append(nmos(f"XMSW{half}", gate_b, "LOWPWR", "VSS", 1, switch["w_um"], switch["l_um"]))
 
         # LEGS
         for index, group in enumerate(legs["order"], start=1):
