@@ -23,13 +23,13 @@ Lfeed4 vdd outn 1m
 
 .control
 op
-let idd_high = -i(vdd) * 1000
-print idd_high
+let idd_high_ma = -i(vdd) * 1000
+print idd_high_ma
 alterparam low=1
 reset
 op
-let idd_low = -i(vdd) * 1000
-let idd_ratio = idd_low / op1.idd_high
-print idd_low idd_ratio
+let idd_low_ma = -i(vdd) * 1000
+let idd_ratio = idd_low_ma / op1.idd_high_ma
+print idd_low_ma idd_ratio
 .endc
 .end

@@ -1,0 +1,38 @@
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+NETLIST := build/cascode_driver.spice
+LAYOUT := build/gds/cascode_driver.gds
+CONFIG := signoff/cascode_driver.toml
+
+.PHONY: all netlist layout signoff test clean
+.DELETE_ON_ERROR:
+
+all: netlist layout
+
+netlist: $(NETLIST)
+
+# SCHEMATIC NETLIST
+$(NETLIST): xschem/cascode_driver.sch xschem/cascode_driver.sym xschem/xschemrc
+	mkdir -p "$(HOME)/.xschem" $(@D)
+	rm -f $@
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	  -o $(@D) -N $(@F) xschem/cascode_driver.sch
+	grep -q '^\.subckt cascode_driver INP INN OUTP OUTN VDD VSS IBIAS LOWPWR$$' $@ || { rm -f $@; exit 1; }
+
+layout:
+	$(MAKE) -C layout
+
+signoff: all
+	signoff run $(CONFIG)
+
+# The sign-off verdict decides the exit status, after the pending list and the tests have run.
+test: all
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	$(PYTHON) -m pytest -q || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

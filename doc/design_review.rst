@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan of the driver had one review before design work and a second reading later. Each
+finding below is a case that failed on the plan, with the fix we took and the test or run that
+now covers it. "Not built yet" means that the part does not exist in this release and the case
+stands on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The current ratio of the plan (0.85) was looser than the specification (0.8). Cutting legs
+       at a fixed current density ties the gain step to the current step (0.80 gives 2.03 dB of
+       spread at ss_hot).
+     - high
+     - One leg of nine is switched and LOWPWR also adds a step device beside the replica, so the
+       remaining legs run at a lower density. A weak pull-down on the group B gate keeps its
+       coupling capacitor from loading the gate node in low mode, which otherwise added 1 dB of
+       spread.
+     - supply and sparam benches at every corner (rows idd_ratio, gain_spread_db)
+   * - 2
+     - The gain row has no room: about 12.2 dB at tt and 10.7 to 11.8 dB at ss_hot with every
+       loss removed, while mu from 100 kHz then falls to 0.4.
+     - high
+     - The row stays unmet on ``signoff/pending`` with its figure. The ceiling per corner and
+       the three recorded attempts belong to the sizing study.
+     - row s21_high_db; ceiling and attempts not built yet
+   * - 3
+     - The supply budget did not close at 42 uA/um (51.9 mA at ff_cold).
+     - high
+     - Replica at 35 uA/um on 585 um per half.
+     - supply bench at every corner and 10 mismatch samples (row idd_high_ma)
+   * - 4
+     - Group B switched at the CG gate leaves 3.3 V to 3.86 V across the off CG's gate oxide.
+     - high
+     - Group B is switched at its CS gate, which has its own bias node, is AC-coupled to the gate
+       node and is pulled to VSS in low mode.
+     - compression bench in both modes (row vstress_max_v)
+   * - 5
+     - Small-signal parameters per device size miss the bias (gm, gmb, off-leg load).
+     - medium
+     - Lookup tables against VGS, VDS and VSB, one sweep per corner.
+     - not built yet (analytic screen)
+   * - 6
+     - The characteristic polynomial is fifth order with the input capacitor and eighth with the
+       bias tee, and a capacitive termination puts a root at the origin.
+     - medium
+     - Core four-node model with resistive terminations; the full model takes its degree from
+       the reactive states and divides out structural origin roots.
+     - not built yet (Routh-Hurwitz screen)
+   * - 7
+     - Magic writes IHP rppd without EXTBlock, resistors need ``bar 0``, a guarded cap_cmim turns
+       into cap_rfcmim, and the MIM's top plate must come first.
+     - medium
+     - The device generators handle each trap, and a device test cell went through drc and lvs
+       before the driver was assembled.
+     - development run of ``signoff/device_test.toml``, then drc and lvs of the driver in CI
+   * - 8
+     - Without R_SH, mu is 0.92 to 0.998 between 100 kHz and 10 MHz.
+     - medium
+     - R_SH is part of the block.
+     - rows mu_wide_min_high and mu_wide_min_low
+   * - 9
+     - C_N cross-coupled to the opposite gate is positive feedback. Deleting it raises mu and
+       lowers gain by 0.08 dB, so that planted fault crosses no row.
+     - medium
+     - C_N is kept small (10 fF) and treated as a mu cost. The fault entry is not built yet.
+     - not built yet (faults)
+   * - 10
+     - Simulation time had no basis, and ``.sp dec 50`` has no point at 2.45 GHz.
+     - medium
+     - 20 periods at 2 ps, a bisection of 8 levels, and a separate ``.sp`` point at 2.45 GHz.
+     - sparam and compression benches; time per level in the datasheet
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - Ranking candidates by worst margin lets the unreachable gain row outweigh mu: a candidate
+       at 10.8 dB with mu 0.97 ranks above one at 10.2 dB with mu 1.10.
+     - high
+     - The sizing search must reject a candidate that misses any row other than the gain row,
+       with a stated mu allowance for extraction, and rank the rest by gain, in the analytic
+       screen, the ngspice confirmation and the final choice.
+     - not built yet (sizing search)
+   * - 12
+     - A 1 mH choke cannot follow the rise of supply current under drive within 20 periods, so
+       the extra current comes from the output port's coupling capacitor and PAE reads high.
+     - medium
+     - The compression bench feeds the outputs through a small choke and refuses a level whose
+       average supply current is not steady between successive windows.
+     - compression bench (row pae_high_pct) and its tests

@@ -1,0 +1,376 @@
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import cells  # noqa: E402
+from cells import box, snap, design_module, device_list, label, stack, via_array  # noqa: E402
+
+GLOBAL_NETS = ("VDD", "VSS", "IBIAS", "LOWPWR", "VCA")
+WIDE_NETS = ("VSS", "VDD", "OUT")
+
+# FLOORPLAN (um, P half; the N half is its mirror image about y = 0)
+SPINE = 3.0                   # VSS spine half height
+BUSES = {"G": (3.6, 5.6), "GB": (6.2, 8.2)}
+CS_Y = 11.7
+CG_STEP = 7.4
+GAP = 2.0                     # between footprints in a row
+STUB = 1.0                    # generic pin width
+LEG_STUB = 2.0                # cascode drain to OUT
+RISER_WIDTH = 2.0
+RISER_PITCH = 3.2
+
+
+@dataclass
+class Pin:
+    net: str                  # half-generic name
+    left: float
+    right: float
+    start: float              # where the Metal3 stub begins
+
+
+class Half:
+    """Draws one half in P coordinates; the N half mirrors every shape and instance about y = 0."""
+
+    def __init__(self, top, name):
+        self.top = top
+        self.name = name
+        self.sign = 1 if name == "P" else -1
+
+    def net(self, generic):
+        if generic in GLOBAL_NETS:
+            return generic
+        if generic == "GX":
+            return "G" + ("N" if self.name == "P" else "P")
+        return generic + self.name
+
+    def paint(self, layer, left, bottom, right, top):
+        return box(self.top, layer, left, self.sign * bottom, right, self.sign * top)
+
+    def area(self, left, bottom, right, top):
+        bottom, top = sorted((self.sign * bottom, self.sign * top))
+        return db.DBox(left, bottom, right, top)
+
+    def stack(self, bottom_metal, top_metal, area):
+        stack(self.top, bottom_metal, top_metal, self.area(area.left, area.bottom, area.right, area.top))
+
+    def vias(self, via, area):
+        via_array(self.top, via, self.area(area.left, area.bottom, area.right, area.top))
+
+    def place(self, cell, trans):
+        if self.sign < 0:
+            trans = db.DTrans(db.DTrans.M0) * trans
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+def generic(net, half):
+    if net in GLOBAL_NETS:
+        return net
+    if net == "G" + ("N" if half == "P" else "P"):
+        return "GX"
+    if net.endswith(half):
+        return net[:-1]
+    raise cells.LayoutError(f"net {net} belongs to neither half {half} nor the shared nets")
+
+
+# DEVICE WIRING
+
+def mos_pins(half, mos, x, y, nets, stub=STUB, wire_source=True):
+    """Drain stub left of the fingers, source stub right of them, gate stub over the middle."""
+    drain, gate, source = nets
+    reach, left, right = mos.reach, mos.left, mos.right
+    pins = []
+    low, high = mos.drain_band
+    half.paint("m3", x + left - 0.4 - stub, y + low, x + left, y + high)
+    pins.append(Pin(drain, x + left - 0.4 - stub, x + left - 0.4, y + low))
+    if wire_source:
+        low, high = mos.source_band
+        half.paint("m3", x + right, y + low, x + right + 0.4 + stub, y + high)
+        pins.append(Pin(source, x + right + 0.4, x + right + 0.4 + stub, y + low))
+    bar = mos.gate_top
+    column = db.DBox(x - 0.5, y + bar.top + 0.3, x + 0.5, y + bar.top + 1.3)
+    half.paint("m1", column.left, y + bar.bottom, column.right, column.top)
+    half.paint("m2", column.left, y + mos.gate2_top.bottom, column.right, column.top)
+    half.stack("m1", "m3", column)
+    pins.append(Pin(gate, column.left, column.right, column.top))
+    return pins
+
+
+def mos_footprint(mos, stub=STUB):
+    return mos.left - 0.4 - stub, mos.right + 0.4 + stub
+
+
+def resistor_pins(half, resistor, x, y, nets):
+    """The rppd lies along x; its ends get Metal1 to Metal3 pads reaching outward."""
+    turn = db.DTrans(db.DTrans.R90)
+    end_a = turn * resistor.end_a
+    end_b = turn * resistor.end_b
+    reach = resistor_reach(resistor)
+    first, second = sorted((end_a, end_b), key=lambda end: end.left)
+    shift = db.DVector(x, y)
+
+    # The kit's wide resistors carry their own Via1 over the contacts, so the pad's vias
+    # stay on the part that reaches outward.
+    pads = (db.DBox(first.left - reach, first.bottom, first.right, first.top),
+            db.DBox(second.left, second.bottom, second.right + reach, second.top))
+    cuts = (db.DBox(first.left - reach, first.bottom, first.left - 0.3, first.top),
+            db.DBox(second.right + 0.3, second.bottom, second.right + reach, second.top))
+    ends = (nets[0], nets[1]) if first == end_a else (nets[1], nets[0])
+    pins = []
+    for pad, cut, net in zip(pads, cuts, ends):
+        pad, cut = pad.moved(shift), cut.moved(shift)
+        for metal in ("m1", "m2", "m3"):
+            half.paint(metal, pad.left, pad.bottom, pad.right, pad.top)
+        half.vias("v1", cut)
+        half.vias("v2", cut)
+        pins.append(Pin(net, pad.left, pad.right, pad.bottom))
+    return pins, turn, reach
+
+
+def resistor_reach(resistor):
+    return max(1.2, (db.DTrans(db.DTrans.R90) * resistor.end_a).height())
+
+
+def resistor_footprint(resistor):
+    turned = db.DTrans(db.DTrans.R90) * resistor.bbox
+    reach = resistor_reach(resistor)
+    return turned.left - reach, turned.right + reach, turned.bottom, turned.top
+
+
+def capacitor_pins(half, capacitor, x, y, nets):
+    """Top plate up through a TopMetal1 tab above the cap, bottom plate through a Metal5 tab on its right."""
+    plate, rim = capacitor.top, capacitor.bottom
+    tab = db.DBox(plate.left, rim.top + 0.6, plate.left + 2.4, rim.top + 3.0).moved(db.DVector(x, y))
+    half.paint("tm1", tab.left, y + plate.top - 0.5, tab.right, tab.top)
+    half.stack("m3", "tm1", tab)
+    side = db.DBox(rim.right + 1.0, rim.top - 2.4, rim.right + 3.4, rim.top).moved(db.DVector(x, y))
+    half.paint("m5", x + rim.right - 0.5, side.bottom, side.right, side.top)
+    half.stack("m3", "m5", side)
+    return [Pin(nets[0], tab.left, tab.right, tab.top), Pin(nets[1], side.left, side.right, side.bottom)], tab
+
+
+# BUILD
+
+class Driver:
+    def __init__(self, design, directory):
+        self.design = design
+        self.devices = design_module.devices(design)
+        self.by_name = {device.name: device for device in self.devices}
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(design["cell"])
+        self.wrapped = cells.device_cells(self.layout, directory, self.devices)
+        self.halves = [Half(self.top, name) for name in design_module.HALVES]
+        self.tracks = {}          # real net: list of (bottom, top, left) in true coordinates
+        self.right_edge = 0.0
+        self.placement = []       # (device name, x, y) of every placed device
+        self.port_boxes = {}
+
+    def cell(self, name):
+        return self.wrapped[device_list.cell_name(self.by_name[name])]
+
+    def record(self, half, name, x, y):
+        self.placement.append((name, x, half.sign * y))
+
+    # LEGS
+
+    def legs(self, half):
+        order = self.design["legs"]["order"]
+        mos = self.cell(f"XMCS{half.name}1")
+        left, right = mos_footprint(mos, LEG_STUB)
+        pitch = right - left + GAP
+        cg_y = CS_Y + CG_STEP
+        pins = []
+        for index, group in enumerate(order, start=1):
+            x = snap((index - 1) * pitch - left)
+            cs, cg = f"XMCS{half.name}{index}", f"XMCG{half.name}{index}"
+            for name, y in ((cs, CS_Y), (cg, cg_y)):
+                if device_list.cell_name(self.by_name[name]) != device_list.cell_name(self.by_name[cs]):
+                    raise cells.LayoutError(f"{name} differs in size from {cs}; a leg needs equal devices")
+                half.place(self.cell(name).cell, db.DTrans(x, y))
+                self.record(half, name, x, y)
+
+            # source to spine, cascode node, gate to its bus
+            half.paint("m3", x + mos.left, SPINE - 0.5, x + mos.right, CS_Y + mos.source_band[1])
+            half.paint("m3", x + mos.left, CS_Y + mos.drain_band[0], x + mos.right, cg_y + mos.source_band[1])
+            bar = mos.gate_bottom
+            bottom, top = BUSES["G" if group == "A" else "GB"]
+            half.paint("m1", x + bar.left, bottom, x + bar.right, CS_Y + bar.top)
+            half.vias("v1", db.DBox(x + bar.left, bottom, x + bar.right, top))
+
+            pins += mos_pins(half, mos, x, cg_y, ("OUT", "VCA", None), LEG_STUB, wire_source=False)
+        width = len(order) * pitch - GAP
+        for net, (bottom, top) in BUSES.items():
+            self.bus(half, net, bottom, top)
+        return pins, width, cg_y + mos.gate_top.top + 1.3
+
+    def bus(self, half, net, bottom, top):
+        self.tracks.setdefault(half.net(net), []).append(("m2", half.area(0, bottom, 0, top), -1.0))
+
+    # GENERIC ROWS
+
+    def row(self, half, names, base):
+        x = 0.0
+        pins = []
+        row_top = base
+        for name in names:
+            device = self.by_name[name]
+            nets = [generic(net, half.name) for net in device.nets]
+            wrapped = self.cell(name)
+            if device.model == "rppd":
+                left, right, bottom, top = resistor_footprint(wrapped)
+                cx, cy = snap(x - left), snap(base - bottom)
+                new, turn, _ = resistor_pins(half, wrapped, cx, cy, nets[:2])
+                half.place(wrapped.cell, db.DTrans(cx, cy) * turn)
+                extent = top + cy
+            elif device.model == "cap_cmim":
+                left, right = wrapped.bbox.left, wrapped.bottom.right + 3.4
+                cx, cy = snap(x - left), snap(base - wrapped.bbox.bottom)
+                new, tab = capacitor_pins(half, wrapped, cx, cy, nets)
+                half.place(wrapped.cell, db.DTrans(cx, cy))
+                extent = tab.top
+                if self.single(nets[0]):
+                    self.port_boxes[half.net(nets[0])] = half.area(tab.left, tab.bottom, tab.right, tab.top)
+            else:
+                left, right = mos_footprint(wrapped)
+                cx, cy = snap(x - left), snap(base - wrapped.bbox.bottom + 1.6)
+                new = mos_pins(half, wrapped, cx, cy, (nets[0], nets[1], nets[2]))
+                half.place(wrapped.cell, db.DTrans(cx, cy))
+                tap = db.DBox(cx + wrapped.left, base, cx + wrapped.right, base + 0.6)
+                cells.ptap(self.top, half.area(tap.left, tap.bottom, tap.right, tap.top))
+                extent = cy + wrapped.gate_top.top + 1.3
+            self.record(half, name, cx, cy)
+            pins += new
+            row_top = max(row_top, extent)
+            x += right - left + GAP
+        return pins, x - GAP, row_top
+
+    def channel(self, half, pins, base, order):
+        """One Metal4 track per net above a row; every pin rises on Metal3 to its net's track."""
+        y = snap(base + 1.0)
+        spans = {}
+        for net in order:
+            width = 2.0 if net in WIDE_NETS else 1.0
+            spans[net] = (y, y + width)
+            y += width + 0.8
+        for pin in pins:
+            bottom, top = spans[pin.net]
+            half.paint("m3", pin.left, pin.start, pin.right, top)
+            half.vias("v3", db.DBox(pin.left, bottom, pin.right, top))
+        for net, (bottom, top) in spans.items():
+            left = min(pin.left for pin in pins if pin.net == net)
+            self.tracks.setdefault(half.net(net), []).append(("m4", half.area(left, bottom, 0, top), left))
+        return y
+
+    # RISERS
+
+    def risers(self):
+        x = self.right_edge + 3.0
+        columns = {}
+        for net in sorted(self.tracks, key=lambda net: (net != "VSS", net)):
+            pieces = self.tracks[net]
+            if len(pieces) < 2:
+                layer_name, area, left = pieces[0]
+                box(self.top, layer_name, left if left >= 0 else 0, area.bottom,
+                    self.right_edge + 1.0, area.top)
+                columns[net] = area
+                continue
+            column_left, column_right = x, x + RISER_WIDTH
+            low = min(area.bottom for _, area, _ in pieces)
+            high = max(area.top for _, area, _ in pieces)
+            box(self.top, "m5", column_left, low, column_right, high)
+            for layer_name, area, left in pieces:
+                start = left if left >= 0 else 0
+                box(self.top, layer_name, start, area.bottom, column_right, area.top)
+                joint = db.DBox(column_left, area.bottom, column_right, area.top)
+                stack(self.top, layer_name, "m5", joint)
+            columns[net] = db.DBox(column_left, low, column_right, high)
+            x += RISER_PITCH
+        return columns, x
+
+    def build(self):
+        ordered = {}
+        rows = {}
+        for half in self.halves:
+            h = half.name
+            legs_pins, legs_width, legs_top = self.legs(half)
+            caps = [f"XCIN{h}", f"XCAC{h}", f"XCBYP{h}", f"XCF{h}", f"XCN{h}"]
+            small = [f"XMREP{h}", f"XMSTEP{h}", f"XMSTEPSW{h}", f"XMSW{h}",
+                     f"XRB{h}", f"XRBB{h}", f"XRF{h}", f"XRSH{h}"]
+            small.append("XRTOP" if h == "P" else "XRBOT")
+            rows[h] = (legs_pins, legs_width, legs_top, caps, small)
+            ordered.setdefault(0, set()).update(pin.net for pin in legs_pins)
+
+        # Every channel holds the same tracks in both halves, so the halves stay mirror images.
+        for half in self.halves:
+            legs_pins, legs_width, legs_top, caps, small = rows[half.name]
+            base = self.channel(half, legs_pins, legs_top, sorted(ordered[0]))
+            widths = [legs_width]
+            for index, names in enumerate((caps, small), start=1):
+                nets = set()
+                for other in self.halves:
+                    other_rows = rows[other.name]
+                    for name in other_rows[3 + index - 1]:
+                        device = self.by_name[name]
+                        count = 3 if device.model.endswith("nmos") else 2
+                        nets |= {generic(net, other.name) for net in device.nets[:count]}
+                nets = {net for net in nets if not self.single(net)}
+                pins, width, row_top = self.row(half, names, base)
+                pins = [pin for pin in pins if pin.net in nets]
+                base = self.channel(half, pins, row_top, sorted(nets)) + 2.0
+                widths.append(width)
+            self.right_edge = max(self.right_edge, max(widths))
+
+        # SPINE
+        spine = db.DBox(-2.0, -SPINE, self.right_edge + 1.0, SPINE)
+        cells.ptap(self.top, db.DBox(spine.left, -1.0, spine.right, 1.0))
+        stack(self.top, "m1", "m2", db.DBox(spine.left, -1.0, spine.right, 1.0))
+        stack(self.top, "m2", "m4", spine)
+        self.tracks.setdefault("VSS", []).append(("m4", spine, -2.0))
+
+        columns, right = self.risers()
+        self.ports(columns)
+        box(self.top, "boundary", -3.0, self.top.dbbox().bottom - 1.0, right + 1.0, self.top.dbbox().top + 1.0)
+        return self.layout
+
+    def single(self, net):
+        """A net that only one pin of the half touches: the input, labelled where it lies."""
+        return net == "IN"
+
+    def ports(self, columns):
+        for port in self.design["ports"]:
+            if port in self.port_boxes:
+                label(self.top, "m3", port, self.port_boxes[port])
+                continue
+            if port not in columns:
+                raise cells.LayoutError(f"port {port} has no wire in the layout")
+            area = columns[port]
+            layer_name = "m5" if area.width() <= RISER_WIDTH + 0.01 else "m4"
+            if port == "VSS":
+                layer_name = "m4"
+                area = db.DBox(-2.0, -SPINE, 4.0, SPINE)
+            label(self.top, layer_name, port, db.DBox(area.left, area.top - 2.0, area.right, area.top)
+                  if layer_name == "m5" else area)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Place and wire the cascode driver.")
+    parser.add_argument("--design", default=str(design_module.DESIGN_FILE))
+    parser.add_argument("--devices", required=True)
+    parser.add_argument("--gds", required=True)
+    args = parser.parse_args()
+    try:
+        design = design_module.load(args.design)
+        layout = Driver(design, args.devices).build()
+    except (design_module.DesignError, cells.LayoutError, KeyError) as error:
+        sys.exit(f"cascode_driver: {error}")
+    Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(args.gds)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,38 @@
+# athwartcap
+
+athwartcap is a 2.45 GHz differential cascode driver on the open IHP SG13G2 process, and the
+Python tool that sizes it. The block, `cascode_driver`, is built of sg13_hv_nmos devices with
+cap_cmim and rppd passives. Each half has an AC-coupled input, a replica-biased common-source
+stage in legs, a common-gate cascode on a shared bias, RC feedback, a shunt resistor at the
+output and a neutralisation capacitor cross-coupled to the other half. LOWPWR switches one leg
+of nine off at its common-source gate and lowers the current density of the others, which
+gives the low-power mode. The block must keep Rollett mu above one in both modes after layout.
+
+| Path | Contents |
+|---|---|
+| `design/cascode_driver.json` | every device size and passive value |
+| `athwartcap/` | design file reader, netlister, stability figures, bench post scripts |
+| `xschem/` | schematic and symbol, written by `athwartcap.schematic` from the design file |
+| `layout/` | device generators and the place-and-wire script |
+| `benches/` | ngspice testbenches (sparam, compression, supply) |
+| `signoff/` | sign-off configuration, the locked specification and the pending list |
+| `doc/` | datasheet and design review |
+
+## Tools
+
+The project needs the sign-off command `signoff`, ngspice 45, xschem, Magic, Netgen, KLayout
+with its Python module, and the ihp-sg13g2 kit in `$PDK_ROOT` (default `/opt/pdk`). Python
+packages are in `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`.
+
+## Fresh machine
+
+Build every netlist and layout from source and run the sign-off (the main job):
+
+    python3 -m venv .venv && . .venv/bin/activate && pip install -r requirements.txt && make signoff
+
+Pass the tests, which also build everything, run `signoff run` and print the pending list:
+
+    .ci/run
+
+`.ci/run` makes the virtual environment and `$HOME/.xschem`, then calls `make test`.
