@@ -81,13 +81,13 @@ def devices(design):
         step = replica["step"]
         if step["fingers"]:
             result.append(nmos(f"XMSTEP{half}", "IBIAS", "IBIAS", f"S{half}", step["fingers"], step["finger_um"]))
-            result.append(nmos(f"XMSTEPSW{half}", f"S{half}", "LOWPWR", "VSS", step["switch_fingers"]))
+            result.append(nmos(f"XMSTEPSW{half}", f"S{half}", "LPG", "VSS", step["switch_fingers"]))
 
         # GROUP B GATE
         result.append(cmim(f"XCAC{half}", gate, gate_b, "c_ac"))
         result.append(rppd(f"XRBB{half}", "IBIAS", gate_b, "r_bb"))
         switch = design["group_b_switch"]
-        result.append(nmos(f"XMSW{half}", gate_b, "LOWPWR", "VSS", 1, switch["w_um"], switch["l_um"]))
+        result.append(nmos(f"XMSW{half}", gate_b, "LPG", "VSS", 1, switch["w_um"], switch["l_um"]))
 
         # LEGS
         for index, group in enumerate(legs["order"], start=1):
@@ -106,6 +106,12 @@ def devices(design):
     # CASCODE BIAS
     result.append(rppd("XRTOP", "VDD", "VCA", "r_top"))
     result.append(rppd("XRBOT", "VCA", "VSS", "r_bot"))
+
+    # SWITCH GATE DIVIDER
+    # The switches see LOWPWR through a divider. At the full 3.3 V the group B switch would
+    # hold 3.6 V from gate to drain in low mode, because its drain swings below ground.
+    result.append(rppd("XRLTOP", "LOWPWR", "LPG", "r_lowpwr_top"))
+    result.append(rppd("XRLBOT", "LPG", "VSS", "r_lowpwr_bot"))
     return result
 
 

@@ -147,7 +147,16 @@ def sparam(folder):
 
 # COMMAND LINE
 
-BENCHES = {"sparam": sparam}
+def compression(folder):
+    from athwartcap import compression as bench
+    from athwartcap.design import DesignError
+    try:
+        return bench.post(folder)
+    except (bench.CompressionError, DesignError) as error:
+        raise PostError(str(error)) from error
+
+
+BENCHES = {"sparam": sparam, "compression": compression}
 
 
 def main(argv=None):
