@@ -10,12 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cells  # noqa: E402
 from cells import box, snap, design_module, device_list, label, stack, via_array  # noqa: E402
 
-GLOBAL_NETS = ("VDD", "VSS", "IBIAS", "LOWPWR", "VCA")
+GLOBAL_NETS = ("VDD", "VSS", "IBIAS", "LOWPWR", "LPG", "VCA")
+DIVIDERS = (("XRTOP", "XRBOT"), ("XRLTOP", "XRLBOT"))   # one resistor in the P half, one in the N half
 WIDE_NETS = ("VSS", "VDD", "OUT")
 
 # FLOORPLAN (um, P half; the N half is its mirror image about y = 0)
 SPINE = 3.0                   # VSS spine half height
-BUSES = {"G": (3.6, 5.6), "GB": (6.2, 8.2)}
+BUSES = {"G": (6.2, 8.2), "GB": (3.6, 5.6)}   # group B is the shorter bus, so it lies by the spine
 CS_Y = 11.7
 CG_STEP = 7.4
 GAP = 2.0                     # between footprints in a row
@@ -23,6 +24,9 @@ STUB = 1.0                    # generic pin width
 LEG_STUB = 2.0                # cascode drain to OUT
 RISER_WIDTH = 2.0
 RISER_PITCH = 3.2
+TOWER_SPACE = 0.6             # from a tower to the source straps (M3.f)
+TOWER_WIDTH = 4.0
+OUT_SPACE = 3.0               # above the OUT track, to keep it off its neighbour
 
 
 @dataclass
@@ -169,6 +173,10 @@ class Driver:
         self.right_edge = 0.0
         self.placement = []       # (device name, x, y) of every placed device
         self.port_boxes = {}
+        self.gaps = {}            # half: (left, right, bus net) of every gap between legs
+        self.buses = {}           # half: bus net: [left, right]
+        self.plates = {}          # half: (name, generic nets, Metal5 plate, top plate tab) of every capacitor
+        self.bias_pins = {}       # half: IBIAS pin of R_B, joined to the small row's channel
 
     def cell(self, name):
         return self.wrapped[device_list.cell_name(self.by_name[name])]
@@ -185,6 +193,7 @@ class Driver:
         pitch = right - left + GAP
         cg_y = CS_Y + CG_STEP
         pins = []
+        columns = []
         for index, group in enumerate(order, start=1):
             x = snap((index - 1) * pitch - left)
             cs, cg = f"XMCS{half.name}{index}", f"XMCG{half.name}{index}"
@@ -203,13 +212,118 @@ class Driver:
             half.vias("v1", db.DBox(x + bar.left, bottom, x + bar.right, top))
 
             pins += mos_pins(half, mos, x, cg_y, ("OUT", "VCA", None), LEG_STUB, wire_source=False)
+            columns.append((x + mos.left - TOWER_SPACE, x + mos.right + TOWER_SPACE, group))
         width = len(order) * pitch - GAP
-        for net, (bottom, top) in BUSES.items():
-            self.bus(half, net, bottom, top)
+
+        # A gap between two legs can carry a tower from a gate bus up to Metal5; it belongs to
+        # group B when it borders a group B leg.
+        gaps = []
+        for (_, right, first), (left, _, second) in zip(columns, columns[1:]):
+            gaps.append((right, left, "GB" if "B" in (first, second) else "G"))
+        self.gaps[half.name] = gaps
+        self.buses[half.name] = {net: [min(left for left, _, group in columns if group == letter),
+                                       max(right for _, right, group in columns if group == letter)]
+                                 for net, letter in (("G", "A"), ("GB", "B")) if letter in order}
+        if "G" in self.buses[half.name]:
+            self.bias_resistor(half, f"XRB{half.name}")
+            pins.append(self.neutralisation(half, f"XCN{half.name}"))
+            width = max(width, self.buses[half.name]["G"][1])
         return pins, width, cg_y + mos.gate_top.top + 1.3
 
+    def neutralisation(self, half, name):
+        """C_N sits right of the legs by the spine, and the other half's bus crosses the spine to its bottom plate.
+
+        The two Metal5 crossings lie on either side of the capacitors, so here alone the halves differ."""
+        wrapped = self.cell(name)
+        nets = [generic(net, half.name) for net in self.by_name[name].nets]
+        if nets != ["OUT", "GX"]:
+            raise cells.LayoutError(f"{name} must join OUT to the other half's gate")
+        plate, rim = wrapped.top, wrapped.bottom
+        bus = self.buses[half.name]["G"]
+        low, high = BUSES["G"]
+        cx = snap(bus[1] + 2 * RISER_WIDTH + rim.width() / 2 + 2.5)
+        cy = CS_Y
+        half.place(wrapped.cell, db.DTrans(cx, cy))
+        self.record(half, name, cx, cy)
+        tab = db.DBox(plate.left, rim.top + 0.6, plate.left + 2.4, rim.top + 3.0).moved(db.DVector(cx, cy))
+        half.paint("tm1", tab.left, cy + plate.top - 0.5, tab.right, tab.top)
+        half.stack("m3", "tm1", tab)
+
+        # crossing from this half's bus to the other half's C_N
+        side = -1 if half.name == "P" else 1
+        strap = cx + side * (rim.width() / 2 + 2.1) + (-RISER_WIDTH if side < 0 else 0)
+        bus[1] = max(bus[1], strap + RISER_WIDTH)
+        half.stack("m2", "m5", db.DBox(strap, low, strap + RISER_WIDTH, high))
+        half.paint("m5", strap, high, strap + RISER_WIDTH, -(cy + 1.0))
+        half.paint("m5", min(strap, cx), -(cy - 1.0), max(strap + RISER_WIDTH, cx), -(cy + 1.0))
+        return Pin("OUT", tab.left, tab.right, tab.top)
+
+    def bias_resistor(self, half, name):
+        """R_B lies on the group A bus left of the first leg; its IBIAS end rises on Metal3 at the left edge."""
+        wrapped = self.cell(name)
+        nets = [generic(net, half.name) for net in self.by_name[name].nets]
+        left, right, bottom, top = resistor_footprint(wrapped)
+        bus = self.buses[half.name]["G"]
+        low, high = BUSES["G"]
+        cx = snap(bus[0] - TOWER_SPACE - right)
+        cy = snap((low + high) / 2)
+        pins, turn, _ = resistor_pins(half, wrapped, cx, cy, nets[:2])
+        if [pin.net for pin in sorted(pins, key=lambda pin: pin.left)] != ["IBIAS", "G"]:
+            raise cells.LayoutError(f"{name} must have its IBIAS end on the left")
+        half.place(wrapped.cell, db.DTrans(cx, cy) * turn)
+        self.record(half, name, cx, cy)
+        outer, inner = sorted(pins, key=lambda pin: pin.left)
+        bus[0] = min(bus[0], inner.left)
+        self.bias_pins[half.name] = Pin("IBIAS", outer.left, outer.left + RISER_WIDTH, outer.start)
+
+    def gate_straps(self, half):
+        """Each gate bus rises in the gaps below a capacitor plate of its own net and joins it on Metal5.
+
+        Returns the gate nets that need no channel track."""
+        local = set()
+        for net, span in self.buses[half.name].items():
+            bottom, top = BUSES[net]
+            plates = [plate for _, nets, plate, _ in self.plates[half.name] if nets[1] == net]
+            towers = []
+            for left, right, owner in self.gaps[half.name]:
+                if owner != net:
+                    continue
+                middle = (left + right) / 2
+                left, right = max(left, middle - TOWER_WIDTH / 2), min(right, middle + TOWER_WIDTH / 2)
+                for plate in plates:
+                    low, high = max(left, plate.left), min(right, plate.right)
+                    if high - low >= 2.0:
+                        towers.append((snap(low), snap(high), plate))
+                        break
+            if not towers:
+                self.bus(half, net, bottom, top)
+                continue
+            span[0] = min([span[0]] + [low for low, _, _ in towers])
+            span[1] = max([span[1]] + [high for _, high, _ in towers])
+            half.paint("m2", span[0], bottom, span[1], top)
+            for low, high, plate in towers:
+                half.stack("m2", "m5", db.DBox(low, bottom, high, top))
+                half.paint("m5", low, bottom, high, plate.bottom + 2.0)
+            reached = {id(plate) for _, _, plate in towers}
+            # Group B still reaches R_BB and its switch in the small row through the channels.
+            if net == "G" and half.name in self.bias_pins and all(id(plate) in reached for plate in plates):
+                local.add(net)
+
+        # A capacitor whose top plate is on G takes a Metal5 jumper from its tab to the plate
+        # on its left, when that plate is on G too.
+        placed = self.plates[half.name]
+        for (_, left_nets, left_plate, _), (name, nets, plate, tab) in zip(placed, placed[1:]):
+            if nets[0] != "G":
+                continue
+            if left_nets[1] != "G" or "G" not in local or tab.bottom < left_plate.bottom + 1.0 \
+                    or tab.top > left_plate.top - 1.0:
+                local.discard("G")
+                continue
+            half.paint("m5", left_plate.right - 1.0, tab.bottom, tab.right, tab.top)
+        return local
+
     def bus(self, half, net, bottom, top):
-        self.tracks.setdefault(half.net(net), []).append(("m2", half.area(0, bottom, 0, top), -1.0))
+        self.tracks.setdefault(half.net(net), []).append(("m2", half.area(0, bottom, 0, top), 0.0))
 
     # GENERIC ROWS
 
@@ -231,6 +345,8 @@ class Driver:
                 left, right = wrapped.bbox.left, wrapped.bottom.right + 3.4
                 cx, cy = snap(x - left), snap(base - wrapped.bbox.bottom)
                 new, tab = capacitor_pins(half, wrapped, cx, cy, nets)
+                plate = wrapped.bottom.moved(db.DVector(cx, cy))
+                self.plates.setdefault(half.name, []).append((name, nets, plate, tab))
                 half.place(wrapped.cell, db.DTrans(cx, cy))
                 extent = tab.top
                 if self.single(nets[0]):
@@ -256,14 +372,18 @@ class Driver:
         for net in order:
             width = 2.0 if net in WIDE_NETS else 1.0
             spans[net] = (y, y + width)
-            y += width + 0.8
+            y += width + (OUT_SPACE if net == "OUT" else 0.8)
         for pin in pins:
             bottom, top = spans[pin.net]
             half.paint("m3", pin.left, pin.start, pin.right, top)
             half.vias("v3", db.DBox(pin.left, bottom, pin.right, top))
         for net, (bottom, top) in spans.items():
+            # A net served by a single half (LOWPWR) leaves its slot empty in the other half.
+            if not any(pin.net == net for pin in pins):
+                continue
             left = min(pin.left for pin in pins if pin.net == net)
-            self.tracks.setdefault(half.net(net), []).append(("m4", half.area(left, bottom, 0, top), left))
+            right = max(pin.right for pin in pins if pin.net == net)
+            self.tracks.setdefault(half.net(net), []).append(("m4", half.area(left, bottom, right, top), left))
         return y
 
     # RISERS
@@ -275,21 +395,27 @@ class Driver:
             pieces = self.tracks[net]
             if len(pieces) < 2:
                 layer_name, area, left = pieces[0]
-                box(self.top, layer_name, left if left >= 0 else 0, area.bottom,
-                    self.right_edge + 1.0, area.top)
-                columns[net] = area
+                columns[net] = box(self.top, layer_name, left, area.bottom, self.right_edge + 1.0, area.top)
                 continue
-            column_left, column_right = x, x + RISER_WIDTH
+            # A group B gate joins its own half's channels in place, above the bias pin of its capacitor.
+            nearby = net in (self.halves[0].net("GB"), self.halves[1].net("GB")) and len(pieces) == 2 \
+                and all(layer_name == "m4" for layer_name, _, _ in pieces)
+            if nearby:
+                lower = min(pieces, key=lambda piece: abs(piece[1].center().y))
+                column_left, column_right = lower[1].right - RISER_WIDTH, lower[1].right
+            else:
+                column_left, column_right = x, x + RISER_WIDTH
             low = min(area.bottom for _, area, _ in pieces)
             high = max(area.top for _, area, _ in pieces)
             box(self.top, "m5", column_left, low, column_right, high)
             for layer_name, area, left in pieces:
-                start = left if left >= 0 else 0
-                box(self.top, layer_name, start, area.bottom, column_right, area.top)
+                end = max(area.right, column_right) if nearby else column_right
+                box(self.top, layer_name, min(left, column_left), area.bottom, end, area.top)
                 joint = db.DBox(column_left, area.bottom, column_right, area.top)
                 stack(self.top, layer_name, "m5", joint)
             columns[net] = db.DBox(column_left, low, column_right, high)
-            x += RISER_PITCH
+            if not nearby:
+                x += RISER_PITCH
         return columns, x
 
     def build(self):
@@ -298,10 +424,14 @@ class Driver:
         for half in self.halves:
             h = half.name
             legs_pins, legs_width, legs_top = self.legs(half)
-            caps = [f"XCIN{h}", f"XCAC{h}", f"XCBYP{h}", f"XCF{h}", f"XCN{h}"]
+            caps = [f"XCIN{h}", f"XCAC{h}", f"XCF{h}", f"XCBYP{h}"]
+            if "G" not in self.buses[h]:
+                caps.append(f"XCN{h}")
             small = [f"XMREP{h}", f"XMSTEP{h}", f"XMSTEPSW{h}", f"XMSW{h}",
                      f"XRB{h}", f"XRBB{h}", f"XRF{h}", f"XRSH{h}"]
-            small.append("XRTOP" if h == "P" else "XRBOT")
+            if h in self.bias_pins:
+                small.remove(f"XRB{h}")
+            small += [pair[h != "P"] for pair in DIVIDERS if pair[h != "P"] in self.by_name]
             rows[h] = (legs_pins, legs_width, legs_top, caps, small)
             ordered.setdefault(0, set()).update(pin.net for pin in legs_pins)
 
@@ -320,7 +450,11 @@ class Driver:
                         nets |= {generic(net, other.name) for net in device.nets[:count]}
                 nets = {net for net in nets if not self.single(net)}
                 pins, width, row_top = self.row(half, names, base)
+                if index == 1:
+                    nets -= self.gate_straps(half)
                 pins = [pin for pin in pins if pin.net in nets]
+                if index == 2 and half.name in self.bias_pins:
+                    pins.append(self.bias_pins[half.name])
                 base = self.channel(half, pins, row_top, sorted(nets)) + 2.0
                 widths.append(width)
             self.right_edge = max(self.right_edge, max(widths))
@@ -334,7 +468,8 @@ class Driver:
 
         columns, right = self.risers()
         self.ports(columns)
-        box(self.top, "boundary", -3.0, self.top.dbbox().bottom - 1.0, right + 1.0, self.top.dbbox().top + 1.0)
+        extent = self.top.dbbox()
+        box(self.top, "boundary", min(-3.0, extent.left - 1.0), extent.bottom - 1.0, right + 1.0, extent.top + 1.0)
         return self.layout
 
     def single(self, net):

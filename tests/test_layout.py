@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -162,16 +163,27 @@ def test_halves_are_mirror_images(built):
                     if y > 0 and not mirror)
     lower = Counter((name, x, -y) for (name, x, y, mirror), count in places.items() for _ in range(count)
                     if y < 0 and mirror)
-    # The cascode bias divider has one resistor in each half, of different lengths.
-    shared = {name for name, _, _ in upper} ^ {name for name, _, _ in lower}
-    upper = Counter({key: count for key, count in upper.items() if key[0] not in shared})
-    lower = Counter({key: count for key, count in lower.items() if key[0] not in shared})
-    assert upper and upper == lower
-    assert len(shared) <= 2
+    # Each divider (cascode bias, switch gate) has one resistor in each half, of different lengths.
+    sys.path.insert(0, str(LAYOUT))
+    import device_list
+    devices = design.devices(data)
+    names = {device.name for device in devices}
+
+    def counterpart(name):
+        match = re.fullmatch(r"(.*?)([PN])(\d*)", name)
+        return match and match[1] + {"P": "N", "N": "P"}[match[2]] + match[3]
+
+    single = [device for device in devices if counterpart(device.name) not in names]
+    unmatched = (upper - lower) + (lower - upper)
+    assert upper
+    assert sum(unmatched.values()) == len(single)
+    allowed = {device_list.cell_name(device) + "_device" for device in single}
+    for name, x, y in unmatched:
+        assert name in allowed, f"{name} at ({x}, {y}) has no mirror image"
 
 
 def test_leg_order_follows_the_design(built):
-    """Each CS gate lands on the group A bus or the group B bus; read from the Via1 cuts per leg column."""
+    """Each CS gate lands on the group A bus or the group B bus; read from the Via1 cuts under each CS device."""
     _, _, gds = built
     script = r"""
 import json, sys
@@ -181,10 +193,12 @@ import cascode_driver
 layout = db.Layout()
 layout.read(sys.argv[1])
 top = layout.top_cell()
+legs = [instance.dbbox() for instance in top.each_inst()
+        if abs(instance.dcplx_trans.disp.y - cascode_driver.CS_Y) < 1e-6]
 cuts = []
 for shape in top.shapes(layout.layer(19, 0)).each():
     centre = shape.dbbox().center()
-    if centre.y > 0:
+    if centre.y > 0 and any(leg.left <= centre.x <= leg.right for leg in legs):
         for group, net in (("A", "G"), ("B", "GB")):
             bottom, upper = cascode_driver.BUSES[net]
             if bottom < centre.y < upper:
