@@ -4,6 +4,11 @@ cascode_driver compression bench
 * shunt conductance on every node. 1 Tohm moves no figure.
 .option rshunt=1e12
 
+* KLU runs a level of the extracted netlist in about 70 s, against about 4 minutes with the
+* default solver. On the schematic netlist KLU stops at the first steps (timestep too small),
+* so this deck serves the extracted netlist only.
+.option klu
+
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 * LOWPWR: low = 0 selects high mode, low = 1 low mode
