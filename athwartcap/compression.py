@@ -261,8 +261,44 @@ def figures(folder, devices, ports):
     return values, worst
 
 
+def netlist_devices(path, cell, ports):
+    """MOS devices of the cell as simulated. An extracted netlist splits devices by finger and
+    names its inner nets itself, so the design file's nets do not reach its probes."""
+    text = Path(path).read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = []
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            if words[2:] != list(ports):
+                raise CompressionError(f"{path}: {cell} has ports {' '.join(words[2:])}, expected {' '.join(ports)}")
+            inside = True
+        elif keyword == ".ends" and inside:
+            if not devices:
+                raise CompressionError(f"{path}: {cell} holds no MOS device")
+            return devices
+        elif inside and keyword.startswith("x") and len(words) >= 6 and words[5].endswith(("nmos", "pmos")):
+            devices.append(design_file.Device(words[0], words[5], tuple(words[1:5]), {}))
+    raise CompressionError(f"{path}: no complete subcircuit {cell}")
+
+
 def post(folder):
     design = design_file.load()
-    values, worst = figures(folder, design_file.devices(design), bench_nets(design))
+    # signoff leaves the simulated cells in the run folder; own runs fall back to the design.
+    cells = Path(folder) / "cells.spice"
+    if cells.is_file():
+        devices = netlist_devices(cells, design["cell"], design["ports"])
+    else:
+        devices = design_file.devices(design)
+    values, worst = figures(folder, devices, bench_nets(design))
     print(f"note: largest stress is {worst[1].upper()} of {worst[2]} in {worst[3]} mode", file=sys.stderr)
     return list(values.items())

@@ -44,7 +44,9 @@ First review
      - Group B switched at the CG gate leaves 3.3 V to 3.86 V across the off CG's gate oxide.
      - high
      - Group B is switched at its CS gate, which has its own bias node, is AC-coupled to the gate
-       node and is pulled to VSS in low mode.
+       node and is pulled to VSS in low mode. The compression bench then found 3.59 V from gate
+       to drain on that switch in low mode, because its drain swings below VSS. The switch gates
+       now take LOWPWR through a divider (about 2.6 V), which gave 2.97 V on the schematic.
      - compression bench in both modes (row vstress_max_v)
    * - 5
      - Small-signal parameters per device size miss the bias (gm, gmb, off-leg load).
@@ -106,6 +108,9 @@ Second reading
      - A 1 mH choke cannot follow the rise of supply current under drive within 20 periods, so
        the extra current comes from the output port's coupling capacitor and PAE reads high.
      - medium
-     - The compression bench feeds the outputs through a small choke and refuses a level whose
-       average supply current is not steady between successive windows.
+     - Shown on the schematic at tt at the 1 dB drive: 42.9 mA and 21.8 % PAE with 1 mH, 52.6 mA
+       and 19.5 % with 50 nH. The compression bench feeds the outputs through 50 nH and refuses a
+       level whose average supply current differs by more than 1 % between successive
+       4-period windows. Note that the 1 mH bench looked steady (0.01 %), so the choke is the fix
+       and the window check only guards it.
      - compression bench (row pae_high_pct) and its tests

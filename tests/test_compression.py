@@ -300,3 +300,32 @@ def test_one_db_level_off_the_interpolated_drive_fails(tmp_path):
         row[2] = f"{float(row[2]) + 2 * compression.DRIVE_TOLERANCE_DB:.6f}"
     with pytest.raises(compression.CompressionError, match="interpolate"):
         compression.figures(run_folder(tmp_path, QUIET, QUIET, rows), PAIR, PORTS)
+
+
+# SIMULATED NETLIST
+CELLS = CASES / "compression_cells.spice"
+CELL_PORTS = ("INP", "INN", "OUTP", "OUTN", "VDD", "VSS", "IBIAS", "LOWPWR")
+
+
+def test_netlist_devices_reads_mos_of_the_cell_only():
+    devices = compression.netlist_devices(CELLS, "cascode_driver", CELL_PORTS)
+    assert [device.name for device in devices] == ["X0", "X1"]
+    assert devices[0].nets == ("net_1", "GP__1", "VSS__label7xt2", "VSS")
+    assert devices[1].nets == ("OUTP", "vca__a1", "net_1", "VSS__label7xt3")
+
+
+def test_netlist_devices_port_order_differs(tmp_path):
+    with pytest.raises(compression.CompressionError, match="expected"):
+        compression.netlist_devices(CELLS, "cascode_driver", CELL_PORTS[::-1])
+
+
+def test_netlist_devices_missing_cell():
+    with pytest.raises(compression.CompressionError, match="no complete subcircuit"):
+        compression.netlist_devices(CELLS, "nocell", CELL_PORTS)
+
+
+def test_netlist_devices_truncated(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join(CELLS.read_text().splitlines()[:7]) + "\n")
+    with pytest.raises(compression.CompressionError, match="no complete subcircuit"):
+        compression.netlist_devices(path, "cascode_driver", CELL_PORTS)
