@@ -77,7 +77,8 @@ def devices(design):
         # INPUT AND BIAS
         result.append(cmim(f"XCIN{half}", f"IN{half}", gate, "c_in"))
         result.append(rppd(f"XRB{half}", "IBIAS", gate, "r_b"))
-        result.append(nmos(f"XMREP{half}", "IBIAS", "IBIAS", "VSS", replica["fingers"]))
+        result.append(nmos(f"XMREP{half}", "IBIAS", "IBIAS", "VSS", replica["fingers"],
+                           replica.get("finger_um", finger)))
         step = replica["step"]
         if step["fingers"]:
             result.append(nmos(f"XMSTEP{half}", "IBIAS", "IBIAS", f"S{half}", step["fingers"], step["finger_um"]))
