@@ -55,14 +55,16 @@ def via_array(cell, via, area):
     size, space, enclosure = VIA_SIZE[via], VIA_SPACE[via], VIA_ENCLOSURE[via]
     width = area.width() - 2 * enclosure
     height = area.height() - 2 * enclosure
-    columns = int((width + space) // (size + space))
-    rows = int((height + space) // (size + space))
+    grid = 0.005
+    # One grid step of slack is kept, so that snapping the array's corner once cannot eat
+    # into the enclosure. Snapping each cut alone let neighbours land 0.005 um too close.
+    columns = int((width + space - grid) // (size + space))
+    rows = int((height + space - grid) // (size + space))
     if columns < 1 or rows < 1:
         raise LayoutError(f"no room for {via} in {area}")
     pitch = size + space
-    left = area.center().x - (columns * pitch - space) / 2
-    bottom = area.center().y - (rows * pitch - space) / 2
-    grid = 0.005
+    left = round((area.center().x - (columns * pitch - space) / 2) / grid) * grid
+    bottom = round((area.center().y - (rows * pitch - space) / 2) / grid) * grid
     for column in range(columns):
         for row in range(rows):
             x = round((left + column * pitch) / grid) * grid
@@ -107,13 +109,13 @@ def ptap(cell, area):
     box(cell, "activ", area.left, area.bottom, area.right, area.top)
     box(cell, "m1", area.left, area.bottom, area.right, area.top)
     size, space, enclosure = 0.16, 0.2, 0.08
-    columns = int((area.width() - 2 * enclosure + space) // (size + space))
-    rows = int((area.height() - 2 * enclosure + space) // (size + space))
+    columns = int((area.width() - 2 * enclosure + space - 0.005) // (size + space))
+    rows = int((area.height() - 2 * enclosure + space - 0.005) // (size + space))
     if columns < 1 or rows < 1:
         raise LayoutError(f"substrate tap {area} is too small")
     pitch = size + space
-    left = area.center().x - (columns * pitch - space) / 2
-    bottom = area.center().y - (rows * pitch - space) / 2
+    left = round((area.center().x - (columns * pitch - space) / 2) / 0.005) * 0.005
+    bottom = round((area.center().y - (rows * pitch - space) / 2) / 0.005) * 0.005
     for column in range(columns):
         for row in range(rows):
             x = round((left + column * pitch) / 0.005) * 0.005
@@ -209,9 +211,9 @@ class Mos:
         size, space = VIA_SIZE["v2"], 0.22
         bottom = area.bottom + 0.06
         top = area.top - 0.06
-        rows = int((top - bottom + space) // (size + space))
+        rows = int((top - bottom + space - 0.005) // (size + space))
         x = round((area.center().x - size / 2) / 0.005) * 0.005
-        start = area.center().y - (rows * (size + space) - space) / 2
+        start = round((area.center().y - (rows * (size + space) - space) / 2) / 0.005) * 0.005
         for row in range(rows):
             y = round((start + row * (size + space)) / 0.005) * 0.005
             box(self.cell, "v2", x, y, x + size, y + size)
