@@ -38,7 +38,8 @@ First review
    * - 3
      - The supply budget did not close at 42 uA/um (51.9 mA at ff_cold).
      - high
-     - Replica at 35 uA/um on 585 um per half.
+     - Legs at about 34 uA/um on 585 um per half at tt. The replica was widened from 10 to
+       10.5 um per half after the first extracted run read 45.1 mA at ff_cold.
      - supply bench at every corner and 10 mismatch samples (row idd_high_ma)
    * - 4
      - Group B switched at the CG gate leaves 3.3 V to 3.86 V across the off CG's gate oxide.
