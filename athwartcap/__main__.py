@@ -1,0 +1,48 @@
+import argparse
+import sys
+
+from athwartcap import negres
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="athwartcap")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    routh_command = commands.add_parser("routh", help="Routh-Hurwitz studies")
+    studies = routh_command.add_subparsers(dest="study", required=True)
+    negres_command = studies.add_parser("negres", help="section 3 of the stability paper")
+    negres_command.add_argument("--folder", default="build/negres", help="run folders for ngspice")
+    negres_command.add_argument("--plot", help="write the stable region as PNG")
+
+    stability_command = commands.add_parser("stability", help="stability figures")
+    stability_studies = stability_command.add_subparsers(dest="study", required=True)
+    compare_command = stability_studies.add_parser("compare", help="athwartcap.stability against scikit-rf")
+    compare_command.add_argument("cases", nargs="+", help="Touchstone files (.s2p, .s4p)")
+
+    plot_command = commands.add_parser("plot", help="plots of a bench run")
+    plots = plot_command.add_subparsers(dest="study", required=True)
+    sparam_command = plots.add_parser("sparam", help="mu, S21 and S11 of a sparam run folder")
+    sparam_command.add_argument("folder")
+    sparam_command.add_argument("--out", required=True, help="PNG to write")
+    sparam_command.add_argument("--title", default="cascode_driver sparam bench")
+
+    arguments = parser.parse_args(argv)
+    if arguments.command == "routh" and arguments.study == "negres":
+        disagreements = negres.report(arguments.folder, arguments.plot)
+        if disagreements:
+            print(f"{disagreements} case(s) where ngspice and the Routh test disagree", file=sys.stderr)
+            return 1
+    elif arguments.command == "stability" and arguments.study == "compare":
+        from athwartcap import skrf_check
+        failures = skrf_check.report(arguments.cases)
+        if failures:
+            print(f"{failures} figure(s) at or above {skrf_check.TOLERANCE:g}", file=sys.stderr)
+            return 1
+    elif arguments.command == "plot" and arguments.study == "sparam":
+        from athwartcap import plots
+        plots.sparam(arguments.folder, arguments.out, arguments.title)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

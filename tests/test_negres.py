@@ -1,0 +1,163 @@
+import shutil
+
+import numpy as np
+import pytest
+import sympy
+
+from athwartcap import negres, routh
+from athwartcap.negres import SpiceError
+
+OMEGA_T = 2 * np.pi * negres.F_T
+
+
+# DERIVATION AGAINST EQUATION (15)
+
+def test_derivation_equals_the_printed_equation_term_by_term():
+    numerator, denominator, factor = negres.normalised()
+    assert factor == negres.rg
+    printed_numerator, printed_denominator = negres.printed_equation_15()
+    derived = sympy.Poly(denominator.subs(negres.leak, 0), negres.s)
+    printed = sympy.Poly(printed_denominator, negres.s)
+    assert derived.degree() == printed.degree() == 4
+    for power in range(5):
+        difference = derived.coeff_monomial(negres.s ** power) - printed.coeff_monomial(negres.s ** power)
+        assert sympy.simplify(difference) == 0, power
+    assert sympy.simplify(numerator.subs(negres.leak, 0) - printed_numerator) == 0
+
+
+def test_finite_gain_moves_the_denominator():
+    _, denominator, _ = negres.normalised()
+    assert denominator.has(negres.leak)
+    finite = negres.denominator_coefficients(3.3e-12, 3.3e-12, 2.8e-12, 100.0)
+    infinite = negres.denominator_coefficients(3.3e-12, 3.3e-12, 2.8e-12, np.inf)
+    assert finite[0] > infinite[0]
+
+
+# VERDICTS
+
+EXPECTED = {
+    ("C_A 3.3 pF, C_B = C_C = 0", 100.0): routh.UNSTABLE,
+    ("C_A = C_B = C_C = 0", 100.0): routh.STABLE,
+    ("C_A 0.9 x threshold, C_B = C_C = 0", 100.0): routh.STABLE,
+    ("C_A 1.1 x threshold, C_B = C_C = 0", 100.0): routh.UNSTABLE,
+    ("C_A 3.3 pF, C_B 3.3 pF, C_C 2.8 pF", 100.0): routh.STABLE,
+    ("C_A 3.3 pF, C_B = C_C = 0", np.inf): routh.UNSTABLE,
+    ("C_A = C_B = C_C = 0", np.inf): routh.STABLE,
+    ("C_A 0.9 x threshold, C_B = C_C = 0", np.inf): routh.STABLE,
+    ("C_A 1.1 x threshold, C_B = C_C = 0", np.inf): routh.UNSTABLE,
+    ("C_A 3.3 pF, C_B 3.3 pF, C_C 2.8 pF", np.inf): routh.UNSTABLE,
+}
+
+
+def test_routh_verdicts_of_section_3():
+    found = {(case.name, case.a0): case.verdict().verdict for case in negres.cases()}
+    assert found == EXPECTED
+
+
+def test_degree_drops_without_c_b_and_c_c():
+    result = negres.Case("x", 3.3e-12, 0.0, 0.0, 100.0).verdict()
+    assert result.dropped_leading == 1
+    assert result.degree == 3
+    result = negres.Case("x", 0.0, 0.0, 0.0, 100.0).verdict()
+    assert result.dropped_leading == 2
+    assert result.degree == 2
+
+
+def test_damping_without_capacitors_by_hand():
+    # Equation (15) with C_A = C_B = C_C = 0 is the quadratic c s^2 + d s + e
+    g_a, g_b, g_c = 1 / 390, 1 / 10e3, 1 / 10e3
+    a_m1 = 2e3 / 500 + 1
+    c = a_m1 * (g_b + g_c) + 2e3 * g_a * (g_b + g_c)
+    d = OMEGA_T * (g_b + g_c) + a_m1 * OMEGA_T * g_b - 2e3 * g_a * g_c * OMEGA_T
+    e = OMEGA_T ** 2 * g_b
+    by_hand = d / (2 * np.sqrt(c * e))
+    assert by_hand == pytest.approx(0.208, abs=0.001)
+    assert negres.Case("x", 0, 0, 0, np.inf).damping() == pytest.approx(by_hand, rel=1e-9)
+
+
+def test_threshold_of_c_a_by_hand():
+    # Cubic b s^3 + c s^2 + d s + e of equation (15) with C_B = C_C = 0 turns
+    # unstable where c d = b e, which is linear in C_A.
+    g_a, g_b, g_c, r_f = 1 / 390, 1 / 10e3, 1 / 10e3, 2e3
+    a_m1 = r_f / 500 + 1
+    c0 = a_m1 * (g_b + g_c) + r_f * g_a * (g_b + g_c)
+    d = OMEGA_T * (g_b + g_c) + a_m1 * OMEGA_T * g_b - r_f * g_a * g_c * OMEGA_T
+    e = OMEGA_T ** 2 * g_b
+    by_hand = c0 * d / (r_f * (g_c * OMEGA_T * d + (g_b + g_c) * e))
+    assert negres.threshold_c_a(np.inf) == pytest.approx(by_hand, rel=1e-9)
+    assert 2.5e-12 < by_hand < 2.7e-12
+    assert negres.threshold_c_a(100.0) > by_hand
+
+
+def test_figure_12_margin():
+    assert negres.Case("x", 3.3e-12, 3.3e-12, 2.8e-12, 100.0).damping() == pytest.approx(0.0055, abs=0.0002)
+    assert negres.c_c_boundary(3.3e-12, 3.3e-12, 100.0) > 2.8e-12
+    assert negres.c_c_boundary(3.3e-12, 3.3e-12, np.inf) < 2.8e-12
+
+
+def test_least_damping_picks_the_worst_pair_in_either_order():
+    weak = [-0.1 + 10j, -0.1 - 10j]
+    strong = [-5 + 10j, -5 - 10j]
+    for roots in (weak + strong, strong + weak):
+        ratio, _ = negres.damping_ratio(np.real(np.poly(roots))[::-1])
+        assert ratio == pytest.approx(0.1 / np.hypot(0.1, 10), rel=1e-9)
+
+
+# NGSPICE
+
+def test_ngspice_agrees_with_every_case(tmp_path):
+    for index, case in enumerate(negres.cases()):
+        spice = negres.simulate(case, tmp_path / f"case{index}")
+        expected = EXPECTED[(case.name, case.a0)]
+        assert spice.pole_verdict == expected, case
+        assert spice.step_verdict == expected, case
+
+
+def test_ngspice_poles_equal_the_model_roots(tmp_path):
+    case = negres.Case("figure 12", 3.3e-12, 3.3e-12, 2.8e-12, 100.0)
+    spice = negres.simulate(case, tmp_path)
+    _, roots = negres.damping_ratio(case.coefficients())
+    assert len(spice.poles) == len(roots) == 4
+    for root in roots:
+        assert np.min(np.abs(spice.poles - root)) < 1e-3 * abs(root)
+
+
+def test_step_verdict_growing_and_decaying():
+    time = np.linspace(0, 1.1e-6, 11001)
+    ring = np.sin(2 * np.pi * 100e6 * time)
+    assert negres.step_verdict(time, 0.4 + ring * np.exp(-time / 0.3e-6))[0] == routh.STABLE
+    assert negres.step_verdict(time, 0.4 + ring * np.exp(time / 0.3e-6))[0] == routh.UNSTABLE
+
+
+def test_step_verdict_bad_input_fails():
+    time = np.linspace(0, 0.5e-6, 1000)
+    with pytest.raises(SpiceError, match="ends before"):
+        negres.step_verdict(time, np.zeros_like(time))
+    time = np.linspace(0, 1.1e-6, 11001)
+    with pytest.raises(SpiceError, match="not finite"):
+        negres.step_verdict(time, np.full_like(time, np.nan))
+
+
+def test_pole_lines_garbled_or_missing_fail():
+    with pytest.raises(SpiceError, match="unparsed"):
+        negres._poles("pole(1) = -1.0e6,abc\n")
+    with pytest.raises(SpiceError, match="no poles"):
+        negres._poles("zero(1) = -1.0e6,0\n")
+
+
+def test_missing_ngspice_fails(tmp_path):
+    case = negres.Case("x", 0, 0, 0, 100.0)
+    with pytest.raises(SpiceError, match="not installed"):
+        negres.simulate(case, tmp_path, ngspice=str(tmp_path / "missing-ngspice"))
+
+
+def test_ngspice_is_on_the_path():
+    assert shutil.which("ngspice"), "ngspice is needed for the second simulation"
+
+
+def test_command_prints_every_case(tmp_path, capsys):
+    from athwartcap.__main__ import main
+    assert main(["routh", "negres", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert printed.count("equation (15)") >= 5
+    assert "threshold of C_A" in printed
