@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from athwartcap import stability
+from athwartcap import stability, touchstone
 
 PORTS = 4
 SWEEP_START_HZ = 100e3
@@ -108,6 +108,8 @@ def sparam(folder):
                 and frequency[-1] >= SWEEP_STOP_HZ * (1 - EDGE_TOLERANCE)):
             raise PostError(f"{path} spans {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, "
                             f"expected {SWEEP_START_HZ:g} to {SWEEP_STOP_HZ:g} Hz")
+        touchstone.write(folder / f"sweep_{mode}.s4p", frequency, s,
+                         comment=f"sparam bench, {mode} mode; ports INP, INN, OUTP, OUTN")
         try:
             sdd, scc, _, _ = stability.mixed_mode(s)
             mu_dd = stability.mu(sdd)

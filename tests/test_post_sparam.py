@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartcap import design, post, stability
+from athwartcap import design, post, stability, touchstone
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "sparam_tt"
@@ -115,8 +115,10 @@ def fails_with(folder, capsys, *phrases):
 
 # REAL RUN
 
-def test_real_run_fixture(capsys):
-    figures = figures_of(FIXTURE, capsys)
+def test_real_run_fixture(tmp_path, capsys):
+    # a copy, because the post writes its Touchstone files into the run folder
+    folder = Path(shutil.copytree(FIXTURE, tmp_path / "run"))
+    figures = figures_of(folder, capsys)
     assert all(math.isfinite(value) for value in figures.values())
     for mode in post.MODES:
         row = np.loadtxt(FIXTURE / f"point_{mode}.txt", skiprows=1)
@@ -127,6 +129,17 @@ def test_real_run_fixture(capsys):
         assert figures[f"s21_{mode}_db"] == pytest.approx(20 * math.log10(abs(s21)), abs=1e-5)
         assert figures[f"s11_{mode}_db"] == pytest.approx(20 * math.log10(abs(s11)), abs=1e-5)
     assert figures["gain_spread_db"] == pytest.approx(abs(figures["s21_high_db"] - figures["s21_low_db"]), abs=2e-5)
+
+
+def test_touchstone_files_in_the_run_folder(tmp_path, capsys):
+    folder = Path(shutil.copytree(FIXTURE, tmp_path / "run"))
+    figures_of(folder, capsys)
+    for mode in post.MODES:
+        frequency, s = post.read_wrdata(folder / f"sweep_{mode}.txt")
+        written_frequency, written, z0 = touchstone.read(folder / f"sweep_{mode}.s4p")
+        assert z0 == 50.0
+        assert np.array_equal(written_frequency, frequency)
+        assert np.allclose(written, s, rtol=1e-11, atol=1e-15)
 
 
 def test_command_as_signoff_runs_it(tmp_path):

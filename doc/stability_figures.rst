@@ -1,0 +1,79 @@
+Stability figures
+=================
+
+``athwartcap.stability`` computes the figures that the sparam bench's post script reports. From
+a 2-port it gives mu (load side) and mu prime (source side) in the form of Edwards and Sinsky,
+Rollett K, delta and B1. From the bench's 4-port (ports INP, INN, OUTP, OUTN) it gives the
+mixed-mode blocks Sdd, Scc, Sdc and Scd, with a differential reference of 100 ohm and a common
+reference of 25 ohm. The post script also writes each sweep as a Touchstone file,
+``sweep_high.s4p`` and ``sweep_low.s4p``, in the run folder under ``build/``, so that the data
+can be opened in scikit-rf or Qucs-S.
+
+Numerics
+--------
+
+At 100 kHz the driver's ``|S11|`` is within 1e-6 of one and S21 is near 1e-7. The textbook
+denominator of mu, ``|S22 - delta conj(S11)|``, subtracts two nearly equal terms there, so the
+module writes it as ``S22 (1 - |S11|^2) + S12 S21 conj(S11)``, which keeps full precision. A
+non-finite input and the one undefined point (``|S11| = 1`` with ``S12 S21 = 0``) raise an error.
+
+Comparison with scikit-rf
+-------------------------
+
+scikit-rf 2.3.0 (pinned in ``requirements.txt``) is the second calculation. The comparison
+reads each case with the project's Touchstone reader and with scikit-rf's own, and compares:
+
+- K with ``Network.stability``;
+- the mixed-mode blocks with ``Network.se2gmm(p=2)``, which pairs ports 1 and 2 and ports 3 and
+  4 as the bench does and orders the result d1, d2, c1, c2;
+- mu and mu prime with the distance from the Smith chart centre to the load and source
+  stability circles of ``Network.stability_circle``, whose centre and radius are recovered
+  from three of its points.
+
+The figure is the largest relative error over the case's frequencies. The blocks are compared
+entry by entry against the largest entry of the scikit-rf matrix, and the conversion blocks Sdc
+and Scd against the largest entry of the whole mixed-mode matrix, since for a balanced
+layout they hold only rounding noise. The bar is 1e-9.
+
+The cases are in ``tests/cases`` and are written by ``tests/cases/stability_cases.py``. The
+driver's 4-port is the high-mode sweep of ``signoff sim signoff/cascode_driver.toml sparam
+--corner tt --samples 0`` on the extracted layout of commit a827fab (mu_min_high 1.1351,
+s21_high_db 10.912 in that run). The table is the output of ``athwartcap stability compare
+tests/cases/stability_*.s?p``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it holds
+     - Largest relative error
+   * - ``stability_unilateral.s2p``
+     - S12 = 0 at four frequencies, so K is infinite and mu is ``1 / |S22|`` (2.0)
+     - 6.7e-16 (mu); K infinite in both
+   * - ``stability_attenuator.s2p``
+     - resistive T of 30, 56 and 68 ohm with 1 pF across the output; K 5.8, mu 1.25 to 2.28
+     - 4.6e-16 (K)
+   * - ``stability_unstable.s2p``
+     - a device with K from 0.17 to 0.58 and mu from 0.26 to 0.82
+     - 3.0e-15 (mu)
+   * - ``stability_driver_tt_high.s4p``
+     - the driver, 251 points from 100 kHz to 10 GHz
+     - 4.2e-10 (differential mu at 126 kHz); mixed-mode blocks 4.4e-16
+
+Every figure is below 1e-9. The largest errors are those of mu at the bottom of the driver's
+band, where ``|S11|`` of the differential 2-port is 0.9999993. They come from the textbook form
+of the stability circle, whose centre and radius both grow as ``1 / (|S22|^2 - |delta|^2)`` and
+cancel in the distance, so they measure scikit-rf's rounding rather than the module's. A test
+also exchanges INN and OUTP before our conversion and finds the differential block off by more
+than 0.1, so a wrong port pairing cannot pass.
+
+Plots
+-----
+
+.. image:: sparam_tt.png
+
+``athwartcap plot sparam RUN --out doc/sparam_tt.png`` draws differential and common-mode mu
+in both modes, and differential S21 and S11, from the same tt run folder. The grey lines are
+the limits of 1.0 and 1.05 and the edges of the 0.1 GHz band and of the 2.45 GHz point. The
+common-mode mu falls below one near 6 MHz in high mode (0.927), which is the stretch row
+mu_cm_min_high on ``signoff/pending``.

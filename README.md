@@ -11,12 +11,12 @@ gives the low-power mode. The block must keep Rollett mu above one in both modes
 | Path | Contents |
 |---|---|
 | `design/cascode_driver.json` | every device size and passive value |
-| `athwartcap/` | design file reader, netlister, stability figures, bench post scripts |
+| `athwartcap/` | design file reader, netlister, stability figures, bench post scripts, Routh-Hurwitz test |
 | `xschem/` | schematic and symbol, written by `athwartcap.schematic` from the design file |
 | `layout/` | device generators and the place-and-wire script |
 | `benches/` | ngspice testbenches (sparam, compression, supply) |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
-| `doc/` | datasheet and design review |
+| `doc/` | datasheet, design review, reproduction of the negative-resistance example, stability figures against scikit-rf, the compression bench's solver |
 
 ## Tools
 
@@ -36,3 +36,20 @@ Pass the tests, which also build everything, run `signoff run` and print the pen
     .ci/run
 
 `.ci/run` makes the virtual environment and `$HOME/.xschem`, then calls `make test`.
+
+## Sizing tool
+
+`pip install -e .` in the virtual environment gives the `athwartcap` command.
+
+    athwartcap routh negres --plot doc/negres_region.png
+
+reproduces section 3 of "Stability Analysis and Stabilization of an Amplifier with Nonlinearity
+Compensation" and writes its stable region (doc/negres_reproduction.rst).
+
+    athwartcap stability compare tests/cases/stability_*.s?p
+    athwartcap plot sparam RUN --out doc/sparam_tt.png
+
+compare the stability figures with scikit-rf and plot a sparam run folder
+(doc/stability_figures.rst). `make datasheet` writes the results table of
+doc/cascode_driver.rst from the last sign-off run in `build/signoff/cascode_driver`. The sparam post script writes `sweep_high.s4p` and
+`sweep_low.s4p` into each run folder.
