@@ -6,7 +6,7 @@ NETLIST := build/cascode_driver.spice
 LAYOUT := build/gds/cascode_driver.gds
 CONFIG := signoff/cascode_driver.toml
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all netlist layout signoff datasheet test clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -26,6 +26,10 @@ layout:
 
 signoff: all
 	signoff run $(CONFIG)
+
+# RESULTS TABLE OF THE DATASHEET, FROM THE LAST SIGN-OFF RUN
+datasheet:
+	$(PYTHON) -m athwartcap.datasheet
 
 # The sign-off verdict decides the exit status, after the pending list and the tests have run.
 test: all

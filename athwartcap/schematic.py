@@ -213,8 +213,8 @@ def schematic(design, source="design/cascode_driver.json"):
     for index, device in enumerate(named.values()):
         sheet.device(device, slot(index), spare_y)
 
-    # xschem netlists instances in file order. The design's order is kept because the
-    # operating point takes a calmer Newton path with it (no r3_cmc vmax warnings).
+    # xschem netlists instances in file order, so the design's order is kept. The r3_cmc
+    # vmax warnings of the operating point come in every order (doc/rppd_vmax.rst).
     lines = sheet.lines + [sheet.instances[device.name] for device in devices]
     return header(source) + "\n" + "\n".join(lines) + "\n"
 

@@ -4,9 +4,8 @@ cascode_driver compression bench
 * shunt conductance on every node. 1 Tohm moves no figure.
 .option rshunt=1e12
 
-* KLU runs a level of the extracted netlist in about 70 s, against about 4 minutes with the
-* default solver. On the schematic netlist KLU stops at the first steps (timestep too small),
-* so this deck serves the extracted netlist only.
+* With the earlier 1 uF coupling, KLU ran a level of the extracted netlist in about 70 s,
+* against about 4 minutes with the default solver.
 .option klu
 
 * SUPPLY AND BIAS
@@ -31,14 +30,16 @@ Rsn sn inn 50
 * BIAS TEES AND LOADS
 * A 50 nH choke (770 ohm at 2.45 GHz) settles in about 1 ns, so the extra supply current
 * under drive comes through it within the 20 periods. A 1 mH choke stays at its quiescent
-* current, and the extra current then comes from the load through the blocking capacitor.
-* Each load returns to a source at the output's DC level instead of ground. The circuit is
-* the same, but the blocking capacitor holds no DC voltage. With 3.3 V across 1 uF the
-* transient step collapses to about 0.1 ps.
+* current, and the extra current then comes from the load.
+* Each load returns to a source at the output's DC level, so the coupling holds no DC voltage
+* and is drawn as a 0 V source. A 1 uF blocking capacitor there made KLU stop at the first
+* time steps on the schematic netlist (timestep too small). On the schematic at tt, ss_hot
+* and ff_cold, the default solver with 1 uF gave every figure within 1e-4 dB, 2e-4 % of PAE,
+* 1 uV and 0.3 uA of this form.
 Lfeedp vdd outp 50n
 Lfeedn vdd outn 50n
-Cblkp outp loadp 1u
-Cblkn outn loadn 1u
+Vblkp outp loadp 0
+Vblkn outn loadn 0
 Rloadp loadp ret 50
 Rloadn loadn ret 50
 Vret ret 0 {vdd}

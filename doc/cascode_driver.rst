@@ -14,8 +14,10 @@ common-source devices are drawn as nine legs, each with its own common-gate devi
 cascode bias VCA. Eight legs (group A) take their gates from the gate node. The ninth (group B)
 sits in the middle of the row and has its own gate node, coupled through C_AC and biased through
 R_BB. RC feedback (R_F in series with C_F) runs from the output to the gate node, R_SH ties the
-output to VDD, and C_N is cross-coupled from each output to the other half's gate node. VCA
-comes from an rppd divider on VDD, bypassed by one cap_cmim per half.
+output to VDD, and C_N is cross-coupled from each output to the other half's gate node. The
+plan now takes C_N from the cascode node (the CS drains) and sets it from the neutralisation
+condition. This first driver keeps its C_N at the output until the sizing flow chooses the
+design. VCA comes from an rppd divider on VDD, bypassed by one cap_cmim per half.
 
 In low mode LOWPWR turns on two switches through a divider (node LPG, about 2.6 V). The first
 pulls the group B gate node to VSS through a weak device (0.5 um by 1.5 um), so the coupling
@@ -112,7 +114,9 @@ S21 and S11 figures.
 The compression bench drives both inputs in antiphase from 50 ohm sources and feeds each
 output through a 50 nH choke, which settles within the 20 periods of a level. A 1 mH choke
 stays at its quiescent current for that time, and the extra current under drive then comes
-from the load through the blocking capacitor. On the schematic at tt the 1 mH bench read
+from the load. Each 50 ohm load returns to a source at the supply, so the coupling to it holds
+no DC voltage and is drawn as a 0 V source. The bench runs the KLU solver on the schematic and
+the extracted netlist alike (``doc/compression_solver.rst``). On the schematic at tt the 1 mH bench read
 42.9 mA and 21.8 % PAE at the 1 dB drive, against 52.6 mA and 19.5 % with 50 nH. A level whose
 supply current differs by more than 1 % between periods 13 to 16 and 17 to 20 fails the post.
 
@@ -122,12 +126,18 @@ in the supply current.
 Results after extraction
 ------------------------
 
-The figures below come from ``.ci/run`` on a clean clone of commit 93a654d, limited to two
-cores (32.6 minutes in all). Every figure is on the netlist that Magic extracted with wiring
-resistance and capacitance (``parasitics = "rc"``, 2026 fF and 7426 resistors of wiring). The
-sign-off verdict was SIGNOFF OPEN, with drc, lvs and pex passing and the gain row open. Rows
-that name samples are judged by ``signoff`` on the 10 mismatch samples at tt, and the corner
-columns come from the same run's corner runs of each bench.
+The figures below come from ``.ci/run`` on a clean clone of commit 25b27cf, limited to two
+cores (32.4 minutes in all), and the table is written from that run's own output by
+``python3 -m athwartcap.datasheet``. The design is the same as at commit 93a654d. Every figure
+is on the netlist that Magic extracted with wiring resistance and capacitance
+(``parasitics = "rc"``, 2026 fF and 7426 resistors of wiring). The sign-off verdict was SIGNOFF
+OPEN, with drc, lvs and pex passing and the gain row open. Rows that name samples are judged by
+``signoff`` on the 10 mismatch samples at tt, and the corner columns come from the same run's
+corner runs of each bench.
+
+.. results table, written by python3 -m athwartcap.datasheet
+
+Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascode_driver.toml`` at commit 25b27cf (verdict OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -155,13 +165,13 @@ columns come from the same run's corner runs of each bench.
      - 1.105
      - 1.156
      - 1.052
-     - 
+     -
    * - mu_wide_min_low
      - at least 1
      - 1.134
      - 1.180
      - 1.085
-     - 
+     -
    * - s21_high_db
      - at least 12 dB
      - 10.912
@@ -169,11 +179,11 @@ columns come from the same run's corner runs of each bench.
      - 12.520
      - 10.861 to 10.998
    * - s21_low_db
-     - 
+     -
      - 9.578
      - 8.071
      - 11.177
-     - 
+     -
    * - gain_spread_db
      - at most 1.5 dB
      - 1.334
@@ -185,7 +195,7 @@ columns come from the same run's corner runs of each bench.
      - 14.357
      - 12.944
      - 15.262
-     - 
+     -
    * - idd_high_ma
      - at most 45 mA
      - 42.078
@@ -193,58 +203,97 @@ columns come from the same run's corner runs of each bench.
      - 43.723
      - 41.447 to 43.124
    * - idd_low_ma
-     - 
+     -
      - 32.182
      - 31.302
      - 33.202
-     - 
+     -
    * - idd_ratio
      - at most 0.8
      - 0.765
      - 0.766
      - 0.759
-     - 
+     -
    * - vstress_max_v
      - at most 3.3 V
      - 2.954
      - 2.896
      - 2.993
-     - 
+     -
    * - s11_high_db
-     - at most -10 dB
+     - at most -10 dB (stretch)
      - -1.269
      - -1.391
      - -1.157
-     - 
+     -
    * - s11_low_db
-     - at most -10 dB
+     - at most -10 dB (stretch)
      - -1.349
      - -1.467
      - -1.246
-     - 
+     -
    * - pae_high_pct
-     - at least 10 %
+     - at least 10 % (stretch)
      - 16.245
      - 12.491
      - 18.930
-     - 
+     -
    * - mu_cm_min_high
-     - at least 1
+     - at least 1 (stretch)
      - 0.927
      - 0.957
      - 0.857
-     - 
+     -
    * - mu_cm_min_low
-     - at least 1
+     - at least 1 (stretch)
      - 0.985
      - 1.015
      - 0.922
-     - 
+     -
+   * - idd_ratio_stretch
+     - at most 0.6 (stretch)
+     - 0.765
+     - 0.766
+     - 0.759
+     -
 
-The compression bench took about 68 s per drive level on the extracted netlist (11 levels per
-corner, two corners at a time on two cores), so one corner took about 12.5 minutes. The largest
-device stress at every corner was VDS of a CG finger in high mode. Small-signal gain in the
-compression bench was 11.0 dB at tt, 9.5 dB at ss_hot and 12.6 dB at ff_cold.
+.. end of results table
+
+The compression bench took about 69 s per drive level on the extracted netlist at tt and
+ss_hot and 80 s at ff_cold (11 levels per corner, two corners at a time on two cores), so one
+corner took 12.5 to 14.7 minutes. The 1 uF coupling of the earlier bench gave the same 69 s at
+tt. The largest device stress at every corner was VDS of a CG finger in high mode. Small-signal
+gain in the compression bench was 11.0 dB at tt, 9.5 dB at ss_hot and 12.6 dB at ff_cold.
+
+The compression bench also runs on the schematic netlist, which the sizing confirmation needs.
+At tt the two netlists compare as follows (schematic: ``signoff sim
+signoff/cascode_driver.toml compression --schematic --corner tt --samples 0`` on commit
+9fb1afd, 32 s; extracted: the sign-off run above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+   * - ocp1db_high_dbm
+     - 15.280
+     - 14.357
+   * - pae_high_pct
+     - 19.354
+     - 16.245
+   * - vstress_max_v
+     - 2.944
+     - 2.954
+   * - gain_small_high_db
+     - 11.762
+     - 11.006
+   * - idd_p1_high_ma
+     - 51.246
+     - 49.566
+
+Extraction costs 0.76 dB of small-signal gain and 0.92 dB of output compression point, and the
+PAE falls by 3.1 points with them. The stress moves by 10 mV.
 
 The margins that matter most after layout are thin at ff_cold: mu_wide_min_high is 1.052 and
 mu_min_high 1.081, and the gain spread is 1.34 dB to 1.36 dB against 1.5 dB.
@@ -256,4 +305,14 @@ Known limits
   and the layout adds gate-node capacitance (about 260 fF per gate node, mostly the C_IN and
   C_F plates over the substrate). The row stands on ``signoff/pending``.
 - S11 (stretch) is near -1 dB to -4 dB because there is no input match in this release.
-- The compression bench gives no figure on the schematic netlist (see ``signoff/pending``).
+- The ngspice logs carry r3_cmc warnings "V(i2,c) voltage is greater than specified by vmax"
+  on R_B. They come from the model's placeholder limit of 9.9e9 V, which only diverging
+  iterates of the first operating-point attempt cross, and no rppd of the driver holds more
+  than 4.5 V to the substrate at any corner up to the 1 dB drive (``doc/rppd_vmax.rst``).
+- The kit's "SG13G2 Process Specification" (Rev. 1.2, section 2.4) heads its HV-NMOS table
+  with VGS at most 3.3 V at 27 C for gate lengths of at least 0.6 um. The legs are drawn at
+  0.45 um, the kit's least length, so the row vstress_max_v is judged against 3.3 V for a
+  shorter device than that table names. This is not resolved in this release.
+- vstress_max_v covers gate-source, gate-drain and drain-source voltages of the MOS devices
+  only. On the schematic at ff_cold the outputs reach 4.46 V against VSS at the 1 dB drive
+  (``doc/rppd_vmax.rst``), which is a drain-to-bulk voltage that no row judges.

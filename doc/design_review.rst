@@ -60,7 +60,9 @@ First review
      - medium
      - Core four-node model with resistive terminations; the full model takes its degree from
        the reactive states and divides out structural origin roots.
-     - not built yet (Routh-Hurwitz screen)
+     - ``tests/test_routh.py`` (leading zeros dropped and reported, an origin root undecided
+       until the caller divides it out, right-half-plane count against numpy); the half-circuit
+       model and its state count are not built yet
    * - 7
      - Magic writes IHP rppd without EXTBlock, resistors need ``bar 0``, a guarded cap_cmim turns
        into cap_rfcmim, and the MIM's top plate must come first.
@@ -115,3 +117,70 @@ Second reading
        4-period windows. Note that the 1 mH bench looked steady (0.01 %), so the choke is the fix
        and the window check only guards it.
      - compression bench (row pae_high_pct) and its tests
+
+Change to the neutralisation and the ranking
+--------------------------------------------
+
+The first driver cross-couples C_N from each output to the other half's gate node, where it
+acts as a negative capacitance (finding 9). The plan now takes C_N from the cascode node (the
+CS drains) of each half, as the crossed capacitors of the gain stage in "Stability and
+Linearity Improvement in a Multi-Mode CMOS Power Amplifier" (section II.B) do, and rejects
+candidates on binding rows only. A reading of that change found five faults. The first driver
+keeps its C_N at the output until the sizing flow chooses the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - The fault "neutralisation capacitors deleted" could be counted as caught by a gain row.
+       The gain row is pending, deleting C_N raises S21 slightly, and the gain spread does not
+       move because both modes lose C_N. The first driver's C_N of about 10 fF carries about
+       0.006 of mu.
+     - high
+     - Only a mu row may catch this fault. The tool reports the fault's change of mu at the
+       frequency of the mu minimum, and the miss is listed where the change falls short.
+     - not built yet (the fault entry and the fault table of the sizing report)
+   * - 14
+     - At the cascode node C_N adds gate capacitance, because that node swings at about -0.85 of
+       the gate. Exact neutralisation puts 1.85 to 2 C_gd on the gate (18 to 26 fF more) and
+       costs 0.05 to 0.07 dB, so a ranking by gain drives C_N to zero and leaves the fault
+       nothing to delete. C_N at the cascode node cannot cancel gate capacitance, so it is no
+       gain attempt.
+     - medium
+     - C_N is set from the neutralisation condition, the CS gate-drain capacitance of a half from
+       the lookup tables, and never from the ranking. A per-leg share must stay above the MIM
+       minimum of 1.30 um2. The gain attempts are lighter loss elements at the mu limit, leg
+       geometry with a stepped bias, and gate wiring that cuts the loss in extraction.
+     - not built yet (C_N from the tables against C_gd from an ngspice operating point; the
+       three recorded attempts)
+   * - 15
+     - Rejecting every candidate that misses "a row other than gain" rejects all of them, since
+       stretch rows are rows too and S11 is near -1.7 dB without inductors.
+     - high
+     - Candidates are rejected on binding rows only. Stretch rows are printed and never reject.
+     - not built yet (a test with a candidate that misses only a stretch row)
+   * - 16
+     - Ranking by gain alone spends every other margin. At about 0.1 dB per percent of current
+       the rule prefers 44.9 mA at ff_cold over 44.0 mA, inside the screen's own error, and
+       corner runs on only the best three can fail together.
+     - medium
+     - idd_high_ma, idd_ratio, gain_spread_db and ocp1db_high_dbm are held with allowances from
+       the measured error between screen and ngspice. Corner runs go down the list until three
+       candidates pass, and a candidate without corner runs is never chosen.
+     - not built yet (tests of the rule at an allowance edge in both orders; the allowance
+       table of the sizing report)
+   * - 17
+     - The mu allowance of 0.11 was measured on a layout with C_N wired from the outputs (about
+       0.01 of mu per fF) and has no ss_hot figure.
+     - medium
+     - The allowance starts at 0.11 and is measured again on the chosen layout at all three
+       corners. Where the extracted mu falls short, it grows by the shortfall and the search
+       runs again. Each C_N is placed beside the gate node that it drives.
+     - not built yet (the chosen design's sign-off run and the allowance line of the sizing
+       report)

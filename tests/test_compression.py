@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartcap import compression, post
+from athwartcap import compression, design, post
 from athwartcap.design import Device
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,11 +66,10 @@ def standin_run(tmp_path_factory):
 def transfer_ohm():
     """Differential load voltage per unit of differential output current."""
     deck = DECK.read_text()
+    assert element_value(deck, "Vblkp") == 0, "the load is no longer coupled through a 0 V source"
     choke = 1j * OMEGA * element_value(deck, "Lfeedp")
-    block = 1 / (1j * OMEGA * element_value(deck, "Cblkp"))
     load = element_value(deck, "Rloadp")
-    node = choke * (block + load) / (choke + block + load)
-    return abs(node * load / (load + block))
+    return abs(choke * load / (choke + load))
 
 
 def fundamental_a(vs):
@@ -132,6 +131,69 @@ def test_stress_on_standin_run(standin_run):
 def test_post_dispatch_fails_on_empty_folder(tmp_path, capsys):
     assert post.main(["compression", str(tmp_path)]) == 1
     assert "level file missing" in capsys.readouterr().err
+
+
+def netlist_part(deck):
+    """The deck less its title, control section and .end."""
+    body = deck.split("\n", 1)[1]
+    match = re.search(r"^\.control\b.*?^\.endc\b", body, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    assert match, "the deck has no complete .control section"
+    return body[:match.start()] + body[match.end():].replace(".end\n", "")
+
+
+def test_deck_runs_klu_and_holds_no_capacitor():
+    # A 1 uF blocking capacitor made KLU stop at the first time steps on the schematic netlist.
+    netlist = netlist_part(DECK.read_text())
+    assert re.search(r"^\.option\s+klu\s*$", netlist, re.MULTILINE | re.IGNORECASE)
+    assert not re.findall(r"^c\w*\s.*$", netlist, re.MULTILINE | re.IGNORECASE)
+
+
+# SCHEMATIC RUN
+KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+SCHEMATIC_LEVELS = [("high", -20), ("high", 0), ("low", 0)]      # levels that stopped with 1 uF
+
+
+def test_levels_run_on_the_schematic(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    assert KIT_INIT.is_file(), f"kit .spiceinit missing: {KIT_INIT}"
+    shutil.copy(KIT_INIT, tmp_path / ".spiceinit")
+    (tmp_path / "driver.spice").write_text(design.subcircuit(design.load()))
+
+    runs = "\n".join(f"""alterparam low = {int(mode == "low")}
+let vs = sqrt(0.2)*10^({drive}/20)
+alterparam vs = $&vs
+reset
+tran 2p 8.16326530612e-9 4.48979591837e-9
+let stop = time[length(time) - 1]
+echo "level {mode} {drive} $&stop"
+destroy all""" for mode, drive in SCHEMATIC_LEVELS)
+    (tmp_path / "run.sp").write_text(f"""* compression levels on the schematic
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3
+.include driver.spice
+{netlist_part(DECK.read_text())}
+.control
+set num_threads=1
+{runs}
+.endc
+.end
+""")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-2000:]
+    assert log.count("Using KLU") == len(SCHEMATIC_LEVELS), log[-2000:]
+    assert not re.search(r"timestep too small|error", log, re.IGNORECASE), log[-2000:]
+
+    stops = {(mode, int(drive)): float(stop) for mode, drive, stop in re.findall(r"^level (\w+) (\S+) (\S+)$", log, re.MULTILINE)}
+    assert list(stops) == SCHEMATIC_LEVELS, log[-2000:]
+    for level, stop in stops.items():
+        assert stop == pytest.approx(8.16326530612e-9, rel=1e-6), f"{level} stopped at {stop} s"
 
 
 def test_deck_connects_pins_as_the_post_expects():

@@ -1,0 +1,158 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from athwartcap import datasheet
+from athwartcap.datasheet import DatasheetError
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "tests" / "fixtures" / "signoff_run"
+
+
+def copy(tmp_path):
+    return Path(shutil.copytree(FIXTURE, tmp_path / "run"))
+
+
+def rows_of(text):
+    """Figure name -> its cells, from the generated list-table."""
+    rows, current = {}, None
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            current = line[7:]
+            rows[current] = []
+        elif line.startswith("     -") and current is not None:
+            rows[current].append(line[7:])
+    return rows
+
+
+# REAL RUN
+
+def test_real_run_against_its_own_table():
+    text = datasheet.table(datasheet.Results(FIXTURE), "25b27cf")
+    rows = rows_of(text)
+    # spec/table.md of the run, read by hand: mu_min_high worst 1.1323 at tt sample 8,
+    # least 1.1323, greatest 1.1353; s21_high_db 10.861 to 10.998; idd_high_ma 41.447 to 43.124
+    assert rows["mu_min_high"][-1] == "1.132 to 1.135"
+    assert rows["s21_high_db"][-1] == "10.861 to 10.998"
+    assert rows["idd_high_ma"][-1] == "41.447 to 43.124"
+    # mu_wide_min_high worst 1.0521 at ff_cold; the corner columns are tt, ss_hot, ff_cold
+    assert rows["mu_wide_min_high"][1:4] == ["1.105", "1.156", "1.052"]
+    assert rows["ocp1db_high_dbm"][0] == "at least 8 dBm"
+    assert rows["s11_high_db"][0] == "at most -10 dB (stretch)"
+    assert rows["s21_low_db"][1:4] == ["9.578", "8.071", "11.177"]
+    assert "at commit 25b27cf (verdict OPEN)" in text
+
+
+def test_replaces_only_the_marked_block(tmp_path):
+    document = f"Title\n=====\n\nbefore\n\n{datasheet.BEGIN}\nstale text\n{datasheet.END}\n\nafter\n"
+    path = tmp_path / "sheet.rst"
+    path.write_text(document)
+    assert datasheet.main(["--run", str(FIXTURE), "--commit", "25b27cf", "--datasheet", str(path)]) == 0
+    written = path.read_text()
+    assert written.startswith("Title\n=====\n\nbefore\n\n" + datasheet.BEGIN)
+    assert written.endswith(datasheet.END + "\n\nafter\n")
+    assert "stale text" not in written
+    assert "1.132 to 1.135" in written
+
+
+def test_committed_datasheet_holds_the_fixture_table():
+    text = datasheet.table(datasheet.Results(FIXTURE), "25b27cf")
+    assert text in (ROOT / "doc" / "cascode_driver.rst").read_text()
+
+
+# SAMPLES IN BOTH ORDERS
+
+@pytest.mark.parametrize("first, second", [(1.1, 1.3), (1.3, 1.1)])
+def test_sample_range_in_both_orders(tmp_path, first, second):
+    run = copy(tmp_path)
+    for index, value in ((1, first), (2, second)):
+        log = run / "spec" / "sparam" / f"tt_sample_{index}" / "post.log"
+        log.write_text(log.read_text().replace(
+            next(line for line in log.read_text().splitlines() if line.startswith("mu_min_high =")),
+            f"mu_min_high = {value}"))
+        values = run / "spec" / "values.csv"
+        lines = values.read_text().splitlines()
+        lines = [f"mu_min_high,tt sample {index},{value},,layout"
+                 if line.startswith(f"mu_min_high,tt sample {index},") else line for line in lines]
+        values.write_text("\n".join(lines) + "\n")
+    rows = rows_of(datasheet.table(datasheet.Results(run), "x"))
+    assert rows["mu_min_high"][-1] == "1.100 to 1.300"
+
+
+# BAD INPUT
+
+def test_missing_report_fails(tmp_path):
+    run = copy(tmp_path)
+    (run / "report.json").unlink()
+    with pytest.raises(DatasheetError, match="missing report"):
+        datasheet.Results(run)
+
+
+def test_garbled_report_fails(tmp_path):
+    run = copy(tmp_path)
+    (run / "report.json").write_text('{"verdict": "OPEN", "checks": ')
+    with pytest.raises(DatasheetError, match="not JSON"):
+        datasheet.Results(run)
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(DatasheetError, match="no spec check"):
+        datasheet.Results(run)
+
+
+def test_row_missing_from_the_report_fails(tmp_path):
+    run = copy(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text("".join(line + "\n" for line in values.read_text().splitlines()
+                              if not line.startswith("vstress_max_v,")))
+    with pytest.raises(DatasheetError, match="row vstress_max_v is missing"):
+        datasheet.table(datasheet.Results(run), "x")
+
+
+def test_missing_corner_fails(tmp_path):
+    run = copy(tmp_path)
+    shutil.rmtree(run / "spec" / "compression" / "ss_hot")
+    with pytest.raises(DatasheetError, match="missing run folder .*compression/ss_hot"):
+        datasheet.table(datasheet.Results(run), "x")
+
+
+def test_figure_missing_from_a_log_fails(tmp_path):
+    run = copy(tmp_path)
+    log = run / "spec" / "supply" / "ff_cold" / "run.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines()
+                           if not line.startswith("idd_low_ma")))
+    with pytest.raises(DatasheetError, match="supply at ff_cold printed no idd_low_ma"):
+        datasheet.table(datasheet.Results(run), "x")
+
+
+def test_log_and_values_disagreeing_fails(tmp_path):
+    run = copy(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("ocp1db_high_dbm,ss_hot,12.943705", "ocp1db_high_dbm,ss_hot,12.9"))
+    with pytest.raises(DatasheetError, match="ocp1db_high_dbm at ss_hot"):
+        datasheet.table(datasheet.Results(run), "x")
+
+
+@pytest.mark.parametrize("text, phrase", [("row,where\n", "does not start"),
+                                          ("row,where,value,unit,netlist\nmu_min_high,tt,abc,,layout\n", "not a number"),
+                                          ("row,where,value,unit,netlist\nmu_min_high,tt\n", "fields")])
+def test_garbled_values_fail(tmp_path, text, phrase):
+    run = copy(tmp_path)
+    (run / "spec" / "values.csv").write_text(text)
+    with pytest.raises(DatasheetError, match=phrase):
+        datasheet.Results(run)
+
+
+def test_garbled_figure_in_a_log_fails(tmp_path):
+    run = copy(tmp_path)
+    log = run / "spec" / "sparam" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("s21_high_db = ", "s21_high_db = x"))
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.table(datasheet.Results(run), "x")
+
+
+def test_datasheet_without_markers_fails(tmp_path, capsys):
+    path = tmp_path / "sheet.rst"
+    path.write_text("no block here\n")
+    assert datasheet.main(["--run", str(FIXTURE), "--commit", "x", "--datasheet", str(path)]) == 1
+    assert "no block" in capsys.readouterr().err
