@@ -1,0 +1,85 @@
+import os
+import shutil
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "cascode_driver.limits.toml"
+KEYS = ("name", "process", "vdd", "temp", "res", "cap")
+
+
+class CornerError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+
+    def header(self):
+        """Model sections and temperature of this corner, as deck lines."""
+        return [f".lib cornerMOShv.lib mos_{self.process}",
+                f".lib cornerRES.lib res_{self.res}",
+                f".lib cornerCAP.lib cap_{self.cap}",
+                f".temp {self.temp:g}"]
+
+
+def read(path=LIMITS):
+    """Every corner of the locked limits file, in its order."""
+    path = Path(path)
+    try:
+        limits = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CornerError(f"missing limits file {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}") from None
+    entries = limits.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise CornerError(f"{path} holds no corners")
+    corners = []
+    for entry in entries:
+        missing = [key for key in KEYS if key not in entry]
+        if missing:
+            raise CornerError(f"{path}: corner {entry.get('name', '?')} lacks {', '.join(missing)}")
+        try:
+            corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]),
+                                  float(entry["temp"]), str(entry["res"]), str(entry["cap"])))
+        except (TypeError, ValueError) as error:
+            raise CornerError(f"{path}: corner {entry['name']}: {error}") from None
+    return corners
+
+
+def find(name, path=LIMITS):
+    for corner in read(path):
+        if corner.name == name:
+            return corner
+    raise CornerError(f"{path} has no corner {name}")
+
+
+def kit_folder():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (root / ".spiceinit").is_file():
+        raise CornerError(f"kit ngspice set-up missing: {root / '.spiceinit'}")
+    return root
+
+
+def prepare(folder):
+    """A run folder with the kit's .spiceinit, which loads the OSDI models and the model path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
+    return folder
+
+
+def environment():
+    env = dict(os.environ)
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["PDK"] = "ihp-sg13g2"
+    env["OMP_NUM_THREADS"] = "1"
+    return env

@@ -1,0 +1,35 @@
+import pytest
+
+from athwartcap import corners
+
+
+def test_locked_corners():
+    found = {corner.name: corner for corner in corners.read()}
+    assert list(found) == ["tt", "ss_hot", "ff_cold"]
+    assert found["ss_hot"].header() == [".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_bcs",
+                                        ".lib cornerCAP.lib cap_wcs", ".temp 85"]
+    assert found["ff_cold"].temp == -40 and found["ff_cold"].res == "wcs"
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(corners.CornerError, match="missing limits file"):
+        corners.read(tmp_path / "none.toml")
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(corners.CornerError):
+        corners.read(path)
+
+
+def test_corner_without_temperature(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 3.3\nres = 'typ'\ncap = 'typ'\n")
+    with pytest.raises(corners.CornerError, match="lacks temp"):
+        corners.read(path)
+
+
+def test_unknown_corner():
+    with pytest.raises(corners.CornerError, match="no corner nokit"):
+        corners.find("nokit")
