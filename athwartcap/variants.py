@@ -1,0 +1,481 @@
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+import numpy as np
+
+from athwartcap import design as design_module
+from athwartcap import post, stability
+from athwartcap.design import HALVES, Device, other, um
+
+ROOT = design_module.ROOT
+MAIN_CONFIG = Path("signoff/cascode_driver.toml")
+MAIN_NETLIST = Path("build/cascode_driver.spice")
+LIMITS = "signoff/cascode_driver.limits.toml"
+VARIANT_FOLDER = Path("build/variants")
+TABLE = Path("tests/cases/second_simulation.csv")
+TIMES = Path("tests/cases/second_simulation_times.csv")
+
+VARIANTS = ("first", "rf_open", "cn_cascode", "cn_off")
+CORNERS = ("tt", "ss_hot", "ff_cold")
+MODES = post.MODES
+BENCH = "sparam"
+DEFAULT_CN_SIDE_UM = 3.3
+
+TEXT_COLUMNS = ("variant", "corner", "mode", "cn_place")
+NUMBER_COLUMNS = ("s21_db", "mu_min", "mu_min_ghz", "mu_wide_min", "mu_wide_ghz",
+                  "cn_count", "cn_w_um", "cn_l_um")
+COLUMNS = ("variant", "corner", "mode", "s21_db", "mu_min", "mu_min_ghz", "mu_wide_min", "mu_wide_ghz",
+           "cn_place", "cn_count", "cn_w_um", "cn_l_um")
+TIME_COLUMNS = ("config", "corner", "wall_s")
+CN_PLACES = ("output", "cascode", "none")
+
+
+class VariantError(Exception):
+    pass
+
+
+# VARIANT NETLISTS
+
+@dataclass(frozen=True)
+class Neutralisation:
+    place: str              # output, cascode or none
+    count: int              # capacitors a half
+    w_um: float
+    l_um: float
+
+
+def checked_name(name):
+    if name not in VARIANTS:
+        raise VariantError(f"unknown variant '{name}'; the variants are {', '.join(VARIANTS)}")
+    return name
+
+
+def checked_size(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise VariantError(f"{what} must be a positive number of um, got {value!r}")
+    return float(value)
+
+
+def legs(devices, half):
+    """Cascode nodes of one half, leg by leg, read from the drains of its CS devices."""
+    pattern = re.compile(rf"XMCS{half}(\d+)$")
+    found = sorted((int(match.group(1)), device.nets[0]) for device in devices
+                   if (match := pattern.match(device.name)))
+    if not found:
+        raise VariantError(f"the design has no CS devices XMCS{half}1 ... in half {half}")
+    return [node for _, node in found]
+
+
+def variant_devices(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
+    """Devices of a variant, from design.devices() of the same design."""
+    checked_name(name)
+    devices = design_module.devices(design)
+    if name == "first":
+        return devices
+
+    if name == "rf_open":
+        drop = {f"XRF{half}" for half in HALVES}
+        return [device for device in devices if device.name not in drop]
+
+    if name == "cn_off":
+        drop = {f"XCN{half}" for half in HALVES}
+        return [device for device in devices if device.name not in drop]
+
+    # cn_cascode puts one MIM a leg where the output C_N stood
+    width = um(checked_size(cn_w_um, "per-leg C_N width"))
+    length = um(checked_size(cn_l_um, "per-leg C_N length"))
+    output = {f"XCN{half}": half for half in HALVES}
+    result = []
+    for device in devices:
+        if device.name not in output:
+            result.append(device)
+            continue
+        half = output[device.name]
+        for index, cascode in enumerate(legs(devices, half), start=1):
+            result.append(Device(f"XCN{half}{index}", "cap_cmim", (cascode, f"G{other(half)}"),
+                                 {"w": width, "l": length}))
+    return result
+
+
+def neutralisation(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
+    checked_name(name)
+    if name == "cn_off":
+        return Neutralisation("none", 0, 0.0, 0.0)
+    if name == "cn_cascode":
+        count = len(legs(design_module.devices(design), HALVES[0]))
+        return Neutralisation("cascode", count, checked_size(cn_w_um, "per-leg C_N width"),
+                              checked_size(cn_l_um, "per-leg C_N length"))
+    size = design["capacitors"]["c_n"]
+    return Neutralisation("output", 1, float(size["w_um"]), float(size["l_um"]))
+
+
+def netlist(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
+    devices = variant_devices(name, design, cn_w_um, cn_l_um)
+    lines = [f"* {design['cell']}, study variant {name}, written by athwartcap.variants",
+             f".subckt {design['cell']} {' '.join(design['ports'])}"]
+    lines += [device.spice() for device in devices]
+    lines.append(f".ends {design['cell']}")
+    return "\n".join(lines) + "\n"
+
+
+# SIGN-OFF CONFIGURATIONS
+
+def config_name(name):
+    return f"cascode_driver-{checked_name(name)}"
+
+
+def config_text(name, main_config=MAIN_CONFIG):
+    """The main configuration with its own name and the variant netlist as its schematic."""
+    path = ROOT / main_config
+    if not path.is_file():
+        raise VariantError(f"main configuration missing: {path}")
+    text = path.read_text()
+    main = tomllib.loads(text)
+    if main.get("include") != LIMITS:
+        raise VariantError(f"{main_config} does not include {LIMITS}")
+    if "name" in main:
+        raise VariantError(f"{main_config} names itself, so the variant name cannot be added")
+
+    schematic = f"{(VARIANT_FOLDER / checked_name(name)).as_posix()}/{{cell}}.spice"
+    lines = text.splitlines()
+    hits = [index for index, line in enumerate(lines) if re.match(r"schematic\s*=", line)]
+    if len(hits) != 1:
+        raise VariantError(f"{main_config} holds {len(hits)} schematic lines, expected one")
+    lines[hits[0]] = f'schematic = "{schematic}"'
+    top = next(index for index, line in enumerate(lines) if line.startswith("include"))
+    lines.insert(top + 1, f'name = "{config_name(name)}"')
+    result = "\n".join(lines) + "\n"
+
+    parsed = tomllib.loads(result)
+    if (parsed["library"]["schematic"] != schematic or parsed["bench"] != main["bench"]
+            or parsed["include"] != LIMITS):
+        raise VariantError(f"the configuration of {name} lost a bench, the include or its schematic")
+    return result
+
+
+def write_variant(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM, root=ROOT):
+    """Netlist and configuration of one variant; returns the configuration, relative to the root."""
+    folder = root / VARIANT_FOLDER / checked_name(name)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{design['cell']}.spice").write_text(netlist(name, design, cn_w_um, cn_l_um))
+    config = folder / f"{design['cell']}.toml"
+    config.write_text(config_text(name))
+    return config.relative_to(root)
+
+
+# SIGNOFF SIM
+
+@dataclass
+class Run:
+    config: str
+    corner: str
+    printed: dict           # name -> the printed word
+    folder: Path
+    seconds: float
+
+
+def parse_printed(stdout, corner, bench=BENCH):
+    """Figures of the summary line of signoff sim, as printed, and its run folder."""
+    prefix = f"{bench} {corner}: "
+    lines = [line for line in stdout.splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        raise VariantError(f"signoff sim printed {len(lines)} lines starting '{prefix}', expected one")
+    printed = {}
+    for item in lines[0][len(prefix):].split(", "):
+        name, equals, word = item.partition("=")
+        if not equals or not name or not word:
+            raise VariantError(f"unparsed item '{item}' in the line '{lines[0]}'")
+        number(word, f"printed figure {name}")
+        printed[name] = word
+
+    folders = re.findall(r"runs in (\S+)$", stdout, re.MULTILINE)
+    if len(folders) != 1:
+        raise VariantError(f"signoff sim named {len(folders)} run folders, expected one")
+    return printed, Path(folders[0]) / bench / corner
+
+
+def simulate(config, corner, root=ROOT):
+    command = ["signoff", "sim", str(config), BENCH, "--schematic", "--corner", corner, "--samples", "0"]
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    try:
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True, env=environment)
+    except FileNotFoundError as error:
+        raise VariantError(f"cannot start signoff: {error}") from error
+    seconds = time.monotonic() - start
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-5:])
+        raise VariantError(f"{' '.join(command)} exited {result.returncode}:\n{tail}")
+    printed, folder = parse_printed(result.stdout, corner)
+    folder = root / folder
+    if not folder.is_dir():
+        raise VariantError(f"run folder {folder} is missing after {' '.join(command)}")
+    return Run(str(config), corner, printed, folder, seconds)
+
+
+# FIGURES OF A RUN
+
+def differential_mu(s):
+    try:
+        return stability.mu(stability.mixed_mode(s)[0])
+    except stability.StabilityError as error:
+        raise VariantError(str(error)) from error
+
+
+def mu_minima(frequency, mu):
+    """(least mu, its Hz) over 0.1 to 10 GHz and over 100 kHz to 10 GHz, edges included."""
+    frequency = np.asarray(frequency, float)
+    mu = np.asarray(mu, float)
+    if not (frequency[0] <= post.SWEEP_START_HZ * (1 + post.EDGE_TOLERANCE)
+            and frequency[-1] >= post.SWEEP_STOP_HZ * (1 - post.EDGE_TOLERANCE)):
+        raise VariantError(f"the sweep spans {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, "
+                           f"expected {post.SWEEP_START_HZ:g} to {post.SWEEP_STOP_HZ:g} Hz")
+    try:
+        narrow = post.band_minimum(frequency, mu, post.BAND_START_HZ, post.SWEEP_STOP_HZ)
+        wide = post.band_minimum(frequency, mu, post.SWEEP_START_HZ, post.SWEEP_STOP_HZ)
+    except post.PostError as error:
+        raise VariantError(str(error)) from error
+    return narrow, wide
+
+
+def differential_s21_db(s):
+    try:
+        sdd = stability.mixed_mode(s)[0]
+    except stability.StabilityError as error:
+        raise VariantError(str(error)) from error
+    if len(sdd) != 1 or sdd[0, 1, 0] == 0:
+        raise VariantError("expected one point with a differential S21 other than zero")
+    return post.db(sdd[0, 1, 0])
+
+
+def agrees(value, word):
+    """True where value rounds to the printed word in its last printed digit."""
+    unit = 10.0 ** Decimal(word).as_tuple().exponent
+    return abs(value - float(word)) <= 0.5 * unit * (1 + 1e-9)
+
+
+def run_figures(run):
+    """Rows of one run, a mode each, checked against what signoff sim printed."""
+    rows = []
+    for mode in MODES:
+        try:
+            frequency, s = post.read_wrdata(run.folder / f"sweep_{mode}.txt")
+            point_frequency, point = post.read_wrdata(run.folder / f"point_{mode}.txt")
+        except post.PostError as error:
+            raise VariantError(str(error)) from error
+        if len(point_frequency) != 1 or point_frequency[0] != post.POINT_HZ:
+            raise VariantError(f"{run.folder}/point_{mode}.txt is not the single point {post.POINT_HZ:g} Hz")
+        (mu_min, mu_min_hz), (mu_wide, mu_wide_hz) = mu_minima(frequency, differential_mu(s))
+        row = {"mode": mode, "s21_db": differential_s21_db(point),
+               "mu_min": mu_min, "mu_min_ghz": mu_min_hz / 1e9,
+               "mu_wide_min": mu_wide, "mu_wide_ghz": mu_wide_hz / 1e9}
+
+        printed = {"s21_db": f"s21_{mode}_db", "mu_min": f"mu_min_{mode}", "mu_min_ghz": f"mu_min_{mode}_ghz",
+                   "mu_wide_min": f"mu_wide_min_{mode}", "mu_wide_ghz": f"mu_wide_min_{mode}_ghz"}
+        for column, name in printed.items():
+            if name not in run.printed:
+                raise VariantError(f"signoff sim of {run.config} at {run.corner} printed no {name}")
+            if not agrees(row[column], run.printed[name]):
+                raise VariantError(f"{run.config} at {run.corner}: {name} is {row[column]:.8g} from the "
+                                   f"sweep files but {run.printed[name]} as printed")
+        rows.append(row)
+    return rows
+
+
+# RESULT TABLES
+
+def number(word, what):
+    try:
+        value = float(Decimal(word.strip()))
+    except (InvalidOperation, ValueError, AttributeError):
+        raise VariantError(f"{what} is not a number: {word!r}") from None
+    if not math.isfinite(value):
+        raise VariantError(f"{what} is not finite: {word!r}")
+    return value
+
+
+def format_row(row):
+    return {column: (f"{row[column]:.8g}" if column in NUMBER_COLUMNS else row[column]) for column in COLUMNS}
+
+
+def write_table(path, rows, columns, comments):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        for comment in comments:
+            handle.write(f"# {comment}\n")
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def read_table(path, text_columns=TEXT_COLUMNS, number_columns=NUMBER_COLUMNS):
+    """Rows of a result table, numbers as floats; leading # lines are comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise VariantError(f"missing table {path}")
+    lines = path.read_text().splitlines()
+    start = 0
+    while start < len(lines) and lines[start].startswith("#"):
+        start += 1
+    reader = csv.DictReader(lines[start:])
+    if reader.fieldnames is None:
+        raise VariantError(f"{path} has no column names")
+    missing = [column for column in (*text_columns, *number_columns) if column not in reader.fieldnames]
+    if missing:
+        raise VariantError(f"{path} has no column {', '.join(missing)}")
+    rows = []
+    for line, record in enumerate(reader, start=start + 2):
+        if None in record or None in record.values():
+            raise VariantError(f"{path} line {line} does not hold {len(reader.fieldnames)} fields")
+        row = {column: record[column] for column in text_columns}
+        for column in number_columns:
+            row[column] = number(record[column], f"{path} line {line} column {column}")
+        rows.append(row)
+    if not rows:
+        raise VariantError(f"{path} holds no rows")
+    return rows
+
+
+def read_results(path=ROOT / TABLE):
+    rows = read_table(path)
+    for row in rows:
+        for column, allowed in (("variant", VARIANTS), ("corner", CORNERS), ("mode", MODES),
+                                ("cn_place", CN_PLACES)):
+            if row[column] not in allowed:
+                raise VariantError(f"{path}: {column} '{row[column]}' is not one of {', '.join(allowed)}")
+    return rows
+
+
+def read_times(path=ROOT / TIMES):
+    return read_table(path, ("config", "corner"), ("wall_s",))
+
+
+def commit(root=ROOT, outputs=()):
+    """HEAD, with a note when tracked files other than the outputs differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise VariantError(f"cannot read the git commit: {error}") from error
+    changed = [line[3:] for line in status.stdout.splitlines() if line[3:] not in {str(path) for path in outputs}]
+    note = f" with uncommitted changes to {', '.join(changed)}" if changed else ""
+    return head.stdout.strip() + note
+
+
+# SECOND SIMULATION
+
+def compare_first(first, reference):
+    """Differences between the first variant and the xschem netlist at one corner, as text lines."""
+    lines = []
+    for name in sorted(set(first.printed) | set(reference.printed)):
+        mine, theirs = first.printed.get(name), reference.printed.get(name)
+        if mine != theirs:
+            lines.append(f"{first.corner} {name}: first {mine}, xschem netlist {theirs}")
+    return lines
+
+
+def compare_rows(first, reference):
+    """(row, text) for every figure of the sweep files that differs at 8 digits."""
+    differences = []
+    for mine, theirs in zip(first, reference, strict=True):
+        for column, value in mine.items():
+            if column != "mode" and f"{value:.8g}" != f"{theirs[column]:.8g}":
+                differences.append((mine, f"{column} first {value:.8g}, xschem netlist {theirs[column]:.8g}"))
+    return differences
+
+
+def second_simulation(cn_w_um, cn_l_um, variants=VARIANTS, corners=CORNERS, root=ROOT, log=print):
+    """Rows of the result table and of the times table, after every run."""
+    design = design_module.load()
+    if not (root / MAIN_NETLIST).is_file():
+        raise VariantError(f"{MAIN_NETLIST} is missing; make netlist writes it")
+    configs = {name: write_variant(name, design, cn_w_um, cn_l_um, root) for name in variants}
+
+    rows, times, differences = [], [], []
+    for corner in corners:
+        reference = None
+        if "first" in variants:
+            reference = simulate(MAIN_CONFIG, corner, root)
+            times.append({"config": str(MAIN_CONFIG), "corner": corner, "wall_s": f"{reference.seconds:.2f}"})
+            log(f"{MAIN_CONFIG} {corner}: {reference.seconds:.2f} s")
+            reference_rows = run_figures(reference)
+        for name in variants:
+            run = simulate(configs[name], corner, root)
+            times.append({"config": str(configs[name]), "corner": corner, "wall_s": f"{run.seconds:.2f}"})
+            log(f"{configs[name]} {corner}: {run.seconds:.2f} s")
+            size = neutralisation(name, design, cn_w_um, cn_l_um)
+            figures = run_figures(run)
+            for row in figures:
+                rows.append(format_row({"variant": name, "corner": corner, **row, "cn_place": size.place,
+                                        "cn_count": size.count, "cn_w_um": size.w_um, "cn_l_um": size.l_um}))
+            if name == "first":
+                differences += compare_first(run, reference)
+                differences += [f"{corner} {mode['mode']}: {line}" for mode, line in
+                                compare_rows(figures, reference_rows)]
+    return rows, times, differences
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python3 -m athwartcap.variants",
+                                     description="Variant netlists of cascode_driver and their sparam runs.")
+    parser.add_argument("--write", metavar="CSV", type=Path,
+                        help="run signoff sim for every variant and corner and write the figures here")
+    parser.add_argument("--times", metavar="CSV", type=Path, default=TIMES,
+                        help=f"wall time of every run (default {TIMES})")
+    parser.add_argument("--cn-side-um", type=float, default=DEFAULT_CN_SIDE_UM,
+                        help="side of the square per-leg C_N of cn_cascode")
+    parser.add_argument("--cn-w-um", type=float, help="per-leg C_N width, in place of the side")
+    parser.add_argument("--cn-l-um", type=float, help="per-leg C_N length, in place of the side")
+    parser.add_argument("--variant", action="append", choices=VARIANTS, help="only these variants")
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="only these corners")
+    options = parser.parse_args(argv)
+    cn_w_um = options.cn_side_um if options.cn_w_um is None else options.cn_w_um
+    cn_l_um = options.cn_side_um if options.cn_l_um is None else options.cn_l_um
+    variants = tuple(options.variant or VARIANTS)
+    corners = tuple(options.corner or CORNERS)
+
+    try:
+        if options.write is None:
+            design = design_module.load()
+            for name in variants:
+                print(write_variant(name, design, cn_w_um, cn_l_um))
+            return 0
+        rows, times, differences = second_simulation(cn_w_um, cn_l_um, variants, corners)
+        source = commit(ROOT, (options.write, options.times))
+    except (VariantError, design_module.DesignError) as error:
+        print(f"variants: error: {error}", file=sys.stderr)
+        return 1
+
+    command = " ".join(["python3 -m athwartcap.variants", *argv])
+    comments = [f"Generated by {command} on commit {source}, do not edit.",
+                "signoff sim CONFIG sparam --schematic --corner CORNER --samples 0 on each variant netlist."]
+    write_table(options.write, rows, COLUMNS, comments)
+    write_table(options.times, times, TIME_COLUMNS,
+                [f"Generated by {command} on commit {source}, do not edit.",
+                 "Wall seconds of each signoff sim run, one ngspice thread."])
+    print(f"wrote {options.write} and {options.times}")
+    if differences:
+        print("variants: error: the first variant and the xschem netlist disagree:", file=sys.stderr)
+        for line in differences:
+            print(f"  {line}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
