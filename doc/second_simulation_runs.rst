@@ -1,0 +1,59 @@
+Second simulation runs
+======================
+
+The analytic half-circuit model of the driver is checked against ngspice on the first driver and
+on three study variants of it. ``athwartcap.variants`` builds every variant from the device list
+of ``athwartcap.design``, so the variants differ from the first driver only where stated below.
+The variant netlists are study netlists. The block's own netlist stays the one that xschem
+writes.
+
+Variants
+--------
+
+============  ==============================================================================
+Variant       Change from the first driver
+============  ==============================================================================
+first         none
+rf_open       R_F removed in both halves; C_F stays from F to G
+cn_cascode    C_N removed from the output; one cap_cmim a leg from X{half}{k} to G{other}
+cn_off        C_N removed, nothing in its place
+============  ==============================================================================
+
+The per-leg MIM of cn_cascode is given as width and length (``--cn-w-um``, ``--cn-l-um``) or as
+the side of a square (``--cn-side-um``, 3.3 um by default). Every leg carries one, the group B
+leg included.
+
+Runs
+----
+
+Each variant gets a netlist and a sign-off configuration in ``build/variants/NAME/``. The
+configuration is the main one with two lines changed: its name is ``cascode_driver-NAME``, so
+its runs land in ``build/signoff/cascode_driver-NAME.sim.sparam/``, and its schematic is the
+variant netlist. It includes the locked limits file unchanged. Only
+``signoff sim ... --schematic`` is meaningful on it, because the layout entry still names the
+first driver's layout.
+
+The table is written by::
+
+    python3 -m athwartcap.variants --write tests/cases/second_simulation.csv --cn-side-um 3.3
+
+For every corner it runs the sparam bench on the main configuration and on each variant, one
+ngspice thread a run. Without ``--write`` it only writes the netlists and configurations.
+
+- S21 is the differential S21 at 2.45 GHz of the bench's point run.
+- The mu minima are taken from the sweep files on the bench's grid (50 points a decade), over
+  0.1 to 10 GHz and over 100 kHz to 10 GHz, both edges included. Every figure must agree with
+  what ``signoff sim`` printed to its last printed digit, or the run fails.
+- The first variant must give exactly the printed figures of the xschem netlist and the same
+  sweep figures to 8 digits at every corner, or the command exits with an error after writing
+  the tables.
+
+The wall time of every ``signoff sim`` run goes to ``tests/cases/second_simulation_times.csv``.
+
+Caveats
+-------
+
+- The frequency of a minimum is a grid point, so it is known to about 2.3 % either side.
+- Where mu still falls below 0.1 GHz (cn_off at every corner in the committed table), the band
+  minimum sits on the band edge. Its frequency is then the edge and not a resonance.
+- The per-leg MIM size is not checked against the kit's smallest cap_cmim.
