@@ -6,9 +6,12 @@ STABLE = "stable"
 UNSTABLE = "unstable"
 UNDECIDED = "undecided"
 
-# A first-column entry this small against the largest entry of the two rows
-# above it is taken as zero. Rounding leaves residues near 1e-16 where the
-# exact entry is zero, and roots 1e-6 off the axis still give entries near 1e-6.
+# A first-column entry this small against the larger of the two products it is
+# the difference of is taken as zero. Rounding leaves residues near 1e-16 where
+# the exact entry is zero, and roots 1e-6 off the axis still give entries near
+# 1e-6. The test is against the products and not against the rows, because the
+# rows of a stiff polynomial (roots from kilohertz to tens of gigahertz) hold
+# entries many decades apart without any cancellation.
 ZERO_TOLERANCE = 1e-10
 
 
@@ -87,15 +90,17 @@ def routh(coefficients):
     upper[:len(descending[0::2])] = descending[0::2]
     lower[:len(descending[1::2])] = descending[1::2]
     column = [float(upper[0])]
+    scale = abs(lower[0])       # a coefficient is zero only when it is exactly zero
     for _ in range(degree):
-        scale = max(np.abs(upper).max(), np.abs(lower).max())
         if abs(lower[0]) <= ZERO_TOLERANCE * scale:
             column.append(float(lower[0]))
             return RouthResult(UNDECIDED, degree, None, column, dropped,
                                reason=f"zero in the first column at row {len(column) - 1}")
         column.append(float(lower[0]))
+        left, right = lower[0] * upper[1:], upper[0] * lower[1:]
         following = np.zeros(width + 1)
-        following[:-1] = (lower[0] * upper[1:] - upper[0] * lower[1:]) / lower[0]
+        following[:-1] = (left - right) / lower[0]
+        scale = max(abs(left[0]), abs(right[0])) / abs(lower[0])
         upper, lower = lower, following
 
     changes = int(np.sum(np.diff(np.sign(column)) != 0))

@@ -1,0 +1,376 @@
+import functools
+from dataclasses import dataclass
+
+import numpy as np
+import sympy as sp
+
+from athwartcap import operating, passives, routh, stability, tables
+from athwartcap.nodal import GROUND, Network, characteristic, s
+
+MODES = ("high", "low")
+KINDS = ("dm", "cm")
+LEVELS = ("core", "full")
+PLACEMENTS = ("output", "cascode")
+PORT_OHM = 50.0
+SWEEP_START_HZ = 100e3
+SWEEP_STOP_HZ = 10e9
+SWEEP_POINTS = 251
+GAIN_HZ = 2.45e9
+BAND_START_HZ = 0.1e9
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ELEMENT SYMBOLS
+# Conductances and capacitances of one half. The transistor groups are cs_a, cg_a, cs_b, cg_b
+# (all legs of a group in parallel). The replica group holds the step device when it is on,
+# whose source sits on the step switch, taken here as ground.
+DEVICE_FIELDS = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cm", "gg")
+GROUPS = ("cs_a", "cg_a", "cs_b", "cg_b", "replica")
+PASSIVES = ("g_port", "c_in", "g_b", "c_rb", "c_ac", "g_bb", "c_rbb", "g_sw", "c_sw",
+            "g_f", "c_f", "c_rf", "c_n", "c_na", "c_nb", "g_sh", "c_rsh", "l_feed", "c_block",
+            "g_vca", "c_vca")
+
+
+def symbol(name):
+    return sp.Symbol(name, positive=True)
+
+
+def device(group):
+    return {field: symbol(f"{field}_{group}") for field in DEVICE_FIELDS}
+
+
+P = {name: symbol(name) for name in PASSIVES}
+
+
+@dataclass(frozen=True)
+class Structure:
+    kind: str = "dm"
+    level: str = "full"
+    mode: str = "high"
+    placement: str = "output"
+    feedback: bool = True       # False: R_F open, C_F left hanging from the gate
+
+    def check(self):
+        for value, allowed in ((self.kind, KINDS), (self.level, LEVELS), (self.mode, MODES),
+                               (self.placement, PLACEMENTS)):
+            if value not in allowed:
+                raise ModelError(f"{value} is not one of {', '.join(allowed)}")
+
+
+def _mos(network, group, drain, gate, source, gate_resistance=True):
+    """A transistor group with bulk at ground. Its gate resistance sits between gate and an
+    internal node, which carries the gate capacitances."""
+    d = device(group)
+    inner = gate
+    if gate_resistance:
+        inner = f"{group}_gate"
+        network.conductance(gate, inner, d["gg"])
+    if inner != GROUND:
+        network.transconductance(drain, source, inner, source, d["gm"])
+        if inner != drain:
+            network.transcapacitance(drain, source, inner, source, -d["cm"])
+        network.capacitor(inner, GROUND, d["cgb"])
+        if inner != source:
+            network.capacitor(inner, source, d["cgs"])
+        if inner != drain:
+            network.capacitor(inner, drain, d["cgd"])
+    else:
+        network.transconductance(drain, source, GROUND, source, d["gm"])
+        network.capacitor(drain, GROUND, d["cgd"])
+    if source != GROUND:
+        network.transconductance(drain, source, GROUND, source, d["gmb"])
+        network.capacitor(source, GROUND, d["csb"] + (d["cgs"] if inner == GROUND else 0))
+    network.conductance(drain, source, d["gds"])
+    network.capacitor(drain, GROUND, d["cdb"])
+
+
+def build(structure):
+    """The half circuit as a nodal network, with ports at nodes "in" and "out"."""
+    structure.check()
+    dm = structure.kind == "dm"
+    full = structure.level == "full"
+
+    nodes = ["gate", "cascode_a", "out", "feedback"]
+    if full:
+        nodes = ["in", "gate", "cs_a_gate", "cg_a_gate", "gate_b", "cs_b_gate", "cg_b_gate",
+                 "cascode_a", "cascode_b", "out", "feedback", "port_out"]
+        if not dm:
+            nodes += ["ibias", "vca"]
+    network = Network(nodes)
+
+    # ROUTINGS OF SHARED NODES
+    # In the differential half circuit IBIAS and VCA are virtual grounds.
+    bias = GROUND if dm else "ibias"
+    vca = GROUND if dm else "vca"
+
+    # CORE: GATE, CASCODE NODE, OUTPUT, FEEDBACK NODE
+    if not full:
+        network.conductance("gate", GROUND, P["g_port"])
+        network.conductance("out", GROUND, P["g_port"])
+        d = device("cs_a")
+        network.transconductance("cascode_a", GROUND, "gate", GROUND, d["gm"])
+        network.transcapacitance("cascode_a", GROUND, "gate", GROUND, -d["cm"])
+        network.conductance("cascode_a", GROUND, d["gds"])
+        network.capacitor("gate", GROUND, d["cgs"] + d["cgb"])
+        network.capacitor("gate", "cascode_a", d["cgd"])
+        network.capacitor("cascode_a", GROUND, d["cdb"])
+        c = device("cg_a")
+        network.transconductance("out", "cascode_a", GROUND, "cascode_a", c["gm"] + c["gmb"])
+        network.conductance("out", "cascode_a", c["gds"])
+        network.capacitor("cascode_a", GROUND, c["cgs"] + c["csb"])
+        network.capacitor("out", GROUND, c["cgd"] + c["cdb"])
+        if structure.feedback:
+            network.conductance("out", "feedback", P["g_f"])
+        network.capacitor("feedback", "gate", P["c_f"])
+        return network
+
+    # INPUT AND BIAS
+    network.conductance("in", GROUND, P["g_port"])
+    network.capacitor("in", "gate", P["c_in"])
+    network.conductance("gate", bias, P["g_b"])
+    network.capacitor("gate", GROUND, P["c_rb"])
+
+    # GROUP B GATE
+    network.capacitor("gate", "gate_b", P["c_ac"])
+    network.conductance("gate_b", bias, P["g_bb"])
+    network.capacitor("gate_b", GROUND, P["c_rbb"] + P["c_sw"])
+    network.conductance("gate_b", GROUND, P["g_sw"])
+
+    # LEGS
+    _mos(network, "cs_a", "cascode_a", "gate", GROUND)
+    _mos(network, "cs_b", "cascode_b", "gate_b", GROUND)
+    for group, cascode in (("cg_a", "cascode_a"), ("cg_b", "cascode_b")):
+        d = device(group)
+        network.conductance(vca, f"{group}_gate", d["gg"])
+        network.transconductance("out", cascode, f"{group}_gate", cascode, d["gm"])
+        network.transcapacitance("out", cascode, f"{group}_gate", cascode, -d["cm"])
+        network.transconductance("out", cascode, GROUND, cascode, d["gmb"])
+        network.conductance("out", cascode, d["gds"])
+        network.capacitor(f"{group}_gate", cascode, d["cgs"])
+        network.capacitor(f"{group}_gate", "out", d["cgd"])
+        network.capacitor(f"{group}_gate", GROUND, d["cgb"])
+        network.capacitor("out", GROUND, d["cdb"])
+        network.capacitor(cascode, GROUND, d["csb"])
+
+    # FEEDBACK, NEUTRALISATION, SHUNT
+    if structure.feedback:
+        network.conductance("out", "feedback", P["g_f"])
+    network.capacitor("out", GROUND, P["c_rf"] + P["c_rsh"])
+    network.capacitor("feedback", GROUND, P["c_rf"])
+    network.capacitor("feedback", "gate", P["c_f"])
+    couple = network.cross_capacitor if dm else network.capacitor
+    if structure.placement == "output":
+        couple("out", "gate", P["c_n"])
+    else:
+        couple("cascode_a", "gate", P["c_na"])
+        couple("cascode_b", "gate", P["c_nb"])
+    network.conductance("out", GROUND, P["g_sh"])
+
+    # OUTPUT BIAS TEE AND PORT
+    network.inductor("out", GROUND, P["l_feed"])
+    network.capacitor("out", "port_out", P["c_block"])
+    network.conductance("port_out", GROUND, P["g_port"])
+
+    # COMMON-MODE BIAS NODES
+    # Each half holds one replica and one VCA bypass, and half of the
+    # VCA divider's conductance, since both halves share these nodes.
+    if not dm:
+        network.capacitor("ibias", GROUND, P["c_rb"] + P["c_rbb"])
+        _mos(network, "replica", "ibias", "ibias", GROUND, gate_resistance=False)
+        network.conductance("vca", GROUND, P["g_vca"])
+        network.capacitor("vca", GROUND, P["c_vca"])
+    return network
+
+
+# ELEMENT VALUES
+BIAS_TEE_H = 1e-3                       # the sparam bench's feed inductor
+BIAS_TEE_F = 1e-6                       # and its blocking capacitor
+
+
+@dataclass(frozen=True)
+class Variant:
+    placement: str = "output"           # where C_N is fed from
+    feedback: bool = True               # False: R_F open
+    c_n_leg_f: float | None = None      # per-leg C_N at the cascode node; None: the design's C_N
+
+
+def element_values(design, corner, mode, variant=Variant(), folder=tables.FOLDER):
+    """Values of every element symbol for one half, from the design, the tables and the
+    operating point at the corner and mode."""
+    point = operating.solve(design, corner, mode, folder)
+    point_corner = corner
+    resistors, capacitors = design["resistors"], design["capacitors"]
+
+    def resistance(key):
+        return passives.resistance(resistors[key]["w_um"], resistors[key]["l_um"], point_corner, folder)
+
+    def substrate(key):
+        return passives.substrate_capacitance(resistors[key]["w_um"], resistors[key]["l_um"],
+                                              point_corner, folder)
+
+    def capacitance(key):
+        return passives.capacitance(capacitors[key]["w_um"], capacitors[key]["l_um"], point_corner, folder)
+
+    values = {}
+    for group in ("cs_a", "cg_a", "cs_b", "cg_b", "replica"):
+        data = point.groups[group]
+        for field in DEVICE_FIELDS[:-2]:
+            values[f"{field}_{group}"] = getattr(data, field)
+        # Cdg above Cgd is the delay of the channel charge, which the reciprocal
+        # capacitors alone miss.
+        values[f"cm_{group}"] = data.cdg - data.cgd
+        values[f"gg_{group}"] = 1.0 / data.rg
+    switch = point.groups["switch"]
+    legs = design["legs"]
+    c_n = {"c_n": 0.0, "c_na": 0.0, "c_nb": 0.0}
+    if variant.placement == "output":
+        c_n["c_n"] = capacitance("c_n")
+    else:
+        leg = variant.c_n_leg_f if variant.c_n_leg_f is not None else capacitance("c_n") / (
+            legs["group_a"] + legs["group_b"])
+        c_n["c_na"], c_n["c_nb"] = leg * legs["group_a"], leg * legs["group_b"]
+    values.update(
+        g_port=1.0 / PORT_OHM,
+        c_in=capacitance("c_in"),
+        g_b=1.0 / resistance("r_b"), c_rb=substrate("r_b") / 2,
+        c_ac=capacitance("c_ac"),
+        g_bb=1.0 / resistance("r_bb"), c_rbb=substrate("r_bb") / 2,
+        g_sw=switch.gds, c_sw=switch.cgd + switch.cdb,
+        g_f=1.0 / resistance("r_f"), c_f=capacitance("c_f"), c_rf=substrate("r_f") / 2,
+        g_sh=1.0 / resistance("r_sh"), c_rsh=substrate("r_sh") / 2,
+        l_feed=BIAS_TEE_H, c_block=BIAS_TEE_F,
+        g_vca=(1.0 / resistance("r_top") + 1.0 / resistance("r_bot")) / 2,
+        c_vca=capacitance("c_byp") + (substrate("r_top") + substrate("r_bot")) / 4,
+        **c_n)
+    return values, point
+
+
+def design_figures(design, corner, variant=Variant(), folder=tables.FOLDER):
+    """Model figures of a design at one corner, both modes."""
+    by_mode, points = {}, {}
+    for mode in MODES:
+        by_mode[mode], points[mode] = element_values(design, corner, mode, variant, folder)
+    result = figures(by_mode, variant.placement, variant.feedback)
+    result["idd_high_ma"] = points["high"].idd * 1e3
+    result["idd_low_ma"] = points["low"].idd * 1e3
+    result["idd_ratio"] = points["low"].idd / points["high"].idd
+    return result
+
+
+# EVALUATION
+
+@functools.lru_cache(maxsize=None)
+def network(structure):
+    return build(structure)
+
+
+def ports(structure):
+    return ("gate", "out") if structure.level == "core" else ("in", "port_out")
+
+
+def sparameters(structure, values, frequency):
+    """2-port S of the half circuit with PORT_OHM at both ports, shape (points, 2, 2).
+    In the differential half circuit this is Sdd with a 100 ohm differential reference, and in
+    the common-mode half circuit Scc with a 25 ohm reference."""
+    net = network(structure)
+    source = 2.0 / PORT_OHM      # 2 V behind the port resistance, so the incident wave is 1
+    result = np.empty((len(np.atleast_1d(frequency)), 2, 2), dtype=complex)
+    for column, port in enumerate(ports(structure)):
+        voltages = net.solve(values, np.atleast_1d(frequency), {port: source})
+        for row, other in enumerate(ports(structure)):
+            result[:, row, column] = voltages[:, net.index[other]] - (1.0 if row == column else 0.0)
+    return result
+
+
+def sweep_frequencies():
+    """The sparam bench's grid, .sp dec 50 100k 10G."""
+    return SWEEP_START_HZ * 10.0 ** (np.arange(SWEEP_POINTS) / 50.0)
+
+
+def band_minimum(frequency, values, start, stop):
+    inside = (frequency >= start * (1 - 1e-9)) & (frequency <= stop * (1 + 1e-9))
+    if not inside.any():
+        raise ModelError(f"no sweep point between {start:g} and {stop:g} Hz")
+    where = np.flatnonzero(inside)[np.argmin(values[inside])]
+    return float(values[where]), float(frequency[where])
+
+
+def db(value):
+    return 20.0 * np.log10(np.abs(value))
+
+
+@dataclass
+class Verdicts:
+    core: routh.RouthResult
+    full: routh.RouthResult
+    degree: int
+    states: int
+    origin: int
+
+
+def stability_verdicts(structure, values):
+    """Routh-Hurwitz on the core denominator (symbolic, fourth order) and on the full one."""
+    core = Structure(kind=structure.kind, level="core", mode=structure.mode,
+                     placement=structure.placement, feedback=structure.feedback)
+    core_coefficients = core_denominator(core)(values)
+    full_network = network(structure)
+    coefficients, degree, origin, _ = characteristic(full_network, values)
+    return Verdicts(routh.routh(core_coefficients), routh.routh(coefficients), degree,
+                    full_network.states(), origin)
+
+
+@functools.lru_cache(maxsize=None)
+def _core_symbolic(structure):
+    net = network(structure)
+    coefficients = net.symbolic_denominator()
+    origin = 0
+    while coefficients and coefficients[0] == 0:
+        coefficients = coefficients[1:]
+        origin += 1
+    symbols = sorted(net.symbols, key=str)
+    return symbols, [sp.lambdify([symbols], coefficient, "numpy") for coefficient in coefficients], origin
+
+
+def core_denominator(structure):
+    symbols, functions, _ = _core_symbolic(structure)
+
+    def evaluate(values):
+        vector = [float(values[symbol.name]) for symbol in symbols]
+        return [float(function(vector)) for function in functions]
+    return evaluate
+
+
+def figures(values_by_mode, placement="output", feedback=True):
+    """Model figures of both modes, named as the sparam bench prints them."""
+    result = {}
+    frequency = sweep_frequencies()
+    for mode in MODES:
+        values = values_by_mode[mode]
+        dm = Structure("dm", "full", mode, placement, feedback)
+        cm = Structure("cm", "full", mode, placement, feedback)
+        sdd = sparameters(dm, values, frequency)
+        scc = sparameters(cm, values, frequency)
+        point = sparameters(dm, values, [GAIN_HZ])[0]
+        mu_dd = stability.mu(sdd)
+        result[f"s21_{mode}_db"] = float(db(point[1, 0]))
+        result[f"s11_{mode}_db"] = float(db(point[0, 0]))
+        result[f"mu_min_{mode}"], result[f"mu_min_{mode}_hz"] = band_minimum(
+            frequency, mu_dd, BAND_START_HZ, SWEEP_STOP_HZ)
+        result[f"mu_wide_min_{mode}"], result[f"mu_wide_min_{mode}_hz"] = band_minimum(
+            frequency, mu_dd, SWEEP_START_HZ, SWEEP_STOP_HZ)
+        result[f"mu_prime_min_{mode}"], _ = band_minimum(
+            frequency, stability.mu_prime(sdd), SWEEP_START_HZ, SWEEP_STOP_HZ)
+        result[f"mu_cm_min_{mode}"], result[f"mu_cm_min_{mode}_hz"] = band_minimum(
+            frequency, stability.mu(scc), SWEEP_START_HZ, SWEEP_STOP_HZ)
+        for kind, structure in (("dm", dm), ("cm", cm)):
+            verdicts = stability_verdicts(structure, values)
+            result[f"routh_core_{kind}_{mode}"] = verdicts.core
+            result[f"routh_full_{kind}_{mode}"] = verdicts.full
+            result[f"degree_{kind}_{mode}"] = verdicts.degree
+            result[f"states_{kind}_{mode}"] = verdicts.states
+            result[f"origin_{kind}_{mode}"] = verdicts.origin
+    result["gain_spread_db"] = abs(result["s21_high_db"] - result["s21_low_db"])
+    return result

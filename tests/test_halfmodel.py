@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from athwartcap import halfmodel, routh
+from athwartcap.halfmodel import Structure
+
+
+def simple_values(**changes):
+    """Round values of one half, near the first driver at tt."""
+    values = {}
+    for group, scale in (("cs_a", 8), ("cg_a", 8), ("cs_b", 1), ("cg_b", 1)):
+        values.update({f"gm_{group}": 8e-3 * scale, f"gmb_{group}": 1.5e-3 * scale if group[1] == "g" else 0.0,
+                       f"gds_{group}": 2e-4 * scale, f"cgs_{group}": 100e-15 * scale,
+                       f"cgd_{group}": 18e-15 * scale, f"cgb_{group}": 5e-15 * scale,
+                       f"cdb_{group}": 12e-15 * scale, f"csb_{group}": 15e-15 * scale,
+                       f"cm_{group}": 25e-15 * scale, f"gg_{group}": scale / 37.0})
+    values.update({"gm_replica": 8e-3, "gmb_replica": 0.0, "gds_replica": 2e-4, "cgs_replica": 15e-15,
+                   "cgd_replica": 3e-15, "cgb_replica": 1e-15, "cdb_replica": 3e-15, "csb_replica": 0.0,
+                   "cm_replica": 4e-15, "gg_replica": 1 / 200.0})
+    values.update(g_port=1 / 50, c_in=4.9e-12, g_b=1 / 450, c_rb=2e-15, c_ac=1.9e-12, g_bb=1 / 50e3,
+                  c_rbb=5e-15, g_sw=1e-12, c_sw=1e-15, g_f=1 / 3000, c_f=3.9e-12, c_rf=2e-15,
+                  c_n=10.6e-15, c_na=0.0, c_nb=0.0, g_sh=1 / 400, c_rsh=6e-15, l_feed=1e-3, c_block=1e-6,
+                  g_vca=1 / 40e3, c_vca=4.9e-12)
+    values.update(changes)
+    return values
+
+
+def zero_capacitance(values):
+    return {key: (0.0 if key.startswith("c") and key != "c_block" else value) for key, value in values.items()}
+
+
+# DEGREE AND STRUCTURE
+
+@pytest.mark.parametrize("kind", halfmodel.KINDS)
+@pytest.mark.parametrize("placement", halfmodel.PLACEMENTS)
+def test_core_is_fourth_order(kind, placement):
+    structure = Structure(kind=kind, level="core", placement=placement)
+    coefficients = halfmodel.core_denominator(structure)(simple_values())
+    assert len(coefficients) == 5
+    result = routh.routh(coefficients)
+    roots = np.roots(coefficients[::-1])
+    assert result.rhp_roots == int(np.sum(roots.real > 0))
+
+
+@pytest.mark.parametrize("kind", halfmodel.KINDS)
+@pytest.mark.parametrize("mode", halfmodel.MODES)
+def test_full_degree_is_the_state_count(kind, mode):
+    structure = Structure(kind=kind, mode=mode)
+    network = halfmodel.network(structure)
+    coefficients, degree, origin, roots = halfmodel.characteristic(network, simple_values())
+    assert degree == network.states()
+    assert origin == 0
+    assert routh.routh(coefficients).rhp_roots == int(np.sum(roots.real > 0))
+
+
+def test_feedback_node_without_resistor_is_an_origin_root():
+    # With R_F open, the feedback node touches only C_F and the resistor's substrate capacitance.
+    structure = Structure(feedback=False)
+    verdicts = halfmodel.stability_verdicts(structure, simple_values())
+    assert verdicts.origin == 1
+    assert verdicts.degree == verdicts.states
+    assert verdicts.full.verdict != routh.UNDECIDED
+
+
+def test_unknown_structure_fails():
+    with pytest.raises(halfmodel.ModelError, match="nokit"):
+        halfmodel.build(Structure(kind="nokit"))
+
+
+# HAND CALCULATIONS
+
+def test_core_gain_without_capacitance():
+    # The gate sees only the source, so it sits at 2 V for a 2 V source, and R_F feeds no
+    # current without C_F. The CG passes
+    # (gm + gmb) / (gm + gmb + gds_cs) of the CS current into the port.
+    values = zero_capacitance(simple_values())
+    s = halfmodel.sparameters(Structure(level="core"), values, [1e6])[0]
+    gm, gds = values["gm_cs_a"], values["gds_cs_a"]
+    through = values["gm_cg_a"] + values["gmb_cg_a"]
+    # the CG's own gds feeds the port from the cascode node as well
+    load = values["g_port"]
+    gds_cg = values["gds_cg_a"]
+    # nodal solution of the two-node cascode with the port at the output
+    matrix = np.array([[gds + through + gds_cg, -gds_cg], [-(through + gds_cg), gds_cg + load]])
+    cascode, out = np.linalg.solve(matrix, [-gm * 2.0, 0.0])
+    assert s[0, 0] == pytest.approx(1.0)
+    assert s[1, 0] == pytest.approx(out, rel=1e-9)
+    assert s[1, 0].real < 0
+    # about -gm 2 / g_port when the cascode is ideal
+    assert abs(s[1, 0]) == pytest.approx(2 * gm / load, rel=0.05)
+
+
+def test_cross_coupled_capacitor_is_negative_in_differential_mode():
+    # From the output, C_N lowers the input capacitance seen in differential mode (Miller with
+    # a positive gain) and raises it in common mode.
+    def input_capacitance(kind, c_n):
+        values = simple_values(c_n=c_n, c_in=1e-6)
+        s11 = halfmodel.sparameters(Structure(kind=kind), values, [100e6])[0, 0, 0]
+        admittance = (1 - s11) / (1 + s11) / 50
+        return admittance.imag / (2 * np.pi * 100e6)
+
+    dm_change = input_capacitance("dm", 60e-15) - input_capacitance("dm", 0.0)
+    cm_change = input_capacitance("cm", 60e-15) - input_capacitance("cm", 0.0)
+    assert dm_change < 0 < cm_change
+
+
+def test_sweep_grid_is_the_benches():
+    frequency = halfmodel.sweep_frequencies()
+    assert len(frequency) == 251
+    assert frequency[0] == pytest.approx(100e3) and frequency[-1] == pytest.approx(10e9)
+    assert frequency[50] == pytest.approx(1e6)
+
+
+# BAND MINIMUM
+
+def test_band_minimum_unequal_in_both_orders():
+    frequency = np.array([1e8, 1e9, 1e10])
+    assert halfmodel.band_minimum(frequency, np.array([1.2, 1.1, 1.3]), 1e8, 1e10) == (1.1, 1e9)
+    assert halfmodel.band_minimum(frequency, np.array([1.1, 1.2, 1.3]), 1e8, 1e10) == (1.1, 1e8)
+    assert halfmodel.band_minimum(frequency, np.array([1.3, 1.2, 1.1]), 1e8, 1e10) == (1.1, 1e10)
+
+
+def test_band_minimum_edges():
+    frequency = np.array([0.99e8, 1e8, 1e9])
+    # just outside the band's lower edge is left out, the edge itself is in
+    assert halfmodel.band_minimum(frequency, np.array([0.5, 1.1, 1.2]), 1e8, 1e10) == (1.1, 1e8)
+    with pytest.raises(halfmodel.ModelError, match="no sweep point"):
+        halfmodel.band_minimum(frequency, np.array([1.0, 1.0, 1.0]), 2e9, 1e10)
