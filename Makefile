@@ -5,8 +5,10 @@ export PDK ?= ihp-sg13g2
 NETLIST := build/cascode_driver.spice
 LAYOUT := build/gds/cascode_driver.gds
 CONFIG := signoff/cascode_driver.toml
+CORNERS := $(shell $(PYTHON) -c 'from athwartcap import corners; print(*(c.name for c in corners.read()))')
+TABLES := $(CORNERS:%=build/tables/%.npz)
 
-.PHONY: all netlist layout signoff datasheet test clean
+.PHONY: all netlist layout tables signoff datasheet test clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -24,6 +26,13 @@ $(NETLIST): xschem/cascode_driver.sch xschem/cascode_driver.sym xschem/xschemrc
 layout:
 	$(MAKE) -C layout
 
+# DEVICE AND PASSIVE TABLES, ONE NGSPICE RUN FOLDER PER CORNER
+tables: $(TABLES)
+	@test -n "$(CORNERS)" || { echo "tables: no corners read from the limits file"; exit 1; }
+
+build/tables/%.npz: athwartcap/tables.py athwartcap/corners.py signoff/cascode_driver.limits.toml
+	$(PYTHON) -m athwartcap.tables --corner $* --folder build/tables
+
 signoff: all
 	signoff run $(CONFIG)
 
@@ -32,7 +41,7 @@ datasheet:
 	$(PYTHON) -m athwartcap.datasheet
 
 # The sign-off verdict decides the exit status, after the pending list and the tests have run.
-test: all
+test: all tables
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	$(PYTHON) -m pytest -q || status=1; \
