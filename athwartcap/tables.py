@@ -32,14 +32,17 @@ class Geometry:
 
 
 # SWEPT DEVICES
+# Current per um falls by 0.7 % from 5 um to 5.25 um fingers (tt, VGS = VDS = 1.08 V), so the
+# replica of 5.25 um fingers has its own table, and a finger width in between is read from both.
 # The leg table is swept on the first driver's leg (13 fingers of 5 um) and read per um for
 # every device of 5 um fingers. The kit derives the source and drain areas from ng, so the
 # junction capacitance per um differs at other finger counts: the drain side is 0.154 fF/um at
 # 13 fingers and 0.144 fF/um at 2, 4 or 26 fingers (-6 %), the source side is 0.194 fF/um at
 # 13 and 26 fingers but 0.260 at 4 and 0.339 at 2 (tt, VGS = VDS = 1 V).
 DEVICES = {
-    "leg": Geometry(65.0, 0.45, 13, (0.0, 3.3, 0.025), (0.0, 3.3, 0.05), (0.0, 2.0, 0.1)),
-    "step": Geometry(1.25, 0.45, 1, (0.0, 3.3, 0.025), (0.0, 3.3, 0.05), (0.0, 0.5, 0.1)),
+    "leg": Geometry(65.0, 0.45, 13, (0.0, 3.3, 0.025), (0.0, 3.3, 0.05), (0.0, 2.5, 0.1)),
+    "replica": Geometry(10.5, 0.45, 2, (0.0, 3.3, 0.025), (0.0, 3.3, 0.05), (0.0, 0.1, 0.1)),
+    "step": Geometry(1.25, 0.45, 1, (0.0, 3.3, 0.025), (0.0, 3.3, 0.05), (0.0, 1.6, 0.1)),
     "switch": Geometry(0.5, 1.5, 1, (0.0, 3.3, 0.05), (0.0, 3.3, 0.05), (0.0, 0.2, 0.1)),
 }
 

@@ -1,0 +1,268 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from athwartcap import corners, passives, tables
+
+MODES = {"high": 0.0, "low": 1.0}       # LOWPWR as a fraction of vdd
+GROUPS = ("cs_a", "cg_a", "cs_b", "cg_b", "replica", "step_switch", "switch")
+SMALL_SIGNAL = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cdd", "cdg")
+ITERATIONS = 40                         # 2 V over 2^40
+SCAN_POINTS = 65
+SCAN_ROUNDS = 6                         # 2 V over 64^6
+IBIAS_MAX_V = 2.0                       # the replica alone draws milliamperes there
+FINGER_TOLERANCE = 0.1                  # relative finger width a table may stand in for
+
+
+class OperatingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Group:
+    """Devices of one group in one half, at one bias; small-signal values summed over them."""
+    count: int
+    width_um: float                     # all devices of the group together
+    vgs: float
+    vds: float
+    vsb: float
+    current: float
+    gm: float
+    gmb: float
+    gds: float
+    cgs: float
+    cgd: float
+    cgb: float
+    cdb: float
+    csb: float
+    cdd: float
+    cdg: float
+    rg: float                           # the group's gates in parallel
+
+    @property
+    def density(self):
+        """Current per um of width (A/um)."""
+        return self.current / self.width_um
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    corner: str
+    mode: str
+    voltages: dict
+    groups: dict
+    idd: float                          # -i(vdd) of the supply bench
+    lowpwr_current: float = field(default=0.0)
+
+    @property
+    def replica_ratio(self):
+        """Leg current of one half over the replica current of that half."""
+        legs = self.groups["cs_a"].current + self.groups["cs_b"].current
+        return legs / self.groups["replica"].current
+
+
+# DEVICES
+class Blend:
+    """Per-um values of a finger width between those of two tables, linear in the width."""
+
+    def __init__(self, first, second, weight):
+        self.first, self.second, self.weight = first, second, weight
+        self.axes = first.axes if weight == 0 else tuple(
+            axis if axis[-1] <= other[-1] else other for axis, other in zip(first.axes, second.axes))
+
+    def __call__(self, quantity, vgs, vds, vsb):
+        if self.weight == 0:
+            return self.first(quantity, vgs, vds, vsb)
+        return ((1 - self.weight) * self.first(quantity, vgs, vds, vsb)
+                + self.weight * self.second(quantity, vgs, vds, vsb))
+
+
+class Part:
+    """A device family read from one table, with its width and finger count."""
+
+    def __init__(self, table, width_um, fingers, rg_ohm):
+        self.table = table
+        self.width_um = width_um
+        self.fingers = fingers
+        self.rg_ohm = rg_ohm
+
+    def current(self, vgs, vds, vsb):
+        return self.table("id", vgs, vds, vsb) * self.width_um
+
+    def group(self, count, vgs, vds, vsb):
+        values = {name: float(self.table(name, vgs, vds, vsb)) * self.width_um * count for name in SMALL_SIGNAL}
+        return Group(count=count, width_um=self.width_um * count, vgs=float(vgs), vds=float(vds),
+                     vsb=float(vsb), current=float(self.current(vgs, vds, vsb)) * count,
+                     rg=self.rg_ohm / count, **values)
+
+
+def combine(first, second):
+    """Two groups on the same nodes: values add, gates in parallel."""
+    values = {name: getattr(first, name) + getattr(second, name) for name in SMALL_SIGNAL + ("current",)}
+    return Group(count=first.count + second.count, width_um=first.width_um + second.width_um,
+                 vgs=first.vgs, vds=first.vds, vsb=first.vsb,
+                 rg=1 / (1 / first.rg + 1 / second.rg), **values)
+
+
+def parts(design, book):
+    mos = design["transistor"]
+    leg = book.device("leg")
+    step = book.device("step")
+    switch = book.device("switch")
+    finger = mos["finger_um"]
+    leg_finger = leg.width_um / leg.fingers
+
+    def close(label, drawn, swept):
+        if abs(drawn / swept - 1) > FINGER_TOLERANCE:
+            raise OperatingError(f"{label} of {drawn:g} um is too far from the table's {swept:g} um")
+
+    if abs(mos["l_um"] - leg.length_um) > 1e-9:
+        raise OperatingError(f"the tables are swept at L = {leg.length_um:g} um, the design draws {mos['l_um']:g} um")
+    close("leg finger width", finger, leg_finger)
+    data = book.data
+
+    wide = book.device("replica")
+    wide_finger = wide.width_um / wide.fingers
+
+    def leg_part(fingers, finger_width):
+        close("finger width", finger_width, leg_finger)
+        weight = (finger_width - leg_finger) / (wide_finger - leg_finger)
+        rg = float(data["leg_rg_device"]) + float(data["leg_rg_finger"]) / fingers
+        return Part(Blend(leg, wide, weight), finger_width * fingers, fingers, rg)
+
+    replica = design["replica"]
+    settings = replica["step"]
+    legs = design["legs"]
+    result = {
+        "leg": leg_part(legs["fingers"], finger),
+        "replica": leg_part(replica["fingers"], replica.get("finger_um", finger)),
+        "step_switch": leg_part(settings["switch_fingers"], finger) if settings["fingers"] else None,
+        "step": None,
+    }
+    if settings["fingers"]:
+        close("step finger width", settings["finger_um"], step.width_um / step.fingers)
+        result["step"] = Part(step, settings["finger_um"] * settings["fingers"], settings["fingers"],
+                              step.rg_ohm)
+    drawn = design["group_b_switch"]
+    if abs(drawn["w_um"] - switch.width_um) > 1e-9 or abs(drawn["l_um"] - switch.length_um) > 1e-9:
+        raise OperatingError(f"the switch table is swept at w = {switch.width_um:g} um, l = {switch.length_um:g} um, "
+                             f"the design draws w = {drawn['w_um']:g} um, l = {drawn['l_um']:g} um")
+    result["switch"] = Part(switch, switch.width_um, 1, switch.rg_ohm)
+    return result
+
+
+# SOLVER
+def bisect(function, low, high, label):
+    """Roots of an elementwise function that rises from low to high (arrays or scalars)."""
+    low, high = np.broadcast_arrays(np.asarray(low, dtype=float), np.asarray(high, dtype=float))
+    low, high = low.copy(), high.copy()
+    at_low, at_high = function(low), function(high)
+    failed = (at_low > 0) | (at_high < 0)
+    if np.any(failed):
+        index = np.flatnonzero(np.ravel(failed))[0]
+        raise OperatingError(f"{label}: no solution between {np.ravel(low)[index]:.4g} and "
+                             f"{np.ravel(high)[index]:.4g} V (balance {np.ravel(at_low)[index]:.3g} and "
+                             f"{np.ravel(at_high)[index]:.3g} A)")
+    for _ in range(ITERATIONS):
+        middle = 0.5 * (low + high)
+        above = function(middle) > 0
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return 0.5 * (low + high)
+
+
+def refine(function, low, high, label):
+    """Root of a rising function, by successive scans of SCAN_POINTS, for a costly function of arrays."""
+    for _ in range(SCAN_ROUNDS):
+        trial = np.linspace(low, high, SCAN_POINTS)
+        balance = function(trial)
+        if balance[0] > 0 or balance[-1] < 0:
+            raise OperatingError(f"{label}: no solution between {low:.4g} and {high:.4g} V "
+                                 f"(balance {balance[0]:.3g} and {balance[-1]:.3g} A)")
+        index = min(int(np.searchsorted(balance > 0, True)), SCAN_POINTS - 1)
+        low, high = trial[max(index - 1, 0)], trial[index]
+    return 0.5 * (low + high)
+
+
+def step_source(device, switch, ibias, lpg):
+    """Node S between the step device and its switch."""
+    def balance(source):
+        return switch.current(lpg, source, 0.0) - device.current(ibias - source, ibias - source, source)
+
+    return bisect(balance, 0.0, np.minimum(ibias, device.table.axes[2][-1]), "step source node")
+
+
+def gate_b(switch, r_bb, ibias, lpg):
+    """Node GB, fed from IBIAS through R_BB and pulled down by its switch."""
+    return bisect(lambda node: switch.current(lpg, node, 0.0) - (ibias - node) / r_bb, 0.0, ibias, "node GB")
+
+
+def cascode(leg, gate, vca, vdd):
+    """Node X of a leg, where the CS drain current meets the CG current."""
+    top = min(vca, float(leg.table.axes[2][-1]))
+    return bisect(lambda node: leg.current(gate, node, 0.0) - leg.current(vca - node, vdd - node, node),
+                  0.0, top, "cascode node")
+
+
+def solve(design, corner, mode, folder=tables.FOLDER):
+    """Operating point of the block in the supply bench, from the tables alone."""
+    if mode not in MODES:
+        raise OperatingError(f"mode {mode!r} is neither high nor low")
+    corner = corner if isinstance(corner, corners.Corner) else corners.find(corner)
+    book = tables.load(corner, folder)
+    devices = parts(design, book)
+    vdd = corner.vdd
+    lowpwr = MODES[mode] * vdd
+    resistors = design["resistors"]
+
+    # DIVIDERS
+    vca, divider_current = passives.divider(resistors["r_top"], resistors["r_bot"], vdd, corner, folder)
+    lpg, lowpwr_current = passives.divider(resistors["r_lowpwr_top"], resistors["r_lowpwr_bot"], lowpwr,
+                                           corner, folder)
+    r_bb = passives.resistance(resistors["r_bb"]["w_um"], resistors["r_bb"]["l_um"], corner, folder)
+
+    # BIAS NODE
+    bias = design["bias_current_ua"] * 1e-6
+    step, step_switch, switch = devices["step"], devices["step_switch"], devices["switch"]
+
+    def drawn(ibias):
+        half = devices["replica"].current(ibias, ibias, 0.0)
+        if step is not None:
+            source = step_source(step, step_switch, ibias, lpg)
+            half = half + step.current(ibias - source, ibias - source, source)
+        node = gate_b(switch, r_bb, ibias, lpg)
+        return 2 * (half + (ibias - node) / r_bb)
+
+    ibias = float(refine(lambda node: drawn(node) - bias, 0.0, IBIAS_MAX_V, "IBIAS node"))
+    source = float(step_source(step, step_switch, ibias, lpg)) if step is not None else 0.0
+    node_b = float(gate_b(switch, r_bb, ibias, lpg))
+
+    # LEGS
+    leg = devices["leg"]
+    x_a = float(cascode(leg, ibias, vca, vdd))
+    x_b = float(cascode(leg, node_b, vca, vdd))
+    count_a, count_b = design["legs"]["group_a"], design["legs"]["group_b"]
+    groups = {
+        "cs_a": leg.group(count_a, ibias, x_a, 0.0),
+        "cg_a": leg.group(count_a, vca - x_a, vdd - x_a, x_a),
+        "cs_b": leg.group(count_b, node_b, x_b, 0.0),
+        "cg_b": leg.group(count_b, vca - x_b, vdd - x_b, x_b),
+        "switch": switch.group(1, lpg, node_b, 0.0),
+    }
+    replica = devices["replica"].group(1, ibias, ibias, 0.0)
+    if step is not None:
+        replica = combine(replica, step.group(1, ibias - source, ibias - source, source))
+        groups["step_switch"] = step_switch.group(1, lpg, source, 0.0)
+    groups["replica"] = replica
+
+    voltages = {"vdd": vdd, "lowpwr": lowpwr, "ibias": ibias, "gate": ibias, "gate_b": node_b,
+                "cascode_a": x_a, "cascode_b": x_b, "vca": vca, "lpg": lpg, "step_source": source,
+                "out": vdd}
+    idd = 2 * (groups["cg_a"].current + groups["cg_b"].current) + bias + divider_current
+    return OperatingPoint(corner=corner.name, mode=mode, voltages=voltages, groups=groups, idd=float(idd),
+                          lowpwr_current=float(lowpwr_current))
+
+
+def idd_ratio(design, corner, folder=tables.FOLDER):
+    """Supply current of low mode over that of high mode."""
+    return solve(design, corner, "low", folder).idd / solve(design, corner, "high", folder).idd
