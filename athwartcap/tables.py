@@ -40,9 +40,9 @@ class Geometry:
 # 13 fingers and 0.144 fF/um at 2, 4 or 26 fingers (-6 %), the source side is 0.194 fF/um at
 # 13 and 26 fingers but 0.260 at 4 and 0.339 at 2 (tt, VGS = VDS = 1 V).
 DEVICES = {
-    "leg": Geometry(65.0, 0.45, 13, (0.0, 3.3, 0.025), (0.0, 3.3, 0.05), (0.0, 2.5, 0.1)),
-    "replica": Geometry(10.5, 0.45, 2, (0.0, 3.3, 0.025), (0.0, 3.3, 0.05), (0.0, 0.1, 0.1)),
-    "step": Geometry(1.25, 0.45, 1, (0.0, 3.3, 0.025), (0.0, 3.3, 0.05), (0.0, 1.6, 0.1)),
+    "leg": Geometry(65.0, 0.45, 13, (0.0, 3.3, 0.02), (0.0, 3.3, 0.05), (0.0, 2.5, 0.1)),
+    "replica": Geometry(10.5, 0.45, 2, (0.0, 3.3, 0.02), (0.0, 3.3, 0.05), (0.0, 0.1, 0.1)),
+    "step": Geometry(1.25, 0.45, 1, (0.0, 3.3, 0.02), (0.0, 3.3, 0.05), (0.0, 1.6, 0.1)),
     "switch": Geometry(0.5, 1.5, 1, (0.0, 3.3, 0.05), (0.0, 3.3, 0.05), (0.0, 0.2, 0.1)),
 }
 
@@ -52,6 +52,7 @@ DEVICES = {
 # the overlap and junction parts, which the model reports as cgsol, cgdol and cjd, cjs. The
 # gate-bulk overlap has no variable of its own and is fingers * lp_cgbov.
 QUANTITIES = ("id", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cdd", "cdg")
+LOGARITHMIC = ("id", "gm", "gmb", "gds")
 CAPACITANCES = ("cgs", "cgd", "cgb", "cdb", "csb", "cdd")
 VARIABLES = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "lp_cgbov", "cbd", "cjd",
              "cbs", "cjs", "cdd", "cdg", "rg")
@@ -360,12 +361,23 @@ class Device:
             raise TableError(f"{self.name} table has no quantity {quantity}")
         table = self.values[quantity]
         (i, j, k), (u, v, w) = self.weights(vgs, vds, vsb)
-        result = 0.0
+        corners, factors = [], []
         for di, fu in ((0, 1 - u), (1, u)):
             for dj, fv in ((0, 1 - v), (1, v)):
                 for dk, fw in ((0, 1 - w), (1, w)):
-                    result = result + fu * fv * fw * table[i + di, j + dj, k + dk]
-        return result
+                    corners.append(table[i + di, j + dj, k + dk])
+                    factors.append(fu * fv * fw)
+        linear = sum(factor * value for factor, value in zip(factors, corners))
+        if quantity not in LOGARITHMIC:
+            return linear
+
+        # Below and near threshold the current and its derivatives are exponential in VGS and
+        # VSB, where a trilinear step of 25 mV was 3 % off, so they are interpolated in log where
+        # all eight corners are positive.
+        positive = np.logical_and.reduce([value > 0 for value in corners])
+        logs = [np.log(np.where(positive, value, 1.0)) for value in corners]
+        logarithmic = np.exp(sum(factor * value for factor, value in zip(factors, logs)))
+        return np.where(positive, logarithmic, linear)
 
 
 class Tables:
