@@ -13,6 +13,10 @@ SCAN_ROUNDS = 6                         # 2 V over 64^6
 IBIAS_MAX_V = 2.0                       # the replica alone draws milliamperes there
 FINGER_TOLERANCE = 0.1                  # relative finger width a table may stand in for
 
+# The benches shunt every node to ground with rshunt = 1e12. The step source node in high mode
+# is held by picoampere leakage, where that shunt moves it by 20 mV, so the solver carries it.
+SHUNT_OHM = 1e12
+
 
 class OperatingError(ValueError):
     pass
@@ -187,21 +191,23 @@ def refine(function, low, high, label):
 def step_source(device, switch, ibias, lpg):
     """Node S between the step device and its switch."""
     def balance(source):
-        return switch.current(lpg, source, 0.0) - device.current(ibias - source, ibias - source, source)
+        return (switch.current(lpg, source, 0.0) + source / SHUNT_OHM
+                - device.current(ibias - source, ibias - source, source))
 
     return bisect(balance, 0.0, np.minimum(ibias, device.table.axes[2][-1]), "step source node")
 
 
 def gate_b(switch, r_bb, ibias, lpg):
     """Node GB, fed from IBIAS through R_BB and pulled down by its switch."""
-    return bisect(lambda node: switch.current(lpg, node, 0.0) - (ibias - node) / r_bb, 0.0, ibias, "node GB")
+    return bisect(lambda node: switch.current(lpg, node, 0.0) + node / SHUNT_OHM - (ibias - node) / r_bb,
+                  0.0, ibias, "node GB")
 
 
 def cascode(leg, gate, vca, vdd):
     """Node X of a leg, where the CS drain current meets the CG current."""
     top = min(vca, float(leg.table.axes[2][-1]))
-    return bisect(lambda node: leg.current(gate, node, 0.0) - leg.current(vca - node, vdd - node, node),
-                  0.0, top, "cascode node")
+    return bisect(lambda node: leg.current(gate, node, 0.0) + node / SHUNT_OHM
+                  - leg.current(vca - node, vdd - node, node), 0.0, top, "cascode node")
 
 
 def solve(design, corner, mode, folder=tables.FOLDER):

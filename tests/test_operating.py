@@ -1,0 +1,221 @@
+import copy
+import re
+from pathlib import Path
+
+import pytest
+
+from athwartcap import corners, design, operating, tables
+from athwartcap.operating import Group, OperatingError
+from athwartcap.tables import TableError
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "cascode_driver.spice"
+SUPPLY = ROOT / "benches" / "supply.sp"
+TT = corners.find("tt")
+MODES = {"high": 0, "low": 1}
+
+# Tolerances against ngspice; the measured differences are below a fifth of these.
+CURRENT_TOLERANCE = 0.01
+CAPACITANCE_TOLERANCE = 0.02
+VOLTAGE_TOLERANCE_V = 0.003
+# In high mode the step source node floats on picoampere leakage and the 1 Tohm shunt; the
+# tables put it 3.2 mV low there.
+LEAKAGE_NODE_TOLERANCE_V = 0.01
+IDD_TOLERANCE = 0.005
+
+NODES = {"ibias": "ibias", "gate": "xdut.gp", "gate_b": "xdut.gbp", "cascode_a": "xdut.xp1",
+         "cascode_b": "xdut.xp5", "vca": "xdut.vca", "lpg": "xdut.lpg", "step_source": "xdut.sp"}
+PROBES = {"cs": ("xmcsp1", ("ids", "gm", "cgs", "cgsol", "cgd", "cgdol")),
+          "cg": ("xmcgp1", ("ids", "gm", "cgs", "cgsol"))}
+
+
+def netlist():
+    assert NETLIST.is_file(), f"{NETLIST} missing: make netlist"
+    return NETLIST.read_text()
+
+
+def words(stdout, label):
+    line = next((line for line in stdout.splitlines() if line.startswith(label + " ")), None)
+    assert line is not None, f"no line {label} in the ngspice output"
+    return [float(word) for word in line.split()[1:]]
+
+
+# DIRECT NGSPICE OPERATING POINT
+@pytest.fixture(scope="module")
+def direct(tmp_path_factory):
+    """The first driver in a supply-bench-like deck at tt, with node voltages and two leg devices."""
+    assert design.load()["legs"]["order"][4] == "B", "the probe of node XP5 expects group B at leg 5"
+    results = {}
+    text = netlist()
+    for mode, low in MODES.items():
+        folder = corners.prepare(tmp_path_factory.mktemp(f"direct_{mode}"))
+        (folder / "driver.spice").write_text(text)
+        lines = [tables.header(TT, f"* first driver operating point, {mode} mode"), ".include driver.spice",
+                 ".option rshunt=1e12", f"Vdd VDD 0 {TT.vdd:g}", f"Vlow LOWPWR 0 {low * TT.vdd:g}",
+                 "Ibias VDD IBIAS 700u", "Xdut INP INN OUTP OUTN VDD 0 IBIAS LOWPWR cascode_driver",
+                 "Rsrc1 INP 0 50", "Rsrc2 INN 0 50", "Lfeed3 VDD OUTP 1m", "Lfeed4 VDD OUTN 1m",
+                 ".control", "set num_threads=1", "op",
+                 "echo nodes " + " ".join(f"$&v({node})" for node in NODES.values())]
+        for label, (device, variables) in PROBES.items():
+            lines.append(f"echo {label} " + " ".join(f"$&@n.xdut.{device}.n{tables.MODEL}[{variable}]"
+                                                      for variable in variables))
+        lines += [".endc", ".end"]
+        stdout = tables.run(folder, "direct.sp", "\n".join(lines) + "\n")
+        values = {"nodes": dict(zip(NODES, words(stdout, "nodes")))}
+        for label, (_, variables) in PROBES.items():
+            values[label] = dict(zip(variables, words(stdout, label)))
+        results[mode] = values
+    return results
+
+
+@pytest.fixture(scope="module")
+def supply_bench(tmp_path_factory):
+    """benches/supply.sp at tt, with the corner header and netlist in front, as the sign-off runs it."""
+    folder = corners.prepare(tmp_path_factory.mktemp("supply"))
+    (folder / "driver.spice").write_text(netlist())
+    body = SUPPLY.read_text().split("\n", 1)[1]
+    deck = tables.header(TT, "* supply bench at tt") + f".param vdd={TT.vdd:g}\n.include driver.spice\n" + body
+    stdout = tables.run(folder, "supply.sp", deck)
+    figures = {}
+    for name in ("idd_high_ma", "idd_low_ma"):
+        match = re.search(rf"^{name} = (\S+)", stdout, re.MULTILINE)
+        assert match, f"no {name} in the supply bench output"
+        figures[name] = float(match.group(1))
+    return figures
+
+
+@pytest.fixture(scope="module")
+def solved():
+    current = design.load()
+    return {mode: operating.solve(current, "tt", mode) for mode in MODES}
+
+
+def per_device(group, name):
+    return getattr(group, name) / group.count
+
+
+@pytest.mark.parametrize("mode", MODES)
+@pytest.mark.parametrize("group, probe", [("cs_a", "cs"), ("cg_a", "cg")])
+def test_current_and_gm_against_ngspice(solved, direct, mode, group, probe):
+    found = solved[mode].groups[group]
+    measured = direct[mode][probe]
+    assert per_device(found, "current") == pytest.approx(measured["ids"], rel=CURRENT_TOLERANCE)
+    assert per_device(found, "gm") == pytest.approx(measured["gm"], rel=CURRENT_TOLERANCE)
+
+
+@pytest.mark.parametrize("mode", MODES)
+@pytest.mark.parametrize("group, probe", [("cs_a", "cs"), ("cg_a", "cg")])
+def test_cgs_against_ngspice(solved, direct, mode, group, probe):
+    measured = direct[mode][probe]
+    assert per_device(solved[mode].groups[group], "cgs") == pytest.approx(
+        measured["cgs"] + measured["cgsol"], rel=CAPACITANCE_TOLERANCE)
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_cs_cgd_against_ngspice(solved, direct, mode):
+    measured = direct[mode]["cs"]
+    assert per_device(solved[mode].groups["cs_a"], "cgd") == pytest.approx(
+        measured["cgd"] + measured["cgdol"], rel=CAPACITANCE_TOLERANCE)
+
+
+@pytest.mark.parametrize("mode", MODES)
+@pytest.mark.parametrize("node", NODES)
+def test_node_voltages_against_ngspice(solved, direct, mode, node):
+    tolerance = LEAKAGE_NODE_TOLERANCE_V if (mode, node) == ("high", "step_source") else VOLTAGE_TOLERANCE_V
+    assert solved[mode].voltages[node] == pytest.approx(direct[mode]["nodes"][node], abs=tolerance)
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_idd_against_the_supply_bench(solved, supply_bench, mode):
+    assert solved[mode].idd * 1e3 == pytest.approx(supply_bench[f"idd_{mode}_ma"], rel=IDD_TOLERANCE)
+
+
+def test_idd_ratio(solved):
+    assert operating.idd_ratio(design.load(), "tt") == pytest.approx(solved["low"].idd / solved["high"].idd,
+                                                                     rel=1e-12)
+
+
+# MODES
+def test_group_b_is_off_in_low_mode_and_on_in_high_mode(solved):
+    low, high = solved["low"], solved["high"]
+    assert low.voltages["gate_b"] < 0.4
+    assert low.groups["cs_b"].current < 1e-4 * low.groups["cs_a"].current
+    assert per_device(high.groups["cs_b"], "current") == pytest.approx(
+        per_device(high.groups["cs_a"], "current"), rel=1e-3)
+    assert high.voltages["gate_b"] == pytest.approx(high.voltages["gate"], abs=1e-3)
+
+
+def test_step_adds_to_the_replica_in_low_mode_only(solved):
+    low, high = solved["low"], solved["high"]
+    assert high.groups["step_switch"].current < 1e-9
+    assert low.groups["step_switch"].current > 10e-6
+    assert low.replica_ratio < high.replica_ratio
+
+
+def test_supply_current_is_legs_bias_and_divider(solved):
+    high = solved["high"]
+    legs = 2 * (high.groups["cg_a"].current + high.groups["cg_b"].current)
+    divider = high.idd - legs - 700e-6
+    assert 0 < divider < 1e-3
+    assert solved["low"].lowpwr_current > 0 and high.lowpwr_current == 0
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_other_corners_solve(corner):
+    point = operating.solve(design.load(), corner, "high")
+    assert point.corner == corner and 30e-3 < point.idd < 50e-3
+
+
+# INPUTS THAT FAIL
+def test_unknown_mode():
+    with pytest.raises(OperatingError, match="neither high nor low"):
+        operating.solve(design.load(), "tt", "medium")
+
+
+def test_unknown_corner():
+    with pytest.raises(corners.CornerError, match="no corner nokit"):
+        operating.solve(design.load(), "nokit", "high")
+
+
+def test_missing_tables(tmp_path):
+    with pytest.raises(TableError, match="table file missing"):
+        operating.solve(design.load(), "tt", "high", tmp_path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda d: d["transistor"].update(l_um=0.5), "swept at L = 0.45 um"),
+    (lambda d: d["transistor"].update(finger_um=6.0), "leg finger width of 6 um"),
+    (lambda d: d["replica"].update(finger_um=6.0), "finger width of 6 um"),
+    (lambda d: d["replica"]["step"].update(finger_um=2.0), "step finger width of 2 um"),
+    (lambda d: d["group_b_switch"].update(w_um=0.6), "switch table is swept at w = 0.5 um"),
+])
+def test_geometry_off_the_tables(edit, message):
+    changed = copy.deepcopy(design.load())
+    edit(changed)
+    with pytest.raises(OperatingError, match=message):
+        operating.solve(changed, "tt", "high")
+
+
+def test_bisection_without_a_root():
+    with pytest.raises(OperatingError, match="cascode node: no solution between 0 and 1 V"):
+        operating.bisect(lambda node: node + 1.0, 0.0, 1.0, "cascode node")
+    with pytest.raises(OperatingError, match="IBIAS node: no solution"):
+        operating.refine(lambda node: node - 3.0, 0.0, 2.0, "IBIAS node")
+
+
+def test_bisection_and_scan_find_the_root():
+    assert operating.bisect(lambda node: node - 0.3, 0.0, 1.0, "x") == pytest.approx(0.3, abs=1e-9)
+    assert operating.refine(lambda node: node ** 3 - 0.125, 0.0, 2.0, "x") == pytest.approx(0.5, abs=1e-9)
+
+
+def group(rg, current):
+    values = dict.fromkeys(operating.SMALL_SIGNAL, 1e-15)
+    return Group(count=1, width_um=1.0, vgs=1.0, vds=1.0, vsb=0.0, current=current, rg=rg, **values)
+
+
+def test_combined_gates_are_in_parallel_in_both_orders():
+    for first, second in ((group(10.0, 1e-3), group(40.0, 2e-3)), (group(40.0, 2e-3), group(10.0, 1e-3))):
+        both = operating.combine(first, second)
+        assert both.rg == pytest.approx(8.0)
+        assert both.current == pytest.approx(3e-3)
+        assert both.cgs == pytest.approx(2e-15)
