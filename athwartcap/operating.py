@@ -255,9 +255,12 @@ def solve(design, corner, mode, folder=tables.FOLDER):
         "cg_b": leg.group(count_b, vca - x_b, vdd - x_b, x_b),
         "switch": switch.group(1, lpg, node_b, 0.0),
     }
+    # The step device joins the replica group only while its switch is on; in high mode its
+    # picoampere current and 2 fF are left out.
     replica = devices["replica"].group(1, ibias, ibias, 0.0)
     if step is not None:
-        replica = combine(replica, step.group(1, ibias - source, ibias - source, source))
+        if mode == "low":
+            replica = combine(replica, step.group(1, ibias - source, ibias - source, source))
         groups["step_switch"] = step_switch.group(1, lpg, source, 0.0)
     groups["replica"] = replica
 

@@ -150,6 +150,9 @@ def test_step_adds_to_the_replica_in_low_mode_only(solved):
     assert high.groups["step_switch"].current < 1e-9
     assert low.groups["step_switch"].current > 10e-6
     assert low.replica_ratio < high.replica_ratio
+    assert high.groups["replica"].width_um == pytest.approx(10.5)
+    assert low.groups["replica"].width_um == pytest.approx(10.5 + 1.25)
+    assert high.groups["replica"].density == pytest.approx(350e-6 / 10.5, rel=1e-6)
 
 
 def test_supply_current_is_legs_bias_and_divider(solved):
