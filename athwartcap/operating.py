@@ -131,7 +131,10 @@ def parts(design, book):
     def leg_part(fingers, finger_width):
         close("finger width", finger_width, leg_finger)
         weight = (finger_width - leg_finger) / (wide_finger - leg_finger)
-        rg = float(data["leg_rg_device"]) + float(data["leg_rg_finger"]) / fingers
+        device = float(data["leg_rg_device"])
+        per_finger = ((1 - weight) * float(data["leg_rg_finger"])
+                      + weight * (wide.rg_ohm - device) * wide.fingers)
+        rg = device + per_finger / fingers
         return Part(Blend(leg, wide, weight), finger_width * fingers, fingers, rg)
 
     replica = design["replica"]

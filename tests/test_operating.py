@@ -153,6 +153,7 @@ def test_step_adds_to_the_replica_in_low_mode_only(solved):
     assert high.groups["replica"].width_um == pytest.approx(10.5)
     assert low.groups["replica"].width_um == pytest.approx(10.5 + 1.25)
     assert high.groups["replica"].density == pytest.approx(350e-6 / 10.5, rel=1e-6)
+    assert high.groups["replica"].rg == pytest.approx(tables.load("tt").device("replica").rg_ohm, rel=1e-9)
 
 
 def test_supply_current_is_legs_bias_and_divider(solved):
