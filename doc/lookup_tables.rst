@@ -1,0 +1,317 @@
+Device lookup tables and the operating point
+============================================
+
+The analytic half-circuit model and the candidate screen read the sg13_hv_nmos devices, the
+rppd resistors and the cap_cmim capacitors from tables, so that a candidate's operating point
+is solved without ngspice. ``make tables`` writes one table file per corner of the limits file
+(``build/tables/CORNER.npz``, never committed), each from its own ngspice run folder with the
+corner's MOS, resistor and capacitor sections and temperature. The three corners take 47 s on
+one core (``time taskset -c 2 make tables`` from an empty ``build/tables``), and ``make test``
+builds them first.
+
+Swept devices
+-------------
+
+Each device is swept by a nested ``dc`` of VGS and VDS, with VSB stepped in the control
+section. The source is grounded and the bulk is driven to -VSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Swept device
+     - Read for
+     - VGS, VDS
+     - VSB
+   * - leg
+     - 13 fingers of 5 um, L 0.45 um
+     - CS and CG legs, step switch
+     - 0 to 3.3 V in 20 mV, 0 to 3.3 V in 50 mV
+     - 0 to 2.5 V in 0.1 V
+   * - replica
+     - 2 fingers of 5.25 um, L 0.45 um
+     - replica
+     - as leg
+     - 0 and 0.1 V
+   * - step
+     - 1 finger of 1.25 um, L 0.45 um
+     - step device
+     - as leg
+     - 0 to 1.6 V in 0.1 V
+   * - switch
+     - 1 finger, w 0.5 um, L 1.5 um
+     - group B pull-down
+     - 0 to 3.3 V in 50 mV, both
+     - 0 to 0.2 V in 0.1 V
+
+Every value is stored per um of the swept width, except the gate resistance. The kit's
+``rgo`` of 35 ohm is a whole-device term and only the ``rshg`` term divides by the finger count,
+so we store ``rg`` of each swept device and split the 5 um family as
+rg = 35.0 ohm + 20.8 ohm / fingers (from a 1-finger and a 13-finger device). The gate
+resistance does not change with bias or temperature in these models.
+
+A finger width between 5 and 5.25 um is read from the leg and replica tables, linear in the
+finger width. Current per um is 0.7 % lower at 5.25 um fingers than at 5 um (an ``op`` probe
+at tt, VGS = VDS = 1.08 V, not kept), and before the replica table existed that put the supply current 0.6 %
+low at tt.
+
+Stored quantities and their signs
+---------------------------------
+
+The PSP operating-point variables follow cXY = -dQX/dVY for X other than Y, and hold only the
+intrinsic charge. The overlap and junction parts are reported separately. We store these
+sums, all as positive two-terminal capacitances:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stored
+     - From the PSP variables
+     - Meaning
+   * - id
+     - -i(vd)
+     - drain terminal current
+   * - gm, gmb, gds
+     - gm, gmb, gds
+     -
+   * - cgs
+     - cgs + cgsol
+     - gate row, source column, with overlap
+   * - cgd
+     - cgd + cgdol
+     - gate row, drain column, with overlap; the feedback capacitance
+   * - cgb
+     - cgb + fingers * lp_cgbov
+     - gate row, bulk column; the gate-bulk overlap has no variable of its own
+   * - cdb
+     - cbd + cjd
+     - bulk row, drain column, with the drain junction
+   * - csb
+     - cbs + cjs
+     - bulk row, source column, with the source junction
+   * - cdd
+     - cdd + cgdol + cjd
+     - drain self-capacitance
+   * - cdg
+     - cdg + cgdol
+     - drain row, gate column (not equal to cgd, the charge model is not reciprocal)
+
+The intrinsic ``cgd`` is small and negative in saturation (-1.07 fF for w = 65 um at
+VGS = VDS = 1 V), so the gate-drain capacitance is almost all overlap (18.2 fF).
+
+We checked these against the Y matrix of the same device from an ``ac`` run at 100 MHz,
+C = -Im(Y)/omega, at VGS = VDS = 1 V, VSB = 0, tt (``test_capacitance_is_the_ac_coupling`` in
+``tests/test_tables.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - w = 65 um
+     - Table
+     - ac run
+   * - Cgs
+     - 90.174 fF
+     - 90.175 fF
+   * - Cgd
+     - 17.141 fF
+     - 17.142 fF
+   * - Cgb
+     - 8.572 fF
+     - 8.569 fF
+   * - Cdb
+     - 10.219 fF
+     - 10.217 fF
+   * - Csb
+     - 26.010 fF
+     - 26.004 fF
+
+The drain row of the Y matrix does not match the variables (drain-gate 64.7 fF against
+46.7 fF, drain-bulk 59.8 fF against 10.2 fF). The kit's non-RF model still holds a gate
+resistance and a substrate resistor network (``rbulko``, ``rjunso``, ``rjundo``), and gm times
+these resistances times the gate or bulk capacitance adds an imaginary part to the drain
+current. In a probe run (the same ac deck, with the 36.6 ohm gate resistance taken out of
+the Y matrix afterwards, not kept) the drain-gate entry fell to 33.5 fF, and the remaining
+difference follows gmb and the bulk network. The tables do
+not carry the substrate network.
+
+Interpolation
+-------------
+
+Lookups are trilinear and vectorised. Current, gm, gmb and gds are interpolated in log where
+all eight corners of the cell are positive, because below threshold they are exponential in
+VGS and VSB, and trilinear steps of 25 mV were up to 5.3 % off there (the mid-cell run
+below, before the change). A lookup off the grid fails.
+
+We measured the error against an ngspice ``op`` of the leg device at mid-cell biases, where
+interpolation is worst (``test_interpolation_near_the_bias`` in ``tests/test_tables.py``, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Biases
+     - id
+     - gm
+     - Cgs
+     - Cgd
+   * - CS and replica range, VGS 0.81 to 1.19 V, VSB 0.05 V, and CG range, VGS 1.11 to 1.41 V, VSB 0.95 to 1.25 V
+     - 0.30 %
+     - 0.27 %
+     - 0.06 %
+     - 0.22 %
+   * - VGS 0.81 to 1.01 V at VSB 1.05 V (subthreshold)
+     - 0.80 %
+     - 1.09 %
+     - 0.24 %
+     - 0.05 %
+
+The test holds 1 % near the bias and 1.5 % for the subthreshold points for id and gm, and 2 %
+for the capacitances.
+
+Passives
+--------
+
+The table build measures eight rppd sizes (0.5 to 4 um wide, 0.5 to 200 um long) with 0.1 V
+across, and six cap_cmim sizes (1.14 to 75 um sides) at 1 MHz. These fit the kit's forms
+to better than 1e-4:
+
+- rppd: R = a l / (w + 0.012 um) + b / w, the sheet part on the drawn width plus the 6 nm of
+  the subcircuit and the 6 nm of the model, and the end part on the drawn width.
+- rppd to its substrate terminal: C = 0.09 fF/um2 w (l + 0.86 um) + 0.05 fF/um (l + 0.86 um + w),
+  half at each end, the same at every corner.
+- cap_cmim: C = ca w l + cp 2 (w + l). The corner scales only the area term. The 55 mohm series
+  resistor is a constant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rppd a (ohm/sq)
+     - rppd b (ohm um)
+     - cmim ca (fF/um2)
+     - cmim cp (aF/um)
+   * - tt, 27 C
+     - 260.0
+     - 70.0
+     - 1.500
+     - 40.0
+   * - ss_hot, 85 C, res bcs, cap wcs
+     - 236.6
+     - 66.1
+     - 1.650
+     - 40.0
+   * - ff_cold, -40 C, res wcs, cap bcs
+     - 283.3
+     - 74.5
+     - 1.350
+     - 40.0
+
+The resistance changed by 1.3e-5 between 0.1 V and 2.4 V across a 0.5 by 27.9 um rppd at tt
+(an ``op`` probe, not kept), so the voltage coefficient is left out. At a size outside the fit set (0.5 by 97 um rppd,
+57 by 57 um cmim, ff_cold) the fits match ngspice to 1e-6, the printed digits (``test_rppd_against_ngspice`` and
+its neighbours).
+
+Operating point
+---------------
+
+``athwartcap.operating.solve`` solves, for one corner and mode, the IBIAS node (700 uA into
+both replicas, with the step device and its switch in low mode, and the current that R_BB draws
+when the group B switch pulls GB down), the step source node, node GB, the VCA and LPG dividers,
+and the cascode node of each leg group with the CG body effect. The 1 Tohm node shunt of the
+benches is included, because it holds the step source node in high mode. The supply current is
+the legs, the 700 uA reference and the VCA divider. The LPG divider draws from LOWPWR.
+
+We compared the first driver at tt with a direct ngspice ``op`` of ``build/cascode_driver.spice``
+in a supply-bench-like deck (``tests/test_operating.py``). Per device of XMCSP1 and XMCGP1, the
+current, gm and Cgs, and Cgd of XMCSP1, agree to 0.03 % or better in both modes. The node
+voltages agree to 1.1 mV, except the step source node in high mode (0.744 V against 0.748 V),
+which floats on picoampere leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - IBIAS (V)
+     - Cascode A (V)
+     - GB (V)
+     - CS leg current (mA)
+     - CS leg gm (mS)
+     - CS leg Cgd (fF)
+     - idd, tables (mA)
+     - idd, supply bench (mA)
+   * - tt, high
+     - 1.0843
+     - 1.1404
+     - 1.0843
+     - 2.196
+     - 8.81
+     - 17.06
+     - 40.387
+     - 40.39
+   * - tt, low
+     - 1.0454
+     - 1.1723
+     - 0.217
+     - 1.871
+     - 8.23
+     - 16.86
+     - 30.808
+     - 30.808
+   * - ss_hot, high
+     - 1.1902
+     - 1.0463
+     - 1.1902
+     - 2.141
+     - 7.38
+     - 16.96
+     - 39.416
+     - 39.42
+   * - ss_hot, low
+     - 1.1451
+     - 1.0821
+     - 0.334
+     - 1.828
+     - 6.91
+     - 16.68
+     - 30.126
+     - 30.128
+   * - ff_cold, high
+     - 0.9773
+     - 1.2361
+     - 0.9773
+     - 2.268
+     - 10.80
+     - 17.23
+     - 41.682
+     - 41.684
+   * - ff_cold, low
+     - 0.9431
+     - 1.2647
+     - 0.126
+     - 1.919
+     - 10.04
+     - 17.06
+     - 31.559
+     - 31.557
+
+The supply bench figures are from
+``signoff sim signoff/cascode_driver.toml supply --schematic --corner C --samples 0`` for each
+corner. The tables give idd_ratio 0.7628, 0.7643 and 0.7571 at tt, ss_hot and ff_cold, against
+0.76278, 0.76429 and 0.75705 from the bench. VCA is 2.393 V at every corner, and LPG is 2.600 V
+in low mode. Group B carries under 0.1 uA in low mode.
+
+Where the tables are approximate
+--------------------------------
+
+- The kit computes the source and drain areas from the finger count, so the junction
+  capacitance per um differs at other finger counts. The drain side is 0.154 fF/um at 13
+  fingers and 0.144 fF/um at 2, 4 or 26 fingers (-6 %). The source side is 0.194 fF/um at 13
+  and 26 fingers but 0.260 fF/um at 4 and 0.339 fF/um at 2 (tt, VGS = VDS = 1 V). The replica
+  (2 fingers) has its own table, and the step switch (4 fingers) is read from the 13-finger table.
+- Finger widths other than 5 and 5.25 um are read linearly between the two tables, and the
+  solver refuses a finger width more than 10 % from a table's.
+- The substrate resistor network of the model is not in the tables (see above).
+- The CG source current is taken equal to its drain current, so the drain junction leakage
+  to the bulk is ignored.
+- In low mode group B is held by subthreshold and leakage currents, so its cascode node
+  voltage is only as good as the log interpolation there (0.7 mV off at tt).
+- The step device's 2 fF are left out of the replica group in high mode, when its switch is off.
