@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -56,7 +56,7 @@ class OperatingPoint:
     voltages: dict
     groups: dict
     idd: float                          # -i(vdd) of the supply bench
-    lowpwr_current: float = field(default=0.0)
+    lowpwr_current: float               # drawn from the LOWPWR source by the LPG divider
 
     @property
     def replica_ratio(self):

@@ -130,6 +130,12 @@ def test_idd_against_the_supply_bench(solved, supply_bench, mode):
     assert solved[mode].idd * 1e3 == pytest.approx(supply_bench[f"idd_{mode}_ma"], rel=IDD_TOLERANCE)
 
 
+def test_every_group_is_solved(solved):
+    for point in solved.values():
+        assert set(point.groups) == set(operating.GROUPS)
+        assert all(group.count >= 1 and group.rg > 0 for group in point.groups.values())
+
+
 def test_idd_ratio(solved):
     assert operating.idd_ratio(design.load(), "tt") == pytest.approx(solved["low"].idd / solved["high"].idd,
                                                                      rel=1e-12)
