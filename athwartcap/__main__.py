@@ -26,6 +26,12 @@ def main(argv=None):
     sparam_command.add_argument("--out", required=True, help="PNG to write")
     sparam_command.add_argument("--title", default="cascode_driver sparam bench")
 
+    model_command = commands.add_parser("model", help="the analytic half-circuit model")
+    model_studies = model_command.add_subparsers(dest="study", required=True)
+    model_compare = model_studies.add_parser("compare", help="the model against the second simulation table")
+    model_compare.add_argument("options", nargs=argparse.REMAINDER)
+    model_studies.add_parser("neutralisation", help="C_N per leg at the cascode node, from the tables")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "routh" and arguments.study == "negres":
         disagreements = negres.report(arguments.folder, arguments.plot)
@@ -38,6 +44,13 @@ def main(argv=None):
         if failures:
             print(f"{failures} figure(s) at or above {skrf_check.TOLERANCE:g}", file=sys.stderr)
             return 1
+    elif arguments.command == "model" and arguments.study == "compare":
+        from athwartcap import agreement
+        return agreement.main(arguments.options)
+    elif arguments.command == "model" and arguments.study == "neutralisation":
+        from athwartcap import design, halfmodel
+        leg, side = halfmodel.neutralisation(design.load())
+        print(f"C_N per leg {leg * 1e15:.2f} fF, a square cap_cmim of {side:.2f} um at tt")
     elif arguments.command == "plot" and arguments.study == "sparam":
         from athwartcap import plots
         plots.sparam(arguments.folder, arguments.out, arguments.title)

@@ -248,6 +248,19 @@ def element_values(design, corner, mode, variant=Variant(), folder=tables.FOLDER
     return values, point
 
 
+MIM_GRID_UM = 0.01
+
+
+def neutralisation(design, corner="tt", folder=tables.FOLDER):
+    """C_N of one leg at the cascode node, equal to the gate-drain capacitance of its CS device
+    at the corner in high mode, and the side of the square cap_cmim that gives it."""
+    point = operating.solve(design, corner, "high", folder)
+    legs = design["legs"]["group_a"] + design["legs"]["group_b"]
+    leg = (point.groups["cs_a"].cgd + point.groups["cs_b"].cgd) / legs
+    side = round(passives.cmim_side(leg, corner, folder) / MIM_GRID_UM) * MIM_GRID_UM
+    return leg, side
+
+
 def design_figures(design, corner, variant=Variant(), folder=tables.FOLDER):
     """Model figures of a design at one corner, both modes."""
     by_mode, points = {}, {}
