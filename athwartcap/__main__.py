@@ -29,7 +29,8 @@ def main(argv=None):
     model_command = commands.add_parser("model", help="the analytic half-circuit model")
     model_studies = model_command.add_subparsers(dest="study", required=True)
     model_compare = model_studies.add_parser("compare", help="the model against the second simulation table")
-    model_compare.add_argument("options", nargs=argparse.REMAINDER)
+    model_compare.add_argument("--table", help="second simulation table (default tests/cases/second_simulation.csv)")
+    model_compare.add_argument("--write-report", action="store_true", help="write the tables into doc/sizing_report.rst")
     model_studies.add_parser("neutralisation", help="C_N per leg at the cascode node, from the tables")
 
     arguments = parser.parse_args(argv)
@@ -46,7 +47,8 @@ def main(argv=None):
             return 1
     elif arguments.command == "model" and arguments.study == "compare":
         from athwartcap import agreement
-        return agreement.main(arguments.options)
+        options = ["--table", arguments.table] if arguments.table else []
+        return agreement.main(options + (["--write-report"] if arguments.write_report else []))
     elif arguments.command == "model" and arguments.study == "neutralisation":
         from athwartcap import design, halfmodel
         leg, side = halfmodel.neutralisation(design.load())

@@ -118,6 +118,35 @@ def wide_table(results):
     return "\n".join(lines)
 
 
+def verdicts(design, folder=tables.FOLDER):
+    """Routh-Hurwitz verdicts of the first driver and of R_F open at every corner, both modes."""
+    rows = []
+    for corner in variants.CORNERS:
+        for name, variant in (("first", Variant()), ("rf_open", Variant(feedback=False))):
+            figures = halfmodel.design_figures(design, corner, variant, folder)
+            for mode in halfmodel.MODES:
+                for kind in halfmodel.KINDS:
+                    rows.append([name, corner, mode, kind,
+                                 figures[f"routh_core_{kind}_{mode}"].verdict,
+                                 figures[f"routh_full_{kind}_{mode}"].verdict,
+                                 f"{figures[f'degree_{kind}_{mode}']} / {figures[f'states_{kind}_{mode}']}",
+                                 str(figures[f"origin_{kind}_{mode}"])])
+    return rows
+
+
+def verdict_table(rows):
+    header = ["Variant", "Corner", "Mode", "Half", "Core", "Full", "Degree / states", "Origin roots"]
+    widths = [max(len(str(cell)) for cell in column) + 2 for column in zip(header, *rows)]
+    rule = "+" + "+".join("-" * width for width in widths) + "+"
+
+    def line(cells):
+        return "|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|"
+    lines = [rule, line(header), rule.replace("-", "=")]
+    for row in rows:
+        lines += [line(row), rule]
+    return "\n".join(lines)
+
+
 def replace_block(document, text):
     if document.count(BEGIN) != 1 or document.count(END) != 1:
         raise AgreementError(f"the report must hold exactly one '{BEGIN}' and one '{END}' line")
@@ -140,7 +169,7 @@ def main(argv=None):
             halfmodel.ModelError) as error:
         print(f"model compare: error: {error}", file=sys.stderr)
         return 1
-    text = "\n\n".join([table(results), wide_table(results)])
+    text = "\n\n".join([table(results), wide_table(results), verdict_table(verdicts(design))])
     print(text)
     listed = [f"{r['variant']} {r['corner']} {r['mode']}: {', '.join(misses(r))}" for r in results if misses(r)]
     print("\nbeyond the bounds: " + ("; ".join(listed) if listed else "none"))

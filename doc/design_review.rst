@@ -53,7 +53,9 @@ First review
      - Small-signal parameters per device size miss the bias (gm, gmb, off-leg load).
      - medium
      - Lookup tables against VGS, VDS and VSB, one sweep per corner.
-     - not built yet (analytic screen)
+     - ``tests/test_operating.py`` (current, gm and Cgs of a CS and a CG device and Cgd of the CS
+       device against a direct ngspice operating point of the first driver at tt, both modes;
+       supply current against the supply bench); the screen that uses them is not built yet
    * - 6
      - The characteristic polynomial is fifth order with the input capacitor and eighth with the
        bias tee, and a capacitive termination puts a root at the origin.
@@ -61,8 +63,10 @@ First review
      - Core four-node model with resistive terminations; the full model takes its degree from
        the reactive states and divides out structural origin roots.
      - ``tests/test_routh.py`` (leading zeros dropped and reported, an origin root undecided
-       until the caller divides it out, right-half-plane count against numpy); the half-circuit
-       model and its state count are not built yet
+       until the caller divides it out, right-half-plane count against numpy);
+       ``tests/test_halfmodel.py`` and ``tests/test_nodal.py`` (the core denominator is fourth
+       order, the full degree equals the state count in both modes and both half circuits, and
+       R_F open gives one origin root that is divided out and reported)
    * - 7
      - Magic writes IHP rppd without EXTBlock, resistors need ``bar 0``, a guarded cap_cmim turns
        into cap_rfcmim, and the MIM's top plate must come first.
@@ -157,8 +161,9 @@ keeps its C_N at the output until the sizing flow chooses the design.
        the lookup tables, and never from the ranking. A per-leg share must stay above the MIM
        minimum of 1.30 um2. The gain attempts are lighter loss elements at the mu limit, leg
        geometry with a stepped bias, and gate wiring that cuts the loss in extraction.
-     - not built yet (C_N from the tables against C_gd from an ngspice operating point; the
-       three recorded attempts)
+     - ``test_neutralisation_capacitor_is_the_cs_cgd`` in ``tests/test_operating.py`` (C_N per
+       leg, 17.06 fF at tt, against Cgd of the CS device from a direct ngspice operating point);
+       the three recorded attempts are not built yet
    * - 15
      - Rejecting every candidate that misses "a row other than gain" rejects all of them, since
        stretch rows are rows too and S11 is near -1.7 dB without inductors.

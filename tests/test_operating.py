@@ -229,3 +229,12 @@ def test_combined_gates_are_in_parallel_in_both_orders():
         assert both.rg == pytest.approx(8.0)
         assert both.current == pytest.approx(3e-3)
         assert both.cgs == pytest.approx(2e-15)
+
+
+def test_neutralisation_capacitor_is_the_cs_cgd(direct):
+    # C_N per leg at the cascode node equals the gate-drain capacitance of that leg's CS device
+    from athwartcap import halfmodel, passives
+    leg, side = halfmodel.neutralisation(design.load())
+    measured = direct["high"]["cs"]
+    assert leg == pytest.approx(measured["cgd"] + measured["cgdol"], rel=CAPACITANCE_TOLERANCE)
+    assert passives.capacitance(side, side, TT) == pytest.approx(leg, rel=0.01)

@@ -1,0 +1,253 @@
+Sizing report
+=============
+
+The sizing tool screens candidates of ``cascode_driver`` with an analytic model of its half
+circuit, built on device lookup tables, and confirms them in ngspice. This report holds what is
+built so far, which is the model and its second simulation against ngspice on the first driver.
+The screen, the search, the confirmation runs and the choice of design are not built yet
+(``signoff/pending``).
+
+The half-circuit model
+----------------------
+
+The operating point of a candidate comes from the lookup tables ("Device lookup tables and the
+operating point"). ``athwartcap.halfmodel`` then writes the nodal equations of one half with
+sympy, once per mode and kind, and numpy solves them on the sparam bench's grid
+(``.sp dec 50 100k 10G``) and at 2.45 GHz. mu and mu' come from ``athwartcap.stability``.
+
+- The differential half circuit takes IBIAS, VCA, VDD and LPG as AC ground. C_N cross-coupled
+  to the other half becomes a capacitor to the mirror of its node, which stamps +C where a
+  capacitor between the two nodes stamps -C. The common-mode half circuit keeps the IBIAS node
+  with one replica, and the VCA node with one bypass capacitor and half of the divider's
+  conductance, and there C_N is a plain capacitor.
+- The core model has the gate node, the cascode node, the output and the feedback node, with
+  50 ohm at the gate and at the output. Its denominator is fourth order and is derived in
+  closed form (``Network.symbolic_denominator``). The full model adds C_IN, the group B gate
+  with C_AC, R_BB and its switch, a cascode node per leg group, the gate resistance of every
+  transistor group, R_B, R_SH, the rppd substrate capacitances, C_N at the output or at the
+  cascode nodes, and the bench's bias tee (1 mH, 1 uF) with 50 ohm ports.
+- Each transistor group is gm, gmb, gds, the five two-terminal capacitances of the tables and a
+  transcapacitance Cdg - Cgd from gate to drain. The charge model of the kit is not reciprocal
+  (Cdg of a CS leg at tt is 48 fF against a Cgd of 17 fF), and leaving the difference out put
+  S21 at 2.45 GHz 0.12 dB low at tt.
+- The full denominator is found from the eigenvalues of the modified nodal pencil, after the
+  unknowns without capacitance are eliminated. Its degree is compared with the number of
+  independent reactive states (the generic rank of the reactive part of the pencil) and the
+  structural roots at the origin (the generic rank deficiency of its conductance part) are set
+  to zero, divided out and reported. Both denominators then go through ``athwartcap.routh``.
+  With R_F open the feedback node touches only capacitors, which gives one root at the origin.
+
+C_N at the cascode node is set from the neutralisation condition. Each leg carries the
+gate-drain capacitance of its CS device at tt in high mode, 17.06 fF (``athwartcap model
+neutralisation``), a square cap_cmim of 3.32 um (16.6 um2, above the 1.30 um2 minimum). The nine
+legs of a half hold 153.5 fF.
+
+Second simulation
+-----------------
+
+The model is compared with ``signoff sim ... sparam --schematic --samples 0`` on the first
+driver and three study variants at every corner ("Second simulation runs"). The ngspice figures
+are in ``tests/cases/second_simulation.csv``, written by
+``python3 -m athwartcap.variants --write tests/cases/second_simulation.csv --cn-side-um 3.32``
+on commit 764d02e. The tables below are written by ``athwartcap model compare --write-report``
+from that file and the tables of the current tree. ``tests/test_agreement.py`` holds every row to
+3 dB in S21 (half of a factor of 2 in gain), to 0.15 in mu and to a factor of 3 in the frequency
+of each mu minimum.
+
+.. second simulation table, written by athwartcap model compare --write-report
+
++------------+---------+------+-----------------+-----------------+-------------------+
+| Variant    | Corner  | Mode | S21 dB          | mu min          | at GHz            |
+|            |         |      | ngspice / model | ngspice / model | ngspice / model   |
++============+=========+======+=================+=================+===================+
+| first      | tt      | high | 11.71 / 11.73   | 1.245 / 1.197   | 4.37 / 7.24       |
++------------+---------+------+-----------------+-----------------+-------------------+
+| first      | tt      | low  | 10.39 / 10.42   | 1.247 / 1.195   | 4.79 / 7.59       |
++------------+---------+------+-----------------+-----------------+-------------------+
+| rf_open    | tt      | high | 12.02 / 12.04   | 1.108 / 1.113   | 3.16 / 3.47       |
++------------+---------+------+-----------------+-----------------+-------------------+
+| rf_open    | tt      | low  | 10.70 / 10.72   | 1.126 / 1.122   | 3.31 / 3.80       |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_cascode | tt      | high | 11.60 / 11.62   | 1.309 / 1.257   | 5.01 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_cascode | tt      | low  | 10.23 / 10.26   | 1.310 / 1.256   | 5.25 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_off     | tt      | high | 11.62 / 11.64   | 1.329 / 1.282   | 0.10 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_off     | tt      | low  | 10.32 / 10.35   | 1.329 / 1.278   | 0.10 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| first      | ss_hot  | high | 10.15 / 10.19   | 1.279 / 1.216   | 4.57 / 8.32       |
++------------+---------+------+-----------------+-----------------+-------------------+
+| first      | ss_hot  | low  | 8.84 / 8.89     | 1.280 / 1.214   | 4.79 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| rf_open    | ss_hot  | high | 10.48 / 10.51   | 1.150 / 1.146   | 3.16 / 3.80       |
++------------+---------+------+-----------------+-----------------+-------------------+
+| rf_open    | ss_hot  | low  | 9.18 / 9.22     | 1.165 / 1.153   | 3.31 / 4.17       |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_cascode | ss_hot  | high | 10.03 / 10.06   | 1.342 / 1.279   | 5.01 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_cascode | ss_hot  | low  | 8.67 / 8.71     | 1.342 / 1.278   | 5.25 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_off     | ss_hot  | high | 10.08 / 10.11   | 1.368 / 1.303   | 0.10 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_off     | ss_hot  | low  | 8.79 / 8.83     | 1.367 / 1.297   | 0.10 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| first      | ff_cold | high | 13.37 / 13.37   | 1.221 / 1.184   | 4.37 / 6.61       |
++------------+---------+------+-----------------+-----------------+-------------------+
+| first      | ff_cold | low  | 12.03 / 12.05   | 1.222 / 1.182   | 4.57 / 6.92       |
++------------+---------+------+-----------------+-----------------+-------------------+
+| rf_open    | ff_cold | high | 13.66 / 13.66   | 1.074 / 1.087   | 3.16 / 3.31       |
++------------+---------+------+-----------------+-----------------+-------------------+
+| rf_open    | ff_cold | low  | 12.33 / 12.34   | 1.094 / 1.096   | 3.16 / 3.47       |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_cascode | ff_cold | high | 13.27 / 13.27   | 1.283 / 1.241   | 5.50 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_cascode | ff_cold | low  | 11.89 / 11.90   | 1.283 / 1.240   | 5.50 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_off     | ff_cold | high | 13.26 / 13.27   | 1.297 / 1.263   | 0.10 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+| cn_off     | ff_cold | low  | 11.95 / 11.96   | 1.297 / 1.260   | 0.10 / 10.00      |
++------------+---------+------+-----------------+-----------------+-------------------+
+
++------------+---------+------+------------------------+---------------------+
+| Variant    | Corner  | Mode | mu min from 100 kHz    | at MHz              |
+|            |         |      | ngspice / model        | ngspice / model     |
++============+=========+======+========================+=====================+
+| first      | tt      | high | 1.1254 / 1.1246        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+| first      | tt      | low  | 1.1562 / 1.1556        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+| rf_open    | tt      | high | 1.1082 / 1.1130        | 3162 / 3467         |
++------------+---------+------+------------------------+---------------------+
+| rf_open    | tt      | low  | 1.1260 / 1.1217        | 3311 / 3802         |
++------------+---------+------+------------------------+---------------------+
+| cn_cascode | tt      | high | 1.1249 / 1.1241        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+| cn_cascode | tt      | low  | 1.1557 / 1.1551        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+| cn_off     | tt      | high | 1.1246 / 1.1238        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+| cn_off     | tt      | low  | 1.1555 / 1.1549        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+| first      | ss_hot  | high | 1.1811 / 1.1799        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+| first      | ss_hot  | low  | 1.2073 / 1.2065        | 6.607 / 6.607       |
++------------+---------+------+------------------------+---------------------+
+| rf_open    | ss_hot  | high | 1.1495 / 1.1460        | 3162 / 3802         |
++------------+---------+------+------------------------+---------------------+
+| rf_open    | ss_hot  | low  | 1.1653 / 1.1534        | 3311 / 4169         |
++------------+---------+------+------------------------+---------------------+
+| cn_cascode | ss_hot  | high | 1.1807 / 1.1795        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+| cn_cascode | ss_hot  | low  | 1.2069 / 1.2061        | 6.607 / 6.607       |
++------------+---------+------+------------------------+---------------------+
+| cn_off     | ss_hot  | high | 1.1804 / 1.1792        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+| cn_off     | ss_hot  | low  | 1.2067 / 1.2059        | 6.607 / 6.607       |
++------------+---------+------+------------------------+---------------------+
+| first      | ff_cold | high | 1.0685 / 1.0680        | 7.244 / 7.244       |
++------------+---------+------+------------------------+---------------------+
+| first      | ff_cold | low  | 1.1043 / 1.1039        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+| rf_open    | ff_cold | high | 1.0740 / 1.0866        | 3162 / 3311         |
++------------+---------+------+------------------------+---------------------+
+| rf_open    | ff_cold | low  | 1.0937 / 1.0965        | 3162 / 3467         |
++------------+---------+------+------------------------+---------------------+
+| cn_cascode | ff_cold | high | 1.0679 / 1.0674        | 7.244 / 7.244       |
++------------+---------+------+------------------------+---------------------+
+| cn_cascode | ff_cold | low  | 1.1038 / 1.1034        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+| cn_off     | ff_cold | high | 1.0676 / 1.0670        | 7.244 / 7.244       |
++------------+---------+------+------------------------+---------------------+
+| cn_off     | ff_cold | low  | 1.1035 / 1.1031        | 6.918 / 6.918       |
++------------+---------+------+------------------------+---------------------+
+
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| Variant | Corner  | Mode | Half | Core   | Full   | Degree / states | Origin roots |
++=========+=========+======+======+========+========+=================+==============+
+| first   | tt      | high | dm   | stable | stable | 13 / 13         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| first   | tt      | high | cm   | stable | stable | 15 / 15         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| first   | tt      | low  | dm   | stable | stable | 13 / 13         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| first   | tt      | low  | cm   | stable | stable | 15 / 15         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | tt      | high | dm   | stable | stable | 13 / 13         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | tt      | high | cm   | stable | stable | 15 / 15         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | tt      | low  | dm   | stable | stable | 13 / 13         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | tt      | low  | cm   | stable | stable | 15 / 15         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| first   | ss_hot  | high | dm   | stable | stable | 13 / 13         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| first   | ss_hot  | high | cm   | stable | stable | 15 / 15         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| first   | ss_hot  | low  | dm   | stable | stable | 13 / 13         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| first   | ss_hot  | low  | cm   | stable | stable | 15 / 15         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | ss_hot  | high | dm   | stable | stable | 13 / 13         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | ss_hot  | high | cm   | stable | stable | 15 / 15         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | ss_hot  | low  | dm   | stable | stable | 13 / 13         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | ss_hot  | low  | cm   | stable | stable | 15 / 15         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| first   | ff_cold | high | dm   | stable | stable | 13 / 13         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| first   | ff_cold | high | cm   | stable | stable | 15 / 15         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| first   | ff_cold | low  | dm   | stable | stable | 13 / 13         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| first   | ff_cold | low  | cm   | stable | stable | 15 / 15         | 0            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | ff_cold | high | dm   | stable | stable | 13 / 13         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | ff_cold | high | cm   | stable | stable | 15 / 15         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | ff_cold | low  | dm   | stable | stable | 13 / 13         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+| rf_open | ff_cold | low  | cm   | stable | stable | 15 / 15         | 1            |
++---------+---------+------+------+--------+--------+-----------------+--------------+
+
+One model evaluation took 0.562 s and one ngspice sparam run 1.47 s, a ratio of 2.6.
+
+.. end of second simulation table
+
+Where the model agrees and where it misses
+------------------------------------------
+
+- S21 at 2.45 GHz agrees to 0.05 dB in every row, and the gain spread between the modes to
+  0.011 dB. The supply current agrees with the supply bench to 0.01 % ("Device lookup tables and
+  the operating point").
+- The mu minimum from 100 kHz, which sits near 7 MHz for the RC feedback branch, agrees to
+  0.0012 or better in every row with R_F in place, and to 0.013 with R_F open.
+- Up to 1 GHz mu agrees to 0.004 (first driver at tt, high mode, in a comparison of the two
+  curves from the same run, not kept). Above that the model falls below ngspice, by 0.03 at
+  4 GHz and 0.08 at 10 GHz. With C_N at the output, at the cascode
+  node or absent, the model's minimum over 0.1 to 10 GHz is therefore 0.035 to 0.070 low and sits
+  at 6.6 to 10 GHz, where ngspice puts it at 4.4 to 5.5 GHz. With R_F open the minimum comes
+  from the feedback loop near 3.2 GHz and agrees to 0.013.
+- The element the model lacks is the substrate resistor network of the kit's PSP model
+  (``rbulko``, ``rwello``, ``rjunso``, ``rjundo``, which the model's own parameter listing of a
+  13-finger leg gives as 5.2 kohm, 5.2 kohm, 450 ohm and 450 ohm). It puts the junction and intrinsic bulk capacitances behind resistance, so the drain
+  admittance is lossier above a few gigahertz (Re Y22 of a CS leg at 10 GHz is 0.80 mS in an ngspice ac run
+  against 0.45 mS from the tables, in a probe not kept) and S12 of the driver is 5.6 dB lower at 10 GHz. The model is
+  pessimistic there, so it rejects rather than passes a candidate whose mu minimum lies above
+  4 GHz.
+- Without C_N, ngspice still has mu falling at 0.1 GHz and puts the minimum on the band's
+  lower edge, while the model puts it at 10 GHz. These six rows are beyond the frequency bound
+  and are listed misses in ``tests/test_agreement.py``.
+
+Benchmark
+---------
+
+The last line of the generated block above gives one model evaluation (one corner, both modes,
+both half circuits, with the operating point, mu, and the Routh-Hurwitz test on four
+denominators) against the median ``signoff sim`` sparam run of the second simulation. Most of
+the model's time is the operating point, which is solved by scalar bisection (0.2 s a mode). The
+screen needs it solved for many candidates at once.

@@ -11,12 +11,12 @@ gives the low-power mode. The block must keep Rollett mu above one in both modes
 | Path | Contents |
 |---|---|
 | `design/cascode_driver.json` | every device size and passive value |
-| `athwartcap/` | design file reader, netlister, stability figures, bench post scripts, Routh-Hurwitz test |
+| `athwartcap/` | design file reader, netlister, stability figures, bench post scripts, Routh-Hurwitz test, lookup tables, operating point, half-circuit model |
 | `xschem/` | schematic and symbol, written by `athwartcap.schematic` from the design file |
 | `layout/` | device generators and the place-and-wire script |
 | `benches/` | ngspice testbenches (sparam, compression, supply) |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
-| `doc/` | datasheet, design review, reproduction of the negative-resistance example, stability figures against scikit-rf, the compression bench's solver |
+| `doc/` | datasheet, design review, sizing report, lookup tables, second simulation runs, reproduction of the negative-resistance example, stability figures against scikit-rf, the compression bench's solver |
 
 ## Tools
 
@@ -53,3 +53,14 @@ compare the stability figures with scikit-rf and plot a sparam run folder
 (doc/stability_figures.rst). `make datasheet` writes the results table of
 doc/cascode_driver.rst from the last sign-off run in `build/signoff/cascode_driver`. The sparam post script writes `sweep_high.s4p` and
 `sweep_low.s4p` into each run folder.
+
+`make tables` writes the device and passive lookup tables of every corner into `build/tables`
+(about a minute on one core; `make test` builds them first, doc/lookup_tables.rst).
+
+    athwartcap model neutralisation
+    python3 -m athwartcap.variants --write tests/cases/second_simulation.csv --cn-side-um 3.32
+    athwartcap model compare --write-report
+
+print C_N per leg from the neutralisation condition, run the sparam bench on the first driver
+and its study variants at every corner (doc/second_simulation_runs.rst), and compare the
+half-circuit model with those runs in doc/sizing_report.rst.
