@@ -34,8 +34,10 @@ def model_variant(row, corner, folder=tables.FOLDER):
     if name == "cn_off":
         return Variant(placement="cascode", c_n_leg_f=0.0)
     if name == "cn_cascode":
-        leg = passives.capacitance(row["cn_w_um"], row["cn_l_um"], corner, folder)
-        return Variant(placement="cascode", c_n_leg_f=leg)
+        if row["cn_w_um"] != row["cn_l_um"]:
+            leg = passives.capacitance(row["cn_w_um"], row["cn_l_um"], corner, folder)
+            return Variant(placement="cascode", c_n_leg_f=leg)
+        return Variant(placement="cascode", c_n_leg_um=row["cn_w_um"])
     raise AgreementError(f"no model form for variant {name}")
 
 

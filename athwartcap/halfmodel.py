@@ -195,6 +195,7 @@ class Variant:
     placement: str = "output"           # where C_N is fed from
     feedback: bool = True               # False: R_F open
     c_n_leg_f: float | None = None      # per-leg C_N at the cascode node; None: the design's C_N
+    c_n_leg_um: float | None = None     # or the side of a square per-leg cap_cmim, valued at the corner
 
 
 def element_values(design, corner, mode, variant=Variant(), folder=tables.FOLDER):
@@ -229,8 +230,12 @@ def element_values(design, corner, mode, variant=Variant(), folder=tables.FOLDER
     if variant.placement == "output":
         c_n["c_n"] = capacitance("c_n")
     else:
-        leg = variant.c_n_leg_f if variant.c_n_leg_f is not None else capacitance("c_n") / (
-            legs["group_a"] + legs["group_b"])
+        if variant.c_n_leg_um is not None:
+            leg = passives.capacitance(variant.c_n_leg_um, variant.c_n_leg_um, point_corner, folder)
+        elif variant.c_n_leg_f is not None:
+            leg = variant.c_n_leg_f
+        else:
+            leg = capacitance("c_n") / (legs["group_a"] + legs["group_b"])
         c_n["c_na"], c_n["c_nb"] = leg * legs["group_a"], leg * legs["group_b"]
     values.update(
         g_port=1.0 / PORT_OHM,
