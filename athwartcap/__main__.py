@@ -33,6 +33,12 @@ def main(argv=None):
     model_compare.add_argument("--write-report", action="store_true", help="write the tables into doc/sizing_report.rst")
     model_studies.add_parser("neutralisation", help="C_N per leg at the cascode node, from the tables")
 
+    screen_command = commands.add_parser("screen", help="the analytic screen of the sizing grid")
+    screen_command.add_argument("--grid", choices=("full", "small"), default="full")
+    screen_command.add_argument("--out", help="folder of the ranked table (default build/screen)")
+    screen_command.add_argument("--ceiling", action="store_true", help="also the gain ceiling per corner")
+    screen_command.add_argument("--write-report", action="store_true", help="write the tables into doc/sizing_report.rst")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "routh" and arguments.study == "negres":
         disagreements = negres.report(arguments.folder, arguments.plot)
@@ -53,6 +59,12 @@ def main(argv=None):
         from athwartcap import design, halfmodel
         leg, side = halfmodel.neutralisation(design.load())
         print(f"C_N per leg {leg * 1e15:.2f} fF, a square cap_cmim of {side:.2f} um at tt")
+    elif arguments.command == "screen":
+        from athwartcap import screen
+        options = ["--grid", arguments.grid] + (["--out", arguments.out] if arguments.out else [])
+        options += ["--ceiling"] if arguments.ceiling else []
+        options += ["--write-report"] if arguments.write_report else []
+        return screen.main(options)
     elif arguments.command == "plot" and arguments.study == "sparam":
         from athwartcap import plots
         plots.sparam(arguments.folder, arguments.out, arguments.title)

@@ -55,6 +55,44 @@ def read(path=LIMITS):
     return corners
 
 
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str                         # BENCH.NAME
+    minimum: float | None
+    maximum: float | None
+    stretch: bool
+
+
+def rows(path=LIMITS):
+    """Every row of the locked limits file, in its order."""
+    path = Path(path)
+    try:
+        limits = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CornerError(f"missing limits file {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}") from None
+    entries = limits.get("spec")
+    if not isinstance(entries, list) or not entries:
+        raise CornerError(f"{path} holds no rows")
+    result = []
+    for entry in entries:
+        name, figure = entry.get("name"), entry.get("figure")
+        if not isinstance(name, str) or not isinstance(figure, str) or "." not in figure:
+            raise CornerError(f"{path}: a row without a name or a BENCH.NAME figure: {entry}")
+        bounds = []
+        for key in ("min", "max"):
+            value = entry.get(key)
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
+                raise CornerError(f"{path}: row {name} has a {key} that is not a number: {value!r}")
+            bounds.append(None if value is None else float(value))
+        if bounds == [None, None]:
+            raise CornerError(f"{path}: row {name} has neither min nor max")
+        result.append(Row(name, figure, bounds[0], bounds[1], bool(entry.get("stretch", False))))
+    return result
+
+
 def find(name, path=LIMITS):
     for corner in read(path):
         if corner.name == name:

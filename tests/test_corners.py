@@ -33,3 +33,32 @@ def test_corner_without_temperature(tmp_path):
 def test_unknown_corner():
     with pytest.raises(corners.CornerError, match="no corner nokit"):
         corners.find("nokit")
+
+
+def test_locked_rows():
+    found = {row.name: row for row in corners.rows()}
+    assert found["mu_min_high"].minimum == 1.05 and found["mu_min_high"].figure == "sparam.mu_min_high"
+    assert found["idd_ratio"].maximum == 0.8 and not found["idd_ratio"].stretch
+    assert found["idd_ratio_stretch"].maximum == 0.6 and found["idd_ratio_stretch"].stretch
+    assert found["idd_ratio_stretch"].figure == found["idd_ratio"].figure
+
+
+def test_row_without_bounds(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]\nname = 'gain'\nfigure = 'sparam.gain'\n")
+    with pytest.raises(corners.CornerError, match="neither min nor max"):
+        corners.rows(path)
+
+
+def test_row_with_a_text_bound(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]\nname = 'gain'\nfigure = 'sparam.gain'\nmin = '12'\n")
+    with pytest.raises(corners.CornerError, match="not a number"):
+        corners.rows(path)
+
+
+def test_rows_of_a_garbled_file(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\n")
+    with pytest.raises(corners.CornerError):
+        corners.rows(path)

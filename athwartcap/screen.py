@@ -1,0 +1,419 @@
+import argparse
+import csv
+import itertools
+import math
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from athwartcap import candidate as candidate_module
+from athwartcap import corners as corners_module
+from athwartcap import design as design_module
+from athwartcap import halfmodel, routh, tables
+from athwartcap.candidate import Candidate
+
+ROOT = design_module.ROOT
+OUT = ROOT / "build" / "screen"
+REPORT = ROOT / "doc" / "sizing_report.rst"
+BEGIN = ".. screen table, written by athwartcap screen --write-report"
+END = ".. end of screen table"
+TOP = 20
+
+# GRID
+# Passive values are targets at tt; candidate.design_of draws them on the kit's grid.
+GRID = {
+    "fingers": (11, 12, 13, 14, 15),
+    "group_b": (1, 2, 3),
+    "step_fingers": (0, 1, 2),
+    "r_b": (300.0, 450.0, 700.0, 1000.0),
+    "r_f": (2e3, 3e3, 5e3, 10e3, 20e3, 40e3),
+    "c_f": (2e-12, 4e-12, 6e-12),
+    "r_sh": (300.0, 400.0, 600.0, 1000.0),
+    "c_in": (3e-12, 5e-12, 7e-12),
+}
+SMALL_GRID = {
+    "fingers": (12, 13),
+    "group_b": (1, 2),
+    "step_fingers": (0, 1),
+    "r_b": (450.0, 1000.0),
+    "r_f": (3e3, 20e3),
+    "c_f": (4e-12,),
+    "r_sh": (400.0, 1000.0),
+    "c_in": (5e-12,),
+}
+
+# ROWS THE SCREEN JUDGES
+# Model figure of each limits-file figure. The compression rows (ocp1db_high_dbm,
+# vstress_max_v, pae_high_pct) need the transient bench and are left to the ngspice confirmation.
+FIGURES = {
+    "sparam.mu_min_high": "mu_min_high", "sparam.mu_min_low": "mu_min_low",
+    "sparam.mu_wide_min_high": "mu_wide_min_high", "sparam.mu_wide_min_low": "mu_wide_min_low",
+    "sparam.s21_high_db": "s21_high_db", "sparam.gain_spread_db": "gain_spread_db",
+    "sparam.s11_high_db": "s11_high_db", "sparam.s11_low_db": "s11_low_db",
+    "sparam.mu_cm_min_high": "mu_cm_min_high", "sparam.mu_cm_min_low": "mu_cm_min_low",
+    "supply.idd_high_ma": "idd_high_ma", "supply.idd_ratio": "idd_ratio",
+}
+GAIN_ROW = "s21_high_db"
+RANK_FIGURE = "s21_high_db"
+
+# ALLOWANCES
+# mu: the loss of mu in extraction, 0.11 on the first driver at tt and ff_cold. The others:
+# the largest difference between the model and ngspice on the schematic (doc/sizing_report.rst),
+# rounded up: idd_high_ma 0.004 mA and idd_ratio 5e-5 against the supply bench at three
+# corners, gain_spread_db 0.011 dB against the sparam bench on four variants at three corners.
+ALLOWANCES = {
+    "mu_min_high": 0.11, "mu_min_low": 0.11, "mu_wide_min_high": 0.11, "mu_wide_min_low": 0.11,
+    "idd_high_ma": 0.01, "idd_ratio": 1e-4, "gain_spread_db": 0.02,
+}
+VERDICTS = [f"routh_{level}_{kind}_{mode}" for level in ("core", "full") for kind in halfmodel.KINDS
+            for mode in halfmodel.MODES]
+
+
+class ScreenError(ValueError):
+    pass
+
+
+# LIMITS
+
+@dataclass(frozen=True)
+class Rule:
+    row: corners_module.Row
+    figure: str                         # model figure name
+    allowance: float
+
+    def bound(self):
+        """The bound the screen holds, the row's limit moved inward by the allowance."""
+        if self.row.minimum is not None:
+            return self.row.minimum + self.allowance
+        return self.row.maximum - self.allowance
+
+    def worst(self, values):
+        """The worst of the per-corner values: least for a min row, greatest for a max row."""
+        return min(values) if self.row.minimum is not None else max(values)
+
+    def holds(self, value):
+        if not math.isfinite(value):
+            return False
+        if self.row.minimum is not None and value < self.row.minimum + self.allowance:
+            return False
+        if self.row.maximum is not None and value > self.row.maximum - self.allowance:
+            return False
+        return True
+
+
+def rules(path=corners_module.LIMITS, allowances=ALLOWANCES):
+    """(binding rules, stretch rules, rows not screened) from the limits file."""
+    binding, stretch, left = [], [], []
+    for row in corners_module.rows(path):
+        figure = FIGURES.get(row.figure)
+        if figure is None:
+            left.append(row)
+            continue
+        if row.minimum is not None and row.maximum is not None:
+            raise ScreenError(f"row {row.name} has both min and max, which the screen does not judge")
+        allowance = 0.0 if row.stretch else allowances.get(row.name, 0.0)
+        (stretch if row.stretch else binding).append(Rule(row, figure, allowance))
+    if not any(rule.figure == GAIN_ROW for rule in binding):
+        raise ScreenError(f"{path} has no binding row on {GAIN_ROW}, which the ranking needs")
+    missing = sorted(set(allowances) - {rule.row.name for rule in binding})
+    if missing:
+        raise ScreenError(f"allowances for rows that the limits file does not hold as binding: {missing}")
+    return binding, stretch, left
+
+
+# GRID
+
+def grid(axes=GRID):
+    names = list(axes)
+    result = []
+    for index, values in enumerate(itertools.product(*(axes[name] for name in names))):
+        settings = dict(zip(names, values))
+        result.append(Candidate(name=f"g{index:05d}", **settings))
+    return result
+
+
+# EVALUATION
+
+def evaluate_scalar(candidates, corner, folder=tables.FOLDER, progress=None):
+    """Model figures of each candidate at one corner, one candidate at a time."""
+    result = []
+    for count, item in enumerate(candidates, start=1):
+        drawn = candidate_module.design_of(item, folder=folder)
+        result.append(halfmodel.design_figures(drawn, corner, candidate_module.variant_of(item, drawn, folder),
+                                               folder))
+        if progress:
+            progress(count, len(candidates))
+    return result
+
+
+EVALUATE = evaluate_scalar
+
+
+# RULE
+
+@dataclass
+class Judged:
+    candidate: Candidate
+    figures: dict                       # corner -> model figures
+    reasons: list = field(default_factory=list)
+    worst: dict = field(default_factory=dict)       # rule name -> (worst value, corner)
+    stretch: dict = field(default_factory=dict)     # rule name -> (worst value, corner, holds)
+
+    @property
+    def survives(self):
+        return not self.reasons
+
+    @property
+    def rank_value(self):
+        return self.worst[RANK_FIGURE][0]
+
+
+def verdict_of(value):
+    return value.verdict if isinstance(value, routh.RouthResult) else str(value)
+
+
+def judge(item, figures, binding, stretch):
+    """Apply the screen's rule to one candidate's figures at every corner."""
+    judged = Judged(item, figures)
+    corner_names = list(figures)
+    for corner in corner_names:
+        for name in VERDICTS:
+            if name not in figures[corner]:
+                raise ScreenError(f"{item.name} at {corner}: no {name}")
+            verdict = verdict_of(figures[corner][name])
+            if verdict != routh.STABLE:
+                judged.reasons.append(f"{name} {verdict} at {corner}")
+
+    for rule in binding + stretch:
+        try:
+            values = [float(figures[corner][rule.figure]) for corner in corner_names]
+        except KeyError:
+            raise ScreenError(f"{item.name}: the model gives no {rule.figure}") from None
+        finite = [math.isfinite(value) for value in values]
+        if all(finite):
+            worst = rule.worst(values)
+            corner = corner_names[values.index(worst)]
+        else:
+            worst, corner = float("nan"), corner_names[finite.index(False)]
+        if rule.row.stretch:
+            judged.stretch[rule.row.name] = (worst, corner, rule.holds(worst))
+            continue
+        judged.worst[rule.row.name] = (worst, corner)
+        if rule.figure == GAIN_ROW:
+            continue
+        if not rule.holds(worst):
+            judged.reasons.append(f"{rule.row.name} {worst:.4g} at {corner} against {rule.bound():.4g}")
+    return judged
+
+
+def rank(judged):
+    """Survivors by S21 at 2.45 GHz at their worst corner, largest first; the grid order breaks ties."""
+    survivors = [item for item in judged if item.survives]
+    return sorted(survivors, key=lambda item: -item.rank_value)
+
+
+# RUN
+
+def run(candidates, corner_list, evaluate=evaluate_scalar, binding=None, stretch=None,
+        folder=tables.FOLDER, log=print):
+    if binding is None:
+        binding, stretch, _ = rules()
+    figures = {index: {} for index in range(len(candidates))}
+    for corner in corner_list:
+        start = time.perf_counter()
+
+        def progress(done, total):
+            if done == total or done % 500 == 0:
+                log(f"screen: {corner}: {done} of {total} candidates")
+        results = evaluate(candidates, corner, folder=folder, progress=progress)
+        if len(results) != len(candidates):
+            raise ScreenError(f"{corner}: {len(results)} results for {len(candidates)} candidates")
+        for index, result in enumerate(results):
+            figures[index][corner] = result
+        log(f"screen: {corner} done in {time.perf_counter() - start:.1f} s")
+    judged = [judge(item, figures[index], binding, stretch) for index, item in enumerate(candidates)]
+    ranked = rank(judged)
+    log(f"screen: {len(ranked)} of {len(candidates)} candidates survive")
+    return judged, ranked
+
+
+def reason_counts(judged):
+    counts = {}
+    for item in judged:
+        for reason in item.reasons:
+            key = reason.split(" ")[0]
+            counts[key] = counts.get(key, 0) + 1
+    return dict(sorted(counts.items(), key=lambda entry: -entry[1]))
+
+
+# GAIN CEILING
+CEILING_FINGERS = tuple(range(9, 21))
+CEILING_C_IN_F = max(GRID["c_in"])
+BIAS_STEPS = 16
+
+
+def lossless_gain(drawn, corner, folder=tables.FOLDER):
+    """Differential S21 at 2.45 GHz in high mode with R_B, R_SH and R_F open and C_N at the
+    cascode node at its neutralisation value."""
+    _, side = halfmodel.neutralisation(drawn, candidate_module.DRAW_CORNER, folder)
+    variant = halfmodel.Variant(placement="cascode", feedback=False, c_n_leg_um=side)
+    values, point = halfmodel.element_values(drawn, corner, "high", variant, folder)
+    values = dict(values, g_b=0.0, g_sh=0.0)
+    structure = halfmodel.Structure("dm", "full", "high", "cascode", feedback=False)
+    s21 = halfmodel.sparameters(structure, values, [halfmodel.GAIN_HZ])[0, 1, 0]
+    return float(halfmodel.db(s21)), point.idd * 1e3
+
+
+def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.FOLDER, log=print):
+    """Per corner, the best lossless S21 over leg widths, with the bias current of each width set
+    so that the supply row (less its allowance) holds at the worst corner."""
+    if limit_ma is None:
+        row = next(row for row in corners_module.rows() if row.name == "idd_high_ma")
+        limit_ma = row.maximum - ALLOWANCES["idd_high_ma"]
+    base = design_module.load()
+    best = {corner: None for corner in corner_list}
+    for count in fingers:
+        item = Candidate(count, 1, base["replica"]["step"]["fingers"], 450.0, None, 4e-12, 400.0, CEILING_C_IN_F,
+                         name=f"ceiling{count}")
+        drawn = candidate_module.design_of(item, base, folder)
+
+        # BIAS FOR THE SUPPLY ROW
+        # The supply current rises with the bias current, so the largest bias that keeps
+        # every corner under the limit is found by bisection.
+        low, high = 100.0, 2000.0
+        for _ in range(BIAS_STEPS):
+            middle = 0.5 * (low + high)
+            drawn["bias_current_ua"] = middle
+            worst = max(halfmodel.operating.solve(drawn, corner, "high", folder).idd * 1e3 for corner in corner_list)
+            low, high = (middle, high) if worst <= limit_ma else (low, middle)
+        drawn["bias_current_ua"] = low
+
+        for corner in corner_list:
+            gain, idd = lossless_gain(drawn, corner, folder)
+            log(f"ceiling: {corner} {count} fingers, bias {low:.0f} uA, {idd:.2f} mA, {gain:.2f} dB")
+            if best[corner] is None or gain > best[corner]["s21_db"]:
+                best[corner] = {"s21_db": gain, "fingers": count, "width_um": count * 5.0 * len(drawn["legs"]["order"]),
+                                "bias_ua": low, "idd_ma": idd}
+    return best
+
+
+# OUTPUT
+
+AXES = ("fingers", "group_b", "step_fingers", "r_b", "r_f", "c_f", "r_sh", "c_in", "c_n_place")
+
+
+def write_csv(path, ranked, binding, stretch):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    columns = ["rank", "name", *AXES]
+    columns += [f"{rule.row.name}{suffix}" for rule in binding for suffix in ("", "_corner")]
+    columns += [f"{rule.row.name}{suffix}" for rule in stretch for suffix in ("", "_corner", "_holds")]
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        for place, item in enumerate(ranked, start=1):
+            row = [place, item.candidate.name] + [getattr(item.candidate, axis) for axis in AXES]
+            for rule in binding:
+                value, corner = item.worst[rule.row.name]
+                row += [f"{value:.6g}", corner]
+            for rule in stretch:
+                value, corner, holds = item.stretch[rule.row.name]
+                row += [f"{value:.6g}", corner, "yes" if holds else "no"]
+            writer.writerow(row)
+    return path
+
+
+def value_text(value, unit):
+    if value is None:
+        return "open"
+    return f"{value / unit:g}"
+
+
+def top_table(ranked, count=TOP):
+    header = ["Rank", "Fingers", "B legs", "Step", "R_B ohm", "R_F kohm", "C_F pF", "R_SH ohm", "C_IN pF",
+              "S21 dB (corner)", "mu min", "mu wide", "Spread dB", "Idd mA", "Ratio"]
+    rows = []
+    for place, item in enumerate(ranked[:count], start=1):
+        c = item.candidate
+        gain, corner = item.worst["s21_high_db"]
+        rows.append([str(place), str(c.fingers), str(c.group_b), str(c.step_fingers), value_text(c.r_b, 1),
+                     value_text(c.r_f, 1e3), value_text(c.c_f, 1e-12), value_text(c.r_sh, 1),
+                     value_text(c.c_in, 1e-12), f"{gain:.2f} ({corner})",
+                     f"{min(item.worst['mu_min_high'][0], item.worst['mu_min_low'][0]):.3f}",
+                     f"{min(item.worst['mu_wide_min_high'][0], item.worst['mu_wide_min_low'][0]):.3f}",
+                     f"{item.worst['gain_spread_db'][0]:.2f}", f"{item.worst['idd_high_ma'][0]:.2f}",
+                     f"{item.worst['idd_ratio'][0]:.3f}"])
+    widths = [max(len(cell) for cell in column) + 2 for column in zip(header, *rows)]
+    rule = "+" + "+".join("-" * width for width in widths) + "+"
+
+    def line(cells):
+        return "|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|"
+    lines = [rule, line(header), rule.replace("-", "=")]
+    for row in rows:
+        lines += [line(row), rule]
+    return "\n".join(lines)
+
+
+def replace_block(document, text, begin=BEGIN, end=END):
+    if document.count(begin) != 1 or document.count(end) != 1:
+        raise ScreenError(f"the report must hold exactly one '{begin}' and one '{end}' line")
+    head, rest = document.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n\n" + text + "\n\n" + end + tail
+
+
+# COMMAND LINE
+
+def ceiling_table(best, ranked):
+    lines = ["+---------+--------------------+-------------+--------------+----------------------+",
+             "| Corner  | Ceiling S21 dB     | Leg fingers | Bias uA      | Best survivor S21 dB |",
+             "+=========+====================+=============+==============+======================+"]
+    for corner, entry in best.items():
+        survivor = "none"
+        if ranked:
+            survivor = f"{ranked[0].figures[corner]['s21_high_db']:.2f}"
+        cells = [corner, f"{entry['s21_db']:.2f}", f"{entry['fingers']} ({entry['width_um']:g} um)",
+                 f"{entry['bias_ua']:.0f}", survivor]
+        widths = [9, 20, 13, 14, 22]
+        lines.append("|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|")
+        lines.append("+" + "+".join("-" * width for width in widths) + "+")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="athwartcap screen", description="The analytic screen of the sizing grid.")
+    parser.add_argument("--grid", choices=("full", "small"), default="full")
+    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--ceiling", action="store_true", help="also the gain ceiling per corner")
+    parser.add_argument("--write-report", action="store_true", help=f"write the tables into {REPORT}")
+    options = parser.parse_args(argv)
+    try:
+        binding, stretch, left = rules()
+        corner_list = [corner.name for corner in corners_module.read()]
+        candidates = grid(GRID if options.grid == "full" else SMALL_GRID)
+        print(f"screen: {len(candidates)} candidates, corners {', '.join(corner_list)}")
+        print("screen: rows left to the ngspice confirmation: " + ", ".join(row.name for row in left))
+        start = time.perf_counter()
+        judged, ranked = run(candidates, corner_list, evaluate=EVALUATE, binding=binding, stretch=stretch)
+        seconds = time.perf_counter() - start
+        best = ceiling(corner_list) if options.ceiling else None
+    except (ScreenError, corners_module.CornerError, tables.TableError, candidate_module.CandidateError,
+            halfmodel.ModelError) as error:
+        print(f"screen: error: {error}", file=sys.stderr)
+        return 1
+    path = write_csv(options.out / f"ranked_{options.grid}.csv", ranked, binding, stretch)
+    counts = reason_counts(judged)
+    speed = len(candidates) / seconds
+    lines = [f"The {options.grid} grid holds {len(candidates)} candidates. {len(ranked)} survive the rule at "
+             f"every corner. Rejections by row (a candidate can miss several): "
+             + ", ".join(f"{name} {count}" for name, count in counts.items()) + ".",
+             f"The screen took {seconds:.1f} s for the three corners, {speed:.1f} candidates a second."]
+    text = "\n".join(lines) + "\n\n" + top_table(ranked)
+    if best is not None:
+        text += "\n\n" + ceiling_table(best, ranked)
+    print(text)
+    print(f"screen: ranked table {path}")
+    if options.write_report:
+        REPORT.write_text(replace_block(REPORT.read_text(), text))
+    return 0

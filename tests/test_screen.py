@@ -1,0 +1,191 @@
+import pytest
+
+from athwartcap import routh, screen
+from athwartcap.candidate import Candidate
+
+BINDING, STRETCH, LEFT = screen.rules()
+RULES = {rule.row.name: rule for rule in BINDING + STRETCH}
+CORNERS = ("tt", "ss_hot", "ff_cold")
+STABLE = routh.RouthResult(routh.STABLE, 4, 0)
+
+
+def passing():
+    """Model figures that meet every binding and stretch row with room, at one corner."""
+    figures = {"mu_min_high": 1.3, "mu_min_low": 1.3, "mu_wide_min_high": 1.3, "mu_wide_min_low": 1.3,
+               "s21_high_db": 11.0, "gain_spread_db": 1.0, "s11_high_db": -12.0, "s11_low_db": -12.0,
+               "mu_cm_min_high": 1.2, "mu_cm_min_low": 1.2, "idd_high_ma": 40.0, "idd_ratio": 0.55}
+    figures.update({name: STABLE for name in screen.VERDICTS})
+    return figures
+
+
+def item(name="c"):
+    return Candidate(13, 1, 1, 450.0, 3e3, 4e-12, 400.0, 5e-12, name=name)
+
+
+def judged(changes=None, corner="ff_cold", name="c"):
+    figures = {c: passing() for c in CORNERS}
+    figures[corner].update(changes or {})
+    return screen.judge(item(name), figures, BINDING, STRETCH)
+
+
+def test_rows_from_the_limits_file():
+    assert {rule.row.name for rule in BINDING} == {"mu_min_high", "mu_min_low", "mu_wide_min_high",
+                                                    "mu_wide_min_low", "s21_high_db", "gain_spread_db",
+                                                    "idd_high_ma", "idd_ratio"}
+    assert {row.name for row in LEFT} == {"ocp1db_high_dbm", "vstress_max_v", "pae_high_pct"}
+    assert RULES["mu_min_high"].bound() == pytest.approx(1.05 + 0.11)
+    assert RULES["idd_high_ma"].bound() == pytest.approx(45.0 - screen.ALLOWANCES["idd_high_ma"])
+
+
+def test_passing_candidate_survives():
+    assert judged().survives
+
+
+def test_missing_only_stretch_rows_survives():
+    result = judged({"s11_high_db": -1.7, "s11_low_db": -1.7, "mu_cm_min_high": 0.9, "idd_ratio": 0.7})
+    assert result.survives
+    assert not result.stretch["s11_high_db"][2] and not result.stretch["idd_ratio_stretch"][2]
+    assert result.stretch["mu_cm_min_high"] == (0.9, "ff_cold", False)
+
+
+def test_gain_row_never_rejects():
+    assert judged({"s21_high_db": 3.0}).survives
+
+
+ALLOWANCE_CASES = [(name, rule) for name, rule in RULES.items() if not rule.row.stretch and name != "s21_high_db"]
+
+
+@pytest.mark.parametrize("name, rule", ALLOWANCE_CASES, ids=[name for name, _ in ALLOWANCE_CASES])
+def test_allowance_edges(name, rule):
+    step = 1e-6
+    inward = 1 if rule.row.minimum is not None else -1
+    inside = judged({rule.figure: rule.bound() + inward * step})
+    past = judged({rule.figure: rule.bound() - inward * step})
+    assert inside.survives, inside.reasons
+    assert not past.survives
+    assert past.reasons[0].startswith(name)
+
+
+@pytest.mark.parametrize("name, rule", ALLOWANCE_CASES, ids=[name for name, _ in ALLOWANCE_CASES])
+def test_limit_without_allowance_is_rejected(name, rule):
+    # a figure exactly on the limit is still inside the allowance, so it is rejected
+    limit = rule.row.minimum if rule.row.minimum is not None else rule.row.maximum
+    if rule.allowance:
+        assert not judged({rule.figure: limit}).survives
+
+
+def test_worst_corner_in_both_orders():
+    figures = {c: passing() for c in CORNERS}
+    figures["tt"]["mu_min_high"], figures["ff_cold"]["mu_min_high"] = 1.20, 1.25
+    first = screen.judge(item(), figures, BINDING, STRETCH)
+    figures["tt"]["mu_min_high"], figures["ff_cold"]["mu_min_high"] = 1.25, 1.20
+    second = screen.judge(item(), figures, BINDING, STRETCH)
+    assert first.worst["mu_min_high"] == (1.20, "tt")
+    assert second.worst["mu_min_high"] == (1.20, "ff_cold")
+    figures["tt"]["idd_high_ma"], figures["ss_hot"]["idd_high_ma"] = 44.0, 43.0
+    assert screen.judge(item(), figures, BINDING, STRETCH).worst["idd_high_ma"] == (44.0, "tt")
+    figures["tt"]["idd_high_ma"], figures["ss_hot"]["idd_high_ma"] = 43.0, 44.0
+    assert screen.judge(item(), figures, BINDING, STRETCH).worst["idd_high_ma"] == (44.0, "ss_hot")
+
+
+def test_ranking_by_worst_corner_gain_in_both_orders():
+    low = judged({"s21_high_db": 10.0}, name="low")
+    high = judged({"s21_high_db": 10.5}, name="high")
+    assert [j.candidate.name for j in screen.rank([low, high])] == ["high", "low"]
+    assert [j.candidate.name for j in screen.rank([high, low])] == ["high", "low"]
+
+
+def test_ranking_uses_the_worst_corner():
+    # 12 dB at tt but 9 dB at ss_hot ranks below 10 dB everywhere
+    figures = {c: passing() for c in CORNERS}
+    figures["tt"]["s21_high_db"], figures["ss_hot"]["s21_high_db"] = 12.0, 9.0
+    uneven = screen.judge(item("uneven"), figures, BINDING, STRETCH)
+    even = judged({"s21_high_db": 10.0}, name="even")
+    for order in ([uneven, even], [even, uneven]):
+        assert [j.candidate.name for j in screen.rank(order)] == ["even", "uneven"]
+
+
+def test_rejected_candidates_are_not_ranked():
+    result = screen.rank([judged({"mu_min_low": 1.0}, name="bad"), judged(name="good")])
+    assert [j.candidate.name for j in result] == ["good"]
+
+
+@pytest.mark.parametrize("verdict", [routh.UNDECIDED, routh.UNSTABLE])
+def test_routh_other_than_stable_rejects(verdict):
+    result = judged({"routh_full_dm_low": routh.RouthResult(verdict, 13, None)})
+    assert not result.survives
+    assert result.reasons[0] == f"routh_full_dm_low {verdict} at ff_cold"
+
+
+def test_non_finite_figure_rejects():
+    result = judged({"mu_wide_min_low": float("nan")})
+    assert not result.survives
+    assert result.worst["mu_wide_min_low"][1] == "ff_cold"
+
+
+def test_missing_figure_fails():
+    figures = {c: passing() for c in CORNERS}
+    del figures["ss_hot"]["idd_ratio"]
+    with pytest.raises(screen.ScreenError, match="idd_ratio"):
+        screen.judge(item(), figures, BINDING, STRETCH)
+
+
+def test_missing_verdict_fails():
+    figures = {c: passing() for c in CORNERS}
+    del figures["tt"]["routh_core_cm_high"]
+    with pytest.raises(screen.ScreenError, match="routh_core_cm_high"):
+        screen.judge(item(), figures, BINDING, STRETCH)
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]\nname = 'mu_min_high'\nfigure = 'sparam.mu_min_high'\nmin = \n")
+    with pytest.raises(screen.corners_module.CornerError):
+        screen.rules(path)
+
+
+def test_limits_without_the_gain_row_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]\nname = 'mu_min_high'\nfigure = 'sparam.mu_min_high'\nmin = 1.05\n")
+    with pytest.raises(screen.ScreenError, match="s21_high_db"):
+        screen.rules(path, allowances={"mu_min_high": 0.11})
+
+
+def test_allowance_for_an_unknown_row_fails():
+    with pytest.raises(screen.ScreenError, match="nokit"):
+        screen.rules(allowances={**screen.ALLOWANCES, "nokit": 1.0})
+
+
+def test_missing_lookup_table_fails(tmp_path):
+    with pytest.raises(screen.tables.TableError, match="missing"):
+        screen.run([item()], ["tt"], folder=tmp_path, log=lambda text: None)
+
+
+def test_grid_counts_and_names():
+    candidates = screen.grid(screen.SMALL_GRID)
+    assert len(candidates) == 2 ** 6
+    assert len({c.name for c in candidates}) == len(candidates)
+    assert len(screen.grid()) == 5 * 3 * 3 * 4 * 6 * 3 * 4 * 3
+
+
+def test_report_block_must_be_there_once():
+    with pytest.raises(screen.ScreenError):
+        screen.replace_block("nothing", "table")
+
+
+# WITH THE MODEL
+
+def test_ceiling_is_above_the_first_driver():
+    best = screen.ceiling(["tt"], fingers=(13,), log=lambda text: None)["tt"]
+    # the first driver's model S21 at tt is 11.73 dB with its losses (doc/sizing_report.rst)
+    assert best["s21_db"] > 11.73
+    assert best["idd_ma"] <= 45.0 - screen.ALLOWANCES["idd_high_ma"]
+    assert best["fingers"] == 13
+
+
+def test_output_neutralisation_of_120_ff_is_rejected():
+    first = Candidate(13, 1, 1, 450.0, 3e3, 4e-12, 400.0, 4.9e-12, "output", 10.6e-15, name="first")
+    heavy = Candidate(13, 1, 1, 450.0, 3e3, 4e-12, 400.0, 4.9e-12, "output", 120e-15, name="heavy")
+    judged, _ = screen.run([first, heavy], ["tt"], log=lambda text: None)
+    assert any(reason.startswith("mu_min") for reason in judged[1].reasons)
+    assert judged[1].worst["mu_min_high"][0] < 1.0 < judged[0].worst["mu_min_high"][0]
