@@ -1,11 +1,15 @@
 import argparse
+import random
 import statistics
 import sys
 import time
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from athwartcap import design as design_module
 from athwartcap import halfmodel, passives, tables, variants
+from athwartcap.candidate import Candidate, design_of, variant_of
 from athwartcap.halfmodel import Variant
 
 ROOT = design_module.ROOT
@@ -137,7 +141,10 @@ def verdicts(design, folder=tables.FOLDER):
 
 
 def verdict_table(rows):
-    header = ["Variant", "Corner", "Mode", "Half", "Core", "Full", "Degree / states", "Origin roots"]
+    return grid_table(["Variant", "Corner", "Mode", "Half", "Core", "Full", "Degree / states", "Origin roots"], rows)
+
+
+def grid_table(header, rows):
     widths = [max(len(str(cell)) for cell in column) + 2 for column in zip(header, *rows)]
     rule = "+" + "+".join("-" * width for width in widths) + "+"
 
@@ -183,3 +190,372 @@ def main(argv=None):
                           f"{run_seconds:.2f} s, a ratio of {run_seconds / model_seconds:.1f}.")
         REPORT.write_text(replace_block(REPORT.read_text(), text + "\n\n" + benchmark_line))
     return 0
+
+
+# SCREEN AGREEMENT
+# The screen's verdicts on a fixed list of candidates against signoff sim at tt.
+
+CASES = ROOT / "tests" / "cases" / "screen_agreement.csv"
+SCREEN_TABLE = ROOT / "tests" / "cases" / "screen_agreement_ngspice.csv"
+SCREEN_TIMES = ROOT / "tests" / "cases" / "screen_agreement_times.csv"
+SCREEN_CORNER = "tt"
+MU_ALLOWANCE = 0.11                     # the screen's mu allowance for extraction
+MU_ROWS = ("mu_min", "mu_wide_min")
+CASE_SEED = 10
+SPREAD_COUNT = 12
+
+GRID = {
+    "fingers": (11, 12, 13, 14, 15),
+    "group_b": (1, 2, 3),
+    "step_fingers": (0, 1, 2),
+    "r_b": (300.0, 450.0, 700.0, 1000.0),
+    "r_f": (2e3, 3e3, 5e3, 10e3, 20e3, 40e3),
+    "c_f": (2e-12, 4e-12, 6e-12),
+    "r_sh": (300.0, 400.0, 600.0, 1000.0),
+    "c_in": (3e-12, 5e-12, 7e-12),
+}
+AXES = tuple(GRID)
+CASE_COLUMNS = ("name", "set", *AXES, "c_n_place", "c_n_output_f", "study")
+CASE_SETS = ("first", "axis", "spread", "edge")
+SCREEN_TEXT = ("name", "mode", "cn_place")
+SCREEN_NUMBERS = ("s21_db", "mu_min", "mu_min_ghz", "mu_wide_min", "mu_wide_ghz", "cn_count", "cn_w_um", "cn_l_um")
+SCREEN_COLUMNS = (*SCREEN_TEXT[:2], *SCREEN_NUMBERS[:5], SCREEN_TEXT[2], *SCREEN_NUMBERS[5:])
+FIRST = dict(fingers=13, group_b=1, step_fingers=1, r_b=450.0, r_f=3e3, c_f=4e-12, r_sh=400.0, c_in=5e-12)
+
+
+def on_grid(candidate):
+    """Axes of a candidate that are off the screen's grid, by name."""
+    off = [axis for axis in AXES if getattr(candidate, axis) not in GRID[axis]]
+    if candidate.c_n_place != "cascode":
+        off.append("c_n_place")
+    return off
+
+
+def short(axis, value):
+    if axis in ("c_f", "c_in"):
+        return f"{value * 1e12:g}p"
+    return f"{value / 1e3:g}k" if value >= 1e3 else f"{value:g}"
+
+
+def screen_cases(seed=CASE_SEED, spread=SPREAD_COUNT):
+    """(set, candidate, study reason) of the fixed list, in order."""
+    cases = []
+
+    def add(kind, name, study="", **changes):
+        place = changes.pop("c_n_place", "cascode")
+        output = changes.pop("c_n_output_f", 0.0)
+        axes = dict(FIRST, **changes)
+        cases.append((kind, Candidate(**axes, c_n_place=place, c_n_output_f=output, name=name), study))
+
+    # FIRST DRIVER AND ITS C_N
+    add("first", "first", "first driver C_N at the output", c_n_place="output", c_n_output_f=10.5e-15)
+    add("first", "first_cn60", "60 fF C_N at the output", c_n_place="output", c_n_output_f=60e-15)
+    add("first", "first_cn120", "120 fF C_N at the output", c_n_place="output", c_n_output_f=120e-15)
+    add("first", "first_cn_none", "no C_N", c_n_place="none")
+    add("first", "first_rf_open", "R_F open with C_N at the output", c_n_place="output",
+        c_n_output_f=10.5e-15, r_f=None)
+
+    # EXTREMES OF EACH AXIS
+    add("axis", "base")
+    for axis, values in GRID.items():
+        for value in (values[0], values[-1]):
+            if value != FIRST[axis]:
+                add("axis", f"{axis}_{short(axis, value)}", **{axis: value})
+    add("axis", "all_low", **{axis: values[0] for axis, values in GRID.items()})
+    add("axis", "all_high", **{axis: values[-1] for axis, values in GRID.items()})
+
+    # FIXED-SEED SPREAD
+    generator = random.Random(seed)
+    for index in range(1, spread + 1):
+        add("spread", f"spread_{index:02d}", **{axis: generator.choice(values) for axis, values in GRID.items()})
+
+    # NEAR OR BELOW THE MU LIMITS
+    light = dict(fingers=15, r_sh=1000.0, r_f=40e3)
+    add("edge", "light_load", **light)
+    add("edge", "light_load_low_step", **light, step_fingers=0, group_b=3)
+    add("edge", "rf_open", "R_F open", r_f=None)
+    add("edge", "rf_open_light", "R_F open", **dict(light, r_f=None))
+    add("edge", "cn_none_light", "no C_N", **light, c_n_place="none")
+    add("edge", "cn_none_rf_open", "no C_N and R_F open", **dict(light, r_f=None), c_n_place="none")
+    add("edge", "cn30_light", "30 fF C_N at the output", **light, c_n_place="output", c_n_output_f=30e-15)
+    add("edge", "cn60_heavy", "60 fF C_N at the output", r_sh=300.0, r_f=2e3, c_n_place="output",
+        c_n_output_f=60e-15)
+    return cases
+
+
+def write_cases(path, command):
+    rows = []
+    for kind, candidate, study in screen_cases():
+        row = {"name": candidate.name, "set": kind, "c_n_place": candidate.c_n_place,
+               "c_n_output_f": f"{candidate.c_n_output_f:g}", "study": study or "no"}
+        for axis in AXES:
+            value = getattr(candidate, axis)
+            row[axis] = "open" if value is None else f"{value:g}"
+        rows.append(row)
+    comments = [f"Generated by {command}, do not edit.",
+                "The first driver with C_N at the output (10.5, 60 and 120 fF), none and R_F open; the base "
+                "candidate and each axis at both grid ends; all axes low and all high;",
+                f"{SPREAD_COUNT} candidates drawn with random.Random({CASE_SEED}) from the grid; candidates "
+                "expected near or below the mu limits (R_SH 1000 ohm with R_F 40 kohm, R_F open, no C_N).",
+                "Ohm and farad. A study case names why it is off the grid."]
+    variants.write_table(path, rows, CASE_COLUMNS, comments)
+
+
+def read_cases(path=CASES):
+    """(set, candidate, study reason) of the case file, in order."""
+    text = ("name", "set", "r_f", "c_n_place", "study")
+    numbers = tuple(column for column in CASE_COLUMNS if column not in text)
+    try:
+        rows = variants.read_table(path, text, numbers)
+    except variants.VariantError as error:
+        raise AgreementError(str(error)) from error
+    cases, names = [], set()
+    for row in rows:
+        name = row["name"]
+        if name in names:
+            raise AgreementError(f"{path}: candidate {name} is listed twice")
+        names.add(name)
+        if row["set"] not in CASE_SETS:
+            raise AgreementError(f"{path}: set '{row['set']}' of {name} is not one of {', '.join(CASE_SETS)}")
+        r_f = None if row["r_f"] == "open" else variants.number(row["r_f"], f"{path} {name} r_f")
+        integers = {}
+        for axis in ("fingers", "group_b", "step_fingers"):
+            if row[axis] != int(row[axis]):
+                raise AgreementError(f"{path}: {axis} of {name} is not a whole number: {row[axis]:g}")
+            integers[axis] = int(row[axis])
+        candidate = Candidate(**integers, r_b=row["r_b"], r_f=r_f, c_f=row["c_f"], r_sh=row["r_sh"],
+                              c_in=row["c_in"], c_n_place=row["c_n_place"], c_n_output_f=row["c_n_output_f"],
+                              name=name)
+        study = "" if row["study"] == "no" else row["study"]
+        off = on_grid(candidate)
+        if off and not study:
+            raise AgreementError(f"{path}: {name} is off the grid in {', '.join(off)} and is not a study case")
+        cases.append((row["set"], candidate, study))
+    return cases
+
+
+def mu_limits(path=ROOT / variants.LIMITS):
+    """Lower limit of every mu row, by (row, mode), from the locked limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise AgreementError(f"missing limits file {path}")
+    specs = {spec.get("name"): spec for spec in tomllib.loads(path.read_text()).get("spec", [])}
+    limits = {}
+    for row in MU_ROWS:
+        for mode in halfmodel.MODES:
+            spec = specs.get(f"{row}_{mode}")
+            if spec is None or "min" not in spec or spec.get("stretch"):
+                raise AgreementError(f"{path} holds no binding row {row}_{mode} with a min")
+            limits[(row, mode)] = float(spec["min"])
+    return limits
+
+
+@dataclass(frozen=True)
+class Verdict:
+    passes: bool
+    margin: float               # of the worst row, after the allowance
+    row: str
+    mode: str
+
+
+def verdict(figures, limits, allowance=0.0):
+    """Pass when every mu row in both modes reaches its limit plus the allowance. figures are
+    named as the sparam bench prints them (mu_min_high, ...)."""
+    worst = None
+    for (row, mode), limit in limits.items():
+        name = f"{row}_{mode}"
+        if name not in figures:
+            raise AgreementError(f"no figure {name}")
+        margin = figures[name] - limit - allowance
+        if worst is None or margin < worst.margin:
+            worst = Verdict(margin >= 0, margin, row, mode)
+    if worst is None:
+        raise AgreementError("no mu limits to judge")
+    return Verdict(all(figures[f"{row}_{mode}"] >= limit + allowance for (row, mode), limit in limits.items()),
+                   worst.margin, worst.row, worst.mode)
+
+
+def read_screen(path=SCREEN_TABLE):
+    """ngspice figures of every candidate, by name, named as the sparam bench prints them."""
+    try:
+        rows = variants.read_table(path, SCREEN_TEXT, SCREEN_NUMBERS)
+    except variants.VariantError as error:
+        raise AgreementError(str(error)) from error
+    result = {}
+    for row in rows:
+        if row["mode"] not in halfmodel.MODES:
+            raise AgreementError(f"{path}: mode '{row['mode']}' of {row['name']} is not one of "
+                                 f"{', '.join(halfmodel.MODES)}")
+        figures = result.setdefault(row["name"], {"cn_place": row["cn_place"]})
+        if f"s21_{row['mode']}_db" in figures:
+            raise AgreementError(f"{path}: {row['name']} {row['mode']} is listed twice")
+        mode = row["mode"]
+        figures.update({f"s21_{mode}_db": row["s21_db"], f"mu_min_{mode}": row["mu_min"],
+                        f"mu_min_{mode}_ghz": row["mu_min_ghz"], f"mu_wide_min_{mode}": row["mu_wide_min"],
+                        f"mu_wide_min_{mode}_ghz": row["mu_wide_ghz"]})
+    for name, figures in result.items():
+        missing = [mode for mode in halfmodel.MODES if f"s21_{mode}_db" not in figures]
+        if missing:
+            raise AgreementError(f"{path}: {name} has no {' or '.join(missing)} mode row")
+    return result
+
+
+def screen_result(name, model, ngspice, limits, allowance=MU_ALLOWANCE):
+    """Verdicts and differences of one candidate, model against ngspice."""
+    result = {"name": name, "ngspice": verdict(ngspice, limits), "plain": verdict(model, limits),
+              "allowance": verdict(model, limits, allowance)}
+    for mode in halfmodel.MODES:
+        result[f"s21_{mode}_error"] = model[f"s21_{mode}_db"] - ngspice[f"s21_{mode}_db"]
+        for row in MU_ROWS:
+            result[f"{row}_{mode}_error"] = model[f"{row}_{mode}"] - ngspice[f"{row}_{mode}"]
+    result["agrees"] = result["plain"].passes == result["ngspice"].passes
+    result["dangerous"] = result["allowance"].passes and not result["ngspice"].passes
+    result["model"], result["figures"] = model, ngspice
+    return result
+
+
+def model_figures(candidate, base=None, folder=tables.FOLDER):
+    drawn = design_of(candidate, base, folder)
+    return halfmodel.design_figures(drawn, SCREEN_CORNER, variant_of(candidate, drawn, folder), folder)
+
+
+def screen_compare(cases, measured, limits, allowance=MU_ALLOWANCE, base=None, folder=tables.FOLDER):
+    names = [candidate.name for _, candidate, _ in cases]
+    extra = sorted(set(measured) - set(names))
+    missing = [name for name in names if name not in measured]
+    if missing or extra:
+        raise AgreementError(f"the ngspice table lacks {', '.join(missing) or 'nothing'} and holds "
+                             f"{', '.join(extra) or 'nothing'} beyond the case file")
+    results = []
+    for _, candidate, _ in cases:
+        place = measured[candidate.name]["cn_place"]
+        if place != candidate.c_n_place:
+            raise AgreementError(f"{candidate.name} ran with C_N place {place}, the case file says "
+                                 f"{candidate.c_n_place}")
+        results.append(screen_result(candidate.name, model_figures(candidate, base, folder),
+                                     measured[candidate.name], limits, allowance))
+    return results
+
+
+def screen_figure(results):
+    """Agreement of the plain verdict, the dangerous count and the error distributions."""
+    if not results:
+        raise AgreementError("no candidates to compare")
+    figure = {"count": len(results), "agree": sum(r["agrees"] for r in results),
+              "dangerous": [r["name"] for r in results if r["dangerous"]],
+              "disagree": [r["name"] for r in results if not r["agrees"]]}
+    figure["fraction"] = figure["agree"] / figure["count"]
+    for quantity in ("s21", *MU_ROWS):
+        key = "s21_{mode}_error" if quantity == "s21" else f"{quantity}_{{mode}}_error"
+        errors = [abs(r[key.format(mode=mode)]) for r in results for mode in halfmodel.MODES]
+        figure[f"{quantity}_max"], figure[f"{quantity}_median"] = max(errors), statistics.median(errors)
+    return figure
+
+
+def word(verdict):
+    return "pass" if verdict.passes else "fail"
+
+
+def screen_table(results):
+    header = ["Candidate", "S21 high dB", "S21 low dB", "worst mu row", "mu ngspice / model",
+              "ngspice", "model", f"model +{MU_ALLOWANCE:g}"]
+    rows = []
+    for r in results:
+        measured, model = r["ngspice"], r["plain"]
+        name = f"{measured.row}_{measured.mode}"
+        rows.append([r["name"],
+                     f"{r['figures']['s21_high_db']:.2f} / {r['model']['s21_high_db']:.2f}",
+                     f"{r['figures']['s21_low_db']:.2f} / {r['model']['s21_low_db']:.2f}",
+                     name, f"{r['figures'][name]:.3f} / {r['model'][name]:.3f}",
+                     word(measured), word(model), word(r["allowance"])])
+    return grid_table(header, rows)
+
+
+def figure_lines(figure, limits):
+    rows = ", ".join(f"{row}_{mode} >= {limit:g}" for (row, mode), limit in limits.items())
+    lines = [f"verdicts on {rows}, at {SCREEN_CORNER}, model against signoff sim",
+             f"plain verdict agrees on {figure['agree']} of {figure['count']} candidates ({figure['fraction']:.1%})",
+             f"allowance verdict (+{MU_ALLOWANCE:g}) passes where ngspice fails: {len(figure['dangerous'])}"
+             + (f" ({', '.join(figure['dangerous'])})" if figure["dangerous"] else ""),
+             "plain verdict disagrees: " + (", ".join(figure["disagree"]) or "none")]
+    for quantity, unit in (("s21", " dB"), ("mu_min", ""), ("mu_wide_min", "")):
+        lines.append(f"|model - ngspice| {quantity}: max {figure[f'{quantity}_max']:.4f}{unit}, "
+                     f"median {figure[f'{quantity}_median']:.4f}{unit} (both modes)")
+    return lines
+
+
+def screen_runs(cases, root=ROOT, log=print):
+    """Rows of the ngspice table and of the times table, one signoff sim run a candidate."""
+    if not (root / variants.MAIN_NETLIST).is_file():
+        raise AgreementError(f"{variants.MAIN_NETLIST} is missing; make netlist writes it")
+    rows, times = [], []
+    for _, candidate, _ in cases:
+        config, study = variants.write_candidate(candidate, root=root)
+        run = variants.simulate(config, SCREEN_CORNER, root)
+        times.append({"config": str(config), "corner": SCREEN_CORNER, "wall_s": f"{run.seconds:.2f}"})
+        log(f"{config} {SCREEN_CORNER}: {run.seconds:.2f} s")
+        for figures in variants.run_figures(run):
+            row = {**figures, "name": candidate.name, "cn_place": study.size.place, "cn_count": study.size.count,
+                   "cn_w_um": study.size.w_um, "cn_l_um": study.size.l_um}
+            rows.append({column: (f"{row[column]:.8g}" if column in SCREEN_NUMBERS else row[column])
+                         for column in SCREEN_COLUMNS})
+    return rows, times
+
+
+def screen_main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="athwartcap screen agreement",
+                                     description="The screen's mu verdicts against signoff sim on a fixed "
+                                                 "list of candidates.")
+    parser.add_argument("--cases", type=Path, default=CASES)
+    parser.add_argument("--table", type=Path, default=SCREEN_TABLE, help="ngspice figures of every candidate")
+    parser.add_argument("--times", type=Path, default=SCREEN_TIMES)
+    parser.add_argument("--write-cases", action="store_true", help="write the case file and stop")
+    parser.add_argument("--run", action="store_true",
+                        help="run signoff sim on every candidate and write the table and the times first")
+    options = parser.parse_args(argv)
+    command = " ".join(["python3 -m athwartcap.agreement --screen", *argv])
+    try:
+        if options.write_cases:
+            write_cases(options.cases, command)
+            print(f"wrote {options.cases}")
+            return 0
+        cases = read_cases(options.cases)
+        limits = mu_limits()
+        if options.run:
+            start = time.monotonic()
+            rows, times = screen_runs(cases)
+            total = time.monotonic() - start
+            source = variants.commit(ROOT, (options.table, options.times))
+            variants.write_table(options.table, rows, SCREEN_COLUMNS, [
+                f"Generated by {command} on commit {source}, do not edit.",
+                f"signoff sim CONFIG sparam --schematic --corner {SCREEN_CORNER} --samples 0 on the study "
+                f"netlist of each candidate of {options.cases.name}."])
+            variants.write_table(options.times, times, variants.TIME_COLUMNS, [
+                f"Generated by {command} on commit {source}, do not edit.",
+                f"Wall seconds of each signoff sim run, one ngspice thread; {total:.1f} s for all "
+                f"{len(cases)} with the netlists written."])
+            print(f"wrote {options.table} and {options.times}")
+        start = time.monotonic()
+        results = screen_compare(cases, read_screen(options.table), limits)
+        model_seconds = time.monotonic() - start
+        figure = screen_figure(results)
+    except (AgreementError, variants.VariantError, tables.TableError, design_module.DesignError,
+            halfmodel.ModelError, ValueError) as error:
+        print(f"screen agreement: error: {error}", file=sys.stderr)
+        return 1
+    print(screen_table(results))
+    print()
+    print("\n".join(figure_lines(figure, limits)))
+    runs = [row["wall_s"] for row in variants.read_times(options.times)] if options.times.is_file() else []
+    if runs:
+        print(f"signoff sim: {sum(runs):.1f} s over {len(runs)} runs (median {statistics.median(runs):.2f} s); "
+              f"model: {model_seconds:.1f} s for {len(results)} candidates")
+    return 0
+
+
+if __name__ == "__main__":
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["--screen"]:
+        sys.exit(screen_main(arguments[1:]))
+    sys.exit(main(arguments))

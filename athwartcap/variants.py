@@ -13,8 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
+from athwartcap import candidate as candidate_module
 from athwartcap import design as design_module
-from athwartcap import post, stability
+from athwartcap import post, stability, tables
 from athwartcap.design import HALVES, Device, other, um
 
 ROOT = design_module.ROOT
@@ -76,22 +77,24 @@ def legs(devices, half):
     return [node for _, node in found]
 
 
-def variant_devices(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
-    """Devices of a variant, from design.devices() of the same design."""
-    checked_name(name)
+PLACE_OF = {"first": ("output", True), "rf_open": ("output", False),
+            "cn_cascode": ("cascode", True), "cn_off": ("none", True)}
+
+
+def study_devices(design, place="output", feedback=True, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
+    """Devices of a study netlist, from design.devices() of the same design, with C_N at its
+    place (output as drawn, one MIM a leg at the cascode node, or none) and R_F in or out."""
+    if place not in CN_PLACES:
+        raise VariantError(f"C_N place {place!r} is not one of {', '.join(CN_PLACES)}")
     devices = design_module.devices(design)
-    if name == "first":
+    drop = set() if feedback else {f"XRF{half}" for half in HALVES}
+    if place == "none":
+        drop |= {f"XCN{half}" for half in HALVES}
+    devices = [device for device in devices if device.name not in drop]
+    if place != "cascode":
         return devices
 
-    if name == "rf_open":
-        drop = {f"XRF{half}" for half in HALVES}
-        return [device for device in devices if device.name not in drop]
-
-    if name == "cn_off":
-        drop = {f"XCN{half}" for half in HALVES}
-        return [device for device in devices if device.name not in drop]
-
-    # cn_cascode puts one MIM a leg where the output C_N stood
+    # cascode puts one MIM a leg where the output C_N stood
     width = um(checked_size(cn_w_um, "per-leg C_N width"))
     length = um(checked_size(cn_l_um, "per-leg C_N length"))
     output = {f"XCN{half}": half for half in HALVES}
@@ -107,25 +110,77 @@ def variant_devices(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN
     return result
 
 
-def neutralisation(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
-    checked_name(name)
-    if name == "cn_off":
+def variant_devices(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
+    """Devices of a variant, from design.devices() of the same design."""
+    place, feedback = PLACE_OF[checked_name(name)]
+    return study_devices(design, place, feedback, cn_w_um, cn_l_um)
+
+
+def study_neutralisation(design, place, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
+    if place == "none":
         return Neutralisation("none", 0, 0.0, 0.0)
-    if name == "cn_cascode":
+    if place == "cascode":
         count = len(legs(design_module.devices(design), HALVES[0]))
         return Neutralisation("cascode", count, checked_size(cn_w_um, "per-leg C_N width"),
                               checked_size(cn_l_um, "per-leg C_N length"))
+    if place != "output":
+        raise VariantError(f"C_N place {place!r} is not one of {', '.join(CN_PLACES)}")
     size = design["capacitors"]["c_n"]
     return Neutralisation("output", 1, float(size["w_um"]), float(size["l_um"]))
 
 
-def netlist(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
-    devices = variant_devices(name, design, cn_w_um, cn_l_um)
-    lines = [f"* {design['cell']}, study variant {name}, written by athwartcap.variants",
+def neutralisation(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
+    return study_neutralisation(design, PLACE_OF[checked_name(name)][0], cn_w_um, cn_l_um)
+
+
+def study_netlist(label, design, devices):
+    lines = [f"* {design['cell']}, study variant {label}, written by athwartcap.variants",
              f".subckt {design['cell']} {' '.join(design['ports'])}"]
     lines += [device.spice() for device in devices]
     lines.append(f".ends {design['cell']}")
     return "\n".join(lines) + "\n"
+
+
+def netlist(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
+    return study_netlist(name, design, variant_devices(name, design, cn_w_um, cn_l_um))
+
+
+# CANDIDATES OF THE SIZING GRID
+# A candidate's study is named screen-NAME, so its folder and sign-off name cannot meet a variant's.
+
+def study_label(name):
+    if not re.fullmatch(r"[a-z0-9][a-z0-9_]*", name or ""):
+        raise VariantError(f"candidate name {name!r} must be lower-case letters, digits and underscores")
+    return f"screen-{name}"
+
+
+@dataclass(frozen=True)
+class CandidateStudy:
+    label: str
+    design: dict                # the drawn design
+    devices: list
+    size: Neutralisation
+
+
+def candidate_study(candidate, base=None, folder=tables.FOLDER):
+    """Drawn design, devices and C_N size of a candidate's study netlist."""
+    label = study_label(candidate.name)
+    try:
+        drawn = candidate_module.design_of(candidate, base, folder)
+        side = (candidate_module.neutralisation_side(drawn, folder)
+                if candidate.c_n_place == "cascode" else DEFAULT_CN_SIDE_UM)
+    except ValueError as error:
+        raise VariantError(f"candidate {candidate.name}: {error}") from error
+    feedback = candidate.r_f is not None
+    devices = study_devices(drawn, candidate.c_n_place, feedback, side, side)
+    return CandidateStudy(label, drawn, devices, study_neutralisation(drawn, candidate.c_n_place, side, side))
+
+
+def write_candidate(candidate, base=None, root=ROOT, folder=tables.FOLDER):
+    """Netlist and configuration of one candidate; returns the configuration, relative to the
+    root, and the study."""
+    study = candidate_study(candidate, base, folder)
+    return write_study(study.label, study.design, study.devices, root), study
 
 
 # SIGN-OFF CONFIGURATIONS
@@ -136,6 +191,10 @@ def config_name(name):
 
 def config_text(name, main_config=MAIN_CONFIG):
     """The main configuration with its own name and the variant netlist as its schematic."""
+    return study_config_text(checked_name(name), main_config)
+
+
+def study_config_text(label, main_config=MAIN_CONFIG):
     path = ROOT / main_config
     if not path.is_file():
         raise VariantError(f"main configuration missing: {path}")
@@ -146,31 +205,35 @@ def config_text(name, main_config=MAIN_CONFIG):
     if "name" in main:
         raise VariantError(f"{main_config} names itself, so the variant name cannot be added")
 
-    schematic = f"{(VARIANT_FOLDER / checked_name(name)).as_posix()}/{{cell}}.spice"
+    schematic = f"{(VARIANT_FOLDER / label).as_posix()}/{{cell}}.spice"
     lines = text.splitlines()
     hits = [index for index, line in enumerate(lines) if re.match(r"schematic\s*=", line)]
     if len(hits) != 1:
         raise VariantError(f"{main_config} holds {len(hits)} schematic lines, expected one")
     lines[hits[0]] = f'schematic = "{schematic}"'
     top = next(index for index, line in enumerate(lines) if line.startswith("include"))
-    lines.insert(top + 1, f'name = "{config_name(name)}"')
+    lines.insert(top + 1, f'name = "cascode_driver-{label}"')
     result = "\n".join(lines) + "\n"
 
     parsed = tomllib.loads(result)
     if (parsed["library"]["schematic"] != schematic or parsed["bench"] != main["bench"]
             or parsed["include"] != LIMITS):
-        raise VariantError(f"the configuration of {name} lost a bench, the include or its schematic")
+        raise VariantError(f"the configuration of {label} lost a bench, the include or its schematic")
     return result
+
+
+def write_study(label, design, devices, root=ROOT):
+    folder = root / VARIANT_FOLDER / label
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{design['cell']}.spice").write_text(study_netlist(label, design, devices))
+    config = folder / f"{design['cell']}.toml"
+    config.write_text(study_config_text(label))
+    return config.relative_to(root)
 
 
 def write_variant(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM, root=ROOT):
     """Netlist and configuration of one variant; returns the configuration, relative to the root."""
-    folder = root / VARIANT_FOLDER / checked_name(name)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{design['cell']}.spice").write_text(netlist(name, design, cn_w_um, cn_l_um))
-    config = folder / f"{design['cell']}.toml"
-    config.write_text(config_text(name))
-    return config.relative_to(root)
+    return write_study(checked_name(name), design, variant_devices(name, design, cn_w_um, cn_l_um), root)
 
 
 # SIGNOFF SIM
