@@ -245,6 +245,7 @@ class Run:
     printed: dict           # name -> the printed word
     folder: Path
     seconds: float
+    missed: tuple = ()      # rows reported missed on the schematic
 
 
 def parse_printed(stdout, corner, bench=BENCH):
@@ -267,7 +268,27 @@ def parse_printed(stdout, corner, bench=BENCH):
     return printed, Path(folders[0]) / bench / corner
 
 
-def simulate(config, corner, root=ROOT):
+ROW_LINE = re.compile(r"row (\w+), (met|missed) on the schematic: .* at (\w+)$")
+
+
+def missed_rows(stdout, stderr, corner, bench=BENCH):
+    """Rows that signoff sim reports missed, when every line of its output is one it is known
+    to print; None when a line is not."""
+    missed = []
+    for line in (stdout + stderr).splitlines():
+        if line.startswith(f"{bench} {corner}: ") or line.startswith("Not a sign-off. "):
+            continue
+        match = ROW_LINE.match(line)
+        if not match or match.group(3) != corner:
+            return None
+        if match.group(2) == "missed":
+            missed.append(match.group(1))
+    return missed
+
+
+def simulate(config, corner, root=ROOT, allow_missed=False):
+    """One signoff sim run. A row missed on the schematic makes signoff sim exit 1; with
+    allow_missed that exit is taken as a run, as long as its output holds nothing else."""
     command = ["signoff", "sim", str(config), BENCH, "--schematic", "--corner", corner, "--samples", "0"]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
@@ -276,14 +297,16 @@ def simulate(config, corner, root=ROOT):
     except FileNotFoundError as error:
         raise VariantError(f"cannot start signoff: {error}") from error
     seconds = time.monotonic() - start
-    if result.returncode != 0:
+    missed = missed_rows(result.stdout, result.stderr, corner)
+    judged = allow_missed and result.returncode == 1 and missed
+    if result.returncode != 0 and not judged:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-5:])
         raise VariantError(f"{' '.join(command)} exited {result.returncode}:\n{tail}")
     printed, folder = parse_printed(result.stdout, corner)
     folder = root / folder
     if not folder.is_dir():
         raise VariantError(f"run folder {folder} is missing after {' '.join(command)}")
-    return Run(str(config), corner, printed, folder, seconds)
+    return Run(str(config), corner, printed, folder, seconds, tuple(missed or ()))
 
 
 # FIGURES OF A RUN
