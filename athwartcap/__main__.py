@@ -33,6 +33,13 @@ def main(argv=None):
     model_compare.add_argument("--write-report", action="store_true", help="write the tables into doc/sizing_report.rst")
     model_studies.add_parser("neutralisation", help="C_N per leg at the cascode node, from the tables")
 
+    screen_command = commands.add_parser("screen", help="the analytic screen of the sizing grid")
+    screen_studies = screen_command.add_subparsers(dest="study", required=True)
+    screen_agreement = screen_studies.add_parser("agreement", help="the screen's mu verdicts against ngspice")
+    screen_agreement.add_argument("--cases", help="case file (default tests/cases/screen_agreement.csv)")
+    screen_agreement.add_argument("--table", help="ngspice figures (default tests/cases/screen_agreement_ngspice.csv)")
+    screen_agreement.add_argument("--run", action="store_true", help="run signoff sim on every candidate first")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "routh" and arguments.study == "negres":
         disagreements = negres.report(arguments.folder, arguments.plot)
@@ -49,6 +56,11 @@ def main(argv=None):
         from athwartcap import agreement
         options = ["--table", arguments.table] if arguments.table else []
         return agreement.main(options + (["--write-report"] if arguments.write_report else []))
+    elif arguments.command == "screen" and arguments.study == "agreement":
+        from athwartcap import agreement
+        options = [word for key in ("cases", "table") if getattr(arguments, key)
+                   for word in (f"--{key}", getattr(arguments, key))]
+        return agreement.screen_main(options + (["--run"] if arguments.run else []))
     elif arguments.command == "model" and arguments.study == "neutralisation":
         from athwartcap import design, halfmodel
         leg, side = halfmodel.neutralisation(design.load())

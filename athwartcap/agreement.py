@@ -317,7 +317,10 @@ def read_cases(path=CASES):
         names.add(name)
         if row["set"] not in CASE_SETS:
             raise AgreementError(f"{path}: set '{row['set']}' of {name} is not one of {', '.join(CASE_SETS)}")
-        r_f = None if row["r_f"] == "open" else variants.number(row["r_f"], f"{path} {name} r_f")
+        try:
+            r_f = None if row["r_f"] == "open" else variants.number(row["r_f"], f"{path}: r_f of {name}")
+        except variants.VariantError as error:
+            raise AgreementError(str(error)) from error
         integers = {}
         for axis in ("fingers", "group_b", "step_fingers"):
             if row[axis] != int(row[axis]):
@@ -447,8 +450,10 @@ def screen_figure(results):
     figure["fraction"] = figure["agree"] / figure["count"]
     for quantity in ("s21", *MU_ROWS):
         key = "s21_{mode}_error" if quantity == "s21" else f"{quantity}_{{mode}}_error"
-        errors = [abs(r[key.format(mode=mode)]) for r in results for mode in halfmodel.MODES]
-        figure[f"{quantity}_max"], figure[f"{quantity}_median"] = max(errors), statistics.median(errors)
+        errors = [r[key.format(mode=mode)] for r in results for mode in halfmodel.MODES]
+        figure[f"{quantity}_low"], figure[f"{quantity}_high"] = min(errors), max(errors)
+        sizes = [abs(error) for error in errors]
+        figure[f"{quantity}_max"], figure[f"{quantity}_median"] = max(sizes), statistics.median(sizes)
     return figure
 
 
@@ -457,7 +462,7 @@ def word(verdict):
 
 
 def screen_table(results):
-    header = ["Candidate", "S21 high dB", "S21 low dB", "worst mu row", "mu ngspice / model",
+    header = ["Candidate", "S21 high dB", "S21 low dB", "worst row of ngspice", "mu ngspice / model",
               "ngspice", "model", f"model +{MU_ALLOWANCE:g}"]
     rows = []
     for r in results:
@@ -480,7 +485,8 @@ def figure_lines(figure, limits):
              "plain verdict disagrees: " + (", ".join(figure["disagree"]) or "none")]
     for quantity, unit in (("s21", " dB"), ("mu_min", ""), ("mu_wide_min", "")):
         lines.append(f"|model - ngspice| {quantity}: max {figure[f'{quantity}_max']:.4f}{unit}, "
-                     f"median {figure[f'{quantity}_median']:.4f}{unit} (both modes)")
+                     f"median {figure[f'{quantity}_median']:.4f}{unit}, signed {figure[f'{quantity}_low']:+.4f} "
+                     f"to {figure[f'{quantity}_high']:+.4f}{unit} (both modes)")
     return lines
 
 
@@ -548,10 +554,19 @@ def screen_main(argv=None):
     print(screen_table(results))
     print()
     print("\n".join(figure_lines(figure, limits)))
-    runs = [row["wall_s"] for row in variants.read_times(options.times)] if options.times.is_file() else []
-    if runs:
-        print(f"signoff sim: {sum(runs):.1f} s over {len(runs)} runs (median {statistics.median(runs):.2f} s); "
-              f"model: {model_seconds:.1f} s for {len(results)} candidates")
+    try:
+        runs = [row["wall_s"] for row in variants.read_times(options.times)]
+    except variants.VariantError as error:
+        print(f"screen agreement: error: {error}", file=sys.stderr)
+        return 1
+    print(f"signoff sim: {sum(runs):.1f} s over {len(runs)} runs (median {statistics.median(runs):.2f} s); "
+          f"model: {model_seconds:.1f} s for {len(results)} candidates")
+
+    # The allowance exists to keep such candidates out, so one of them fails the command.
+    if figure["dangerous"]:
+        print(f"screen agreement: error: {len(figure['dangerous'])} candidate(s) pass the allowance verdict "
+              f"and fail in ngspice", file=sys.stderr)
+        return 1
     return 0
 
 

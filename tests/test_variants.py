@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartcap import design, post, variants
+from athwartcap import candidate, design, post, variants
 from athwartcap.variants import VariantError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -420,3 +420,94 @@ def test_committed_times():
         f"build/variants/{name}/cascode_driver.toml" for name in variants.VARIANTS}
     assert set(configs.values()) == {len(variants.CORNERS)}
     assert all(row["wall_s"] > 0 for row in rows)
+
+
+# CANDIDATE STUDIES
+
+def grid_candidate(**changes):
+    axes = dict(fingers=13, group_b=1, step_fingers=1, r_b=450.0, r_f=3e3, c_f=4e-12, r_sh=400.0, c_in=5e-12,
+                name="probe")
+    return candidate.Candidate(**dict(axes, **changes))
+
+
+def test_named_variants_are_study_devices(base):
+    for name, (place, feedback) in variants.PLACE_OF.items():
+        assert variants.variant_devices(name, base) == variants.study_devices(base, place, feedback)
+
+
+def test_candidate_at_the_cascode_node(base):
+    study = variants.candidate_study(grid_candidate(fingers=15, group_b=3))
+    side = candidate.neutralisation_side(study.design)
+    moved = by_name(study.devices)
+    assert study.label == "screen-probe"
+    assert study.design["legs"]["fingers"] == 15 and study.design["legs"]["order"].count("B") == 3
+    assert "XCNP" not in moved and "XCNN" not in moved
+    for half, other in (("P", "N"), ("N", "P")):
+        for index in range(1, legs_of(base) + 1):
+            assert moved[f"XCN{half}{index}"].nets == (f"X{half}{index}", f"G{other}")
+            assert moved[f"XCN{half}{index}"].params == {"w": design.um(side), "l": design.um(side)}
+    assert study.size == variants.Neutralisation("cascode", legs_of(base), side, side)
+    assert moved["XMCSP1"].params["ng"] == 15
+
+
+def test_candidate_at_the_output_takes_its_drawn_size():
+    study = variants.candidate_study(grid_candidate(c_n_place="output", c_n_output_f=60e-15))
+    size = study.design["capacitors"]["c_n"]
+    moved = by_name(study.devices)
+    assert moved["XCNP"].nets == ("OUTP", "GN") and moved["XCNN"].nets == ("OUTN", "GP")
+    assert moved["XCNP"].params == {"w": design.um(size["w_um"]), "l": design.um(size["l_um"])}
+    assert size["w_um"] > 6
+    assert not [name for name in moved if name.startswith("XCNP") and name != "XCNP"]
+    assert study.size.place == "output"
+
+
+def test_candidate_without_neutralisation_or_feedback():
+    study = variants.candidate_study(grid_candidate(c_n_place="none", r_f=None))
+    names = set(by_name(study.devices))
+    assert not {name for name in names if name.startswith("XCN") or name.startswith("XRF")}
+    assert {"XCFP", "XCFN", "XRSHP", "XRSHN"} <= names
+    assert study.size == variants.Neutralisation("none", 0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("name", ["", "Probe", "a-b", "a b", "_a"])
+def test_candidate_name_must_suit_a_folder(name):
+    with pytest.raises(VariantError, match="candidate name"):
+        variants.study_label(name)
+
+
+def test_candidate_off_the_drawable_range_fails():
+    with pytest.raises(VariantError, match="candidate probe"):
+        variants.candidate_study(grid_candidate(r_f=1e9))
+
+
+def test_write_candidate(tmp_path):
+    config, study = variants.write_candidate(grid_candidate(r_f=None), root=tmp_path)
+    assert config == Path("build/variants/screen-probe/cascode_driver.toml")
+    parsed = tomllib.loads((tmp_path / config).read_text())
+    assert parsed["name"] == "cascode_driver-screen-probe"
+    assert parsed["library"]["schematic"] == "build/variants/screen-probe/{cell}.spice"
+    text = (tmp_path / "build/variants/screen-probe/cascode_driver.spice").read_text()
+    assert text.startswith("* cascode_driver, study variant screen-probe")
+    assert "XRFP" not in text and " m=" not in text
+
+
+# ROWS MISSED ON THE SCHEMATIC
+
+MISSED = ("sparam tt: mu_min_high=0.48855, s21_high_db=12.152\n"
+          "row mu_wide_min_high, missed on the schematic: 0.4885519 (at least 1) at tt\n"
+          "row mu_wide_min_low, met on the schematic: 1.1 (at least 1) at tt\n"
+          "Not a sign-off. Schematic of cascode_driver; runs in build/signoff/x.sim.sparam/spec\n")
+
+
+def test_missed_rows():
+    assert variants.missed_rows(MISSED, "", "tt") == ["mu_wide_min_high"]
+    assert variants.missed_rows(MISSED.replace("missed", "met"), "", "tt") == []
+
+
+@pytest.mark.parametrize("stdout, stderr", [
+    (MISSED, "Error: ngspice stopped\n"),
+    (MISSED.replace("at tt\nrow", "at ss_hot\nrow", 1), ""),
+    (MISSED + "note: something else\n", ""),
+])
+def test_missed_rows_with_any_other_line(stdout, stderr):
+    assert variants.missed_rows(stdout, stderr, "tt") is None
