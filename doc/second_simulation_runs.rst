@@ -50,6 +50,39 @@ ngspice thread a run. Without ``--write`` it only writes the netlists and config
 
 The wall time of every ``signoff sim`` run goes to ``tests/cases/second_simulation_times.csv``.
 
+Candidates of the sizing grid
+-----------------------------
+
+A candidate of the sizing grid gets a study netlist in the same way. Its design is the one
+that ``candidate.design_of`` draws, and its C_N and R_F follow the candidate:
+
+==========  ====================================================================================
+C_N place   C_N in the study netlist
+==========  ====================================================================================
+cascode     one cap_cmim a leg from X{half}{k} to G{other}, a square of the side that
+            ``candidate.neutralisation_side`` gives for the drawn design
+output      the design's XCN from OUT{half} to G{other}, at the drawn size of ``c_n_output_f``
+none        no C_N
+==========  ====================================================================================
+
+R_F is removed in both halves when the candidate has R_F open. The study of candidate NAME is
+``screen-NAME`` in ``build/variants/``, so its runs land in
+``build/signoff/cascode_driver-screen-NAME.sim.sparam/``.
+
+``signoff sim`` exits 1 when a binding row is missed on the schematic, which is expected for an
+unstable candidate. The candidate runs take that exit as a run only when every line of the output
+is the summary line, a row line (met or missed at the run's corner) or the closing line. Any
+other line, or any other exit code, fails the run. The missed rows go to the times table.
+
+The screen agreement list is run by::
+
+    python3 -m athwartcap.agreement --screen --run
+
+It writes ``tests/cases/screen_agreement_ngspice.csv`` and
+``tests/cases/screen_agreement_times.csv`` at tt, from the candidates of
+``tests/cases/screen_agreement.csv`` (written by
+``python3 -m athwartcap.agreement --screen --write-cases``).
+
 Caveats
 -------
 
