@@ -16,7 +16,7 @@ from athwartcap.candidate import Candidate
 ROOT = design_module.ROOT
 OUT = ROOT / "build" / "screen"
 REPORT = ROOT / "doc" / "sizing_report.rst"
-BEGIN = ".. screen table, written by athwartcap screen --write-report"
+BEGIN = ".. screen table, written by athwartcap screen run --write-report"
 END = ".. end of screen table"
 TOP = 20
 
@@ -382,7 +382,7 @@ def ceiling_table(best, ranked):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="athwartcap screen", description="The analytic screen of the sizing grid.")
+    parser = argparse.ArgumentParser(prog="athwartcap screen run", description="The analytic screen of the sizing grid.")
     parser.add_argument("--grid", choices=("full", "small"), default="full")
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--ceiling", action="store_true", help="also the gain ceiling per corner")

@@ -3,8 +3,9 @@ Sizing report
 
 The sizing tool screens candidates of ``cascode_driver`` with an analytic model of its half
 circuit, built on device lookup tables, and confirms them in ngspice. This report holds what is
-built so far, which is the model and its second simulation against ngspice on the first driver.
-The screen, the search, the confirmation runs and the choice of design are not built yet
+built so far: the model and its second simulation against ngspice, and the analytic screen of
+the sizing grid with its agreement with ngspice and the gain ceiling. The ngspice confirmation
+of the ranked candidates, the search and the choice of design are not built yet
 (``signoff/pending``).
 
 The half-circuit model
@@ -242,6 +243,57 @@ Where the model agrees and where it misses
 - Without C_N, ngspice still has mu falling at 0.1 GHz and puts the minimum on the band's
   lower edge, while the model puts it at 10 GHz. These six rows are beyond the frequency bound
   and are listed misses in ``tests/test_agreement.py``.
+
+The screen
+----------
+
+``athwartcap screen run`` draws every candidate of the grid as a design (``athwartcap/candidate.py``,
+each value drawn on the kit's 0.01 um grid for its value at tt), evaluates the model at every
+corner of the limits file and applies the rule below. The ranked table goes to
+``build/screen/ranked_full.csv`` and the top 20 into this report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Values
+   * - fingers per leg (CS and CG, 5 um each, 9 legs a half)
+     - 11, 12, 13, 14, 15
+   * - group B legs
+     - 1, 2, 3
+   * - replica step fingers (1.25 um each, on in low mode)
+     - 0, 1, 2
+   * - R_B
+     - 300, 450, 700, 1000 ohm (2 um wide)
+   * - R_F
+     - 2, 3, 5, 10, 20, 40 kohm (1 um wide)
+   * - C_F
+     - 2, 4, 6 pF
+   * - R_SH
+     - 300, 400, 600, 1000 ohm (4 um wide)
+   * - C_IN
+     - 3, 5, 7 pF
+
+C_N sits at the cascode node of every leg, at the leg's CS gate-drain capacitance at tt
+(``athwartcap model neutralisation``). The bias current, the replica, the dividers and the
+group B switch are those of the first driver.
+
+The rule reads the rows and corners from the limits file:
+
+- A candidate is rejected when a Routh-Hurwitz test of its core or full denominator, in either
+  half circuit and either mode, at any corner, is not stable (an undecided table rejects).
+- It is rejected when a binding row other than s21_high_db misses at its worst corner, each
+  row held with its allowance. The allowances are 0.11 on the four mu rows (the extraction loss
+  of mu on the first driver), 0.01 mA on idd_high_ma, 1e-4 on idd_ratio and 0.02 dB on
+  gain_spread_db (the largest model error against ngspice above, rounded up).
+- Stretch rows are printed and never reject. The compression rows (ocp1db_high_dbm,
+  vstress_max_v and pae_high_pct) need the transient bench and are left to the ngspice
+  confirmation.
+- The survivors are ranked by S21 at 2.45 GHz at their worst corner.
+
+.. screen table, written by athwartcap screen run --write-report
+
+.. end of screen table
 
 Benchmark
 ---------
