@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwartcap import design as design_module
-from athwartcap import halfmodel, passives, tables, variants
+from athwartcap import halfmodel, passives, screen, tables, variants
 from athwartcap.candidate import Candidate, design_of, variant_of
 from athwartcap.halfmodel import Variant
 
@@ -199,21 +199,13 @@ CASES = ROOT / "tests" / "cases" / "screen_agreement.csv"
 SCREEN_TABLE = ROOT / "tests" / "cases" / "screen_agreement_ngspice.csv"
 SCREEN_TIMES = ROOT / "tests" / "cases" / "screen_agreement_times.csv"
 SCREEN_CORNER = "tt"
-MU_ALLOWANCE = 0.11                     # the screen's mu allowance for extraction
+# the screen's mu allowances for extraction, by figure
+MU_ALLOWANCE = {name: value for name, value in screen.ALLOWANCES.items() if name.startswith("mu_")}
 MU_ROWS = ("mu_min", "mu_wide_min")
 CASE_SEED = 10
 SPREAD_COUNT = 12
 
-GRID = {
-    "fingers": (11, 12, 13, 14, 15),
-    "group_b": (1, 2, 3),
-    "step_fingers": (0, 1, 2),
-    "r_b": (300.0, 450.0, 700.0, 1000.0),
-    "r_f": (2e3, 3e3, 5e3, 10e3, 20e3, 40e3),
-    "c_f": (2e-12, 4e-12, 6e-12),
-    "r_sh": (300.0, 400.0, 600.0, 1000.0),
-    "c_in": (3e-12, 5e-12, 7e-12),
-}
+GRID = screen.GRID
 AXES = tuple(GRID)
 CASE_COLUMNS = ("name", "set", *AXES, "c_n_place", "c_n_output_f", "study")
 CASE_SETS = ("first", "axis", "spread", "edge")
@@ -369,13 +361,23 @@ def verdict(figures, limits, allowance=0.0):
         name = f"{row}_{mode}"
         if name not in figures:
             raise AgreementError(f"no figure {name}")
-        margin = figures[name] - limit - allowance
+        margin = figures[name] - limit - allowance_of(allowance, name)
         if worst is None or margin < worst.margin:
             worst = Verdict(margin >= 0, margin, row, mode)
     if worst is None:
         raise AgreementError("no mu limits to judge")
-    return Verdict(all(figures[f"{row}_{mode}"] >= limit + allowance for (row, mode), limit in limits.items()),
+    return Verdict(all(figures[f"{row}_{mode}"] >= limit + allowance_of(allowance, f"{row}_{mode}")
+                       for (row, mode), limit in limits.items()),
                    worst.margin, worst.row, worst.mode)
+
+
+def allowance_of(allowance, name):
+    """An allowance given as one figure for every row, or by figure name."""
+    if isinstance(allowance, dict):
+        if name not in allowance:
+            raise AgreementError(f"no allowance for {name}")
+        return allowance[name]
+    return allowance
 
 
 def read_screen(path=SCREEN_TABLE):
@@ -401,6 +403,13 @@ def read_screen(path=SCREEN_TABLE):
         if missing:
             raise AgreementError(f"{path}: {name} has no {' or '.join(missing)} mode row")
     return result
+
+
+def allowance_words(allowance=None):
+    allowance = MU_ALLOWANCE if allowance is None else allowance
+    if isinstance(allowance, dict):
+        return ", ".join(f"{name} +{value:g}" for name, value in allowance.items())
+    return f"+{allowance:g}"
 
 
 def screen_result(name, model, ngspice, limits, allowance=MU_ALLOWANCE):
@@ -463,7 +472,7 @@ def word(verdict):
 
 def screen_table(results):
     header = ["Candidate", "S21 high dB", "S21 low dB", "worst row of ngspice", "mu ngspice / model",
-              "ngspice", "model", f"model +{MU_ALLOWANCE:g}"]
+              "ngspice", "model", "model with allowance"]
     rows = []
     for r in results:
         measured, model = r["ngspice"], r["plain"]
@@ -480,7 +489,7 @@ def figure_lines(figure, limits):
     rows = ", ".join(f"{row}_{mode} >= {limit:g}" for (row, mode), limit in limits.items())
     lines = [f"verdicts on {rows}, at {SCREEN_CORNER}, model against signoff sim",
              f"plain verdict agrees on {figure['agree']} of {figure['count']} candidates ({figure['fraction']:.1%})",
-             f"allowance verdict (+{MU_ALLOWANCE:g}) passes where ngspice fails: {len(figure['dangerous'])}"
+             f"allowance verdict ({allowance_words()}) passes where ngspice fails: {len(figure['dangerous'])}"
              + (f" ({', '.join(figure['dangerous'])})" if figure["dangerous"] else ""),
              "plain verdict disagrees: " + (", ".join(figure["disagree"]) or "none")]
     for quantity, unit in (("s21", " dB"), ("mu_min", ""), ("mu_wide_min", "")):

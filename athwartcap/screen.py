@@ -58,12 +58,15 @@ GAIN_ROW = "s21_high_db"
 RANK_FIGURE = "s21_high_db"
 
 # ALLOWANCES
-# mu: the loss of mu in extraction, 0.11 on the first driver at tt and ff_cold. The others:
-# the largest difference between the model and ngspice on the schematic (doc/sizing_report.rst),
-# rounded up: idd_high_ma 0.004 mA and idd_ratio 5e-5 against the supply bench at three
-# corners, gain_spread_db 0.011 dB against the sparam bench on four variants at three corners.
+# mu: the first driver's loss of mu in extraction, schematic (tests/cases/second_simulation.csv)
+# against its sign-off run at 25b27cf (doc/cascode_driver.rst), largest over the corners and
+# rounded up. mu_min lost 0.110, 0.094 and 0.140 in high mode at tt, ss_hot and ff_cold, and
+# 0.073 to 0.094 in low mode. The wide rows have their minimum near 7 MHz, set by the RC
+# feedback, and lost 0.016 to 0.027. The others: the largest difference between the model and
+# ngspice on the schematic, rounded up (idd_high_ma 0.004 mA and idd_ratio 5e-5 against the
+# supply bench at three corners, gain_spread_db 0.011 dB against the sparam bench).
 ALLOWANCES = {
-    "mu_min_high": 0.11, "mu_min_low": 0.11, "mu_wide_min_high": 0.11, "mu_wide_min_low": 0.11,
+    "mu_min_high": 0.14, "mu_min_low": 0.14, "mu_wide_min_high": 0.03, "mu_wide_min_low": 0.03,
     "idd_high_ma": 0.01, "idd_ratio": 1e-4, "gain_spread_db": 0.02,
 }
 VERDICTS = [f"routh_{level}_{kind}_{mode}" for level in ("core", "full") for kind in halfmodel.KINDS

@@ -244,6 +244,43 @@ Where the model agrees and where it misses
   lower edge, while the model puts it at 10 GHz. These six rows are beyond the frequency bound
   and are listed misses in ``tests/test_agreement.py``.
 
+Screen agreement
+----------------
+
+The screen's mu verdict was compared with ``signoff sim ... sparam --schematic --corner tt
+--samples 0`` on 43 fixed candidates (``tests/cases/screen_agreement.csv``: the first driver with
+C_N at the output at 10.5, 60 and 120 fF, without C_N and with R_F open, each axis at both grid
+ends, 12 candidates drawn with a fixed seed, and 8 expected near or below the limits). The runs
+were made by ``python3 -m athwartcap.agreement --screen --run`` on commit 46c154a, and the figures
+are printed by ``athwartcap screen agreement``. A candidate passes when mu_min is at least 1.05
+and mu_wide_min at least 1.0 in both modes. The screen's verdict adds the allowances above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - plain verdict (model against the limits) agrees with ngspice
+     - 42 of 43
+   * - verdict with the allowances passes where ngspice fails
+     - 0
+   * - S21 error, model - ngspice (largest, median)
+     - 0.049 dB, 0.017 dB
+   * - mu_min error (largest, median, signed range)
+     - 0.064, 0.046, -0.064 to +0.022
+   * - mu_wide_min error (largest, median)
+     - 0.049, 0.0008
+   * - signoff sim, 43 runs
+     - 59.7 s (median 1.36 s a run)
+
+- The one miss is no C_N with R_F open and R_SH 1 kohm (cn_none_rf_open). ngspice gives 1.036
+  for mu_min_high and the model 1.058. Without C_N at light load the minimum lies at 2.4 to
+  2.9 GHz, where the model reads 0.013 to 0.022 high. It stays in
+  ``tests/test_screen_agreement.py`` as a listed miss.
+- The 60 fF and 120 fF C_N at the output give mu_min_high 0.489 and 0.048 in ngspice, as the
+  review found.
+- Only tt was run. The agreement at ss_hot and ff_cold is not measured.
+
 The screen
 ----------
 
@@ -283,9 +320,15 @@ The rule reads the rows and corners from the limits file:
 - A candidate is rejected when a Routh-Hurwitz test of its core or full denominator, in either
   half circuit and either mode, at any corner, is not stable (an undecided table rejects).
 - It is rejected when a binding row other than s21_high_db misses at its worst corner, each
-  row held with its allowance. The allowances are 0.11 on the four mu rows (the extraction loss
-  of mu on the first driver), 0.01 mA on idd_high_ma, 1e-4 on idd_ratio and 0.02 dB on
-  gain_spread_db (the largest model error against ngspice above, rounded up).
+  row held with its allowance. For mu the allowance is the first driver's loss of mu in
+  extraction, its schematic figures above against its sign-off run at 25b27cf ("cascode_driver"
+  datasheet), largest over the corners and rounded up. mu_min lost 0.110, 0.094 and 0.140 in
+  high mode at tt, ss_hot and ff_cold (0.073 to 0.094 in low mode), so both mu_min rows are held
+  with 0.14. The wide rows have their minimum near 7 MHz, where the RC feedback sets it, and lost
+  0.016 to 0.027, so they are held with 0.03. The plan's starting figure of 0.11 on the wide rows
+  as well would reject 12 of the 34 agreement candidates that pass in ngspice (below). The other
+  allowances are the largest model error against ngspice above, rounded up: 0.01 mA on
+  idd_high_ma, 1e-4 on idd_ratio and 0.02 dB on gain_spread_db.
 - Stretch rows are printed and never reject. The compression rows (ocp1db_high_dbm,
   vstress_max_v and pae_high_pct) need the transient bench and are left to the ngspice
   confirmation.

@@ -33,7 +33,8 @@ def test_rows_from_the_limits_file():
                                                     "mu_wide_min_low", "s21_high_db", "gain_spread_db",
                                                     "idd_high_ma", "idd_ratio"}
     assert {row.name for row in LEFT} == {"ocp1db_high_dbm", "vstress_max_v", "pae_high_pct"}
-    assert RULES["mu_min_high"].bound() == pytest.approx(1.05 + 0.11)
+    assert RULES["mu_min_high"].bound() == pytest.approx(1.05 + 0.14)
+    assert RULES["mu_wide_min_low"].bound() == pytest.approx(1.0 + 0.03)
     assert RULES["idd_high_ma"].bound() == pytest.approx(45.0 - screen.ALLOWANCES["idd_high_ma"])
 
 

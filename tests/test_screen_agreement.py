@@ -173,10 +173,15 @@ def test_verdict_at_each_limit(row, mode, step, expected):
 @pytest.mark.parametrize("row, mode", KEYS)
 @pytest.mark.parametrize("step, expected", [(1e-6, True), (-1e-6, False)])
 def test_allowance_verdict_at_its_edge(row, mode, step, expected):
-    value = LIMITS[(row, mode)] + agreement.MU_ALLOWANCE + step
+    value = LIMITS[(row, mode)] + agreement.MU_ALLOWANCE[f"{row}_{mode}"] + step
     changed = figures(**{f"{row}_{mode}": value})
     assert agreement.verdict(changed, LIMITS, agreement.MU_ALLOWANCE).passes is expected
     assert agreement.verdict(changed, LIMITS).passes
+
+
+def test_allowance_for_every_mu_row():
+    with pytest.raises(agreement.AgreementError, match="no allowance for mu_min_low"):
+        agreement.verdict(figures(), LIMITS, {"mu_min_high": 0.1})
 
 
 @pytest.mark.parametrize("first, second", [(1.2, 1.3), (1.3, 1.2)])
@@ -211,19 +216,20 @@ def gains(values, high=11.0, low=10.0):
 
 def test_dangerous_case_is_counted():
     # ngspice fails mu_min_high, the model passes it with the allowance
-    model = gains(figures(mu_min_high=1.17))
+    passing = 1.05 + agreement.MU_ALLOWANCE["mu_min_high"] + 0.01
+    model = gains(figures(mu_min_high=passing))
     measured = gains(figures(mu_min_high=1.04), 11.5, 9.0)
     result = agreement.screen_result("probe", model, measured, LIMITS)
     assert result["dangerous"] and not result["agrees"]
     assert result["s21_high_error"] == pytest.approx(-0.5) and result["s21_low_error"] == pytest.approx(1.0)
-    assert result["mu_min_high_error"] == pytest.approx(0.13)
+    assert result["mu_min_high_error"] == pytest.approx(passing - 1.04)
     figure = agreement.screen_figure([result, agreement.screen_result("same", model, model, LIMITS)])
     assert (figure["agree"], figure["count"], figure["dangerous"], figure["disagree"]) == (1, 2, ["probe"], ["probe"])
-    assert figure["s21_max"] == pytest.approx(1.0) and figure["mu_min_max"] == pytest.approx(0.13)
+    assert figure["s21_max"] == pytest.approx(1.0) and figure["mu_min_max"] == pytest.approx(passing - 1.04)
 
 
 def test_model_inside_the_allowance_is_not_dangerous():
-    model = gains(figures(mu_min_high=1.15))
+    model = gains(figures(mu_min_high=1.05 + agreement.MU_ALLOWANCE["mu_min_high"] - 0.01))
     result = agreement.screen_result("probe", model, gains(figures(mu_min_high=1.04)), LIMITS)
     assert not result["dangerous"] and not result["agrees"]
 
@@ -275,7 +281,8 @@ def test_missing_times_fail_the_command(tmp_path, capsys, monkeypatch):
 
 
 def test_dangerous_candidate_fails_the_command(capsys, monkeypatch):
-    dangerous = agreement.screen_result("probe", gains(figures(mu_min_high=1.17)),
+    passing = 1.05 + agreement.MU_ALLOWANCE["mu_min_high"] + 0.01
+    dangerous = agreement.screen_result("probe", gains(figures(mu_min_high=passing)),
                                         gains(figures(mu_min_high=1.04)), LIMITS)
     monkeypatch.setattr(agreement, "screen_compare", lambda *arguments: [dangerous])
     assert agreement.screen_main([]) == 1
