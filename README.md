@@ -64,3 +64,11 @@ doc/cascode_driver.rst from the last sign-off run in `build/signoff/cascode_driv
 print C_N per leg from the neutralisation condition, run the sparam bench on the first driver
 and its study variants at every corner (doc/second_simulation_runs.rst), and compare the
 half-circuit model with those runs in doc/sizing_report.rst.
+
+    athwartcap screen run --ceiling --write-report
+    athwartcap screen agreement
+
+screen the sizing grid at every corner of the limits file, rank the survivors into
+`build/screen/ranked_full.csv` and write the top 20 and the gain ceiling per corner into
+doc/sizing_report.rst, and compare the screen's mu verdicts with ngspice on the fixed
+candidates of `tests/cases/screen_agreement.csv` (`--run` runs signoff sim on them again).
