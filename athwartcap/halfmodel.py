@@ -202,19 +202,14 @@ def element_values(design, corner, mode, variant=Variant(), folder=tables.FOLDER
     """Values of every element symbol for one half, from the design, the tables and the
     operating point at the corner and mode."""
     point = operating.solve(design, corner, mode, folder)
-    point_corner = corner
-    resistors, capacitors = design["resistors"], design["capacitors"]
+    values = device_values(point)
+    values.update(passive_values(design, corner, variant.placement, leg_capacitance(design, corner, variant, folder),
+                                 folder))
+    return values, point
 
-    def resistance(key):
-        return passives.resistance(resistors[key]["w_um"], resistors[key]["l_um"], point_corner, folder)
 
-    def substrate(key):
-        return passives.substrate_capacitance(resistors[key]["w_um"], resistors[key]["l_um"],
-                                              point_corner, folder)
-
-    def capacitance(key):
-        return passives.capacitance(capacitors[key]["w_um"], capacitors[key]["l_um"], point_corner, folder)
-
+def device_values(point):
+    """Values of the transistor group symbols and of the group B switch at an operating point."""
     values = {}
     for group in ("cs_a", "cg_a", "cs_b", "cg_b", "replica"):
         data = point.groups[group]
@@ -225,32 +220,55 @@ def element_values(design, corner, mode, variant=Variant(), folder=tables.FOLDER
         values[f"cm_{group}"] = data.cdg - data.cgd
         values[f"gg_{group}"] = 1.0 / data.rg
     switch = point.groups["switch"]
+    values.update(g_sw=switch.gds, c_sw=switch.cgd + switch.cdb)
+    return values
+
+
+def leg_capacitance(design, corner, variant, folder=tables.FOLDER):
+    """Per-leg C_N at the cascode node, or None with C_N at the output."""
+    if variant.placement == "output":
+        return None
+    if variant.c_n_leg_um is not None:
+        return passives.capacitance(variant.c_n_leg_um, variant.c_n_leg_um, corner, folder)
+    if variant.c_n_leg_f is not None:
+        return variant.c_n_leg_f
+    c_n = design["capacitors"]["c_n"]
+    legs = design["legs"]
+    return passives.capacitance(c_n["w_um"], c_n["l_um"], corner, folder) / (legs["group_a"] + legs["group_b"])
+
+
+def passive_values(design, corner, placement, leg=None, folder=tables.FOLDER):
+    """Values of the passive symbols of one half. The sizes in the design and leg may be numpy
+    arrays over candidates, which gives arrays of values."""
+    resistors, capacitors = design["resistors"], design["capacitors"]
+
+    def resistance(key):
+        return passives.resistance(resistors[key]["w_um"], resistors[key]["l_um"], corner, folder)
+
+    def substrate(key):
+        return passives.substrate_capacitance(resistors[key]["w_um"], resistors[key]["l_um"], corner, folder)
+
+    def capacitance(key):
+        return passives.capacitance(capacitors[key]["w_um"], capacitors[key]["l_um"], corner, folder)
+
     legs = design["legs"]
     c_n = {"c_n": 0.0, "c_na": 0.0, "c_nb": 0.0}
-    if variant.placement == "output":
+    if placement == "output":
         c_n["c_n"] = capacitance("c_n")
     else:
-        if variant.c_n_leg_um is not None:
-            leg = passives.capacitance(variant.c_n_leg_um, variant.c_n_leg_um, point_corner, folder)
-        elif variant.c_n_leg_f is not None:
-            leg = variant.c_n_leg_f
-        else:
-            leg = capacitance("c_n") / (legs["group_a"] + legs["group_b"])
         c_n["c_na"], c_n["c_nb"] = leg * legs["group_a"], leg * legs["group_b"]
-    values.update(
+    return dict(
         g_port=1.0 / PORT_OHM,
         c_in=capacitance("c_in"),
         g_b=1.0 / resistance("r_b"), c_rb=substrate("r_b") / 2,
         c_ac=capacitance("c_ac"),
         g_bb=1.0 / resistance("r_bb"), c_rbb=substrate("r_bb") / 2,
-        g_sw=switch.gds, c_sw=switch.cgd + switch.cdb,
         g_f=1.0 / resistance("r_f"), c_f=capacitance("c_f"), c_rf=substrate("r_f") / 2,
         g_sh=1.0 / resistance("r_sh"), c_rsh=substrate("r_sh") / 2,
         l_feed=BIAS_TEE_H, c_block=BIAS_TEE_F,
         g_vca=(1.0 / resistance("r_top") + 1.0 / resistance("r_bot")) / 2,
         c_vca=capacitance("c_byp") + (substrate("r_top") + substrate("r_bot")) / 4,
         **c_n)
-    return values, point
 
 
 MIM_GRID_UM = 0.01
@@ -259,7 +277,11 @@ MIM_GRID_UM = 0.01
 def neutralisation(design, corner="tt", folder=tables.FOLDER):
     """C_N of one leg at the cascode node, equal to the gate-drain capacitance of its CS device
     at the corner in high mode, and the side of the square cap_cmim that gives it."""
-    point = operating.solve(design, corner, "high", folder)
+    return neutralisation_of(operating.solve(design, corner, "high", folder), design, corner, folder)
+
+
+def neutralisation_of(point, design, corner="tt", folder=tables.FOLDER):
+    """neutralisation() from an operating point already solved at the corner in high mode."""
     legs = design["legs"]["group_a"] + design["legs"]["group_b"]
     leg = (point.groups["cs_a"].cgd + point.groups["cs_b"].cgd) / legs
     side = round(passives.cmim_side(leg, corner, folder) / MIM_GRID_UM) * MIM_GRID_UM
