@@ -1,0 +1,487 @@
+import json
+import math
+import time
+from dataclasses import dataclass
+
+import numpy as np
+import sympy as sp
+
+from athwartcap import candidate as candidate_module
+from athwartcap import corners, halfmodel, operating, passives, routh, stability, tables
+from athwartcap import design as design_module
+from athwartcap.halfmodel import GAIN_HZ, MODES, PORT_OHM, Structure
+
+CHUNK = 32                              # candidates per batch; the cm pencil of 32 is 29 MB
+OPERATING_KEYS = ("transistor", "legs", "replica", "group_b_switch", "bias_current_ua")
+OPERATING_RESISTORS = ("r_top", "r_bot", "r_lowpwr_top", "r_lowpwr_bot", "r_bb")
+STAGES = ("operating", "elements", "sweeps", "denominators", "routh")
+
+
+class ScreenError(ValueError):
+    pass
+
+
+# FIGURE NAMES
+# In the order halfmodel.design_figures returns them.
+def figure_names():
+    names = []
+    for mode in MODES:
+        names += [f"s21_{mode}_db", f"s11_{mode}_db", f"mu_min_{mode}", f"mu_min_{mode}_hz",
+                  f"mu_wide_min_{mode}", f"mu_wide_min_{mode}_hz", f"mu_prime_min_{mode}",
+                  f"mu_cm_min_{mode}", f"mu_cm_min_{mode}_hz"]
+        for kind in halfmodel.KINDS:
+            names += [f"routh_core_{kind}_{mode}", f"routh_full_{kind}_{mode}", f"degree_{kind}_{mode}",
+                      f"states_{kind}_{mode}", f"origin_{kind}_{mode}"]
+    return names + ["gain_spread_db", "idd_high_ma", "idd_low_ma", "idd_ratio"]
+
+
+def empty_figures(count):
+    result = {}
+    for name in figure_names():
+        if name.startswith("routh_"):
+            result[name] = np.empty(count, dtype=object)
+        elif name.split("_")[0] in ("degree", "states", "origin"):
+            result[name] = np.zeros(count, dtype=int)
+        else:
+            result[name] = np.full(count, np.nan)
+    return result
+
+
+def row(figures, index):
+    """The figures of one candidate as a dict, as halfmodel.design_figures gives them."""
+    return {name: (values[index].item() if isinstance(values[index], np.generic) else values[index])
+            for name, values in figures.items()}
+
+
+# CANDIDATE CHECKS
+def _label(index, item):
+    return f"candidate {index}" + (f" ({item.name})" if getattr(item, "name", "") else "")
+
+
+def check(candidates, count):
+    """Every candidate a Candidate with whole device numbers and finite positive passives."""
+    for index, item in enumerate(candidates):
+        label = _label(index, item)
+        if not isinstance(item, candidate_module.Candidate):
+            raise ScreenError(f"{label} is a {type(item).__name__}, not a Candidate")
+        for field, low, high in (("fingers", 1, None), ("group_b", 1, count - 1), ("step_fingers", 0, None)):
+            value = getattr(item, field)
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+                raise ScreenError(f"{label}: {field} must be a whole number, not {value!r}")
+            if value < low or (high is not None and value > high):
+                limit = f"{low} to {high}" if high is not None else f"at least {low}"
+                raise ScreenError(f"{label}: {field} must be {limit}, not {value}")
+        for field in ("r_b", "r_f", "c_f", "r_sh", "c_in"):
+            value = getattr(item, field)
+            if field == "r_f" and value is None:
+                continue
+            if not _positive(value):
+                raise ScreenError(f"{label}: {field} must be a finite positive number, not {value!r}")
+        if item.c_n_place not in candidate_module.PLACES:
+            raise ScreenError(f"{label}: C_N place {item.c_n_place!r} is not one of "
+                              f"{', '.join(candidate_module.PLACES)}")
+        if item.c_n_place == "output" and not _positive(item.c_n_output_f):
+            raise ScreenError(f"{label}: C_N at the output must be a finite positive capacitance, "
+                              f"not {item.c_n_output_f!r}")
+
+
+def _positive(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        return False
+    return math.isfinite(value) and value > 0
+
+
+# DRAWN SIZES
+# Array forms of candidate.resistor_length and of the cap_cmim side of candidate.design_of,
+# with the same arithmetic, so the drawn sizes are exactly those of the design files.
+def _snap(value):
+    return np.round(value / candidate_module.GRID_UM) * candidate_module.GRID_UM
+
+
+def resistor_lengths(ohm, width_um, candidates, field, folder=tables.FOLDER):
+    corner = candidate_module.DRAW_CORNER
+    unit = passives.resistance(width_um, 1.0, corner, folder)
+    short = passives.resistance(width_um, 2.0, corner, folder)
+    length = _snap(1.0 + (np.asarray(ohm, dtype=float) - unit) / (short - unit))
+    low, high = passives.RPPD_LENGTH_UM
+    bad = ~((length >= low) & (length <= high))
+    if bad.any():
+        index = int(np.flatnonzero(bad)[0])
+        raise ScreenError(f"{_label(index, candidates[index])}: {field} of {ohm[index]:.4g} ohm needs an rppd "
+                          f"{width_um:g} um wide and {length[index]:.4g} um long, outside {low:g} to {high:g} um")
+    return length
+
+
+def cmim_sides(farad, candidates, field, folder=tables.FOLDER):
+    corner = candidate_module.DRAW_CORNER
+    area, perimeter = tables.load(corner, folder).data["cmim_fit"]
+    wanted = np.asarray(farad, dtype=float)
+    side = (-4 * perimeter + np.sqrt((4 * perimeter) ** 2 + 4 * area * wanted)) / (2 * area)
+    low, high = passives.CMIM_SIDE_UM
+    bad = (side < low * (1 - 1e-9)) | (side > high * (1 + 1e-9))
+    if bad.any():
+        index = int(np.flatnonzero(bad)[0])
+        raise ScreenError(f"{_label(index, candidates[index])}: {field} of {wanted[index]:.4g} F needs a "
+                          f"cap_cmim side of {side[index]:.4g} um, outside {low:g} to {high:g} um")
+    return _snap(side)
+
+
+# OPERATING POINTS
+# operating.solve reads only the parts of a design in OPERATING_KEYS and OPERATING_RESISTORS,
+# so one point serves every candidate with the same fingers, group B legs and step fingers.
+_POINTS = {}
+
+
+def operating_key(design):
+    parts = {key: design[key] for key in OPERATING_KEYS}
+    parts["resistors"] = {key: design["resistors"][key] for key in OPERATING_RESISTORS}
+    return json.dumps(parts, sort_keys=True)
+
+
+def operating_point(design, corner, mode, folder=tables.FOLDER):
+    book = tables.load(corner, folder)
+    key = (id(book), str(book.path), getattr(corner, "name", corner), mode, operating_key(design))
+    if key not in _POINTS:
+        _POINTS[key] = operating.solve(design, corner, mode, folder)
+    return _POINTS[key]
+
+
+@dataclass
+class DeviceSet:
+    """Operating points and C_N per leg of every device key met, as arrays over the keys."""
+    index: np.ndarray                   # key of each candidate
+    values: dict                        # mode -> symbol -> (keys,) array
+    idd: dict                           # mode -> (keys,)
+    c_n_side_um: np.ndarray             # per-leg C_N side from the neutralisation condition
+
+
+def device_set(candidates, corner, base, folder=tables.FOLDER):
+    keys, index = {}, np.empty(len(candidates), dtype=int)
+    for position, item in enumerate(candidates):
+        index[position] = keys.setdefault((item.fingers, item.group_b, item.step_fingers), len(keys))
+    values = {mode: {} for mode in MODES}
+    idd = {mode: np.empty(len(keys)) for mode in MODES}
+    sides = np.empty(len(keys))
+    for (fingers, group_b, step), number in keys.items():
+        item = candidate_module.Candidate(fingers, group_b, step, 1.0, None, 1.0, 1.0, 1.0)
+        drawn = _device_design(item, base)
+        for mode in MODES:
+            point = operating_point(drawn, corner, mode, folder)
+            for name, value in halfmodel.device_values(point).items():
+                values[mode].setdefault(name, np.empty(len(keys)))[number] = value
+            idd[mode][number] = point.idd
+        draw = operating_point(drawn, candidate_module.DRAW_CORNER, "high", folder)
+        sides[number] = halfmodel.neutralisation_of(draw, drawn, candidate_module.DRAW_CORNER, folder)[1]
+    return DeviceSet(index, values, idd, sides)
+
+
+def _device_design(item, base):
+    """design_of without the passives, which the operating point does not read."""
+    drawn = dict(base)
+    drawn["resistors"] = {key: base["resistors"][key] for key in OPERATING_RESISTORS}
+    drawn["capacitors"] = {}
+    legs = dict(base["legs"])
+    legs["order"] = candidate_module.leg_order(len(legs["order"]), item.group_b)
+    legs["group_a"], legs["group_b"] = len(legs["order"]) - item.group_b, item.group_b
+    legs["fingers"] = item.fingers
+    drawn["legs"] = legs
+    replica = dict(base["replica"])
+    replica["step"] = dict(replica["step"], fingers=item.step_fingers)
+    drawn["replica"] = replica
+    return drawn
+
+
+# NUMERIC STAMPS
+@dataclass
+class Stamps:
+    symbols: list
+    size: int
+    g: list                             # (row, column, function of the symbol vector)
+    c: list
+
+
+_STAMPS = {}
+
+
+def stamps(structure):
+    if structure not in _STAMPS:
+        net = halfmodel.network(structure)
+        symbols = sorted(net.symbols, key=str)
+        g, c = net.mna()
+
+        def entries(matrix):
+            return [(i, j, sp.lambdify([symbols], matrix[i, j], "numpy"))
+                    for i in range(matrix.rows) for j in range(matrix.cols) if matrix[i, j] != 0]
+        _STAMPS[structure] = Stamps([symbol.name for symbol in symbols], g.rows, entries(g), entries(c))
+    return _STAMPS[structure]
+
+
+def matrices(structure, values, count):
+    """G_m and C_m of a structure for count candidates, each (count, n, n)."""
+    table = stamps(structure)
+    vector = [np.broadcast_to(np.asarray(values[name], dtype=float), (count,)) for name in table.symbols]
+    result = []
+    for entries in (table.g, table.c):
+        matrix = np.zeros((count, table.size, table.size))
+        for i, j, function in entries:
+            matrix[:, i, j] = function(vector)
+        result.append(matrix)
+    return result
+
+
+# SWEEPS
+def sparameters(structure, g, c, frequency):
+    """2-port S of count candidates, (count, points, 2, 2), as halfmodel.sparameters."""
+    net = halfmodel.network(structure)
+    ports = halfmodel.ports(structure)
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    pencil = g[:, None, :, :] + 1j * omega[None, :, None, None] * c[:, None, :, :]
+    rhs = np.zeros((1, 1, g.shape[1], 2), dtype=complex)
+    for column, port in enumerate(ports):
+        rhs[0, 0, net.index[port], column] = 2.0 / PORT_OHM
+    voltages = np.linalg.solve(pencil, rhs)
+    del pencil
+    result = np.empty(voltages.shape[:2] + (2, 2), dtype=complex)
+    for row, other in enumerate(ports):
+        result[:, :, row, :] = voltages[:, :, net.index[other], :]
+        result[:, :, row, row] -= 1.0
+    return result
+
+
+def band_minimum(frequency, values, start, stop):
+    inside = (frequency >= start * (1 - 1e-9)) & (frequency <= stop * (1 + 1e-9))
+    if not inside.any():
+        raise ScreenError(f"no sweep point between {start:g} and {stop:g} Hz")
+    columns = np.flatnonzero(inside)
+    where = columns[np.argmin(values[:, columns], axis=1)]
+    return values[np.arange(len(values)), where], frequency[where]
+
+
+# DENOMINATORS
+def characteristic(structure, g, c, labels):
+    """nodal.characteristic over candidates: (coefficients per candidate, degree per candidate)."""
+    net = halfmodel.network(structure)
+    origin = net.origin_roots()
+    count = len(g)
+    reactive = (np.abs(c).sum(axis=1) + np.abs(c).sum(axis=2)) > 0
+    coefficients, degrees = [None] * count, np.zeros(count, dtype=int)
+    patterns, groups = np.unique(reactive, axis=0, return_inverse=True)
+    for number, pattern in enumerate(patterns):
+        members = np.flatnonzero(groups.ravel() == number)
+        keep, drop = np.flatnonzero(pattern), np.flatnonzero(~pattern)
+        gm, cm = g[members], c[members]
+        g_kk = gm[:, keep][:, :, keep]
+        if len(drop):
+            g_dd = gm[:, drop][:, :, drop]
+            singular = np.abs(np.linalg.det(g_dd)) == 0
+            if singular.any():
+                raise ScreenError(f"{labels[members[np.flatnonzero(singular)[0]]]}: the resistive part of the "
+                                  "network is singular")
+            g_kk = g_kk - gm[:, keep][:, :, drop] @ np.linalg.solve(g_dd, gm[:, drop][:, :, keep])
+        c_kk = cm[:, keep][:, :, keep]
+        condition = np.linalg.cond(c_kk)
+        if (condition > 1e14).any():
+            raise ScreenError(f"{labels[members[np.flatnonzero(condition > 1e14)[0]]]}: the capacitance matrix "
+                              "is singular after the resistive nodes are eliminated")
+        state = -np.linalg.solve(c_kk, g_kk)
+        roots = np.linalg.eigvals(state).astype(complex)
+        degree = roots.shape[1]
+        if origin:
+            order = np.argsort(np.abs(roots), axis=1)
+            roots = np.take_along_axis(roots, order, axis=1)
+            smallest, roots = roots[:, :origin], roots[:, origin:]
+            bound = 1e-9 * np.linalg.norm(state, axis=(1, 2))
+            if roots.shape[1]:
+                bound = np.minimum(bound, 1e-6 * np.abs(roots).min(axis=1))
+            wrong = np.abs(smallest).max(axis=1) > bound
+            if smallest.shape[1] < origin or wrong.any():
+                where = int(np.flatnonzero(wrong)[0]) if wrong.any() else 0
+                raise ScreenError(f"{labels[members[where]]}: expected {origin} structural root(s) at the "
+                                  f"origin, but the smallest roots are {smallest[where]}")
+        polynomial = poly(roots)
+        for position, member in enumerate(members):
+            coefficients[member] = polynomial[position]
+            degrees[member] = degree
+    return coefficients, degrees
+
+
+def poly(roots):
+    """Real parts of np.poly of each row of roots, ascending, by the same convolutions."""
+    count, order = roots.shape
+    result = np.zeros((count, order + 1), dtype=complex)
+    result[:, 0] = 1.0
+    for k in range(order):
+        result[:, 1:k + 2] = result[:, 1:k + 2] + result[:, :k + 1] * (-roots[:, k:k + 1])
+    return np.real(result)[:, ::-1]
+
+
+def core_coefficients(structure, values, count):
+    core = Structure(kind=structure.kind, level="core", mode=structure.mode,
+                     placement=structure.placement, feedback=structure.feedback)
+    symbols, functions, _ = halfmodel._core_symbolic(core)
+    vector = [np.broadcast_to(np.asarray(values[symbol.name], dtype=float), (count,)) for symbol in symbols]
+    return np.stack([np.broadcast_to(np.asarray(function(vector), dtype=float), (count,))
+                     for function in functions], axis=1)
+
+
+# EVALUATION
+def evaluate(candidates, corner, folder=tables.FOLDER, progress=None, base=None, timer=None):
+    """halfmodel.design_figures of every candidate at one corner, as arrays over the candidates
+    in a dict by figure name. Routh verdicts are RouthResult objects."""
+    candidates = list(candidates)
+    clock = timer if timer is not None else {}
+    for stage in STAGES:
+        clock.setdefault(stage, 0.0)
+    corner = corner if isinstance(corner, corners.Corner) else corners.find(corner)
+    tables.load(corner, folder)
+    tables.load(candidate_module.DRAW_CORNER, folder)
+    base = base if base is not None else design_module.load()
+    count = len(base["legs"]["order"])
+    check(candidates, count)
+    result = empty_figures(len(candidates))
+    if not candidates:
+        return result
+    labels = [_label(index, item) for index, item in enumerate(candidates)]
+
+    # DRAWN SIZES AND OPERATING POINTS
+    started = time.perf_counter()
+    sizes = drawn_sizes(candidates, base, folder)
+    clock["elements"] += time.perf_counter() - started
+    started = time.perf_counter()
+    devices = device_set(candidates, corner, base, folder)
+    clock["operating"] += time.perf_counter() - started
+
+    for mode in MODES:
+        result[f"idd_{mode}_ma"] = devices.idd[mode][devices.index] * 1e3
+    result["idd_ratio"] = devices.idd["low"][devices.index] / devices.idd["high"][devices.index]
+
+    # BATCHES OF ONE STRUCTURE
+    placement = np.array(["output" if item.c_n_place == "output" else "cascode" for item in candidates])
+    feedback = np.array([item.r_f is not None for item in candidates])
+    done = 0
+    for where in ("output", "cascode"):
+        for closed in (True, False):
+            members = np.flatnonzero((placement == where) & (feedback == closed))
+            for start in range(0, len(members), CHUNK):
+                batch = members[start:start + CHUNK]
+                _evaluate_batch(batch, where, closed, candidates, corner, base, sizes, devices, labels, result,
+                                clock, folder)
+                done += len(batch)
+                if progress is not None:
+                    progress(done, len(candidates))
+    result["gain_spread_db"] = np.abs(result["s21_high_db"] - result["s21_low_db"])
+    return {name: result[name] for name in figure_names()}
+
+
+def drawn_sizes(candidates, base, folder=tables.FOLDER):
+    widths = candidate_module.RESISTOR_WIDTH_UM
+    sizes = {}
+    for key in ("r_b", "r_sh"):
+        ohm = np.array([getattr(item, key) for item in candidates], dtype=float)
+        sizes[key] = (widths[key], resistor_lengths(ohm, widths[key], candidates, key, folder))
+    open_feedback = np.array([item.r_f is None for item in candidates])
+    ohm = np.array([item.r_f if item.r_f is not None else np.nan for item in candidates], dtype=float)
+    lengths = np.full(len(candidates), float(base["resistors"]["r_f"]["l_um"]))
+    width = np.full(len(candidates), float(base["resistors"]["r_f"]["w_um"]))
+    if (~open_feedback).any():
+        closed = np.flatnonzero(~open_feedback)
+        lengths[closed] = resistor_lengths(ohm[closed], widths["r_f"], [candidates[k] for k in closed], "r_f",
+                                           folder)
+        width[closed] = widths["r_f"]
+    sizes["r_f"] = (width, lengths)
+    for key in ("c_f", "c_in"):
+        sizes[key] = cmim_sides(np.array([getattr(item, key) for item in candidates], dtype=float),
+                                candidates, key, folder)
+    output = np.array([item.c_n_place == "output" for item in candidates])
+    side = np.full(len(candidates), float(base["capacitors"]["c_n"]["w_um"]))
+    if output.any():
+        chosen = np.flatnonzero(output)
+        side[chosen] = cmim_sides(np.array([candidates[k].c_n_output_f for k in chosen]),
+                                  [candidates[k] for k in chosen], "c_n", folder)
+    sizes["c_n"] = side
+    sizes["group_b"] = np.array([item.group_b for item in candidates], dtype=float)
+    sizes["none"] = np.array([item.c_n_place == "none" for item in candidates])
+    return sizes
+
+
+def _batch_design(batch, base, sizes, count):
+    resistors = dict(base["resistors"])
+    for key in ("r_b", "r_sh"):
+        width, lengths = sizes[key]
+        resistors[key] = {"w_um": width, "l_um": lengths[batch]}
+    width, lengths = sizes["r_f"]
+    resistors["r_f"] = {"w_um": width[batch], "l_um": lengths[batch]}
+    capacitors = dict(base["capacitors"])
+    for key in ("c_f", "c_in", "c_n"):
+        capacitors[key] = {"w_um": sizes[key][batch], "l_um": sizes[key][batch]}
+    group_b = sizes["group_b"][batch]
+    return {"resistors": resistors, "capacitors": capacitors,
+            "legs": {"group_a": count - group_b, "group_b": group_b}}
+
+
+def _evaluate_batch(batch, placement, closed, candidates, corner, base, sizes, devices, labels, result, clock,
+                    folder):
+    size = len(batch)
+    names = [labels[k] for k in batch]
+    frequency = halfmodel.sweep_frequencies()
+    with_gain = np.append(frequency, GAIN_HZ)
+    for mode in MODES:
+
+        # ELEMENT VALUES
+        started = time.perf_counter()
+        keys = devices.index[batch]
+        values = {name: array[keys] for name, array in devices.values[mode].items()}
+        leg = None
+        if placement == "cascode":
+            side = devices.c_n_side_um[keys]
+            leg = np.where(sizes["none"][batch], 0.0, passives.capacitance(side, side, corner, folder))
+        drawn = _batch_design(batch, base, sizes, len(base["legs"]["order"]))
+        values.update(halfmodel.passive_values(drawn, corner, placement, leg, folder))
+        clock["elements"] += time.perf_counter() - started
+
+        for kind in halfmodel.KINDS:
+            structure = Structure(kind, "full", mode, placement, closed)
+            started = time.perf_counter()
+            g, c = matrices(structure, values, size)
+            finite = np.isfinite(g).all(axis=(1, 2)) & np.isfinite(c).all(axis=(1, 2))
+            if not finite.all():
+                raise ScreenError(f"{names[int(np.flatnonzero(~finite)[0])]}: non-finite element value")
+            clock["elements"] += time.perf_counter() - started
+
+            # SWEEPS
+            started = time.perf_counter()
+            s = sparameters(structure, g, c, with_gain if kind == "dm" else frequency)
+            bad = ~np.isfinite(s).all(axis=(1, 2, 3))
+            if bad.any():
+                raise ScreenError(f"{names[int(np.flatnonzero(bad)[0])]}: S-parameters hold a non-finite value")
+            if kind == "dm":
+                point, s = s[:, -1], s[:, :-1]
+                result[f"s21_{mode}_db"][batch] = halfmodel.db(point[:, 1, 0])
+                result[f"s11_{mode}_db"][batch] = halfmodel.db(point[:, 0, 0])
+                mu = stability.mu(s)
+                for figure, start in (("mu_min", halfmodel.BAND_START_HZ), ("mu_wide_min", halfmodel.SWEEP_START_HZ)):
+                    value, where = band_minimum(frequency, mu, start, halfmodel.SWEEP_STOP_HZ)
+                    result[f"{figure}_{mode}"][batch], result[f"{figure}_{mode}_hz"][batch] = value, where
+                value, _ = band_minimum(frequency, stability.mu_prime(s), halfmodel.SWEEP_START_HZ,
+                                        halfmodel.SWEEP_STOP_HZ)
+                result[f"mu_prime_min_{mode}"][batch] = value
+            else:
+                value, where = band_minimum(frequency, stability.mu(s), halfmodel.SWEEP_START_HZ,
+                                            halfmodel.SWEEP_STOP_HZ)
+                result[f"mu_cm_min_{mode}"][batch], result[f"mu_cm_min_{mode}_hz"][batch] = value, where
+            del s
+            clock["sweeps"] += time.perf_counter() - started
+
+            # DENOMINATORS
+            started = time.perf_counter()
+            full, degree = characteristic(structure, g, c, names)
+            core = core_coefficients(structure, values, size)
+            clock["denominators"] += time.perf_counter() - started
+            started = time.perf_counter()
+            net = halfmodel.network(structure)
+            result[f"routh_core_{kind}_{mode}"][batch] = [routh.routh(row) for row in core]
+            result[f"routh_full_{kind}_{mode}"][batch] = [routh.routh(row) for row in full]
+            result[f"degree_{kind}_{mode}"][batch] = degree
+            result[f"states_{kind}_{mode}"][batch] = net.states()
+            result[f"origin_{kind}_{mode}"][batch] = net.origin_roots()
+            clock["routh"] += time.perf_counter() - started
