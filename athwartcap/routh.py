@@ -133,3 +133,84 @@ def paper_conditions(coefficients):
     return (a3 > 0,
             a3 * a2 > a4 * a1,
             a3 * a2 * a1 > a4 * a1 ** 2 + a3 ** 2 * a0)
+
+
+# MANY POLYNOMIALS
+@dataclass
+class RouthMany:
+    verdict: np.ndarray                 # verdict strings
+    degree: np.ndarray                  # after the leading zeros are dropped
+    rhp_roots: np.ndarray               # -1 where undecided
+    dropped_leading: np.ndarray
+
+    def result(self, index):
+        """The verdict of one polynomial as routh() gives it, without the first column and reason."""
+        rhp = int(self.rhp_roots[index])
+        return RouthResult(str(self.verdict[index]), int(self.degree[index]), None if rhp < 0 else rhp,
+                           dropped_leading=int(self.dropped_leading[index]))
+
+
+def routh_many(coefficients):
+    """routh() of every row of a (polynomials, n + 1) array of ascending coefficients, with the
+    same scaling, table and zero test worked on all rows at once."""
+    try:
+        values = np.asarray(coefficients, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise RouthError(f"coefficients are not numbers: {error}") from None
+    if values.ndim != 2:
+        raise RouthError(f"coefficients must be a 2-D array of rows, got shape {values.shape}")
+    count, length = values.shape
+    verdict = np.full(count, UNDECIDED, dtype=object)
+    degree = np.full(count, length - 1)
+    rhp = np.full(count, -1)
+    dropped = np.zeros(count, dtype=int)
+    finite = np.isfinite(values).all(axis=1)
+    if length == 0:
+        return RouthMany(verdict, degree, rhp, dropped)
+
+    # LEADING ZEROS
+    nonzero = values != 0.0
+    top = np.where(nonzero.any(axis=1), length - 1 - np.argmax(nonzero[:, ::-1], axis=1), -1)
+    dropped[finite] = (length - 1 - top)[finite]
+    degree[finite] = top[finite]
+    verdict[finite & (top == 0)] = STABLE
+    rhp[finite & (top == 0)] = 0
+    for order in np.unique(top[finite & (top > 0)]):
+        rows = np.flatnonzero(finite & (top == order))
+        verdict[rows], rhp[rows] = _table(values[rows, :order + 1])
+    return RouthMany(verdict, degree, rhp, dropped)
+
+
+def _table(values):
+    count, degree = len(values), values.shape[1] - 1
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+
+        # SCALING
+        values = values / values[:, -1:]
+        scaled = values[:, 0] != 0.0
+        k = np.abs(np.where(scaled, values[:, 0], 1.0)) ** (1.0 / degree)
+        values = np.where(scaled[:, None], values * k[:, None] ** np.arange(degree + 1), values)
+        values = np.where(scaled[:, None], values / values[:, -1:], values)
+
+        # TABLE
+        descending = values[:, ::-1]
+        width = degree // 2 + 1
+        upper = np.zeros((count, width + 1))
+        lower = np.zeros((count, width + 1))
+        upper[:, :len(descending[0, 0::2])] = descending[:, 0::2]
+        lower[:, :len(descending[0, 1::2])] = descending[:, 1::2]
+        column = [upper[:, 0]]
+        scale = np.abs(lower[:, 0])
+        zero = np.zeros(count, dtype=bool)
+        for _ in range(degree):
+            zero |= np.abs(lower[:, 0]) <= ZERO_TOLERANCE * scale
+            column.append(lower[:, 0])
+            left, right = lower[:, :1] * upper[:, 1:], upper[:, :1] * lower[:, 1:]
+            following = np.zeros((count, width + 1))
+            following[:, :-1] = (left - right) / lower[:, :1]
+            scale = np.maximum(np.abs(left[:, 0]), np.abs(right[:, 0])) / np.abs(lower[:, 0])
+            upper, lower = lower, following
+
+    changes = np.sum(np.diff(np.sign(np.stack(column, axis=1)), axis=1) != 0, axis=1)
+    verdict = np.where(zero, UNDECIDED, np.where(changes == 0, STABLE, UNSTABLE)).astype(object)
+    return verdict, np.where(zero, -1, changes)

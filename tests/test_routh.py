@@ -152,3 +152,63 @@ def test_printed_conditions_agree_on_a_positive_stable_quartic():
     coefficients = from_roots([-1, -2, -0.5 + 3j, -0.5 - 3j])
     assert all(routh.paper_conditions(coefficients))
     assert routh.routh(coefficients).stable
+
+
+# MANY POLYNOMIALS AT ONCE
+
+def assert_same_as_routh(rows):
+    many = routh.routh_many(rows)
+    for index, coefficients in enumerate(rows):
+        alone = routh.routh(coefficients)
+        got = many.result(index)
+        assert (got.verdict, got.degree, got.rhp_roots, got.dropped_leading) == \
+            (alone.verdict, alone.degree, alone.rhp_roots, alone.dropped_leading), coefficients
+
+
+@pytest.mark.parametrize("low, high", [(0.1, 10.0), (2 * np.pi * 5e3, 2 * np.pi * 80e9)])
+def test_many_against_routh_on_random_polynomials(low, high):
+    generator = np.random.default_rng(20261224)
+    for degree in (1, 2, 4, 7, 13, 15):
+        rows = np.array([from_roots(random_roots(generator, degree, low, high)) for _ in range(150)])
+        assert_same_as_routh(rows)
+
+
+@pytest.mark.parametrize("entry", [0.5e-10, 2e-10])
+def test_many_at_the_zero_tolerance_edge(entry):
+    # s^4 + s^3 + (1 + entry) s^2 + s + 1: the s^2 row starts with entry against products of 1,
+    # and above the tolerance the s row is 1 - 1 / entry, so two roots lie right of the axis.
+    # The unequal products are given in both orders by swapping the s^3 and s coefficients.
+    rows = np.array([[1.0, 1.0, 1.0 + entry, 1.0, 1.0],
+                     [1.0, 1.0 + 3 * entry, 1.0 + entry, 1.0, 1.0],
+                     [1.0, 1.0, 1.0 + entry, 1.0 + 3 * entry, 1.0]])
+    assert_same_as_routh(rows)
+    assert routh.routh_many(rows[:1]).verdict[0] == (routh.UNDECIDED if entry < 1e-10 else routh.UNSTABLE)
+
+
+def test_many_with_zeros_non_finite_and_leading_zeros():
+    rows = np.array([[1.0, 1.0, 1.0, 1.0, 1.0],          # zero in the first column at row 2
+                     [1.0, 0.0, 1.0, 0.0, 1.0],          # s^3 row of zeros
+                     [1.0, 3.0, 3.0, 1.0, 0.0],          # one leading zero
+                     [6.0, 5.0, 1.0, 0.0, 0.0],          # two
+                     [5.0, 0.0, 0.0, 0.0, 0.0],          # a constant
+                     [0.0, 0.0, 0.0, 0.0, 0.0],          # zero
+                     [0.0, 2.0, 3.0, 1.0, 0.0],          # a root at the origin
+                     [1.0, np.nan, 1.0, 1.0, 1.0],
+                     [1.0, 2.0, np.inf, 1.0, 1.0],
+                     [-2.0, -3.0, -1.0, 0.0, 0.0],       # negative leading coefficient
+                     [10.0, 3.0, 2.0, 1.0, 0.0]])        # the hand-worked cubic
+    assert_same_as_routh(rows)
+    many = routh.routh_many(rows)
+    assert list(many.verdict[[0, 1, 5, 6, 7, 8]]) == [routh.UNDECIDED] * 6
+    assert many.rhp_roots[-1] == 2
+
+
+def test_many_of_nothing():
+    assert len(routh.routh_many(np.zeros((0, 5))).verdict) == 0
+    assert routh.routh_many(np.zeros((3, 0))).verdict.tolist() == [routh.UNDECIDED] * 3
+
+
+@pytest.mark.parametrize("coefficients", [[1.0, 2.0, 3.0], [[["a"]]]])
+def test_many_needs_rows(coefficients):
+    with pytest.raises(RouthError):
+        routh.routh_many(coefficients)
