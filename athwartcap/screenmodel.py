@@ -235,7 +235,10 @@ def sparameters(structure, g, c, frequency):
     net = halfmodel.network(structure)
     ports = halfmodel.ports(structure)
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    pencil = g[:, None, :, :] + 1j * omega[None, :, None, None] * c[:, None, :, :]
+    # g + j omega c as halfmodel forms it gives exactly these real and imaginary parts.
+    pencil = np.empty((len(g), len(omega)) + g.shape[1:], dtype=complex)
+    pencil.real = g[:, None, :, :]
+    pencil.imag = omega[None, :, None, None] * c[:, None, :, :]
     rhs = np.zeros((1, 1, g.shape[1], 2), dtype=complex)
     for column, port in enumerate(ports):
         rhs[0, 0, net.index[port], column] = 2.0 / PORT_OHM
@@ -259,12 +262,13 @@ def band_minimum(frequency, values, start, stop):
 
 # DENOMINATORS
 def characteristic(structure, g, c, labels):
-    """nodal.characteristic over candidates: (coefficients per candidate, degree per candidate)."""
+    """nodal.characteristic over candidates: a list of (members, coefficients of each member)
+    with one entry per pattern of reactive unknowns, and the degree of each candidate."""
     net = halfmodel.network(structure)
     origin = net.origin_roots()
     count = len(g)
     reactive = (np.abs(c).sum(axis=1) + np.abs(c).sum(axis=2)) > 0
-    coefficients, degrees = [None] * count, np.zeros(count, dtype=int)
+    coefficients, degrees = [], np.zeros(count, dtype=int)
     patterns, groups = np.unique(reactive, axis=0, return_inverse=True)
     for number, pattern in enumerate(patterns):
         members = np.flatnonzero(groups.ravel() == number)
@@ -298,10 +302,8 @@ def characteristic(structure, g, c, labels):
                 where = int(np.flatnonzero(wrong)[0]) if wrong.any() else 0
                 raise ScreenError(f"{labels[members[where]]}: expected {origin} structural root(s) at the "
                                   f"origin, but the smallest roots are {smallest[where]}")
-        polynomial = poly(roots)
-        for position, member in enumerate(members):
-            coefficients[member] = polynomial[position]
-            degrees[member] = degree
+        coefficients.append((members, poly(roots)))
+        degrees[members] = degree
     return coefficients, degrees
 
 
@@ -325,9 +327,14 @@ def core_coefficients(structure, values, count):
 
 
 # EVALUATION
-def evaluate(candidates, corner, folder=tables.FOLDER, progress=None, base=None, timer=None):
+def evaluate(candidates, corner, folder=tables.FOLDER, progress=None, base=None, survivors=None, timer=None):
     """halfmodel.design_figures of every candidate at one corner, as arrays over the candidates
-    in a dict by figure name. Routh verdicts are RouthResult objects."""
+    in a dict by figure name, with the Routh verdicts as strings.
+
+    With survivors (a function of the figures that returns a mask over the candidates), the
+    2.45 GHz point, the denominators and the supply currents come first, and only the candidates
+    it keeps are swept. The mu figures of the others are NaN. progress(done, total) is called
+    after each batch of each pass. timer, a dict, collects seconds by stage."""
     candidates = list(candidates)
     clock = timer if timer is not None else {}
     for stage in STAGES:
@@ -336,8 +343,7 @@ def evaluate(candidates, corner, folder=tables.FOLDER, progress=None, base=None,
     tables.load(corner, folder)
     tables.load(candidate_module.DRAW_CORNER, folder)
     base = base if base is not None else design_module.load()
-    count = len(base["legs"]["order"])
-    check(candidates, count)
+    check(candidates, len(base["legs"]["order"]))
     result = empty_figures(len(candidates))
     if not candidates:
         return result
@@ -350,27 +356,58 @@ def evaluate(candidates, corner, folder=tables.FOLDER, progress=None, base=None,
     started = time.perf_counter()
     devices = device_set(candidates, corner, base, folder)
     clock["operating"] += time.perf_counter() - started
-
     for mode in MODES:
         result[f"idd_{mode}_ma"] = devices.idd[mode][devices.index] * 1e3
     result["idd_ratio"] = devices.idd["low"][devices.index] / devices.idd["high"][devices.index]
+    context = Context(candidates, corner, base, sizes, devices, labels, result, clock, folder)
 
-    # BATCHES OF ONE STRUCTURE
-    placement = np.array(["output" if item.c_n_place == "output" else "cascode" for item in candidates])
-    feedback = np.array([item.r_f is not None for item in candidates])
+    everyone = np.arange(len(candidates))
+    if survivors is None:
+        _passes(context, everyone, ("point", "sweep"), progress)
+    else:
+        _passes(context, everyone, ("point",), progress)
+        result["gain_spread_db"] = np.abs(result["s21_high_db"] - result["s21_low_db"])
+        keep = np.asarray(survivors(result), dtype=bool)
+        if keep.shape != everyone.shape:
+            raise ScreenError(f"survivors gave a mask of shape {keep.shape} for {len(candidates)} candidates")
+        _passes(context, everyone[keep], ("sweep",), progress)
+    result["gain_spread_db"] = np.abs(result["s21_high_db"] - result["s21_low_db"])
+    return {name: result[name] for name in figure_names()}
+
+
+def stable(figures):
+    """Survivors with every Routh verdict stable."""
+    names = [name for name in figures if name.startswith("routh_")]
+    return np.logical_and.reduce([figures[name] == routh.STABLE for name in names])
+
+
+@dataclass
+class Context:
+    candidates: list
+    corner: corners.Corner
+    base: dict
+    sizes: dict
+    devices: DeviceSet
+    labels: list
+    result: dict
+    clock: dict
+    folder: object
+
+
+def _passes(context, chosen, parts, progress):
+    """Batches of one structure each over the chosen candidates."""
+    placement = np.array(["output" if context.candidates[k].c_n_place == "output" else "cascode" for k in chosen])
+    feedback = np.array([context.candidates[k].r_f is not None for k in chosen], dtype=bool)
     done = 0
     for where in ("output", "cascode"):
         for closed in (True, False):
-            members = np.flatnonzero((placement == where) & (feedback == closed))
+            members = chosen[(placement == where) & (feedback == closed)] if len(chosen) else chosen
             for start in range(0, len(members), CHUNK):
                 batch = members[start:start + CHUNK]
-                _evaluate_batch(batch, where, closed, candidates, corner, base, sizes, devices, labels, result,
-                                clock, folder)
+                _evaluate_batch(context, batch, where, closed, parts)
                 done += len(batch)
                 if progress is not None:
-                    progress(done, len(candidates))
-    result["gain_spread_db"] = np.abs(result["s21_high_db"] - result["s21_low_db"])
-    return {name: result[name] for name in figure_names()}
+                    progress(done, len(chosen))
 
 
 def drawn_sizes(candidates, base, folder=tables.FOLDER):
@@ -419,24 +456,28 @@ def _batch_design(batch, base, sizes, count):
             "legs": {"group_a": count - group_b, "group_b": group_b}}
 
 
-def _evaluate_batch(batch, placement, closed, candidates, corner, base, sizes, devices, labels, result, clock,
-                    folder):
-    size = len(batch)
-    names = [labels[k] for k in batch]
-    frequency = halfmodel.sweep_frequencies()
-    with_gain = np.append(frequency, GAIN_HZ)
-    for mode in MODES:
+def _batch_values(context, batch, placement, mode):
+    devices, sizes, corner = context.devices, context.sizes, context.corner
+    keys = devices.index[batch]
+    values = {name: array[keys] for name, array in devices.values[mode].items()}
+    leg = None
+    if placement == "cascode":
+        side = devices.c_n_side_um[keys]
+        leg = np.where(sizes["none"][batch], 0.0, passives.capacitance(side, side, corner, context.folder))
+    drawn = _batch_design(batch, context.base, sizes, len(context.base["legs"]["order"]))
+    values.update(halfmodel.passive_values(drawn, corner, placement, leg, context.folder))
+    return values
 
-        # ELEMENT VALUES
+
+def _evaluate_batch(context, batch, placement, closed, parts):
+    result, clock, size = context.result, context.clock, len(batch)
+    names = [context.labels[k] for k in batch]
+    frequency = halfmodel.sweep_frequencies()
+    grid = {("point", "sweep"): np.append(frequency, GAIN_HZ), ("point",): np.array([GAIN_HZ]),
+            ("sweep",): frequency}[parts]
+    for mode in MODES:
         started = time.perf_counter()
-        keys = devices.index[batch]
-        values = {name: array[keys] for name, array in devices.values[mode].items()}
-        leg = None
-        if placement == "cascode":
-            side = devices.c_n_side_um[keys]
-            leg = np.where(sizes["none"][batch], 0.0, passives.capacitance(side, side, corner, folder))
-        drawn = _batch_design(batch, base, sizes, len(base["legs"]["order"]))
-        values.update(halfmodel.passive_values(drawn, corner, placement, leg, folder))
+        values = _batch_values(context, batch, placement, mode)
         clock["elements"] += time.perf_counter() - started
 
         for kind in halfmodel.KINDS:
@@ -448,29 +489,23 @@ def _evaluate_batch(batch, placement, closed, candidates, corner, base, sizes, d
                 raise ScreenError(f"{names[int(np.flatnonzero(~finite)[0])]}: non-finite element value")
             clock["elements"] += time.perf_counter() - started
 
-            # SWEEPS
+            # SWEEPS AND THE 2.45 GHZ POINT
             started = time.perf_counter()
-            s = sparameters(structure, g, c, with_gain if kind == "dm" else frequency)
-            bad = ~np.isfinite(s).all(axis=(1, 2, 3))
-            if bad.any():
-                raise ScreenError(f"{names[int(np.flatnonzero(bad)[0])]}: S-parameters hold a non-finite value")
-            if kind == "dm":
-                point, s = s[:, -1], s[:, :-1]
-                result[f"s21_{mode}_db"][batch] = halfmodel.db(point[:, 1, 0])
-                result[f"s11_{mode}_db"][batch] = halfmodel.db(point[:, 0, 0])
-                mu = stability.mu(s)
-                for figure, start in (("mu_min", halfmodel.BAND_START_HZ), ("mu_wide_min", halfmodel.SWEEP_START_HZ)):
-                    value, where = band_minimum(frequency, mu, start, halfmodel.SWEEP_STOP_HZ)
-                    result[f"{figure}_{mode}"][batch], result[f"{figure}_{mode}_hz"][batch] = value, where
-                value, _ = band_minimum(frequency, stability.mu_prime(s), halfmodel.SWEEP_START_HZ,
-                                        halfmodel.SWEEP_STOP_HZ)
-                result[f"mu_prime_min_{mode}"][batch] = value
-            else:
-                value, where = band_minimum(frequency, stability.mu(s), halfmodel.SWEEP_START_HZ,
-                                            halfmodel.SWEEP_STOP_HZ)
-                result[f"mu_cm_min_{mode}"][batch], result[f"mu_cm_min_{mode}_hz"][batch] = value, where
-            del s
+            if kind == "dm" or "sweep" in parts:
+                s = sparameters(structure, g, c, grid if kind == "dm" else frequency)
+                bad = ~np.isfinite(s).all(axis=(1, 2, 3))
+                if bad.any():
+                    raise ScreenError(f"{names[int(np.flatnonzero(bad)[0])]}: S-parameters hold a non-finite value")
+                if kind == "dm" and "point" in parts:
+                    point, s = s[:, -1], s[:, :-1]
+                    result[f"s21_{mode}_db"][batch] = halfmodel.db(point[:, 1, 0])
+                    result[f"s11_{mode}_db"][batch] = halfmodel.db(point[:, 0, 0])
+                if "sweep" in parts:
+                    _sweep_figures(result, batch, kind, mode, frequency, s)
+                del s
             clock["sweeps"] += time.perf_counter() - started
+            if "point" not in parts:
+                continue
 
             # DENOMINATORS
             started = time.perf_counter()
@@ -479,9 +514,56 @@ def _evaluate_batch(batch, placement, closed, candidates, corner, base, sizes, d
             clock["denominators"] += time.perf_counter() - started
             started = time.perf_counter()
             net = halfmodel.network(structure)
-            result[f"routh_core_{kind}_{mode}"][batch] = [routh.routh(row) for row in core]
-            result[f"routh_full_{kind}_{mode}"][batch] = [routh.routh(row) for row in full]
+            result[f"routh_core_{kind}_{mode}"][batch] = routh.routh_many(core).verdict
+            for members, coefficients in full:
+                result[f"routh_full_{kind}_{mode}"][batch[members]] = routh.routh_many(coefficients).verdict
             result[f"degree_{kind}_{mode}"][batch] = degree
             result[f"states_{kind}_{mode}"][batch] = net.states()
             result[f"origin_{kind}_{mode}"][batch] = net.origin_roots()
             clock["routh"] += time.perf_counter() - started
+
+
+def _sweep_figures(result, batch, kind, mode, frequency, s):
+    low, high = halfmodel.SWEEP_START_HZ, halfmodel.SWEEP_STOP_HZ
+    if kind == "dm":
+        mu = stability.mu(s)
+        for figure, start in (("mu_min", halfmodel.BAND_START_HZ), ("mu_wide_min", low)):
+            result[f"{figure}_{mode}"][batch], result[f"{figure}_{mode}_hz"][batch] = band_minimum(
+                frequency, mu, start, high)
+        result[f"mu_prime_min_{mode}"][batch] = band_minimum(frequency, stability.mu_prime(s), low, high)[0]
+    else:
+        result[f"mu_cm_min_{mode}"][batch], result[f"mu_cm_min_{mode}_hz"][batch] = band_minimum(
+            frequency, stability.mu(s), low, high)
+
+
+# BENCHMARK
+SAMPLE_SEED = 20261224
+OPEN_FEEDBACK_SHARE = 0.125
+
+
+def sample(count, seed=SAMPLE_SEED):
+    """Random points of the sizing grid's ranges, with C_N at the cascode node."""
+    draw = np.random.default_rng(seed)
+    result = []
+    for number in range(count):
+        fingers, group_b, step = (int(draw.integers(11, 16)), int(draw.integers(1, 4)), int(draw.integers(0, 3)))
+        r_b, c_f, r_sh, c_in = (draw.uniform(300, 1000), draw.uniform(2e-12, 6e-12), draw.uniform(300, 1000),
+                                draw.uniform(3e-12, 7e-12))
+        r_f = None if draw.uniform() < OPEN_FEEDBACK_SHARE else float(np.exp(draw.uniform(np.log(2e3), np.log(40e3))))
+        result.append(candidate_module.Candidate(fingers, group_b, step, float(r_b), r_f, float(c_f), float(r_sh),
+                                                 float(c_in), name=f"sample{number}"))
+    return result
+
+
+def benchmark(count, corner="tt", seed=SAMPLE_SEED, folder=tables.FOLDER):
+    """Seconds per stage for a sample, first with empty operating point caches and then again."""
+    _POINTS.clear()
+    items = sample(count, seed)
+    runs = []
+    for _ in range(2):
+        clock = {}
+        started = time.perf_counter()
+        evaluate(items, corner, folder, timer=clock)
+        clock["total"] = time.perf_counter() - started
+        runs.append(clock)
+    return runs
