@@ -32,6 +32,12 @@ def main(argv=None):
     model_compare.add_argument("--table", help="second simulation table (default tests/cases/second_simulation.csv)")
     model_compare.add_argument("--write-report", action="store_true", help="write the tables into doc/sizing_report.rst")
     model_studies.add_parser("neutralisation", help="C_N per leg at the cascode node, from the tables")
+    model_benchmark = model_studies.add_parser("benchmark", help="speed of the screen evaluator on a random sample")
+    model_benchmark.add_argument("--count", type=int, default=2000)
+    model_benchmark.add_argument("--corner", default="tt")
+    model_benchmark.add_argument("--seed", type=int)
+    model_benchmark.add_argument("--stable-first", action="store_true",
+                                 help="sweep mu only for candidates with every Routh verdict stable")
 
     arguments = parser.parse_args(argv)
     if arguments.command == "routh" and arguments.study == "negres":
@@ -53,6 +59,10 @@ def main(argv=None):
         from athwartcap import design, halfmodel
         leg, side = halfmodel.neutralisation(design.load())
         print(f"C_N per leg {leg * 1e15:.2f} fF, a square cap_cmim of {side:.2f} um at tt")
+    elif arguments.command == "model" and arguments.study == "benchmark":
+        from athwartcap import screenmodel
+        seed = arguments.seed if arguments.seed is not None else screenmodel.SAMPLE_SEED
+        print(screenmodel.report(arguments.count, arguments.corner, seed, arguments.stable_first))
     elif arguments.command == "plot" and arguments.study == "sparam":
         from athwartcap import plots
         plots.sparam(arguments.folder, arguments.out, arguments.title)

@@ -1,5 +1,6 @@
 import json
 import math
+import resource
 import time
 from dataclasses import dataclass
 
@@ -238,7 +239,7 @@ def sparameters(structure, g, c, frequency):
     # g + j omega c as halfmodel forms it gives exactly these real and imaginary parts.
     pencil = np.empty((len(g), len(omega)) + g.shape[1:], dtype=complex)
     pencil.real = g[:, None, :, :]
-    pencil.imag = omega[None, :, None, None] * c[:, None, :, :]
+    np.multiply(omega[None, :, None, None], c[:, None, :, :], out=pencil.imag)
     rhs = np.zeros((1, 1, g.shape[1], 2), dtype=complex)
     for column, port in enumerate(ports):
         rhs[0, 0, net.index[port], column] = 2.0 / PORT_OHM
@@ -555,15 +556,27 @@ def sample(count, seed=SAMPLE_SEED):
     return result
 
 
-def benchmark(count, corner="tt", seed=SAMPLE_SEED, folder=tables.FOLDER):
-    """Seconds per stage for a sample, first with empty operating point caches and then again."""
+def benchmark(count, corner="tt", seed=SAMPLE_SEED, survivors=None, folder=tables.FOLDER):
+    """Seconds by stage for a sample, first with empty operating point caches and then again."""
     _POINTS.clear()
     items = sample(count, seed)
     runs = []
     for _ in range(2):
         clock = {}
         started = time.perf_counter()
-        evaluate(items, corner, folder, timer=clock)
+        figures = evaluate(items, corner, folder, survivors=survivors, timer=clock)
         clock["total"] = time.perf_counter() - started
+        clock["swept"] = int(np.isfinite(figures["mu_min_high"]).sum())
         runs.append(clock)
     return runs
+
+
+def report(count, corner="tt", seed=SAMPLE_SEED, stable_first=False, folder=tables.FOLDER):
+    runs = benchmark(count, corner, seed, stable if stable_first else None, folder)
+    lines = [f"{count} candidates at {corner}, seed {seed}" + (", stable ones swept" if stable_first else "")]
+    for label, clock in zip(("first run", "second run"), runs):
+        split = ", ".join(f"{stage} {clock[stage]:.2f} s" for stage in STAGES)
+        lines.append(f"{label}: {clock['total']:.2f} s, {count / clock['total']:.0f} candidates/s, "
+                     f"{clock['swept']} swept ({split})")
+    lines.append(f"peak resident memory {resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024:.0f} MB")
+    return "\n".join(lines)
