@@ -251,3 +251,77 @@ both half circuits, with the operating point, mu, and the Routh-Hurwitz test on 
 denominators) against the median ``signoff sim`` sparam run of the second simulation. Most of
 the model's time is the operating point, which is solved by scalar bisection (0.2 s a mode). The
 screen needs it solved for many candidates at once.
+
+Screen evaluator
+----------------
+
+``athwartcap.screenmodel.evaluate(candidates, corner)`` gives the figures of
+``halfmodel.design_figures`` for a list of candidates of the sizing grid at one corner, both
+modes, as one array per figure name in the same order. Routh-Hurwitz verdicts are strings.
+
+- The operating point is solved once per device key (fingers per leg, group B legs, step
+  fingers), corner and mode, and kept for the life of the process. R_B, R_F, R_SH and the
+  capacitors carry no DC current. The design handed to ``operating.solve`` holds none of them,
+  so a solver that began to read one would fail rather than return a shared point. C_N per leg
+  comes from the tt high-mode point of the same key.
+- Drawn sizes and element values are arrays over the candidates. The passive values go through
+  ``halfmodel.passive_values``, which the scalar model uses as well.
+- Every nonzero entry of the modified nodal matrices is lambdified on its own, which gives the
+  matrices of a batch of 32 candidates of one structure (C_N placement and R_F open or in
+  place) as (32, n, n) arrays. LAPACK then solves the pencils at the 251 sweep points and at
+  2.45 GHz, with both port excitations as two right-hand sides of one factorisation. The full
+  denominators come from batched eigenvalues, the core ones from the lambdified symbolic
+  coefficients, and all of them go through ``routh.routh_many``.
+- With a ``survivors`` function, the 2.45 GHz point, the denominators and the supply currents
+  are found first and only the candidates it keeps are swept. ``screenmodel.stable`` keeps the
+  candidates with all eight verdicts stable. The figures of a survivor are those of the full
+  evaluation, and the mu figures of the others are NaN.
+
+``tests/test_screenmodel.py`` holds six candidates (R_F open, C_N at the output with 60 fF, C_N
+absent, step fingers 0 and 2, three group B legs) to 1e-9 of the scalar model at tt and ss_hot,
+with equal verdicts. In a comparison run on commit f1488cd (not kept), at tt and ff_cold, every
+numeric figure of those six was equal to the last bit.
+
+Speed
+~~~~~
+
+``taskset -c 2 python -m athwartcap model benchmark --count 2000`` draws 2,000 candidates from
+the grid's ranges (seed 20261224, one in eight with R_F open, C_N at the cascode node) and
+evaluates them at tt twice. On commit f1488cd, with other jobs running on the machine's other
+cores, it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - First run (s)
+     - Second run (s)
+   * - Operating points (45 keys, two modes)
+     - 18.70
+     - 0.02
+   * - Drawn sizes, element values, matrices
+     - 2.09
+     - 0.36
+   * - Sweeps and the 2.45 GHz point
+     - 9.06
+     - 8.72
+   * - Denominators
+     - 3.66
+     - 0.71
+   * - Routh-Hurwitz
+     - 1.09
+     - 0.21
+   * - Total
+     - 34.90 (57 candidates/s)
+     - 10.04 (199 candidates/s)
+
+An earlier run of the same command on the same commit took 12.10 s in the second run
+(165 candidates/s), and the spread comes from the load of the other cores. The first run
+holds the sympy work of each structure (lambdified stamps, the symbolic core denominator and
+the generic ranks), about 6 s, and the operating points, about 0.2 s for each key and mode.
+Away from the tt corner each key costs a third solve for its C_N. The second run shows the
+cost per candidate, which is the sweep: 1,006 complex solves of 13 or 15 unknowns per
+candidate, at about 4 us each. Peak resident memory was 178 MB.
+
+With ``--stable-first`` every one of the 2,000 candidates was stable in both modes and was
+swept, so the two-pass screen saves nothing on this sample.
