@@ -164,16 +164,24 @@ def device_set(candidates, corner, base, folder=tables.FOLDER):
     idd = {mode: np.empty(len(keys)) for mode in MODES}
     sides = np.empty(len(keys))
     for (fingers, group_b, step), number in keys.items():
-        item = candidate_module.Candidate(fingers, group_b, step, 1.0, None, 1.0, 1.0, 1.0)
-        drawn = _device_design(item, base)
-        for mode in MODES:
-            point = operating_point(drawn, corner, mode, folder)
-            for name, value in halfmodel.device_values(point).items():
-                values[mode].setdefault(name, np.empty(len(keys)))[number] = value
-            idd[mode][number] = point.idd
-        draw = operating_point(drawn, candidate_module.DRAW_CORNER, "high", folder)
-        sides[number] = halfmodel.neutralisation_of(draw, drawn, candidate_module.DRAW_CORNER, folder)[1]
+        try:
+            _device_key(candidate_module.Candidate(fingers, group_b, step, 1.0, None, 1.0, 1.0, 1.0), number,
+                        corner, base, values, idd, sides, folder)
+        except (operating.OperatingError, tables.TableError, passives.PassiveError,
+                candidate_module.CandidateError) as error:
+            raise ScreenError(f"{fingers} fingers, {group_b} group B legs, {step} step fingers: {error}") from None
     return DeviceSet(index, values, idd, sides)
+
+
+def _device_key(item, number, corner, base, values, idd, sides, folder):
+    drawn = _device_design(item, base)
+    for mode in MODES:
+        point = operating_point(drawn, corner, mode, folder)
+        for name, value in halfmodel.device_values(point).items():
+            values[mode].setdefault(name, np.empty(len(sides)))[number] = value
+        idd[mode][number] = point.idd
+    draw = operating_point(drawn, candidate_module.DRAW_CORNER, "high", folder)
+    sides[number] = halfmodel.neutralisation_of(draw, drawn, candidate_module.DRAW_CORNER, folder)[1]
 
 
 def _device_design(item, base):

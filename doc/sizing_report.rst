@@ -318,7 +318,7 @@ cores, it gave:
 An earlier run of the same command on the same commit took 12.10 s in the second run
 (165 candidates/s), and the spread comes from the load of the other cores. The first run
 holds the sympy work of each structure (lambdified stamps, the symbolic core denominator and
-the generic ranks), about 6 s, and the operating points, about 0.2 s for each key and mode.
+the generic ranks), about 5.5 s, and the operating points, about 0.2 s for each key and mode.
 Away from the tt corner each key costs a third solve for its C_N. The second run shows the
 cost per candidate, which is the sweep: 1,006 complex solves of 13 or 15 unknowns per
 candidate, at about 4 us each. Peak resident memory was 178 MB.

@@ -192,6 +192,15 @@ def test_undrawable_size_fails():
         screenmodel.evaluate(items, "tt")
 
 
+def test_operating_point_failure_names_the_device_key(monkeypatch):
+    def fail(design, corner, mode, folder=tables.FOLDER):
+        raise operating.OperatingError("IBIAS node: no solution")
+    monkeypatch.setattr(screenmodel, "_POINTS", {})
+    monkeypatch.setattr(operating, "solve", fail)
+    with pytest.raises(screenmodel.ScreenError, match="13 fingers, 1 group B legs, 1 step fingers: IBIAS node"):
+        screenmodel.evaluate(SPREAD[:1], "tt")
+
+
 def test_not_a_candidate_fails():
     with pytest.raises(screenmodel.ScreenError, match="candidate 0 is a dict"):
         screenmodel.evaluate([{"fingers": 13}], "tt")
