@@ -317,7 +317,8 @@ def characteristic(structure, g, c, labels):
 
 
 def poly(roots):
-    """Real parts of np.poly of each row of roots, ascending, by the same convolutions."""
+    """Real parts of np.poly of each row of roots, ascending. The products are ordered as written
+    here, so the result agrees with np.poly to rounding only."""
     count, order = roots.shape
     result = np.zeros((count, order + 1), dtype=complex)
     result[:, 0] = 1.0
