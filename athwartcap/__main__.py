@@ -32,6 +32,12 @@ def main(argv=None):
     model_compare.add_argument("--table", help="second simulation table (default tests/cases/second_simulation.csv)")
     model_compare.add_argument("--write-report", action="store_true", help="write the tables into doc/sizing_report.rst")
     model_studies.add_parser("neutralisation", help="C_N per leg at the cascode node, from the tables")
+    model_benchmark = model_studies.add_parser("benchmark", help="speed of the screen evaluator on a random sample")
+    model_benchmark.add_argument("--count", type=int, default=2000)
+    model_benchmark.add_argument("--corner", default="tt")
+    model_benchmark.add_argument("--seed", type=int)
+    model_benchmark.add_argument("--stable-first", action="store_true",
+                                 help="sweep mu only for candidates with every Routh verdict stable")
 
     screen_command = commands.add_parser("screen", help="the analytic screen of the sizing grid")
     screen_studies = screen_command.add_subparsers(dest="study", required=True)
@@ -76,6 +82,10 @@ def main(argv=None):
         options += ["--ceiling"] if arguments.ceiling else []
         options += ["--write-report"] if arguments.write_report else []
         return screen.main(options)
+    elif arguments.command == "model" and arguments.study == "benchmark":
+        from athwartcap import screenmodel
+        seed = arguments.seed if arguments.seed is not None else screenmodel.SAMPLE_SEED
+        print(screenmodel.report(arguments.count, arguments.corner, seed, arguments.stable_first))
     elif arguments.command == "plot" and arguments.study == "sparam":
         from athwartcap import plots
         plots.sparam(arguments.folder, arguments.out, arguments.title)

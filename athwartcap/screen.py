@@ -10,7 +10,7 @@ from pathlib import Path
 from athwartcap import candidate as candidate_module
 from athwartcap import corners as corners_module
 from athwartcap import design as design_module
-from athwartcap import halfmodel, routh, tables
+from athwartcap import halfmodel, routh, screenmodel, tables
 from athwartcap.candidate import Candidate
 
 ROOT = design_module.ROOT
@@ -150,7 +150,15 @@ def evaluate_scalar(candidates, corner, folder=tables.FOLDER, progress=None):
     return result
 
 
-EVALUATE = evaluate_scalar
+def evaluate_fast(candidates, corner, folder=tables.FOLDER, progress=None):
+    """Model figures of each candidate at one corner from the batched evaluator, which sweeps mu
+    only for candidates whose eight Routh-Hurwitz verdicts are stable (the rest are rejected)."""
+    figures = screenmodel.evaluate(candidates, corner, folder=folder, progress=progress,
+                                   survivors=screenmodel.stable)
+    return [screenmodel.row(figures, index) for index in range(len(candidates))]
+
+
+EVALUATE = evaluate_fast
 
 
 # RULE
