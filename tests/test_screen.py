@@ -190,3 +190,15 @@ def test_output_neutralisation_of_120_ff_is_rejected():
     judged, _ = screen.run([first, heavy], ["tt"], log=lambda text: None)
     assert any(reason.startswith("mu_min") for reason in judged[1].reasons)
     assert judged[1].worst["mu_min_high"][0] < 1.0 < judged[0].worst["mu_min_high"][0]
+
+
+def test_batched_and_scalar_evaluators_judge_alike():
+    axes = dict(screen.SMALL_GRID, fingers=(13,), group_b=(1,), step_fingers=(1,), r_b=(450.0,))
+    candidates = screen.grid(axes)[:4]
+    quiet = dict(log=lambda text: None)
+    fast, _ = screen.run(candidates, ["ff_cold"], evaluate=screen.evaluate_fast, **quiet)
+    slow, _ = screen.run(candidates, ["ff_cold"], evaluate=screen.evaluate_scalar, **quiet)
+    for one, other in zip(fast, slow):
+        assert one.reasons == other.reasons
+        for name, (value, corner) in one.worst.items():
+            assert value == pytest.approx(other.worst[name][0], rel=1e-9) and corner == other.worst[name][1]
