@@ -34,7 +34,8 @@ First review
      - high
      - The row stays unmet on ``signoff/pending`` with its figure. The ceiling per corner and
        the three recorded attempts belong to the sizing study.
-     - row s21_high_db; ceiling and attempts not built yet
+     - row s21_high_db; the model's ceiling per corner is in the sizing report, the three
+       recorded attempts are not built yet
    * - 3
      - The supply budget did not close at 42 uA/um (51.9 mA at ff_cold).
      - high
@@ -110,7 +111,9 @@ Second reading
      - The sizing search must reject a candidate that misses any row other than the gain row,
        with a stated mu allowance for extraction, and rank the rest by gain, in the analytic
        screen, the ngspice confirmation and the final choice.
-     - not built yet (sizing search)
+     - ``tests/test_screen.py`` for the analytic screen (rejection on binding rows with their
+       allowances, ranking by S21 at the worst corner in both orders); the ngspice confirmation
+       and the final choice are not built yet
    * - 12
      - A 1 mH choke cannot follow the rise of supply current under drive within 20 periods, so
        the extra current comes from the output port's coupling capacitor and PAE reads high.
@@ -169,7 +172,7 @@ keeps its C_N at the output until the sizing flow chooses the design.
        stretch rows are rows too and S11 is near -1.7 dB without inductors.
      - high
      - Candidates are rejected on binding rows only. Stretch rows are printed and never reject.
-     - not built yet (a test with a candidate that misses only a stretch row)
+     - ``test_missing_only_stretch_rows_survives`` in ``tests/test_screen.py``
    * - 16
      - Ranking by gain alone spends every other margin. At about 0.1 dB per percent of current
        the rule prefers 44.9 mA at ff_cold over 44.0 mA, inside the screen's own error, and
@@ -178,8 +181,10 @@ keeps its C_N at the output until the sizing flow chooses the design.
      - idd_high_ma, idd_ratio, gain_spread_db and ocp1db_high_dbm are held with allowances from
        the measured error between screen and ngspice. Corner runs go down the list until three
        candidates pass, and a candidate without corner runs is never chosen.
-     - not built yet (tests of the rule at an allowance edge in both orders; the allowance
-       table of the sizing report)
+     - ``test_allowance_edges`` and the ranking tests in ``tests/test_screen.py`` (each binding
+       row just inside and just past its allowance; unequal values in both orders); the
+       allowances are listed in the sizing report. The ocp1db_high_dbm allowance and the corner
+       runs down the list belong to the ngspice confirmation, not built yet
    * - 17
      - The mu allowance of 0.11 was measured on a layout with C_N wired from the outputs (about
        0.01 of mu per fF) and has no ss_hot figure.
