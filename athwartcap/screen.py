@@ -2,6 +2,7 @@ import argparse
 import csv
 import itertools
 import math
+import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -376,6 +377,17 @@ def replace_block(document, text, begin=BEGIN, end=END):
 
 # COMMAND LINE
 
+def source_commit():
+    """HEAD, with a note when tracked files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ScreenError(f"cannot read the git commit: {error}") from None
+    return head + (" with uncommitted changes" if status.strip() else "")
+
 def ceiling_table(best, ranked):
     lines = ["+---------+--------------------+-------------+--------------+----------------------+",
              "| Corner  | Ceiling S21 dB     | Leg fingers | Bias uA      | Best survivor S21 dB |",
@@ -416,7 +428,9 @@ def main(argv=None):
     path = write_csv(options.out / f"ranked_{options.grid}.csv", ranked, binding, stretch)
     counts = reason_counts(judged)
     speed = len(candidates) / seconds
-    lines = [f"The {options.grid} grid holds {len(candidates)} candidates. {len(ranked)} survive the rule at "
+    command = "athwartcap screen run " + " ".join(argv if argv is not None else sys.argv[1:])
+    lines = [f"Written by ``{command.strip()}`` on commit {source_commit()}.",
+             f"The {options.grid} grid holds {len(candidates)} candidates. {len(ranked)} survive the rule at "
              f"every corner. Rejections by row (a candidate can miss several): "
              + ", ".join(f"{name} {count}" for name, count in counts.items()) + ".",
              f"The screen took {seconds:.1f} s for the three corners, {speed:.1f} candidates a second."]

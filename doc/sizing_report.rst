@@ -334,9 +334,87 @@ The rule reads the rows and corners from the limits file:
   confirmation.
 - The survivors are ranked by S21 at 2.45 GHz at their worst corner.
 
+The block below was written by ``athwartcap screen run --grid full --ceiling --write-report`` on
+commit 4713e73, on one core. The ceiling takes each leg width from 9 to 20 fingers with R_B, R_SH
+and R_F open, C_N at its neutralisation value and C_IN at 7 pF, sets the bias current of each
+width so that idd_high_ma stays under 45 mA less its allowance at every corner, and keeps the
+best S21 per corner.
+
 .. screen table, written by athwartcap screen run --write-report
 
+The full grid holds 38880 candidates. 1419 survive the rule at every corner. Rejections by row (a candidate can miss several): gain_spread_db 30240, mu_min_high 19557, mu_min_low 19449, mu_wide_min_high 12762, mu_wide_min_low 9057, idd_high_ma 7776, idd_ratio 4320.
+The screen took 710.4 s for the three corners, 54.7 candidates a second.
+
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| Rank | Fingers | B legs | Step | R_B ohm | R_F kohm | C_F pF | R_SH ohm | C_IN pF | S21 dB (corner) | mu min | mu wide | Spread dB | Idd mA | Ratio |
++======+=========+========+======+=========+==========+========+==========+=========+=================+========+=========+===========+========+=======+
+| 1    | 14      | 1      | 1    | 1000    | 40       | 2      | 400      | 7       | 11.14 (ss_hot)  | 1.222  | 1.222   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 2    | 14      | 1      | 1    | 1000    | 40       | 4      | 400      | 7       | 11.14 (ss_hot)  | 1.222  | 1.222   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 3    | 14      | 1      | 1    | 1000    | 40       | 6      | 400      | 7       | 11.14 (ss_hot)  | 1.222  | 1.222   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 4    | 14      | 1      | 1    | 1000    | 20       | 2      | 400      | 7       | 11.14 (ss_hot)  | 1.227  | 1.189   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 5    | 14      | 1      | 1    | 1000    | 20       | 4      | 400      | 7       | 11.14 (ss_hot)  | 1.227  | 1.190   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 6    | 14      | 1      | 1    | 1000    | 20       | 6      | 400      | 7       | 11.14 (ss_hot)  | 1.227  | 1.192   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 7    | 14      | 1      | 1    | 1000    | 10       | 6      | 400      | 7       | 11.10 (ss_hot)  | 1.230  | 1.117   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 8    | 14      | 1      | 1    | 1000    | 10       | 4      | 400      | 7       | 11.10 (ss_hot)  | 1.230  | 1.115   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 9    | 14      | 1      | 1    | 1000    | 10       | 2      | 400      | 7       | 11.10 (ss_hot)  | 1.230  | 1.117   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 10   | 14      | 1      | 1    | 700     | 40       | 2      | 400      | 7       | 11.05 (ss_hot)  | 1.223  | 1.223   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 11   | 14      | 1      | 1    | 700     | 40       | 4      | 400      | 7       | 11.05 (ss_hot)  | 1.222  | 1.222   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 12   | 14      | 1      | 1    | 700     | 40       | 6      | 400      | 7       | 11.05 (ss_hot)  | 1.222  | 1.222   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 13   | 14      | 1      | 1    | 700     | 20       | 2      | 400      | 7       | 11.05 (ss_hot)  | 1.227  | 1.212   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 14   | 14      | 1      | 1    | 700     | 20       | 4      | 400      | 7       | 11.05 (ss_hot)  | 1.227  | 1.213   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 15   | 14      | 1      | 1    | 700     | 20       | 6      | 400      | 7       | 11.05 (ss_hot)  | 1.227  | 1.215   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 16   | 14      | 1      | 1    | 700     | 10       | 6      | 400      | 7       | 11.02 (ss_hot)  | 1.230  | 1.160   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 17   | 14      | 1      | 1    | 700     | 10       | 4      | 400      | 7       | 11.02 (ss_hot)  | 1.230  | 1.159   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 18   | 14      | 1      | 1    | 700     | 10       | 2      | 400      | 7       | 11.02 (ss_hot)  | 1.230  | 1.160   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 19   | 14      | 1      | 1    | 700     | 5        | 6      | 400      | 7       | 10.93 (ss_hot)  | 1.232  | 1.063   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+| 20   | 14      | 1      | 1    | 700     | 5        | 4      | 400      | 7       | 10.93 (ss_hot)  | 1.232  | 1.065   | 1.35      | 44.82  | 0.764 |
++------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+
++---------+--------------------+-------------+--------------+----------------------+
+| Corner  | Ceiling S21 dB     | Leg fingers | Bias uA      | Best survivor S21 dB |
++=========+====================+=============+==============+======================+
+| tt      | 13.92              | 15 (675 um) | 653          | 12.67                |
++---------+--------------------+-------------+--------------+----------------------+
+| ss_hot  | 12.53              | 16 (720 um) | 610          | 11.14                |
++---------+--------------------+-------------+--------------+----------------------+
+| ff_cold | 15.44              | 15 (675 um) | 653          | 14.30                |
++---------+--------------------+-------------+--------------+----------------------+
+
 .. end of screen table
+
+- Every survivor has one group B leg and one step finger. On the best candidate's passives
+  (a check run of the screen on commit 4bcf2df, not kept), no step gives idd_ratio 0.855 at
+  ff_cold, two step fingers give a gain spread of 1.75 dB, and two group B legs 1.81 to
+  2.55 dB. Every survivor has R_SH at 300 or 400 ohm. At 600 ohm the best candidate's mu_min is
+  1.17 at ff_cold, under the 1.19 that the allowance asks.
+- Fingers 15 miss idd_high_ma at ff_cold with the first driver's bias current (47.96 mA). C_F and C_IN
+  move S21 by hundredths of a dB among the top candidates, so the top three differ only in C_F.
+- The best survivor reaches 11.14 dB at ss_hot in the model, 1.4 dB under the model's lossless
+  ceiling at that corner and 0.86 dB short of the gain row. Its model mu is 1.22 at ff_cold,
+  where the model reads mu 0.035 to 0.070 low above 4 GHz.
+- The model's ceiling is higher than the design review's schematic figures (about 12.2 dB at
+  tt, 10.7 to 11.8 dB at ss_hot), which were taken with C_N at zero, an ideal cascode bias and
+  the first driver's C_IN. These candidates still need ngspice runs before either figure is used
+  (the confirmation is not built yet).
 
 Benchmark
 ---------
