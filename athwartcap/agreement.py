@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwartcap import design as design_module
-from athwartcap import halfmodel, passives, screen, tables, variants
+from athwartcap import halfmodel, passives, rst, screen, tables, variants
 from athwartcap.candidate import Candidate, design_of, variant_of
 from athwartcap.halfmodel import Variant
 
@@ -94,34 +94,18 @@ def benchmark(design, folder=tables.FOLDER, times_path=variants.ROOT / variants.
 
 
 def table(results):
-    lines = ["+------------+---------+------+-----------------+-----------------+-------------------+",
-             "| Variant    | Corner  | Mode | S21 dB          | mu min          | at GHz            |",
-             "|            |         |      | ngspice / model | ngspice / model | ngspice / model   |",
-             "+============+=========+======+=================+=================+===================+"]
-    for result in results:
-        cells = [result["variant"], result["corner"], result["mode"],
-                 f"{result['s21_ngspice']:.2f} / {result['s21_model']:.2f}",
-                 f"{result['mu_ngspice']:.3f} / {result['mu_model']:.3f}",
-                 f"{result['ghz_ngspice']:.2f} / {result['ghz_model']:.2f}"]
-        widths = [12, 9, 6, 17, 17, 19]
-        lines.append("|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|")
-        lines.append("+" + "+".join("-" * width for width in widths) + "+")
-    return "\n".join(lines)
+    rows = [[r["variant"], r["corner"], r["mode"], f"{r['s21_ngspice']:.2f} / {r['s21_model']:.2f}",
+             f"{r['mu_ngspice']:.3f} / {r['mu_model']:.3f}", f"{r['ghz_ngspice']:.2f} / {r['ghz_model']:.2f}"]
+            for r in results]
+    return rst.grid_table([["Variant", "Corner", "Mode", "S21 dB", "mu min", "at GHz"],
+                           ["", "", "", "ngspice / model", "ngspice / model", "ngspice / model"]], rows)
 
 
 def wide_table(results):
-    lines = ["+------------+---------+------+------------------------+---------------------+",
-             "| Variant    | Corner  | Mode | mu min from 100 kHz    | at MHz              |",
-             "|            |         |      | ngspice / model        | ngspice / model     |",
-             "+============+=========+======+========================+=====================+"]
-    for result in results:
-        cells = [result["variant"], result["corner"], result["mode"],
-                 f"{result['wide_ngspice']:.4f} / {result['wide_model']:.4f}",
-                 f"{result['wide_ghz_ngspice'] * 1e3:.4g} / {result['wide_ghz_model'] * 1e3:.4g}"]
-        widths = [12, 9, 6, 24, 21]
-        lines.append("|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|")
-        lines.append("+" + "+".join("-" * width for width in widths) + "+")
-    return "\n".join(lines)
+    rows = [[r["variant"], r["corner"], r["mode"], f"{r['wide_ngspice']:.4f} / {r['wide_model']:.4f}",
+             f"{r['wide_ghz_ngspice'] * 1e3:.4g} / {r['wide_ghz_model'] * 1e3:.4g}"] for r in results]
+    return rst.grid_table([["Variant", "Corner", "Mode", "mu min from 100 kHz", "at MHz"],
+                           ["", "", "", "ngspice / model", "ngspice / model"]], rows)
 
 
 def verdicts(design, folder=tables.FOLDER):
@@ -141,27 +125,14 @@ def verdicts(design, folder=tables.FOLDER):
 
 
 def verdict_table(rows):
-    return grid_table(["Variant", "Corner", "Mode", "Half", "Core", "Full", "Degree / states", "Origin roots"], rows)
-
-
-def grid_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) + 2 for column in zip(header, *rows)]
-    rule = "+" + "+".join("-" * width for width in widths) + "+"
-
-    def line(cells):
-        return "|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|"
-    lines = [rule, line(header), rule.replace("-", "=")]
-    for row in rows:
-        lines += [line(row), rule]
-    return "\n".join(lines)
+    return rst.grid_table(["Variant", "Corner", "Mode", "Half", "Core", "Full", "Degree / states", "Origin roots"], rows)
 
 
 def replace_block(document, text):
-    if document.count(BEGIN) != 1 or document.count(END) != 1:
-        raise AgreementError(f"the report must hold exactly one '{BEGIN}' and one '{END}' line")
-    head, rest = document.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + BEGIN + "\n\n" + text + "\n\n" + END + tail
+    try:
+        return rst.replace_block(document, text, BEGIN, END)
+    except rst.BlockError as error:
+        raise AgreementError(str(error)) from None
 
 
 def main(argv=None):
@@ -482,7 +453,7 @@ def screen_table(results):
                      f"{r['figures']['s21_low_db']:.2f} / {r['model']['s21_low_db']:.2f}",
                      name, f"{r['figures'][name]:.3f} / {r['model'][name]:.3f}",
                      word(measured), word(model), word(r["allowance"])])
-    return grid_table(header, rows)
+    return rst.grid_table(header, rows)
 
 
 def figure_lines(figure, limits):

@@ -30,16 +30,21 @@ class Corner:
                 f".temp {self.temp:g}"]
 
 
-def read(path=LIMITS):
-    """Every corner of the locked limits file, in its order."""
+def load(path=LIMITS):
+    """The limits file as a dict."""
     path = Path(path)
     try:
-        limits = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise CornerError(f"missing limits file {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from None
-    entries = limits.get("corner")
+
+
+def read(path=LIMITS):
+    """Every corner of the locked limits file, in its order."""
+    path = Path(path)
+    entries = load(path).get("corner")
     if not isinstance(entries, list) or not entries:
         raise CornerError(f"{path} holds no corners")
     corners = []
@@ -67,13 +72,7 @@ class Row:
 def rows(path=LIMITS):
     """Every row of the locked limits file, in its order."""
     path = Path(path)
-    try:
-        limits = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CornerError(f"missing limits file {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: {error}") from None
-    entries = limits.get("spec")
+    entries = load(path).get("spec")
     if not isinstance(entries, list) or not entries:
         raise CornerError(f"{path} holds no rows")
     result = []

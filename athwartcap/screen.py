@@ -11,7 +11,7 @@ from pathlib import Path
 from athwartcap import candidate as candidate_module
 from athwartcap import corners as corners_module
 from athwartcap import design as design_module
-from athwartcap import halfmodel, routh, screenmodel, tables
+from athwartcap import halfmodel, routh, rst, screenmodel, tables
 from athwartcap.candidate import Candidate
 
 ROOT = design_module.ROOT
@@ -356,23 +356,14 @@ def top_table(ranked, count=TOP):
                      f"{min(item.worst['mu_wide_min_high'][0], item.worst['mu_wide_min_low'][0]):.3f}",
                      f"{item.worst['gain_spread_db'][0]:.2f}", f"{item.worst['idd_high_ma'][0]:.2f}",
                      f"{item.worst['idd_ratio'][0]:.3f}"])
-    widths = [max(len(cell) for cell in column) + 2 for column in zip(header, *rows)]
-    rule = "+" + "+".join("-" * width for width in widths) + "+"
-
-    def line(cells):
-        return "|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|"
-    lines = [rule, line(header), rule.replace("-", "=")]
-    for row in rows:
-        lines += [line(row), rule]
-    return "\n".join(lines)
+    return rst.grid_table(header, rows)
 
 
-def replace_block(document, text, begin=BEGIN, end=END):
-    if document.count(begin) != 1 or document.count(end) != 1:
-        raise ScreenError(f"the report must hold exactly one '{begin}' and one '{end}' line")
-    head, rest = document.split(begin, 1)
-    _, tail = rest.split(end, 1)
-    return head + begin + "\n\n" + text + "\n\n" + end + tail
+def replace_block(document, text):
+    try:
+        return rst.replace_block(document, text, BEGIN, END)
+    except rst.BlockError as error:
+        raise ScreenError(str(error)) from None
 
 
 # COMMAND LINE
@@ -389,19 +380,10 @@ def source_commit():
     return head + (" with uncommitted changes" if status.strip() else "")
 
 def ceiling_table(best, ranked):
-    lines = ["+---------+--------------------+-------------+--------------+----------------------+",
-             "| Corner  | Ceiling S21 dB     | Leg fingers | Bias uA      | Best survivor S21 dB |",
-             "+=========+====================+=============+==============+======================+"]
-    for corner, entry in best.items():
-        survivor = "none"
-        if ranked:
-            survivor = f"{ranked[0].figures[corner]['s21_high_db']:.2f}"
-        cells = [corner, f"{entry['s21_db']:.2f}", f"{entry['fingers']} ({entry['width_um']:g} um)",
-                 f"{entry['bias_ua']:.0f}", survivor]
-        widths = [9, 20, 13, 14, 22]
-        lines.append("|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|")
-        lines.append("+" + "+".join("-" * width for width in widths) + "+")
-    return "\n".join(lines)
+    rows = [[corner, f"{entry['s21_db']:.2f}", f"{entry['fingers']} ({entry['width_um']:g} um)",
+             f"{entry['bias_ua']:.0f}", f"{ranked[0].figures[corner]['s21_high_db']:.2f}" if ranked else "none"]
+            for corner, entry in best.items()]
+    return rst.grid_table(["Corner", "Ceiling S21 dB", "Leg fingers", "Bias uA", "Best survivor S21 dB"], rows)
 
 
 def main(argv=None):
