@@ -50,6 +50,7 @@ def main(argv=None):
     screen_agreement.add_argument("--cases", help="case file (default tests/cases/screen_agreement.csv)")
     screen_agreement.add_argument("--table", help="ngspice figures (default tests/cases/screen_agreement_ngspice.csv)")
     screen_agreement.add_argument("--run", action="store_true", help="run signoff sim on every candidate first")
+    screen_agreement.add_argument("--corner", help="corner of the runs (default tt)")
 
     arguments = parser.parse_args(argv)
     if arguments.command == "routh" and arguments.study == "negres":
@@ -69,7 +70,7 @@ def main(argv=None):
         return agreement.main(options + (["--write-report"] if arguments.write_report else []))
     elif arguments.command == "screen" and arguments.study == "agreement":
         from athwartcap import agreement
-        options = [word for key in ("cases", "table") if getattr(arguments, key)
+        options = [word for key in ("cases", "table", "corner") if getattr(arguments, key)
                    for word in (f"--{key}", getattr(arguments, key))]
         return agreement.screen_main(options + (["--run"] if arguments.run else []))
     elif arguments.command == "model" and arguments.study == "neutralisation":

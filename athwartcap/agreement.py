@@ -164,12 +164,26 @@ def main(argv=None):
 
 
 # SCREEN AGREEMENT
-# The screen's verdicts on a fixed list of candidates against signoff sim at tt.
+# The screen's verdicts on a fixed list of candidates against signoff sim at every corner.
 
 CASES = ROOT / "tests" / "cases" / "screen_agreement.csv"
 SCREEN_TABLE = ROOT / "tests" / "cases" / "screen_agreement_ngspice.csv"
 SCREEN_TIMES = ROOT / "tests" / "cases" / "screen_agreement_times.csv"
 SCREEN_CORNER = "tt"
+SCREEN_CORNERS = variants.CORNERS
+
+
+def screen_table_path(corner):
+    """The ngspice figures of the candidates at a corner; tt keeps the first file's name."""
+    if corner == SCREEN_CORNER:
+        return SCREEN_TABLE
+    return SCREEN_TABLE.with_name(f"screen_agreement_ngspice_{corner}.csv")
+
+
+def screen_times_path(corner):
+    if corner == SCREEN_CORNER:
+        return SCREEN_TIMES
+    return SCREEN_TIMES.with_name(f"screen_agreement_times_{corner}.csv")
 # the screen's mu allowances for extraction, by figure
 MU_ALLOWANCE = {name: value for name, value in screen.ALLOWANCES.items() if name.startswith("mu_")}
 MU_ROWS = ("mu_min", "mu_wide_min")
@@ -397,12 +411,13 @@ def screen_result(name, model, ngspice, limits, allowance=MU_ALLOWANCE):
     return result
 
 
-def model_figures(candidate, base=None, folder=tables.FOLDER):
+def model_figures(candidate, base=None, folder=tables.FOLDER, corner=SCREEN_CORNER):
     drawn = design_of(candidate, base, folder)
-    return halfmodel.design_figures(drawn, SCREEN_CORNER, variant_of(candidate, drawn, folder), folder)
+    return halfmodel.design_figures(drawn, corner, variant_of(candidate, drawn, folder), folder)
 
 
-def screen_compare(cases, measured, limits, allowance=MU_ALLOWANCE, base=None, folder=tables.FOLDER):
+def screen_compare(cases, measured, limits, allowance=MU_ALLOWANCE, base=None, folder=tables.FOLDER,
+                   corner=SCREEN_CORNER):
     names = [candidate.name for _, candidate, _ in cases]
     extra = sorted(set(measured) - set(names))
     missing = [name for name in names if name not in measured]
@@ -415,7 +430,7 @@ def screen_compare(cases, measured, limits, allowance=MU_ALLOWANCE, base=None, f
         if place != candidate.c_n_place:
             raise AgreementError(f"{candidate.name} ran with C_N place {place}, the case file says "
                                  f"{candidate.c_n_place}")
-        results.append(screen_result(candidate.name, model_figures(candidate, base, folder),
+        results.append(screen_result(candidate.name, model_figures(candidate, base, folder, corner),
                                      measured[candidate.name], limits, allowance))
     return results
 
@@ -456,9 +471,9 @@ def screen_table(results):
     return rst.grid_table(header, rows)
 
 
-def figure_lines(figure, limits):
+def figure_lines(figure, limits, corner=SCREEN_CORNER):
     rows = ", ".join(f"{row}_{mode} >= {limit:g}" for (row, mode), limit in limits.items())
-    lines = [f"verdicts on {rows}, at {SCREEN_CORNER}, model against signoff sim",
+    lines = [f"verdicts on {rows}, at {corner}, model against signoff sim",
              f"plain verdict agrees on {figure['agree']} of {figure['count']} candidates ({figure['fraction']:.1%})",
              f"allowance verdict ({allowance_words()}) passes where ngspice fails: {len(figure['dangerous'])}"
              + (f" ({', '.join(figure['dangerous'])})" if figure["dangerous"] else ""),
@@ -470,17 +485,17 @@ def figure_lines(figure, limits):
     return lines
 
 
-def screen_runs(cases, root=ROOT, log=print):
+def screen_runs(cases, root=ROOT, log=print, corner=SCREEN_CORNER):
     """Rows of the ngspice table and of the times table, one signoff sim run a candidate."""
     if not (root / variants.MAIN_NETLIST).is_file():
         raise AgreementError(f"{variants.MAIN_NETLIST} is missing; make netlist writes it")
     rows, times = [], []
     for _, candidate, _ in cases:
         config, study = variants.write_candidate(candidate, root=root)
-        run = variants.simulate(config, SCREEN_CORNER, root, allow_missed=True)
-        times.append({"config": str(config), "corner": SCREEN_CORNER, "wall_s": f"{run.seconds:.2f}",
+        run = variants.simulate(config, corner, root, allow_missed=True)
+        times.append({"config": str(config), "corner": corner, "wall_s": f"{run.seconds:.2f}",
                       "missed": " ".join(run.missed)})
-        log(f"{config} {SCREEN_CORNER}: {run.seconds:.2f} s")
+        log(f"{config} {corner}: {run.seconds:.2f} s")
         for figures in variants.run_figures(run):
             row = {**figures, "name": candidate.name, "cn_place": study.size.place, "cn_count": study.size.count,
                    "cn_w_um": study.size.w_um, "cn_l_um": study.size.l_um}
@@ -495,12 +510,16 @@ def screen_main(argv=None):
                                      description="The screen's mu verdicts against signoff sim on a fixed "
                                                  "list of candidates.")
     parser.add_argument("--cases", type=Path, default=CASES)
-    parser.add_argument("--table", type=Path, default=SCREEN_TABLE, help="ngspice figures of every candidate")
-    parser.add_argument("--times", type=Path, default=SCREEN_TIMES)
+    parser.add_argument("--corner", choices=SCREEN_CORNERS, default=SCREEN_CORNER)
+    parser.add_argument("--table", type=Path, help="ngspice figures of every candidate (default by corner)")
+    parser.add_argument("--times", type=Path, help="wall times of the runs (default by corner)")
     parser.add_argument("--write-cases", action="store_true", help="write the case file and stop")
     parser.add_argument("--run", action="store_true",
                         help="run signoff sim on every candidate and write the table and the times first")
     options = parser.parse_args(argv)
+    corner = options.corner
+    options.table = options.table or screen_table_path(corner)
+    options.times = options.times or screen_times_path(corner)
     command = " ".join(["python3 -m athwartcap.agreement --screen", *argv])
     try:
         if options.write_cases:
@@ -511,12 +530,12 @@ def screen_main(argv=None):
         limits = mu_limits()
         if options.run:
             start = time.monotonic()
-            rows, times = screen_runs(cases)
+            rows, times = screen_runs(cases, corner=corner)
             total = time.monotonic() - start
             source = variants.commit(ROOT, (options.table, options.times))
             variants.write_table(options.table, rows, SCREEN_COLUMNS, [
                 f"Generated by {command} on commit {source}, do not edit.",
-                f"signoff sim CONFIG sparam --schematic --corner {SCREEN_CORNER} --samples 0 on the study "
+                f"signoff sim CONFIG sparam --schematic --corner {corner} --samples 0 on the study "
                 f"netlist of each candidate of {options.cases.name}."])
             variants.write_table(options.times, times, (*variants.TIME_COLUMNS, "missed"), [
                 f"Generated by {command} on commit {source}, do not edit.",
@@ -524,7 +543,7 @@ def screen_main(argv=None):
                 f"missed on the schematic; {total:.1f} s for all {len(cases)} with the netlists written."])
             print(f"wrote {options.table} and {options.times}")
         start = time.monotonic()
-        results = screen_compare(cases, read_screen(options.table), limits)
+        results = screen_compare(cases, read_screen(options.table), limits, corner=corner)
         model_seconds = time.monotonic() - start
         figure = screen_figure(results)
     except (AgreementError, variants.VariantError, tables.TableError, design_module.DesignError,
@@ -533,7 +552,7 @@ def screen_main(argv=None):
         return 1
     print(screen_table(results))
     print()
-    print("\n".join(figure_lines(figure, limits)))
+    print("\n".join(figure_lines(figure, limits, corner)))
     try:
         runs = [row["wall_s"] for row in variants.read_times(options.times)]
     except variants.VariantError as error:
