@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from athwartcap import design as design_module
-from athwartcap import halfmodel, passives, rst, screen, tables, variants
+from athwartcap import halfmodel, passives, rst, screen, screenmodel, tables, variants
 from athwartcap.candidate import Candidate, design_of, variant_of
 from athwartcap.halfmodel import Variant
 
@@ -411,11 +411,6 @@ def screen_result(name, model, ngspice, limits, allowance=MU_ALLOWANCE):
     return result
 
 
-def model_figures(candidate, base=None, folder=tables.FOLDER, corner=SCREEN_CORNER):
-    drawn = design_of(candidate, base, folder)
-    return halfmodel.design_figures(drawn, corner, variant_of(candidate, drawn, folder), folder)
-
-
 def screen_compare(cases, measured, limits, allowance=MU_ALLOWANCE, base=None, folder=tables.FOLDER,
                    corner=SCREEN_CORNER):
     names = [candidate.name for _, candidate, _ in cases]
@@ -424,15 +419,17 @@ def screen_compare(cases, measured, limits, allowance=MU_ALLOWANCE, base=None, f
     if missing or extra:
         raise AgreementError(f"the ngspice table lacks {', '.join(missing) or 'nothing'} and holds "
                              f"{', '.join(extra) or 'nothing'} beyond the case file")
-    results = []
     for _, candidate, _ in cases:
         place = measured[candidate.name]["cn_place"]
         if place != candidate.c_n_place:
             raise AgreementError(f"{candidate.name} ran with C_N place {place}, the case file says "
                                  f"{candidate.c_n_place}")
-        results.append(screen_result(candidate.name, model_figures(candidate, base, folder, corner),
-                                     measured[candidate.name], limits, allowance))
-    return results
+
+    # The batched evaluator gives the scalar model's figures (tests/test_screenmodel.py).
+    candidates = [candidate for _, candidate, _ in cases]
+    figures = screenmodel.evaluate(candidates, corner, folder=folder, base=base)
+    return [screen_result(candidate.name, screenmodel.row(figures, index), measured[candidate.name], limits,
+                          allowance) for index, candidate in enumerate(candidates)]
 
 
 def screen_figure(results):

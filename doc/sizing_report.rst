@@ -247,39 +247,59 @@ Where the model agrees and where it misses
 Screen agreement
 ----------------
 
-The screen's mu verdict was compared with ``signoff sim ... sparam --schematic --corner tt
---samples 0`` on 43 fixed candidates (``tests/cases/screen_agreement.csv``: the first driver with
-C_N at the output at 10.5, 60 and 120 fF, without C_N and with R_F open, each axis at both grid
-ends, 12 candidates drawn with a fixed seed, and 8 expected near or below the limits). The runs
-were made by ``python3 -m athwartcap.agreement --screen --run`` on commit 46c154a, and the figures
-are printed by ``athwartcap screen agreement``. A candidate passes when mu_min is at least 1.05
-and mu_wide_min at least 1.0 in both modes. The screen's verdict adds the allowances above.
+The screen's mu verdict was compared with ``signoff sim ... sparam --schematic --samples 0`` on
+43 fixed candidates (``tests/cases/screen_agreement.csv``: the first driver with C_N at the
+output at 10.5, 60 and 120 fF, without C_N and with R_F open, each axis at both grid ends, 12
+candidates drawn with a fixed seed, and 8 expected near or below the limits) at every corner.
+The runs were made by ``python3 -m athwartcap.agreement --screen --run [--corner C]``, at tt on
+commit 46c154a and at ss_hot and ff_cold on commit a21f480, and the figures are printed by
+``athwartcap screen agreement [--corner C]``. A candidate passes when mu_min is at least 1.05 and
+mu_wide_min at least 1.0 in both modes. The screen's verdict adds the allowances of the rule
+below.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss_hot
+     - ff_cold
    * - plain verdict (model against the limits) agrees with ngspice
+     - 42 of 43
+     - 43 of 43
      - 42 of 43
    * - verdict with the allowances passes where ngspice fails
      - 0
+     - 0
+     - 0
    * - S21 error, model - ngspice (largest, median)
-     - 0.049 dB, 0.017 dB
-   * - mu_min error (largest, median, signed range)
-     - 0.064, 0.046, -0.064 to +0.022
+     - 0.049, 0.017 dB
+     - 0.061, 0.032 dB
+     - 0.037, 0.010 dB
+   * - mu_min error (largest, median)
+     - 0.064, 0.046
+     - 0.075, 0.055
+     - 0.052, 0.036
+   * - mu_min error, signed range
+     - -0.064 to +0.022
+     - -0.075 to +0.016
+     - -0.052 to +0.027
    * - mu_wide_min error (largest, median)
      - 0.049, 0.0008
+     - 0.055, 0.0012
+     - 0.042, 0.0005
    * - signoff sim, 43 runs
-     - 59.7 s (median 1.36 s a run)
+     - 59.7 s
+     - 78.2 s
+     - 74.0 s
 
-- The one miss is no C_N with R_F open and R_SH 1 kohm (cn_none_rf_open). ngspice gives 1.036
-  for mu_min_high and the model 1.058. Without C_N at light load the minimum lies at 2.4 to
-  2.9 GHz, where the model reads 0.013 to 0.022 high. It stays in
-  ``tests/test_screen_agreement.py`` as a listed miss.
-- The 60 fF and 120 fF C_N at the output give mu_min_high 0.489 and 0.048 in ngspice, as the
-  review found.
-- Only tt was run. The agreement at ss_hot and ff_cold is not measured.
+- The misses are the candidates without C_N and with R_SH at 1 kohm. Their minimum lies at 2.4
+  to 2.9 GHz, where the model reads mu 0.013 to 0.027 high. At tt, cn_none_rf_open gives
+  mu_min_high 1.036 in ngspice and 1.058 in the model. At ff_cold, cn_none_light gives 1.035
+  and 1.061. Both stay in ``tests/test_screen_agreement.py`` as listed misses. The allowance
+  rejects both.
+- The 60 fF and 120 fF C_N at the output give mu_min_high 0.489 and 0.048 at tt in ngspice, as
+  the review found.
 
 The screen
 ----------

@@ -14,6 +14,12 @@ NAMES = [candidate.name for _, candidate, _ in CASES]
 # and the model at 1.058.
 MISSES = {"cn_none_rf_open": "listed miss: model mu_min_high 1.058 passes, ngspice 1.036 fails"}
 
+# At ff_cold, no C_N with a light load (R_SH 1 kohm) has its minimum at the same few gigahertz,
+# where ngspice puts mu_min_high at 1.035 and the model at 1.061. At ss_hot the plain verdicts
+# all agree.
+CORNER_MISSES = {("ff_cold", "cn_none_light"): "listed miss: model mu_min_high 1.061 passes, ngspice 1.035 fails"}
+OTHER_CORNERS = [corner for corner in agreement.SCREEN_CORNERS if corner != agreement.SCREEN_CORNER]
+
 
 @pytest.fixture(scope="module")
 def results():
@@ -274,7 +280,7 @@ def test_missing_table_fails_the_command(tmp_path, capsys):
 
 
 def test_missing_times_fail_the_command(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(agreement, "screen_compare", lambda *arguments: [
+    monkeypatch.setattr(agreement, "screen_compare", lambda *arguments, **keywords: [
         agreement.screen_result("probe", gains(figures()), gains(figures()), LIMITS)])
     assert agreement.screen_main(["--times", str(tmp_path / "none.csv")]) == 1
     assert "missing table" in capsys.readouterr().err
@@ -284,7 +290,7 @@ def test_dangerous_candidate_fails_the_command(capsys, monkeypatch):
     passing = 1.05 + agreement.MU_ALLOWANCE["mu_min_high"] + 0.01
     dangerous = agreement.screen_result("probe", gains(figures(mu_min_high=passing)),
                                         gains(figures(mu_min_high=1.04)), LIMITS)
-    monkeypatch.setattr(agreement, "screen_compare", lambda *arguments: [dangerous])
+    monkeypatch.setattr(agreement, "screen_compare", lambda *arguments, **keywords: [dangerous])
     assert agreement.screen_main([]) == 1
     captured = capsys.readouterr()
     assert "1 candidate(s) pass the allowance verdict and fail in ngspice" in captured.err
@@ -295,3 +301,47 @@ def test_screen_agreement_subcommand(tmp_path, capsys):
     from athwartcap.__main__ import main
     assert main(["screen", "agreement", "--table", str(tmp_path / "none.csv")]) == 1
     assert "missing table" in capsys.readouterr().err
+
+
+# OTHER CORNERS
+
+@pytest.fixture(scope="module")
+def corner_results():
+    found = {}
+    for corner in OTHER_CORNERS:
+        measured = agreement.read_screen(agreement.screen_table_path(corner))
+        for result in agreement.screen_compare(CASES, measured, LIMITS, corner=corner):
+            found[(corner, result["name"])] = result
+    return found
+
+
+def corner_case(corner, name):
+    key = (corner, name)
+    marks = [pytest.mark.xfail(reason=CORNER_MISSES[key], strict=False)] if key in CORNER_MISSES else []
+    return pytest.param(corner, name, marks=marks, id=f"{corner}-{name}")
+
+
+@pytest.mark.parametrize("corner, name", [corner_case(corner, name) for corner in OTHER_CORNERS for name in NAMES])
+def test_plain_verdict_agrees_at_other_corners(corner_results, corner, name):
+    assert corner_results[(corner, name)]["agrees"]
+
+
+@pytest.mark.parametrize("corner", OTHER_CORNERS)
+def test_allowance_never_passes_what_ngspice_fails_at_other_corners(corner_results, corner):
+    assert [name for name in NAMES if corner_results[(corner, name)]["dangerous"]] == []
+
+
+@pytest.mark.parametrize("corner", OTHER_CORNERS)
+def test_within_the_model_bounds_at_other_corners(corner_results, corner):
+    for name in NAMES:
+        result = corner_results[(corner, name)]
+        for mode in ("high", "low"):
+            assert abs(result[f"s21_{mode}_error"]) <= agreement.S21_BOUND_DB, name
+            for row in agreement.MU_ROWS:
+                assert abs(result[f"{row}_{mode}_error"]) <= agreement.MU_BOUND, name
+
+
+def test_corner_tables_are_named_by_corner():
+    assert agreement.screen_table_path("tt") == agreement.SCREEN_TABLE
+    assert agreement.screen_table_path("ff_cold").name == "screen_agreement_ngspice_ff_cold.csv"
+    assert agreement.screen_times_path("ss_hot").name == "screen_agreement_times_ss_hot.csv"
