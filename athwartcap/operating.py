@@ -7,6 +7,8 @@ from athwartcap import corners, passives, tables
 MODES = {"high": 0.0, "low": 1.0}       # LOWPWR as a fraction of vdd
 GROUPS = ("cs_a", "cg_a", "cs_b", "cg_b", "replica", "step_switch", "switch")
 SMALL_SIGNAL = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cdd", "cdg")
+SUBSTRATE = ("cjd", "cjs", "cbd", "cbs", "cbg", "cdb_channel")
+NETWORK = tables.NETWORK
 ITERATIONS = 40                         # 2 V over 2^40
 SCAN_POINTS = 65
 SCAN_ROUNDS = 6                         # 2 V over 64^6
@@ -42,6 +44,18 @@ class Group:
     cdd: float
     cdg: float
     rg: float                           # the group's gates in parallel
+    # Substrate network: junction and intrinsic bulk parts of the capacitances, and the
+    # network's resistances with the group's devices in parallel. None where not read.
+    cjd: float | None = None
+    cjs: float | None = None
+    cbd: float | None = None
+    cbs: float | None = None
+    cbg: float | None = None
+    cdb_channel: float | None = None
+    rbulk: float | None = None
+    rwell: float | None = None
+    rjuns: float | None = None
+    rjund: float | None = None
 
     @property
     def density(self):
@@ -84,17 +98,20 @@ class Blend:
 class Part:
     """A device family read from one table, with its width and finger count."""
 
-    def __init__(self, table, width_um, fingers, rg_ohm):
+    def __init__(self, table, width_um, fingers, rg_ohm, network_ohm):
         self.table = table
         self.width_um = width_um
         self.fingers = fingers
         self.rg_ohm = rg_ohm
+        self.network_ohm = network_ohm
 
     def current(self, vgs, vds, vsb):
         return self.table("id", vgs, vds, vsb) * self.width_um
 
     def group(self, count, vgs, vds, vsb):
-        values = {name: float(self.table(name, vgs, vds, vsb)) * self.width_um * count for name in SMALL_SIGNAL}
+        values = {name: float(self.table(name, vgs, vds, vsb)) * self.width_um * count
+                  for name in SMALL_SIGNAL + SUBSTRATE}
+        values.update({name: self.network_ohm[name] / count for name in NETWORK})
         return Group(count=count, width_um=self.width_um * count, vgs=float(vgs), vds=float(vds),
                      vsb=float(vsb), current=float(self.current(vgs, vds, vsb)) * count,
                      rg=self.rg_ohm / count, **values)
@@ -103,6 +120,12 @@ class Part:
 def combine(first, second):
     """Two groups on the same nodes: values add, gates in parallel."""
     values = {name: getattr(first, name) + getattr(second, name) for name in SMALL_SIGNAL + ("current",)}
+    for name in SUBSTRATE:
+        parts = (getattr(first, name), getattr(second, name))
+        values[name] = None if None in parts else sum(parts)
+    for name in NETWORK:
+        parts = (getattr(first, name), getattr(second, name))
+        values[name] = None if None in parts else 1 / (1 / parts[0] + 1 / parts[1])
     return Group(count=first.count + second.count, width_um=first.width_um + second.width_um,
                  vgs=first.vgs, vds=first.vds, vsb=first.vsb,
                  rg=1 / (1 / first.rg + 1 / second.rg), **values)
@@ -135,7 +158,9 @@ def parts(design, book):
         per_finger = ((1 - weight) * float(data["leg_rg_finger"])
                       + weight * (wide.rg_ohm - device) * wide.fingers)
         rg = device + per_finger / fingers
-        return Part(Blend(leg, wide, weight), finger_width * fingers, fingers, rg)
+        network = {name: tables.network_resistance(data, name, fingers, finger_width, leg.length_um)
+                   for name in tables.NETWORK}
+        return Part(Blend(leg, wide, weight), finger_width * fingers, fingers, rg, network)
 
     replica = design["replica"]
     settings = replica["step"]
@@ -148,13 +173,15 @@ def parts(design, book):
     }
     if settings["fingers"]:
         close("step finger width", settings["finger_um"], step.width_um / step.fingers)
-        result["step"] = Part(step, settings["finger_um"] * settings["fingers"], settings["fingers"],
-                              step.rg_ohm)
+        finger_um = settings["finger_um"]
+        network = {name: tables.network_resistance(data, name, settings["fingers"], finger_um, step.length_um)
+                   for name in tables.NETWORK}
+        result["step"] = Part(step, finger_um * settings["fingers"], settings["fingers"], step.rg_ohm, network)
     drawn = design["group_b_switch"]
     if abs(drawn["w_um"] - switch.width_um) > 1e-9 or abs(drawn["l_um"] - switch.length_um) > 1e-9:
         raise OperatingError(f"the switch table is swept at w = {switch.width_um:g} um, l = {switch.length_um:g} um, "
                              f"the design draws w = {drawn['w_um']:g} um, l = {drawn['l_um']:g} um")
-    result["switch"] = Part(switch, switch.width_um, 1, switch.rg_ohm)
+    result["switch"] = Part(switch, switch.width_um, 1, switch.rg_ohm, switch.network_ohm)
     return result
 
 

@@ -51,11 +51,23 @@ DEVICES = {
 # Sign convention of the PSP operating-point variables: cXY = -dQX/dVY for X != Y, without
 # the overlap and junction parts, which the model reports as cgsol, cgdol and cjd, cjs. The
 # gate-bulk overlap has no variable of its own and is fingers * lp_cgbov.
-QUANTITIES = ("id", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cdd", "cdg")
+QUANTITIES = ("id", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cdd", "cdg",
+              "cjd", "cjs", "cbd", "cbs", "cbg", "cdb_channel")
 LOGARITHMIC = ("id", "gm", "gmb", "gds")
-CAPACITANCES = ("cgs", "cgd", "cgb", "cdb", "csb", "cdd")
+CAPACITANCES = ("cgs", "cgd", "cgb", "cdb", "csb", "cdd", "cjd", "cjs")
 VARIABLES = ("gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "lp_cgbov", "cbd", "cjd",
-             "cbs", "cjs", "cdd", "cdg", "rg")
+             "cbs", "cjs", "cdd", "cdg", "cdb", "cbg", "rg") + tuple(f"lp_{name}" for name in ("rbulk", "rwell", "rjuns", "rjund"))
+
+# SUBSTRATE NETWORK
+# PSP 103 ties the intrinsic bulk node BP to the middle node BI through rbulk, the junction
+# bulk nodes BS and BD to BI through rjuns and rjund, and BI to the bulk terminal through
+# rwell. The listed lp_rbulk is nf rbulko, but every branch current is multiplied by mult nf,
+# so the resistance the device presents is lp_rbulk / nf, and that is what we store. In the
+# kit this gives rbulk = rwell = 0.002 ohm m / finger width at any finger count, and
+# rjuns = rjund = 5000 ohm l / w.
+NETWORK = ("rbulk", "rwell", "rjuns", "rjund")
+FINGER_POWER = {"rbulk": 0, "rwell": 0, "rjuns": -1, "rjund": -1}
+NETWORK_TOLERANCE = 1e-6
 
 # GATE RESISTANCE SPLIT
 # The kit's rgo term is a whole-device resistance and the rshg term divides by the finger
@@ -84,7 +96,8 @@ def grid(span):
 def table_keys():
     keys = {"corner"}
     for device in DEVICES:
-        keys |= {f"{device}_{name}" for name in ("vgs", "vds", "vsb", "width_um", "length_um", "fingers", "rg")}
+        keys |= {f"{device}_{name}" for name in ("vgs", "vds", "vsb", "width_um", "length_um", "fingers", "rg")
+                 + NETWORK}
         keys |= {f"{device}_{name}" for name in QUANTITIES}
     keys |= {"leg_rg_device", "leg_rg_finger"}
     keys |= {"rppd_w_um", "rppd_l_um", "rppd_ohm", "rppd_substrate_f", "rppd_fit", "rppd_substrate_fit"}
@@ -212,6 +225,12 @@ def per_um(raw, geometry):
         "csb": raw["cbs"] + raw["cjs"],
         "cdd": raw["cdd"] + raw["cgdol"] + raw["cjd"],
         "cdg": raw["cdg"] + raw["cgdol"],
+        "cjd": raw["cjd"],
+        "cjs": raw["cjs"],
+        "cbd": raw["cbd"],
+        "cbs": raw["cbs"],
+        "cbg": raw["cbg"] + gate_bulk_overlap,
+        "cdb_channel": raw["cdb"],
     }
     values = {key: value / width for key, value in values.items()}
     # The kit's gate resistance depends on geometry and temperature only.
@@ -219,6 +238,11 @@ def per_um(raw, geometry):
         raise TableError(f"gate resistance of the swept device varies with bias: {raw['rg'].min():g} "
                          f"to {raw['rg'].max():g} ohm")
     values["rg"] = np.array(raw["rg"].flat[0])
+    for name in NETWORK:
+        resistance = raw[f"lp_{name}"]
+        if np.ptp(resistance) > 1e-6 * resistance.max():
+            raise TableError(f"{name} of the swept device varies with bias")
+        values[name] = np.array(resistance.flat[0] / geometry.fingers)
     return values
 
 
@@ -322,6 +346,16 @@ def build(corner_name, folder=FOLDER):
     return target
 
 
+def network_resistance(data, name, fingers, finger_um, length_um):
+    """A substrate network resistance of a device, scaled from the leg's by the kit's form."""
+    leg = DEVICES["leg"]
+    resistance = float(data[f"leg_{name}"]) * (fingers / leg.fingers) ** FINGER_POWER[name]
+    resistance *= (leg.width_um / leg.fingers) / finger_um
+    if FINGER_POWER[name] != 0:
+        resistance *= length_um / leg.length_um
+    return resistance
+
+
 # LOOKUP
 class Device:
     """One swept geometry; lookups return per-um values, rg_ohm is the swept device's."""
@@ -334,6 +368,7 @@ class Device:
         self.length_um = float(data[f"{name}_length_um"])
         self.fingers = int(data[f"{name}_fingers"])
         self.rg_ohm = float(data[f"{name}_rg"])
+        self.network_ohm = {key: float(data[f"{name}_{key}"]) for key in NETWORK}
         self.values = {key: data[f"{name}_{key}"] for key in QUANTITIES}
 
     def weights(self, vgs, vds, vsb):
@@ -399,7 +434,8 @@ class Tables:
             if value.dtype.kind not in "fiu" or not np.all(np.isfinite(value)):
                 raise TableError(f"{path}: {key} holds non-finite or non-numeric values")
         scalars = ["leg_rg_device", "leg_rg_finger"] + [f"{device}_{name}" for device in DEVICES
-                                                         for name in ("width_um", "length_um", "fingers", "rg")]
+                                                         for name in ("width_um", "length_um", "fingers", "rg")
+                                                         + NETWORK]
         for key in scalars:
             if np.shape(data[key]) != ():
                 raise TableError(f"{path}: {key} has shape {np.shape(data[key])}, expected a scalar")
@@ -433,6 +469,15 @@ class Tables:
         check_fit("rppd substrate", data["rppd_substrate_f"],
                   substrate_model(data["rppd_substrate_fit"], data["rppd_w_um"], data["rppd_l_um"]),
                   SUBSTRATE_FIT_TOLERANCE)
+        for name in NETWORK:
+            for device in DEVICES:
+                law = network_resistance(data, name, int(data[f"{device}_fingers"]),
+                                         float(data[f"{device}_width_um"]) / float(data[f"{device}_fingers"]),
+                                         float(data[f"{device}_length_um"]))
+                stored = float(data[f"{device}_{name}"])
+                if not stored > 0 or abs(law / stored - 1) > NETWORK_TOLERANCE:
+                    raise TableError(f"{path}: {device}_{name} is {stored:g} ohm, the kit's scaling from the leg "
+                                     f"gives {law:g} ohm")
         area, perimeter = data["cmim_fit"]
         check_fit("cmim", data["cmim_f"], area * data["cmim_w_um"] * data["cmim_l_um"]
                   + perimeter * 2 * (data["cmim_w_um"] + data["cmim_l_um"]), CMIM_FIT_TOLERANCE)
