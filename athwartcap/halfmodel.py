@@ -28,7 +28,11 @@ class ModelError(ValueError):
 # (all legs of a group in parallel). The replica group holds the step device when it is on,
 # whose source sits on the step switch, taken here as ground.
 DEVICE_FIELDS = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cm", "gg")
+# The leg groups of the full model also carry the substrate network of the kit's PSP model.
+SUBSTRATE_FIELDS = ("cdd", "cjd", "cjs", "cbd", "cbs", "cbg", "cdb_channel", "g_bulk", "g_well", "g_juns", "g_jund")
+SUBSTRATE_NODES = ("bulk", "well", "source_junction", "drain_junction")
 GROUPS = ("cs_a", "cg_a", "cs_b", "cg_b", "replica")
+LEG_GROUPS = ("cs_a", "cg_a", "cs_b", "cg_b")
 PASSIVES = ("g_port", "c_in", "g_b", "c_rb", "c_ac", "g_bb", "c_rbb", "g_sw", "c_sw",
             "g_f", "c_f", "c_rf", "c_n", "c_na", "c_nb", "g_sh", "c_rsh", "l_feed", "c_block",
             "g_vca", "c_vca")
@@ -39,7 +43,7 @@ def symbol(name):
 
 
 def device(group):
-    return {field: symbol(f"{field}_{group}") for field in DEVICE_FIELDS}
+    return {field: symbol(f"{field}_{group}") for field in DEVICE_FIELDS + SUBSTRATE_FIELDS}
 
 
 P = {name: symbol(name) for name in PASSIVES}
@@ -87,6 +91,42 @@ def _mos(network, group, drain, gate, source, gate_resistance=True):
     network.capacitor(drain, GROUND, d["cdb"])
 
 
+def _leg(network, group, drain, gate, source):
+    """A leg group of the full model. Its gate resistance leads to an internal gate node, and its
+    bulk terminal at ground feeds the intrinsic bulk node and the junction bulk nodes through the
+    substrate network: rbulk from the intrinsic bulk node to the well node, rjuns and rjund from
+    the junction bulk nodes, and rwell from the well node to ground."""
+    d = device(group)
+    inner = f"{group}_gate"
+    bulk, well, source_junction, drain_junction = (f"{group}_{node}" for node in SUBSTRATE_NODES)
+    network.conductance(gate, inner, d["gg"])
+    network.transconductance(drain, source, inner, source, d["gm"])
+    network.transconductance(drain, source, bulk, source, d["gmb"])
+    network.conductance(drain, source, d["gds"])
+
+    # CHARGE OF THE GATE, DRAIN AND INTRINSIC BULK, AGAINST THE SOURCE
+    # Each entry is dQ(row)/dV(column) with the overlaps on the same nodes. The source row
+    # follows from charge conservation.
+    charge = {(inner, inner): d["cgs"] + d["cgd"] + d["cgb"], (inner, drain): -d["cgd"], (inner, bulk): -d["cgb"],
+              (drain, inner): -(d["cm"] + d["cgd"]), (drain, drain): d["cdd"] - d["cjd"],
+              (drain, bulk): -d["cdb_channel"],
+              (bulk, inner): -d["cbg"], (bulk, drain): -d["cbd"], (bulk, bulk): d["cbg"] + d["cbd"] + d["cbs"]}
+    for (row, column), value in charge.items():
+        network.transcapacitance(row, source, column, source, value)
+
+    # JUNCTIONS AND SUBSTRATE NETWORK
+    network.capacitor(drain, drain_junction, d["cjd"])
+    network.capacitor(source, source_junction, d["cjs"])
+    network.conductance(bulk, well, d["g_bulk"])
+    network.conductance(source_junction, well, d["g_juns"])
+    network.conductance(drain_junction, well, d["g_jund"])
+    network.conductance(well, GROUND, d["g_well"])
+
+
+def substrate_nodes():
+    return [f"{group}_{node}" for group in LEG_GROUPS for node in SUBSTRATE_NODES]
+
+
 def build(structure):
     """The half circuit as a nodal network, with ports at nodes "in" and "out"."""
     structure.check()
@@ -96,7 +136,7 @@ def build(structure):
     nodes = ["gate", "cascode_a", "out", "feedback"]
     if full:
         nodes = ["in", "gate", "cs_a_gate", "cg_a_gate", "gate_b", "cs_b_gate", "cg_b_gate",
-                 "cascode_a", "cascode_b", "out", "feedback", "port_out"]
+                 "cascode_a", "cascode_b", "out", "feedback", "port_out"] + substrate_nodes()
         if not dm:
             nodes += ["ibias", "vca"]
     network = Network(nodes)
@@ -140,20 +180,10 @@ def build(structure):
     network.conductance("gate_b", GROUND, P["g_sw"])
 
     # LEGS
-    _mos(network, "cs_a", "cascode_a", "gate", GROUND)
-    _mos(network, "cs_b", "cascode_b", "gate_b", GROUND)
-    for group, cascode in (("cg_a", "cascode_a"), ("cg_b", "cascode_b")):
-        d = device(group)
-        network.conductance(vca, f"{group}_gate", d["gg"])
-        network.transconductance("out", cascode, f"{group}_gate", cascode, d["gm"])
-        network.transcapacitance("out", cascode, f"{group}_gate", cascode, -d["cm"])
-        network.transconductance("out", cascode, GROUND, cascode, d["gmb"])
-        network.conductance("out", cascode, d["gds"])
-        network.capacitor(f"{group}_gate", cascode, d["cgs"])
-        network.capacitor(f"{group}_gate", "out", d["cgd"])
-        network.capacitor(f"{group}_gate", GROUND, d["cgb"])
-        network.capacitor("out", GROUND, d["cdb"])
-        network.capacitor(cascode, GROUND, d["csb"])
+    _leg(network, "cs_a", "cascode_a", "gate", GROUND)
+    _leg(network, "cs_b", "cascode_b", "gate_b", GROUND)
+    _leg(network, "cg_a", "out", vca, "cascode_a")
+    _leg(network, "cg_b", "out", vca, "cascode_b")
 
     # FEEDBACK, NEUTRALISATION, SHUNT
     if structure.feedback:
@@ -208,20 +238,55 @@ def element_values(design, corner, mode, variant=Variant(), folder=tables.FOLDER
     return values, point
 
 
+def group_values(group, data):
+    """Values of one transistor group's symbols; a leg group must carry its substrate network."""
+    values = {f"{field}_{group}": getattr(data, field) for field in DEVICE_FIELDS[:-2]}
+    # Cdg above Cgd is the delay of the channel charge, which the reciprocal
+    # capacitors alone miss.
+    values[f"cm_{group}"] = data.cdg - data.cgd
+    values[f"gg_{group}"] = 1.0 / data.rg
+    substrate = {"cdd": data.cdd, "cjd": data.cjd, "cjs": data.cjs, "cbd": data.cbd, "cbs": data.cbs,
+                 "cbg": data.cbg, "cdb_channel": data.cdb_channel}
+    for field, resistance in (("g_bulk", data.rbulk), ("g_well", data.rwell), ("g_juns", data.rjuns),
+                              ("g_jund", data.rjund)):
+        substrate[field] = None if resistance is None else 1.0 / resistance
+    missing = [field for field, value in substrate.items() if value is None]
+    if missing and group in LEG_GROUPS:
+        raise ModelError(f"group {group} carries no {', '.join(missing)}")
+    values.update({f"{field}_{group}": value for field, value in substrate.items() if value is not None})
+    return values
+
+
 def device_values(point):
     """Values of the transistor group symbols and of the group B switch at an operating point."""
     values = {}
-    for group in ("cs_a", "cg_a", "cs_b", "cg_b", "replica"):
-        data = point.groups[group]
-        for field in DEVICE_FIELDS[:-2]:
-            values[f"{field}_{group}"] = getattr(data, field)
-        # Cdg above Cgd is the delay of the channel charge, which the reciprocal
-        # capacitors alone miss.
-        values[f"cm_{group}"] = data.cdg - data.cgd
-        values[f"gg_{group}"] = 1.0 / data.rg
+    for group in GROUPS:
+        values.update(group_values(group, point.groups[group]))
     switch = point.groups["switch"]
     values.update(g_sw=switch.gds, c_sw=switch.cgd + switch.cdb)
     return values
+
+
+TERMINALS = ("drain", "gate", "source")
+
+
+def terminal_admittance(data, frequency, substrate=True):
+    """Admittance matrix of one transistor group (operating.Group) with its bulk at ground, rows
+    and columns in TERMINALS order, shape (points, 3, 3). substrate=False gives the stamps of the
+    core and the replica, with the bulk capacitances to ground."""
+    inner = ["leg_gate"] + ([f"leg_{node}" for node in SUBSTRATE_NODES] if substrate else [])
+    net = Network(list(TERMINALS) + inner)
+    (_leg if substrate else _mos)(net, "leg", *TERMINALS)
+    values = group_values("leg", data)
+    if substrate:
+        missing = [field for field in SUBSTRATE_FIELDS if f"{field}_leg" not in values]
+        if missing:
+            raise ModelError(f"the group carries no {', '.join(missing)}")
+    g, c = net.matrices(values)
+    omega = 2 * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+    y = g[None] + 1j * omega[:, None, None] * c[None]
+    outer, rest = slice(0, len(TERMINALS)), slice(len(TERMINALS), None)
+    return y[:, outer, outer] - y[:, outer, rest] @ np.linalg.solve(y[:, rest, rest], y[:, rest, outer])
 
 
 def leg_capacitance(design, corner, variant, folder=tables.FOLDER):

@@ -126,7 +126,10 @@ class Network:
         draw = random.Random(RANK_SEED)
         values = {symbol: sp.Rational(draw.randint(1, 10 ** 6), draw.randint(1, 10 ** 6))
                   for symbol in self.symbols}
-        return matrix.subs(values).rank()
+        # Matrix.rank on rationals took minutes on the full model's reactive part, so the rank
+        # is taken in the rational domain instead.
+        exact = sp.polys.matrices.DomainMatrix.from_Matrix(matrix.subs(values))
+        return exact.convert_to(sp.QQ).rank()
 
     def states(self):
         """Independent reactive states: the generic rank of the reactive part of the pencil."""

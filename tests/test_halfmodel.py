@@ -14,6 +14,13 @@ def simple_values(**changes):
                        f"cgd_{group}": 18e-15 * scale, f"cgb_{group}": 5e-15 * scale,
                        f"cdb_{group}": 12e-15 * scale, f"csb_{group}": 15e-15 * scale,
                        f"cm_{group}": 25e-15 * scale, f"gg_{group}": scale / 37.0})
+        # substrate network of the full model's legs
+        values.update({f"cdd_{group}": 28e-15 * scale, f"cjd_{group}": 10e-15 * scale,
+                       f"cjs_{group}": 13e-15 * scale, f"cbd_{group}": 0.2e-15 * scale,
+                       f"cbs_{group}": 14e-15 * scale, f"cbg_{group}": 8e-15 * scale,
+                       f"cdb_channel_{group}": 6.5e-15 * scale, f"g_bulk_{group}": scale / 400.0,
+                       f"g_well_{group}": scale / 400.0, f"g_juns_{group}": scale / 35.0,
+                       f"g_jund_{group}": scale / 35.0})
     values.update({"gm_replica": 8e-3, "gmb_replica": 0.0, "gds_replica": 2e-4, "cgs_replica": 15e-15,
                    "cgd_replica": 3e-15, "cgb_replica": 1e-15, "cdb_replica": 3e-15, "csb_replica": 0.0,
                    "cm_replica": 4e-15, "gg_replica": 1 / 200.0})
