@@ -12,7 +12,7 @@ from athwartcap import corners, halfmodel, operating, passives, routh, stability
 from athwartcap import design as design_module
 from athwartcap.halfmodel import GAIN_HZ, MODES, PORT_OHM, Structure
 
-CHUNK = 32                              # candidates per batch; the cm pencil of 32 is 29 MB
+CHUNK = 32                              # candidates per batch; the cm pencil of 32 is 124 MB
 OPERATING_KEYS = ("transistor", "legs", "replica", "group_b_switch", "bias_current_ua")
 OPERATING_RESISTORS = ("r_top", "r_bot", "r_lowpwr_top", "r_lowpwr_bot", "r_bb")
 STAGES = ("operating", "elements", "sweeps", "denominators", "routh")

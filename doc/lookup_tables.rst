@@ -95,6 +95,18 @@ sums, all as positive two-terminal capacitances:
    * - cdg
      - cdg + cgdol
      - drain row, gate column (not equal to cgd, the charge model is not reciprocal)
+   * - cjd, cjs
+     - cjd, cjs
+     - drain and source junctions alone
+   * - cbd, cbs
+     - cbd, cbs
+     - intrinsic bulk row, drain and source columns
+   * - cbg
+     - cbg + fingers * lp_cgbov
+     - bulk row, gate column, with the gate-bulk overlap
+   * - cdb_channel
+     - cdb
+     - intrinsic drain row, bulk column
 
 The intrinsic ``cgd`` is small and negative in saturation (-1.07 fF for w = 65 um at
 VGS = VDS = 1 V), so the gate-drain capacitance is almost all overlap (18.2 fF).
@@ -125,14 +137,92 @@ C = -Im(Y)/omega, at VGS = VDS = 1 V, VSB = 0, tt (``test_capacitance_is_the_ac_
      - 26.010 fF
      - 26.004 fF
 
-The drain row of the Y matrix does not match the variables (drain-gate 64.7 fF against
-46.7 fF, drain-bulk 59.8 fF against 10.2 fF). The kit's non-RF model still holds a gate
-resistance and a substrate resistor network (``rbulko``, ``rjunso``, ``rjundo``), and gm times
-these resistances times the gate or bulk capacitance adds an imaginary part to the drain
-current. In a probe run (the same ac deck, with the 36.6 ohm gate resistance taken out of
-the Y matrix afterwards, not kept) the drain-gate entry fell to 33.5 fF, and the remaining
-difference follows gmb and the bulk network. The tables do
-not carry the substrate network.
+The drain row of the Y matrix does not follow from these alone, because the kit's non-RF
+model holds the substrate resistor network of PSP 103 (below).
+
+Substrate network
+-----------------
+
+In PSP 103 the intrinsic charges and gm, gmb and gds act on the internal nodes GP, DI, SI and
+BP, where BP is the intrinsic bulk. The drain junction sits between DI and its own bulk node
+BD, and the source junction between SI and BS. Four resistors tie these to the bulk terminal B
+through a middle node BI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Between
+     - Kit expression (per finger)
+     - Leg, 13 fingers of 5 um
+   * - rbulk
+     - BP and BI
+     - rbulko = 0.002 ohm m * ng / w
+     - 400 ohm
+   * - rwell
+     - BI and B
+     - rwello = 0.002 ohm m * ng / w
+     - 400 ohm
+   * - rjuns
+     - BS and BI
+     - rjunso = 5000 ohm * l / w
+     - 34.6 ohm
+   * - rjund
+     - BD and BI
+     - rjundo = 5000 ohm * l / w
+     - 34.6 ohm
+
+The model's ``show`` listing gives lp_rbulk = nf * rbulko (5200 ohm and 450 ohm for the leg),
+but PSP multiplies every branch current by mult * nf, so the device presents rbulko itself. We
+store lp_rbulk / nf and its three neighbours for each swept device. rbulk and rwell come to
+0.002 ohm m over the finger width at any finger count, and rjuns and rjund to 5000 ohm l / w.
+The table check holds every swept device to that form, scaled from the leg, to 1e-6. The
+expressions hold no corner parameter and PSP does not scale these resistors with temperature,
+so the three corners store the same values. The RF model of the kit (rfmode = 1) has no such
+network and is not used by the design.
+
+A leg group of the full half-circuit model is stamped the way PSP stamps it: gmb from BP, the
+charges of GP, DI and BP against SI as a full (non-reciprocal) matrix with the overlaps, cjd
+from the drain to BD, cjs from the source to BS, and the four resistors divided by the number
+of legs. We checked one leg against an ``ac`` run at the first driver's tt high-mode biases,
+as a CS device (VGS 1.084 V, VDS 1.140 V) and as a CG device (VGS 1.253 V, VDS 2.160 V,
+VSB 1.140 V), with the bulk at ground (``tests/test_substrate.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - ngspice (mS)
+     - Tables, with the network
+     - Tables, without it
+   * - CS Y22, 1 GHz
+     - 0.2637 + 0.2572j
+     - 0.2637 + 0.2572j
+     - 0.2533 + 0.2046j
+   * - CS Y22, 10 GHz
+     - 0.8045 + 2.0578j
+     - 0.8045 + 2.0578j
+     - 0.4496 + 1.9925j
+   * - CS Y21, 10 GHz
+     - 7.949 - 5.007j
+     - 7.947 - 5.007j
+     - 7.436 - 5.060j
+   * - CG Y22, 10 GHz
+     - 0.6598 + 1.8080j
+     - 0.6594 + 1.8083j
+     - 0.4307 + 1.6941j
+   * - CG Y12, 10 GHz
+     - -0.2431 - 0.5899j
+     - -0.2431 - 0.5900j
+     - -0.2168 - 0.3166j
+
+With the network every entry of Y11, Y21, Y12 and Y22 at 1, 4 and 10 GHz agreed to 0.03 % at
+the CS bias and to 0.27 % at the CG bias, which lies between grid points. Without it Y22 was
+10 % to 18 % off. The test holds Y22, Y21 and Y12 at 4 and 10 GHz to 0.5 %. In a probe run
+with the four resistors set to zero in a copy of the kit's model card (not kept), the new stamps
+with the resistors shorted met that run to 0.03 %, and the stamps without the network, which
+put the bulk capacitances to ground as two-terminal capacitors, were 1.3 % to 3.6 % off in Y22
+at 1 to 10 GHz, so the full charge matrix accounts for part of the gain.
 
 Interpolation
 -------------
@@ -309,7 +399,8 @@ Where the tables are approximate
   (2 fingers) has its own table, and the step switch (4 fingers) is read from the 13-finger table.
 - Finger widths other than 5 and 5.25 um are read linearly between the two tables, and the
   solver refuses a finger width more than 10 % from a table's.
-- The substrate resistor network of the model is not in the tables (see above).
+- The replica group of the common-mode half circuit and the group B switch keep the bulk
+  capacitances to ground, without the substrate network.
 - The CG source current is taken equal to its drain current, so the drain junction leakage
   to the bulk is ignored.
 - In low mode group B is held by subthreshold and leakage currents, so its cascode node
