@@ -171,3 +171,13 @@ def test_group_without_its_network_fails():
         halfmodel.terminal_admittance(bare, FREQUENCIES)
     with pytest.raises(ModelError, match="group cs_a carries no g_juns"):
         halfmodel.group_values("cs_a", bare)
+
+
+def test_combined_networks_are_in_parallel_in_both_orders():
+    small = dataclasses.replace(leg_group("cs"), rbulk=100.0, cjd=1e-15)
+    large = dataclasses.replace(leg_group("cs"), rbulk=400.0, cjd=3e-15)
+    for first, second in ((small, large), (large, small)):
+        both = operating.combine(first, second)
+        assert both.rbulk == pytest.approx(80.0)
+        assert both.cjd == pytest.approx(4e-15)
+    assert operating.combine(small, dataclasses.replace(large, rbulk=None)).rbulk is None
