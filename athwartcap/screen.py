@@ -8,6 +8,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from athwartcap import candidate as candidate_module
 from athwartcap import corners as corners_module
 from athwartcap import design as design_module
@@ -139,7 +141,7 @@ def grid(axes=GRID):
 
 # EVALUATION
 
-def evaluate_scalar(candidates, corner, folder=tables.FOLDER, progress=None):
+def evaluate_scalar(candidates, corner, folder=tables.FOLDER, progress=None, binding=None):
     """Model figures of each candidate at one corner, one candidate at a time."""
     result = []
     for count, item in enumerate(candidates, start=1):
@@ -151,11 +153,22 @@ def evaluate_scalar(candidates, corner, folder=tables.FOLDER, progress=None):
     return result
 
 
-def evaluate_fast(candidates, corner, folder=tables.FOLDER, progress=None):
-    """Model figures of each candidate at one corner from the batched evaluator, which sweeps mu
-    only for candidates whose eight Routh-Hurwitz verdicts are stable (the rest are rejected)."""
-    figures = screenmodel.evaluate(candidates, corner, folder=folder, progress=progress,
-                                   survivors=screenmodel.stable)
+def evaluate_fast(candidates, corner, folder=tables.FOLDER, progress=None, binding=None):
+    """Model figures of each candidate at one corner from the batched evaluator. mu is swept only
+    for candidates whose eight Routh-Hurwitz verdicts are stable and which meet every binding row
+    that needs no sweep (the rest are rejected whatever their mu), and is NaN for the others."""
+    if binding is None:
+        binding, _, _ = rules()
+
+    # The rows whose figures the first pass has already given (all finite) are judged here.
+    def survivors(figures):
+        keep = screenmodel.stable(figures)
+        for rule in binding:
+            values = np.asarray(figures[rule.figure], dtype=float)
+            if rule.figure != GAIN_ROW and np.isfinite(values).all():
+                keep &= np.array([rule.holds(float(value)) for value in values], dtype=bool)
+        return keep
+    figures = screenmodel.evaluate(candidates, corner, folder=folder, progress=progress, survivors=survivors)
     return [screenmodel.row(figures, index) for index in range(len(candidates))]
 
 
@@ -171,6 +184,7 @@ class Judged:
     reasons: list = field(default_factory=list)
     worst: dict = field(default_factory=dict)       # rule name -> (worst value, corner)
     stretch: dict = field(default_factory=dict)     # rule name -> (worst value, corner, holds)
+    unswept: list = field(default_factory=list)     # rows not evaluated, once another row misses
 
     @property
     def survives(self):
@@ -197,6 +211,9 @@ def judge(item, figures, binding, stretch):
             if verdict != routh.STABLE:
                 judged.reasons.append(f"{name} {verdict} at {corner}")
 
+    # A figure that is not a number fails its row. The batched evaluator leaves mu unswept for a
+    # candidate that already misses a row, so those are kept apart from the reasons.
+    missing = []
     for rule in binding + stretch:
         try:
             values = [float(figures[corner][rule.figure]) for corner in corner_names]
@@ -214,8 +231,14 @@ def judge(item, figures, binding, stretch):
         judged.worst[rule.row.name] = (worst, corner)
         if rule.figure == GAIN_ROW:
             continue
-        if not rule.holds(worst):
+        if not all(finite):
+            missing.append(f"{rule.row.name} not a number at {corner}")
+        elif not rule.holds(worst):
             judged.reasons.append(f"{rule.row.name} {worst:.4g} at {corner} against {rule.bound():.4g}")
+    if judged.reasons:
+        judged.unswept = missing
+    else:
+        judged.reasons = missing
     return judged
 
 
@@ -238,7 +261,7 @@ def run(candidates, corner_list, evaluate=evaluate_scalar, binding=None, stretch
         def progress(done, total):
             if done == total or done % 500 == 0:
                 log(f"screen: {corner}: {done} of {total} candidates")
-        results = evaluate(candidates, corner, folder=folder, progress=progress)
+        results = evaluate(candidates, corner, folder=folder, progress=progress, binding=binding)
         if len(results) != len(candidates):
             raise ScreenError(f"{corner}: {len(results)} results for {len(candidates)} candidates")
         for index, result in enumerate(results):
@@ -413,7 +436,8 @@ def main(argv=None):
     command = "athwartcap screen run " + " ".join(argv if argv is not None else sys.argv[1:])
     lines = [f"Written by ``{command.strip()}`` on commit {source_commit()}.",
              f"The {options.grid} grid holds {len(candidates)} candidates. {len(ranked)} survive the rule at "
-             f"every corner. Rejections by row (a candidate can miss several): "
+             f"every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a "
+             f"corner where it misses a row that needs no sweep): "
              + ", ".join(f"{name} {count}" for name, count in counts.items()) + ".",
              f"The screen took {seconds:.1f} s for the three corners, {speed:.1f} candidates a second."]
     text = "\n".join(lines) + "\n\n" + top_table(ranked)

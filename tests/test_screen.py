@@ -202,3 +202,20 @@ def test_batched_and_scalar_evaluators_judge_alike():
         assert one.reasons == other.reasons
         for name, (value, corner) in one.worst.items():
             assert value == pytest.approx(other.worst[name][0], rel=1e-9) and corner == other.worst[name][1]
+
+
+def test_unswept_mu_is_kept_apart_from_the_reasons():
+    # a candidate that misses gain_spread_db has no mu sweep; its NaN mu is not a reason
+    result = judged({"gain_spread_db": 2.0, "mu_min_high": float("nan")})
+    assert [reason.split(" ")[0] for reason in result.reasons] == ["gain_spread_db"]
+    assert result.unswept == ["mu_min_high not a number at ff_cold"]
+    alone = judged({"mu_min_high": float("nan")})
+    assert alone.reasons == ["mu_min_high not a number at ff_cold"] and not alone.survives
+
+
+def test_fast_evaluator_skips_the_sweep_only_for_rejected_candidates():
+    spread = Candidate(14, 3, 2, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="spread")
+    good = Candidate(14, 1, 1, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="good")
+    rows = screen.evaluate_fast([spread, good], "ss_hot")
+    assert rows[0]["gain_spread_db"] > 1.5 and rows[0]["mu_min_high"] != rows[0]["mu_min_high"]
+    assert rows[1]["mu_min_high"] > 1.0
