@@ -67,7 +67,9 @@ RANK_FIGURE = "s21_high_db"
 # 0.073 to 0.094 in low mode. The wide rows have their minimum near 7 MHz, set by the RC
 # feedback, and lost 0.016 to 0.027. The others: the largest difference between the model and
 # ngspice on the schematic, rounded up (idd_high_ma 0.004 mA and idd_ratio 5e-5 against the
-# supply bench at three corners, gain_spread_db 0.011 dB against the sparam bench).
+# supply bench at three corners, gain_spread_db 0.011 dB against the sparam bench before the
+# substrate network went into the model and 0.0045 dB after it, on the study variants and the
+# agreement candidates at three corners).
 ALLOWANCES = {
     "mu_min_high": 0.14, "mu_min_low": 0.14, "mu_wide_min_high": 0.03, "mu_wide_min_low": 0.03,
     "idd_high_ma": 0.01, "idd_ratio": 1e-4, "gain_spread_db": 0.02,

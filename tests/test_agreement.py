@@ -4,10 +4,9 @@ from athwartcap import agreement, design, variants
 
 TABLE = variants.read_results()
 
-# Listed misses: without C_N, ngspice puts the mu minimum at the lower band edge (0.1 GHz, where
-# mu still falls with frequency) and the model at 10 GHz, because the model lacks the PSP
-# substrate resistances that make the junction capacitances lossy above a few gigahertz.
-MISSES = {("cn_off", corner, mode) for corner in variants.CORNERS for mode in variants.MODES}
+# Listed misses of the model against this table. The six cn_off rows missed the frequency bound
+# (model minimum at 10 GHz, ngspice at 0.1 GHz) until the legs got the PSP substrate network.
+MISSES = set()
 
 
 @pytest.fixture(scope="module")

@@ -8,16 +8,11 @@ MEASURED = agreement.read_screen()
 LIMITS = agreement.mu_limits()
 NAMES = [candidate.name for _, candidate, _ in CASES]
 
-# Listed misses of the plain verdict. Without C_N and with a light load, the mu minimum falls at
-# 2.4 to 2.9 GHz and the model reads it 0.013 to 0.022 high, where on every other candidate it
-# reads low or within 0.005. With R_F open as well, ngspice puts mu_min_high at 1.036, below 1.05,
-# and the model at 1.058.
-MISSES = {"cn_none_rf_open": "listed miss: model mu_min_high 1.058 passes, ngspice 1.036 fails"}
-
-# At ff_cold, no C_N with a light load (R_SH 1 kohm) has its minimum at the same few gigahertz,
-# where ngspice puts mu_min_high at 1.035 and the model at 1.061. At ss_hot the plain verdicts
-# all agree.
-CORNER_MISSES = {("ff_cold", "cn_none_light"): "listed miss: model mu_min_high 1.061 passes, ngspice 1.035 fails"}
+# Listed misses of the plain verdict, by name and by (corner, name). Without C_N and with a light
+# load the mu minimum falls at 2.4 to 2.9 GHz. cn_none_rf_open at tt and cn_none_light at ff_cold
+# missed there, by 0.022 and 0.026 of mu, until the legs got the PSP substrate network.
+MISSES = {}
+CORNER_MISSES = {}
 OTHER_CORNERS = [corner for corner in agreement.SCREEN_CORNERS if corner != agreement.SCREEN_CORNER]
 
 
