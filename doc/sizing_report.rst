@@ -220,7 +220,7 @@ of each mu minimum.
 | rf_open | ff_cold | low  | cm   | stable | stable | 27 / 27         | 1            |
 +---------+---------+------+------+--------+--------+-----------------+--------------+
 
-One model evaluation took 0.498 s and one ngspice sparam run 1.47 s, a ratio of 3.0.
+One model evaluation took 0.515 s and one ngspice sparam run 1.47 s, a ratio of 2.9.
 
 .. end of second simulation table
 
