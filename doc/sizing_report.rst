@@ -357,9 +357,9 @@ best S21 per corner.
 
 .. screen table, written by athwartcap screen run --write-report
 
-Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit cdfa4ff with uncommitted changes.
+Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit bce2250.
 The full grid holds 38880 candidates. 1485 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, idd_high_ma 7776, idd_ratio 4320, mu_min_high 1503, mu_min_low 1500, mu_wide_min_high 1110, mu_wide_min_low 897.
-The screen took 433.9 s for the three corners, 89.6 candidates a second.
+The screen took 363.1 s for the three corners, 107.1 candidates a second.
 
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 | Rank | Fingers | B legs | Step | R_B ohm | R_F kohm | C_F pF | R_SH ohm | C_IN pF | S21 dB (corner) | mu min | mu wide | Spread dB | Idd mA | Ratio |

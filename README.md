@@ -66,9 +66,11 @@ and its study variants at every corner (doc/second_simulation_runs.rst), and com
 half-circuit model with those runs in doc/sizing_report.rst.
 
     athwartcap screen run --ceiling --write-report
-    athwartcap screen agreement
+    athwartcap screen agreement [--corner C]
+    athwartcap model benchmark --count 2000
 
 screen the sizing grid at every corner of the limits file, rank the survivors into
 `build/screen/ranked_full.csv` and write the top 20 and the gain ceiling per corner into
 doc/sizing_report.rst, and compare the screen's mu verdicts with ngspice on the fixed
-candidates of `tests/cases/screen_agreement.csv` (`--run` runs signoff sim on them again).
+candidates of `tests/cases/screen_agreement.csv` at a corner (`--run` runs signoff sim on them
+again), and time the batched model on a sample of the grid.
