@@ -3,10 +3,10 @@ import random
 import statistics
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from athwartcap import corners as corners_module
 from athwartcap import design as design_module
 from athwartcap import halfmodel, passives, rst, screen, screenmodel, tables, variants
 from athwartcap.candidate import Candidate, design_of, variant_of
@@ -316,17 +316,17 @@ def read_cases(path=CASES):
 
 def mu_limits(path=ROOT / variants.LIMITS):
     """Lower limit of every mu row, by (row, mode), from the locked limits file."""
-    path = Path(path)
-    if not path.is_file():
-        raise AgreementError(f"missing limits file {path}")
-    specs = {spec.get("name"): spec for spec in tomllib.loads(path.read_text()).get("spec", [])}
+    try:
+        rows = {row.name: row for row in corners_module.rows(path)}
+    except corners_module.CornerError as error:
+        raise AgreementError(str(error)) from None
     limits = {}
     for row in MU_ROWS:
         for mode in halfmodel.MODES:
-            spec = specs.get(f"{row}_{mode}")
-            if spec is None or "min" not in spec or spec.get("stretch"):
+            found = rows.get(f"{row}_{mode}")
+            if found is None or found.minimum is None or found.stretch:
                 raise AgreementError(f"{path} holds no binding row {row}_{mode} with a min")
-            limits[(row, mode)] = float(spec["min"])
+            limits[(row, mode)] = found.minimum
     return limits
 
 

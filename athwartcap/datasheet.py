@@ -5,8 +5,9 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from athwartcap import corners as corners_module
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cascode_driver.limits.toml"
@@ -31,11 +32,9 @@ class DatasheetError(ValueError):
 
 def read_limits(path=LIMITS):
     try:
-        limits = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"missing limits file {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+        limits = corners_module.load(path)
+    except corners_module.CornerError as error:
+        raise DatasheetError(str(error)) from None
     corners = [corner["name"] for corner in limits.get("corner", [])]
     rows = limits.get("spec", [])
     if not corners or not rows:

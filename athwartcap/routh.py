@@ -43,13 +43,14 @@ class RouthResult:
         return text
 
 
-def _ascending(coefficients):
+def _ascending(coefficients, dimensions=1):
     try:
         values = np.asarray(coefficients, dtype=float)
     except (TypeError, ValueError) as error:
         raise RouthError(f"coefficients are not numbers: {error}") from None
-    if values.ndim != 1:
-        raise RouthError(f"coefficients must be one list, got shape {values.shape}")
+    if values.ndim != dimensions:
+        shape = "one list" if dimensions == 1 else "a 2-D array of rows"
+        raise RouthError(f"coefficients must be {shape}, got shape {values.shape}")
     return values
 
 
@@ -153,12 +154,7 @@ class RouthMany:
 def routh_many(coefficients):
     """routh() of every row of a (polynomials, n + 1) array of ascending coefficients, with the
     same scaling, table and zero test worked on all rows at once."""
-    try:
-        values = np.asarray(coefficients, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise RouthError(f"coefficients are not numbers: {error}") from None
-    if values.ndim != 2:
-        raise RouthError(f"coefficients must be a 2-D array of rows, got shape {values.shape}")
+    values = _ascending(coefficients, dimensions=2)
     count, length = values.shape
     verdict = np.full(count, UNDECIDED, dtype=object)
     degree = np.full(count, length - 1)

@@ -2,7 +2,6 @@ import argparse
 import csv
 import itertools
 import math
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -13,7 +12,7 @@ import numpy as np
 from athwartcap import candidate as candidate_module
 from athwartcap import corners as corners_module
 from athwartcap import design as design_module
-from athwartcap import halfmodel, routh, rst, screenmodel, tables
+from athwartcap import halfmodel, routh, rst, screenmodel, tables, variants
 from athwartcap.candidate import Candidate
 
 ROOT = design_module.ROOT
@@ -393,17 +392,6 @@ def replace_block(document, text):
 
 # COMMAND LINE
 
-def source_commit():
-    """HEAD, with a note when tracked files differ from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise ScreenError(f"cannot read the git commit: {error}") from None
-    return head + (" with uncommitted changes" if status.strip() else "")
-
 def ceiling_table(best, ranked):
     rows = [[corner, f"{entry['s21_db']:.2f}", f"{entry['fingers']} ({entry['width_um']:g} um)",
              f"{entry['bias_ua']:.0f}", f"{ranked[0].figures[corner]['s21_high_db']:.2f}" if ranked else "none"]
@@ -429,14 +417,14 @@ def main(argv=None):
         seconds = time.perf_counter() - start
         best = ceiling(corner_list) if options.ceiling else None
     except (ScreenError, corners_module.CornerError, tables.TableError, candidate_module.CandidateError,
-            halfmodel.ModelError) as error:
+            halfmodel.ModelError, variants.VariantError) as error:
         print(f"screen: error: {error}", file=sys.stderr)
         return 1
     path = write_csv(options.out / f"ranked_{options.grid}.csv", ranked, binding, stretch)
     counts = reason_counts(judged)
     speed = len(candidates) / seconds
     command = "athwartcap screen run " + " ".join(argv if argv is not None else sys.argv[1:])
-    lines = [f"Written by ``{command.strip()}`` on commit {source_commit()}.",
+    lines = [f"Written by ``{command.strip()}`` on commit {variants.commit(ROOT)}.",
              f"The {options.grid} grid holds {len(candidates)} candidates. {len(ranked)} survive the rule at "
              f"every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a "
              f"corner where it misses a row that needs no sweep): "
