@@ -1,6 +1,8 @@
 import copy
 from dataclasses import asdict, dataclass
 
+import numpy as np
+
 from athwartcap import design as design_module
 from athwartcap import halfmodel, passives, tables
 
@@ -45,26 +47,32 @@ def leg_order(count, group_b):
 
 
 def snap(value):
-    return round(value / GRID_UM) * GRID_UM
+    """A size, or an array of sizes, on the drawing grid."""
+    snapped = np.round(np.asarray(value, dtype=float) / GRID_UM) * GRID_UM
+    return snapped if np.ndim(snapped) else float(snapped)
 
 
 def resistor_length(ohm, width_um, folder=tables.FOLDER):
-    """Length of an rppd of the given width that gives ohm at tt, on the drawing grid."""
+    """Length of an rppd of the given width that gives ohm at tt, on the drawing grid. ohm may be
+    an array, and a CandidateError then carries the index of the first length off the range."""
     unit = passives.resistance(width_um, 1.0, DRAW_CORNER, folder)
     short = passives.resistance(width_um, 2.0, DRAW_CORNER, folder)
     per_um = short - unit
-    length = snap(1.0 + (ohm - unit) / per_um)
+    length = snap(1.0 + (np.asarray(ohm, dtype=float) - unit) / per_um)
     low, high = passives.RPPD_LENGTH_UM
-    if not low <= length <= high:
-        raise CandidateError(f"{ohm:.4g} ohm needs an rppd {width_um:g} um wide and {length:.4g} um long, "
-                             f"outside {low:g} to {high:g} um")
+    bad = np.atleast_1d(~((np.asarray(length) >= low) & (np.asarray(length) <= high)))
+    if bad.any():
+        first = int(np.flatnonzero(bad)[0])
+        error = CandidateError(f"{np.atleast_1d(ohm)[first]:.4g} ohm needs an rppd {width_um:g} um wide and "
+                               f"{np.atleast_1d(length)[first]:.4g} um long, outside {low:g} to {high:g} um")
+        error.index = first
+        raise error
     return length
 
 
-def design_of(candidate, base=None, folder=tables.FOLDER):
-    """The design dict of a candidate: the base design with the candidate's sizes drawn."""
-    if candidate.c_n_place not in PLACES:
-        raise CandidateError(f"C_N place {candidate.c_n_place} is not one of {', '.join(PLACES)}")
+def device_design(candidate, base=None):
+    """The base design with the candidate's legs, group B share and replica step, and the base
+    design's passives."""
     result = copy.deepcopy(base if base is not None else design_module.load())
     legs = result["legs"]
     count = len(legs["order"])
@@ -76,6 +84,14 @@ def design_of(candidate, base=None, folder=tables.FOLDER):
     if candidate.step_fingers < 0:
         raise CandidateError(f"step fingers must not be negative, not {candidate.step_fingers}")
     result["replica"]["step"]["fingers"] = candidate.step_fingers
+    return result
+
+
+def design_of(candidate, base=None, folder=tables.FOLDER):
+    """The design dict of a candidate: the base design with the candidate's sizes drawn."""
+    if candidate.c_n_place not in PLACES:
+        raise CandidateError(f"C_N place {candidate.c_n_place} is not one of {', '.join(PLACES)}")
+    result = device_design(candidate, base)
 
     for key in ("r_b", "r_f", "r_sh"):
         ohm = getattr(candidate, key)

@@ -93,38 +93,27 @@ def _positive(value):
 
 
 # DRAWN SIZES
-# Array forms of candidate.resistor_length and of the cap_cmim side of candidate.design_of,
-# with the same arithmetic, so the drawn sizes are exactly those of the design files.
-def _snap(value):
-    return np.round(value / candidate_module.GRID_UM) * candidate_module.GRID_UM
-
-
+# The sizes of candidate.design_of, for arrays of values, so the drawn sizes are exactly those
+# of the design files.
 def resistor_lengths(ohm, width_um, candidates, field, folder=tables.FOLDER):
-    corner = candidate_module.DRAW_CORNER
-    unit = passives.resistance(width_um, 1.0, corner, folder)
-    short = passives.resistance(width_um, 2.0, corner, folder)
-    length = _snap(1.0 + (np.asarray(ohm, dtype=float) - unit) / (short - unit))
-    low, high = passives.RPPD_LENGTH_UM
-    bad = ~((length >= low) & (length <= high))
-    if bad.any():
-        index = int(np.flatnonzero(bad)[0])
-        raise ScreenError(f"{_label(index, candidates[index])}: {field} of {ohm[index]:.4g} ohm needs an rppd "
-                          f"{width_um:g} um wide and {length[index]:.4g} um long, outside {low:g} to {high:g} um")
-    return length
+    try:
+        return candidate_module.resistor_length(ohm, width_um, folder)
+    except candidate_module.CandidateError as error:
+        index = error.index
+        raise ScreenError(f"{_label(index, candidates[index])}: {field} of {error}") from None
 
 
 def cmim_sides(farad, candidates, field, folder=tables.FOLDER):
-    corner = candidate_module.DRAW_CORNER
-    area, perimeter = tables.load(corner, folder).data["cmim_fit"]
     wanted = np.asarray(farad, dtype=float)
-    side = (-4 * perimeter + np.sqrt((4 * perimeter) ** 2 + 4 * area * wanted)) / (2 * area)
-    low, high = passives.CMIM_SIDE_UM
-    bad = (side < low * (1 - 1e-9)) | (side > high * (1 + 1e-9))
-    if bad.any():
-        index = int(np.flatnonzero(bad)[0])
-        raise ScreenError(f"{_label(index, candidates[index])}: {field} of {wanted[index]:.4g} F needs a "
-                          f"cap_cmim side of {side[index]:.4g} um, outside {low:g} to {high:g} um")
-    return _snap(side)
+    try:
+        return candidate_module.snap(passives.cmim_side(wanted, candidate_module.DRAW_CORNER, folder))
+    except passives.PassiveError:
+        for index, value in enumerate(wanted):
+            try:
+                passives.cmim_side(value, candidate_module.DRAW_CORNER, folder)
+            except passives.PassiveError as error:
+                raise ScreenError(f"{_label(index, candidates[index])}: {field} of {error}") from None
+        raise
 
 
 # OPERATING POINTS
@@ -186,17 +175,9 @@ def _device_key(item, number, corner, base, values, idd, sides, folder):
 
 def _device_design(item, base):
     """design_of without the passives, which the operating point does not read."""
-    drawn = dict(base)
-    drawn["resistors"] = {key: base["resistors"][key] for key in OPERATING_RESISTORS}
+    drawn = candidate_module.device_design(item, base)
+    drawn["resistors"] = {key: drawn["resistors"][key] for key in OPERATING_RESISTORS}
     drawn["capacitors"] = {}
-    legs = dict(base["legs"])
-    legs["order"] = candidate_module.leg_order(len(legs["order"]), item.group_b)
-    legs["group_a"], legs["group_b"] = len(legs["order"]) - item.group_b, item.group_b
-    legs["fingers"] = item.fingers
-    drawn["legs"] = legs
-    replica = dict(base["replica"])
-    replica["step"] = dict(replica["step"], fingers=item.step_fingers)
-    drawn["replica"] = replica
     return drawn
 
 
