@@ -1,5 +1,6 @@
 import argparse
 import csv
+import hashlib
 import json
 import math
 import re
@@ -69,9 +70,12 @@ def read_values(run):
         if len(line) != len(lines[0]):
             raise DatasheetError(f"{path} line {number} has {len(line)} fields, expected {len(lines[0])}")
         try:
-            values[(line[0], line[1])] = float(line[2])
+            value = float(line[2])
         except ValueError:
             raise DatasheetError(f"{path} line {number}: '{line[2]}' is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path} line {number}: {line[0]} at {line[1]} is {value}")
+        values[(line[0], line[1])] = value
     return values
 
 
@@ -126,17 +130,26 @@ class Results:
         return [f"{self.corners[0]} sample {index}" for index in range(1, count + 1)]
 
     def check_row(self, row):
-        """Each value that values.csv holds for a row must be what its bench printed."""
-        places = self.samples(row) + self.corners if row.get("samples") else self.corners
-        found = [(where, self.values[(row["name"], where)]) for where in places
-                 if (row["name"], where) in self.values]
-        if not found:
-            raise DatasheetError(f"row {row['name']} is missing from values.csv")
-        for where, value in found:
+        """values.csv must hold the row at every sample, or every corner of an unsampled row,
+        each value must be what its bench printed, and the report's worst must be the worst of
+        them."""
+        name = row["name"]
+        places = self.samples(row) or self.corners
+        if not any((name, where) in self.values for where in places):
+            raise DatasheetError(f"row {name} is missing from values.csv")
+        missing = [where for where in places if (name, where) not in self.values]
+        if missing:
+            raise DatasheetError(f"row {name} is missing from values.csv at {', '.join(missing)}")
+        found = [self.values[(name, where)] for where in places]
+        for where, value in zip(places, found):
             printed = self.figure(row["figure"], where)
-            if abs(printed - value) > MATCH * max(abs(value), 1e-12):
-                raise DatasheetError(f"row {row['name']} at {where}: values.csv holds {value}, "
+            if not close(printed, value):
+                raise DatasheetError(f"row {name} at {where}: values.csv holds {value}, "
                                      f"the bench printed {printed}")
+        worst = min(found) if "min" in row else max(found)
+        reported = self.report.get("figures", {}).get(f"spec.{name}")
+        if not isinstance(reported, (int, float)) or not close(reported, worst):
+            raise DatasheetError(f"row {name}: the report's worst is {reported}, values.csv gives {worst}")
 
     def line(self, figure, row=None):
         cells = [self.figure(figure, corner) for corner in self.corners]
@@ -145,6 +158,10 @@ class Results:
             sampled = [self.figure(figure, where) for where in self.samples(row)]
             spread = f"{min(sampled):.3f} to {max(sampled):.3f}"
         return cells, spread
+
+
+def close(first, second):
+    return abs(first - second) <= MATCH * max(abs(second), 1e-12)
 
 
 def limit_text(row):
@@ -197,13 +214,27 @@ def replace_table(document, text):
     return document[:start] + text + document[end + len(END) + 1:]
 
 
-def run_commit(run):
+def git(project, *arguments):
     try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=Path(run).resolve().parents[2],
-                              capture_output=True, text=True, check=True)
+        done = subprocess.run(["git", *arguments], cwd=project, capture_output=True, text=True, check=True)
     except (subprocess.CalledProcessError, FileNotFoundError):
-        raise DatasheetError(f"the commit of {run} is unknown; give --commit") from None
+        raise DatasheetError(f"git {' '.join(arguments)} failed in {project}; give --commit") from None
     return done.stdout.strip()
+
+
+def run_commit(run):
+    """HEAD of the run's project, when its tree outside doc/ is clean and every input that the
+    report hashed is unchanged."""
+    project = Path(run).resolve().parents[2]
+    if git(project, "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc"):
+        raise DatasheetError(f"{project} has uncommitted changes, so HEAD does not name the run; give --commit")
+    for name, digest in read_report(run).get("inputs", {}).items():
+        path = project / name
+        if not path.is_file():
+            raise DatasheetError(f"input {name} of the run is missing from {project}; give --commit")
+        if hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            raise DatasheetError(f"input {name} changed since the run; give --commit")
+    return git(project, "rev-parse", "--short", "HEAD")
 
 
 def main(argv=None):

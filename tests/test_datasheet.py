@@ -1,5 +1,7 @@
+import hashlib
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -77,6 +79,9 @@ def test_sample_range_in_both_orders(tmp_path, first, second):
         lines = [f"mu_min_high,tt sample {index},{value},,layout"
                  if line.startswith(f"mu_min_high,tt sample {index},") else line for line in lines]
         values.write_text("\n".join(lines) + "\n")
+    report = json.loads((run / "report.json").read_text())
+    report["figures"]["spec.mu_min_high"] = min(first, second)
+    (run / "report.json").write_text(json.dumps(report))
     rows = rows_of(datasheet.table(datasheet.Results(run), "x"))
     assert rows["mu_min_high"][-1] == "1.100 to 1.300"
 
@@ -109,6 +114,36 @@ def test_row_missing_from_the_report_fails(tmp_path):
         datasheet.table(datasheet.Results(run), "x")
 
 
+def drop_lines(path, prefix):
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith(prefix)))
+
+
+def test_row_missing_at_one_corner_fails(tmp_path):
+    run = copy(tmp_path)
+    drop_lines(run / "spec" / "values.csv", "vstress_max_v,ss_hot,")
+    with pytest.raises(DatasheetError, match="row vstress_max_v is missing from values.csv at ss_hot"):
+        datasheet.table(datasheet.Results(run), "x")
+
+
+def test_row_missing_at_one_sample_fails(tmp_path):
+    run = copy(tmp_path)
+    drop_lines(run / "spec" / "values.csv", "mu_min_high,tt sample 3,")
+    with pytest.raises(DatasheetError, match="row mu_min_high is missing from values.csv at tt sample 3"):
+        datasheet.table(datasheet.Results(run), "x")
+
+
+@pytest.mark.parametrize("name, figure", [("mu_min_high", 1.14), ("idd_high_ma", 43.0)])
+def test_report_worst_against_values_fails(tmp_path, name, figure):
+    # mu_min_high is a least (1.1322795 in the run), idd_high_ma a greatest (43.124002)
+    run = copy(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    report["figures"][f"spec.{name}"] = figure
+    (run / "report.json").write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match=f"row {name}: the report's worst is {figure}"):
+        datasheet.table(datasheet.Results(run), "x")
+
+
 def test_missing_corner_fails(tmp_path):
     run = copy(tmp_path)
     shutil.rmtree(run / "spec" / "compression" / "ss_hot")
@@ -135,7 +170,8 @@ def test_log_and_values_disagreeing_fails(tmp_path):
 
 @pytest.mark.parametrize("text, phrase", [("row,where\n", "does not start"),
                                           ("row,where,value,unit,netlist\nmu_min_high,tt,abc,,layout\n", "not a number"),
-                                          ("row,where,value,unit,netlist\nmu_min_high,tt\n", "fields")])
+                                          ("row,where,value,unit,netlist\nmu_min_high,tt\n", "fields"),
+                                          ("row,where,value,unit,netlist\nmu_min_high,tt,nan,,layout\n", "is nan")])
 def test_garbled_values_fail(tmp_path, text, phrase):
     run = copy(tmp_path)
     (run / "spec" / "values.csv").write_text(text)
@@ -156,3 +192,45 @@ def test_datasheet_without_markers_fails(tmp_path, capsys):
     path.write_text("no block here\n")
     assert datasheet.main(["--run", str(FIXTURE), "--commit", "x", "--datasheet", str(path)]) == 1
     assert "no block" in capsys.readouterr().err
+
+
+# COMMIT OF THE RUN
+
+def project_with_run(tmp_path):
+    project = tmp_path / "project"
+    run = project / "build" / "signoff" / "cascode_driver"
+    run.mkdir(parents=True)
+    (project / "benches").mkdir()
+    (project / "benches" / "sparam.sp").write_text("deck\n")
+    (project / "build" / "cascode_driver.spice").write_text("netlist\n")
+    (project / ".gitignore").write_text("build/\n")
+    inputs = {name: hashlib.sha256((project / name).read_bytes()).hexdigest()
+              for name in ("benches/sparam.sp", "build/cascode_driver.spice")}
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {}}, "inputs": inputs}))
+    for command in (["init", "-q"], ["add", "."], ["-c", "user.name=x", "-c", "user.email=x@x", "commit", "-q", "-m", "x"]):
+        subprocess.run(["git", *command], cwd=project, check=True)
+    return project, run
+
+
+def test_run_commit_is_head_of_a_clean_project(tmp_path):
+    project, run = project_with_run(tmp_path)
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=project, check=True,
+                          capture_output=True, text=True).stdout.strip()
+    assert datasheet.run_commit(run) == head
+
+
+def test_run_commit_of_a_changed_tree_fails(tmp_path):
+    project, run = project_with_run(tmp_path)
+    (project / "benches" / "sparam.sp").write_text("another deck\n")
+    with pytest.raises(DatasheetError, match="uncommitted changes"):
+        datasheet.run_commit(run)
+
+
+def test_run_commit_with_a_changed_input_fails(tmp_path):
+    project, run = project_with_run(tmp_path)
+    (project / "build" / "cascode_driver.spice").write_text("another netlist\n")
+    with pytest.raises(DatasheetError, match="build/cascode_driver.spice changed since the run"):
+        datasheet.run_commit(run)
+    (project / "build" / "cascode_driver.spice").unlink()
+    with pytest.raises(DatasheetError, match="build/cascode_driver.spice of the run is missing"):
+        datasheet.run_commit(run)
