@@ -30,20 +30,14 @@ def relative_error(ours, theirs):
     return float(np.max(np.abs(ours - theirs) / np.abs(theirs)))
 
 
-def matrix_error(ours, theirs, scale=None):
-    """Largest entry error of each matrix against the largest entry of scikit-rf's matrix.
-
-    scale, one value a frequency, replaces that largest entry; the mode
-    conversion blocks of a balanced network are rounding noise and are
-    measured against the whole mixed-mode matrix.
-    """
+def matrix_error(ours, theirs):
+    """Largest entry error of each matrix against the largest entry of scikit-rf's matrix."""
     ours = np.asarray(ours)
     theirs = np.asarray(theirs)
     if ours.shape != theirs.shape:
         raise CheckError(f"shapes differ: {ours.shape} against {theirs.shape}")
     difference = np.abs(ours - theirs).max(axis=(-2, -1))
-    if scale is None:
-        scale = np.abs(theirs).max(axis=(-2, -1))
+    scale = np.abs(theirs).max(axis=(-2, -1))
     if (difference[scale == 0] > 0).any():
         return np.inf
     return float(np.max(difference[scale > 0] / scale[scale > 0], initial=0.0))
@@ -105,9 +99,8 @@ def compare(path):
         sdd, scc, sdc, scd = stability.mixed_mode(s)
         errors["Sdd"] = matrix_error(sdd, mixed.s[:, :2, :2])
         errors["Scc"] = matrix_error(scc, mixed.s[:, 2:, 2:])
-        whole = np.abs(mixed.s).max(axis=(-2, -1))
-        errors["Sdc"] = matrix_error(sdc, mixed.s[:, :2, 2:], whole)
-        errors["Scd"] = matrix_error(scd, mixed.s[:, 2:, :2], whole)
+        errors["Sdc"] = matrix_error(sdc, mixed.s[:, :2, 2:])
+        errors["Scd"] = matrix_error(scd, mixed.s[:, 2:, :2])
         for mode, block in (("dd", slice(0, 2)), ("cc", slice(2, 4))):
             sub = skrf.Network(frequency=mixed.f, s=mixed.s[:, block, block], z0=mixed.z0[:, block], f_unit="Hz")
             for name, value in two_port_errors(sub).items():

@@ -45,7 +45,7 @@ sympy, once per mode and kind, and numpy solves them on the sparam bench's grid
 
 C_N at the cascode node is set from the neutralisation condition. Each leg carries the
 gate-drain capacitance of its CS device at tt in high mode, 17.06 fF (``athwartcap model
-neutralisation``), a square cap_cmim of 3.32 um (16.6 um2, above the 1.30 um2 minimum). The nine
+neutralisation``), a square cap_cmim of 3.32 um (11.0 um2, above the 1.30 um2 minimum). The nine
 legs of a half hold 153.5 fF.
 
 Second simulation

@@ -12,7 +12,8 @@ can be opened in scikit-rf or Qucs-S.
 Numerics
 --------
 
-At 100 kHz the driver's ``|S11|`` is within 1e-6 of one and S21 is near 1e-7. The textbook
+At 100 kHz the differential ``|S11|`` of the driver is within 1e-6 of one, S21 is about 0.01
+and S12 is near 3e-7. The textbook
 denominator of mu, ``|S22 - delta conj(S11)|``, subtracts two nearly equal terms there, so the
 module writes it as ``S22 (1 - |S11|^2) + S12 S21 conj(S11)``, which keeps full precision. A
 non-finite input and the one undefined point (``|S11| = 1`` with ``S12 S21 = 0``) raise an error.
@@ -30,10 +31,10 @@ reads each case with the project's Touchstone reader and with scikit-rf's own, a
   stability circles of ``Network.stability_circle``, whose centre and radius are recovered
   from three of its points.
 
-The figure is the largest relative error over the case's frequencies. The blocks are compared
-entry by entry against the largest entry of the scikit-rf matrix, and the conversion blocks Sdc
-and Scd against the largest entry of the whole mixed-mode matrix, since for a balanced
-layout they hold only rounding noise. The bar is 1e-9.
+The figure is the largest relative error over the case's frequencies. Each mixed-mode block is
+compared entry by entry against the largest entry of its own scikit-rf block. The conversion
+blocks of the driver are small (3e-3 to 0.05) but not noise, since the layout is not an exact
+mirror. The bar is 1e-9.
 
 The cases are in ``tests/cases`` and are written by ``tests/cases/stability_cases.py``. The
 driver's 4-port is the high-mode sweep of ``signoff sim signoff/cascode_driver.toml sparam
@@ -58,12 +59,13 @@ tests/cases/stability_*.s?p``.
      - 3.0e-15 (mu)
    * - ``stability_driver_tt_high.s4p``
      - the driver, 251 points from 100 kHz to 10 GHz
-     - 4.2e-10 (differential mu at 126 kHz); mixed-mode blocks 4.4e-16
+     - 4.2e-10 (differential mu); Sdd and Scc 4.4e-16, Sdc 8.7e-14, Scd 3.1e-13
 
 Every figure is below 1e-9. The largest errors are those of mu at the bottom of the driver's
-band, where ``|S11|`` of the differential 2-port is 0.9999993. They come from the textbook form
+band, where ``|S11|`` of the differential 2-port is within 1e-6 of one. They come from the textbook form
 of the stability circle, whose centre and radius both grow as ``1 / (|S22|^2 - |delta|^2)`` and
-cancel in the distance, so they measure scikit-rf's rounding rather than the module's. A test
+cancel in the distance. ``tests/test_stability.py`` holds the module's mu at 100 kHz to 1e-12 of
+the textbook form evaluated with 50 digits (mpmath), so the error is scikit-rf's rounding. A test
 also exchanges INN and OUTP before our conversion and finds the differential block off by more
 than 0.1, so a wrong port pairing cannot pass.
 
@@ -75,5 +77,6 @@ Plots
 ``athwartcap plot sparam RUN --out doc/sparam_tt.png`` draws differential and common-mode mu
 in both modes, and differential S21 and S11, from the same tt run folder. The grey lines are
 the limits of 1.0 and 1.05 and the edges of the 0.1 GHz band and of the 2.45 GHz point. The
-common-mode mu falls below one near 6 MHz in high mode (0.927), which is the stretch row
-mu_cm_min_high on ``signoff/pending``.
+common-mode mu falls below one near 6 MHz in both modes (0.927 in high mode and 0.985 in low
+mode at tt in the sign-off run of the "cascode_driver" datasheet), which are the stretch rows
+mu_cm_min_high and mu_cm_min_low on ``signoff/pending``.

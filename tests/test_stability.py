@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from athwartcap import stability
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # Worked by hand, all real:
 #   S11 = 0.6, S12 = 0.05, S21 = 3, S22 = 0.4
@@ -191,3 +195,37 @@ def test_mixed_mode_is_vectorised():
         single = stability.mixed_mode(s[index])
         for whole, one in zip((sdd, scc, sdc, scd), single):
             assert np.allclose(whole[index], one)
+
+
+def test_mode_conversion_worked_by_hand():
+    # Reflections a and b at INP and INN, and transmission t from INN to OUTP only
+    # (non-reciprocal), so Sdc and Scd differ in sign and a swap of the two shows.
+    # With the pairs (INP, INN) and (OUTP, OUTN):
+    #   Sdd11 = Scc11 = (a + b) / 2, Sdc11 = Scd11 = (a - b) / 2
+    #   Sdd21 = -t / 2, Scc21 = t / 2, Sdc21 = t / 2, Scd21 = -t / 2
+    a, b, t = 0.3, -0.1j, 0.8
+    s = np.zeros((4, 4), complex)
+    s[0, 0], s[1, 1], s[2, 1] = a, b, t
+    sdd, scc, sdc, scd = stability.mixed_mode(s)
+    assert np.allclose(sdd, [[(a + b) / 2, 0], [-t / 2, 0]], atol=1e-15)
+    assert np.allclose(scc, [[(a + b) / 2, 0], [t / 2, 0]], atol=1e-15)
+    assert np.allclose(sdc, [[(a - b) / 2, 0], [t / 2, 0]], atol=1e-15)
+    assert np.allclose(scd, [[(a - b) / 2, 0], [-t / 2, 0]], atol=1e-15)
+
+
+def test_mu_of_the_driver_at_100_khz_against_fifty_digits():
+    # The driver's differential 2-port at its first point has |S11| within 1e-6 of one and
+    # S12 S21 near 3e-9. mpmath gives the textbook form at fifty digits as the reference.
+    import mpmath
+
+    from athwartcap import touchstone
+
+    frequency, s, _ = touchstone.read(ROOT / "tests" / "cases" / "stability_driver_tt_high.s4p")
+    sdd = stability.mixed_mode(s)[0][0]
+    assert frequency[0] == pytest.approx(1e5)
+    assert 1 - abs(sdd[0, 0]) < 1e-6
+    mpmath.mp.dps = 50
+    s11, s12, s21, s22 = (mpmath.mpc(complex(value)) for value in (sdd[0, 0], sdd[0, 1], sdd[1, 0], sdd[1, 1]))
+    determinant = s11 * s22 - s12 * s21
+    reference = (1 - abs(s11) ** 2) / (abs(s22 - determinant * mpmath.conj(s11)) + abs(s12 * s21))
+    assert stability.mu(sdd) == pytest.approx(float(reference), rel=1e-12)
