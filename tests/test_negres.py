@@ -12,17 +12,71 @@ OMEGA_T = 2 * np.pi * negres.F_T
 
 # DERIVATION AGAINST EQUATION (15)
 
-def test_derivation_equals_the_printed_equation_term_by_term():
+s = sympy.Symbol("s")
+R_F, R_G, G_A, C_A, G_B, C_B, G_C, C_C, omega_T1, omega_T2 = sympy.symbols(
+    "R_F R_G G_A C_A G_B C_B G_C C_C omega_T1 omega_T2", positive=True)
+
+
+def equation_15():
+    """N'(s) and D'(s) of equation (15), transcribed from the paper and kept apart from negres."""
+    A_m = R_F / R_G
+    A_m1 = A_m + 1
+    N = (A_m * omega_T1 * omega_T2 * G_B + A_m * omega_T1 * (omega_T2 * C_B + G_B + G_C) * s
+         + A_m * omega_T1 * (C_B + C_C) * s ** 2)
+    a = R_F * C_A * C_C + R_F * C_A * C_B
+    b = (A_m1 * C_B + A_m1 * C_C + R_F * G_A * C_C + R_F * G_A * C_B - R_F * C_A * C_C * omega_T2
+         + R_F * C_A * G_C + R_F * C_A * G_B)
+    c = (omega_T1 * C_B + omega_T1 * C_C + A_m1 * omega_T2 * C_B + A_m1 * G_B + A_m1 * G_C
+         - R_F * G_A * C_C * omega_T2 + R_F * G_A * G_C + R_F * G_A * G_B - R_F * C_A * G_C * omega_T2)
+    d = (omega_T1 * omega_T2 * C_B + omega_T1 * G_B + omega_T1 * G_C + A_m1 * omega_T2 * G_B
+         - R_F * G_A * G_C * omega_T2)
+    e = omega_T1 * omega_T2 * G_B
+    D = a * s ** 4 + b * s ** 3 + c * s ** 2 + d * s + e
+    return N, D
+
+
+def terms(polynomial):
+    """Each power of s with the set of its expanded terms."""
+    collected = sympy.Poly(sympy.expand(polynomial), s)
+    return {power: set(sympy.Add.make_args(sympy.expand(coefficient)))
+            for (power,), coefficient in collected.terms()}
+
+
+def test_derivation_equals_equation_15_term_by_term():
+    numerator, denominator = negres.derivation()
+    N, D = equation_15()
+    assert numerator.free_symbols | denominator.free_symbols == \
+        N.free_symbols | D.free_symbols | {negres.leak}
+
+    # vout / vin = -N' / D', and the nodal solution carries R_G in both
+    derived_numerator = terms(-numerator.subs(negres.leak, 0) / R_G)
+    derived_denominator = terms(denominator.subs(negres.leak, 0) / R_G)
+    assert sorted(derived_numerator) == [0, 1, 2]
+    assert sorted(derived_denominator) == [0, 1, 2, 3, 4]
+    assert derived_numerator == terms(N)
+    assert derived_denominator == terms(D)
+
+
+def test_module_copy_equals_equation_15():
+    numerator, denominator = negres.printed_equation_15()
+    N, D = equation_15()
+    assert terms(numerator) == terms(N)
+    assert terms(denominator) == terms(D)
+
+
+def test_normalised_form_divides_by_r_g():
     numerator, denominator, factor = negres.normalised()
-    assert factor == negres.rg
-    printed_numerator, printed_denominator = negres.printed_equation_15()
-    derived = sympy.Poly(denominator.subs(negres.leak, 0), negres.s)
-    printed = sympy.Poly(printed_denominator, negres.s)
-    assert derived.degree() == printed.degree() == 4
-    for power in range(5):
-        difference = derived.coeff_monomial(negres.s ** power) - printed.coeff_monomial(negres.s ** power)
-        assert sympy.simplify(difference) == 0, power
-    assert sympy.simplify(numerator.subs(negres.leak, 0) - printed_numerator) == 0
+    assert factor == R_G
+    N, D = equation_15()
+    assert terms(numerator.subs(negres.leak, 0)) == terms(N)
+    assert terms(denominator.subs(negres.leak, 0)) == terms(D)
+
+
+def test_term_comparison_sees_one_changed_sign():
+    _, D = equation_15()
+    changed = D + 2 * R_F * C_A * C_C * omega_T2 * s ** 3
+    assert terms(changed) != terms(D)
+    assert sympy.expand(changed - D) != 0
 
 
 def test_finite_gain_moves_the_denominator():
