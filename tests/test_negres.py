@@ -209,9 +209,38 @@ def test_ngspice_is_on_the_path():
     assert shutil.which("ngspice"), "ngspice is needed for the second simulation"
 
 
+def case_rows(printed):
+    """(case, model, Routh, .pz, step) of every row of the case table."""
+    lines = printed.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("---")) + 1
+    rows = []
+    for line in lines[first:]:
+        if not line.strip():
+            break
+        name, model, verdicts = line[:38].strip(), line[39:53].strip(), line[54:].split()
+        rows.append((name, model, verdicts[0].rstrip(","), verdicts[-2], verdicts[-1]))
+    return rows
+
+
 def test_command_prints_every_case(tmp_path, capsys):
     from athwartcap.__main__ import main
     assert main(["routh", "negres", "--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    assert printed.count("equation (15)") >= 5
-    assert "threshold of C_A" in printed
+    models = {100.0: "A0 = 100", np.inf: "equation (15)"}
+    expected = [(name, models[a0], verdict, verdict, verdict) for (name, a0), verdict in EXPECTED.items()]
+    assert case_rows(printed) == expected
+    assert len(case_rows(printed)) == 10
+    assert "DISAGREE" not in printed
+    for model in models.values():
+        assert printed.count(f"threshold of C_A with C_B = C_C = 0, {model}: ") == 1
+        assert printed.count(f"greatest stable C_C with C_A = C_B = 3.3 pF, {model}: ") == 1
+
+
+def test_case_rows_miss_a_dropped_case(tmp_path, capsys, monkeypatch):
+    from athwartcap.__main__ import main
+    every = negres.cases()
+    monkeypatch.setattr(negres, "cases", lambda: every[:-1])
+    assert main(["routh", "negres", "--folder", str(tmp_path)]) == 0
+    rows = case_rows(capsys.readouterr().out)
+    assert len(rows) == 9
+    assert rows[-1][:2] == ("C_A 1.1 x threshold, C_B = C_C = 0", "equation (15)")
