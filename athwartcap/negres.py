@@ -227,6 +227,8 @@ def step_verdict(time, voltage):
     late = _swing(time, voltage, LATE)
     if not (np.isfinite(early) and np.isfinite(late)):
         raise SpiceError("the step response is not finite")
+    if early == late == 0.0:
+        raise SpiceError(f"the step response is flat in both {EARLY} and {LATE} s and decides nothing")
     return (routh.STABLE if late < early else routh.UNSTABLE), early, late
 
 

@@ -192,6 +192,22 @@ def test_step_verdict_bad_input_fails():
         negres.step_verdict(time, np.full_like(time, np.nan))
 
 
+def test_flat_step_response_fails():
+    time = np.linspace(0, 1.1e-6, 11001)
+    with pytest.raises(SpiceError, match="flat"):
+        negres.step_verdict(time, np.full_like(time, 0.4))
+
+
+@pytest.mark.parametrize("early, late, verdict", [(1e-9, 0.0, routh.STABLE), (0.0, 1e-9, routh.UNSTABLE)])
+def test_step_verdict_just_off_flat(early, late, verdict):
+    time = np.linspace(0, 1.1e-6, 11001)
+    voltage = np.full_like(time, 0.4)
+    voltage[np.argmin(np.abs(time - 0.25e-6))] += early
+    voltage[np.argmin(np.abs(time - 1.0e-6))] += late
+    assert negres.step_verdict(time, voltage) == (verdict, pytest.approx(early, abs=1e-15),
+                                                  pytest.approx(late, abs=1e-15))
+
+
 def test_pole_lines_garbled_or_missing_fail():
     with pytest.raises(SpiceError, match="unparsed"):
         negres._poles("pole(1) = -1.0e6,abc\n")
