@@ -289,29 +289,29 @@ def region(c_a, a0, axis=AXIS):
     return grid, printed, quartic
 
 
-def plot_region(path):
+def plot_region(path, axis=AXIS):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(2, 2, figsize=(9, 8), sharex=True, sharey=True)
-    picofarad = AXIS * 1e12
+    picofarad = axis * 1e12
     disagreements = 0
-    for axis, c_a in zip(axes.flat, SLICES_C_A):
-        finite, printed_conditions, quartic = region(c_a, A0)
-        infinite, _, _ = region(c_a, PRINTED)
+    for panel, c_a in zip(axes.flat, SLICES_C_A):
+        finite, printed_conditions, quartic = region(c_a, A0, axis)
+        infinite, _, _ = region(c_a, PRINTED, axis)
         disagreements += int(np.sum(quartic & (printed_conditions != (finite == 1))))
-        axis.contourf(picofarad, picofarad, finite.T, levels=[-1.5, -0.5, 0.5, 1.5],
+        panel.contourf(picofarad, picofarad, finite.T, levels=[-1.5, -0.5, 0.5, 1.5],
                       colors=["0.5", "white", "#9ecae1"])
-        axis.contour(picofarad, picofarad, infinite.T, levels=[0.5], colors="#d62728")
+        panel.contour(picofarad, picofarad, infinite.T, levels=[0.5], colors="#d62728")
         if c_a == 3.3e-12:
-            axis.plot([3.3], [2.8], "kx")
-            axis.annotate("Figure 12", (3.3, 2.8), textcoords="offset points", xytext=(6, 6))
-        axis.set_title(f"C_A = {c_a * 1e12:.1f} pF")
-    for axis in axes[1]:
-        axis.set_xlabel("C_B (pF)")
-    for axis in axes[:, 0]:
-        axis.set_ylabel("C_C (pF)")
+            panel.plot([3.3], [2.8], "kx")
+            panel.annotate("Figure 12", (3.3, 2.8), textcoords="offset points", xytext=(6, 6))
+        panel.set_title(f"C_A = {c_a * 1e12:.1f} pF")
+    for panel in axes[1]:
+        panel.set_xlabel("C_B (pF)")
+    for panel in axes[:, 0]:
+        panel.set_ylabel("C_C (pF)")
     figure.suptitle("Stable region (blue) with A0 = 100; red line: boundary of equation (15)")
     figure.tight_layout()
     figure.savefig(path, dpi=90, metadata={"Software": "athwartcap routh negres --plot"})

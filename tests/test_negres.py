@@ -157,6 +157,44 @@ def test_least_damping_picks_the_worst_pair_in_either_order():
         assert ratio == pytest.approx(0.1 / np.hypot(0.1, 10), rel=1e-9)
 
 
+# STABLE REGION
+
+SMALL_AXIS = np.array([0.0, 2.8e-12, 3.3e-12, 10e-12])
+CODES = {routh.STABLE: 1, routh.UNSTABLE: 0, routh.UNDECIDED: -1}
+
+
+@pytest.mark.parametrize("a0", [100.0, np.inf])
+@pytest.mark.parametrize("c_a", [0.0, 3.3e-12])
+def test_region_equals_routh_at_every_point(c_a, a0):
+    grid, printed, quartic = negres.region(c_a, a0, SMALL_AXIS)
+    assert grid.shape == printed.shape == quartic.shape == (4, 4)
+    for i, c_b in enumerate(SMALL_AXIS):
+        for j, c_c in enumerate(SMALL_AXIS):
+            coefficients = negres.denominator_coefficients(c_a, c_b, c_c, a0)
+            assert grid[i, j] == CODES[routh.routh(coefficients).verdict], (c_b, c_c)
+            assert quartic[i, j] == (coefficients[4] != 0.0)
+            assert printed[i, j] == (quartic[i, j] and all(routh.paper_conditions(coefficients)))
+
+
+def test_region_at_known_points():
+    for a0 in (100.0, np.inf):
+        assert negres.region(0.0, a0, SMALL_AXIS)[0][0, 0] == 1
+        assert negres.region(3.3e-12, a0, SMALL_AXIS)[0][0, 0] == 0
+
+    # Figure 12 at C_B 3.3 pF (row 2), C_C 2.8 pF (column 1), and swapped
+    finite = negres.region(3.3e-12, 100.0, SMALL_AXIS)[0]
+    infinite = negres.region(3.3e-12, np.inf, SMALL_AXIS)[0]
+    assert (finite[2, 1], infinite[2, 1]) == (1, 0)
+    assert (finite[1, 2], infinite[1, 2]) == (0, 0)
+
+
+def test_plot_region_writes_a_png(tmp_path):
+    path = tmp_path / "region.png"
+    negres.plot_region(path, axis=np.linspace(0.0, 10e-12, 11))
+    assert path.stat().st_size > 0
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
 # NGSPICE
 
 def test_ngspice_agrees_with_every_case(tmp_path):
