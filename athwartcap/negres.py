@@ -275,17 +275,15 @@ def region(c_a, a0, axis=AXIS):
     and a mask of the points where the denominator is a true quartic, the only
     place where those conditions apply.
     """
-    grid = np.empty((len(axis), len(axis)), dtype=int)
-    printed = np.zeros_like(grid, dtype=bool)
-    quartic = np.zeros_like(grid, dtype=bool)
-    for i, c_b in enumerate(axis):
-        for j, c_c in enumerate(axis):
-            coefficients = denominator_coefficients(c_a, c_b, c_c, a0)
-            verdict = routh.routh(coefficients).verdict
-            grid[i, j] = {routh.STABLE: 1, routh.UNSTABLE: 0}.get(verdict, -1)
-            quartic[i, j] = coefficients[4] != 0.0
-            if quartic[i, j]:
-                printed[i, j] = all(routh.paper_conditions(coefficients))
+    shape = (len(axis), len(axis))
+    # Plain floats go through the math lambdas at under half the time of numpy scalars.
+    values = [float(value) for value in axis]
+    coefficients = np.array([denominator_coefficients(c_a, c_b, c_c, a0) for c_b in values for c_c in values])
+    verdict = routh.routh_many(coefficients).verdict.reshape(shape)
+    grid = np.where(verdict == routh.STABLE, 1, np.where(verdict == routh.UNSTABLE, 0, -1))
+    quartic = (coefficients[:, 4] != 0.0).reshape(shape)
+    printed = np.array([bool(true_quartic) and all(routh.paper_conditions(row))
+                        for row, true_quartic in zip(coefficients, quartic.flat)]).reshape(shape)
     return grid, printed, quartic
 
 
