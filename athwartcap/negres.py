@@ -183,6 +183,7 @@ def c_c_boundary(c_a, c_b, a0, upper=20e-12, steps=60):
 DECK = Path(__file__).resolve().parent.parent / "benches" / "studies" / "negres.sp"
 EARLY = (0.15e-6, 0.35e-6)
 LATE = (0.9e-6, 1.1e-6)
+SETTLED = (0.2e-6, 1.1e-6)  # from 0.1 us after the step to the end of the run
 
 
 class SpiceError(RuntimeError):
@@ -196,6 +197,8 @@ class SpiceResult:
     step_verdict: str
     early_swing: float
     late_swing: float
+    peak: float
+    settled_swing: float
 
 
 def _poles(text):
@@ -258,9 +261,11 @@ def simulate(case, folder, ngspice="ngspice"):
         raise SpiceError(f"unparsed step response in {folder}: {error}") from None
     if data.shape[1] < 2:
         raise SpiceError(f"the step response in {folder} has {data.shape[1]} column(s)")
-    verdict, early, late = step_verdict(data[:, 0], data[:, 1])
+    time, voltage = data[:, 0], data[:, 1]
+    verdict, early, late = step_verdict(time, voltage)
     pole_verdict = routh.STABLE if np.all(poles.real < 0) else routh.UNSTABLE
-    return SpiceResult(poles, pole_verdict, verdict, early, late)
+    return SpiceResult(poles, pole_verdict, verdict, early, late, float(voltage.max()),
+                       _swing(time, voltage, SETTLED))
 
 
 # STABLE REGION
@@ -287,6 +292,18 @@ def region(c_a, a0, axis=AXIS):
     return grid, printed, quartic
 
 
+def printed_conditions_check(a0, slices=SLICES_C_A, axis=AXIS):
+    """(points, points of a true quartic, those of them where (14a) to (14c) alone disagree
+    with the full Routh test) over the region slices."""
+    points = quartics = disagreements = 0
+    for c_a in slices:
+        grid, printed, quartic = region(c_a, a0, axis)
+        points += grid.size
+        quartics += int(quartic.sum())
+        disagreements += int(np.sum(quartic & (printed != (grid == 1))))
+    return points, quartics, disagreements
+
+
 def plot_region(path, axis=AXIS):
     import matplotlib
     matplotlib.use("Agg")
@@ -294,11 +311,9 @@ def plot_region(path, axis=AXIS):
 
     figure, axes = pyplot.subplots(2, 2, figsize=(9, 8), sharex=True, sharey=True)
     picofarad = axis * 1e12
-    disagreements = 0
     for panel, c_a in zip(axes.flat, SLICES_C_A):
-        finite, printed_conditions, quartic = region(c_a, A0, axis)
+        finite, _, _ = region(c_a, A0, axis)
         infinite, _, _ = region(c_a, PRINTED, axis)
-        disagreements += int(np.sum(quartic & (printed_conditions != (finite == 1))))
         panel.contourf(picofarad, picofarad, finite.T, levels=[-1.5, -0.5, 0.5, 1.5],
                       colors=["0.5", "white", "#9ecae1"])
         panel.contour(picofarad, picofarad, infinite.T, levels=[0.5], colors="#d62728")
@@ -314,7 +329,6 @@ def plot_region(path, axis=AXIS):
     figure.tight_layout()
     figure.savefig(path, dpi=90, metadata={"Software": "athwartcap routh negres --plot"})
     pyplot.close(figure)
-    return disagreements
 
 
 # REPORT
@@ -331,23 +345,32 @@ def report(folder, plot=None, out=print):
     out(header)
     out("-" * len(header))
     disagreements = 0
+    steps = []
     for index, case in enumerate(cases()):
         result = case.verdict()
         spice = simulate(case, Path(folder) / f"case{index}")
+        if case.c_a == case.c_b == case.c_c == 0.0:
+            steps.append((case, spice))
         agree = spice.pole_verdict == result.verdict == spice.step_verdict
         disagreements += not agree
         routh_text = result.verdict + (f", {result.rhp_roots} RHP" if result.rhp_roots else "")
         out(f"{case.name:38s} {_model(case.a0):14s} {routh_text:24s} {case.damping():8.4f} "
             f"{spice.pole_verdict:12s} {spice.step_verdict:12s}" + ("" if agree else "  DISAGREE"))
     out("")
+    for case, spice in steps:
+        out(f"step of {case.name}, {_model(case.a0)}: peak {spice.peak:.3f} V, "
+            f"swing after {SETTLED[0] * 1e6:g} us {spice.settled_swing * 1e3:.3f} mV")
     for a0 in (A0, PRINTED):
         out(f"threshold of C_A with C_B = C_C = 0, {_model(a0)}: {threshold_c_a(a0) * 1e12:.3f} pF")
     for a0 in (A0, PRINTED):
         boundary = c_c_boundary(3.3e-12, 3.3e-12, a0)
         out(f"greatest stable C_C with C_A = C_B = 3.3 pF, {_model(a0)}: {boundary * 1e12:.3f} pF")
     out(f"ngspice stands in {SPICE_STAND_IN_A0:g} for the infinite gain of equation (15)")
+    for a0 in (A0, PRINTED):
+        points, quartics, mismatched = printed_conditions_check(a0)
+        out(f"(14a) to (14c) alone against the full Routh test, {_model(a0)}: {mismatched} "
+            f"disagreement(s) on {quartics} points of a true quartic, of {points} in the region slices")
     if plot:
-        mismatched = plot_region(plot)
-        out(f"region plot written to {plot}; points of a true quartic where (14a) to (14c) "
-            f"alone disagree with the full Routh test: {mismatched}")
+        plot_region(plot)
+        out(f"region plot written to {plot}")
     return disagreements

@@ -188,6 +188,20 @@ def test_region_at_known_points():
     assert (finite[1, 2], infinite[1, 2]) == (0, 0)
 
 
+def test_printed_conditions_on_the_region_slices():
+    for a0 in (100.0, np.inf):
+        assert negres.printed_conditions_check(a0) == (40804, 30600, 0)
+
+
+def test_printed_conditions_check_counts_a_disagreement(monkeypatch):
+    axis = np.linspace(0.0, 10e-12, 6)
+    grid, _, quartic = negres.region(3.3e-12, 100.0, axis)
+    unstable = int(np.sum(quartic & (grid == 0)))
+    assert unstable > 0
+    monkeypatch.setattr(routh, "paper_conditions", lambda coefficients: (True, True, True))
+    assert negres.printed_conditions_check(100.0, (3.3e-12,), axis) == (36, 35, unstable)
+
+
 def test_plot_region_writes_a_png(tmp_path):
     path = tmp_path / "region.png"
     negres.plot_region(path, axis=np.linspace(0.0, 10e-12, 11))
@@ -212,6 +226,13 @@ def test_ngspice_poles_equal_the_model_roots(tmp_path):
     assert len(spice.poles) == len(roots) == 4
     for root in roots:
         assert np.min(np.abs(spice.poles - root)) < 1e-3 * abs(root)
+
+
+@pytest.mark.parametrize("a0, peak, settled", [(100.0, 0.596, 0.015e-3), (np.inf, 0.627, 0.102e-3)])
+def test_step_without_capacitors(tmp_path, a0, peak, settled):
+    spice = negres.simulate(negres.Case("x", 0.0, 0.0, 0.0, a0), tmp_path)
+    assert spice.peak == pytest.approx(peak, abs=0.0005)
+    assert spice.settled_swing == pytest.approx(settled, abs=0.0005e-3)
 
 
 def test_step_verdict_growing_and_decaying():
@@ -286,8 +307,11 @@ def test_command_prints_every_case(tmp_path, capsys):
     assert len(case_rows(printed)) == 10
     assert "DISAGREE" not in printed
     for model in models.values():
+        assert printed.count(f"step of C_A = C_B = C_C = 0, {model}: peak ") == 1
         assert printed.count(f"threshold of C_A with C_B = C_C = 0, {model}: ") == 1
         assert printed.count(f"greatest stable C_C with C_A = C_B = 3.3 pF, {model}: ") == 1
+        assert printed.count(f"(14a) to (14c) alone against the full Routh test, {model}: 0 "
+                             f"disagreement(s) on 30600 points of a true quartic, of 40804 ") == 1
 
 
 def test_case_rows_miss_a_dropped_case(tmp_path, capsys, monkeypatch):
