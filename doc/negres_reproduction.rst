@@ -9,9 +9,11 @@ auxiliary amplifier, R_1 = 10 kohm from that output to the auxiliary amplifier's
 input, and R_2 = 10 kohm from there to ground. Section 3.2 puts C_A across R_N, C_B across R_1
 and C_C across R_2. Both amplifiers are one-pole models with a unity-gain frequency of 300 MHz.
 
-Every figure below comes from one run, ``athwartcap routh negres --plot doc/negres_region.png``
-at commit 10d1815 (the code of b1f8e04), which also ran the ngspice deck
-``benches/studies/negres.sp`` for every case.
+Every figure below was printed by ``athwartcap routh negres --plot doc/negres_region.png`` at
+commit 62ac988, which also runs the ngspice deck ``benches/studies/negres.sp`` for every case
+and writes the region plot. Two figures come from ``python -m pytest tests/test_negres.py`` at
+the same commit instead: the match of the ``.pz`` poles to the model roots and the closed form
+of the C_A threshold.
 
 Derivation
 ----------
@@ -22,7 +24,9 @@ printed equation (15), which assumes an integrator, is the same derivation at in
 
 - At infinite A0 the derived numerator and denominator equal the printed N'(s) and D'(s) of
   equation (15) term by term, after division by R_G. This holds only with R_1 and C_B as the
-  auxiliary amplifier's feedback branch and R_2 and C_C to ground.
+  auxiliary amplifier's feedback branch and R_2 and C_C to ground. The tests hold their own
+  transcription of equation (15) and check both the derivation and the module's copy of the
+  printed coefficients against it.
 - With A0 = 100 the denominator stays fourth order. Its coefficients change, and so do the
   verdicts near the boundary.
 - With C_B = C_C = 0 the s^4 coefficient is exactly zero, so the test drops it and works on a
@@ -31,10 +35,11 @@ printed equation (15), which assumes an integrator, is the same derivation at in
 The Routh test uses the full set of conditions: every entry of the first column positive, which
 includes the positivity of every coefficient. Conditions (14a) to (14c) as printed omit a0, a1
 and a4. A quartic that meets all three and is still unstable is (s - 0.1)(s + 1)^3, which is a
-case in ``tests/test_routh.py``. Over the plotted slices below (40,804 points) the printed
-conditions agree with the full set wherever the denominator is a true quartic, so the paper's
-region is not wrong because of the omission. They do not apply where C_A = 0 or C_B = C_C = 0,
-since a4 is zero there.
+case in ``tests/test_routh.py``. The plotted slices below hold 40,804 points, of which 30,600
+have a true quartic denominator. On every one of these the printed conditions give the verdict
+of the full set, both with A0 = 100 and with equation (15), so the paper's region is not wrong
+because of the omission. They do not apply where C_A = 0 or C_B = C_C = 0, since a4 is zero
+there.
 
 Cases
 -----
@@ -57,25 +62,25 @@ gain of equation (15).
    * - C_A 3.3 pF, C_B = C_C = 0
      - A0 = 100
      - unstable, 2 roots
-     - -0.079
+     - -0.0788
      - unstable
      - unstable
    * - C_A = C_B = C_C = 0
      - A0 = 100
      - stable
-     - 0.250
+     - 0.2504
      - stable
      - stable
    * - C_A 0.9 x threshold, C_B = C_C = 0
      - A0 = 100
      - stable
-     - 0.048
+     - 0.0477
      - stable
      - stable
    * - C_A 1.1 x threshold, C_B = C_C = 0
      - A0 = 100
      - unstable, 2 roots
-     - -0.048
+     - -0.0478
      - unstable
      - unstable
    * - C_A 3.3 pF, C_B 3.3 pF, C_C 2.8 pF
@@ -87,37 +92,37 @@ gain of equation (15).
    * - C_A 3.3 pF, C_B = C_C = 0
      - equation (15)
      - unstable, 2 roots
-     - -0.114
+     - -0.1141
      - unstable
      - unstable
    * - C_A = C_B = C_C = 0
      - equation (15)
      - stable
-     - 0.208
+     - 0.2079
      - stable
      - stable
    * - C_A 0.9 x threshold, C_B = C_C = 0
      - equation (15)
      - stable
-     - 0.041
+     - 0.0408
      - stable
      - stable
    * - C_A 1.1 x threshold, C_B = C_C = 0
      - equation (15)
      - unstable, 2 roots
-     - -0.043
+     - -0.0425
      - unstable
      - unstable
    * - C_A 3.3 pF, C_B 3.3 pF, C_C 2.8 pF
      - equation (15)
      - unstable, 2 roots
-     - -0.027
+     - -0.0265
      - unstable
      - unstable
 
 ngspice agrees with the Routh test in all ten cases. For the Figure 12 values with A0 = 100 the
-four poles from ``.pz`` equal the roots of the derived denominator to better than 0.1 %
-(``tests/test_negres.py``).
+four poles from ``.pz`` equal the roots of the derived denominator to better than 0.1 % in
+the tests.
 
 .. list-table::
    :header-rows: 1
@@ -142,11 +147,12 @@ Where the paper holds
   C_A above 2.60 pF with the paper's own equation and above 2.83 pF with A0 = 100. With
   C_A = 0 the circuit is stable.
 - The example of section 3.1 has no compensating capacitors, and we find it stable but
-  underdamped (damping ratio 0.21 with equation (15), 0.25 with A0 = 100). The overshoot of
-  the ngspice step is 0.627 V at A0 = 1e6 and 0.596 V at A0 = 100, against the 0.614 V of
-  Figure 7. The ringing of the one-pole model dies out within 0.1 us of the step (0.1 mV of
-  swing after 0.2 us), while Figure 7 rings until 0.75 us, so the transistor amplifier of the
-  paper has poles that a one-pole model does not hold.
+  underdamped (damping ratio 0.21 with equation (15), 0.25 with A0 = 100). The ngspice step
+  peaks at 0.627 V with A0 = 1e6 and at 0.596 V with A0 = 100, against the 0.614 V of
+  Figure 7. The ringing of the one-pole model dies out within 0.1 us of the step. From 0.2 us
+  to the end of the run the output swings by 0.102 mV with A0 = 1e6 and by 0.015 mV with
+  A0 = 100. Figure 7 rings until 0.75 us, so the transistor amplifier of the paper has poles
+  that a one-pole model does not hold.
 - The stabilised values of Figure 12 (C_A = 3.3 pF, C_B = 3.3 pF, C_C = 2.8 pF) are stable with
   A0 = 100, but only just: the damping ratio is 0.0055 and C_C is 1.1 % below the boundary of
   2.832 pF. With equation (15), which the paper uses to draw its regions, the same point is
