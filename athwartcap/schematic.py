@@ -214,7 +214,7 @@ def schematic(design, source="design/cascode_driver.json"):
         sheet.device(device, slot(index), spare_y)
 
     # xschem netlists instances in file order, so the design's order is kept. The r3_cmc
-    # vmax warnings of the operating point come in every order (doc/rppd_vmax.rst).
+    # vmax warnings of the operating point come in every order ("rppd vmax warnings").
     lines = sheet.lines + [sheet.instances[device.name] for device in devices]
     return header(source) + "\n" + "\n".join(lines) + "\n"
 

@@ -61,7 +61,7 @@ RANK_FIGURE = "s21_high_db"
 
 # ALLOWANCES
 # mu: the first driver's loss of mu in extraction, schematic (tests/cases/second_simulation.csv)
-# against its sign-off run at 25b27cf (doc/cascode_driver.rst), largest over the corners and
+# against its sign-off run at 5b0b411 ("cascode_driver" datasheet), largest over the corners and
 # rounded up. mu_min lost 0.110, 0.094 and 0.140 in high mode at tt, ss_hot and ff_cold, and
 # 0.073 to 0.094 in low mode. The wide rows have their minimum near 7 MHz, set by the RC
 # feedback, and lost 0.016 to 0.027. The others: the largest difference between the model and

@@ -116,8 +116,11 @@ output through a 50 nH choke, which settles within the 20 periods of a level. A 
 stays at its quiescent current for that time, and the extra current under drive then comes
 from the load. Each 50 ohm load returns to a source at the supply, so the coupling to it holds
 no DC voltage and is drawn as a 0 V source. The bench runs the KLU solver on the schematic and
-the extracted netlist alike (``doc/compression_solver.rst``). On the schematic at tt the 1 mH bench read
-42.9 mA and 21.8 % PAE at the 1 dB drive, against 52.6 mA and 19.5 % with 50 nH. A level whose
+the extracted netlist alike ("Compression bench: KLU on the schematic netlist"). With the earlier
+1 uF coupling, on the schematic at tt, a 1 mH choke read 42.9 mA and 21.8 % PAE at the 1 dB
+drive against 52.6 mA and 19.5 % with 50 nH (development runs, not kept). The present bench reads
+51.25 mA and 19.35 % there (``signoff sim signoff/cascode_driver.toml compression --schematic
+--corner tt --samples 0`` on commit 60d34cd). A level whose
 supply current differs by more than 1 % between periods 13 to 16 and 17 to 20 fails the post.
 
 The supply bench runs an operating point in each mode. IBIAS comes from VDD, so it is counted
@@ -126,8 +129,8 @@ in the supply current.
 Results after extraction
 ------------------------
 
-The figures below come from ``.ci/run`` on a clean clone of commit 25b27cf, limited to two
-cores (32.4 minutes in all), and the table is written from that run's own output by
+The figures below come from ``.ci/run`` on a clean clone of commit 5b0b411, limited to two
+cores (30.8 minutes in all), and the table is written from that run's own output by
 ``python3 -m athwartcap.datasheet``. The design is the same as at commit 93a654d. Every figure
 is on the netlist that Magic extracted with wiring resistance and capacitance
 (``parasitics = "rc"``, 2026 fF and 7426 resistors of wiring). The sign-off verdict was SIGNOFF
@@ -137,7 +140,7 @@ corner runs of each bench.
 
 .. results table, written by python3 -m athwartcap.datasheet
 
-Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascode_driver.toml`` at commit 25b27cf (verdict OPEN).
+Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascode_driver.toml`` at commit 5b0b411 (verdict OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +239,7 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
      - at least 10 % (stretch)
      - 16.245
      - 12.491
-     - 18.930
+     - 18.931
      -
    * - mu_cm_min_high
      - at least 1 (stretch)
@@ -259,16 +262,15 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
 
 .. end of results table
 
-The compression bench took about 69 s per drive level on the extracted netlist at tt and
-ss_hot and 80 s at ff_cold (11 levels per corner, two corners at a time on two cores), so one
-corner took 12.5 to 14.7 minutes. The 1 uF coupling of the earlier bench gave the same 69 s at
-tt. The largest device stress at every corner was VDS of a CG finger in high mode. Small-signal
+The compression bench took about 60 s per drive level on the extracted netlist at tt and
+ss_hot and 65 s at ff_cold (11 levels per corner, two corners at a time on two cores, from the
+file times of the run folders), so one corner took 11 to 12 minutes. The largest device stress at every corner was VDS of a CG finger in high mode. Small-signal
 gain in the compression bench was 11.0 dB at tt, 9.5 dB at ss_hot and 12.6 dB at ff_cold.
 
 The compression bench also runs on the schematic netlist, which the sizing confirmation needs.
 At tt the two netlists compare as follows (schematic: ``signoff sim
 signoff/cascode_driver.toml compression --schematic --corner tt --samples 0`` on commit
-9fb1afd, 32 s; extracted: the sign-off run above).
+60d34cd, about 27 s; extracted: the sign-off run above).
 
 .. list-table::
    :header-rows: 1
@@ -308,11 +310,11 @@ Known limits
 - The ngspice logs carry r3_cmc warnings "V(i2,c) voltage is greater than specified by vmax"
   on R_B. They come from the model's placeholder limit of 9.9e9 V, which only diverging
   iterates of the first operating-point attempt cross, and no rppd of the driver holds more
-  than 4.5 V to the substrate at any corner up to the 1 dB drive (``doc/rppd_vmax.rst``).
+  than 4.5 V to the substrate at any corner up to the 1 dB drive ("rppd vmax warnings").
 - The kit's "SG13G2 Process Specification" (Rev. 1.2, section 2.4) heads its HV-NMOS table
   with VGS at most 3.3 V at 27 C for gate lengths of at least 0.6 um. The legs are drawn at
   0.45 um, the kit's least length, so the row vstress_max_v is judged against 3.3 V for a
   shorter device than that table names. This is not resolved in this release.
 - vstress_max_v covers gate-source, gate-drain and drain-source voltages of the MOS devices
   only. On the schematic at ff_cold the outputs reach 4.46 V against VSS at the 1 dB drive
-  (``doc/rppd_vmax.rst``), which is a drain-to-bulk voltage that no row judges.
+  ("rppd vmax warnings"), which is a drain-to-bulk voltage that no row judges.

@@ -2,7 +2,8 @@ Compression bench: KLU on the schematic netlist
 ===============================================
 
 The compression bench runs KLU, because a level of the extracted netlist took about 70 s with
-it and about 4 minutes with the default solver (Sparse 1.3), both with 1 uF coupling. Each
+it and about 4 minutes with the default solver (Sparse 1.3), both with 1 uF coupling, in
+development runs of the first driver that were not kept. Each
 output is fed through a 50 nH choke, and each 50 ohm load returns to a source at the supply, so
 the coupling between output and load holds no DC voltage. The deck draws that coupling as a
 0 V source. With a 1 uF blocking capacitor in its place, KLU stopped at the first time steps on
@@ -78,7 +79,11 @@ The 0 V coupling
 
 The coupling carries no DC voltage in either form, so the 0 V source and the 1 uF capacitor
 differ only in the charge that the capacitor collects within 8 ns. The table gives the schematic
-runs of ``signoff sim signoff/cascode_driver.toml compression --schematic --samples 0``.
+runs of ``signoff sim signoff/cascode_driver.toml compression --schematic --samples 0``. The
+1 uF columns ran a copy of the deck with the capacitor and without ``.option klu``, in
+development runs that were not kept. The 0 V columns are the committed deck, and a rerun of it
+on commit 60d34cd gave the same ocp1db_high_dbm, pae_high_pct and vstress_max_v at every
+corner to every printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -130,5 +135,6 @@ The other figures agree as closely. At tt the 0 V form gave the same figures wit
 with KLU, to every printed digit. With the 0 V source and KLU, every level from -24 to +12 dBm
 ran at tt in both modes (32 levels, 2.4 s each). On the schematic KLU gains no time.
 
-The extracted netlist has not been run with the 0 V coupling. Its first run must confirm both
-the figures and the time per level.
+The extracted netlist runs with the 0 V coupling and KLU in every sign-off run. In the run of
+the "cascode_driver" datasheet (``.ci/run`` on a clean clone of commit 5b0b411) a level took
+about 60 s at tt and ss_hot and 65 s at ff_cold.

@@ -189,8 +189,10 @@ keeps its C_N at the output until the sizing flow chooses the design.
      - The mu allowance of 0.11 was measured on a layout with C_N wired from the outputs (about
        0.01 of mu per fF) and has no ss_hot figure.
      - medium
-     - The allowance starts at 0.11 and is measured again on the chosen layout at all three
-       corners. Where the extracted mu falls short, it grows by the shortfall and the search
-       runs again. Each C_N is placed beside the gate node that it drives.
-     - not built yet (the chosen design's sign-off run and the allowance line of the sizing
-       report)
+     - The plan starts the allowance at 0.11. The screen holds mu_min with 0.14 and mu_wide_min
+       with 0.03, the first driver's own loss in extraction at its worst corner (ss_hot
+       included), as the sizing report's rule gives. It is measured again on the chosen layout
+       at all three corners. Where the extracted mu falls short, it grows by the shortfall and
+       the search runs again. Each C_N is placed beside the gate node that it drives.
+     - the first driver's allowance at three corners is in the sizing report (The screen); its
+       measurement on the chosen layout is not built yet (``build:mu_allowance``)

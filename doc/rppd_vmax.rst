@@ -28,8 +28,10 @@ resistor on 400 nm of field oxide.
 Where the warnings appear
 -------------------------
 
-All runs are at tt on the schematic unless marked. The counts are warning lines per run. For
-compression, the deck was run from a copy with ``.option klu`` removed.
+All runs are at tt on the schematic unless marked. The counts are warning lines per run. The
+schematic rows were counted on commit 60d34cd from ``signoff sim signoff/cascode_driver.toml
+BENCH --schematic --corner C --samples 0``, by grep of the run log. The compression bench runs
+KLU and eleven operating points, one for each level (ten in high mode, the last in low mode).
 
 .. list-table::
    :header-rows: 1
@@ -47,17 +49,17 @@ compression, the deck was run from a copy with ``.option klu`` removed.
      - XRBP, XRBN, V(i2,c)
      - 156 and 158
    * - compression, tt
-     - initial transient op, low-mode level only
+     - initial transient op, every level
      - XRBP, XRBN, V(i2,c)
-     - 160
+     - 166 per level
    * - compression, ss_hot
      - initial transient op, every level
-     - XRBP, XRBN, V(i2,c)
-     - 180 per level
+     - XRBP, XRBN, V(i2,c), and in the low-mode level also XRTOP and XRBOT
+     - 4 per high-mode level, 12 in the low-mode level
    * - compression, ff_cold
-     - initial transient op, every level
-     - XRBP, XRBN, V(i2,c)
-     - 6 per level
+     - initial transient op
+     - none
+     - 0
    * - sparam, extracted
      - op, low mode only
      - R_B of both halves at i2, in one extraction also the LPG divider at its LPG end
@@ -81,10 +83,14 @@ The warnings follow the solver, not the circuit:
   R_B and R_BB still warn about 100 times each, so those iterates are far from the solution too.
 - ``.option noopiter`` skips the first Newton attempt and removes every warning. The sparam
   Touchstone data then match the plain run to 1e-12 (schematic) and 1.5e-10 (extracted), and the
-  supply currents and the ss_hot compression levels are equal to every printed digit.
-- With KLU in place of Sparse 1.3 the op gives no warning at the default vmax. Five instance
-  orders of the same netlist gave 160 to 314 warnings for two ops, and two extractions of one GDS
-  gave 12 and 346. The schematic operating point agreed to ten digits across solvers and orders.
+  supply currents are equal to every printed digit. In a copy of the tt compression run above
+  with ``.option noopiter`` added, no warning was printed and ``levels.txt`` was identical to
+  the plain run's.
+- The count moves with the solver, the corner and the instance order. KLU in the compression
+  bench gives 166 a level at tt, 4 at ss_hot and none at ff_cold. Five instance orders of the
+  same netlist gave 160 to 314 warnings for two ops with Sparse 1.3, and two extractions of one
+  GDS gave 12 and 346. The schematic operating point agreed to ten digits across solvers and
+  orders.
 
 The converged voltages of the body ends against VSS are small:
 

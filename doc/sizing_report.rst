@@ -337,7 +337,7 @@ The rule reads the rows and corners from the limits file:
   half circuit and either mode, at any corner, is not stable (an undecided table rejects).
 - It is rejected when a binding row other than s21_high_db misses at its worst corner, each
   row held with its allowance. For mu the allowance is the first driver's loss of mu in
-  extraction, its schematic figures above against its sign-off run at 25b27cf ("cascode_driver"
+  extraction, its schematic figures above against its sign-off run at 5b0b411 ("cascode_driver"
   datasheet), largest over the corners and rounded up. mu_min lost 0.110, 0.094 and 0.140 in
   high mode at tt, ss_hot and ff_cold (0.073 to 0.094 in low mode), so both mu_min rows are held
   with 0.14. The wide rows have their minimum near 7 MHz, where the RC feedback sets it, and lost

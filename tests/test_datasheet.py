@@ -32,7 +32,7 @@ def rows_of(text):
 # REAL RUN
 
 def test_real_run_against_its_own_table():
-    text = datasheet.table(datasheet.Results(FIXTURE), "25b27cf")
+    text = datasheet.table(datasheet.Results(FIXTURE), "5b0b411")
     rows = rows_of(text)
     # spec/table.md of the run, read by hand: mu_min_high worst 1.1323 at tt sample 8,
     # least 1.1323, greatest 1.1353; s21_high_db 10.861 to 10.998; idd_high_ma 41.447 to 43.124
@@ -44,14 +44,14 @@ def test_real_run_against_its_own_table():
     assert rows["ocp1db_high_dbm"][0] == "at least 8 dBm"
     assert rows["s11_high_db"][0] == "at most -10 dB (stretch)"
     assert rows["s21_low_db"][1:4] == ["9.578", "8.071", "11.177"]
-    assert "at commit 25b27cf (verdict OPEN)" in text
+    assert "at commit 5b0b411 (verdict OPEN)" in text
 
 
 def test_replaces_only_the_marked_block(tmp_path):
     document = f"Title\n=====\n\nbefore\n\n{datasheet.BEGIN}\nstale text\n{datasheet.END}\n\nafter\n"
     path = tmp_path / "sheet.rst"
     path.write_text(document)
-    assert datasheet.main(["--run", str(FIXTURE), "--commit", "25b27cf", "--datasheet", str(path)]) == 0
+    assert datasheet.main(["--run", str(FIXTURE), "--commit", "5b0b411", "--datasheet", str(path)]) == 0
     written = path.read_text()
     assert written.startswith("Title\n=====\n\nbefore\n\n" + datasheet.BEGIN)
     assert written.endswith(datasheet.END + "\n\nafter\n")
@@ -60,7 +60,7 @@ def test_replaces_only_the_marked_block(tmp_path):
 
 
 def test_committed_datasheet_holds_the_fixture_table():
-    text = datasheet.table(datasheet.Results(FIXTURE), "25b27cf")
+    text = datasheet.table(datasheet.Results(FIXTURE), "5b0b411")
     assert text in (ROOT / "doc" / "cascode_driver.rst").read_text()
 
 
@@ -163,7 +163,7 @@ def test_figure_missing_from_a_log_fails(tmp_path):
 def test_log_and_values_disagreeing_fails(tmp_path):
     run = copy(tmp_path)
     values = run / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("ocp1db_high_dbm,ss_hot,12.943705", "ocp1db_high_dbm,ss_hot,12.9"))
+    values.write_text(values.read_text().replace("ocp1db_high_dbm,ss_hot,12.943872", "ocp1db_high_dbm,ss_hot,12.9"))
     with pytest.raises(DatasheetError, match="ocp1db_high_dbm at ss_hot"):
         datasheet.table(datasheet.Results(run), "x")
 

@@ -178,7 +178,7 @@ def test_report_block_must_be_there_once():
 
 def test_ceiling_is_above_the_first_driver():
     best = screen.ceiling(["tt"], fingers=(13,), log=lambda text: None)["tt"]
-    # the first driver's model S21 at tt is 11.73 dB with its losses (doc/sizing_report.rst)
+    # the first driver's model S21 at tt is 11.73 dB with its losses ("Sizing report", The screen)
     assert best["s21_db"] > 11.73
     assert best["idd_ma"] <= 45.0 - screen.ALLOWANCES["idd_high_ma"]
     assert best["fingers"] == 13
