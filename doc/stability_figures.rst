@@ -37,10 +37,10 @@ blocks of the driver are small (3e-3 to 0.05) but not noise, since the layout is
 mirror. The bar is 1e-9.
 
 The cases are in ``tests/cases`` and are written by ``tests/cases/stability_cases.py``. The
-driver's 4-port is the high-mode sweep of ``signoff sim signoff/cascode_driver.toml sparam
---corner tt --samples 0`` on the extracted layout of commit a827fab (mu_min_high 1.1351,
-s21_high_db 10.912 in that run). The table is the output of ``athwartcap stability compare
-tests/cases/stability_*.s?p``.
+driver's 4-port is the high-mode sweep of the tt sparam run of the sign-off run in the
+"cascode_driver" datasheet (``.ci/run`` on a clean clone of commit 5b0b411, extracted layout,
+mu_min_high 1.1351 and s21_high_db 10.912 in that run). The table is the output of
+``athwartcap stability compare tests/cases/stability_*.s?p`` on commit dd2be4f.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ tests/cases/stability_*.s?p``.
      - 3.0e-15 (mu)
    * - ``stability_driver_tt_high.s4p``
      - the driver, 251 points from 100 kHz to 10 GHz
-     - 4.2e-10 (differential mu); Sdd and Scc 4.4e-16, Sdc 8.7e-14, Scd 3.1e-13
+     - 3.1e-10 (differential mu); Sdd and Scc 4.4e-16, Sdc 1.1e-13, Scd 1.8e-13
 
 Every figure is below 1e-9. The largest errors are those of mu at the bottom of the driver's
 band, where ``|S11|`` of the differential 2-port is within 1e-6 of one. They come from the textbook form
@@ -75,7 +75,7 @@ Plots
 .. image:: sparam_tt.png
 
 ``athwartcap plot sparam RUN --out doc/sparam_tt.png`` draws differential and common-mode mu
-in both modes, and differential S21 and S11, from the same tt run folder. The grey lines are
+in both modes, and differential S21 and S11, from the same tt run folder of commit 5b0b411. The grey lines are
 the limits of 1.0 and 1.05 and the edges of the 0.1 GHz band and of the 2.45 GHz point. The
 common-mode mu falls below one near 6 MHz in both modes (0.927 in high mode and 0.985 in low
 mode at tt in the sign-off run of the "cascode_driver" datasheet), which are the stretch rows
