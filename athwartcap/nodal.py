@@ -188,9 +188,10 @@ class Network:
 
 
 def characteristic(network, values, origin=None):
-    """Ascending coefficients of det(G_m + s C_m), found from the pencil's finite eigenvalues
-    after the nodes without any capacitance are eliminated, with the structural roots at the
-    origin set exactly to zero and divided out. Returns (coefficients, degree, origin count)."""
+    """Ascending coefficients of det(G_m + s C_m) up to a constant factor, built from the
+    pencil's finite eigenvalues after the nodes without any capacitance are eliminated. The
+    structural roots at the origin are checked against the other roots and left out of the
+    polynomial. Returns (coefficients, degree, origin count, remaining roots)."""
     g, c = network.matrices(values)
     if origin is None:
         origin = network.origin_roots()

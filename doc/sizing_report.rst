@@ -42,6 +42,10 @@ sympy, once per mode and kind, and numpy solves them on the sparam bench's grid
   structural roots at the origin (the generic rank deficiency of its conductance part) are set
   to zero, divided out and reported. Both denominators then go through ``athwartcap.routh``.
   With R_F open the feedback node touches only capacitors, which gives one root at the origin.
+- Because the full polynomial is built from its roots, its Routh-Hurwitz verdict repeats the
+  signs of the eigenvalues' real parts and does not check them independently. The core
+  denominator comes from the symbolic determinant, so its Routh-Hurwitz test is independent of
+  any root finder.
 
 C_N at the cascode node is set from the neutralisation condition. Each leg carries the
 gate-drain capacitance of its CS device at tt in high mode, 17.06 fF (``athwartcap model
