@@ -350,6 +350,9 @@ def neutralisation_of(point, design, corner="tt", folder=tables.FOLDER):
     legs = design["legs"]["group_a"] + design["legs"]["group_b"]
     leg = (point.groups["cs_a"].cgd + point.groups["cs_b"].cgd) / legs
     side = round(passives.cmim_side(leg, corner, folder) / MIM_GRID_UM) * MIM_GRID_UM
+    if side * side < passives.CMIM_SHARE_UM2 * (1 - 1e-9):
+        raise ModelError(f"C_N per leg of {leg * 1e15:.4g} fF is a cap_cmim of {side:.2f} um ({side * side:.4f} um2), "
+                         f"under the {passives.CMIM_SHARE_UM2:.2f} um2 that each share needs")
     return leg, side
 
 

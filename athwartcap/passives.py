@@ -6,6 +6,7 @@ from athwartcap import tables
 RPPD_WIDTH_UM = (0.5, 4.0)
 RPPD_LENGTH_UM = (0.5, 200.0)
 CMIM_SIDE_UM = (1.14, 75.0)
+CMIM_SHARE_UM2 = 1.30         # least area of a per-leg C_N share; the 1.14 um side gives 1.2996 um2
 CMIM_SERIES_OHM = 0.055       # R1 of the kit's cap_cmim subcircuit
 
 

@@ -142,35 +142,41 @@ class DeviceSet:
     index: np.ndarray                   # key of each candidate
     values: dict                        # mode -> symbol -> (keys,) array
     idd: dict                           # mode -> (keys,)
-    c_n_side_um: np.ndarray             # per-leg C_N side from the neutralisation condition
+    c_n_side_um: np.ndarray             # per-leg C_N side from the neutralisation condition, NaN if unused
 
 
 def device_set(candidates, corner, base, folder=tables.FOLDER):
     keys, index = {}, np.empty(len(candidates), dtype=int)
+    shared = set()
     for position, item in enumerate(candidates):
         index[position] = keys.setdefault((item.fingers, item.group_b, item.step_fingers), len(keys))
+        if item.c_n_place == "cascode":
+            shared.add(index[position])
     values = {mode: {} for mode in MODES}
     idd = {mode: np.empty(len(keys)) for mode in MODES}
-    sides = np.empty(len(keys))
+    sides = np.full(len(keys), np.nan)
     for (fingers, group_b, step), number in keys.items():
         try:
             _device_key(candidate_module.Candidate(fingers, group_b, step, 1.0, None, 1.0, 1.0, 1.0), number,
-                        corner, base, values, idd, sides, folder)
+                        corner, base, values, idd, sides, number in shared, folder)
         except (operating.OperatingError, tables.TableError, passives.PassiveError,
-                candidate_module.CandidateError) as error:
+                candidate_module.CandidateError, halfmodel.ModelError) as error:
             raise ScreenError(f"{fingers} fingers, {group_b} group B legs, {step} step fingers: {error}") from None
     return DeviceSet(index, values, idd, sides)
 
 
-def _device_key(item, number, corner, base, values, idd, sides, folder):
+def _device_key(item, number, corner, base, values, idd, sides, share, folder):
     drawn = _device_design(item, base)
     for mode in MODES:
         point = operating_point(drawn, corner, mode, folder)
         for name, value in halfmodel.device_values(point).items():
             values[mode].setdefault(name, np.empty(len(sides)))[number] = value
         idd[mode][number] = point.idd
-    draw = operating_point(drawn, candidate_module.DRAW_CORNER, "high", folder)
-    sides[number] = halfmodel.neutralisation_of(draw, drawn, candidate_module.DRAW_CORNER, folder)[1]
+
+    # A key without a candidate at the cascode place draws no share, so its area is not checked.
+    if share:
+        draw = operating_point(drawn, candidate_module.DRAW_CORNER, "high", folder)
+        sides[number] = halfmodel.neutralisation_of(draw, drawn, candidate_module.DRAW_CORNER, folder)[1]
 
 
 def _device_design(item, base):
@@ -454,7 +460,10 @@ def _batch_values(context, batch, placement, mode):
     leg = None
     if placement == "cascode":
         side = devices.c_n_side_um[keys]
-        leg = np.where(sizes["none"][batch], 0.0, passives.capacitance(side, side, corner, context.folder))
+        drawn_share = ~sizes["none"][batch]
+        leg = np.zeros(len(batch))
+        if drawn_share.any():
+            leg[drawn_share] = passives.capacitance(side[drawn_share], side[drawn_share], corner, context.folder)
     drawn = _batch_design(batch, context.base, sizes, len(context.base["legs"]["order"]))
     values.update(halfmodel.passive_values(drawn, corner, placement, leg, context.folder))
     return values

@@ -166,7 +166,8 @@ keeps its C_N at the output until the sizing flow chooses the design.
        geometry with a stepped bias, and gate wiring that cuts the loss in extraction.
      - ``test_neutralisation_capacitor_is_the_cs_cgd`` in ``tests/test_operating.py`` (C_N per
        leg, 17.06 fF at tt, against Cgd of the CS device from a direct ngspice operating point);
-       the three recorded attempts are not built yet
+       ``test_share_under_the_area_floor_fails`` and ``test_share_just_over_the_area_floor_is_drawn``
+       in ``tests/test_halfmodel.py``; the three recorded attempts are not built yet
    * - 15
      - Rejecting every candidate that misses "a row other than gain" rejects all of them, since
        stretch rows are rows too and S11 is near -1.7 dB without inductors.

@@ -46,7 +46,8 @@ sympy, once per mode and kind, and numpy solves them on the sparam bench's grid
 C_N at the cascode node is set from the neutralisation condition. Each leg carries the
 gate-drain capacitance of its CS device at tt in high mode, 17.06 fF (``athwartcap model
 neutralisation``), a square cap_cmim of 3.32 um (11.0 um2, above the 1.30 um2 minimum). The nine
-legs of a half hold 153.5 fF.
+legs of a half hold 153.5 fF. Both evaluators fail a candidate whose share, drawn on the 0.01 um
+grid, is under 1.30 um2, which the kit's least side of 1.14 um (1.2996 um2) would still allow.
 
 Second simulation
 -----------------

@@ -1,7 +1,9 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from athwartcap import halfmodel, routh
+from athwartcap import halfmodel, passives, routh
 from athwartcap.halfmodel import Structure
 
 
@@ -116,6 +118,32 @@ def test_sweep_grid_is_the_benches():
     assert len(frequency) == 251
     assert frequency[0] == pytest.approx(100e3) and frequency[-1] == pytest.approx(10e9)
     assert frequency[50] == pytest.approx(1e6)
+
+
+# NEUTRALISATION SHARE
+
+def share_point(side_um):
+    """An operating point whose CS gate-drain capacitance is that of a square cap_cmim of side_um at tt."""
+    cgd = passives.capacitance(side_um, side_um, "tt")
+    return SimpleNamespace(groups={"cs_a": SimpleNamespace(cgd=cgd), "cs_b": SimpleNamespace(cgd=0.0)})
+
+
+LEG = {"legs": {"group_a": 1, "group_b": 0}}
+
+
+def test_share_just_over_the_area_floor_is_drawn():
+    # 1.15 um is the least side on the 0.01 um grid at or above 1.30 um2 (1.3225 um2)
+    leg, side = halfmodel.neutralisation_of(share_point(1.15), LEG)
+    assert side == pytest.approx(1.15) and side * side > passives.CMIM_SHARE_UM2
+    assert leg == pytest.approx(passives.capacitance(1.15, 1.15, "tt"))
+
+
+@pytest.mark.parametrize("side_um", [1.14, 1.1402])
+def test_share_under_the_area_floor_fails(side_um):
+    # 1.14 um, the kit's least side, is 1.2996 um2. A wanted side of 1.1402 um (1.3001 um2) is
+    # drawn at 1.14 um on the grid and fails as well.
+    with pytest.raises(halfmodel.ModelError, match=r"cap_cmim of 1\.14 um \(1\.2996 um2\), under the 1\.30 um2"):
+        halfmodel.neutralisation_of(share_point(side_um), LEG)
 
 
 # BAND MINIMUM

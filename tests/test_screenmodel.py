@@ -201,6 +201,23 @@ def test_operating_point_failure_names_the_device_key(monkeypatch):
         screenmodel.evaluate(SPREAD[:1], "tt")
 
 
+def test_share_under_the_area_floor_fails_in_both_evaluators(monkeypatch):
+    # Today's shares are about 11 um2, so a floor of 12 um2 puts them under it.
+    monkeypatch.setattr(passives, "CMIM_SHARE_UM2", 12.0)
+    with pytest.raises(screenmodel.ScreenError, match=r"13 fingers, 1 group B legs, 1 step fingers: C_N per leg .* "
+                                                      r"under the 12\.00 um2"):
+        screenmodel.evaluate(SPREAD[:1], "tt")
+    drawn = candidate.design_of(SPREAD[0])
+    with pytest.raises(halfmodel.ModelError, match=r"under the 12\.00 um2"):
+        candidate.variant_of(SPREAD[0], drawn)
+
+
+def test_candidate_without_c_n_draws_no_share(monkeypatch):
+    monkeypatch.setattr(passives, "CMIM_SHARE_UM2", 12.0)
+    figures = screenmodel.evaluate([SPREAD[2]], "tt")
+    assert math.isfinite(figures["s21_high_db"][0])
+
+
 def test_not_a_candidate_fails():
     with pytest.raises(screenmodel.ScreenError, match="candidate 0 is a dict"):
         screenmodel.evaluate([{"fingers": 13}], "tt")
