@@ -12,7 +12,7 @@ import numpy as np
 from athwartcap import candidate as candidate_module
 from athwartcap import corners as corners_module
 from athwartcap import design as design_module
-from athwartcap import halfmodel, routh, rst, screenmodel, tables, variants
+from athwartcap import halfmodel, nodal, operating, passives, routh, rst, screenmodel, stability, tables, variants
 from athwartcap.candidate import Candidate
 
 ROOT = design_module.ROOT
@@ -399,6 +399,13 @@ def ceiling_table(best, ranked):
     return rst.grid_table(["Corner", "Ceiling S21 dB", "Leg fingers", "Bias uA", "Best survivor S21 dB"], rows)
 
 
+# Errors of the screen and of every module it runs, each reported on one line.
+ERRORS = (ScreenError, screenmodel.ScreenError, corners_module.CornerError, tables.TableError,
+          candidate_module.CandidateError, halfmodel.ModelError, passives.PassiveError, operating.OperatingError,
+          routh.RouthError, nodal.NodalError, stability.StabilityError, design_module.DesignError,
+          variants.VariantError, OSError)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="athwartcap screen run", description="The analytic screen of the sizing grid.")
     parser.add_argument("--grid", choices=("full", "small"), default="full")
@@ -407,19 +414,23 @@ def main(argv=None):
     parser.add_argument("--write-report", action="store_true", help=f"write the tables into {REPORT}")
     options = parser.parse_args(argv)
     try:
-        binding, stretch, left = rules()
-        corner_list = [corner.name for corner in corners_module.read()]
-        candidates = grid(GRID if options.grid == "full" else SMALL_GRID)
-        print(f"screen: {len(candidates)} candidates, corners {', '.join(corner_list)}")
-        print("screen: rows left to the ngspice confirmation: " + ", ".join(row.name for row in left))
-        start = time.perf_counter()
-        judged, ranked = run(candidates, corner_list, evaluate=EVALUATE, binding=binding, stretch=stretch)
-        seconds = time.perf_counter() - start
-        best = ceiling(corner_list) if options.ceiling else None
-    except (ScreenError, corners_module.CornerError, tables.TableError, candidate_module.CandidateError,
-            halfmodel.ModelError, variants.VariantError) as error:
-        print(f"screen: error: {error}", file=sys.stderr)
+        return run_command(options, argv)
+    except ERRORS as error:
+        text = " ".join(str(error).split())
+        print(f"screen: error: {text}", file=sys.stderr)
         return 1
+
+
+def run_command(options, argv):
+    binding, stretch, left = rules()
+    corner_list = [corner.name for corner in corners_module.read()]
+    candidates = grid(GRID if options.grid == "full" else SMALL_GRID)
+    print(f"screen: {len(candidates)} candidates, corners {', '.join(corner_list)}")
+    print("screen: rows left to the ngspice confirmation: " + ", ".join(row.name for row in left))
+    start = time.perf_counter()
+    judged, ranked = run(candidates, corner_list, evaluate=EVALUATE, binding=binding, stretch=stretch)
+    seconds = time.perf_counter() - start
+    best = ceiling(corner_list) if options.ceiling else None
     path = write_csv(options.out / f"ranked_{options.grid}.csv", ranked, binding, stretch)
     counts = reason_counts(judged)
     speed = len(candidates) / seconds

@@ -162,6 +162,26 @@ def test_missing_lookup_table_fails(tmp_path):
         screen.run([item()], ["tt"], folder=tmp_path, log=lambda text: None)
 
 
+@pytest.mark.parametrize("error", screen.ERRORS, ids=[error.__name__ for error in screen.ERRORS])
+def test_main_reports_an_error_on_one_line(monkeypatch, capsys, error):
+    def fail(*arguments, **keywords):
+        raise error("no table\nfor nokit")
+    monkeypatch.setattr(screen, "rules", fail)
+    assert screen.main(["--grid", "small"]) == 1
+    assert capsys.readouterr().err == "screen: error: no table for nokit\n"
+
+
+def test_main_reports_a_failed_operating_point(monkeypatch, capsys, tmp_path):
+    def fail(design, corner, mode, folder=screen.tables.FOLDER):
+        raise screen.operating.OperatingError("IBIAS node: no solution")
+    monkeypatch.setattr(screen.screenmodel, "_POINTS", {})
+    monkeypatch.setattr(screen.operating, "solve", fail)
+    assert screen.main(["--grid", "small", "--out", str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert err == "screen: error: 12 fingers, 1 group B legs, 0 step fingers: IBIAS node: no solution\n"
+    assert not list(tmp_path.iterdir())
+
+
 def test_grid_counts_and_names():
     candidates = screen.grid(screen.SMALL_GRID)
     assert len(candidates) == 2 ** 6
