@@ -71,8 +71,29 @@ def test_allowance_edges(name, rule):
 def test_limit_without_allowance_is_rejected(name, rule):
     # a figure exactly on the limit is still inside the allowance, so it is rejected
     limit = rule.row.minimum if rule.row.minimum is not None else rule.row.maximum
-    if rule.allowance:
-        assert not judged({rule.figure: limit}).survives
+    assert rule.allowance == screen.ALLOWANCES[name] > 0
+    result = judged({rule.figure: limit})
+    assert not result.survives and result.reasons[0].startswith(name)
+
+
+BARE_BINDING, BARE_STRETCH, _ = screen.rules(allowances={})
+BARE = {rule.row.name: rule for rule in BARE_BINDING}
+
+
+@pytest.mark.parametrize("name", [name for name, _ in ALLOWANCE_CASES])
+def test_row_with_zero_allowance_is_held_at_its_limit(name):
+    # With no allowance the row's own limit is the bound, so the limit passes and a step past it fails.
+    rule = BARE[name]
+    assert rule.allowance == 0.0
+    limit = rule.row.minimum if rule.row.minimum is not None else rule.row.maximum
+    past = limit - 1e-6 if rule.row.minimum is not None else limit + 1e-6
+    figures = {c: passing() for c in CORNERS}
+    assert screen.judge(item(), figures, BARE_BINDING, BARE_STRETCH).survives
+    figures["ss_hot"][rule.figure] = limit
+    assert screen.judge(item(), figures, BARE_BINDING, BARE_STRETCH).survives
+    figures["ss_hot"][rule.figure] = past
+    result = screen.judge(item(), figures, BARE_BINDING, BARE_STRETCH)
+    assert not result.survives and result.reasons == [f"{name} {past:.4g} at ss_hot against {limit:.4g}"]
 
 
 def test_worst_corner_in_both_orders():
@@ -141,7 +162,7 @@ def test_missing_verdict_fails():
 def test_garbled_limits_file_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text("[[spec]]\nname = 'mu_min_high'\nfigure = 'sparam.mu_min_high'\nmin = \n")
-    with pytest.raises(screen.corners_module.CornerError):
+    with pytest.raises(screen.corners_module.CornerError, match=r"limits\.toml: Invalid value \(at line 4"):
         screen.rules(path)
 
 
@@ -157,9 +178,10 @@ def test_allowance_for_an_unknown_row_fails():
         screen.rules(allowances={**screen.ALLOWANCES, "nokit": 1.0})
 
 
-def test_missing_lookup_table_fails(tmp_path):
-    with pytest.raises(screen.tables.TableError, match="missing"):
-        screen.run([item()], ["tt"], folder=tmp_path, log=lambda text: None)
+@pytest.mark.parametrize("evaluate", [screen.evaluate_scalar, screen.EVALUATE], ids=["scalar", "batched"])
+def test_missing_lookup_table_fails(tmp_path, evaluate):
+    with pytest.raises(screen.tables.TableError, match="table file missing"):
+        screen.run([item()], ["tt"], evaluate=evaluate, folder=tmp_path, log=lambda text: None)
 
 
 @pytest.mark.parametrize("error", screen.ERRORS, ids=[error.__name__ for error in screen.ERRORS])
@@ -186,7 +208,7 @@ def test_grid_counts_and_names():
     candidates = screen.grid(screen.SMALL_GRID)
     assert len(candidates) == 2 ** 6
     assert len({c.name for c in candidates}) == len(candidates)
-    assert len(screen.grid()) == 5 * 3 * 3 * 4 * 6 * 3 * 4 * 3
+    assert len(screen.grid()) == 5 * 3 * 3 * 4 * 6 * 3 * 4 * 3 == 38880
 
 
 def test_report_block_must_be_there_once():

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from athwartcap import candidate, halfmodel, operating, passives, routh, screenmodel, tables
+from athwartcap import candidate, corners, halfmodel, operating, passives, routh, screenmodel, tables
 from athwartcap.candidate import Candidate
 
 RELATIVE = 1e-9
@@ -154,7 +154,7 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(Exception, match="nokit"):
+    with pytest.raises(corners.CornerError, match="cascode_driver.limits.toml has no corner nokit"):
         screenmodel.evaluate(SPREAD[:1], "nokit")
 
 
