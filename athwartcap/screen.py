@@ -21,6 +21,7 @@ REPORT = ROOT / "doc" / "sizing_report.rst"
 BEGIN = ".. screen table, written by athwartcap screen run --write-report"
 END = ".. end of screen table"
 TOP = 20
+PROGRESS_STEP = 2000                    # candidates between progress lines of a pass
 
 # GRID
 # Passive values are targets at tt; candidate.design_of draws them on the kit's grid.
@@ -150,7 +151,7 @@ def evaluate_scalar(candidates, corner, folder=tables.FOLDER, progress=None, bin
         result.append(halfmodel.design_figures(drawn, corner, candidate_module.variant_of(item, drawn, folder),
                                                folder))
         if progress:
-            progress(count, len(candidates))
+            progress(count, len(candidates), screenmodel.PASSES[("point", "sweep")])
     return result
 
 
@@ -258,10 +259,13 @@ def run(candidates, corner_list, evaluate=evaluate_scalar, binding=None, stretch
     figures = {index: {} for index in range(len(candidates))}
     for corner in corner_list:
         start = time.perf_counter()
+        printed = {}
 
-        def progress(done, total):
-            if done == total or done % 500 == 0:
-                log(f"screen: {corner}: {done} of {total} candidates")
+        def progress(done, total, name):
+            step = done // PROGRESS_STEP
+            if done == total or step > printed.get(name, 0):
+                printed[name] = step
+                log(f"screen: {corner}: {name}, {done} of {total} candidates")
         results = evaluate(candidates, corner, folder=folder, progress=progress, binding=binding)
         if len(results) != len(candidates):
             raise ScreenError(f"{corner}: {len(results)} results for {len(candidates)} candidates")

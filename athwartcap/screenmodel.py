@@ -16,6 +16,7 @@ CHUNK = 32                              # candidates per batch; the cm pencil of
 OPERATING_KEYS = ("transistor", "legs", "replica", "group_b_switch", "bias_current_ua")
 OPERATING_RESISTORS = ("r_top", "r_bot", "r_lowpwr_top", "r_lowpwr_bot", "r_bb")
 STAGES = ("operating", "elements", "sweeps", "denominators", "routh")
+PASSES = {("point", "sweep"): "all figures", ("point",): "point figures", ("sweep",): "mu sweep"}
 
 
 class ScreenError(ValueError):
@@ -330,8 +331,9 @@ def evaluate(candidates, corner, folder=tables.FOLDER, progress=None, base=None,
 
     With survivors (a function of the figures that returns a mask over the candidates), the
     2.45 GHz point, the denominators and the supply currents come first, and only the candidates
-    it keeps are swept. The mu figures of the others are NaN. progress(done, total) is called
-    after each batch of each pass. timer, a dict, collects seconds by stage."""
+    it keeps are swept. The mu figures of the others are NaN. progress(done, total, name) is
+    called after each batch of each pass, with the pass named as in PASSES. timer, a dict,
+    collects seconds by stage."""
     candidates = list(candidates)
     clock = timer if timer is not None else {}
     for stage in STAGES:
@@ -404,7 +406,7 @@ def _passes(context, chosen, parts, progress):
                 _evaluate_batch(context, batch, where, closed, parts)
                 done += len(batch)
                 if progress is not None:
-                    progress(done, len(chosen))
+                    progress(done, len(chosen), PASSES[parts])
 
 
 def drawn_sizes(candidates, base, folder=tables.FOLDER):

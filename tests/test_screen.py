@@ -261,3 +261,11 @@ def test_fast_evaluator_skips_the_sweep_only_for_rejected_candidates():
     rows = screen.evaluate_fast([spread, good], "ss_hot")
     assert rows[0]["gain_spread_db"] > 1.5 and rows[0]["mu_min_high"] != rows[0]["mu_min_high"]
     assert rows[1]["mu_min_high"] > 1.0
+
+
+def test_progress_lines_name_the_pass():
+    spread = Candidate(14, 3, 2, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="spread")
+    good = Candidate(14, 1, 1, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="good")
+    lines = []
+    screen.run([spread, good], ["ss_hot"], evaluate=screen.evaluate_fast, log=lines.append)
+    assert lines[:2] == ["screen: ss_hot: point figures, 2 of 2 candidates", "screen: ss_hot: mu sweep, 1 of 1 candidates"]

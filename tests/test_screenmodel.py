@@ -86,9 +86,21 @@ def test_stable_survivors_need_every_verdict():
 
 def test_progress_reaches_the_total():
     calls = []
-    screenmodel.evaluate(SPREAD, "tt", progress=lambda done, total: calls.append((done, total)))
-    assert calls[-1] == (len(SPREAD), len(SPREAD))
-    assert [done for done, _ in calls] == sorted(done for done, _ in calls)
+    screenmodel.evaluate(SPREAD, "tt", progress=lambda done, total, name: calls.append((done, total, name)))
+    assert calls[-1] == (len(SPREAD), len(SPREAD), "all figures")
+    assert [done for done, _, _ in calls] == sorted(done for done, _, _ in calls)
+
+
+def test_progress_names_each_pass():
+    calls = []
+    keep = np.array([True, False, False, True, True, False])
+    screenmodel.evaluate(SPREAD, "tt", survivors=lambda figures: keep,
+                         progress=lambda done, total, name: calls.append((done, total, name)))
+    first = [call for call in calls if call[2] == "point figures"]
+    second = [call for call in calls if call[2] == "mu sweep"]
+    assert len(first) + len(second) == len(calls)
+    assert calls.index(first[-1]) < calls.index(second[0])
+    assert first[-1] == (6, 6, "point figures") and second[-1] == (3, 3, "mu sweep")
 
 
 # PARTS
