@@ -291,6 +291,7 @@ def reason_counts(judged):
 CEILING_FINGERS = tuple(range(9, 21))
 CEILING_C_IN_F = max(GRID["c_in"])
 BIAS_STEPS = 16
+BIAS_RANGE_UA = (100.0, 2000.0)
 
 
 def lossless_gain(drawn, corner, folder=tables.FOLDER):
@@ -305,12 +306,22 @@ def lossless_gain(drawn, corner, folder=tables.FOLDER):
     return float(halfmodel.db(s21)), point.idd * 1e3
 
 
-def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.FOLDER, log=print):
+def supply_limit(path=corners_module.LIMITS):
+    """The bound of the supply row that the ceiling holds, its max less its allowance (mA)."""
+    row = next((row for row in corners_module.rows(path) if row.name == "idd_high_ma"), None)
+    if row is None or row.maximum is None:
+        raise ScreenError(f"{path} has no idd_high_ma row with a max, which the gain ceiling needs")
+    return row.maximum - ALLOWANCES["idd_high_ma"]
+
+
+def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.FOLDER, log=print,
+            limits=corners_module.LIMITS):
     """Per corner, the best lossless S21 over leg widths, with the bias current of each width set
     so that the supply row (less its allowance) holds at the worst corner."""
+    if not fingers:
+        raise ScreenError("ceiling: no leg widths to try")
     if limit_ma is None:
-        row = next(row for row in corners_module.rows() if row.name == "idd_high_ma")
-        limit_ma = row.maximum - ALLOWANCES["idd_high_ma"]
+        limit_ma = supply_limit(limits)
     base = design_module.load()
     best = {corner: None for corner in corner_list}
     for count in fingers:
@@ -318,15 +329,26 @@ def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.F
                          name=f"ceiling{count}")
         drawn = candidate_module.design_of(item, base, folder)
 
+        def worst_ma(bias_ua):
+            drawn["bias_current_ua"] = bias_ua
+            return max(halfmodel.operating.solve(drawn, corner, "high", folder).idd * 1e3 for corner in corner_list)
+
         # BIAS FOR THE SUPPLY ROW
         # The supply current rises with the bias current, so the largest bias that keeps
-        # every corner under the limit is found by bisection.
-        low, high = 100.0, 2000.0
+        # every corner under the limit is found by bisection. A width that misses at the
+        # lowest bias is left out, and one that still holds at the highest would be capped
+        # by the search range rather than by the supply, so it fails.
+        low, high = BIAS_RANGE_UA
+        lowest = worst_ma(low)
+        if lowest > limit_ma:
+            log(f"ceiling: {count} fingers draw {lowest:.2f} mA at {low:.0f} uA, over {limit_ma:g} mA, left out")
+            continue
+        if worst_ma(high) <= limit_ma:
+            raise ScreenError(f"ceiling: {count} fingers hold idd_high_ma under {limit_ma:g} mA up to {high:.0f} uA, "
+                              "the top of the bias search")
         for _ in range(BIAS_STEPS):
             middle = 0.5 * (low + high)
-            drawn["bias_current_ua"] = middle
-            worst = max(halfmodel.operating.solve(drawn, corner, "high", folder).idd * 1e3 for corner in corner_list)
-            low, high = (middle, high) if worst <= limit_ma else (low, middle)
+            low, high = (middle, high) if worst_ma(middle) <= limit_ma else (low, middle)
         drawn["bias_current_ua"] = low
 
         for corner in corner_list:
@@ -335,6 +357,9 @@ def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.F
             if best[corner] is None or gain > best[corner]["s21_db"]:
                 best[corner] = {"s21_db": gain, "fingers": count, "width_um": count * 5.0 * len(drawn["legs"]["order"]),
                                 "bias_ua": low, "idd_ma": idd}
+    if any(entry is None for entry in best.values()):
+        raise ScreenError(f"ceiling: no leg width of {fingers[0]} to {fingers[-1]} fingers keeps idd_high_ma under "
+                          f"{limit_ma:g} mA at {BIAS_RANGE_UA[0]:.0f} uA or more")
     return best
 
 

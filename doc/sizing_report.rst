@@ -354,7 +354,9 @@ The rule reads the rows and corners from the limits file:
 The block below was written on one core. The ceiling takes each leg width from 9 to 20 fingers with R_B, R_SH
 and R_F open, C_N at its neutralisation value and C_IN at 7 pF, sets the bias current of each
 width so that idd_high_ma stays under 45 mA less its allowance at every corner, and keeps the
-best S21 per corner.
+best S21 per corner. The bias is searched from 100 to 2000 uA. A width that misses the row at
+100 uA is left out, and a width that still holds it at 2000 uA fails the run, because its
+ceiling would then be set by the search and not by the supply.
 
 .. screen table, written by athwartcap screen run --write-report
 

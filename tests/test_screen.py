@@ -226,6 +226,32 @@ def test_ceiling_is_above_the_first_driver():
     assert best["fingers"] == 13
 
 
+@pytest.mark.parametrize("fingers", [(9, 20), (20, 9)])
+def test_ceiling_leaves_out_a_width_over_the_supply_row(fingers):
+    # 20 fingers draw 10.25 mA at tt with the least bias of the search and 9 fingers 4.76 mA
+    lines = []
+    best = screen.ceiling(["tt"], fingers=fingers, limit_ma=7.0, log=lines.append)["tt"]
+    assert best["fingers"] == 9 and best["idd_ma"] <= 7.0
+    assert "ceiling: 20 fingers draw 10.25 mA at 100 uA, over 7 mA, left out" in lines
+
+
+def test_ceiling_without_a_width_under_the_supply_row_fails():
+    with pytest.raises(screen.ScreenError, match="no leg width of 12 to 13 fingers keeps idd_high_ma under 1 mA"):
+        screen.ceiling(["tt"], fingers=(12, 13), limit_ma=1.0, log=lambda text: None)
+
+
+def test_ceiling_capped_by_the_bias_search_fails():
+    with pytest.raises(screen.ScreenError, match="13 fingers hold idd_high_ma under 1000 mA up to 2000 uA"):
+        screen.ceiling(["tt"], fingers=(13,), limit_ma=1000.0, log=lambda text: None)
+
+
+def test_ceiling_without_the_supply_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]\nname = 's21_high_db'\nfigure = 'sparam.s21_high_db'\nmin = 12.0\n")
+    with pytest.raises(screen.ScreenError, match="has no idd_high_ma row with a max"):
+        screen.ceiling(["tt"], fingers=(13,), limits=path, log=lambda text: None)
+
+
 def test_output_neutralisation_of_120_ff_is_rejected():
     first = Candidate(13, 1, 1, 450.0, 3e3, 4e-12, 400.0, 4.9e-12, "output", 10.6e-15, name="first")
     heavy = Candidate(13, 1, 1, 450.0, 3e3, 4e-12, 400.0, 4.9e-12, "output", 120e-15, name="heavy")
