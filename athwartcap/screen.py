@@ -412,6 +412,22 @@ def top_table(ranked, count=TOP):
     return rst.grid_table(header, rows)
 
 
+def stretch_table(ranked, stretch):
+    """Each stretch row against the survivors: the best-ranked one's worst value and how many meet it."""
+    rows = []
+    for rule in stretch:
+        name = rule.row.name
+        limit = f"min {rule.row.minimum:g}" if rule.row.minimum is not None else f"max {rule.row.maximum:g}"
+        if ranked:
+            value, corner, _ = ranked[0].stretch[name]
+            first = f"{value:.3f} ({corner})"
+        else:
+            first = "none"
+        meeting = sum(1 for item in ranked if item.stretch[name][2])
+        rows.append([name, limit, first, f"{meeting} of {len(ranked)}"])
+    return rst.grid_table(["Stretch row", "Limit", "Rank 1 worst (corner)", "Survivors that meet it"], rows)
+
+
 def replace_block(document, text):
     try:
         return rst.replace_block(document, text, BEGIN, END)
@@ -470,7 +486,7 @@ def run_command(options, argv):
              f"corner where it misses a row that needs no sweep): "
              + ", ".join(f"{name} {count}" for name, count in counts.items()) + ".",
              f"The screen took {seconds:.1f} s for the three corners, {speed:.1f} candidates a second."]
-    text = "\n".join(lines) + "\n\n" + top_table(ranked)
+    text = "\n".join(lines) + "\n\n" + top_table(ranked) + "\n\n" + stretch_table(ranked, stretch)
     if best is not None:
         text += "\n\n" + ceiling_table(best, ranked)
     print(text)

@@ -346,9 +346,10 @@ The rule reads the rows and corners from the limits file:
   at tt, these allowances reject 11, and the plan's starting figure of 0.11 on all four mu rows
   would reject 13. The other allowances cover the largest model error against ngspice above:
   0.01 mA on idd_high_ma, 1e-4 on idd_ratio and 0.02 dB on gain_spread_db.
-- Stretch rows are printed and never reject. The compression rows (ocp1db_high_dbm,
-  vstress_max_v and pae_high_pct) need the transient bench and are left to the ngspice
-  confirmation.
+- Stretch rows never reject. A table in the block below gives, for each of them, the worst
+  value of the best-ranked survivor and how many survivors meet it. The compression rows
+  (ocp1db_high_dbm, vstress_max_v and pae_high_pct) need the transient bench and are left to the
+  ngspice confirmation.
 - The survivors are ranked by S21 at 2.45 GHz at their worst corner.
 
 The block below was written on one core. The ceiling takes each leg width from 9 to 20 fingers with R_B, R_SH

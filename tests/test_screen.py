@@ -211,6 +211,28 @@ def test_grid_counts_and_names():
     assert len(screen.grid()) == 5 * 3 * 3 * 4 * 6 * 3 * 4 * 3 == 38880
 
 
+@pytest.mark.parametrize("first_meets", [True, False])
+def test_stretch_table_reads_the_best_survivor(first_meets):
+    meets, misses = {"s11_high_db": -11.0}, {"s11_high_db": -5.0}
+    best = judged({"s21_high_db": 10.5, **(meets if first_meets else misses)}, name="best")
+    other = judged({"s21_high_db": 10.0, **(misses if first_meets else meets)}, name="other")
+    for order in ([best, other], [other, best]):
+        ranked = screen.rank(order)
+        table = screen.stretch_table(ranked, STRETCH)
+        line = next(line for line in table.splitlines() if line.startswith("| s11_high_db "))
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        expected = "-11.000 (ff_cold)" if first_meets else "-5.000 (ff_cold)"
+        assert cells == ["s11_high_db", "max -10", expected, "1 of 2"]
+        assert all(item.survives for item in ranked)
+
+
+def test_stretch_table_without_survivors():
+    table = screen.stretch_table([], STRETCH)
+    for rule in STRETCH:
+        assert f"| {rule.row.name} " in table
+    assert table.count("| none ") == len(STRETCH) and table.count("0 of 0") == len(STRETCH)
+
+
 def test_report_block_must_be_there_once():
     with pytest.raises(screen.ScreenError):
         screen.replace_block("nothing", "table")
