@@ -417,17 +417,22 @@ class Verdicts:
     degree: int
     states: int
     origin: int
+    core_origin: int                    # roots at the origin divided out of the core denominator
+
+
+def core_of(structure):
+    return Structure(kind=structure.kind, level="core", mode=structure.mode,
+                     placement=structure.placement, feedback=structure.feedback)
 
 
 def stability_verdicts(structure, values):
     """Routh-Hurwitz on the core denominator (symbolic, fourth order) and on the full one."""
-    core = Structure(kind=structure.kind, level="core", mode=structure.mode,
-                     placement=structure.placement, feedback=structure.feedback)
+    core = core_of(structure)
     core_coefficients = core_denominator(core)(values)
     full_network = network(structure)
     coefficients, degree, origin, _ = characteristic(full_network, values)
     return Verdicts(routh.routh(core_coefficients), routh.routh(coefficients), degree,
-                    full_network.states(), origin)
+                    full_network.states(), origin, core_origin_roots(structure))
 
 
 @functools.lru_cache(maxsize=None)
@@ -438,8 +443,16 @@ def _core_symbolic(structure):
     while coefficients and coefficients[0] == 0:
         coefficients = coefficients[1:]
         origin += 1
+    if origin != net.origin_roots():
+        raise ModelError(f"core denominator of {structure} has {origin} zero low-order coefficient(s), but the "
+                         f"structure forces {net.origin_roots()} root(s) at the origin")
     symbols = sorted(net.symbols, key=str)
     return symbols, [sp.lambdify([symbols], coefficient, "numpy") for coefficient in coefficients], origin
+
+
+def core_origin_roots(structure):
+    """Roots at the origin divided out of the core denominator that belongs with a structure."""
+    return _core_symbolic(core_of(structure))[2]
 
 
 def core_denominator(structure):
@@ -480,5 +493,6 @@ def figures(values_by_mode, placement="output", feedback=True):
             result[f"degree_{kind}_{mode}"] = verdicts.degree
             result[f"states_{kind}_{mode}"] = verdicts.states
             result[f"origin_{kind}_{mode}"] = verdicts.origin
+            result[f"origin_core_{kind}_{mode}"] = verdicts.core_origin
     result["gain_spread_db"] = abs(result["s21_high_db"] - result["s21_low_db"])
     return result

@@ -33,7 +33,7 @@ def figure_names():
                   f"mu_cm_min_{mode}", f"mu_cm_min_{mode}_hz"]
         for kind in halfmodel.KINDS:
             names += [f"routh_core_{kind}_{mode}", f"routh_full_{kind}_{mode}", f"degree_{kind}_{mode}",
-                      f"states_{kind}_{mode}", f"origin_{kind}_{mode}"]
+                      f"states_{kind}_{mode}", f"origin_{kind}_{mode}", f"origin_core_{kind}_{mode}"]
     return names + ["gain_spread_db", "idd_high_ma", "idd_low_ma", "idd_ratio"]
 
 
@@ -316,9 +316,7 @@ def poly(roots):
 
 
 def core_coefficients(structure, values, count):
-    core = Structure(kind=structure.kind, level="core", mode=structure.mode,
-                     placement=structure.placement, feedback=structure.feedback)
-    symbols, functions, _ = halfmodel._core_symbolic(core)
+    symbols, functions, _ = halfmodel._core_symbolic(halfmodel.core_of(structure))
     vector = [np.broadcast_to(np.asarray(values[symbol.name], dtype=float), (count,)) for symbol in symbols]
     return np.stack([np.broadcast_to(np.asarray(function(vector), dtype=float), (count,))
                      for function in functions], axis=1)
@@ -522,6 +520,7 @@ def _evaluate_batch(context, batch, placement, closed, parts):
             result[f"degree_{kind}_{mode}"][batch] = degree
             result[f"states_{kind}_{mode}"][batch] = net.states()
             result[f"origin_{kind}_{mode}"][batch] = net.origin_roots()
+            result[f"origin_core_{kind}_{mode}"][batch] = halfmodel.core_origin_roots(structure)
             clock["routh"] += time.perf_counter() - started
 
 

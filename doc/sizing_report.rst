@@ -42,6 +42,9 @@ sympy, once per mode and kind, and numpy solves them on the sparam bench's grid
   structural roots at the origin (the generic rank deficiency of its conductance part) are set
   to zero, divided out and reported. Both denominators then go through ``athwartcap.routh``.
   With R_F open the feedback node touches only capacitors, which gives one root at the origin.
+  The core denominator then loses its constant term, and the root is divided out of it as well.
+  Both counts are reported (``origin_{kind}_{mode}`` for the full model and
+  ``origin_core_{kind}_{mode}`` for the core), and each must equal the structure's own count.
 
 C_N at the cascode node is set from the neutralisation condition. Each leg carries the
 gate-drain capacitance of its CS device at tt in high mode, 17.06 fF (``athwartcap model

@@ -71,6 +71,25 @@ def test_feedback_node_without_resistor_is_an_origin_root():
     assert verdicts.full.verdict != routh.UNDECIDED
 
 
+@pytest.mark.parametrize("kind", halfmodel.KINDS)
+def test_core_origin_root_is_reported(kind):
+    # The core's feedback node is held by C_F alone with R_F open, so its denominator loses one
+    # zero coefficient, which is counted like the full model's.
+    closed = halfmodel.stability_verdicts(Structure(kind, feedback=True), simple_values())
+    open_feedback = halfmodel.stability_verdicts(Structure(kind, feedback=False), simple_values())
+    assert (closed.core_origin, open_feedback.core_origin) == (0, 1)
+    assert open_feedback.core.verdict != routh.UNDECIDED
+    coefficients = halfmodel.core_denominator(halfmodel.core_of(Structure(kind, feedback=False)))(simple_values())
+    assert len(coefficients) == 4 and coefficients[0] != 0
+
+
+def test_core_origin_count_against_the_structure_fails(monkeypatch):
+    structure = Structure("dm", "core", feedback=False)
+    monkeypatch.setattr(halfmodel.network(structure), "origin_roots", lambda: 2)
+    with pytest.raises(halfmodel.ModelError, match=r"1 zero low-order coefficient\(s\), but the structure forces 2"):
+        halfmodel._core_symbolic.__wrapped__(structure)
+
+
 def test_unknown_structure_fails():
     with pytest.raises(halfmodel.ModelError, match="nokit"):
         halfmodel.build(Structure(kind="nokit"))
