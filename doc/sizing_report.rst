@@ -364,9 +364,9 @@ ceiling would then be set by the search and not by the supply.
 
 .. screen table, written by athwartcap screen run --write-report
 
-Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit bce2250.
+Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit 64b651e18e129683f75c83a715cae2b9dfeb6d0d.
 The full grid holds 38880 candidates. 1485 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, idd_high_ma 7776, idd_ratio 4320, mu_min_high 1503, mu_min_low 1500, mu_wide_min_high 1110, mu_wide_min_low 897.
-The screen took 363.1 s for the three corners, 107.1 candidates a second.
+The screen took 340.5 s for the three corners, 114.2 candidates a second.
 
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 | Rank | Fingers | B legs | Step | R_B ohm | R_F kohm | C_F pF | R_SH ohm | C_IN pF | S21 dB (corner) | mu min | mu wide | Spread dB | Idd mA | Ratio |
@@ -411,6 +411,20 @@ The screen took 363.1 s for the three corners, 107.1 candidates a second.
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 | 20   | 14      | 1      | 1    | 700     | 5        | 4      | 400      | 7       | 10.90 (ss_hot)  | 1.279  | 1.065   | 1.36      | 44.82  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+
++-------------------+---------+-----------------------+------------------------+
+| Stretch row       | Limit   | Rank 1 worst (corner) | Survivors that meet it |
++===================+=========+=======================+========================+
+| s11_high_db       | max -10 | -0.904 (ff_cold)      | 0 of 1485              |
++-------------------+---------+-----------------------+------------------------+
+| s11_low_db        | max -10 | -0.983 (ff_cold)      | 0 of 1485              |
++-------------------+---------+-----------------------+------------------------+
+| mu_cm_min_high    | min 1   | 0.896 (ff_cold)       | 987 of 1485            |
++-------------------+---------+-----------------------+------------------------+
+| mu_cm_min_low     | min 1   | 0.990 (ff_cold)       | 1284 of 1485           |
++-------------------+---------+-----------------------+------------------------+
+| idd_ratio_stretch | max 0.6 | 0.764 (ss_hot)        | 0 of 1485              |
++-------------------+---------+-----------------------+------------------------+
 
 +---------+----------------+-------------+---------+----------------------+
 | Corner  | Ceiling S21 dB | Leg fingers | Bias uA | Best survivor S21 dB |
