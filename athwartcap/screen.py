@@ -12,7 +12,7 @@ import numpy as np
 from athwartcap import candidate as candidate_module
 from athwartcap import corners as corners_module
 from athwartcap import design as design_module
-from athwartcap import halfmodel, routh, rst, screenmodel, tables, variants
+from athwartcap import halfmodel, nodal, operating, passives, routh, rst, screenmodel, stability, tables, variants
 from athwartcap.candidate import Candidate
 
 ROOT = design_module.ROOT
@@ -21,6 +21,7 @@ REPORT = ROOT / "doc" / "sizing_report.rst"
 BEGIN = ".. screen table, written by athwartcap screen run --write-report"
 END = ".. end of screen table"
 TOP = 20
+PROGRESS_STEP = 2000                    # candidates between progress lines of a pass
 
 # GRID
 # Passive values are targets at tt; candidate.design_of draws them on the kit's grid.
@@ -150,7 +151,7 @@ def evaluate_scalar(candidates, corner, folder=tables.FOLDER, progress=None, bin
         result.append(halfmodel.design_figures(drawn, corner, candidate_module.variant_of(item, drawn, folder),
                                                folder))
         if progress:
-            progress(count, len(candidates))
+            progress(count, len(candidates), screenmodel.PASSES[("point", "sweep")])
     return result
 
 
@@ -258,10 +259,13 @@ def run(candidates, corner_list, evaluate=evaluate_scalar, binding=None, stretch
     figures = {index: {} for index in range(len(candidates))}
     for corner in corner_list:
         start = time.perf_counter()
+        printed = {}
 
-        def progress(done, total):
-            if done == total or done % 500 == 0:
-                log(f"screen: {corner}: {done} of {total} candidates")
+        def progress(done, total, name):
+            step = done // PROGRESS_STEP
+            if done == total or step > printed.get(name, 0):
+                printed[name] = step
+                log(f"screen: {corner}: {name}, {done} of {total} candidates")
         results = evaluate(candidates, corner, folder=folder, progress=progress, binding=binding)
         if len(results) != len(candidates):
             raise ScreenError(f"{corner}: {len(results)} results for {len(candidates)} candidates")
@@ -287,6 +291,7 @@ def reason_counts(judged):
 CEILING_FINGERS = tuple(range(9, 21))
 CEILING_C_IN_F = max(GRID["c_in"])
 BIAS_STEPS = 16
+BIAS_RANGE_UA = (100.0, 2000.0)
 
 
 def lossless_gain(drawn, corner, folder=tables.FOLDER):
@@ -301,12 +306,22 @@ def lossless_gain(drawn, corner, folder=tables.FOLDER):
     return float(halfmodel.db(s21)), point.idd * 1e3
 
 
-def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.FOLDER, log=print):
+def supply_limit(path=corners_module.LIMITS):
+    """The bound of the supply row that the ceiling holds, its max less its allowance (mA)."""
+    row = next((row for row in corners_module.rows(path) if row.name == "idd_high_ma"), None)
+    if row is None or row.maximum is None:
+        raise ScreenError(f"{path} has no idd_high_ma row with a max, which the gain ceiling needs")
+    return row.maximum - ALLOWANCES["idd_high_ma"]
+
+
+def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.FOLDER, log=print,
+            limits=corners_module.LIMITS):
     """Per corner, the best lossless S21 over leg widths, with the bias current of each width set
     so that the supply row (less its allowance) holds at the worst corner."""
+    if not fingers:
+        raise ScreenError("ceiling: no leg widths to try")
     if limit_ma is None:
-        row = next(row for row in corners_module.rows() if row.name == "idd_high_ma")
-        limit_ma = row.maximum - ALLOWANCES["idd_high_ma"]
+        limit_ma = supply_limit(limits)
     base = design_module.load()
     best = {corner: None for corner in corner_list}
     for count in fingers:
@@ -314,15 +329,26 @@ def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.F
                          name=f"ceiling{count}")
         drawn = candidate_module.design_of(item, base, folder)
 
+        def worst_ma(bias_ua):
+            drawn["bias_current_ua"] = bias_ua
+            return max(halfmodel.operating.solve(drawn, corner, "high", folder).idd * 1e3 for corner in corner_list)
+
         # BIAS FOR THE SUPPLY ROW
         # The supply current rises with the bias current, so the largest bias that keeps
-        # every corner under the limit is found by bisection.
-        low, high = 100.0, 2000.0
+        # every corner under the limit is found by bisection. A width that misses at the
+        # lowest bias is left out, and one that still holds at the highest would be capped
+        # by the search range rather than by the supply, so it fails.
+        low, high = BIAS_RANGE_UA
+        lowest = worst_ma(low)
+        if lowest > limit_ma:
+            log(f"ceiling: {count} fingers draw {lowest:.2f} mA at {low:.0f} uA, over {limit_ma:g} mA, left out")
+            continue
+        if worst_ma(high) <= limit_ma:
+            raise ScreenError(f"ceiling: {count} fingers hold idd_high_ma under {limit_ma:g} mA up to {high:.0f} uA, "
+                              "the top of the bias search")
         for _ in range(BIAS_STEPS):
             middle = 0.5 * (low + high)
-            drawn["bias_current_ua"] = middle
-            worst = max(halfmodel.operating.solve(drawn, corner, "high", folder).idd * 1e3 for corner in corner_list)
-            low, high = (middle, high) if worst <= limit_ma else (low, middle)
+            low, high = (middle, high) if worst_ma(middle) <= limit_ma else (low, middle)
         drawn["bias_current_ua"] = low
 
         for corner in corner_list:
@@ -331,6 +357,9 @@ def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.F
             if best[corner] is None or gain > best[corner]["s21_db"]:
                 best[corner] = {"s21_db": gain, "fingers": count, "width_um": count * 5.0 * len(drawn["legs"]["order"]),
                                 "bias_ua": low, "idd_ma": idd}
+    if any(entry is None for entry in best.values()):
+        raise ScreenError(f"ceiling: no leg width of {fingers[0]} to {fingers[-1]} fingers keeps idd_high_ma under "
+                          f"{limit_ma:g} mA at {BIAS_RANGE_UA[0]:.0f} uA or more")
     return best
 
 
@@ -383,6 +412,22 @@ def top_table(ranked, count=TOP):
     return rst.grid_table(header, rows)
 
 
+def stretch_table(ranked, stretch):
+    """Each stretch row against the survivors: the best-ranked one's worst value and how many meet it."""
+    rows = []
+    for rule in stretch:
+        name = rule.row.name
+        limit = f"min {rule.row.minimum:g}" if rule.row.minimum is not None else f"max {rule.row.maximum:g}"
+        if ranked:
+            value, corner, _ = ranked[0].stretch[name]
+            first = f"{value:.3f} ({corner})"
+        else:
+            first = "none"
+        meeting = sum(1 for item in ranked if item.stretch[name][2])
+        rows.append([name, limit, first, f"{meeting} of {len(ranked)}"])
+    return rst.grid_table(["Stretch row", "Limit", "Rank 1 worst (corner)", "Survivors that meet it"], rows)
+
+
 def replace_block(document, text):
     try:
         return rst.replace_block(document, text, BEGIN, END)
@@ -399,6 +444,13 @@ def ceiling_table(best, ranked):
     return rst.grid_table(["Corner", "Ceiling S21 dB", "Leg fingers", "Bias uA", "Best survivor S21 dB"], rows)
 
 
+# Errors of the screen and of every module it runs, each reported on one line.
+ERRORS = (ScreenError, screenmodel.ScreenError, corners_module.CornerError, tables.TableError,
+          candidate_module.CandidateError, halfmodel.ModelError, passives.PassiveError, operating.OperatingError,
+          routh.RouthError, nodal.NodalError, stability.StabilityError, design_module.DesignError,
+          variants.VariantError, OSError)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="athwartcap screen run", description="The analytic screen of the sizing grid.")
     parser.add_argument("--grid", choices=("full", "small"), default="full")
@@ -407,19 +459,23 @@ def main(argv=None):
     parser.add_argument("--write-report", action="store_true", help=f"write the tables into {REPORT}")
     options = parser.parse_args(argv)
     try:
-        binding, stretch, left = rules()
-        corner_list = [corner.name for corner in corners_module.read()]
-        candidates = grid(GRID if options.grid == "full" else SMALL_GRID)
-        print(f"screen: {len(candidates)} candidates, corners {', '.join(corner_list)}")
-        print("screen: rows left to the ngspice confirmation: " + ", ".join(row.name for row in left))
-        start = time.perf_counter()
-        judged, ranked = run(candidates, corner_list, evaluate=EVALUATE, binding=binding, stretch=stretch)
-        seconds = time.perf_counter() - start
-        best = ceiling(corner_list) if options.ceiling else None
-    except (ScreenError, corners_module.CornerError, tables.TableError, candidate_module.CandidateError,
-            halfmodel.ModelError, variants.VariantError) as error:
-        print(f"screen: error: {error}", file=sys.stderr)
+        return run_command(options, argv)
+    except ERRORS as error:
+        text = " ".join(str(error).split())
+        print(f"screen: error: {text}", file=sys.stderr)
         return 1
+
+
+def run_command(options, argv):
+    binding, stretch, left = rules()
+    corner_list = [corner.name for corner in corners_module.read()]
+    candidates = grid(GRID if options.grid == "full" else SMALL_GRID)
+    print(f"screen: {len(candidates)} candidates, corners {', '.join(corner_list)}")
+    print("screen: rows left to the ngspice confirmation: " + ", ".join(row.name for row in left))
+    start = time.perf_counter()
+    judged, ranked = run(candidates, corner_list, evaluate=EVALUATE, binding=binding, stretch=stretch)
+    seconds = time.perf_counter() - start
+    best = ceiling(corner_list) if options.ceiling else None
     path = write_csv(options.out / f"ranked_{options.grid}.csv", ranked, binding, stretch)
     counts = reason_counts(judged)
     speed = len(candidates) / seconds
@@ -430,7 +486,7 @@ def main(argv=None):
              f"corner where it misses a row that needs no sweep): "
              + ", ".join(f"{name} {count}" for name, count in counts.items()) + ".",
              f"The screen took {seconds:.1f} s for the three corners, {speed:.1f} candidates a second."]
-    text = "\n".join(lines) + "\n\n" + top_table(ranked)
+    text = "\n".join(lines) + "\n\n" + top_table(ranked) + "\n\n" + stretch_table(ranked, stretch)
     if best is not None:
         text += "\n\n" + ceiling_table(best, ranked)
     print(text)

@@ -16,6 +16,7 @@ CHUNK = 32                              # candidates per batch; the cm pencil of
 OPERATING_KEYS = ("transistor", "legs", "replica", "group_b_switch", "bias_current_ua")
 OPERATING_RESISTORS = ("r_top", "r_bot", "r_lowpwr_top", "r_lowpwr_bot", "r_bb")
 STAGES = ("operating", "elements", "sweeps", "denominators", "routh")
+PASSES = {("point", "sweep"): "all figures", ("point",): "point figures", ("sweep",): "mu sweep"}
 
 
 class ScreenError(ValueError):
@@ -32,7 +33,7 @@ def figure_names():
                   f"mu_cm_min_{mode}", f"mu_cm_min_{mode}_hz"]
         for kind in halfmodel.KINDS:
             names += [f"routh_core_{kind}_{mode}", f"routh_full_{kind}_{mode}", f"degree_{kind}_{mode}",
-                      f"states_{kind}_{mode}", f"origin_{kind}_{mode}"]
+                      f"states_{kind}_{mode}", f"origin_{kind}_{mode}", f"origin_core_{kind}_{mode}"]
     return names + ["gain_spread_db", "idd_high_ma", "idd_low_ma", "idd_ratio"]
 
 
@@ -142,35 +143,41 @@ class DeviceSet:
     index: np.ndarray                   # key of each candidate
     values: dict                        # mode -> symbol -> (keys,) array
     idd: dict                           # mode -> (keys,)
-    c_n_side_um: np.ndarray             # per-leg C_N side from the neutralisation condition
+    c_n_side_um: np.ndarray             # per-leg C_N side from the neutralisation condition, NaN if unused
 
 
 def device_set(candidates, corner, base, folder=tables.FOLDER):
     keys, index = {}, np.empty(len(candidates), dtype=int)
+    shared = set()
     for position, item in enumerate(candidates):
         index[position] = keys.setdefault((item.fingers, item.group_b, item.step_fingers), len(keys))
+        if item.c_n_place == "cascode":
+            shared.add(index[position])
     values = {mode: {} for mode in MODES}
     idd = {mode: np.empty(len(keys)) for mode in MODES}
-    sides = np.empty(len(keys))
+    sides = np.full(len(keys), np.nan)
     for (fingers, group_b, step), number in keys.items():
         try:
             _device_key(candidate_module.Candidate(fingers, group_b, step, 1.0, None, 1.0, 1.0, 1.0), number,
-                        corner, base, values, idd, sides, folder)
+                        corner, base, values, idd, sides, number in shared, folder)
         except (operating.OperatingError, tables.TableError, passives.PassiveError,
-                candidate_module.CandidateError) as error:
+                candidate_module.CandidateError, halfmodel.ModelError) as error:
             raise ScreenError(f"{fingers} fingers, {group_b} group B legs, {step} step fingers: {error}") from None
     return DeviceSet(index, values, idd, sides)
 
 
-def _device_key(item, number, corner, base, values, idd, sides, folder):
+def _device_key(item, number, corner, base, values, idd, sides, share, folder):
     drawn = _device_design(item, base)
     for mode in MODES:
         point = operating_point(drawn, corner, mode, folder)
         for name, value in halfmodel.device_values(point).items():
             values[mode].setdefault(name, np.empty(len(sides)))[number] = value
         idd[mode][number] = point.idd
-    draw = operating_point(drawn, candidate_module.DRAW_CORNER, "high", folder)
-    sides[number] = halfmodel.neutralisation_of(draw, drawn, candidate_module.DRAW_CORNER, folder)[1]
+
+    # A key without a candidate at the cascode place draws no share, so its area is not checked.
+    if share:
+        draw = operating_point(drawn, candidate_module.DRAW_CORNER, "high", folder)
+        sides[number] = halfmodel.neutralisation_of(draw, drawn, candidate_module.DRAW_CORNER, folder)[1]
 
 
 def _device_design(item, base):
@@ -309,9 +316,7 @@ def poly(roots):
 
 
 def core_coefficients(structure, values, count):
-    core = Structure(kind=structure.kind, level="core", mode=structure.mode,
-                     placement=structure.placement, feedback=structure.feedback)
-    symbols, functions, _ = halfmodel._core_symbolic(core)
+    symbols, functions, _ = halfmodel._core_symbolic(halfmodel.core_of(structure))
     vector = [np.broadcast_to(np.asarray(values[symbol.name], dtype=float), (count,)) for symbol in symbols]
     return np.stack([np.broadcast_to(np.asarray(function(vector), dtype=float), (count,))
                      for function in functions], axis=1)
@@ -324,8 +329,9 @@ def evaluate(candidates, corner, folder=tables.FOLDER, progress=None, base=None,
 
     With survivors (a function of the figures that returns a mask over the candidates), the
     2.45 GHz point, the denominators and the supply currents come first, and only the candidates
-    it keeps are swept. The mu figures of the others are NaN. progress(done, total) is called
-    after each batch of each pass. timer, a dict, collects seconds by stage."""
+    it keeps are swept. The mu figures of the others are NaN. progress(done, total, name) is
+    called after each batch of each pass, with the pass named as in PASSES. timer, a dict,
+    collects seconds by stage."""
     candidates = list(candidates)
     clock = timer if timer is not None else {}
     for stage in STAGES:
@@ -398,7 +404,7 @@ def _passes(context, chosen, parts, progress):
                 _evaluate_batch(context, batch, where, closed, parts)
                 done += len(batch)
                 if progress is not None:
-                    progress(done, len(chosen))
+                    progress(done, len(chosen), PASSES[parts])
 
 
 def drawn_sizes(candidates, base, folder=tables.FOLDER):
@@ -454,7 +460,10 @@ def _batch_values(context, batch, placement, mode):
     leg = None
     if placement == "cascode":
         side = devices.c_n_side_um[keys]
-        leg = np.where(sizes["none"][batch], 0.0, passives.capacitance(side, side, corner, context.folder))
+        drawn_share = ~sizes["none"][batch]
+        leg = np.zeros(len(batch))
+        if drawn_share.any():
+            leg[drawn_share] = passives.capacitance(side[drawn_share], side[drawn_share], corner, context.folder)
     drawn = _batch_design(batch, context.base, sizes, len(context.base["legs"]["order"]))
     values.update(halfmodel.passive_values(drawn, corner, placement, leg, context.folder))
     return values
@@ -511,6 +520,7 @@ def _evaluate_batch(context, batch, placement, closed, parts):
             result[f"degree_{kind}_{mode}"][batch] = degree
             result[f"states_{kind}_{mode}"][batch] = net.states()
             result[f"origin_{kind}_{mode}"][batch] = net.origin_roots()
+            result[f"origin_core_{kind}_{mode}"][batch] = halfmodel.core_origin_roots(structure)
             clock["routh"] += time.perf_counter() - started
 
 

@@ -42,6 +42,9 @@ sympy, once per mode and kind, and numpy solves them on the sparam bench's grid
   structural roots at the origin (the generic rank deficiency of its conductance part) are set
   to zero, divided out and reported. Both denominators then go through ``athwartcap.routh``.
   With R_F open the feedback node touches only capacitors, which gives one root at the origin.
+  The core denominator then loses its constant term, and the root is divided out of it as well.
+  Both counts are reported (``origin_{kind}_{mode}`` for the full model and
+  ``origin_core_{kind}_{mode}`` for the core), and each must equal the structure's own count.
 - Because the full polynomial is built from its roots, its Routh-Hurwitz verdict repeats the
   signs of the eigenvalues' real parts and does not check them independently. The core
   denominator comes from the symbolic determinant, so its Routh-Hurwitz test is independent of
@@ -50,7 +53,8 @@ sympy, once per mode and kind, and numpy solves them on the sparam bench's grid
 C_N at the cascode node is set from the neutralisation condition. Each leg carries the
 gate-drain capacitance of its CS device at tt in high mode, 17.06 fF (``athwartcap model
 neutralisation``), a square cap_cmim of 3.32 um (11.0 um2, above the 1.30 um2 minimum). The nine
-legs of a half hold 153.5 fF.
+legs of a half hold 153.5 fF. Both evaluators fail a candidate whose share, drawn on the 0.01 um
+grid, is under 1.30 um2, which the kit's least side of 1.14 um (1.2996 um2) would still allow.
 
 Second simulation
 -----------------
@@ -349,21 +353,24 @@ The rule reads the rows and corners from the limits file:
   at tt, these allowances reject 11, and the plan's starting figure of 0.11 on all four mu rows
   would reject 13. The other allowances cover the largest model error against ngspice above:
   0.01 mA on idd_high_ma, 1e-4 on idd_ratio and 0.02 dB on gain_spread_db.
-- Stretch rows are printed and never reject. The compression rows (ocp1db_high_dbm,
-  vstress_max_v and pae_high_pct) need the transient bench and are left to the ngspice
-  confirmation.
+- Stretch rows never reject. A table in the block below gives, for each of them, the worst
+  value of the best-ranked survivor and how many survivors meet it. The compression rows
+  (ocp1db_high_dbm, vstress_max_v and pae_high_pct) need the transient bench and are left to the
+  ngspice confirmation.
 - The survivors are ranked by S21 at 2.45 GHz at their worst corner.
 
 The block below was written on one core. The ceiling takes each leg width from 9 to 20 fingers with R_B, R_SH
 and R_F open, C_N at its neutralisation value and C_IN at 7 pF, sets the bias current of each
 width so that idd_high_ma stays under 45 mA less its allowance at every corner, and keeps the
-best S21 per corner.
+best S21 per corner. The bias is searched from 100 to 2000 uA. A width that misses the row at
+100 uA is left out, and a width that still holds it at 2000 uA fails the run, because its
+ceiling would then be set by the search and not by the supply.
 
 .. screen table, written by athwartcap screen run --write-report
 
-Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit bce2250.
+Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit 64b651e18e129683f75c83a715cae2b9dfeb6d0d.
 The full grid holds 38880 candidates. 1485 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, idd_high_ma 7776, idd_ratio 4320, mu_min_high 1503, mu_min_low 1500, mu_wide_min_high 1110, mu_wide_min_low 897.
-The screen took 363.1 s for the three corners, 107.1 candidates a second.
+The screen took 340.5 s for the three corners, 114.2 candidates a second.
 
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 | Rank | Fingers | B legs | Step | R_B ohm | R_F kohm | C_F pF | R_SH ohm | C_IN pF | S21 dB (corner) | mu min | mu wide | Spread dB | Idd mA | Ratio |
@@ -408,6 +415,20 @@ The screen took 363.1 s for the three corners, 107.1 candidates a second.
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 | 20   | 14      | 1      | 1    | 700     | 5        | 4      | 400      | 7       | 10.90 (ss_hot)  | 1.279  | 1.065   | 1.36      | 44.82  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
+
++-------------------+---------+-----------------------+------------------------+
+| Stretch row       | Limit   | Rank 1 worst (corner) | Survivors that meet it |
++===================+=========+=======================+========================+
+| s11_high_db       | max -10 | -0.904 (ff_cold)      | 0 of 1485              |
++-------------------+---------+-----------------------+------------------------+
+| s11_low_db        | max -10 | -0.983 (ff_cold)      | 0 of 1485              |
++-------------------+---------+-----------------------+------------------------+
+| mu_cm_min_high    | min 1   | 0.896 (ff_cold)       | 987 of 1485            |
++-------------------+---------+-----------------------+------------------------+
+| mu_cm_min_low     | min 1   | 0.990 (ff_cold)       | 1284 of 1485           |
++-------------------+---------+-----------------------+------------------------+
+| idd_ratio_stretch | max 0.6 | 0.764 (ss_hot)        | 0 of 1485              |
++-------------------+---------+-----------------------+------------------------+
 
 +---------+----------------+-------------+---------+----------------------+
 | Corner  | Ceiling S21 dB | Leg fingers | Bias uA | Best survivor S21 dB |

@@ -71,8 +71,29 @@ def test_allowance_edges(name, rule):
 def test_limit_without_allowance_is_rejected(name, rule):
     # a figure exactly on the limit is still inside the allowance, so it is rejected
     limit = rule.row.minimum if rule.row.minimum is not None else rule.row.maximum
-    if rule.allowance:
-        assert not judged({rule.figure: limit}).survives
+    assert rule.allowance == screen.ALLOWANCES[name] > 0
+    result = judged({rule.figure: limit})
+    assert not result.survives and result.reasons[0].startswith(name)
+
+
+BARE_BINDING, BARE_STRETCH, _ = screen.rules(allowances={})
+BARE = {rule.row.name: rule for rule in BARE_BINDING}
+
+
+@pytest.mark.parametrize("name", [name for name, _ in ALLOWANCE_CASES])
+def test_row_with_zero_allowance_is_held_at_its_limit(name):
+    # With no allowance the row's own limit is the bound, so the limit passes and a step past it fails.
+    rule = BARE[name]
+    assert rule.allowance == 0.0
+    limit = rule.row.minimum if rule.row.minimum is not None else rule.row.maximum
+    past = limit - 1e-6 if rule.row.minimum is not None else limit + 1e-6
+    figures = {c: passing() for c in CORNERS}
+    assert screen.judge(item(), figures, BARE_BINDING, BARE_STRETCH).survives
+    figures["ss_hot"][rule.figure] = limit
+    assert screen.judge(item(), figures, BARE_BINDING, BARE_STRETCH).survives
+    figures["ss_hot"][rule.figure] = past
+    result = screen.judge(item(), figures, BARE_BINDING, BARE_STRETCH)
+    assert not result.survives and result.reasons == [f"{name} {past:.4g} at ss_hot against {limit:.4g}"]
 
 
 def test_worst_corner_in_both_orders():
@@ -141,7 +162,7 @@ def test_missing_verdict_fails():
 def test_garbled_limits_file_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text("[[spec]]\nname = 'mu_min_high'\nfigure = 'sparam.mu_min_high'\nmin = \n")
-    with pytest.raises(screen.corners_module.CornerError):
+    with pytest.raises(screen.corners_module.CornerError, match=r"limits\.toml: Invalid value \(at line 4"):
         screen.rules(path)
 
 
@@ -157,16 +178,59 @@ def test_allowance_for_an_unknown_row_fails():
         screen.rules(allowances={**screen.ALLOWANCES, "nokit": 1.0})
 
 
-def test_missing_lookup_table_fails(tmp_path):
-    with pytest.raises(screen.tables.TableError, match="missing"):
-        screen.run([item()], ["tt"], folder=tmp_path, log=lambda text: None)
+@pytest.mark.parametrize("evaluate", [screen.evaluate_scalar, screen.EVALUATE], ids=["scalar", "batched"])
+def test_missing_lookup_table_fails(tmp_path, evaluate):
+    with pytest.raises(screen.tables.TableError, match="table file missing"):
+        screen.run([item()], ["tt"], evaluate=evaluate, folder=tmp_path, log=lambda text: None)
+
+
+@pytest.mark.parametrize("error", screen.ERRORS, ids=[error.__name__ for error in screen.ERRORS])
+def test_main_reports_an_error_on_one_line(monkeypatch, capsys, error):
+    def fail(*arguments, **keywords):
+        raise error("no table\nfor nokit")
+    monkeypatch.setattr(screen, "rules", fail)
+    assert screen.main(["--grid", "small"]) == 1
+    assert capsys.readouterr().err == "screen: error: no table for nokit\n"
+
+
+def test_main_reports_a_failed_operating_point(monkeypatch, capsys, tmp_path):
+    def fail(design, corner, mode, folder=screen.tables.FOLDER):
+        raise screen.operating.OperatingError("IBIAS node: no solution")
+    monkeypatch.setattr(screen.screenmodel, "_POINTS", {})
+    monkeypatch.setattr(screen.operating, "solve", fail)
+    assert screen.main(["--grid", "small", "--out", str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert err == "screen: error: 12 fingers, 1 group B legs, 0 step fingers: IBIAS node: no solution\n"
+    assert not list(tmp_path.iterdir())
 
 
 def test_grid_counts_and_names():
     candidates = screen.grid(screen.SMALL_GRID)
     assert len(candidates) == 2 ** 6
     assert len({c.name for c in candidates}) == len(candidates)
-    assert len(screen.grid()) == 5 * 3 * 3 * 4 * 6 * 3 * 4 * 3
+    assert len(screen.grid()) == 5 * 3 * 3 * 4 * 6 * 3 * 4 * 3 == 38880
+
+
+@pytest.mark.parametrize("first_meets", [True, False])
+def test_stretch_table_reads_the_best_survivor(first_meets):
+    meets, misses = {"s11_high_db": -11.0}, {"s11_high_db": -5.0}
+    best = judged({"s21_high_db": 10.5, **(meets if first_meets else misses)}, name="best")
+    other = judged({"s21_high_db": 10.0, **(misses if first_meets else meets)}, name="other")
+    for order in ([best, other], [other, best]):
+        ranked = screen.rank(order)
+        table = screen.stretch_table(ranked, STRETCH)
+        line = next(line for line in table.splitlines() if line.startswith("| s11_high_db "))
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        expected = "-11.000 (ff_cold)" if first_meets else "-5.000 (ff_cold)"
+        assert cells == ["s11_high_db", "max -10", expected, "1 of 2"]
+        assert all(item.survives for item in ranked)
+
+
+def test_stretch_table_without_survivors():
+    table = screen.stretch_table([], STRETCH)
+    for rule in STRETCH:
+        assert f"| {rule.row.name} " in table
+    assert table.count("| none ") == len(STRETCH) and table.count("0 of 0") == len(STRETCH)
 
 
 def test_report_block_must_be_there_once():
@@ -182,6 +246,32 @@ def test_ceiling_is_above_the_first_driver():
     assert best["s21_db"] > 11.73
     assert best["idd_ma"] <= 45.0 - screen.ALLOWANCES["idd_high_ma"]
     assert best["fingers"] == 13
+
+
+@pytest.mark.parametrize("fingers", [(9, 20), (20, 9)])
+def test_ceiling_leaves_out_a_width_over_the_supply_row(fingers):
+    # 20 fingers draw 10.25 mA at tt with the least bias of the search and 9 fingers 4.76 mA
+    lines = []
+    best = screen.ceiling(["tt"], fingers=fingers, limit_ma=7.0, log=lines.append)["tt"]
+    assert best["fingers"] == 9 and best["idd_ma"] <= 7.0
+    assert "ceiling: 20 fingers draw 10.25 mA at 100 uA, over 7 mA, left out" in lines
+
+
+def test_ceiling_without_a_width_under_the_supply_row_fails():
+    with pytest.raises(screen.ScreenError, match="no leg width of 12 to 13 fingers keeps idd_high_ma under 1 mA"):
+        screen.ceiling(["tt"], fingers=(12, 13), limit_ma=1.0, log=lambda text: None)
+
+
+def test_ceiling_capped_by_the_bias_search_fails():
+    with pytest.raises(screen.ScreenError, match="13 fingers hold idd_high_ma under 1000 mA up to 2000 uA"):
+        screen.ceiling(["tt"], fingers=(13,), limit_ma=1000.0, log=lambda text: None)
+
+
+def test_ceiling_without_the_supply_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]\nname = 's21_high_db'\nfigure = 'sparam.s21_high_db'\nmin = 12.0\n")
+    with pytest.raises(screen.ScreenError, match="has no idd_high_ma row with a max"):
+        screen.ceiling(["tt"], fingers=(13,), limits=path, log=lambda text: None)
 
 
 def test_output_neutralisation_of_120_ff_is_rejected():
@@ -219,3 +309,11 @@ def test_fast_evaluator_skips_the_sweep_only_for_rejected_candidates():
     rows = screen.evaluate_fast([spread, good], "ss_hot")
     assert rows[0]["gain_spread_db"] > 1.5 and rows[0]["mu_min_high"] != rows[0]["mu_min_high"]
     assert rows[1]["mu_min_high"] > 1.0
+
+
+def test_progress_lines_name_the_pass():
+    spread = Candidate(14, 3, 2, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="spread")
+    good = Candidate(14, 1, 1, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="good")
+    lines = []
+    screen.run([spread, good], ["ss_hot"], evaluate=screen.evaluate_fast, log=lines.append)
+    assert lines[:2] == ["screen: ss_hot: point figures, 2 of 2 candidates", "screen: ss_hot: mu sweep, 1 of 1 candidates"]

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from athwartcap import candidate, halfmodel, operating, passives, routh, screenmodel, tables
+from athwartcap import candidate, corners, halfmodel, operating, passives, routh, screenmodel, tables
 from athwartcap.candidate import Candidate
 
 RELATIVE = 1e-9
@@ -86,9 +86,21 @@ def test_stable_survivors_need_every_verdict():
 
 def test_progress_reaches_the_total():
     calls = []
-    screenmodel.evaluate(SPREAD, "tt", progress=lambda done, total: calls.append((done, total)))
-    assert calls[-1] == (len(SPREAD), len(SPREAD))
-    assert [done for done, _ in calls] == sorted(done for done, _ in calls)
+    screenmodel.evaluate(SPREAD, "tt", progress=lambda done, total, name: calls.append((done, total, name)))
+    assert calls[-1] == (len(SPREAD), len(SPREAD), "all figures")
+    assert [done for done, _, _ in calls] == sorted(done for done, _, _ in calls)
+
+
+def test_progress_names_each_pass():
+    calls = []
+    keep = np.array([True, False, False, True, True, False])
+    screenmodel.evaluate(SPREAD, "tt", survivors=lambda figures: keep,
+                         progress=lambda done, total, name: calls.append((done, total, name)))
+    first = [call for call in calls if call[2] == "point figures"]
+    second = [call for call in calls if call[2] == "mu sweep"]
+    assert len(first) + len(second) == len(calls)
+    assert calls.index(first[-1]) < calls.index(second[0])
+    assert first[-1] == (6, 6, "point figures") and second[-1] == (3, 3, "mu sweep")
 
 
 # PARTS
@@ -154,7 +166,7 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(Exception, match="nokit"):
+    with pytest.raises(corners.CornerError, match="cascode_driver.limits.toml has no corner nokit"):
         screenmodel.evaluate(SPREAD[:1], "nokit")
 
 
@@ -199,6 +211,23 @@ def test_operating_point_failure_names_the_device_key(monkeypatch):
     monkeypatch.setattr(operating, "solve", fail)
     with pytest.raises(screenmodel.ScreenError, match="13 fingers, 1 group B legs, 1 step fingers: IBIAS node"):
         screenmodel.evaluate(SPREAD[:1], "tt")
+
+
+def test_share_under_the_area_floor_fails_in_both_evaluators(monkeypatch):
+    # Today's shares are about 11 um2, so a floor of 12 um2 puts them under it.
+    monkeypatch.setattr(passives, "CMIM_SHARE_UM2", 12.0)
+    with pytest.raises(screenmodel.ScreenError, match=r"13 fingers, 1 group B legs, 1 step fingers: C_N per leg .* "
+                                                      r"under the 12\.00 um2"):
+        screenmodel.evaluate(SPREAD[:1], "tt")
+    drawn = candidate.design_of(SPREAD[0])
+    with pytest.raises(halfmodel.ModelError, match=r"under the 12\.00 um2"):
+        candidate.variant_of(SPREAD[0], drawn)
+
+
+def test_candidate_without_c_n_draws_no_share(monkeypatch):
+    monkeypatch.setattr(passives, "CMIM_SHARE_UM2", 12.0)
+    figures = screenmodel.evaluate([SPREAD[2]], "tt")
+    assert math.isfinite(figures["s21_high_db"][0])
 
 
 def test_not_a_candidate_fails():
