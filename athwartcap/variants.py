@@ -36,7 +36,7 @@ TEXT_COLUMNS = ("variant", "corner", "mode", "cn_place")
 NUMBER_COLUMNS = ("s21_db", "mu_min", "mu_min_ghz", "mu_wide_min", "mu_wide_ghz",
                   "cn_count", "cn_w_um", "cn_l_um")
 COLUMNS = ("variant", "corner", "mode", "s21_db", "mu_min", "mu_min_ghz", "mu_wide_min", "mu_wide_ghz",
-           "cn_place", "cn_count", "cn_w_um", "cn_l_um")
+           "mu_cm_min", "mu_cm_ghz", "s11_db", "cn_place", "cn_count", "cn_w_um", "cn_l_um")
 TIME_COLUMNS = ("config", "corner", "wall_s")
 CN_PLACES = ("output", "cascode", "none")
 
@@ -318,6 +318,13 @@ def differential_mu(s):
         raise VariantError(str(error)) from error
 
 
+def common_mu(s):
+    try:
+        return stability.mu(stability.mixed_mode(s)[1])
+    except stability.StabilityError as error:
+        raise VariantError(str(error)) from error
+
+
 def mu_minima(frequency, mu):
     """(least mu, its Hz) over 0.1 to 10 GHz and over 100 kHz to 10 GHz, edges included."""
     frequency = np.asarray(frequency, float)
@@ -334,14 +341,15 @@ def mu_minima(frequency, mu):
     return narrow, wide
 
 
-def differential_s21_db(s):
+def differential_point_db(s):
+    """Differential S21 and S11 in dB of a single-point run."""
     try:
         sdd = stability.mixed_mode(s)[0]
     except stability.StabilityError as error:
         raise VariantError(str(error)) from error
-    if len(sdd) != 1 or sdd[0, 1, 0] == 0:
-        raise VariantError("expected one point with a differential S21 other than zero")
-    return post.db(sdd[0, 1, 0])
+    if len(sdd) != 1 or sdd[0, 1, 0] == 0 or sdd[0, 0, 0] == 0:
+        raise VariantError("expected one point with a differential S21 and S11 other than zero")
+    return post.db(sdd[0, 1, 0]), post.db(sdd[0, 0, 0])
 
 
 def agrees(value, word):
@@ -362,12 +370,17 @@ def run_figures(run):
         if len(point_frequency) != 1 or point_frequency[0] != post.POINT_HZ:
             raise VariantError(f"{run.folder}/point_{mode}.txt is not the single point {post.POINT_HZ:g} Hz")
         (mu_min, mu_min_hz), (mu_wide, mu_wide_hz) = mu_minima(frequency, differential_mu(s))
-        row = {"mode": mode, "s21_db": differential_s21_db(point),
+        _, (mu_cm, mu_cm_hz) = mu_minima(frequency, common_mu(s))
+        s21_db, s11_db = differential_point_db(point)
+        row = {"mode": mode, "s21_db": s21_db,
                "mu_min": mu_min, "mu_min_ghz": mu_min_hz / 1e9,
-               "mu_wide_min": mu_wide, "mu_wide_ghz": mu_wide_hz / 1e9}
+               "mu_wide_min": mu_wide, "mu_wide_ghz": mu_wide_hz / 1e9,
+               "mu_cm_min": mu_cm, "mu_cm_ghz": mu_cm_hz / 1e9, "s11_db": s11_db}
 
         printed = {"s21_db": f"s21_{mode}_db", "mu_min": f"mu_min_{mode}", "mu_min_ghz": f"mu_min_{mode}_ghz",
-                   "mu_wide_min": f"mu_wide_min_{mode}", "mu_wide_ghz": f"mu_wide_min_{mode}_ghz"}
+                   "mu_wide_min": f"mu_wide_min_{mode}", "mu_wide_ghz": f"mu_wide_min_{mode}_ghz",
+                   "mu_cm_min": f"mu_cm_min_{mode}", "mu_cm_ghz": f"mu_cm_min_{mode}_ghz",
+                   "s11_db": f"s11_{mode}_db"}
         for column, name in printed.items():
             if name not in run.printed:
                 raise VariantError(f"signoff sim of {run.config} at {run.corner} printed no {name}")
@@ -391,7 +404,7 @@ def number(word, what):
 
 
 def format_row(row):
-    return {column: (f"{row[column]:.8g}" if column in NUMBER_COLUMNS else row[column]) for column in COLUMNS}
+    return {column: (row[column] if column in TEXT_COLUMNS else f"{row[column]:.8g}") for column in COLUMNS}
 
 
 def write_table(path, rows, columns, comments):

@@ -201,15 +201,33 @@ def test_run_figures_against_the_printout(tmp_path, capsys):
     rows = variants.run_figures(run)
     assert [row["mode"] for row in rows] == list(post.MODES)
     for row in rows:
-        assert variants.agrees(row["mu_min"], printed[f"mu_min_{row['mode']}"])
-        assert variants.agrees(row["s21_db"], printed[f"s21_{row['mode']}_db"])
+        mode = row["mode"]
+        assert variants.agrees(row["mu_min"], printed[f"mu_min_{mode}"])
+        assert variants.agrees(row["s21_db"], printed[f"s21_{mode}_db"])
+        assert variants.agrees(row["mu_cm_min"], printed[f"mu_cm_min_{mode}"])
+        assert variants.agrees(row["mu_cm_ghz"], printed[f"mu_cm_min_{mode}_ghz"])
+        assert variants.agrees(row["s11_db"], printed[f"s11_{mode}_db"])
+        assert row["mu_cm_min"] != row["mu_wide_min"]
 
-    printed["mu_wide_min_low"] = f"{float(printed['mu_wide_min_low']) + 1e-3:.5g}"
-    with pytest.raises(VariantError, match="mu_wide_min_low is .* as printed"):
-        variants.run_figures(run)
-    del printed["mu_wide_min_low"]
-    with pytest.raises(VariantError, match="printed no mu_wide_min_low"):
-        variants.run_figures(run)
+    for name in ("mu_wide_min_low", "mu_cm_min_high", "mu_cm_min_low_ghz", "s11_high_db"):
+        word = printed[name]
+        printed[name] = f"{float(word) * (1 + 1e-3):.5g}"
+        with pytest.raises(VariantError, match=f"{name} is .* as printed"):
+            variants.run_figures(run)
+        del printed[name]
+        with pytest.raises(VariantError, match=f"printed no {name}"):
+            variants.run_figures(run)
+        printed[name] = word
+
+
+def test_point_with_a_zero_reflection_fails():
+    point = np.zeros((1, 4, 4), complex)
+    point[0, 2, 0], point[0, 3, 1] = 1.0, 1.0
+    with pytest.raises(VariantError, match="S21 and S11 other than zero"):
+        variants.differential_point_db(point)
+    point[0, 0, 0], point[0, 1, 1] = 0.5, 0.5
+    s21_db, s11_db = variants.differential_point_db(point)
+    assert s21_db == pytest.approx(0.0, abs=1e-12) and s11_db == pytest.approx(post.db(0.5))
 
 
 def test_run_figures_without_a_sweep_fails(tmp_path):
@@ -318,7 +336,8 @@ def write(path, lines):
     return path
 
 
-ROW = "first,tt,high,11.712903,1.2452659,4.3651583,1.1254278,0.0069183097,output,1,2.6,2.6"
+ROW = ("first,tt,high,11.712903,1.2452659,4.3651583,1.1254278,0.0069183097,0.93454,0.0066069345,-1.8716,"
+       "output,1,2.6,2.6")
 
 
 def test_reader_reads_a_good_table(tmp_path):
@@ -334,7 +353,7 @@ def test_reader_fails_on_a_missing_file(tmp_path):
         variants.read_results(tmp_path / "none.csv")
 
 
-@pytest.mark.parametrize("column", variants.COLUMNS)
+@pytest.mark.parametrize("column", (*variants.TEXT_COLUMNS, *variants.NUMBER_COLUMNS))
 def test_reader_fails_on_a_missing_column(tmp_path, column):
     index = variants.COLUMNS.index(column)
     header = [name for name in variants.COLUMNS if name != column]
@@ -352,8 +371,8 @@ def test_reader_fails_on_a_garbled_number(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("row, phrase", [
-    (ROW + ",1", "does not hold 12 fields"),
-    (ROW.rsplit(",", 1)[0], "does not hold 12 fields"),
+    (ROW + ",1", "does not hold 15 fields"),
+    (ROW.rsplit(",", 1)[0], "does not hold 15 fields"),
     (ROW.replace("first", "nokit"), "variant 'nokit'"),
     (ROW.replace(",tt,", ",slow,"), "corner 'slow'"),
     (ROW.replace(",high,", ",mid,"), "mode 'mid'"),
