@@ -33,8 +33,8 @@ BENCH = "sparam"
 DEFAULT_CN_SIDE_UM = 3.3
 
 TEXT_COLUMNS = ("variant", "corner", "mode", "cn_place")
-NUMBER_COLUMNS = ("s21_db", "mu_min", "mu_min_ghz", "mu_wide_min", "mu_wide_ghz",
-                  "cn_count", "cn_w_um", "cn_l_um")
+NUMBER_COLUMNS = ("s21_db", "mu_min", "mu_min_ghz", "mu_wide_min", "mu_wide_ghz", "mu_cm_min", "mu_cm_ghz",
+                  "s11_db", "cn_count", "cn_w_um", "cn_l_um")
 COLUMNS = ("variant", "corner", "mode", "s21_db", "mu_min", "mu_min_ghz", "mu_wide_min", "mu_wide_ghz",
            "mu_cm_min", "mu_cm_ghz", "s11_db", "cn_place", "cn_count", "cn_w_um", "cn_l_um")
 TIME_COLUMNS = ("config", "corner", "wall_s")

@@ -345,6 +345,7 @@ def test_reader_reads_a_good_table(tmp_path):
     assert rows == [{"variant": "first", "corner": "tt", "mode": "high", "cn_place": "output",
                      "s21_db": 11.712903, "mu_min": 1.2452659, "mu_min_ghz": 4.3651583,
                      "mu_wide_min": 1.1254278, "mu_wide_ghz": 0.0069183097,
+                     "mu_cm_min": 0.93454, "mu_cm_ghz": 0.0066069345, "s11_db": -1.8716,
                      "cn_count": 1.0, "cn_w_um": 2.6, "cn_l_um": 2.6}]
 
 
@@ -364,7 +365,8 @@ def test_reader_fails_on_a_missing_column(tmp_path, column):
 
 
 @pytest.mark.parametrize("old, new", [("11.712903", "11.71.2903"), ("4.3651583", ""), ("1.2452659", "nan"),
-                                      ("0.0069183097", "6.9e-3 GHz"), ("1.1254278", "inf")])
+                                      ("0.0069183097", "6.9e-3 GHz"), ("1.1254278", "inf"), ("0.93454", "0.93.454"),
+                                      ("-1.8716", "-1.87 dB"), ("0.0066069345", "nan")])
 def test_reader_fails_on_a_garbled_number(tmp_path, old, new):
     with pytest.raises(VariantError, match="line 3 column .* not (a number|finite)"):
         variants.read_results(write(tmp_path / "t.csv", ["# c", HEADER, ROW.replace(old, new, 1)]))
@@ -404,6 +406,8 @@ def test_committed_table_is_generated_and_complete():
         assert post.BAND_START_HZ / 1e9 <= row["mu_min_ghz"] <= post.SWEEP_STOP_HZ / 1e9
         assert post.SWEEP_START_HZ / 1e9 <= row["mu_wide_ghz"] <= post.SWEEP_STOP_HZ / 1e9
         assert row["mu_wide_min"] <= row["mu_min"]
+        assert post.SWEEP_START_HZ / 1e9 <= row["mu_cm_ghz"] <= post.SWEEP_STOP_HZ / 1e9
+        assert row["s11_db"] < 0
 
 
 def test_committed_table_holds_the_sizes_of_its_variants(base):
