@@ -17,11 +17,14 @@ REPORT = ROOT / "doc" / "sizing_report.rst"
 BEGIN = ".. second simulation table, written by athwartcap model compare --write-report"
 END = ".. end of second simulation table"
 
-# Bounds of the model against ngspice. 3 dB is half of a factor of 2 in voltage gain, and a
-# frequency ratio of 3 keeps a mu minimum within its decade.
+# Bounds of the model against ngspice. 3 dB is half of a factor of 2 in voltage gain or in the
+# reflection, and a frequency ratio of 3 keeps a mu minimum within its decade.
 S21_BOUND_DB = 3.0
+S11_BOUND_DB = 3.0
 MU_BOUND = 0.15
 FREQUENCY_RATIO = 3.0
+# value and frequency keys of each mu minimum: in the band, from 100 kHz, common mode from 100 kHz
+MINIMA = (("mu", "ghz"), ("wide", "wide_ghz"), ("cm", "cm_ghz"))
 
 
 class AgreementError(ValueError):
@@ -62,6 +65,9 @@ def compare(rows, design, folder=tables.FOLDER):
             "ghz_ngspice": row["mu_min_ghz"], "ghz_model": model[f"mu_min_{mode}_hz"] / 1e9,
             "wide_ngspice": row["mu_wide_min"], "wide_model": model[f"mu_wide_min_{mode}"],
             "wide_ghz_ngspice": row["mu_wide_ghz"], "wide_ghz_model": model[f"mu_wide_min_{mode}_hz"] / 1e9,
+            "cm_ngspice": row["mu_cm_min"], "cm_model": model[f"mu_cm_min_{mode}"],
+            "cm_ghz_ngspice": row["mu_cm_ghz"], "cm_ghz_model": model[f"mu_cm_min_{mode}_hz"] / 1e9,
+            "s11_ngspice": row["s11_db"], "s11_model": model[f"s11_{mode}_db"],
         })
     return results
 
@@ -69,13 +75,13 @@ def compare(rows, design, folder=tables.FOLDER):
 def misses(result):
     """The bounds that one comparison breaks, as words."""
     found = []
-    if abs(result["s21_model"] - result["s21_ngspice"]) > S21_BOUND_DB:
-        found.append("S21")
-    for prefix, value in (("mu", "mu"), ("wide", "wide")):
-        if abs(result[f"{value}_model"] - result[f"{value}_ngspice"]) > MU_BOUND:
+    for word, key, bound in (("S21", "s21", S21_BOUND_DB), ("S11", "s11", S11_BOUND_DB)):
+        if abs(result[f"{key}_model"] - result[f"{key}_ngspice"]) > bound:
+            found.append(word)
+    for prefix, frequency in MINIMA:
+        if abs(result[f"{prefix}_model"] - result[f"{prefix}_ngspice"]) > MU_BOUND:
             found.append(f"{prefix} minimum")
-        ratio = result[f"{'ghz' if prefix == 'mu' else 'wide_ghz'}_model"] / \
-            result[f"{'ghz' if prefix == 'mu' else 'wide_ghz'}_ngspice"]
+        ratio = result[f"{frequency}_model"] / result[f"{frequency}_ngspice"]
         if not 1 / FREQUENCY_RATIO <= ratio <= FREQUENCY_RATIO:
             found.append(f"{prefix} frequency")
     return found
@@ -106,6 +112,14 @@ def wide_table(results):
              f"{r['wide_ghz_ngspice'] * 1e3:.4g} / {r['wide_ghz_model'] * 1e3:.4g}"] for r in results]
     return rst.grid_table([["Variant", "Corner", "Mode", "mu min from 100 kHz", "at MHz"],
                            ["", "", "", "ngspice / model", "ngspice / model"]], rows)
+
+
+def common_table(results):
+    rows = [[r["variant"], r["corner"], r["mode"], f"{r['cm_ngspice']:.4f} / {r['cm_model']:.4f}",
+             f"{r['cm_ghz_ngspice'] * 1e3:.4g} / {r['cm_ghz_model'] * 1e3:.4g}",
+             f"{r['s11_ngspice']:.3f} / {r['s11_model']:.3f}"] for r in results]
+    return rst.grid_table([["Variant", "Corner", "Mode", "mu_cm min from 100 kHz", "at MHz", "S11 dB"],
+                           ["", "", "", "ngspice / model", "ngspice / model", "ngspice / model"]], rows)
 
 
 def verdicts(design, folder=tables.FOLDER):
@@ -149,7 +163,8 @@ def main(argv=None):
             halfmodel.ModelError) as error:
         print(f"model compare: error: {error}", file=sys.stderr)
         return 1
-    text = "\n\n".join([table(results), wide_table(results), verdict_table(verdicts(design))])
+    text = "\n\n".join([table(results), wide_table(results), common_table(results),
+                        verdict_table(verdicts(design))])
     print(text)
     listed = [f"{r['variant']} {r['corner']} {r['mode']}: {', '.join(misses(r))}" for r in results if misses(r)]
     print("\nbeyond the bounds: " + ("; ".join(listed) if listed else "none"))

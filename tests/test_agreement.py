@@ -38,6 +38,12 @@ def test_gain_agrees_closely(results):
     assert worst < 0.1
 
 
+def test_common_mode_and_reflection_agree_closely(results):
+    # far inside the bounds: the largest differences on the table are 0.009 dB and 0.002
+    assert max(abs(r["s11_model"] - r["s11_ngspice"]) for r in results.values()) < 0.05
+    assert max(abs(r["cm_model"] - r["cm_ngspice"]) for r in results.values()) < 0.01
+
+
 def test_rf_open_lowers_mu_in_both(results):
     for corner in variants.CORNERS:
         first, open_ = results[("first", corner, "high")], results[("rf_open", corner, "high")]
@@ -50,7 +56,8 @@ def test_rf_open_lowers_mu_in_both(results):
 def base():
     return {"s21_ngspice": 11.0, "s21_model": 11.0, "mu_ngspice": 1.2, "mu_model": 1.2, "ghz_ngspice": 4.0,
             "ghz_model": 4.0, "wide_ngspice": 1.1, "wide_model": 1.1, "wide_ghz_ngspice": 0.007,
-            "wide_ghz_model": 0.007}
+            "wide_ghz_model": 0.007, "cm_ngspice": 0.93, "cm_model": 0.93, "cm_ghz_ngspice": 0.0066,
+            "cm_ghz_model": 0.0066, "s11_ngspice": -1.9, "s11_model": -1.9}
 
 
 @pytest.mark.parametrize("field, value, expected", [
@@ -61,6 +68,13 @@ def base():
     ("ghz_model", 4.0 * 2.99, []), ("ghz_model", 4.0 * 3.01, ["mu frequency"]),
     ("ghz_model", 4.0 / 3.01, ["mu frequency"]), ("ghz_model", 40.0, ["mu frequency"]),
     ("wide_ghz_model", 0.007 / 3.01, ["wide frequency"]),
+    ("s11_model", -1.9 + 2.99, []), ("s11_model", -1.9 - 2.99, []), ("s11_model", -1.9 + 3.01, ["S11"]),
+    ("s11_model", -1.9 - 3.01, ["S11"]), ("s11_model", -1.9 - 6.02, ["S11"]),
+    ("cm_model", 0.93 + 0.149, []), ("cm_model", 0.93 - 0.149, []), ("cm_model", 0.93 + 0.151, ["cm minimum"]),
+    ("cm_model", 0.93 - 0.151, ["cm minimum"]), ("cm_model", 0.93 / 2, ["cm minimum"]),
+    ("cm_ghz_model", 0.0066 * 2.99, []), ("cm_ghz_model", 0.0066 / 2.99, []),
+    ("cm_ghz_model", 0.0066 * 3.01, ["cm frequency"]), ("cm_ghz_model", 0.0066 / 3.01, ["cm frequency"]),
+    ("cm_ghz_model", 0.066, ["cm frequency"]),
 ])
 def test_misses_at_each_bound(field, value, expected):
     result = base()
