@@ -1,5 +1,7 @@
 import argparse
+import os
 import random
+import re
 import statistics
 import sys
 import time
@@ -25,6 +27,9 @@ MU_BOUND = 0.15
 FREQUENCY_RATIO = 3.0
 # value and frequency keys of each mu minimum: in the band, from 100 kHz, common mode from 100 kHz
 MINIMA = (("mu", "ghz"), ("wide", "wide_ghz"), ("cm", "cm_ghz"))
+
+
+BENCHMARK_CORNER = "tt"
 
 
 class AgreementError(ValueError):
@@ -87,16 +92,43 @@ def misses(result):
     return found
 
 
-def benchmark(design, folder=tables.FOLDER, times_path=variants.ROOT / variants.TIMES, repeats=5):
-    """Seconds of one model evaluation (one corner, both modes) and of one ngspice sparam run."""
-    halfmodel.design_figures(design, "tt", Variant(), folder)
+def benchmark(design, folder=tables.FOLDER, repeats=5, root=ROOT, simulate=variants.simulate):
+    """Seconds of one model evaluation of the first driver at tt (both modes, the median of the
+    repeats after one warm-up) and of one signoff sim sparam run of it, timed in the same run."""
+    halfmodel.design_figures(design, BENCHMARK_CORNER, Variant(), folder)
     seconds = []
     for _ in range(repeats):
         start = time.perf_counter()
-        halfmodel.design_figures(design, "tt", Variant(), folder)
+        halfmodel.design_figures(design, BENCHMARK_CORNER, Variant(), folder)
         seconds.append(time.perf_counter() - start)
-    runs = [row["wall_s"] for row in variants.read_times(times_path)]
-    return statistics.median(seconds), statistics.median(runs)
+    run = simulate(variants.MAIN_CONFIG, BENCHMARK_CORNER, root)
+    return statistics.median(seconds), run.seconds
+
+
+def core_count():
+    return len(os.sched_getaffinity(0))
+
+
+def benchmark_line(model_seconds, run_seconds, cores, source):
+    if not (model_seconds > 0 and run_seconds > 0):
+        raise AgreementError(f"benchmark times must be positive, got {model_seconds!r} and {run_seconds!r}")
+    where = "one core" if cores == 1 else f"{cores} cores"
+    return (f"On commit {short_commit(source)}, on {where}, one model evaluation of the first driver at "
+            f"{BENCHMARK_CORNER} took {model_seconds:.3f} s and one ``signoff sim`` sparam run of it, timed "
+            f"in the same run, {run_seconds:.2f} s, a ratio of {run_seconds / model_seconds:.1f}.")
+
+
+def short_commit(source):
+    """A bare commit hash cut to 7 digits; a hash with a note is left whole."""
+    return source[:7] if re.fullmatch(r"[0-9a-f]{40}", source) else source
+
+
+def source_line(source, table_path, table_source):
+    path = Path(table_path).resolve()
+    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    return (f"The model columns, the Routh-Hurwitz table and the benchmark were written by "
+            f"``athwartcap model compare --write-report`` on commit {short_commit(source)}. The ngspice columns "
+            f"come from ``{shown}``, generated on commit {short_commit(table_source)}.")
 
 
 def table(results):
@@ -149,32 +181,32 @@ def replace_block(document, text):
         raise AgreementError(str(error)) from None
 
 
-def main(argv=None):
+def main(argv=None, report=REPORT, simulate=variants.simulate):
     parser = argparse.ArgumentParser(prog="athwartcap model compare",
                                      description="The half-circuit model against the second simulation table.")
     parser.add_argument("--table", type=Path, default=variants.ROOT / variants.TABLE)
-    parser.add_argument("--write-report", action="store_true", help=f"write the tables into {REPORT}")
+    parser.add_argument("--write-report", action="store_true", help=f"write the tables into {report}")
     options = parser.parse_args(argv)
     try:
+        # The block names HEAD, so it is written only from a tree that HEAD holds.
+        source = variants.commit(ROOT, (REPORT.relative_to(ROOT),), clean=options.write_report)
+        table_source = variants.table_commit(options.table)
         design = design_module.load()
         results = compare(variants.read_results(options.table), design)
-        model_seconds, run_seconds = benchmark(design)
+        routh_rows = verdicts(design)
+        model_seconds, run_seconds = benchmark(design, simulate=simulate)
+        timing = benchmark_line(model_seconds, run_seconds, core_count(), source)
     except (AgreementError, variants.VariantError, tables.TableError, design_module.DesignError,
             halfmodel.ModelError) as error:
         print(f"model compare: error: {error}", file=sys.stderr)
         return 1
-    text = "\n\n".join([table(results), wide_table(results), common_table(results),
-                        verdict_table(verdicts(design))])
+    text = "\n\n".join([source_line(source, options.table, table_source), table(results), wide_table(results),
+                        common_table(results), verdict_table(routh_rows), timing])
     print(text)
     listed = [f"{r['variant']} {r['corner']} {r['mode']}: {', '.join(misses(r))}" for r in results if misses(r)]
     print("\nbeyond the bounds: " + ("; ".join(listed) if listed else "none"))
-    print(f"one model evaluation (tt, both modes, differential and common mode, Routh-Hurwitz): "
-          f"{model_seconds:.3f} s; one signoff sim sparam run: {run_seconds:.2f} s (median of "
-          f"{options.table.name.replace('.csv', '_times.csv')}); ratio {run_seconds / model_seconds:.1f}")
     if options.write_report:
-        benchmark_line = (f"One model evaluation took {model_seconds:.3f} s and one ngspice sparam run "
-                          f"{run_seconds:.2f} s, a ratio of {run_seconds / model_seconds:.1f}.")
-        REPORT.write_text(replace_block(REPORT.read_text(), text + "\n\n" + benchmark_line))
+        report.write_text(replace_block(report.read_text(), text))
     return 0
 
 

@@ -534,3 +534,26 @@ def test_missed_rows():
 ])
 def test_missed_rows_with_any_other_line(stdout, stderr):
     assert variants.missed_rows(stdout, stderr, "tt") is None
+
+
+# COMMIT OF A RUN
+
+def git(folder, *arguments):
+    subprocess.run(["git", *arguments], cwd=folder, check=True, capture_output=True)
+
+
+def test_commit_of_a_clean_and_a_changed_tree(tmp_path):
+    git(tmp_path, "init", "-q")
+    for name in ("model.py", "table.csv"):
+        (tmp_path / name).write_text("one\n")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "one")
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=tmp_path, capture_output=True, text=True).stdout.strip()
+    assert variants.commit(tmp_path, clean=True) == head
+
+    (tmp_path / "table.csv").write_text("two\n")
+    assert variants.commit(tmp_path, ("table.csv",), clean=True) == head
+    (tmp_path / "model.py").write_text("two\n")
+    assert variants.commit(tmp_path, ("table.csv",)) == f"{head} with uncommitted changes to model.py"
+    with pytest.raises(VariantError, match="uncommitted changes to model.py, so HEAD does not name the run"):
+        variants.commit(tmp_path, ("table.csv",), clean=True)
