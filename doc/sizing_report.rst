@@ -54,13 +54,21 @@ Second simulation
 The model is compared with ``signoff sim ... sparam --schematic --samples 0`` on the first
 driver and three study variants at every corner ("Second simulation runs"). The ngspice figures
 are in ``tests/cases/second_simulation.csv``, written by
-``python3 -m athwartcap.variants --write tests/cases/second_simulation.csv --cn-side-um 3.32``
-on commit 764d02e. The tables below are written by ``athwartcap model compare --write-report``
-from that file and the tables of the current tree. ``tests/test_agreement.py`` holds every row to
-3 dB in S21 (half of a factor of 2 in gain), to 0.15 in mu and to a factor of 3 in the frequency
-of each mu minimum.
+``taskset -c 3 python3 -m athwartcap.variants --write tests/cases/second_simulation.csv --cn-side-um 3.32``
+on commit 841e071. That run added the common-mode mu minimum from 100 kHz and S11 at 2.45 GHz,
+and every figure the file held before (written on commit 764d02e) came out the same to its 8
+digits. The bench prints the common-mode minimum from 100 kHz only, so the model is not compared
+with ngspice on common-mode mu inside the band.
+
+The block below is written by ``taskset -c 3 athwartcap model compare --write-report`` from a
+clean tree, and its first line names the commit of the model side and of the ngspice table.
+``tests/test_agreement.py`` holds every row to 3 dB in S21 and in S11 (half of a factor of 2), to
+0.15 in each mu minimum (in the band, from 100 kHz, and common mode from 100 kHz) and to a factor
+of 3 in the frequency of each minimum.
 
 .. second simulation table, written by athwartcap model compare --write-report
+
+The model columns, the Routh-Hurwitz table and the benchmark were written by ``athwartcap model compare --write-report`` on commit d5c2bd9. The ngspice columns come from ``tests/cases/second_simulation.csv``, generated on commit 841e071.
 
 +------------+---------+------+-----------------+-----------------+-----------------+
 | Variant    | Corner  | Mode | S21 dB          | mu min          | at GHz          |
@@ -168,6 +176,59 @@ of each mu minimum.
 | cn_off     | ff_cold | low  | 1.1035 / 1.1031     | 6.918 / 6.918   |
 +------------+---------+------+---------------------+-----------------+
 
++------------+---------+------+------------------------+-----------------+-----------------+
+| Variant    | Corner  | Mode | mu_cm min from 100 kHz | at MHz          | S11 dB          |
+|            |         |      | ngspice / model        | ngspice / model | ngspice / model |
++============+=========+======+========================+=================+=================+
+| first      | tt      | high | 0.9345 / 0.9339        | 6.607 / 6.607   | -1.872 / -1.865 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| first      | tt      | low  | 0.9978 / 0.9976        | 6.607 / 6.607   | -1.957 / -1.949 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| rf_open    | tt      | high | 0.9280 / 0.9263        | 1380 / 1380     | -1.361 / -1.353 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| rf_open    | tt      | low  | 0.9996 / 0.9984        | 1445 / 1445     | -1.482 / -1.474 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_cascode | tt      | high | 0.9349 / 0.9343        | 6.607 / 6.607   | -1.744 / -1.737 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_cascode | tt      | low  | 0.9983 / 0.9980        | 6.607 / 6.607   | -1.793 / -1.785 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_off     | tt      | high | 0.9359 / 0.9353        | 6.607 / 6.607   | -1.936 / -1.929 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_off     | tt      | low  | 0.9990 / 0.9988        | 6.607 / 6.607   | -2.020 / -2.013 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| first      | ss_hot  | high | 0.9662 / 0.9654        | 6.607 / 6.607   | -2.012 / -2.006 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| first      | ss_hot  | low  | 1.0290 / 1.0286        | 6.607 / 6.607   | -2.099 / -2.091 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| rf_open    | ss_hot  | high | 0.9866 / 0.9846        | 1318 / 1318     | -1.507 / -1.499 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| rf_open    | ss_hot  | low  | 1.0508 / 1.0495        | 1380 / 1380     | -1.625 / -1.616 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_cascode | ss_hot  | high | 0.9667 / 0.9658        | 6.607 / 6.607   | -1.829 / -1.822 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_cascode | ss_hot  | low  | 1.0296 / 1.0292        | 6.607 / 6.607   | -1.875 / -1.868 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_off     | ss_hot  | high | 0.9676 / 0.9667        | 6.607 / 6.607   | -2.084 / -2.077 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_off     | ss_hot  | low  | 1.0302 / 1.0298        | 6.607 / 6.607   | -2.169 / -2.161 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| first      | ff_cold | high | 0.9004 / 0.9000        | 6.918 / 6.918   | -1.750 / -1.743 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| first      | ff_cold | low  | 0.9636 / 0.9634        | 6.607 / 6.607   | -1.840 / -1.833 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| rf_open    | ff_cold | high | 0.8685 / 0.8668        | 1380 / 1380     | -1.228 / -1.220 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| rf_open    | ff_cold | low  | 0.9504 / 0.9492        | 1514 / 1514     | -1.357 / -1.348 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_cascode | ff_cold | high | 0.9007 / 0.9002        | 6.918 / 6.918   | -1.671 / -1.664 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_cascode | ff_cold | low  | 0.9639 / 0.9638        | 6.607 / 6.607   | -1.727 / -1.719 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_off     | ff_cold | high | 0.9018 / 0.9014        | 6.918 / 6.918   | -1.807 / -1.800 |
++------------+---------+------+------------------------+-----------------+-----------------+
+| cn_off     | ff_cold | low  | 0.9648 / 0.9646        | 6.607 / 6.607   | -1.896 / -1.888 |
++------------+---------+------+------------------------+-----------------+-----------------+
+
 +---------+---------+------+------+--------+--------+-----------------+--------------+
 | Variant | Corner  | Mode | Half | Core   | Full   | Degree / states | Origin roots |
 +=========+=========+======+======+========+========+=================+==============+
@@ -220,7 +281,7 @@ of each mu minimum.
 | rf_open | ff_cold | low  | cm   | stable | stable | 27 / 27         | 1            |
 +---------+---------+------+------+--------+--------+-----------------+--------------+
 
-One model evaluation took 0.515 s and one ngspice sparam run 1.47 s, a ratio of 2.9.
+On commit d5c2bd9, on one core, one model evaluation of the first driver at tt took 0.429 s and one ``signoff sim`` sparam run of it, timed in the same run, 1.23 s, a ratio of 2.9.
 
 .. end of second simulation table
 
@@ -234,6 +295,11 @@ Where the model agrees and where it misses
   the same sweep point as ngspice's in 22 of 24 rows and one point off in the other two. Without
   C_N both put the minimum at the band's lower edge. The mu minimum from 100 kHz, near 7 MHz
   where the RC feedback sets it, agrees to 0.0018 as well.
+- The common-mode mu minimum from 100 kHz agrees to 0.0020 in every row (rf_open at ss_hot in
+  high mode), the model reading low by 0.0001 to 0.0020, and falls on the same sweep point as
+  ngspice's in all 24 rows. It lies near 6.6 MHz, or at 1.3 to 1.5 GHz with R_F open, and is under
+  1 in 20 of the 24 rows in both simulators. S11 at 2.45 GHz agrees to 0.009 dB (rf_open at
+  ff_cold in low mode), the model reading 0.006 to 0.009 dB high in every row.
 - Over the whole sweep, mu of the first driver at tt in high mode agrees to 0.0012 in
   differential mode and 0.0020 in common mode (the two curves compared point by point against a
   ``signoff sim ... sparam --schematic --corner tt`` run of this design, not kept).
@@ -435,9 +501,11 @@ The screen took 363.1 s for the three corners, 107.1 candidates a second.
 Benchmark
 ---------
 
-The last line of the second simulation block gives one model evaluation (one corner, both
-modes, both half circuits, with the operating point, mu, and the Routh-Hurwitz test on four
-denominators) against the median ``signoff sim`` sparam run of the second simulation. Most of
+The last line of the second simulation block gives one model evaluation of the first driver at
+tt (both modes, both half circuits, with the operating point, mu, and the Routh-Hurwitz test on
+four denominators, the median of five after a warm-up) against one ``signoff sim`` sparam run of
+the same design at tt, timed in the same run of ``athwartcap model compare``. The line names the
+commit and the number of cores the run was allowed. Most of
 the model's time is the operating point, which is solved by scalar bisection (0.2 s a mode). The
 screen solves it once per device key, and its own block gives its candidates a second over the
 whole grid.
