@@ -201,15 +201,33 @@ def test_run_figures_against_the_printout(tmp_path, capsys):
     rows = variants.run_figures(run)
     assert [row["mode"] for row in rows] == list(post.MODES)
     for row in rows:
-        assert variants.agrees(row["mu_min"], printed[f"mu_min_{row['mode']}"])
-        assert variants.agrees(row["s21_db"], printed[f"s21_{row['mode']}_db"])
+        mode = row["mode"]
+        assert variants.agrees(row["mu_min"], printed[f"mu_min_{mode}"])
+        assert variants.agrees(row["s21_db"], printed[f"s21_{mode}_db"])
+        assert variants.agrees(row["mu_cm_min"], printed[f"mu_cm_min_{mode}"])
+        assert variants.agrees(row["mu_cm_ghz"], printed[f"mu_cm_min_{mode}_ghz"])
+        assert variants.agrees(row["s11_db"], printed[f"s11_{mode}_db"])
+        assert row["mu_cm_min"] != row["mu_wide_min"]
 
-    printed["mu_wide_min_low"] = f"{float(printed['mu_wide_min_low']) + 1e-3:.5g}"
-    with pytest.raises(VariantError, match="mu_wide_min_low is .* as printed"):
-        variants.run_figures(run)
-    del printed["mu_wide_min_low"]
-    with pytest.raises(VariantError, match="printed no mu_wide_min_low"):
-        variants.run_figures(run)
+    for name in ("mu_wide_min_low", "mu_cm_min_high", "mu_cm_min_low_ghz", "s11_high_db"):
+        word = printed[name]
+        printed[name] = f"{float(word) * (1 + 1e-3):.5g}"
+        with pytest.raises(VariantError, match=f"{name} is .* as printed"):
+            variants.run_figures(run)
+        del printed[name]
+        with pytest.raises(VariantError, match=f"printed no {name}"):
+            variants.run_figures(run)
+        printed[name] = word
+
+
+def test_point_with_a_zero_reflection_fails():
+    point = np.zeros((1, 4, 4), complex)
+    point[0, 2, 0], point[0, 3, 1] = 1.0, 1.0
+    with pytest.raises(VariantError, match="S21 and S11 other than zero"):
+        variants.differential_point_db(point)
+    point[0, 0, 0], point[0, 1, 1] = 0.5, 0.5
+    s21_db, s11_db = variants.differential_point_db(point)
+    assert s21_db == pytest.approx(0.0, abs=1e-12) and s11_db == pytest.approx(post.db(0.5))
 
 
 def test_run_figures_without_a_sweep_fails(tmp_path):
@@ -318,7 +336,8 @@ def write(path, lines):
     return path
 
 
-ROW = "first,tt,high,11.712903,1.2452659,4.3651583,1.1254278,0.0069183097,output,1,2.6,2.6"
+ROW = ("first,tt,high,11.712903,1.2452659,4.3651583,1.1254278,0.0069183097,0.93454,0.0066069345,-1.8716,"
+       "output,1,2.6,2.6")
 
 
 def test_reader_reads_a_good_table(tmp_path):
@@ -326,6 +345,7 @@ def test_reader_reads_a_good_table(tmp_path):
     assert rows == [{"variant": "first", "corner": "tt", "mode": "high", "cn_place": "output",
                      "s21_db": 11.712903, "mu_min": 1.2452659, "mu_min_ghz": 4.3651583,
                      "mu_wide_min": 1.1254278, "mu_wide_ghz": 0.0069183097,
+                     "mu_cm_min": 0.93454, "mu_cm_ghz": 0.0066069345, "s11_db": -1.8716,
                      "cn_count": 1.0, "cn_w_um": 2.6, "cn_l_um": 2.6}]
 
 
@@ -334,7 +354,7 @@ def test_reader_fails_on_a_missing_file(tmp_path):
         variants.read_results(tmp_path / "none.csv")
 
 
-@pytest.mark.parametrize("column", variants.COLUMNS)
+@pytest.mark.parametrize("column", (*variants.TEXT_COLUMNS, *variants.NUMBER_COLUMNS))
 def test_reader_fails_on_a_missing_column(tmp_path, column):
     index = variants.COLUMNS.index(column)
     header = [name for name in variants.COLUMNS if name != column]
@@ -345,15 +365,16 @@ def test_reader_fails_on_a_missing_column(tmp_path, column):
 
 
 @pytest.mark.parametrize("old, new", [("11.712903", "11.71.2903"), ("4.3651583", ""), ("1.2452659", "nan"),
-                                      ("0.0069183097", "6.9e-3 GHz"), ("1.1254278", "inf")])
+                                      ("0.0069183097", "6.9e-3 GHz"), ("1.1254278", "inf"), ("0.93454", "0.93.454"),
+                                      ("-1.8716", "-1.87 dB"), ("0.0066069345", "nan")])
 def test_reader_fails_on_a_garbled_number(tmp_path, old, new):
     with pytest.raises(VariantError, match="line 3 column .* not (a number|finite)"):
         variants.read_results(write(tmp_path / "t.csv", ["# c", HEADER, ROW.replace(old, new, 1)]))
 
 
 @pytest.mark.parametrize("row, phrase", [
-    (ROW + ",1", "does not hold 12 fields"),
-    (ROW.rsplit(",", 1)[0], "does not hold 12 fields"),
+    (ROW + ",1", "does not hold 15 fields"),
+    (ROW.rsplit(",", 1)[0], "does not hold 15 fields"),
     (ROW.replace("first", "nokit"), "variant 'nokit'"),
     (ROW.replace(",tt,", ",slow,"), "corner 'slow'"),
     (ROW.replace(",high,", ",mid,"), "mode 'mid'"),
@@ -385,6 +406,8 @@ def test_committed_table_is_generated_and_complete():
         assert post.BAND_START_HZ / 1e9 <= row["mu_min_ghz"] <= post.SWEEP_STOP_HZ / 1e9
         assert post.SWEEP_START_HZ / 1e9 <= row["mu_wide_ghz"] <= post.SWEEP_STOP_HZ / 1e9
         assert row["mu_wide_min"] <= row["mu_min"]
+        assert post.SWEEP_START_HZ / 1e9 <= row["mu_cm_ghz"] <= post.SWEEP_STOP_HZ / 1e9
+        assert row["s11_db"] < 0
 
 
 def test_committed_table_holds_the_sizes_of_its_variants(base):
@@ -511,3 +534,26 @@ def test_missed_rows():
 ])
 def test_missed_rows_with_any_other_line(stdout, stderr):
     assert variants.missed_rows(stdout, stderr, "tt") is None
+
+
+# COMMIT OF A RUN
+
+def git(folder, *arguments):
+    subprocess.run(["git", *arguments], cwd=folder, check=True, capture_output=True)
+
+
+def test_commit_of_a_clean_and_a_changed_tree(tmp_path):
+    git(tmp_path, "init", "-q")
+    for name in ("model.py", "table.csv"):
+        (tmp_path / name).write_text("one\n")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "one")
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=tmp_path, capture_output=True, text=True).stdout.strip()
+    assert variants.commit(tmp_path, clean=True) == head
+
+    (tmp_path / "table.csv").write_text("two\n")
+    assert variants.commit(tmp_path, ("table.csv",), clean=True) == head
+    (tmp_path / "model.py").write_text("two\n")
+    assert variants.commit(tmp_path, ("table.csv",)) == f"{head} with uncommitted changes to model.py"
+    with pytest.raises(VariantError, match="uncommitted changes to model.py, so HEAD does not name the run"):
+        variants.commit(tmp_path, ("table.csv",), clean=True)
