@@ -10,7 +10,7 @@ from pathlib import Path
 
 from athwartcap import corners as corners_module
 from athwartcap import design as design_module
-from athwartcap import halfmodel, passives, rst, screen, screenmodel, tables, variants
+from athwartcap import halfmodel, operating, passives, rst, screen, screenmodel, tables, variants
 from athwartcap.candidate import Candidate, design_of, variant_of
 from athwartcap.halfmodel import Variant
 
@@ -90,6 +90,31 @@ def misses(result):
         if not 1 / FREQUENCY_RATIO <= ratio <= FREQUENCY_RATIO:
             found.append(f"{prefix} frequency")
     return found
+
+
+# SUPPLY CURRENT AND GAIN SPREAD
+# The screen holds these rows with an allowance for the model's error against ngspice, so the
+# model is held to that allowance here.
+SUPPLY_ALLOWED = ("idd_high_ma", "idd_ratio")
+
+
+def supply_model(design, corner, folder=tables.FOLDER):
+    high, low = (operating.solve(design, corner, mode, folder) for mode in halfmodel.MODES)
+    return {"idd_high_ma": high.idd * 1e3, "idd_low_ma": low.idd * 1e3, "idd_ratio": low.idd / high.idd}
+
+
+def supply_misses(model, bench, allowances=screen.ALLOWANCES):
+    """The supply figures on which the model is further from the bench than the screen's allowance."""
+    return [name for name in SUPPLY_ALLOWED if not abs(model[name] - bench[name]) <= allowances[name]]
+
+
+def spread_error(model, ngspice):
+    """|model - ngspice| of the gain spread, from S21 in both modes (s21_high_db, s21_low_db)."""
+    return abs(abs(model["s21_high_db"] - model["s21_low_db"]) - abs(ngspice["s21_high_db"] - ngspice["s21_low_db"]))
+
+
+def spread_within(model, ngspice, allowances=screen.ALLOWANCES):
+    return spread_error(model, ngspice) <= allowances["gain_spread_db"]
 
 
 def benchmark(design, folder=tables.FOLDER, repeats=5, root=ROOT, simulate=variants.simulate):

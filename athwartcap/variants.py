@@ -25,6 +25,7 @@ LIMITS = "signoff/cascode_driver.limits.toml"
 VARIANT_FOLDER = Path("build/variants")
 TABLE = Path("tests/cases/second_simulation.csv")
 TIMES = Path("tests/cases/second_simulation_times.csv")
+SUPPLY_TABLE = Path("tests/cases/supply_bench.csv")
 
 VARIANTS = ("first", "rf_open", "cn_cascode", "cn_off")
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -38,6 +39,9 @@ NUMBER_COLUMNS = ("s21_db", "mu_min", "mu_min_ghz", "mu_wide_min", "mu_wide_ghz"
 COLUMNS = ("variant", "corner", "mode", "s21_db", "mu_min", "mu_min_ghz", "mu_wide_min", "mu_wide_ghz",
            "mu_cm_min", "mu_cm_ghz", "s11_db", "cn_place", "cn_count", "cn_w_um", "cn_l_um")
 TIME_COLUMNS = ("config", "corner", "wall_s")
+SUPPLY_BENCH = "supply"
+SUPPLY_FIGURES = ("idd_high_ma", "idd_low_ma", "idd_ratio")
+SUPPLY_COLUMNS = ("corner", *SUPPLY_FIGURES)
 CN_PLACES = ("output", "cascode", "none")
 
 
@@ -286,10 +290,10 @@ def missed_rows(stdout, stderr, corner, bench=BENCH):
     return missed
 
 
-def simulate(config, corner, root=ROOT, allow_missed=False):
+def simulate(config, corner, root=ROOT, allow_missed=False, bench=BENCH):
     """One signoff sim run. A row missed on the schematic makes signoff sim exit 1; with
     allow_missed that exit is taken as a run, as long as its output holds nothing else."""
-    command = ["signoff", "sim", str(config), BENCH, "--schematic", "--corner", corner, "--samples", "0"]
+    command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner, "--samples", "0"]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
     try:
@@ -297,12 +301,12 @@ def simulate(config, corner, root=ROOT, allow_missed=False):
     except FileNotFoundError as error:
         raise VariantError(f"cannot start signoff: {error}") from error
     seconds = time.monotonic() - start
-    missed = missed_rows(result.stdout, result.stderr, corner)
+    missed = missed_rows(result.stdout, result.stderr, corner, bench)
     judged = allow_missed and result.returncode == 1 and missed
     if result.returncode != 0 and not judged:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-5:])
         raise VariantError(f"{' '.join(command)} exited {result.returncode}:\n{tail}")
-    printed, folder = parse_printed(result.stdout, corner)
+    printed, folder = parse_printed(result.stdout, corner, bench)
     folder = root / folder
     if not folder.is_dir():
         raise VariantError(f"run folder {folder} is missing after {' '.join(command)}")
@@ -389,6 +393,60 @@ def run_figures(run):
                                    f"sweep files but {run.printed[name]} as printed")
         rows.append(row)
     return rows
+
+
+# SUPPLY BENCH
+
+def supply_figures(run):
+    """idd_high_ma, idd_low_ma and idd_ratio of one supply run, at the digits of its ngspice log,
+    checked against what signoff sim printed."""
+    path = run.folder / "run.log"
+    if not path.is_file():
+        raise VariantError(f"missing log {path}")
+    text = path.read_text()
+    figures = {}
+    for name in SUPPLY_FIGURES:
+        words = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(words) != 1:
+            raise VariantError(f"{path} holds {len(words)} lines '{name} = ...', expected one")
+        figures[name] = number(words[0], f"{path}: {name}")
+        if name not in run.printed:
+            raise VariantError(f"signoff sim of {run.config} at {run.corner} printed no {name}")
+        if not agrees(figures[name], run.printed[name]):
+            raise VariantError(f"{run.config} at {run.corner}: {name} is {figures[name]:.11g} in the log "
+                               f"but {run.printed[name]} as printed")
+    return figures
+
+
+def supply_runs(corners=CORNERS, root=ROOT, log=print):
+    """Rows of the supply table, one signoff sim supply run of the first driver a corner."""
+    if not (root / MAIN_NETLIST).is_file():
+        raise VariantError(f"{MAIN_NETLIST} is missing; make netlist writes it")
+    rows = []
+    for corner in corners:
+        run = simulate(MAIN_CONFIG, corner, root, bench=SUPPLY_BENCH)
+        figures = supply_figures(run)
+        log(f"{MAIN_CONFIG} {SUPPLY_BENCH} {corner}: " + ", ".join(f"{name} {value:.11g}"
+                                                                 for name, value in figures.items()))
+        rows.append({"corner": corner, **{name: f"{value:.11g}" for name, value in figures.items()}})
+    return rows
+
+
+def read_supply(path=ROOT / SUPPLY_TABLE, corners=CORNERS):
+    """Supply bench figures of the first driver by corner; every corner exactly once."""
+    rows = read_table(path, ("corner",), SUPPLY_FIGURES)
+    result = {}
+    for row in rows:
+        corner = row.pop("corner")
+        if corner not in corners:
+            raise VariantError(f"{path}: corner '{corner}' is not one of {', '.join(corners)}")
+        if corner in result:
+            raise VariantError(f"{path}: corner {corner} is listed twice")
+        result[corner] = row
+    missing = [corner for corner in corners if corner not in result]
+    if missing:
+        raise VariantError(f"{path} has no row for {', '.join(missing)}")
+    return result
 
 
 # RESULT TABLES
@@ -555,6 +613,8 @@ def main(argv=None):
                         help="run signoff sim for every variant and corner and write the figures here")
     parser.add_argument("--times", metavar="CSV", type=Path, default=TIMES,
                         help=f"wall time of every run (default {TIMES})")
+    parser.add_argument("--supply", metavar="CSV", type=Path,
+                        help="run the supply bench on the first driver at every corner and write its figures here")
     parser.add_argument("--cn-side-um", type=float, default=DEFAULT_CN_SIDE_UM,
                         help="side of the square per-leg C_N of cn_cascode")
     parser.add_argument("--cn-w-um", type=float, help="per-leg C_N width, in place of the side")
@@ -566,6 +626,23 @@ def main(argv=None):
     cn_l_um = options.cn_side_um if options.cn_l_um is None else options.cn_l_um
     variants = tuple(options.variant or VARIANTS)
     corners = tuple(options.corner or CORNERS)
+
+    command = " ".join(["python3 -m athwartcap.variants", *argv])
+    if options.supply is not None:
+        if options.write is not None or options.variant:
+            parser.error("--supply runs the first driver alone; give it without --write or --variant")
+        try:
+            rows = supply_runs(corners)
+            source = commit(ROOT, (options.supply,))
+        except VariantError as error:
+            print(f"variants: error: {error}", file=sys.stderr)
+            return 1
+        write_table(options.supply, rows, SUPPLY_COLUMNS, [
+            f"Generated by {command} on commit {source}, do not edit.",
+            f"signoff sim {MAIN_CONFIG} {SUPPLY_BENCH} --schematic --corner CORNER --samples 0, "
+            "figures at the digits of the ngspice log."])
+        print(f"wrote {options.supply}")
+        return 0
 
     try:
         if options.write is None:
@@ -579,7 +656,6 @@ def main(argv=None):
         print(f"variants: error: {error}", file=sys.stderr)
         return 1
 
-    command = " ".join(["python3 -m athwartcap.variants", *argv])
     comments = [f"Generated by {command} on commit {source}, do not edit.",
                 "signoff sim CONFIG sparam --schematic --corner CORNER --samples 0 on each variant netlist."]
     write_table(options.write, rows, COLUMNS, comments)

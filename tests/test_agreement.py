@@ -1,6 +1,6 @@
 import pytest
 
-from athwartcap import agreement, design, variants
+from athwartcap import agreement, design, screen, variants
 
 TABLE = variants.read_results()
 
@@ -199,3 +199,37 @@ def test_write_report_refuses_a_tree_that_head_does_not_hold(tmp_path, monkeypat
     assert agreement.main(["--write-report"], report=report) == 1
     assert "HEAD does not name the run" in capsys.readouterr().err
     assert report.read_text() == report_text()
+
+
+# SUPPLY CURRENT AND GAIN SPREAD, THE CHECKS
+
+SUPPLY_BENCH = {"idd_high_ma": 40.39, "idd_low_ma": 30.81, "idd_ratio": 0.7628}
+
+
+@pytest.mark.parametrize("name", agreement.SUPPLY_ALLOWED)
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, beyond", [(0.99, False), (1.01, True)])
+def test_supply_at_each_allowance(name, sign, share, beyond):
+    model = dict(SUPPLY_BENCH)
+    model[name] += sign * share * screen.ALLOWANCES[name]
+    assert agreement.supply_misses(model, SUPPLY_BENCH) == ([name] if beyond else [])
+
+
+def test_supply_misses_both_and_a_nan():
+    model = {"idd_high_ma": 40.5, "idd_low_ma": 30.81, "idd_ratio": float("nan")}
+    assert agreement.supply_misses(model, SUPPLY_BENCH) == ["idd_high_ma", "idd_ratio"]
+
+
+def gains(high, low):
+    return {"s21_high_db": high, "s21_low_db": low}
+
+
+@pytest.mark.parametrize("model, expected", [
+    (gains(11.70, 10.40 - 0.0199), True), (gains(11.70, 10.40 + 0.0199), True),
+    (gains(11.70, 10.40 - 0.0201), False), (gains(11.70, 10.40 + 0.0201), False),
+    (gains(11.70 + 0.0201, 10.40), False), (gains(12.0, 10.70), True),
+    (gains(10.40, 11.70), True), (gains(11.70, float("nan")), False),
+])
+def test_spread_at_its_allowance(model, expected):
+    assert screen.ALLOWANCES["gain_spread_db"] == 0.02
+    assert agreement.spread_within(model, gains(11.70, 10.40)) is expected

@@ -557,3 +557,75 @@ def test_commit_of_a_clean_and_a_changed_tree(tmp_path):
     assert variants.commit(tmp_path, ("table.csv",)) == f"{head} with uncommitted changes to model.py"
     with pytest.raises(VariantError, match="uncommitted changes to model.py, so HEAD does not name the run"):
         variants.commit(tmp_path, ("table.csv",), clean=True)
+
+
+# SUPPLY BENCH
+
+SUPPLY_LOG = ("Note: Starting dynamic gmin stepping\nidd_high_ma = 4.0389798850e+01\n"
+              "No. of Data Rows : 1\nidd_low_ma = 3.0808338982e+01\nidd_ratio = 7.6277525166e-01\n")
+SUPPLY_PRINTED = {"idd_high_ma": "40.39", "idd_low_ma": "30.808", "idd_ratio": "0.76278"}
+
+
+def supply_run(tmp_path, log=SUPPLY_LOG, printed=SUPPLY_PRINTED):
+    (tmp_path / "run.log").write_text(log)
+    return variants.Run("signoff/cascode_driver.toml", "tt", dict(printed), tmp_path, 1.0)
+
+
+def test_supply_figures_at_the_digits_of_the_log(tmp_path):
+    assert variants.supply_figures(supply_run(tmp_path)) == {
+        "idd_high_ma": 40.38979885, "idd_low_ma": 30.808338982, "idd_ratio": 0.76277525166}
+
+
+@pytest.mark.parametrize("log, printed, phrase", [
+    (SUPPLY_LOG.replace("idd_low_ma = ", "idd_low = "), SUPPLY_PRINTED, "0 lines 'idd_low_ma = ...'"),
+    (SUPPLY_LOG + "idd_ratio = 0.7\n", SUPPLY_PRINTED, "2 lines 'idd_ratio = ...'"),
+    (SUPPLY_LOG.replace("4.0389798850e+01", "4.03897g8850e+01"), SUPPLY_PRINTED, "not a number"),
+    (SUPPLY_LOG.replace("7.6277525166e-01", "nan"), SUPPLY_PRINTED, "not finite"),
+    (SUPPLY_LOG, dict(SUPPLY_PRINTED, idd_high_ma="40.40"), "idd_high_ma is 40.38979885 in the log but 40.40"),
+    (SUPPLY_LOG, {"idd_high_ma": "40.39", "idd_low_ma": "30.808"}, "printed no idd_ratio"),
+])
+def test_garbled_supply_run_fails(tmp_path, log, printed, phrase):
+    with pytest.raises(VariantError, match=phrase):
+        variants.supply_figures(supply_run(tmp_path, log, printed))
+
+
+def test_supply_run_without_a_log_fails(tmp_path):
+    with pytest.raises(VariantError, match="missing log"):
+        variants.supply_figures(variants.Run("c", "tt", dict(SUPPLY_PRINTED), tmp_path, 1.0))
+
+
+SUPPLY_HEADER = ",".join(variants.SUPPLY_COLUMNS)
+SUPPLY_ROWS = ["tt,40.38979885,30.808338982,0.76277525166", "ss_hot,39.42,30.128,0.76429",
+               "ff_cold,41.684,31.557,0.75705"]
+
+
+def test_supply_reader(tmp_path):
+    found = variants.read_supply(write(tmp_path / "s.csv", ["# c", SUPPLY_HEADER, *SUPPLY_ROWS]))
+    assert list(found) == ["tt", "ss_hot", "ff_cold"]
+    assert found["tt"] == {"idd_high_ma": 40.38979885, "idd_low_ma": 30.808338982, "idd_ratio": 0.76277525166}
+
+
+@pytest.mark.parametrize("lines, phrase", [
+    ([SUPPLY_HEADER, *SUPPLY_ROWS[:2]], "no row for ff_cold"),
+    ([SUPPLY_HEADER, *SUPPLY_ROWS, SUPPLY_ROWS[0]], "corner tt is listed twice"),
+    ([SUPPLY_HEADER, *SUPPLY_ROWS, "fs,1,1,1"], "corner 'fs'"),
+    ([SUPPLY_HEADER.replace("idd_ratio", "ratio"), *SUPPLY_ROWS], "no column idd_ratio"),
+    ([SUPPLY_HEADER, SUPPLY_ROWS[0].replace("30.808", "30,808"), *SUPPLY_ROWS[1:]], "does not hold 4 fields"),
+    ([SUPPLY_HEADER, SUPPLY_ROWS[0].replace("40.38979885", "40.39 mA"), *SUPPLY_ROWS[1:]], "not a number"),
+    ([SUPPLY_HEADER], "holds no rows"),
+])
+def test_garbled_supply_table_fails(tmp_path, lines, phrase):
+    with pytest.raises(VariantError, match=phrase):
+        variants.read_supply(write(tmp_path / "s.csv", lines))
+
+
+def test_missing_supply_table_fails(tmp_path):
+    with pytest.raises(VariantError, match="missing table"):
+        variants.read_supply(tmp_path / "none.csv")
+
+
+def test_supply_on_the_command_line_runs_the_first_driver_alone(capsys):
+    with pytest.raises(SystemExit) as stop:
+        variants.main(["--supply", "s.csv", "--variant", "rf_open"])
+    assert stop.value.code == 2
+    assert "--supply runs the first driver alone" in capsys.readouterr().err
