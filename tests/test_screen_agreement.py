@@ -13,6 +13,8 @@ NAMES = [candidate.name for _, candidate, _ in CASES]
 # missed there, by 0.022 and 0.026 of mu, until the legs got the PSP substrate network.
 MISSES = {}
 CORNER_MISSES = {}
+# Listed misses of the gain spread against the screen's allowance, by (corner, name); none is listed.
+SPREAD_MISSES = {}
 OTHER_CORNERS = [corner for corner in agreement.SCREEN_CORNERS if corner != agreement.SCREEN_CORNER]
 
 
@@ -340,3 +342,18 @@ def test_corner_tables_are_named_by_corner():
     assert agreement.screen_table_path("tt") == agreement.SCREEN_TABLE
     assert agreement.screen_table_path("ff_cold").name == "screen_agreement_ngspice_ff_cold.csv"
     assert agreement.screen_times_path("ss_hot").name == "screen_agreement_times_ss_hot.csv"
+
+
+# GAIN SPREAD AGAINST THE SCREEN'S ALLOWANCE
+
+def spread_case(corner, name):
+    key = (corner, name)
+    marks = [pytest.mark.xfail(reason=SPREAD_MISSES[key], strict=False)] if key in SPREAD_MISSES else []
+    return pytest.param(corner, name, marks=marks, id=f"{corner}-{name}")
+
+
+@pytest.mark.parametrize("corner, name", [spread_case(corner, name) for corner in agreement.SCREEN_CORNERS
+                                          for name in NAMES])
+def test_gain_spread_within_the_screen_allowance(results, corner_results, corner, name):
+    result = results[name] if corner == agreement.SCREEN_CORNER else corner_results[(corner, name)]
+    assert agreement.spread_within(result["model"], result["figures"])
