@@ -336,7 +336,7 @@ which floats on picoampere leakage.
      - 8.81
      - 17.06
      - 40.387
-     - 40.39
+     - 40.390
    * - tt, low
      - 1.0454
      - 1.1723
@@ -354,7 +354,7 @@ which floats on picoampere leakage.
      - 7.38
      - 16.96
      - 39.416
-     - 39.42
+     - 39.420
    * - ss_hot, low
      - 1.1451
      - 1.0821
@@ -383,10 +383,38 @@ which floats on picoampere leakage.
      - 31.559
      - 31.557
 
-The supply bench figures are from
-``signoff sim signoff/cascode_driver.toml supply --schematic --corner C --samples 0`` for each
-corner. The tables give idd_ratio 0.7628, 0.7643 and 0.7571 at tt, ss_hot and ff_cold, against
-0.76278, 0.76429 and 0.75705 from the bench. VCA is 2.393 V at every corner, and LPG is 2.600 V
+The supply bench figures are committed in ``tests/cases/supply_bench.csv``, written on commit
+a776649 by ``taskset -c 3 python3 -m athwartcap.variants --supply tests/cases/supply_bench.csv``,
+which runs ``signoff sim signoff/cascode_driver.toml supply --schematic --corner C --samples 0``
+at each corner and reads the figures at the 11 digits of the ngspice log. The idd columns of the
+tables and the differences below are from a check run of ``agreement.supply_model`` against that
+file on commit 988aa0a (not kept). The other columns are from the earlier comparison above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - idd_high_ma, tables - bench
+     - idd_low_ma, tables - bench
+     - idd_ratio, tables / bench
+   * - tt
+     - -0.0026 mA
+     - -0.0004 mA
+     - 0.762813 / 0.762775
+   * - ss_hot
+     - -0.0041 mA
+     - -0.0020 mA
+     - 0.764315 / 0.764287
+   * - ff_cold
+     - -0.0014 mA
+     - +0.0015 mA
+     - 0.757118 / 0.757055
+
+The largest differences are 0.0041 mA in idd_high_ma (ss_hot) and 6.3e-5 in idd_ratio
+(ff_cold). ``test_idd_within_the_screen_allowance`` in ``tests/test_agreement.py`` holds both at
+every corner to the screen's allowances of 0.01 mA and 1e-4, and
+``test_idd_against_the_supply_bench`` in ``tests/test_operating.py`` holds the tt current of both
+modes to 0.5 % of its own run of the bench. VCA is 2.393 V at every corner, and LPG is 2.600 V
 in low mode. Group B carries under 0.1 uA in low mode.
 
 Where the tables are approximate

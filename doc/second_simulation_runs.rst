@@ -35,20 +35,33 @@ first driver's layout.
 
 The table is written by::
 
-    python3 -m athwartcap.variants --write tests/cases/second_simulation.csv --cn-side-um 3.3
+    taskset -c 3 python3 -m athwartcap.variants --write tests/cases/second_simulation.csv --cn-side-um 3.32
+
+The committed table was written on commit 841e071. The side of 3.32 um is the neutralisation
+value of the first driver (``athwartcap model neutralisation``).
 
 For every corner it runs the sparam bench on the main configuration and on each variant, one
 ngspice thread a run. Without ``--write`` it only writes the netlists and configurations.
 
 - S21 is the differential S21 at 2.45 GHz of the bench's point run.
+- S11 is the differential S11 at 2.45 GHz of the same point run.
 - The mu minima are taken from the sweep files on the bench's grid (50 points a decade), over
-  0.1 to 10 GHz and over 100 kHz to 10 GHz, both edges included. Every figure must agree with
-  what ``signoff sim`` printed to its last printed digit, or the run fails.
+  0.1 to 10 GHz and over 100 kHz to 10 GHz, both edges included. The common-mode minimum is taken
+  from 100 kHz only, as the bench prints it. Every figure must agree with what ``signoff sim``
+  printed to its last printed digit, or the run fails.
 - The first variant must give exactly the printed figures of the xschem netlist and the same
   sweep figures to 8 digits at every corner, or the command exits with an error after writing
   the tables.
 
 The wall time of every ``signoff sim`` run goes to ``tests/cases/second_simulation_times.csv``.
+
+The supply bench of the first driver is run at every corner by::
+
+    taskset -c 3 python3 -m athwartcap.variants --supply tests/cases/supply_bench.csv
+
+Its figures (idd_high_ma, idd_low_ma and idd_ratio) are read at the 11 digits of the ngspice log
+and must agree with the printout to its last digit. The committed file was written on commit
+a776649.
 
 Candidates of the sizing grid
 -----------------------------

@@ -288,9 +288,16 @@ On commit d5c2bd9, on one core, one model evaluation of the first driver at tt t
 Where the model agrees and where it misses
 ------------------------------------------
 
-- S21 at 2.45 GHz agrees to 0.006 dB in every row, and the gain spread between the modes to
-  0.005 dB. The supply current agrees with the supply bench to 0.01 % ("Device lookup tables and
-  the operating point").
+- S21 at 2.45 GHz agrees to 0.006 dB in every row. The gain spread between the modes agrees to
+  0.0037 dB on the table (rf_open at ss_hot) and to 0.0045 dB on the screen agreement candidates
+  (spread_05 at ss_hot), measured by a check run of ``agreement.spread_error`` on commit 988aa0a
+  (not kept). ``test_gain_spread_within_the_screen_allowance`` in ``tests/test_agreement.py`` and
+  ``tests/test_screen_agreement.py`` holds every variant, candidate and corner to the screen's
+  0.02 dB.
+- The supply current of the first driver agrees with the supply bench
+  (``tests/cases/supply_bench.csv``, run on commit a776649) to 0.0041 mA in high mode and to
+  6.3e-5 in idd_ratio at every corner ("Device lookup tables and the operating point"), and
+  ``test_idd_within_the_screen_allowance`` holds both to the screen's 0.01 mA and 1e-4.
 - mu_min over 0.1 to 10 GHz agrees to 0.0018 or better in every row, and its frequency falls on
   the same sweep point as ngspice's in 22 of 24 rows and one point off in the other two. Without
   C_N both put the minimum at the band's lower edge. The mu minimum from 100 kHz, near 7 MHz

@@ -59,11 +59,14 @@ doc/cascode_driver.rst from the last sign-off run in `build/signoff/cascode_driv
 
     athwartcap model neutralisation
     python3 -m athwartcap.variants --write tests/cases/second_simulation.csv --cn-side-um 3.32
-    athwartcap model compare --write-report
+    python3 -m athwartcap.variants --supply tests/cases/supply_bench.csv
+    taskset -c 3 athwartcap model compare --write-report
 
 print C_N per leg from the neutralisation condition, run the sparam bench on the first driver
-and its study variants at every corner (doc/second_simulation_runs.rst), and compare the
-half-circuit model with those runs in doc/sizing_report.rst.
+and its study variants and the supply bench on the first driver at every corner
+(doc/second_simulation_runs.rst), and compare the half-circuit model with those runs in
+doc/sizing_report.rst. The compare block is written only from a clean tree, and it times one
+sparam run beside the model.
 
     athwartcap screen run --ceiling --write-report
     athwartcap screen agreement [--corner C]
