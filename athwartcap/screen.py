@@ -66,8 +66,8 @@ RANK_FIGURE = "s21_high_db"
 # rounded up. mu_min lost 0.110, 0.094 and 0.140 in high mode at tt, ss_hot and ff_cold, and
 # 0.073 to 0.094 in low mode. The wide rows have their minimum near 7 MHz, set by the RC
 # feedback, and lost 0.016 to 0.027. The others: the largest difference between the model and
-# ngspice on the schematic, rounded up (idd_high_ma 0.004 mA and idd_ratio 5e-5 against the
-# supply bench at three corners, gain_spread_db 0.011 dB against the sparam bench before the
+# ngspice on the schematic, rounded up (idd_high_ma 0.004 mA and idd_ratio 6.3e-5 against the
+# supply bench at three corners in tests/cases/supply_bench.csv, gain_spread_db 0.011 dB against the sparam bench before the
 # substrate network went into the model and 0.0045 dB after it, on the study variants and the
 # agreement candidates at three corners).
 ALLOWANCES = {
