@@ -256,8 +256,9 @@ def screen_times_path(corner):
     if corner == SCREEN_CORNER:
         return SCREEN_TIMES
     return SCREEN_TIMES.with_name(f"screen_agreement_times_{corner}.csv")
-# the screen's mu allowances for extraction, by figure
-MU_ALLOWANCE = {name: value for name, value in screen.ALLOWANCES.items() if name.startswith("mu_")}
+# the screen's mu allowances for extraction, by figure (the tt-sample rows judge no single run)
+MU_ALLOWANCE = {name: value for name, value in screen.ALLOWANCES.items()
+                if name.startswith("mu_") and not name.endswith("_mismatch")}
 MU_ROWS = ("mu_min", "mu_wide_min")
 CASE_SEED = 10
 SPREAD_COUNT = 12

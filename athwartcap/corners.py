@@ -67,6 +67,7 @@ class Row:
     minimum: float | None
     maximum: float | None
     stretch: bool
+    samples: int = 0                    # mismatch samples at the first corner, judged alone
 
 
 def rows(path=LIMITS):
@@ -88,7 +89,10 @@ def rows(path=LIMITS):
             bounds.append(None if value is None else float(value))
         if bounds == [None, None]:
             raise CornerError(f"{path}: row {name} has neither min nor max")
-        result.append(Row(name, figure, bounds[0], bounds[1], bool(entry.get("stretch", False))))
+        samples = entry.get("samples", 0)
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+            raise CornerError(f"{path}: row {name} has a samples count that is not a whole number: {samples!r}")
+        result.append(Row(name, figure, bounds[0], bounds[1], bool(entry.get("stretch", False)), samples))
     return result
 
 

@@ -152,12 +152,12 @@ class Results:
             raise DatasheetError(f"row {name}: the report's worst is {reported}, values.csv gives {worst}")
 
     def line(self, figure, row=None):
-        cells = [self.figure(figure, corner) for corner in self.corners]
-        spread = ""
+        """Cells of the corner columns and of the sample column. A row with samples is judged on
+        its samples alone, so its corner cells stay empty."""
         if row is not None and row.get("samples"):
             sampled = [self.figure(figure, where) for where in self.samples(row)]
-            spread = f"{min(sampled):.3f} to {max(sampled):.3f}"
-        return cells, spread
+            return [""] * len(self.corners), f"{min(sampled):.3f} to {max(sampled):.3f}"
+        return [f"{self.figure(figure, corner):.3f}" for corner in self.corners], ""
 
 
 def close(first, second):
@@ -183,13 +183,11 @@ def table(results, commit):
     for row in results.rows:
         results.check_row(row)
         cells, spread = results.line(row["figure"], row)
-        body.append([row["name"], limit_text(row)] + [f"{value:.3f}" for value in cells]
-                    + ([spread] if sample_count else []))
+        body.append([row["name"], limit_text(row)] + cells + ([spread] if sample_count else []))
         companion = COMPANIONS.get(row["name"])
         if companion:
             cells, _ = results.line(companion)
-            body.append([companion.split(".", 1)[1], ""] + [f"{value:.3f}" for value in cells]
-                        + ([""] if sample_count else []))
+            body.append([companion.split(".", 1)[1], ""] + cells + ([""] if sample_count else []))
 
     lines = [BEGIN,
              "",

@@ -74,6 +74,13 @@ ALLOWANCES = {
     "mu_min_high": 0.14, "mu_min_low": 0.14, "mu_wide_min_high": 0.03, "mu_wide_min_low": 0.03,
     "idd_high_ma": 0.01, "idd_ratio": 1e-4, "gain_spread_db": 0.02,
 }
+
+# MISMATCH ROWS
+# A row with samples is judged on the mismatch samples at the first corner (tt) alone. The screen
+# holds it at tt with its twin's allowance plus the spread of the extracted samples beyond the
+# extracted nominal, in the row's bad sense, rounded up (sign-off run in tests/fixtures/signoff_run).
+MISMATCH_SPREAD = {"mu_min_high": 0.003, "mu_min_low": 0.003, "gain_spread_db": 0.024, "idd_high_ma": 1.05}
+ALLOWANCES.update({f"{name}_mismatch": ALLOWANCES[name] + spread for name, spread in MISMATCH_SPREAD.items()})
 VERDICTS = [f"routh_{level}_{kind}_{mode}" for level in ("core", "full") for kind in halfmodel.KINDS
             for mode in halfmodel.MODES]
 
@@ -89,6 +96,10 @@ class Rule:
     row: corners_module.Row
     figure: str                         # model figure name
     allowance: float
+    corners: tuple = ()                 # the corners where the row is judged, every one when empty
+
+    def applies(self, corner):
+        return not self.corners or corner in self.corners
 
     def bound(self):
         """The bound the screen holds, the row's limit moved inward by the allowance."""
@@ -121,7 +132,8 @@ def rules(path=corners_module.LIMITS, allowances=ALLOWANCES):
         if row.minimum is not None and row.maximum is not None:
             raise ScreenError(f"row {row.name} has both min and max, which the screen does not judge")
         allowance = 0.0 if row.stretch else allowances.get(row.name, 0.0)
-        (stretch if row.stretch else binding).append(Rule(row, figure, allowance))
+        where = (corners_module.read(path)[0].name,) if row.samples else ()
+        (stretch if row.stretch else binding).append(Rule(row, figure, allowance, where))
     if not any(rule.figure == GAIN_ROW for rule in binding):
         raise ScreenError(f"{path} has no binding row on {GAIN_ROW}, which the ranking needs")
     missing = sorted(set(allowances) - {rule.row.name for rule in binding})
@@ -167,7 +179,7 @@ def evaluate_fast(candidates, corner, folder=tables.FOLDER, progress=None, bindi
         keep = screenmodel.stable(figures)
         for rule in binding:
             values = np.asarray(figures[rule.figure], dtype=float)
-            if rule.figure != GAIN_ROW and np.isfinite(values).all():
+            if rule.figure != GAIN_ROW and rule.applies(corner) and np.isfinite(values).all():
                 keep &= np.array([rule.holds(float(value)) for value in values], dtype=bool)
         return keep
     figures = screenmodel.evaluate(candidates, corner, folder=folder, progress=progress, survivors=survivors)
@@ -217,16 +229,20 @@ def judge(item, figures, binding, stretch):
     # candidate that already misses a row, so those are kept apart from the reasons.
     missing = []
     for rule in binding + stretch:
+        places = [corner for corner in corner_names if rule.applies(corner)]
+        if not places:
+            raise ScreenError(f"{item.name}: row {rule.row.name} is judged at {', '.join(rule.corners)}, "
+                              f"which the screen did not run")
         try:
-            values = [float(figures[corner][rule.figure]) for corner in corner_names]
+            values = [float(figures[corner][rule.figure]) for corner in places]
         except KeyError:
             raise ScreenError(f"{item.name}: the model gives no {rule.figure}") from None
         finite = [math.isfinite(value) for value in values]
         if all(finite):
             worst = rule.worst(values)
-            corner = corner_names[values.index(worst)]
+            corner = places[values.index(worst)]
         else:
-            worst, corner = float("nan"), corner_names[finite.index(False)]
+            worst, corner = float("nan"), places[finite.index(False)]
         if rule.row.stretch:
             judged.stretch[rule.row.name] = (worst, corner, rule.holds(worst))
             continue

@@ -29,9 +29,13 @@ def judged(changes=None, corner="ff_cold", name="c"):
 
 
 def test_rows_from_the_limits_file():
+    sampled = {"mu_min_high", "mu_min_low", "s21_high_db", "gain_spread_db", "idd_high_ma"}
     assert {rule.row.name for rule in BINDING} == {"mu_min_high", "mu_min_low", "mu_wide_min_high",
                                                     "mu_wide_min_low", "s21_high_db", "gain_spread_db",
-                                                    "idd_high_ma", "idd_ratio"}
+                                                    "idd_high_ma", "idd_ratio"} | {f"{name}_mismatch"
+                                                                                  for name in sampled}
+    assert {rule.row.name for rule in BINDING if rule.corners} == {f"{name}_mismatch" for name in sampled}
+    assert all(rule.corners == ("tt",) for rule in BINDING if rule.corners)
     assert {row.name for row in LEFT} == {"ocp1db_high_dbm", "vstress_max_v", "pae_high_pct"}
     assert RULES["mu_min_high"].bound() == pytest.approx(1.05 + 0.14)
     assert RULES["mu_wide_min_low"].bound() == pytest.approx(1.0 + 0.03)
@@ -53,15 +57,22 @@ def test_gain_row_never_rejects():
     assert judged({"s21_high_db": 3.0}).survives
 
 
-ALLOWANCE_CASES = [(name, rule) for name, rule in RULES.items() if not rule.row.stretch and name != "s21_high_db"]
+ALLOWANCE_CASES = [(name, rule) for name, rule in RULES.items()
+                   if not rule.row.stretch and rule.figure != "s21_high_db"]
+
+
+def judged_at(rule):
+    """A corner where the rule is judged, ff_cold unless the rule holds only at some."""
+    return rule.corners[0] if rule.corners else "ff_cold"
 
 
 @pytest.mark.parametrize("name, rule", ALLOWANCE_CASES, ids=[name for name, _ in ALLOWANCE_CASES])
 def test_allowance_edges(name, rule):
     step = 1e-6
     inward = 1 if rule.row.minimum is not None else -1
-    inside = judged({rule.figure: rule.bound() + inward * step})
-    past = judged({rule.figure: rule.bound() - inward * step})
+    corner = judged_at(rule)
+    inside = judged({rule.figure: rule.bound() + inward * step}, corner)
+    past = judged({rule.figure: rule.bound() - inward * step}, corner)
     assert inside.survives, inside.reasons
     assert not past.survives
     assert past.reasons[0].startswith(name)
@@ -72,8 +83,8 @@ def test_limit_without_allowance_is_rejected(name, rule):
     # a figure exactly on the limit is still inside the allowance, so it is rejected
     limit = rule.row.minimum if rule.row.minimum is not None else rule.row.maximum
     assert rule.allowance == screen.ALLOWANCES[name] > 0
-    result = judged({rule.figure: limit})
-    assert not result.survives and result.reasons[0].startswith(name)
+    result = judged({rule.figure: limit}, judged_at(rule))
+    assert not result.survives and any(reason.startswith(f"{name} ") for reason in result.reasons)
 
 
 BARE_BINDING, BARE_STRETCH, _ = screen.rules(allowances={})
@@ -87,13 +98,51 @@ def test_row_with_zero_allowance_is_held_at_its_limit(name):
     assert rule.allowance == 0.0
     limit = rule.row.minimum if rule.row.minimum is not None else rule.row.maximum
     past = limit - 1e-6 if rule.row.minimum is not None else limit + 1e-6
+    corner = rule.corners[0] if rule.corners else "ss_hot"
     figures = {c: passing() for c in CORNERS}
     assert screen.judge(item(), figures, BARE_BINDING, BARE_STRETCH).survives
-    figures["ss_hot"][rule.figure] = limit
+    figures[corner][rule.figure] = limit
     assert screen.judge(item(), figures, BARE_BINDING, BARE_STRETCH).survives
-    figures["ss_hot"][rule.figure] = past
+    figures[corner][rule.figure] = past
     result = screen.judge(item(), figures, BARE_BINDING, BARE_STRETCH)
-    assert not result.survives and result.reasons == [f"{name} {past:.4g} at ss_hot against {limit:.4g}"]
+    # the row without samples and its mismatch twin at tt both miss
+    assert not result.survives and f"{name} {past:.4g} at {corner} against {limit:.4g}" in result.reasons
+
+
+# MISMATCH ROWS
+
+@pytest.mark.parametrize("name", sorted(screen.MISMATCH_SPREAD))
+def test_mismatch_row_is_judged_at_tt_alone(name):
+    rule, twin = RULES[f"{name}_mismatch"], RULES[name]
+    inward = 1 if rule.row.minimum is not None else -1
+    # between the two bounds: the twin holds it, the mismatch row only at tt
+    between = (rule.bound() + twin.bound()) / 2
+    assert inward * (rule.bound() - twin.bound()) > 0
+    assert judged({rule.figure: between}, "ff_cold").survives
+    result = judged({rule.figure: between}, "tt")
+    assert not result.survives and result.reasons == [f"{rule.row.name} {between:.4g} at tt against "
+                                                      f"{rule.bound():.4g}"]
+    assert result.worst[rule.row.name] == (between, "tt")
+
+
+def test_mismatch_allowances_add_the_sample_spread():
+    for name, spread in screen.MISMATCH_SPREAD.items():
+        assert screen.ALLOWANCES[f"{name}_mismatch"] == pytest.approx(screen.ALLOWANCES[name] + spread)
+    assert "s21_high_db_mismatch" not in screen.ALLOWANCES
+
+
+def test_screen_without_the_sample_corner_fails():
+    figures = {c: passing() for c in ("ss_hot", "ff_cold")}
+    with pytest.raises(screen.ScreenError, match="row mu_min_high_mismatch is judged at tt, which the screen did not run"):
+        screen.judge(item(), figures, BINDING, STRETCH)
+
+
+def test_garbled_samples_count_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 3.3\ntemp = 27\nres = 'typ'\ncap = 'typ'\n"
+                    "[[spec]]\nname = 's21_high_db'\nfigure = 'sparam.s21_high_db'\nmin = 12.0\nsamples = 'ten'\n")
+    with pytest.raises(screen.corners_module.CornerError, match="s21_high_db has a samples count"):
+        screen.rules(path, allowances={})
 
 
 def test_worst_corner_in_both_orders():
@@ -282,12 +331,16 @@ def test_output_neutralisation_of_120_ff_is_rejected():
     assert judged[1].worst["mu_min_high"][0] < 1.0 < judged[0].worst["mu_min_high"][0]
 
 
+# a screen at one corner other than tt, without the rows held at tt alone
+AWAY_FROM_TT = dict(binding=[rule for rule in BINDING if not rule.corners], stretch=STRETCH)
+
+
 def test_batched_and_scalar_evaluators_judge_alike():
     axes = dict(screen.SMALL_GRID, fingers=(13,), group_b=(1,), step_fingers=(1,), r_b=(450.0,))
     candidates = screen.grid(axes)[:4]
     quiet = dict(log=lambda text: None)
-    fast, _ = screen.run(candidates, ["ff_cold"], evaluate=screen.evaluate_fast, **quiet)
-    slow, _ = screen.run(candidates, ["ff_cold"], evaluate=screen.evaluate_scalar, **quiet)
+    fast, _ = screen.run(candidates, ["ff_cold"], evaluate=screen.evaluate_fast, **AWAY_FROM_TT, **quiet)
+    slow, _ = screen.run(candidates, ["ff_cold"], evaluate=screen.evaluate_scalar, **AWAY_FROM_TT, **quiet)
     for one, other in zip(fast, slow):
         assert one.reasons == other.reasons
         for name, (value, corner) in one.worst.items():
@@ -315,5 +368,5 @@ def test_progress_lines_name_the_pass():
     spread = Candidate(14, 3, 2, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="spread")
     good = Candidate(14, 1, 1, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="good")
     lines = []
-    screen.run([spread, good], ["ss_hot"], evaluate=screen.evaluate_fast, log=lines.append)
+    screen.run([spread, good], ["ss_hot"], evaluate=screen.evaluate_fast, log=lines.append, **AWAY_FROM_TT)
     assert lines[:2] == ["screen: ss_hot: point figures, 2 of 2 candidates", "screen: ss_hot: mu sweep, 1 of 1 candidates"]
