@@ -1,6 +1,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+# Other kits' set-ups export PDK too, so the kit is set here and never inherited.
+export PDK := ihp-sg13g2
 
 NETLIST := build/cascode_driver.spice
 LAYOUT := build/gds/cascode_driver.gds
