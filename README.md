@@ -29,7 +29,11 @@ signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pend
 
 Build every netlist and layout from source and run the sign-off (the main job):
 
-    python3 -m venv .venv && . .venv/bin/activate && pip install -r requirements.txt && make signoff
+    python3 -m venv .venv && . .venv/bin/activate && pip install -r requirements.txt && pip install --no-deps -e . && PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python} make signoff
+
+The layout scripts run under `$PYTHON_EXE`, a Python that imports KLayout's `klayout` module
+(`/opt/eda/bin/python` on the project's machines). The virtual environment's Python cannot stand
+in for it, because it has no `klayout` module.
 
 Pass the tests, which also build everything, run `signoff run` and print the pending list:
 
@@ -44,15 +48,19 @@ Pass the tests, which also build everything, run `signoff run` and print the pen
     athwartcap routh negres --plot doc/negres_region.png
 
 reproduces section 3 of "Stability Analysis and Stabilization of an Amplifier with Nonlinearity
-Compensation" and writes its stable region (doc/negres_reproduction.rst).
+Compensation" (doc/negres_reproduction.rst) and overwrites the committed plot of its stable
+region, doc/negres_region.png. Its ngspice run folders go to `build/negres`.
 
     athwartcap stability compare tests/cases/stability_*.s?p
     athwartcap plot sparam RUN --out doc/sparam_tt.png
 
 compare the stability figures with scikit-rf and plot a sparam run folder
-(doc/stability_figures.rst). `make datasheet` writes the results table of
-doc/cascode_driver.rst from the last sign-off run in `build/signoff/cascode_driver`. The sparam post script writes `sweep_high.s4p` and
-`sweep_low.s4p` into each run folder.
+(doc/stability_figures.rst). RUN is the folder of one sparam run, for example
+`build/signoff/cascode_driver/spec/sparam/tt` after a sign-off run. The plot reads the bench's
+sweeps `sweep_high.txt` and `sweep_low.txt` there, and the command as written overwrites the
+committed doc/sparam_tt.png. The sparam post script writes the same sweeps as Touchstone files,
+`sweep_high.s4p` and `sweep_low.s4p`, into the same folder. `make datasheet` rewrites the results
+table of doc/cascode_driver.rst from the last sign-off run in `build/signoff/cascode_driver`.
 
 `make tables` writes the device and passive lookup tables of every corner into `build/tables`
 (about a minute on one core; `make test` builds them first, doc/lookup_tables.rst).
@@ -64,7 +72,8 @@ doc/cascode_driver.rst from the last sign-off run in `build/signoff/cascode_driv
 
 print C_N per leg from the neutralisation condition, run the sparam bench on the first driver
 and its study variants and the supply bench on the first driver at every corner
-(doc/second_simulation_runs.rst), and compare the half-circuit model with those runs in
+(doc/second_simulation_runs.rst) and overwrite the committed tables named after `--write` and
+`--supply`, and compare the half-circuit model with those runs, rewriting its block in
 doc/sizing_report.rst. The compare block is written only from a clean tree, and it times one
 sparam run beside the model.
 
@@ -73,7 +82,8 @@ sparam run beside the model.
     athwartcap model benchmark --count 2000
 
 screen the sizing grid at every corner of the limits file, rank the survivors into
-`build/screen/ranked_full.csv` and write the top 20 and the gain ceiling per corner into
-doc/sizing_report.rst, and compare the screen's mu verdicts with ngspice on the fixed
+`build/screen/ranked_full.csv` and rewrite the top 20 and the gain ceiling per corner in
+doc/sizing_report.rst (`--grid small` screens a grid of 64 candidates instead, into
+`build/screen/ranked_small.csv`), and compare the screen's mu verdicts with ngspice on the fixed
 candidates of `tests/cases/screen_agreement.csv` at a corner (`--run` runs signoff sim on them
 again), and time the batched model on a sample of the grid.
