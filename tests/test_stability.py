@@ -102,6 +102,65 @@ def test_mu_undefined_point_fails():
         stability.mu(s)
 
 
+# DEGENERATE POINTS
+
+def sweep_with_degenerate_points(lossless):
+    # Five unilateral points with |S11| = |S22| = 0.5, then ports made lossless at 2 and 4
+    s = np.zeros((5, 2, 2), complex)
+    s[:, 0, 0] = 0.5 * np.exp(0.4j)
+    s[:, 1, 1] = -0.5j
+    for index in (2, 4):
+        s[index, lossless, lossless] = np.exp(1j * (index - 0.7))
+    return s
+
+
+@pytest.mark.parametrize("figure, lossless, port", [
+    (stability.mu, 0, r"\|S11\|"),
+    (stability.mu_prime, 1, r"\|S22\|"),
+    (stability.rollett_k, 0, r"\|S11\|"),
+    (stability.rollett_k, 1, r"\|S22\|"),
+], ids=["mu", "mu_prime", "k_s11", "k_s22"])
+def test_degenerate_point_fails_with_its_index(figure, lossless, port):
+    with pytest.raises(stability.StabilityError, match=port + r" = 1 and S12 S21 = 0 \(first at index \(2,\)\)"):
+        figure(sweep_with_degenerate_points(lossless))
+
+
+@pytest.mark.parametrize("figure, lossless", [(stability.mu, 1), (stability.mu_prime, 0)])
+def test_lossless_far_port_is_no_degenerate_point(figure, lossless):
+    values = figure(sweep_with_degenerate_points(lossless))
+    assert np.allclose(values[[0, 1, 3]], 2.0, rtol=1e-12)
+    assert np.allclose(values[[2, 4]], 1.0, rtol=1e-12)
+
+
+def test_index_names_the_first_point_along_every_leading_axis():
+    s = np.zeros((2, 3, 2, 2), complex)
+    s[..., 0, 0] = 0.5
+    s[..., 1, 1] = 0.5
+    s[1, 2, 0, 0] = 1.0
+    s[1, 1, 1, 1] = -1.0
+    for figure in (stability.mu_prime, stability.rollett_k):
+        with pytest.raises(stability.StabilityError, match=r"\|S22\| = 1 .*index \(1, 1\)"):
+            figure(s)
+    with pytest.raises(stability.StabilityError, match=r"\|S11\| = 1 .*index \(1, 2\)"):
+        stability.mu(s)
+
+
+@pytest.mark.parametrize("s11, s22, expected", [
+    (0.5, 0.5, np.inf),
+    (1 - 1e-15, 0.5, np.inf),
+    (1 + 1e-15, 0.5, -np.inf),
+    (1.5, 2.0, np.inf),
+])
+def test_rollett_k_is_infinite_at_a_unilateral_point_just_off_one(s11, s22, expected):
+    s = np.array([[s11, 0.0], [0.7, s22]])
+    assert stability.rollett_k(s) == expected
+
+
+def test_rollett_k_is_finite_with_the_least_transmission():
+    s = np.array([[1.0, 1e-150], [1e-8, 0.3]])
+    assert np.isfinite(stability.rollett_k(s))
+
+
 # GARBLED INPUT
 
 @pytest.mark.parametrize("value", [np.nan, np.inf, complex(0, np.nan)])
