@@ -1,4 +1,5 @@
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +24,90 @@ class Device:
         return f"{self.name} {' '.join(self.nets)} {self.model} {words}"
 
 
+# SCHEMA
+def positive_count(value):
+    return type(value) is int and value > 0
+
+
+def count_or_zero(value):
+    return type(value) is int and value >= 0
+
+
+def positive_size(value):
+    return type(value) in (int, float) and math.isfinite(value) and value > 0
+
+
+def text(value):
+    return isinstance(value, str) and value != ""
+
+
+KINDS = {
+    positive_count: "a positive integer",
+    count_or_zero: "an integer of zero or more",
+    positive_size: "a positive finite number",
+    text: "a non-empty string",
+}
+SIZE = {"w_um": positive_size, "l_um": positive_size}
+RESISTORS = ("r_b", "r_bb", "r_f", "r_sh", "r_top", "r_bot", "r_lowpwr_top", "r_lowpwr_bot")
+CAPACITORS = ("c_in", "c_ac", "c_f", "c_n", "c_byp")
+STEP_SIZES = {"finger_um": positive_size, "switch_fingers": positive_count}
+SCHEMA = {
+    "cell": text,
+    "ports": [text],
+    "transistor": {"model": text, "l_um": positive_size, "finger_um": positive_size},
+    "legs": {"fingers": positive_count, "group_a": positive_count, "group_b": positive_count, "order": text},
+    "replica": {"fingers": positive_count, "step": {"fingers": count_or_zero}},
+    "group_b_switch": SIZE,
+    "bias_current_ua": positive_size,
+    "resistors": {key: SIZE for key in RESISTORS},
+    "capacitors": {key: SIZE for key in CAPACITORS},
+}
+
+
+def _kind_error(source, where, kind, value):
+    shown = json.dumps(value, default=repr)
+    shown = shown if len(shown) <= 60 else shown[:57] + "..."
+    return DesignError(f"{source}: {where or 'the design'} must be {kind}, not {shown}")
+
+
+def _check(value, schema, where, source):
+    if isinstance(schema, list):
+        if not isinstance(value, list) or not value:
+            raise _kind_error(source, where, "a non-empty list", value)
+        for index, item in enumerate(value):
+            _check(item, schema[0], f"{where}[{index}]", source)
+    elif isinstance(schema, dict):
+        if not isinstance(value, dict):
+            raise _kind_error(source, where, "an object", value)
+        for key, part in schema.items():
+            inner = f"{where}.{key}" if where else key
+            if key not in value:
+                raise DesignError(f"{source} has no '{inner}'")
+            _check(value[key], part, inner, source)
+    elif not schema(value):
+        raise _kind_error(source, where, KINDS[schema], value)
+
+
+def check(design, source="design"):
+    """Raise DesignError unless every key that the tools read is present and of its kind."""
+    _check(design, SCHEMA, "", source)
+    for section in ("resistors", "capacitors"):
+        for key, size in design[section].items():
+            _check(size, SIZE, f"{section}.{key}", source)
+    if "finger_um" in design["replica"]:
+        _check(design["replica"]["finger_um"], positive_size, "replica.finger_um", source)
+
+    # A step of no fingers is absent, so its sizes are not read
+    if design["replica"]["step"]["fingers"]:
+        _check(design["replica"]["step"], STEP_SIZES, "replica.step", source)
+
+    order = design["legs"]["order"]
+    if set(order) - {"A", "B"}:
+        raise DesignError(f"{source}: leg order {order} holds a letter other than A and B")
+    if order.count("A") != design["legs"]["group_a"] or order.count("B") != design["legs"]["group_b"]:
+        raise DesignError(f"{source}: leg order {order} does not hold the group counts")
+
+
 def load(path=DESIGN_FILE):
     path = Path(path)
     if not path.is_file():
@@ -31,15 +116,7 @@ def load(path=DESIGN_FILE):
         design = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DesignError(f"design file {path} is not JSON: {error}") from error
-    for key in ("cell", "ports", "transistor", "legs", "replica", "group_b_switch",
-                "resistors", "capacitors"):
-        if key not in design:
-            raise DesignError(f"design file {path} has no '{key}'")
-    order = design["legs"]["order"]
-    if order.count("A") != design["legs"]["group_a"] or order.count("B") != design["legs"]["group_b"]:
-        raise DesignError(f"leg order {order} does not hold the group counts")
-    if set(order) - {"A", "B"}:
-        raise DesignError(f"leg order {order} holds a letter other than A and B")
+    check(design, f"design file {path}")
     return design
 
 
