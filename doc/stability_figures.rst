@@ -15,8 +15,12 @@ Numerics
 At 100 kHz the differential ``|S11|`` of the driver is within 1e-6 of one, S21 is about 0.01
 and S12 is near 3e-7. The textbook
 denominator of mu, ``|S22 - delta conj(S11)|``, subtracts two nearly equal terms there, so the
-module writes it as ``S22 (1 - |S11|^2) + S12 S21 conj(S11)``, which keeps full precision. A
-non-finite input and the one undefined point (``|S11| = 1`` with ``S12 S21 = 0``) raise an error.
+module writes it as ``S22 (1 - |S11|^2) + S12 S21 conj(S11)``, which keeps full precision.
+
+A non-finite input raises an error. Where ``S12 S21 = 0``, mu is undefined if ``|S11| = 1`` and
+mu prime if ``|S22| = 1``. K is 0/0 at both of these points and raises the same error, and it is
+infinite at every other point with ``S12 S21 = 0``. Each message gives the index of the first bad
+point.
 
 Comparison with scikit-rf
 -------------------------
