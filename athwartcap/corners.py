@@ -4,6 +4,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from athwartcap import files
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cascode_driver.limits.toml"
 KEYS = ("name", "process", "vdd", "temp", "res", "cap")
@@ -34,7 +36,7 @@ def load(path=LIMITS):
     """The limits file as a dict."""
     path = Path(path)
     try:
-        return tomllib.loads(path.read_text())
+        return tomllib.loads(files.read_text(path, CornerError))
     except FileNotFoundError:
         raise CornerError(f"missing limits file {path}") from None
     except tomllib.TOMLDecodeError as error:
@@ -96,7 +98,7 @@ def find(name, path=LIMITS):
     for corner in read(path):
         if corner.name == name:
             return corner
-    raise CornerError(f"{path} has no corner {name}")
+    raise CornerError(f"{path} has no corner {name}, only {', '.join(corner.name for corner in read(path))}")
 
 
 def kit_folder():

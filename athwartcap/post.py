@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from athwartcap import stability, touchstone
+from athwartcap import files, stability, touchstone
 
 PORTS = 4
 SWEEP_START_HZ = 100e3
@@ -35,7 +35,7 @@ def read_wrdata(path, ports=PORTS):
     path = Path(path)
     if not path.is_file():
         raise PostError(f"missing file {path}")
-    text = path.read_text()
+    text = files.read_text(path, PostError)
     if not text.strip():
         raise PostError(f"{path} is empty")
     if not text.endswith("\n"):

@@ -60,11 +60,23 @@ def read(path):
     ports = _ports(path)
     if not path.is_file():
         raise TouchstoneError(f"missing file {path}")
+    try:
+        content = path.read_bytes()
+    except OSError as error:
+        raise TouchstoneError(f"{path} cannot be read: {error.strerror}") from None
+    if not content.strip():
+        raise TouchstoneError(f"{path} is empty")
 
+    # Comments may hold any bytes, but the option and data lines must be ASCII.
     option = None
     numbers = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        text = line.split("!", 1)[0].strip()
+    for number, line in enumerate(content.splitlines(), start=1):
+        code = line.split(b"!", 1)[0]
+        try:
+            text = code.decode("ascii").strip()
+        except UnicodeDecodeError as error:
+            raise TouchstoneError(f"{path} line {number}: byte 0x{code[error.start]:02x} at column "
+                                  f"{error.start + 1} is not ASCII text") from None
         if not text:
             continue
         if text.startswith("#"):
@@ -76,10 +88,12 @@ def read(path):
             raise TouchstoneError(f"{path} line {number}: version 2 keywords are not read")
         if option is None:
             raise TouchstoneError(f"{path} line {number}: data before the option line")
-        try:
-            values = [float(word) for word in text.split()]
-        except ValueError:
-            raise TouchstoneError(f"{path} line {number}: a value is not a number") from None
+        values = []
+        for word in text.split():
+            try:
+                values.append(float(word))
+            except ValueError:
+                raise TouchstoneError(f"{path} line {number}: '{word}' is not a number") from None
         if not all(math.isfinite(value) for value in values):
             raise TouchstoneError(f"{path} line {number}: a value is not finite")
         numbers.append((number, values))
@@ -92,14 +106,16 @@ def read(path):
     if not flat:
         raise TouchstoneError(f"{path} holds no data")
     if len(flat) % per_point:
-        raise TouchstoneError(f"{path}: {len(flat)} numbers is not a whole count of points of "
-                              f"{per_point} numbers for {ports} ports")
+        raise TouchstoneError(f"{path} line {numbers[-1][0]}: {len(flat)} numbers is not a whole count of "
+                              f"points of {per_point} numbers for {ports} ports")
     _check_lines(path, numbers, ports)
 
     table = np.array(flat).reshape(-1, per_point)
     frequency = table[:, 0] * scale
-    if (np.diff(frequency) <= 0).any():
-        raise TouchstoneError(f"{path}: frequencies do not rise from point to point")
+    falls = np.flatnonzero(np.diff(frequency) <= 0)
+    if falls.size:
+        line = numbers[(falls[0] + 1) * len(_layout(ports))][0]
+        raise TouchstoneError(f"{path} line {line}: frequencies do not rise from point to point")
     first, second = table[:, 1::2], table[:, 2::2]
     if form == "ri":
         values = first + 1j * second

@@ -15,7 +15,7 @@ import numpy as np
 
 from athwartcap import candidate as candidate_module
 from athwartcap import design as design_module
-from athwartcap import post, stability, tables
+from athwartcap import files, post, stability, tables
 from athwartcap.design import HALVES, Device, other, um
 
 ROOT = design_module.ROOT
@@ -481,7 +481,7 @@ def read_table(path, text_columns=TEXT_COLUMNS, number_columns=NUMBER_COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise VariantError(f"missing table {path}")
-    lines = path.read_text().splitlines()
+    lines = files.read_text(path, VariantError).splitlines()
     start = 0
     while start < len(lines) and lines[start].startswith("#"):
         start += 1
@@ -543,7 +543,7 @@ def table_commit(path):
     path = Path(path)
     if not path.is_file():
         raise VariantError(f"missing table {path}")
-    first = path.read_text().split("\n", 1)[0]
+    first = files.read_text(path, VariantError).split("\n", 1)[0]
     match = COMMIT_LINE.match(first)
     if not match:
         raise VariantError(f"{path} does not name the clean commit it was generated on: {first!r}")

@@ -23,6 +23,13 @@ def test_garbled_file(tmp_path):
         corners.read(path)
 
 
+def test_file_that_is_not_text(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_bytes(b"[[corner]]\nname = 't\xe9'\n")
+    with pytest.raises(corners.CornerError, match="limits.toml line 2: byte 0xe9 is not UTF-8 text"):
+        corners.read(path)
+
+
 def test_corner_without_temperature(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 3.3\nres = 'typ'\ncap = 'typ'\n")
@@ -31,7 +38,7 @@ def test_corner_without_temperature(tmp_path):
 
 
 def test_unknown_corner():
-    with pytest.raises(corners.CornerError, match="no corner nokit"):
+    with pytest.raises(corners.CornerError, match="no corner nokit, only tt, ss_hot, ff_cold$"):
         corners.find("nokit")
 
 

@@ -163,3 +163,41 @@ def test_version_two_fails(tmp_path):
 def test_write_with_the_wrong_shape_fails(tmp_path):
     with pytest.raises(TouchstoneError, match="shape"):
         touchstone.write(tmp_path / "bad.s4p", FREQUENCY, random_s(2))
+
+
+def test_bytes_that_are_not_ascii_fail_with_their_line(tmp_path):
+    path = tmp_path / "bad.s1p"
+    path.write_bytes(b"# Hz S RI R 50\n1e9 0.5 0\n2e9 0.5\xb50\n")
+    with pytest.raises(TouchstoneError, match=r"bad.s1p line 3: byte 0xb5 at column 8 is not ASCII text"):
+        touchstone.read(path)
+
+
+def test_bytes_that_are_not_ascii_in_a_comment_are_read(tmp_path):
+    path = tmp_path / "note.s1p"
+    path.write_bytes("! 5 \u00b5m line\n# Hz S RI R 50\n1e9 0.5 0 ! \u00b5\n".encode())
+    frequency, s, _ = touchstone.read(path)
+    assert frequency[0] == 1e9 and s[0, 0, 0] == 0.5
+
+
+@pytest.mark.parametrize("content", ["", "\n  \n"])
+def test_empty_file_fails(tmp_path, content):
+    (tmp_path / "bad.s1p").write_text(content)
+    with pytest.raises(TouchstoneError, match="bad.s1p is empty"):
+        touchstone.read(tmp_path / "bad.s1p")
+
+
+def test_falling_frequency_names_its_line(tmp_path):
+    path = tmp_path / "bad.s4p"
+    touchstone.write(path, FREQUENCY, random_s(4))
+    lines = path.read_text().splitlines()
+    # the header line, then four lines a point: the third point starts on line 10
+    lines[9] = lines[9].replace(lines[9].split()[0], "5.0e+08", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TouchstoneError, match="bad.s4p line 10: frequencies do not rise"):
+        touchstone.read(path)
+
+
+def test_truncated_point_names_the_last_line(tmp_path):
+    (tmp_path / "bad.s1p").write_text("# Hz S RI R 50\n1e9 0.5 0\n2e9 0.5\n")
+    with pytest.raises(TouchstoneError, match="bad.s1p line 3"):
+        touchstone.read(tmp_path / "bad.s1p")
