@@ -5,12 +5,16 @@ import numpy as np
 from athwartcap import datasheet, post, stability
 
 
+class PlotError(ValueError):
+    pass
+
+
 def mu_limits(path=datasheet.LIMITS):
     """The lower bounds of the mu rows, from the locked limits."""
     _, rows = datasheet.read_limits(path)
     bounds = sorted({row["min"] for row in rows if row["name"].startswith("mu_") and "min" in row})
     if not bounds:
-        raise ValueError(f"{path} holds no mu row with a lower bound")
+        raise PlotError(f"{path} holds no mu row with a lower bound")
     return bounds
 
 
@@ -21,10 +25,17 @@ def sparam(folder, path, title):
     from matplotlib import pyplot
 
     folder = Path(folder)
+    if not folder.is_dir():
+        raise PlotError(f"no run folder {folder}")
+    sweeps = [folder / f"sweep_{mode}.txt" for mode in post.MODES]
+    missing = [sweep.name for sweep in sweeps if not sweep.is_file()]
+    if missing:
+        raise PlotError(f"{folder} holds no {' or '.join(missing)}, so it is not a sparam run folder")
+    limits = mu_limits()
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(8, 8), sharex=True)
     colours = {"high": "#1f77b4", "low": "#d62728"}
-    for mode in post.MODES:
-        frequency, s = post.read_wrdata(folder / f"sweep_{mode}.txt")
+    for mode, sweep in zip(post.MODES, sweeps):
+        frequency, s = post.read_wrdata(sweep)
         sdd, scc, _, _ = stability.mixed_mode(s)
         upper.semilogx(frequency, stability.mu(sdd), color=colours[mode], label=f"differential, {mode}")
         upper.semilogx(frequency, stability.mu(scc), color=colours[mode], linestyle="--",
@@ -33,7 +44,7 @@ def sparam(folder, path, title):
                        label=f"S21, {mode}")
         lower.semilogx(frequency, 20 * np.log10(np.abs(sdd[:, 0, 0])), color=colours[mode],
                        linestyle=":", label=f"S11, {mode}")
-    for limit in mu_limits():
+    for limit in limits:
         upper.axhline(limit, color="0.5", linewidth=0.8)
     upper.axvline(post.BAND_START_HZ, color="0.5", linewidth=0.8, linestyle=":")
     lower.axvline(post.POINT_HZ, color="0.5", linewidth=0.8, linestyle=":")

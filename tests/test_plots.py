@@ -25,5 +25,5 @@ def test_sparam_plot_is_written(tmp_path):
 
 
 def test_sparam_plot_of_a_missing_run_fails(tmp_path):
-    with pytest.raises(Exception, match="missing file"):
+    with pytest.raises(plots.PlotError, match="not a sparam run folder"):
         plots.sparam(tmp_path, tmp_path / "sparam.png", "none")
