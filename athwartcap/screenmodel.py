@@ -558,6 +558,11 @@ def sample(count, seed=SAMPLE_SEED):
 
 def benchmark(count, corner="tt", seed=SAMPLE_SEED, survivors=None, folder=tables.FOLDER):
     """Seconds by stage for a sample, first with empty operating point caches and then again."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise ScreenError(f"the sample count must be a positive whole number, not {count!r}")
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise ScreenError(f"the sample seed must be a whole number of 0 or more, not {seed!r}")
+    corner = corner if isinstance(corner, corners.Corner) else corners.find(corner)
     _POINTS.clear()
     items = sample(count, seed)
     runs = []
