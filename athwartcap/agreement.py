@@ -10,7 +10,7 @@ from pathlib import Path
 
 from athwartcap import corners as corners_module
 from athwartcap import design as design_module
-from athwartcap import halfmodel, operating, passives, rst, screen, screenmodel, tables, variants
+from athwartcap import files, halfmodel, operating, passives, rst, screen, screenmodel, tables, variants
 from athwartcap.candidate import Candidate, design_of, variant_of
 from athwartcap.halfmodel import Variant
 
@@ -221,8 +221,7 @@ def main(argv=None, report=REPORT, simulate=variants.simulate):
         routh_rows = verdicts(design)
         model_seconds, run_seconds = benchmark(design, simulate=simulate)
         timing = benchmark_line(model_seconds, run_seconds, core_count(), source)
-    except (AgreementError, variants.VariantError, tables.TableError, design_module.DesignError,
-            halfmodel.ModelError) as error:
+    except (AgreementError, *screen.ERRORS) as error:
         print(f"model compare: error: {error}", file=sys.stderr)
         return 1
     text = "\n\n".join([source_line(source, options.table, table_source), table(results), wide_table(results),
@@ -590,7 +589,10 @@ def screen_main(argv=None):
     options.table = options.table or screen_table_path(corner)
     options.times = options.times or screen_times_path(corner)
     command = " ".join(["python3 -m athwartcap.agreement --screen", *argv])
+    outputs = [options.cases] if options.write_cases else [options.table, options.times] if options.run else []
     try:
+        for path in outputs:
+            files.check_output(path, AgreementError)
         if options.write_cases:
             write_cases(options.cases, command)
             print(f"wrote {options.cases}")
@@ -615,8 +617,7 @@ def screen_main(argv=None):
         results = screen_compare(cases, read_screen(options.table), limits, corner=corner)
         model_seconds = time.monotonic() - start
         figure = screen_figure(results)
-    except (AgreementError, variants.VariantError, tables.TableError, design_module.DesignError,
-            halfmodel.ModelError, ValueError) as error:
+    except (AgreementError, *screen.ERRORS) as error:
         print(f"screen agreement: error: {error}", file=sys.stderr)
         return 1
     print(screen_table(results))

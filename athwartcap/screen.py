@@ -472,6 +472,11 @@ def run_command(options, argv):
     candidates = grid(GRID if options.grid == "full" else SMALL_GRID)
     print(f"screen: {len(candidates)} candidates, corners {', '.join(corner_list)}")
     print("screen: rows left to the ngspice confirmation: " + ", ".join(row.name for row in left))
+
+    # The ranked table is written last, so its folder is made here to fail before the run.
+    if options.out.exists() and not options.out.is_dir():
+        raise ScreenError(f"--out {options.out} is a file, not a folder")
+    options.out.mkdir(parents=True, exist_ok=True)
     start = time.perf_counter()
     judged, ranked = run(candidates, corner_list, evaluate=EVALUATE, binding=binding, stretch=stretch)
     seconds = time.perf_counter() - start
