@@ -114,6 +114,9 @@ def load(path=DESIGN_FILE):
         raise DesignError(f"design file missing: {path}")
     try:
         design = json.loads(path.read_text())
+    except UnicodeDecodeError as error:
+        raise DesignError(f"design file {path} is not UTF-8 text: byte {error.object[error.start]:#04x} "
+                          f"at offset {error.start}") from None
     except json.JSONDecodeError as error:
         raise DesignError(f"design file {path} is not JSON: {error}") from error
     check(design, f"design file {path}")

@@ -124,6 +124,13 @@ def test_bad_file_fails_in_load(tmp_path):
         design.load(path)
 
 
+def test_design_file_that_is_not_text_fails_naming_it(tmp_path):
+    path = tmp_path / "design.json"
+    path.write_bytes(b'{"cell": "\xe4"}')
+    with pytest.raises(DesignError, match=rf"design file {path} is not UTF-8 text: byte 0xe4 at offset 10"):
+        design.load(path)
+
+
 def test_not_an_object_fails(tmp_path):
     path = written(tmp_path, [1, 2])
     with pytest.raises(DesignError, match="the design must be an object"):
