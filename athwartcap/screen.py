@@ -78,7 +78,7 @@ ALLOWANCES = {
 # MISMATCH ROWS
 # A row with samples is judged on the mismatch samples at the first corner (tt) alone. The screen
 # holds it at tt with its twin's allowance plus the spread of the extracted samples beyond the
-# extracted nominal, in the row's bad sense, rounded up (sign-off run in tests/fixtures/signoff_run).
+# extracted nominal, in the row's bad sense, rounded up (sign-off run of a8cb0f7 in tests/fixtures/signoff_run).
 MISMATCH_SPREAD = {"mu_min_high": 0.003, "mu_min_low": 0.003, "gain_spread_db": 0.024, "idd_high_ma": 1.05}
 ALLOWANCES.update({f"{name}_mismatch": ALLOWANCES[name] + spread for name, spread in MISMATCH_SPREAD.items()})
 VERDICTS = [f"routh_{level}_{kind}_{mode}" for level in ("core", "full") for kind in halfmodel.KINDS

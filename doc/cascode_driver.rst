@@ -129,18 +129,19 @@ in the supply current.
 Results after extraction
 ------------------------
 
-The figures below come from ``.ci/run`` on a clean clone of commit 5b0b411, limited to two
-cores (30.8 minutes in all), and the table is written from that run's own output by
-``python3 -m athwartcap.datasheet``. The design is the same as at commit 93a654d. Every figure
-is on the netlist that Magic extracted with wiring resistance and capacitance
-(``parasitics = "rc"``, 2026 fF and 7426 resistors of wiring). The sign-off verdict was SIGNOFF
-OPEN, with drc, lvs and pex passing and the gain row open. Rows that name samples are judged by
-``signoff`` on the 10 mismatch samples at tt, and the corner columns come from the same run's
-corner runs of each bench.
+The figures below come from ``make all tables`` and ``signoff run signoff/cascode_driver.toml``
+on a clean clone of commit a8cb0f7, limited to four cores (spec check 735 s), and the table is
+written from that run's own output by ``python3 -m athwartcap.datasheet``. The design is the same
+as at commit 93a654d. Every figure is on the netlist that Magic extracted with wiring resistance
+and capacitance (``parasitics = "rc"``, 2026 fF and 7427 resistors of wiring). The sign-off verdict
+was SIGNOFF OPEN, with lock, drc, lvs and pex passing and the gain row and its mismatch twin open.
+Each row without samples is judged at the three corners. The rows named ``*_mismatch`` hold the
+same bounds and are judged by ``signoff`` on the 10 mismatch samples at tt alone, so their corner
+cells are empty.
 
 .. results table, written by python3 -m athwartcap.datasheet
 
-Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascode_driver.toml`` at commit 5b0b411 (verdict OPEN).
+Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascode_driver.toml`` at commit a8cb0f7 (verdict OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -156,13 +157,13 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
      - 1.135
      - 1.185
      - 1.081
-     - 1.132 to 1.135
+     -
    * - mu_min_low
      - at least 1.05
      - 1.174
      - 1.218
      - 1.128
-     - 1.172 to 1.175
+     -
    * - mu_wide_min_high
      - at least 1
      - 1.105
@@ -180,7 +181,7 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
      - 10.912
      - 9.387
      - 12.520
-     - 10.861 to 10.998
+     -
    * - s21_low_db
      -
      - 9.578
@@ -192,7 +193,7 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
      - 1.334
      - 1.316
      - 1.343
-     - 1.325 to 1.358
+     -
    * - ocp1db_high_dbm
      - at least 8 dBm
      - 14.357
@@ -204,7 +205,7 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
      - 42.078
      - 40.846
      - 43.723
-     - 41.447 to 43.124
+     -
    * - idd_low_ma
      -
      - 32.182
@@ -223,6 +224,36 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
      - 2.896
      - 2.993
      -
+   * - mu_min_high_mismatch
+     - at least 1.05
+     -
+     -
+     -
+     - 1.132 to 1.135
+   * - mu_min_low_mismatch
+     - at least 1.05
+     -
+     -
+     -
+     - 1.172 to 1.175
+   * - s21_high_db_mismatch
+     - at least 12 dB
+     -
+     -
+     -
+     - 10.861 to 10.998
+   * - gain_spread_db_mismatch
+     - at most 1.5 dB
+     -
+     -
+     -
+     - 1.325 to 1.358
+   * - idd_high_ma_mismatch
+     - at most 45 mA
+     -
+     -
+     -
+     - 41.447 to 43.124
    * - s11_high_db
      - at most -10 dB (stretch)
      - -1.269
@@ -237,9 +268,9 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
      -
    * - pae_high_pct
      - at least 10 % (stretch)
-     - 16.245
+     - 16.244
      - 12.491
-     - 18.931
+     - 18.930
      -
    * - mu_cm_min_high
      - at least 1 (stretch)

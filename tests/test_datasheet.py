@@ -32,26 +32,29 @@ def rows_of(text):
 # REAL RUN
 
 def test_real_run_against_its_own_table():
-    text = datasheet.table(datasheet.Results(FIXTURE), "5b0b411")
+    text = datasheet.table(datasheet.Results(FIXTURE), "a8cb0f7")
     rows = rows_of(text)
-    # spec/table.md of the run, read by hand: mu_min_high worst 1.1323 at tt sample 8,
-    # least 1.1323, greatest 1.1353; s21_high_db 10.861 to 10.998; idd_high_ma 41.447 to 43.124
-    assert rows["mu_min_high"][-1] == "1.132 to 1.135"
-    assert rows["s21_high_db"][-1] == "10.861 to 10.998"
-    assert rows["idd_high_ma"][-1] == "41.447 to 43.124"
-    # mu_wide_min_high worst 1.0521 at ff_cold; the corner columns are tt, ss_hot, ff_cold
+    # spec/table.md of the run, read by hand: mu_min_high_mismatch worst 1.1323 at tt sample 8,
+    # greatest 1.1353; s21_high_db_mismatch 10.861 to 10.998; idd_high_ma_mismatch 41.447 to 43.124
+    assert rows["mu_min_high_mismatch"] == ["at least 1.05", "", "", "", "1.132 to 1.135"]
+    assert rows["s21_high_db_mismatch"][-1] == "10.861 to 10.998"
+    assert rows["idd_high_ma_mismatch"][-1] == "41.447 to 43.124"
+    # the rows without samples at every corner: tt, ss_hot, ff_cold, and no sample cell
+    assert rows["mu_min_high"] == ["at least 1.05", "1.135", "1.185", "1.081", ""]
+    assert rows["s21_high_db"][1:] == ["10.912", "9.387", "12.520", ""]
+    assert rows["idd_high_ma"][1:4] == ["42.078", "40.846", "43.723"]
     assert rows["mu_wide_min_high"][1:4] == ["1.105", "1.156", "1.052"]
     assert rows["ocp1db_high_dbm"][0] == "at least 8 dBm"
     assert rows["s11_high_db"][0] == "at most -10 dB (stretch)"
     assert rows["s21_low_db"][1:4] == ["9.578", "8.071", "11.177"]
-    assert "at commit 5b0b411 (verdict OPEN)" in text
+    assert "at commit a8cb0f7 (verdict OPEN)" in text
 
 
 def test_replaces_only_the_marked_block(tmp_path):
     document = f"Title\n=====\n\nbefore\n\n{datasheet.BEGIN}\nstale text\n{datasheet.END}\n\nafter\n"
     path = tmp_path / "sheet.rst"
     path.write_text(document)
-    assert datasheet.main(["--run", str(FIXTURE), "--commit", "5b0b411", "--datasheet", str(path)]) == 0
+    assert datasheet.main(["--run", str(FIXTURE), "--commit", "a8cb0f7", "--datasheet", str(path)]) == 0
     written = path.read_text()
     assert written.startswith("Title\n=====\n\nbefore\n\n" + datasheet.BEGIN)
     assert written.endswith(datasheet.END + "\n\nafter\n")
@@ -60,7 +63,7 @@ def test_replaces_only_the_marked_block(tmp_path):
 
 
 def test_committed_datasheet_holds_the_fixture_table():
-    text = datasheet.table(datasheet.Results(FIXTURE), "5b0b411")
+    text = datasheet.table(datasheet.Results(FIXTURE), "a8cb0f7")
     assert text in (ROOT / "doc" / "cascode_driver.rst").read_text()
 
 
@@ -76,14 +79,14 @@ def test_sample_range_in_both_orders(tmp_path, first, second):
             f"mu_min_high = {value}"))
         values = run / "spec" / "values.csv"
         lines = values.read_text().splitlines()
-        lines = [f"mu_min_high,tt sample {index},{value},,layout"
-                 if line.startswith(f"mu_min_high,tt sample {index},") else line for line in lines]
+        lines = [f"mu_min_high_mismatch,tt sample {index},{value},,layout"
+                 if line.startswith(f"mu_min_high_mismatch,tt sample {index},") else line for line in lines]
         values.write_text("\n".join(lines) + "\n")
     report = json.loads((run / "report.json").read_text())
-    report["figures"]["spec.mu_min_high"] = min(first, second)
+    report["figures"]["spec.mu_min_high_mismatch"] = min(first, second)
     (run / "report.json").write_text(json.dumps(report))
     rows = rows_of(datasheet.table(datasheet.Results(run), "x"))
-    assert rows["mu_min_high"][-1] == "1.100 to 1.300"
+    assert rows["mu_min_high_mismatch"][-1] == "1.100 to 1.300"
 
 
 # BAD INPUT
@@ -128,14 +131,14 @@ def test_row_missing_at_one_corner_fails(tmp_path):
 
 def test_row_missing_at_one_sample_fails(tmp_path):
     run = copy(tmp_path)
-    drop_lines(run / "spec" / "values.csv", "mu_min_high,tt sample 3,")
-    with pytest.raises(DatasheetError, match="row mu_min_high is missing from values.csv at tt sample 3"):
+    drop_lines(run / "spec" / "values.csv", "mu_min_high_mismatch,tt sample 3,")
+    with pytest.raises(DatasheetError, match="row mu_min_high_mismatch is missing from values.csv at tt sample 3"):
         datasheet.table(datasheet.Results(run), "x")
 
 
 @pytest.mark.parametrize("name, figure", [("mu_min_high", 1.14), ("idd_high_ma", 43.0)])
 def test_report_worst_against_values_fails(tmp_path, name, figure):
-    # mu_min_high is a least (1.1322795 in the run), idd_high_ma a greatest (43.124002)
+    # mu_min_high is a least (1.0812914 at ff_cold in the run), idd_high_ma a greatest (43.72334)
     run = copy(tmp_path)
     report = json.loads((run / "report.json").read_text())
     report["figures"][f"spec.{name}"] = figure
@@ -163,7 +166,7 @@ def test_figure_missing_from_a_log_fails(tmp_path):
 def test_log_and_values_disagreeing_fails(tmp_path):
     run = copy(tmp_path)
     values = run / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("ocp1db_high_dbm,ss_hot,12.943872", "ocp1db_high_dbm,ss_hot,12.9"))
+    values.write_text(values.read_text().replace("ocp1db_high_dbm,ss_hot,12.943769", "ocp1db_high_dbm,ss_hot,12.9"))
     with pytest.raises(DatasheetError, match="ocp1db_high_dbm at ss_hot"):
         datasheet.table(datasheet.Results(run), "x")
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from athwartcap import routh, screen
@@ -7,6 +9,7 @@ BINDING, STRETCH, LEFT = screen.rules()
 RULES = {rule.row.name: rule for rule in BINDING + STRETCH}
 CORNERS = ("tt", "ss_hot", "ff_cold")
 STABLE = routh.RouthResult(routh.STABLE, 4, 0)
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def passing():
@@ -370,3 +373,17 @@ def test_progress_lines_name_the_pass():
     lines = []
     screen.run([spread, good], ["ss_hot"], evaluate=screen.evaluate_fast, log=lines.append, **AWAY_FROM_TT)
     assert lines[:2] == ["screen: ss_hot: point figures, 2 of 2 candidates", "screen: ss_hot: mu sweep, 1 of 1 candidates"]
+
+
+def test_mismatch_spread_covers_the_signed_off_samples():
+    # values.csv of the sign-off fixture holds each row at the corners and its twin at the samples
+    values = {}
+    for line in (ROOT / "tests" / "fixtures" / "signoff_run" / "spec" / "values.csv").read_text().splitlines()[1:]:
+        row, where, value = line.split(",")[:3]
+        values.setdefault(row, {})[where] = float(value)
+    for name, spread in screen.MISMATCH_SPREAD.items():
+        samples = [value for where, value in values[f"{name}_mismatch"].items() if where.startswith("tt sample")]
+        nominal = values[name]["tt"]
+        assert len(samples) == 10
+        beyond = nominal - min(samples) if RULES[name].row.minimum is not None else max(samples) - nominal
+        assert 0 <= beyond <= spread < beyond + 0.01 * max(1.0, abs(nominal)), (name, beyond, spread)
