@@ -426,6 +426,12 @@ The rule reads the rows and corners from the limits file:
   at tt, these allowances reject 11, and the plan's starting figure of 0.11 on all four mu rows
   would reject 13. The other allowances cover the largest model error against ngspice above:
   0.01 mA on idd_high_ma, 1e-4 on idd_ratio and 0.02 dB on gain_spread_db.
+- The rows named ``*_mismatch`` are judged by the sign-off on the 10 mismatch samples at tt
+  alone, so the screen holds each at tt only, with its twin's allowance plus the spread of the
+  extracted samples beyond the extracted tt figure in the row's bad sense, rounded up. In the
+  sign-off run of a8cb0f7 that spread is 0.0028 on mu_min_high, 0.0025 on mu_min_low, 0.024 dB on
+  gain_spread_db and 1.046 mA on idd_high_ma, held as 0.003, 0.003, 0.024 dB and 1.05 mA.
+  s21_high_db_mismatch, like its twin, never rejects.
 - Stretch rows never reject. A table in the block below gives, for each of them, the worst
   value of the best-ranked survivor and how many survivors meet it. The compression rows
   (ocp1db_high_dbm, vstress_max_v and pae_high_pct) need the transient bench and are left to the
