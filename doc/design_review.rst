@@ -197,3 +197,35 @@ keeps its C_N at the output until the sizing flow chooses the design.
        the search runs again. Each C_N is placed beside the gate node that it drives.
      - the first driver's allowance at three corners is in the sizing report (The screen); its
        measurement on the chosen layout is not built yet (``build:mu_allowance``)
+
+Third review
+------------
+
+A third review read the sign-off report of the first driver and drew new cases against the
+Routh-Hurwitz code. The rows below are the two that this release mends. The others of that
+review (the allowances after extraction, the bias, the device form and the parasitics) belong to
+the sizing flow and stand on ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - A row with samples is judged by ``signoff`` on its 10 mismatch samples at tt alone. The
+       first driver's report gave "10 values" for mu_min_high, mu_min_low, s21_high_db,
+       gain_spread_db and idd_high_ma, so mu_min_high 1.081 and idd_high_ma 43.72 mA at ff_cold
+       and s21_high_db 9.39 dB at ss_hot were never held against their bounds.
+     - high
+     - The locked specification now holds those five rows without samples at every corner and
+       adds five ``*_mismatch`` rows with the same bounds on the tt samples. No bound changed.
+       The screen holds the mismatch rows at tt with the sample spread added to the twin's
+       allowance. s21_high_db now misses at tt and ss_hot and s21_high_db_mismatch at every
+       sample, and both stand on ``signoff/pending`` with their figures.
+     - sign-off run of a8cb0f7 (tests/fixtures/signoff_run, the "cascode_driver" datasheet);
+       ``test_mismatch_row_is_judged_at_tt_alone`` and
+       ``test_mismatch_spread_covers_the_signed_off_samples`` in ``tests/test_screen.py``
