@@ -203,8 +203,9 @@ Third review
 
 A third review read the sign-off report of the first driver and drew new cases against the
 Routh-Hurwitz code. The rows below are the two that this release mends. The others of that
-review (the allowances after extraction, the bias, the device form and the parasitics) belong to
-the sizing flow and stand on ``signoff/pending`` until it is built.
+review (the allowances after extraction, the bias, the device form and the parasitics) are for
+the parts of the sizing flow that are not built yet (``build:search`` and ``build:mu_allowance``
+on ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
