@@ -611,3 +611,183 @@ complex solves of 29 or 31 unknowns per candidate. Before the substrate network 
 13 or 15 unknowns and the second run took 10.0 s on commit f1488cd. Peak resident memory was
 317 MB. The screen itself sweeps only the candidates that pass the rows judged before the sweep,
 which is why it runs faster than this benchmark over the grid.
+
+Device form
+-----------
+
+The schematic writes each leg as one ``sg13_hv_nmos`` of 13 fingers (w 65 um, ng 13) with the
+kit's default ``pre_layout = 1``. Magic writes every finger as its own instance (w 5 um, ng 1)
+with ``pre_layout = 0`` and its extracted diffusion. For one leg the extracted areas add up, per
+side, to the kit's own figures for ng 13 (13.1 um2 and 75.24 um on drain and on source), so the
+junction capacitance is the same in both forms (cjd 9.78 fF). What differs are the terms of the
+kit's HV MOS parameter library (model card ``sg13g2_hv_nmos_psp``, which the subcircuit
+``sg13_hv_nmos`` of the HV MOS model library uses when rfmode = 0) that are set per device and
+scaled by ng:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Expression in the kit
+     - 13 fingers
+     - 13 instances of one finger
+   * - Gate resistance
+     - rgo = 35 ohm a device, rshg = 20 ohm/sq over ng
+     - 36.6 ohm
+     - 4.29 ohm
+   * - Bulk and well resistance
+     - rbulko = rwello = 0.002 ng / w
+     - 400 ohm
+     - 30.8 ohm
+   * - Fringe capacitance, each side
+     - cfrw = pre_layout 1.2e-16 / ng
+     - 0.6 fF
+     - 7.8 fF
+   * - Overlap length
+     - lov = 63.9 nm less 10 nm when pre_layout = 0
+     - same
+     - same
+
+The junction resistances (rjunso = rjundo = 5000 l / w) scale with the total width in both
+forms. dlq depends on pre_layout only through a zero term. The ``sg13g2_hv_nmos_psp_rf`` card
+adds ng and rfmode terms to dlq, dwq and cfrw, but it is used only with rfmode = 1, which
+neither netlist sets. The as, ad, ps and pd of the subcircuit are derived from w and ng when
+they are not given, and are passed through as written when they are.
+
+We measured one group A leg's Y-parameters in ngspice (gate and drain ports, source and bulk at
+ground) at the CS operating point of the first driver at tt, vgs = 1.084 V and vds = 1.140 V,
+taken from an operating point of the sparam bench on the schematic netlist. The extracted
+instances are those of one leg of ``signoff run signoff/cascode_driver.toml --only pex``. The
+table is ``tests/cases/device_form_leg.csv``, written by
+``taskset -c 6,7 python3 -m athwartcap.deviceform`` on commit c36cf61, and the figures below are
+printed by ``python3 -m athwartcap.deviceform --report``. Cgs is the gate capacitance to source
+and bulk together and Cdb the drain capacitance to source and bulk, both from the imaginary
+parts at 100 MHz; gm and gds are the real parts of Y21 and Y22 there. Rg is Re(1/Y11) and the
+substrate figure is Re(Y22) less gds, both at 10 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - pre_layout
+     - Cgs (fF)
+     - Cgd (fF)
+     - Cdb (fF)
+     - gm (mS)
+     - gds (mS)
+     - Re Y11 at 10 GHz (mS)
+     - Rg (ohm)
+     - Substrate (mS)
+   * - fingers
+     - 1
+     - 101.34
+     - 17.06
+     - 24.13
+     - 8.814
+     - 0.2512
+     - 1.900
+     - 38.08
+     - 0.553
+   * - fingers
+     - 0
+     - 97.80
+     - 13.71
+     - 23.05
+     - 8.814
+     - 0.2512
+     - 1.704
+     - 38.27
+     - 0.505
+   * - instances
+     - 1
+     - 108.58
+     - 24.30
+     - 12.23
+     - 8.814
+     - 0.2511
+     - 0.317
+     - 4.55
+     - 0.064
+   * - instances
+     - 0
+     - 97.80
+     - 13.71
+     - 11.83
+     - 8.814
+     - 0.2511
+     - 0.229
+     - 4.66
+     - 0.051
+   * - multiplier
+     - 1
+     - 108.58
+     - 24.30
+     - 12.23
+     - 8.814
+     - 0.2511
+     - 0.317
+     - 4.55
+     - 0.063
+   * - multiplier
+     - 0
+     - 97.80
+     - 13.71
+     - 11.83
+     - 8.814
+     - 0.2511
+     - 0.229
+     - 4.66
+     - 0.049
+   * - wide
+     - 1
+     - 107.00
+     - 24.31
+     - 63.74
+     - 8.169
+     - 0.2142
+     - 3.128
+     - 264.07
+     - 1.532
+   * - wide
+     - 0
+     - 96.27
+     - 13.76
+     - 40.97
+     - 8.171
+     - 0.2137
+     - 2.912
+     - 264.16
+     - 0.971
+
+The multiplier form is one finger of 5 um with m = 13 and the per-side area and perimeter
+totals of the extracted leg over 13. The wide form is one finger of 65 um with the same totals.
+
+These differences account for the shifts in S21 and mu between the netlists of the first driver
+that the issue lists (11.71 dB and mu 1.245 for the schematic, 12.25 dB and mu 1.009 at 10 GHz
+for Magic's form, from a run outside this repository):
+
+- Going from pre_layout = 1 to 0 removes the fringe term and shortens the overlap, so Cgd falls
+  from 17.06 to 13.71 fF in the 13-finger form and from 24.30 to 13.71 fF in the instance form.
+  Less feedback capacitance is the gain of the 13-finger device at pre_layout = 0 (+0.33 dB).
+- With pre_layout = 1 each single-finger instance carries the fringe term of a whole device, 13
+  times the 13-finger figure, so Cgs and Cgd grow by 7.2 fF. This is the 0.45 dB that the
+  instance form at pre_layout = 1 loses against the schematic.
+- The 13-finger device carries rgo once and the bulk and well resistances of a single finger,
+  while 13 instances carry them in parallel. Re(Y11) at 10 GHz falls from 1.90 to 0.32 mS
+  (pre_layout = 1) and the substrate conductance at the drain from 0.55 to 0.06 mS. The
+  schematic's device therefore holds losses at the input and output that the layout does not
+  have, which is why mu at 10 GHz falls to 1.10 and, with the smaller Cgd of pre_layout = 0,
+  to 1.01.
+- The same two resistances raise the 13-finger Cdb to 24.1 fF against 12.2 fF, although the
+  junction capacitance is the same. Through the gate resistance the drain sees gm Rg Cgd
+  (5.5 fF), and through the well resistance gmb rwell Cdb (7.8 fF, gmb 1.94 mS). Adding both to
+  Cdd less Cgd of the lookup tables at the same bias (10.7 fF, ``make tables`` on commit
+  117546b) gives 23.9 fF. ``tests/test_deviceform.py`` repeats this sum for both forms.
+
+The multiplier form matches the instances to within 1.6e-4 of any Y entry at 2.45 GHz and
+7.6e-4 at 10 GHz (Y22 in both, pre_layout = 0), while a 13-finger device is 29 to 35 % off and
+the wide form 84 to 111 % off. No instance parameter of a 13-finger device moves rgo
+or the bulk and well resistances, because the kit sets them per device from ng and the finger
+width. A leg written as ng = 1 with m = 13 (w 5 um), the per-finger areas and pre_layout = 0
+is therefore the form that reproduces the extracted devices. The whole driver's S21 and mu have
+not been run with the multiplier form, so the 0.05 dB and 0.01 bounds are not yet shown.
