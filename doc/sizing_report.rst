@@ -789,5 +789,33 @@ The multiplier form matches the instances to within 1.6e-4 of any Y entry at 2.4
 the wide form 84 to 111 % off. No instance parameter of a 13-finger device moves rgo
 or the bulk and well resistances, because the kit sets them per device from ng and the finger
 width. A leg written as ng = 1 with m = 13 (w 5 um), the per-finger areas and pre_layout = 0
-is therefore the form that reproduces the extracted devices. The whole driver's S21 and mu have
-not been run with the multiplier form, so the 0.05 dB and 0.01 bounds are not yet shown.
+is therefore the form that reproduces the extracted devices.
+
+The whole driver was then run in the sparam bench at tt on the schematic netlist of commit
+2a42c7f, once as written and twice with every 13-finger leg rewritten, by a script kept outside
+the repository (ngspice directly, one run folder each, figures from ``python3 -m athwartcap.post
+sparam``). The instance form repeats the kit's finger pattern (end strips 1.7 um2 and 10.68 um,
+shared strips 0.95 um2 and 5.38 um, alternating orientation) without the wiring parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leg form
+     - S21 high (dB)
+     - mu_min high
+     - at (GHz)
+   * - 13 fingers, pre_layout = 1
+     - 11.713
+     - 1.2453
+     - 4.37
+   * - 13 instances, pre_layout = 0
+     - 12.249
+     - 1.0089
+     - 10
+   * - ng = 1, m = 13, pre_layout = 0
+     - 12.249
+     - 1.0083
+     - 10
+
+The multiplier form is within 0.001 dB and 0.001 of mu of the instance form, inside the 0.05 dB
+and 0.01 asked of it, and the first two rows repeat the issue's figures for these forms.
