@@ -769,8 +769,8 @@ The multiplier form is one finger of 5 um with m = 13 and the per-side area and 
 totals of the extracted leg over 13. The wide form is one finger of 65 um with the same totals.
 
 These differences account for the shifts in S21 and mu between the netlists of the first driver
-that the issue lists (11.71 dB and mu 1.245 for the schematic, 12.25 dB and mu 1.009 at 10 GHz
-for Magic's form, from a run outside this repository):
+that the third design review measured (11.71 dB and mu 1.245 for the schematic, 12.25 dB and mu
+1.009 at 10 GHz for Magic's form, from runs not kept in this repository):
 
 - Going from pre_layout = 1 to 0 removes the fringe term and shortens the overlap, so Cgd falls
   from 17.06 to 13.71 fF in the 13-finger form and from 24.30 to 13.71 fF in the instance form.
@@ -824,4 +824,8 @@ shared strips 0.95 um2 and 5.38 um, alternating orientation) without the wiring 
      - 10
 
 The multiplier form is within 0.001 dB and 0.001 of mu of the instance form, inside the 0.05 dB
-and 0.01 asked of it, and the first two rows repeat the issue's figures for these forms.
+and 0.01 that a stand-in form must hold, and the first two rows repeat the review's figures for
+these forms. The kit's ``sg13_hv_nmos`` is a subcircuit, and ngspice can drop ``m=`` on a
+subcircuit without a word, so the netlists of the sizing flow are to repeat the finger as 13
+instances and not use the multiplier. The multiplier form only shows that the extracted form
+follows from terms that the kit sets per device.
