@@ -7,12 +7,31 @@ UNSTABLE = "unstable"
 UNDECIDED = "undecided"
 
 # A first-column entry this small against the larger of the two products it is
-# the difference of is taken as zero. Rounding leaves residues near 1e-16 where
-# the exact entry is zero, and roots 1e-6 off the axis still give entries near
-# 1e-6. The test is against the products and not against the rows, because the
-# rows of a stiff polynomial (roots from kilohertz to tens of gigahertz) hold
-# entries many decades apart without any cancellation.
+# the difference of is taken as zero, whatever its rounding error. Roots 1e-6 off
+# the axis still give entries near 1e-6. The test is against the products and not
+# against the rows, because the rows of a stiff polynomial (roots from kilohertz
+# to tens of gigahertz) hold entries many decades apart without any cancellation.
 ZERO_TOLERANCE = 1e-10
+
+# ROUNDING ERROR BOUND
+# Near the axis the float table is not good to 1e-10. For (s^2 + w^2) times a stable factor
+# of degree 5 or 6, the entry that is zero in exact arithmetic came out as large as 0.08 of
+# its neighbours. Every entry therefore carries a bound E on its absolute error. The scaling
+# and the row normalisation multiply by powers of two, so the first two rows are exact. An
+# entry z = (l0 u - u0 l) / l0 of a later row takes the bounds of the four entries it is made
+# of and a rounding of at most u = 2^-53 in each product, the difference and the quotient:
+#   E(z) = GROWTH ((|l0| E(u) + |u| E(l0) + |u0| E(l) + |l| E(u0)
+#                   + u (|l0 u| + |u0 l| + |l0 u - u0 l|) + 3 eta) / |l0|
+#                  + |z| (E(l0) / |l0| + u) + eta)
+# where eta, the smallest subnormal, bounds what an underflow loses. A first-column entry is
+# decided only when it is ERROR_SAFETY times clear of E. Once l0 and u0 are decided, the
+# second-order terms left out of the bracket add at most 1/16 to it and the division by l0
+# at most a factor 16/15, and GROWTH = 8/7 takes in both. E then stays a bound at any degree.
+# It grows with the degree and with every cancellation on the way down.
+UNIT_ROUNDOFF = np.finfo(float).eps / 2
+UNDERFLOW = np.finfo(float).smallest_subnormal
+ERROR_SAFETY = 16.0
+GROWTH = 8.0 / 7.0
 
 
 class RouthError(ValueError):
@@ -57,56 +76,10 @@ def _ascending(coefficients, dimensions=1):
 def routh(coefficients):
     """Routh-Hurwitz test of a0 + a1 s + ... + an s^n, given as [a0, a1, ..., an]."""
     values = _ascending(coefficients)
-
-    if not np.isfinite(values).all():
-        return RouthResult(UNDECIDED, len(values) - 1, None, reason="a coefficient is not finite")
-
-    # LEADING ZEROS
-    dropped = 0
-    while len(values) and values[-1] == 0.0:
-        values = values[:-1]
-        dropped += 1
-    degree = len(values) - 1
-    if degree < 0:
-        return RouthResult(UNDECIDED, -1, None, dropped_leading=dropped,
-                           reason="the polynomial is empty or zero")
-    if degree == 0:
-        return RouthResult(STABLE, 0, 0, [float(values[0])], dropped)
-
-    # SCALING
-    # s is replaced by k s' with k = (|a0| / |an|)^(1/n), which puts the roots
-    # around unit magnitude and keeps the table's entries within range.
-    # A positive k moves no root across the axis.
-    values = values / values[-1]
-    if values[0] != 0.0:
-        k = abs(values[0]) ** (1.0 / degree)
-        values = values * k ** np.arange(degree + 1)
-        values = values / values[-1]
-
-    # TABLE
-    descending = values[::-1]
-    width = degree // 2 + 1
-    upper = np.zeros(width + 1)
-    lower = np.zeros(width + 1)
-    upper[:len(descending[0::2])] = descending[0::2]
-    lower[:len(descending[1::2])] = descending[1::2]
-    column = [float(upper[0])]
-    scale = abs(lower[0])       # a coefficient is zero only when it is exactly zero
-    for _ in range(degree):
-        if abs(lower[0]) <= ZERO_TOLERANCE * scale:
-            column.append(float(lower[0]))
-            return RouthResult(UNDECIDED, degree, None, column, dropped,
-                               reason=f"zero in the first column at row {len(column) - 1}")
-        column.append(float(lower[0]))
-        left, right = lower[0] * upper[1:], upper[0] * lower[1:]
-        following = np.zeros(width + 1)
-        following[:-1] = (left - right) / lower[0]
-        scale = max(abs(left[0]), abs(right[0])) / abs(lower[0])
-        upper, lower = lower, following
-
-    changes = int(np.sum(np.diff(np.sign(column)) != 0))
-    verdict = STABLE if changes == 0 else UNSTABLE
-    return RouthResult(verdict, degree, changes, column, dropped)
+    many, columns = _many(values[None, :], columns=True)
+    result = many.result(0)
+    result.first_column = columns[0]
+    return result
 
 
 def divide_origin_roots(coefficients, count):
@@ -143,70 +116,136 @@ class RouthMany:
     degree: np.ndarray                  # after the leading zeros are dropped
     rhp_roots: np.ndarray               # -1 where undecided
     dropped_leading: np.ndarray
+    reason: np.ndarray                  # why undecided, empty otherwise
 
     def result(self, index):
-        """The verdict of one polynomial as routh() gives it, without the first column and reason."""
+        """The verdict of one polynomial as routh() gives it, without the first column."""
         rhp = int(self.rhp_roots[index])
         return RouthResult(str(self.verdict[index]), int(self.degree[index]), None if rhp < 0 else rhp,
-                           dropped_leading=int(self.dropped_leading[index]))
+                           dropped_leading=int(self.dropped_leading[index]), reason=str(self.reason[index]))
 
 
 def routh_many(coefficients):
     """routh() of every row of a (polynomials, n + 1) array of ascending coefficients, with the
-    same scaling, table and zero test worked on all rows at once."""
-    values = _ascending(coefficients, dimensions=2)
+    same scaling, table and zero tests worked on all rows at once."""
+    return _many(_ascending(coefficients, dimensions=2))[0]
+
+
+def _many(values, columns=False):
     count, length = values.shape
     verdict = np.full(count, UNDECIDED, dtype=object)
     degree = np.full(count, length - 1)
     rhp = np.full(count, -1)
     dropped = np.zeros(count, dtype=int)
+    reason = np.full(count, "the polynomial is empty or zero", dtype=object)
+    column = [[] for _ in range(count)]
     finite = np.isfinite(values).all(axis=1)
+    reason[~finite] = "a coefficient is not finite"
     if length == 0:
-        return RouthMany(verdict, degree, rhp, dropped)
+        return RouthMany(verdict, degree, rhp, dropped, reason), column
 
     # LEADING ZEROS
     nonzero = values != 0.0
     top = np.where(nonzero.any(axis=1), length - 1 - np.argmax(nonzero[:, ::-1], axis=1), -1)
     dropped[finite] = (length - 1 - top)[finite]
     degree[finite] = top[finite]
-    verdict[finite & (top == 0)] = STABLE
-    rhp[finite & (top == 0)] = 0
+    constant = np.flatnonzero(finite & (top == 0))
+    verdict[constant], rhp[constant], reason[constant] = STABLE, 0, ""
+    for row in constant:
+        column[row] = [float(values[row, 0])]
+
     for order in np.unique(top[finite & (top > 0)]):
         rows = np.flatnonzero(finite & (top == order))
-        verdict[rows], rhp[rows] = _table(values[rows, :order + 1])
-    return RouthMany(verdict, degree, rhp, dropped)
+        verdict[rows], rhp[rows], reason[rows], table, _, stop = _table(values[rows, :order + 1])
+        if columns:
+            for row, entries, end in zip(rows, table, stop):
+                column[row] = entries[:end].tolist()
+    return RouthMany(verdict, degree, rhp, dropped, reason), column
+
+
+def _normalised(row, error):
+    # Divide a row by a power of two near its largest entry. A positive factor on a row leaves
+    # the signs of the rest of the table alone. Entries pushed below the normal range lose at
+    # most the smallest subnormal, which goes into their bounds.
+    exponent = np.frexp(np.max(np.abs(row), axis=1, keepdims=True))[1]
+    return np.ldexp(row, -exponent), np.ldexp(error, -exponent) + UNDERFLOW * (row != 0.0), exponent
 
 
 def _table(values):
+    """Verdicts, right-half-plane counts (-1 where undecided), reasons, the first column of the
+    scaled table, the error bounds of its entries and, per polynomial, the length of the first
+    column up to the entry that was undecided."""
     count, degree = len(values), values.shape[1] - 1
-    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+    reason = np.full(count, "", dtype=object)
+    decided = np.ones(count, dtype=bool)
+    stop = np.full(count, degree + 1)
+
+    def undecide(mask, row, text):
+        mask = mask & decided
+        for index in np.flatnonzero(mask) if mask.any() else ():
+            reason[index], stop[index], decided[index] = text(index), row + 1, False
+
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore", under="ignore"):
 
         # SCALING
-        values = values / values[:, -1:]
-        scaled = values[:, 0] != 0.0
-        k = np.abs(np.where(scaled, values[:, 0], 1.0)) ** (1.0 / degree)
-        values = np.where(scaled[:, None], values * k[:, None] ** np.arange(degree + 1), values)
-        values = np.where(scaled[:, None], values / values[:, -1:], values)
+        # s is replaced by 2^m s' with 2^m near (|a0| / |an|)^(1/n), which puts the roots around
+        # unit magnitude, and every coefficient is divided by a power of two near an. Both steps
+        # only change exponents, so they are exact, and m comes from the binary exponents to
+        # avoid overflow on the way. A positive factor on s moves no root across the axis.
+        exponent = np.frexp(values)[1]
+        m = np.where(values[:, 0] != 0.0, np.floor((exponent[:, 0] - exponent[:, -1]) / degree + 0.5), 0.0)
+        shift = (np.arange(degree + 1) - degree) * m[:, None].astype(int) - exponent[:, -1:]
+        values = np.sign(values[:, -1:]) * values
+        scaled = np.ldexp(values, shift)
+        undecide(np.any(np.ldexp(scaled, -shift) != values, axis=1), -1,
+                 lambda index: f"scaling s by 2^{m[index]:.0f} leaves the floating-point range")
 
         # TABLE
-        descending = values[:, ::-1]
+        descending = scaled[:, ::-1]
         width = degree // 2 + 1
         upper = np.zeros((count, width + 1))
         lower = np.zeros((count, width + 1))
         upper[:, :len(descending[0, 0::2])] = descending[:, 0::2]
         lower[:, :len(descending[0, 1::2])] = descending[:, 1::2]
-        column = [upper[:, 0]]
+        upper, upper_error, _ = _normalised(upper, np.zeros_like(upper))
+        lower, lower_error, _ = _normalised(lower, np.zeros_like(lower))
+        column = np.zeros((count, degree + 1))
+        bound = np.zeros((count, degree + 1))
+        column[:, 0], bound[:, 0] = upper[:, 0], upper_error[:, 0]
         scale = np.abs(lower[:, 0])
-        zero = np.zeros(count, dtype=bool)
-        for _ in range(degree):
-            zero |= np.abs(lower[:, 0]) <= ZERO_TOLERANCE * scale
-            column.append(lower[:, 0])
-            left, right = lower[:, :1] * upper[:, 1:], upper[:, :1] * lower[:, 1:]
-            following = np.zeros((count, width + 1))
-            following[:, :-1] = (left - right) / lower[:, :1]
-            scale = np.maximum(np.abs(left[:, 0]), np.abs(right[:, 0])) / np.abs(lower[:, 0])
-            upper, lower = lower, following
+        for row in range(1, degree + 1):
+            head, head_error = lower[:, 0], lower_error[:, 0]
+            column[:, row], bound[:, row] = head, head_error
+            undecide(~(np.isfinite(lower).all(axis=1) & np.isfinite(lower_error).all(axis=1)), row,
+                     lambda index: f"the table overflows at row {row}")
+            undecide(np.abs(head) <= ZERO_TOLERANCE * scale, row,
+                     lambda index: f"zero in the first column at row {row}")
+            undecide(np.abs(head) <= ERROR_SAFETY * head_error, row,
+                     lambda index: f"first column at row {row} is {head[index]:.3g}, not clear of "
+                                   f"its rounding error bound {head_error[index]:.3g}")
+            if row == degree:
+                break
 
-    changes = np.sum(np.diff(np.sign(np.stack(column, axis=1)), axis=1) != 0, axis=1)
-    verdict = np.where(zero, UNDECIDED, np.where(changes == 0, STABLE, UNSTABLE)).astype(object)
-    return verdict, np.where(zero, -1, changes)
+            # NEXT ROW AND ITS ERROR BOUND
+            l0, u0 = lower[:, :1], upper[:, :1]
+            l0_error, u0_error = lower_error[:, :1], upper_error[:, :1]
+            left, right = l0 * upper[:, 1:], u0 * lower[:, 1:]
+            difference = left - right
+            following = np.zeros((count, width + 1))
+            following[:, :-1] = difference / l0
+            error = np.zeros((count, width + 1))
+            error[:, :-1] = GROWTH * (
+                (np.abs(l0) * upper_error[:, 1:] + np.abs(upper[:, 1:]) * l0_error
+                 + np.abs(u0) * lower_error[:, 1:] + np.abs(lower[:, 1:]) * u0_error
+                 + UNIT_ROUNDOFF * (np.abs(left) + np.abs(right) + np.abs(difference))
+                 + 3 * UNDERFLOW) / np.abs(l0)
+                + np.abs(following[:, :-1]) * (l0_error / np.abs(l0) + UNIT_ROUNDOFF)
+                + UNDERFLOW)
+            scale = np.maximum(np.abs(left[:, 0]), np.abs(right[:, 0])) / np.abs(l0[:, 0])
+            following, error, exponent = _normalised(following, error)
+            scale = np.ldexp(scale, -exponent[:, 0])
+            upper, upper_error, lower, lower_error = lower, lower_error, following, error
+
+    changes = np.sum(np.diff(np.sign(column), axis=1) != 0, axis=1)
+    verdict = np.where(decided, np.where(changes == 0, STABLE, UNSTABLE), UNDECIDED).astype(object)
+    return verdict, np.where(decided, changes, -1), reason, column, bound, stop
