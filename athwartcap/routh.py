@@ -18,16 +18,16 @@ ZERO_TOLERANCE = 1e-10
 # of degree 5 or 6, the entry that is zero in exact arithmetic came out as large as 0.08 of
 # its neighbours. Every entry therefore carries a bound E on its absolute error. The scaling
 # and the row normalisation multiply by powers of two, so the first two rows are exact. An
-# entry z = (l0 u - u0 l) / l0 of a later row takes the bounds of the four entries it is made
-# of and a rounding of at most u = 2^-53 in each product, the difference and the quotient:
-#   E(z) = GROWTH ((|l0| E(u) + |u| E(l0) + |u0| E(l) + |l| E(u0)
-#                   + u (|l0 u| + |u0 l| + |l0 u - u0 l|) + 3 eta) / |l0|
-#                  + |z| (E(l0) / |l0| + u) + eta)
-# where eta, the smallest subnormal, bounds what an underflow loses. A first-column entry is
-# decided only when it is ERROR_SAFETY times clear of E. Once l0 and u0 are decided, the
-# second-order terms left out of the bracket add at most 1/16 to it and the division by l0
-# at most a factor 16/15, and GROWTH = 8/7 takes in both. E then stays a bound at any degree.
-# It grows with the degree and with every cancellation on the way down.
+# entry z = u - u0 l / l0 of a later row, worked out as (l0 u - u0 l) / l0, takes the bounds
+# of the four entries it is made of through its first derivatives, and a rounding of at most
+# eps = 2^-53 in each product, the difference and the quotient:
+#   E(z) = E(u) + GROWTH (|u0 / l0| E(l) + |l / l0| (E(u0) + |u0 / l0| E(l0))
+#                         + eps (|l0 u| + |u0 l| + |l0 u - u0 l|) / |l0| + eps |z|)
+# with the smallest subnormal added for every step that can underflow. A first-column entry
+# is decided only when it is ERROR_SAFETY times clear of E. Once l0 and u0 are decided, the
+# second-order terms left out add at most 1/16 and the division by the rounded l0 at most a
+# factor 16/15. GROWTH = 8/7 takes in both, so E stays a bound at any degree. It grows with
+# the degree and with every cancellation on the way down.
 UNIT_ROUNDOFF = np.finfo(float).eps / 2
 UNDERFLOW = np.finfo(float).smallest_subnormal
 ERROR_SAFETY = 16.0
@@ -234,13 +234,11 @@ def _table(values):
             following = np.zeros((count, width + 1))
             following[:, :-1] = difference / l0
             error = np.zeros((count, width + 1))
-            error[:, :-1] = GROWTH * (
-                (np.abs(l0) * upper_error[:, 1:] + np.abs(upper[:, 1:]) * l0_error
-                 + np.abs(u0) * lower_error[:, 1:] + np.abs(lower[:, 1:]) * u0_error
-                 + UNIT_ROUNDOFF * (np.abs(left) + np.abs(right) + np.abs(difference))
-                 + 3 * UNDERFLOW) / np.abs(l0)
-                + np.abs(following[:, :-1]) * (l0_error / np.abs(l0) + UNIT_ROUNDOFF)
-                + UNDERFLOW)
+            ratio = np.abs(u0 / l0)
+            error[:, :-1] = upper_error[:, 1:] + GROWTH * (
+                ratio * lower_error[:, 1:] + np.abs(lower[:, 1:] / l0) * (u0_error + ratio * l0_error)
+                + (UNIT_ROUNDOFF * (np.abs(left) + np.abs(right) + np.abs(difference)) + 3 * UNDERFLOW) / np.abs(l0)
+                + UNIT_ROUNDOFF * np.abs(following[:, :-1]) + UNDERFLOW)
             scale = np.maximum(np.abs(left[:, 0]), np.abs(right[:, 0])) / np.abs(l0[:, 0])
             following, error, exponent = _normalised(following, error)
             scale = np.ldexp(scale, -exponent[:, 0])
