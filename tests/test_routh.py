@@ -427,3 +427,15 @@ def test_wide_coefficients_against_an_exact_table():
         result = routh.routh(coefficients)
         if result.verdict != routh.UNDECIDED:
             assert result.rhp_roots == exact_count(coefficients), coefficients.tolist()
+
+
+@pytest.mark.parametrize("degree", [20, 27])
+def test_stiff_stable_draw_of_high_degree_stays_decided(degree):
+    # The full common-mode denominators of the half circuit are of degree 27. A bound built
+    # from the products instead of the derivatives made all of them undecided. None of the
+    # 100 came out undecided on this seed. At most 1 % may.
+    generator = np.random.default_rng(20261229 + degree)
+    verdicts = [routh.routh(from_roots(stable_roots(generator, degree, 2 * np.pi * 5e3, 2 * np.pi * 80e9))).verdict
+                for _ in range(100)]
+    assert routh.UNSTABLE not in verdicts
+    assert verdicts.count(routh.UNDECIDED) <= 1
