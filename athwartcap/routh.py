@@ -7,8 +7,9 @@ UNSTABLE = "unstable"
 UNDECIDED = "undecided"
 
 # A first-column entry this small against the larger of the two products it is
-# the difference of is taken as zero, whatever its rounding error. Roots 1e-6 off
-# the axis still give entries near 1e-6. The test is against the products and not
+# the difference of is taken as zero, even where its rounding error bound below is
+# smaller, so roots this close to the axis stay undecided. Roots 1e-6 off the axis
+# still give entries near 1e-6. The test is against the products and not
 # against the rows, because the rows of a stiff polynomial (roots from kilohertz
 # to tens of gigahertz) hold entries many decades apart without any cancellation.
 ZERO_TOLERANCE = 1e-10
