@@ -447,9 +447,9 @@ ceiling would then be set by the search and not by the supply.
 
 .. screen table, written by athwartcap screen run --write-report
 
-Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit 64b651e18e129683f75c83a715cae2b9dfeb6d0d.
-The full grid holds 38880 candidates. 1485 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, idd_high_ma 7776, idd_ratio 4320, mu_min_high 1503, mu_min_low 1500, mu_wide_min_high 1110, mu_wide_min_low 897.
-The screen took 340.5 s for the three corners, 114.2 candidates a second.
+Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit 341fd0428d04450117511845b2b59090b58c0415.
+The full grid holds 38880 candidates. 1485 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, gain_spread_db_mismatch 30240, idd_high_ma 7776, idd_high_ma_mismatch 7776, idd_ratio 4320, mu_min_high 1503, mu_min_low 1500, mu_min_low_mismatch 1146, mu_wide_min_high 1110, mu_min_high_mismatch 1062, mu_wide_min_low 897.
+The screen took 337.0 s for the three corners, 115.4 candidates a second.
 
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 | Rank | Fingers | B legs | Step | R_B ohm | R_F kohm | C_F pF | R_SH ohm | C_IN pF | S21 dB (corner) | mu min | mu wide | Spread dB | Idd mA | Ratio |
