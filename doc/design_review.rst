@@ -230,3 +230,24 @@ on ``signoff/pending``).
      - sign-off run of a8cb0f7 (tests/fixtures/signoff_run, the "cascode_driver" datasheet);
        ``test_mismatch_row_is_judged_at_tt_alone`` and
        ``test_mismatch_spread_covers_the_signed_off_samples`` in ``tests/test_screen.py``
+   * - 21
+     - The float Routh table called polynomials with a root pair on the imaginary axis stable.
+       The review drew 300 of (s^2 + w^2) times a stable factor, degree 7 and 8, and 11 came out
+       stable, among them a degree-7 case whose exact table of the same floats has two
+       right-half-plane roots. Our own draw of the kind (300, seed 20261225, poles from 1 MHz to
+       10 GHz) gave 59 stable with the old code, with a near-zero entry up to 0.076 of its
+       neighbours, far above the fixed tolerance of 1e-10. ``[1e200, 1, 1e-200]`` and
+       ``[1e160, 1e-160, 1e-160]``, both stable, came back unstable through an overflow in the
+       scaling, because NaN entries counted as sign changes.
+     - medium
+     - Each first-column entry carries a first-order bound on its rounding error, carried
+       through the cross-multiplications of the table, and is decided only when it is 16 times
+       clear of it. An entry that is not is undecided, and undecided never passes. The scaling
+       works in powers of two, and any overflow or lost range is undecided with its reason.
+       ``routh`` and ``routh_many`` share one table. The full screen's ranked table was
+       byte-identical before and after the change (1485 of 38,880 survive, runs at 55c4cab and
+       58ae255), and the negative-resistance study gave the same verdicts on all 81,608 points
+       of its grids.
+     - ``tests/test_routh.py``: the review's degree-7 case and one of our own are undecided,
+       both extreme-range cases stable with 0, our 300 axis-pair draws all undecided, 0 of 300
+       stable draws of degree 7 and 8 and 0 of 200 of degree 20 and 27 undecided
