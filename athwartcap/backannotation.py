@@ -1,0 +1,533 @@
+import argparse
+import csv
+import re
+import sys
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+COMMAND = "python3 -m athwartcap.backannotation"
+
+# Terminal counts of the kit devices Magic writes for this cell. Any other model is an error.
+MODELS = {"sg13_hv_nmos": 4, "rppd": 3, "cap_cmim": 2}
+
+# Magic ties every floating net to node 0 through a 1e15 ohm resistor named Rfloat. These keep
+# the simulator happy and are no wiring, so they stay out of the subnode groups.
+GROUND = "0"
+FLOAT_OHM = 1e12
+
+SIDES = ("P", "N")
+COMMON = "-"
+
+# Net kinds in table order. gate_b is the group B gate, other is everything not listed.
+KINDS = ("gate", "gate_b", "cascode", "output", "input", "vca", "other", "vdd", "vss")
+SIDE_ORDER = {"P": 0, "N": 1, COMMON: 2}
+
+NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class BackAnnotationError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    terminals: tuple
+    where: str                          # file and line, for messages
+
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    nodes: tuple
+    value: float
+    where: str
+
+
+@dataclass
+class Cells:
+    path: Path
+    ports: tuple = ()
+    devices: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+
+
+def base(node):
+    return node.split("__", 1)[0]
+
+
+def number(text, where):
+    match = NUMBER.match(text)
+    if not match:
+        raise BackAnnotationError(f"{where}: cannot read the value {text!r}")
+    suffix = match.group(3)
+    return float(text[:len(text) - len(suffix)] if suffix else text) * SCALE[suffix and suffix.lower()]
+
+
+# READING THE CELLS FILE
+
+def logical_lines(path):
+    """Lines with their first line number, continuation lines joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BackAnnotationError(f"{path}: cannot read the extracted cells file ({error.strerror})") from error
+    lines = []
+    for number_, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+"):
+            if not lines:
+                raise BackAnnotationError(f"{path}:{number_}: continuation line with nothing to continue")
+            lines[-1][1].extend(line[1:].split())
+        else:
+            lines.append((number_, line.split()))
+    return lines
+
+
+def read(path):
+    path = Path(path)
+    cells = Cells(path)
+    subcircuits = 0
+    for line_number, tokens in logical_lines(path):
+        where = f"{path}:{line_number}"
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        card = tokens[0].lower()
+        if card == ".subckt":
+            subcircuits += 1
+            if subcircuits > 1 or len(tokens) < 2:
+                raise BackAnnotationError(f"{where}: expected exactly one .subckt line with a name")
+            cells.ports = tuple(tokens[2:])
+        elif card in (".ends", ".end"):
+            continue
+        elif card[0] in "rc":
+            if len(tokens) != 4:
+                raise BackAnnotationError(f"{where}: expected 'name node node value', got {len(tokens)} fields")
+            value = number(tokens[3], where)
+            if value < 0 or (card[0] == "r" and value == 0):
+                raise BackAnnotationError(f"{where}: value {tokens[3]} is out of range")
+            element = Element(tokens[0], (tokens[1], tokens[2]), value, where)
+            (cells.resistors if card[0] == "r" else cells.capacitors).append(element)
+        elif card[0] == "x":
+            cells.devices.append(device(tokens, where))
+        else:
+            raise BackAnnotationError(f"{where}: cannot read the line starting {tokens[0]!r}")
+    if subcircuits != 1:
+        raise BackAnnotationError(f"{path}: no .subckt line")
+    return cells
+
+
+def device(tokens, where):
+    parameters = [index for index, token in enumerate(tokens) if "=" in token]
+    end = parameters[0] if parameters else len(tokens)
+    if any("=" not in token for token in tokens[end:]):
+        raise BackAnnotationError(f"{where}: node after the parameters of {tokens[0]}")
+    model = tokens[end - 1]
+    if model not in MODELS:
+        raise BackAnnotationError(f"{where}: unknown model {model!r} on {tokens[0]}")
+    terminals = tuple(tokens[1:end - 1])
+    if len(terminals) != MODELS[model]:
+        raise BackAnnotationError(f"{where}: {model} {tokens[0]} has {len(terminals)} terminals, "
+                                  f"expected {MODELS[model]}")
+    return Device(tokens[0], model, terminals, where)
+
+
+# SUBNODE GROUPS
+
+class Groups:
+    """Union-find over the wiring resistors."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        root = node
+        while self.parent[root] != root:
+            root = self.parent[root]
+        while self.parent[node] != root:
+            self.parent[node], node = root, self.parent[node]
+        return root
+
+    def union(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+
+def wiring(cells):
+    result = []
+    for resistor in cells.resistors:
+        if GROUND in resistor.nodes:
+            if resistor.value < FLOAT_OHM:
+                raise BackAnnotationError(f"{resistor.where}: {resistor.name} ties the wiring to node 0 "
+                                          f"with {resistor.value:g} ohm")
+            continue
+        result.append(resistor)
+    return result
+
+
+# NET CLASSES
+
+@dataclass
+class Analysis:
+    cells: Cells
+    groups: Groups
+    label: dict                         # group root to (side, kind)
+    legs: dict                          # (side, kind) to leg count
+    cs: list                            # (side, kind of the gate, device)
+    cg: list                            # (side, device)
+    wires: list
+
+
+def channel(device):
+    return device.terminals[0], device.terminals[2]
+
+
+def analyse(cells):
+    groups = Groups()
+    wires = wiring(cells)
+    for resistor in wires:
+        groups.union(*resistor.nodes)
+    for element in cells.capacitors:
+        for node in element.nodes:
+            groups.find(node)
+    for item in cells.devices:
+        for node in item.terminals:
+            groups.find(node)
+
+    # Capacitor lines carry no connectivity. A node seen only there belongs to no net we can name.
+    wired = {node for resistor in cells.resistors for node in resistor.nodes}
+    wired |= {node for item in cells.devices for node in item.terminals}
+    for element in cells.capacitors:
+        for node in element.nodes:
+            if node not in wired and node not in cells.ports:
+                raise BackAnnotationError(f"{element.where}: net {node} of {element.name} touches no "
+                                          "device and no wiring resistor, so its group is unknown")
+
+    group = groups.find
+    ports = port_groups(cells, groups)
+    kind, side = {}, {}
+
+    def mark(root, new_kind, new_side, where):
+        if kind.get(root, new_kind) != new_kind:
+            raise BackAnnotationError(f"{where}: net {root} is both {kind[root]} and {new_kind}")
+        if side.get(root, new_side) != new_side:
+            raise BackAnnotationError(f"{where}: net {root} of kind {new_kind} touches both sides")
+        kind[root], side[root] = new_kind, new_side
+
+    # Ports fix the side: OUTP, INP carry P, OUTN, INN carry N. Supplies and VCA have none.
+    for port, root in ports.items():
+        if port in ("OUTP", "OUTN"):
+            mark(root, "output", port[-1], f"{cells.path}: port {port}")
+        elif port in ("INP", "INN"):
+            mark(root, "input", port[-1], f"{cells.path}: port {port}")
+        elif port in ("VSS", "VDD"):
+            mark(root, port.lower(), COMMON, f"{cells.path}: port {port}")
+    for port in ("OUTP", "OUTN", "VSS"):
+        if port not in ports:
+            raise BackAnnotationError(f"{cells.path}: port {port} is missing from the .subckt line or its nets")
+    vss = ports["VSS"]
+
+    # The cascode node takes the side of the output its CG fingers drain into, and the gate takes
+    # the side of the cascode nodes its CS fingers drain into. Magic swaps drain and source from
+    # finger to finger, so either channel terminal may be the drain.
+    nmos = [item for item in cells.devices if item.model == "sg13_hv_nmos"]
+    cg = []
+    for item in nmos:
+        ends = [group(node) for node in channel(item)]
+        outputs = [root for root in ends if kind.get(root) == "output"]
+        if not outputs:
+            continue
+        if len(outputs) == 2:
+            raise BackAnnotationError(f"{item.where}: {item.name} has both channel ends on an output")
+        cascode = ends[1] if ends[0] in outputs else ends[0]
+        mark(cascode, "cascode", side[outputs[0]], item.where)
+        mark(group(item.terminals[1]), "vca", COMMON, item.where)
+        cg.append((side[outputs[0]], item))
+    cs = []
+    for item in nmos:
+        ends = [group(node) for node in channel(item)]
+        if vss not in ends or not any(kind.get(root) == "cascode" for root in ends):
+            continue
+        cascode = ends[1] if ends[0] == vss else ends[0]
+        mark(group(item.terminals[1]), "gate", side[cascode], item.where)
+        cs.append((side[cascode], item))
+
+    # Group A gate is the one the input capacitor drives. Any further CS gate of the side is group B.
+    for half in SIDES:
+        gates = {group(item.terminals[1]) for this, item in cs if this == half}
+        if len(gates) < 2:
+            continue
+        driven = {root for root in gates if any(
+            item.model == "cap_cmim" and {group(node) for node in item.terminals} == {root, ports.get(f"IN{half}")}
+            for item in cells.devices)}
+        if len(driven) != 1:
+            raise BackAnnotationError(f"{cells.path}: side {half} has {len(gates)} CS gate nets and "
+                                      f"{len(driven)} of them take the input capacitor, expected one")
+        for root in gates - driven:
+            kind[root] = "gate_b"
+    cs = [(half, kind[group(item.terminals[1])], item) for half, item in cs]
+
+    for root in {group(node) for node in list(groups.parent)}:
+        if root not in kind:
+            kind[root], side[root] = "other", other_side(root, cells, groups, side, kind)
+
+    label = {root: (side[root], kind[root]) for root in kind}
+    legs = leg_counts(cs, cg, group, kind)
+    return Analysis(cells, groups, label, legs, cs, cg, wires)
+
+
+def port_groups(cells, groups):
+    result = {}
+    for port in cells.ports:
+        roots = {groups.find(node) for node in groups.parent if base(node) == port}
+        if len(roots) > 1:
+            raise BackAnnotationError(f"{cells.path}: port {port} is split over {len(roots)} nets "
+                                      "with no wiring between them")
+        if roots:
+            result[port] = roots.pop()
+    return result
+
+
+def other_side(root, cells, groups, side, kind):
+    """Side of a leftover net, from the sided nets it meets through a device (bulk left out)."""
+    seen = set()
+    for item in cells.devices:
+        ends = item.terminals[:3] if item.model == "sg13_hv_nmos" else item.terminals[:2]
+        roots = {groups.find(node) for node in ends}
+        if root in roots:
+            seen |= {side[other] for other in roots if other != root and side.get(other, COMMON) != COMMON}
+    return seen.pop() if len(seen) == 1 else COMMON
+
+
+def leg_counts(cs, cg, group, kind):
+    """Legs of a net class: the count of distinct cascode nets its fingers reach."""
+    reach = defaultdict(set)
+    for half, gate_kind, item in cs:
+        reach[(half, gate_kind)] |= {group(node) for node in channel(item)}
+    for half, item in cg:
+        reach[(half, "output")] |= {group(node) for node in channel(item)}
+        reach[(half, "cascode")] |= {group(node) for node in channel(item)}
+    return {key: sum(1 for root in roots if kind[root] == "cascode") for key, roots in reach.items()}
+
+
+# CAPACITANCE BETWEEN NET CLASSES
+
+def order(label):
+    side, kind = label
+    return KINDS.index(kind), SIDE_ORDER[side]
+
+
+def pair(first, second):
+    return tuple(sorted((first, second), key=order))
+
+
+def capacitance(analysis):
+    """Farads of wiring capacitance per unordered pair of (side, kind) labels."""
+    label = analysis.label
+    group = analysis.groups.find
+    result = defaultdict(float)
+    for element in analysis.cells.capacitors:
+        first, second = (label[group(node)] for node in element.nodes)
+        result[pair(first, second)] += element.value
+    return dict(result)
+
+
+# WIRING RESISTANCE
+
+def effective(analysis, sources, sinks, what):
+    """Ohms between the sources shorted together and the sinks shorted together, through the wiring."""
+    group = analysis.groups.find
+    path = analysis.cells.path
+    if not sources or not sinks:
+        missing = "start" if not sources else "end"
+        raise BackAnnotationError(f"{path}: {what}: no {missing} terminal found")
+    roots = {group(node) for node in sources | sinks}
+    if len(roots) != 1:
+        raise BackAnnotationError(f"{path}: {what}: the terminals sit on {len(roots)} nets with no wiring between them")
+    if sources & sinks:
+        return 0.0
+    root = roots.pop()
+    index = {node: 0 for node in sources} | {node: 1 for node in sinks}
+    conductance = []
+    for resistor in analysis.wires:
+        first, second = resistor.nodes
+        if group(first) != root or first == second:
+            continue
+        for node in resistor.nodes:
+            index.setdefault(node, len(set(index.values())))
+        conductance.append((index[first], index[second], 1.0 / resistor.value))
+    size = len(set(index.values()))
+    laplacian = np.zeros((size, size))
+    for first, second, value in conductance:
+        if first == second:
+            continue
+        laplacian[first, first] += value
+        laplacian[second, second] += value
+        laplacian[first, second] -= value
+        laplacian[second, first] -= value
+
+    # Node 1 (the sinks) is the reference, so its row and column go. One ampere into node 0.
+    keep = [position for position in range(size) if position != 1]
+    reduced = laplacian[np.ix_(keep, keep)]
+    current = np.zeros(len(keep))
+    current[0] = 1.0
+    try:
+        voltage = np.linalg.solve(reduced, current)
+    except np.linalg.LinAlgError as error:
+        raise BackAnnotationError(f"{path}: {what}: the wiring network is singular") from error
+    return float(voltage[0])
+
+
+def resistances(analysis):
+    """Rows of (side, from, to, ohms, legs) per side."""
+    group = analysis.groups.find
+    label = analysis.label
+    devices = analysis.cells.devices
+
+    def kind_of(node):
+        return label[group(node)][1]
+
+    def plates(model, kinds, keep):
+        """Terminals of kind keep on devices of model whose two ends have the given kinds."""
+        found = set()
+        for item in devices:
+            if item.model != model:
+                continue
+            ends = item.terminals[:2]
+            if sorted(label[group(node)] for node in ends) == sorted(kinds):
+                found |= {node for node in ends if label[group(node)] == keep}
+        return found
+
+    rows = []
+    vca = (COMMON, "vca")
+    bypass = plates("cap_cmim", [vca, (COMMON, "vss")], vca)
+    for half in SIDES:
+        gate, gate_b, output = (half, "gate"), (half, "gate_b"), (half, "output")
+        cg_gates = {item.terminals[1] for this, item in analysis.cg if this == half}
+        cs_gates = {kind: {item.terminals[1] for this, gate_kind, item in analysis.cs
+                           if this == half and gate_kind == kind} for kind in ("gate", "gate_b")}
+        cg_drains = {node for this, item in analysis.cg if this == half
+                     for node in channel(item) if kind_of(node) == "output"}
+        pin = {node for node in analysis.groups.parent if node == f"OUT{half}"}
+
+        # Both bypass capacitors sit on the one VCA net and the extraction does not say which half
+        # each belongs to, so their plates are shorted together for both halves.
+        queries = [
+            ("vca:bypass", "vca:cg_gate", bypass, cg_gates, "cascode"),
+            ("input:cin_plate", "gate:cs_gate", plates("cap_cmim", [(half, "input"), gate], gate),
+             cs_gates["gate"], "gate"),
+            ("gate:rb_end", "gate:cs_gate", plates("rppd", [gate, (COMMON, "other")], gate),
+             cs_gates["gate"], "gate"),
+            ("output:pin", "output:cg_drain", pin, cg_drains, "output"),
+        ]
+        if cs_gates["gate_b"]:
+            queries.append(("gate_b:rbb_end", "gate_b:cs_gate",
+                            plates("rppd", [gate_b, (COMMON, "other")], gate_b), cs_gates["gate_b"], "gate_b"))
+        for start, end, sources, sinks, leg_kind in queries:
+            what = f"side {half} from {start} to {end}"
+            rows.append((half, start, end, effective(analysis, sources, sinks, what),
+                         analysis.legs.get((half, leg_kind), 0)))
+
+        # Each cascode net on its own, CS drains to CG sources, then the legs in parallel.
+        legs = []
+        for root in {group(node) for this, item in analysis.cg if this == half for node in channel(item)}:
+            if label[root][1] != "cascode":
+                continue
+            drains = {node for this, kind, item in analysis.cs if this == half
+                      for node in channel(item) if group(node) == root}
+            sources = {node for this, item in analysis.cg if this == half
+                       for node in channel(item) if group(node) == root}
+            legs.append(effective(analysis, drains, sources, f"side {half} cascode net {root}"))
+        if not legs:
+            raise BackAnnotationError(f"{analysis.cells.path}: side {half} has no cascode net")
+        total = np.inf if 0.0 in legs else 1.0 / sum(1.0 / value for value in legs)
+        rows.append((half, "cascode:cs_drain", "cascode:cg_source", 0.0 if 0.0 in legs else total, len(legs)))
+    return rows
+
+
+# TABLE
+
+COLUMNS = ("quantity", "side", "net", "to_side", "to_net", "total", "legs", "per_leg", "unit")
+
+
+def table(analysis):
+    """Rows of the table. Per leg is the capacitance over the legs, or the resistance times the legs."""
+    rows = []
+    farads = capacitance(analysis)
+    for (first, second), value in sorted(farads.items(), key=lambda item: (order(item[0][0]), order(item[0][1]))):
+        legs = analysis.legs.get(first, 0)
+        femto = value * 1e15
+        rows.append(("capacitance", first[0], first[1], second[0], second[1], f"{femto:.4f}",
+                     legs or "", f"{femto / legs:.4f}" if legs else "", "fF"))
+
+    # Every pair that touches a class, each pair once
+    totals = defaultdict(float)
+    for (first, second), value in farads.items():
+        totals[first] += value
+        if second != first:
+            totals[second] += value
+    for label in sorted(totals, key=order):
+        legs = analysis.legs.get(label, 0)
+        femto = totals[label] * 1e15
+        rows.append(("capacitance", label[0], label[1], "*", "all", f"{femto:.4f}",
+                     legs or "", f"{femto / legs:.4f}" if legs else "", "fF"))
+
+    for half, start, end, ohms, legs in resistances(analysis):
+        rows.append(("resistance", half, start, half, end, f"{ohms:.4f}", legs or "",
+                     f"{ohms * legs:.4f}" if legs else "", "ohm"))
+    return rows
+
+
+def write(path, rows, header):
+    with open(path, "w", newline="") as handle:
+        for line in header:
+            handle.write(f"# {line}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        writer.writerows(rows)
+
+
+def load(path):
+    """Header lines and rows of a written table."""
+    lines = Path(path).read_text().splitlines()
+    header = [line[2:] for line in lines if line.startswith("# ")]
+    body = [line for line in lines if not line.startswith("#")]
+    return header, list(csv.DictReader(body))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Wiring parasitics of the extracted cells "
+                                     "per net class and side.")
+    parser.add_argument("--cells", required=True, help="extracted cells file written by the sign-off")
+    parser.add_argument("--write", help="table to write; the table goes to the terminal without it")
+    parser.add_argument("--run", help="commit of the sign-off run that wrote the cells file")
+    arguments = parser.parse_args(argv)
+    if arguments.write and not arguments.run:
+        parser.error("--write needs --run, the commit of the sign-off run")
+    try:
+        rows = table(analyse(read(arguments.cells)))
+    except BackAnnotationError as error:
+        print(f"backannotation: {error}", file=sys.stderr)
+        return 1
+    if arguments.write:
+        command = f"{COMMAND} --cells {arguments.cells} --run {arguments.run} --write {arguments.write}"
+        write(arguments.write, rows, [
+            f"Generated by {command} from the sign-off run of commit {arguments.run}, do not edit.",
+            "Wiring C lines summed per pair of net classes, and wiring R between terminal sets, per side.",
+            "per_leg is the capacitance over the legs, or the resistance times the legs.",
+        ])
+    else:
+        writer = csv.writer(sys.stdout, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        writer.writerows(rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
