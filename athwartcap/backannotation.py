@@ -446,8 +446,8 @@ def resistances(analysis):
             legs.append(effective(analysis, drains, sources, f"side {half} cascode net {root}"))
         if not legs:
             raise BackAnnotationError(f"{analysis.cells.path}: side {half} has no cascode net")
-        total = np.inf if 0.0 in legs else 1.0 / sum(1.0 / value for value in legs)
-        rows.append((half, "cascode:cs_drain", "cascode:cg_source", 0.0 if 0.0 in legs else total, len(legs)))
+        total = 0.0 if 0.0 in legs else 1.0 / sum(1.0 / value for value in legs)
+        rows.append((half, "cascode:cs_drain", "cascode:cg_source", total, len(legs)))
     return rows
 
 
