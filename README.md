@@ -11,12 +11,12 @@ gives the low-power mode. The block must keep Rollett mu above one in both modes
 | Path | Contents |
 |---|---|
 | `design/cascode_driver.json` | every device size and passive value |
-| `athwartcap/` | design file reader, netlister, stability figures, bench post scripts, Routh-Hurwitz test, lookup tables, operating point, half-circuit model |
+| `athwartcap/` | design file reader, netlister, stability figures, bench post scripts, Routh-Hurwitz test, lookup tables, operating point, half-circuit model, device form study, back-annotation of the extraction |
 | `xschem/` | schematic and symbol, written by `athwartcap.schematic` from the design file |
 | `layout/` | device generators and the place-and-wire script |
 | `benches/` | ngspice testbenches (sparam, compression, supply) |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
-| `doc/` | datasheet, design review, sizing report, lookup tables, second simulation runs, reproduction of the negative-resistance example, stability figures against scikit-rf, the compression bench's solver |
+| `doc/` | datasheet, design review, sizing report, lookup tables, second simulation runs, reproduction of the negative-resistance example, stability figures against scikit-rf, the compression bench's solver, back-annotation of the extraction |
 
 ## Tools
 
@@ -76,6 +76,16 @@ and its study variants and the supply bench on the first driver at every corner
 `--supply`, and compare the half-circuit model with those runs, rewriting its block in
 doc/sizing_report.rst. The compare block is written only from a clean tree, and it times one
 sparam run beside the model.
+
+    taskset -c 6,7 python3 -m athwartcap.deviceform
+    python3 -m athwartcap.backannotation --cells build/signoff/cascode_driver/netlists/cascode_driver.spice --run COMMIT --write tests/cases/backannotation.csv
+
+compare one leg's Y-parameters in the schematic's and the extractor's device forms and overwrite
+the committed tests/cases/device_form_leg.csv (it needs the extracted netlist of `signoff run
+signoff/cascode_driver.toml --only pex`; "Sizing report", Device form), and sum the wiring
+capacitance and resistance of the last sign-off run's extraction per net class and side into the
+committed tests/cases/backannotation.csv, where COMMIT names the commit of that run
+(doc/backannotation.rst).
 
     athwartcap screen run --ceiling --write-report
     athwartcap screen agreement [--corner C]
