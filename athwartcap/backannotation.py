@@ -352,28 +352,10 @@ def effective(analysis, sources, sinks, what):
         raise BackAnnotationError(f"{path}: {what}: the terminals sit on {len(roots)} nets with no wiring between them")
     if sources & sinks:
         return 0.0
-    root = roots.pop()
-    index = {node: 0 for node in sources} | {node: 1 for node in sinks}
-    conductance = []
-    for resistor in analysis.wires:
-        first, second = resistor.nodes
-        if group(first) != root or first == second:
-            continue
-        for node in resistor.nodes:
-            index.setdefault(node, len(set(index.values())))
-        conductance.append((index[first], index[second], 1.0 / resistor.value))
-    size = len(set(index.values()))
-    laplacian = np.zeros((size, size))
-    for first, second, value in conductance:
-        if first == second:
-            continue
-        laplacian[first, first] += value
-        laplacian[second, second] += value
-        laplacian[first, second] -= value
-        laplacian[second, first] -= value
+    laplacian, index = _laplacian(analysis, roots.pop(), sources, sinks)
 
     # Node 1 (the sinks) is the reference, so its row and column go. One ampere into node 0.
-    keep = [position for position in range(size) if position != 1]
+    keep = [position for position in range(laplacian.shape[0]) if position != 1]
     reduced = laplacian[np.ix_(keep, keep)]
     current = np.zeros(len(keep))
     current[0] = 1.0
@@ -382,6 +364,62 @@ def effective(analysis, sources, sinks, what):
     except np.linalg.LinAlgError as error:
         raise BackAnnotationError(f"{path}: {what}: the wiring network is singular") from error
     return float(voltage[0])
+
+
+def equal_share(analysis, sources, sinks, what):
+    """Ohms from the sources shorted together to the sinks when every sink draws the same share of
+    one ampere, the power-equivalent series resistance of many equal loads fed through the wiring.
+    With N sinks and transfer resistances R_ij to the grounded sources this is sum R_ij / N^2. It is
+    at least the shorted-sinks figure of effective(), since the shares cannot redistribute."""
+    group = analysis.groups.find
+    path = analysis.cells.path
+    if not sources or not sinks:
+        missing = "start" if not sources else "end"
+        raise BackAnnotationError(f"{path}: {what}: no {missing} terminal found")
+    roots = {group(node) for node in sources | sinks}
+    if len(roots) != 1:
+        raise BackAnnotationError(f"{path}: {what}: the terminals sit on {len(roots)} nets with no wiring between them")
+    sinks = sinks - sources
+    if not sinks:
+        return 0.0
+    laplacian, index = _laplacian(analysis, roots.pop(), sources, set(), separate=sinks)
+    keep = list(range(1, laplacian.shape[0]))
+    reduced = laplacian[np.ix_(keep, keep)]
+    current = np.zeros(len(keep))
+    for node in sinks:
+        current[index[node] - 1] = 1.0 / len(sinks)
+    try:
+        voltage = np.linalg.solve(reduced, current)
+    except np.linalg.LinAlgError as error:
+        raise BackAnnotationError(f"{path}: {what}: the wiring network is singular") from error
+    return float(voltage @ current)
+
+
+def _laplacian(analysis, root, sources, sinks, separate=()):
+    """Laplacian of one net's wiring with the sources as node 0, the sinks shorted as node 1 and
+    every node of separate on its own."""
+    group = analysis.groups.find
+    index = {node: 0 for node in sources} | {node: 1 for node in sinks}
+    for node in sorted(separate):
+        index.setdefault(node, len(set(index.values())))
+    conductance = []
+    for resistor in analysis.wires:
+        first, second = resistor.nodes
+        if group(first) != root or first == second:
+            continue
+        for node in resistor.nodes:
+            index.setdefault(node, len(set(index.values())))
+        conductance.append((index[first], index[second], 1.0 / resistor.value))
+    size = max(index.values()) + 1
+    laplacian = np.zeros((size, size))
+    for first, second, value in conductance:
+        if first == second:
+            continue
+        laplacian[first, first] += value
+        laplacian[second, second] += value
+        laplacian[first, second] -= value
+        laplacian[second, first] -= value
+    return laplacian, index
 
 
 def resistances(analysis):
@@ -404,7 +442,7 @@ def resistances(analysis):
                 found |= {node for node in ends if label[group(node)] == keep}
         return found
 
-    rows = []
+    rows, shares = [], []
     vca = (COMMON, "vca")
     bypass = plates("cap_cmim", [vca, (COMMON, "vss")], vca)
     for half in SIDES:
@@ -433,6 +471,8 @@ def resistances(analysis):
             what = f"side {half} from {start} to {end}"
             rows.append((half, start, end, effective(analysis, sources, sinks, what),
                          analysis.legs.get((half, leg_kind), 0)))
+            shares.append((half, start, end, equal_share(analysis, sources, sinks, what),
+                           analysis.legs.get((half, leg_kind), 0)))
 
         # Each cascode net on its own, CS drains to CG sources, then the legs in parallel.
         legs = []
@@ -448,7 +488,7 @@ def resistances(analysis):
             raise BackAnnotationError(f"{analysis.cells.path}: side {half} has no cascode net")
         total = 0.0 if 0.0 in legs else 1.0 / sum(1.0 / value for value in legs)
         rows.append((half, "cascode:cs_drain", "cascode:cg_source", total, len(legs)))
-    return rows
+    return rows, shares
 
 
 # TABLE
@@ -478,9 +518,11 @@ def table(analysis):
         rows.append(("capacitance", label[0], label[1], "*", "all", f"{femto:.4f}",
                      legs or "", f"{femto / legs:.4f}" if legs else "", "fF"))
 
-    for half, start, end, ohms, legs in resistances(analysis):
-        rows.append(("resistance", half, start, half, end, f"{ohms:.4f}", legs or "",
-                     f"{ohms * legs:.4f}" if legs else "", "ohm"))
+    shorted, shared = resistances(analysis)
+    for quantity, found in (("resistance", shorted), ("resistance_shared", shared)):
+        for half, start, end, ohms, legs in found:
+            rows.append((quantity, half, start, half, end, f"{ohms:.4f}", legs or "",
+                         f"{ohms * legs:.4f}" if legs else "", "ohm"))
     return rows
 
 

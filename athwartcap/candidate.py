@@ -109,17 +109,20 @@ def design_of(candidate, base=None, folder=tables.FOLDER):
     return result
 
 
-def variant_of(candidate, drawn, folder=tables.FOLDER):
-    """The model's variant of a drawn candidate: where C_N sits and how large each share is."""
+def variant_of(candidate, drawn, folder=tables.FOLDER, extracted=False):
+    """The model's variant of a drawn candidate: where C_N sits and how large each share is.
+    extracted takes the legs in the extracted device form with the back-annotated wiring."""
+    form = dict(form="extracted", wiring=True) if extracted else {}
+    feedback = candidate.r_f is not None
     if candidate.c_n_place == "none":
-        return halfmodel.Variant(placement="cascode", feedback=candidate.r_f is not None, c_n_leg_f=0.0)
+        return halfmodel.Variant(placement="cascode", feedback=feedback, c_n_leg_f=0.0, **form)
     if candidate.c_n_place == "output":
-        return halfmodel.Variant(placement="output", feedback=candidate.r_f is not None)
-    _, side = halfmodel.neutralisation(drawn, DRAW_CORNER, folder)
-    return halfmodel.Variant(placement="cascode", feedback=candidate.r_f is not None, c_n_leg_um=side)
+        return halfmodel.Variant(placement="output", feedback=feedback, **form)
+    _, side = halfmodel.neutralisation(drawn, DRAW_CORNER, folder, extracted)
+    return halfmodel.Variant(placement="cascode", feedback=feedback, c_n_leg_um=side, **form)
 
 
-def neutralisation_side(drawn, folder=tables.FOLDER):
+def neutralisation_side(drawn, folder=tables.FOLDER, extracted=False):
     """Side of the square per-leg C_N of a drawn candidate, from the neutralisation condition."""
-    _, side = halfmodel.neutralisation(drawn, DRAW_CORNER, folder)
+    _, side = halfmodel.neutralisation(drawn, DRAW_CORNER, folder, extracted)
     return side

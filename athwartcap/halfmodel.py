@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 import sympy as sp
 
-from athwartcap import operating, passives, routh, stability, tables
+from athwartcap import operating, passives, routh, stability, tables, wiring
 from athwartcap.nodal import GROUND, Network, characteristic, s
 
 MODES = ("high", "low")
@@ -47,6 +47,7 @@ def device(group):
 
 
 P = {name: symbol(name) for name in PASSIVES}
+WIRING = {part.name: symbol(f"w_{part.name}") for part in wiring.PARTS}
 
 
 @dataclass(frozen=True)
@@ -56,6 +57,7 @@ class Structure:
     mode: str = "high"
     placement: str = "output"
     feedback: bool = True       # False: R_F open, C_F left hanging from the gate
+    wiring: bool = False        # the back-annotated wiring of the extracted layout
 
     def check(self):
         for value, allowed in ((self.kind, KINDS), (self.level, LEVELS), (self.mode, MODES),
@@ -123,6 +125,38 @@ def _leg(network, group, drain, gate, source):
     network.conductance(well, GROUND, d["g_well"])
 
 
+WIRING_NODES = {"gate": "gate", "cs_gate": "cs_gate", "gate_b": "gate_b", "cascode_a": "cascode_a", "cascode_b": "cascode_b",
+                "drain": "drain", "out": "out", "cg_gate": "cg_gate", "in": "in", "vss": GROUND, "vdd": GROUND}
+
+
+def _wiring(network, vca):
+    """Lumped wiring of wiring.PARTS, each leg group's per-leg elements taken together."""
+    nodes = dict(WIRING_NODES, vca=vca)
+    for part in wiring.PARTS:
+        first, second = nodes[part.first], nodes[part.second]
+        if first == second:
+            continue
+        if part.kind == "R":
+            network.conductance(first, second, WIRING[part.name])
+        else:
+            network.capacitor(first, second, WIRING[part.name])
+
+
+def wiring_values(design, path=wiring.TABLE):
+    """Values of the wiring symbols of one half: conductances for R, group totals for the
+    per-leg C."""
+    legs = design["legs"]
+    counts = {"cascode_a": legs["group_a"], "cascode_b": legs["group_b"]}
+    values = {}
+    for element in wiring.elements(design, path):
+        if element.kind == "R":
+            values[f"w_{element.name}"] = 1.0 / element.value
+            continue
+        count = next((counts[end] for end in (element.first, element.second) if end in counts), 1)
+        values[f"w_{element.name}"] = element.value * count
+    return values
+
+
 def substrate_nodes():
     return [f"{group}_{node}" for group in LEG_GROUPS for node in SUBSTRATE_NODES]
 
@@ -139,6 +173,8 @@ def build(structure):
                  "cascode_a", "cascode_b", "out", "feedback", "port_out"] + substrate_nodes()
         if not dm:
             nodes += ["ibias", "vca"]
+        if structure.wiring:
+            nodes += ["drain", "cg_gate", "cs_gate"]
     network = Network(nodes)
 
     # ROUTINGS OF SHARED NODES
@@ -180,10 +216,15 @@ def build(structure):
     network.conductance("gate_b", GROUND, P["g_sw"])
 
     # LEGS
-    _leg(network, "cs_a", "cascode_a", "gate", GROUND)
+    # With the wiring the CG drains sit at the far end of the output wiring and the CG gates at
+    # the far end of the VCA wiring.
+    drain, cg_gate, cs_gate = ("drain", "cg_gate", "cs_gate") if structure.wiring else ("out", vca, "gate")
+    _leg(network, "cs_a", "cascode_a", cs_gate, GROUND)
     _leg(network, "cs_b", "cascode_b", "gate_b", GROUND)
-    _leg(network, "cg_a", "out", vca, "cascode_a")
-    _leg(network, "cg_b", "out", vca, "cascode_b")
+    _leg(network, "cg_a", drain, cg_gate, "cascode_a")
+    _leg(network, "cg_b", drain, cg_gate, "cascode_b")
+    if structure.wiring:
+        _wiring(network, vca)
 
     # FEEDBACK, NEUTRALISATION, SHUNT
     if structure.feedback:
@@ -226,15 +267,19 @@ class Variant:
     feedback: bool = True               # False: R_F open
     c_n_leg_f: float | None = None      # per-leg C_N at the cascode node; None: the design's C_N
     c_n_leg_um: float | None = None     # or the side of a square per-leg cap_cmim, valued at the corner
+    form: str = "schematic"             # device form of the legs, operating.FORMS
+    wiring: bool = False                # the back-annotated wiring of wiring.TABLE
 
 
 def element_values(design, corner, mode, variant=Variant(), folder=tables.FOLDER):
     """Values of every element symbol for one half, from the design, the tables and the
     operating point at the corner and mode."""
-    point = operating.solve(design, corner, mode, folder)
+    point = operating.solve(design, corner, mode, folder, variant.form)
     values = device_values(point)
     values.update(passive_values(design, corner, variant.placement, leg_capacitance(design, corner, variant, folder),
                                  folder))
+    if variant.wiring:
+        values.update(wiring_values(design))
     return values, point
 
 
@@ -339,16 +384,21 @@ def passive_values(design, corner, placement, leg=None, folder=tables.FOLDER):
 MIM_GRID_UM = 0.01
 
 
-def neutralisation(design, corner="tt", folder=tables.FOLDER):
+def neutralisation(design, corner="tt", folder=tables.FOLDER, extracted=False):
     """C_N of one leg at the cascode node, equal to the gate-drain capacitance of its CS device
-    at the corner in high mode, and the side of the square cap_cmim that gives it."""
-    return neutralisation_of(operating.solve(design, corner, "high", folder), design, corner, folder)
+    at the corner in high mode, and the side of the square cap_cmim that gives it. extracted
+    takes the extracted device form and adds the wiring's gate to cascode capacitance of a leg."""
+    point = operating.solve(design, corner, "high", folder, "extracted" if extracted else "schematic")
+    return neutralisation_of(point, design, corner, folder, extracted)
 
 
-def neutralisation_of(point, design, corner="tt", folder=tables.FOLDER):
+def neutralisation_of(point, design, corner="tt", folder=tables.FOLDER, extracted=False):
     """neutralisation() from an operating point already solved at the corner in high mode."""
     legs = design["legs"]["group_a"] + design["legs"]["group_b"]
     leg = (point.groups["cs_a"].cgd + point.groups["cs_b"].cgd) / legs
+    if extracted:
+        wired = wiring_values(design)
+        leg = leg + (wired["w_gate_cascode"] + wired["w_gate_b_cascode"]) / legs
     side = round(passives.cmim_side(leg, corner, folder) / MIM_GRID_UM) * MIM_GRID_UM
     if side * side < passives.CMIM_SHARE_UM2 * (1 - 1e-9):
         raise ModelError(f"C_N per leg of {leg * 1e15:.4g} fF is a cap_cmim of {side:.2f} um ({side * side:.4f} um2), "
@@ -361,7 +411,7 @@ def design_figures(design, corner, variant=Variant(), folder=tables.FOLDER):
     by_mode, points = {}, {}
     for mode in MODES:
         by_mode[mode], points[mode] = element_values(design, corner, mode, variant, folder)
-    result = figures(by_mode, variant.placement, variant.feedback)
+    result = figures(by_mode, variant.placement, variant.feedback, variant.wiring)
     result["idd_high_ma"] = points["high"].idd * 1e3
     result["idd_low_ma"] = points["low"].idd * 1e3
     result["idd_ratio"] = points["low"].idd / points["high"].idd
@@ -464,14 +514,14 @@ def core_denominator(structure):
     return evaluate
 
 
-def figures(values_by_mode, placement="output", feedback=True):
+def figures(values_by_mode, placement="output", feedback=True, wired=False):
     """Model figures of both modes, named as the sparam bench prints them."""
     result = {}
     frequency = sweep_frequencies()
     for mode in MODES:
         values = values_by_mode[mode]
-        dm = Structure("dm", "full", mode, placement, feedback)
-        cm = Structure("cm", "full", mode, placement, feedback)
+        dm = Structure("dm", "full", mode, placement, feedback, wired)
+        cm = Structure("cm", "full", mode, placement, feedback, wired)
         sdd = sparameters(dm, values, frequency)
         scc = sparameters(cm, values, frequency)
         point = sparameters(dm, values, [GAIN_HZ])[0]

@@ -227,5 +227,18 @@ def characteristic(network, values, origin=None):
             raise NodalError(f"expected {origin} structural root(s) at the origin, but the smallest "
                              f"roots are {smallest} against a bound of {bound:.3g}")
         roots = rest
-    coefficients = np.real(np.atleast_1d(np.poly(roots)))[::-1]
-    return coefficients, degree, origin, roots
+    return monic(roots), degree, origin, roots
+
+
+def monic(roots):
+    """Ascending real coefficients of the monic polynomial with these roots. Where the product
+    overflows (degree near 30 with poles near 1e13 rad/s) they are the coefficients in s / 2^k,
+    with 2^k near the geometric mean of the root magnitudes. Scaling s by a positive constant moves
+    no root across the imaginary axis, so the Routh count is the same."""
+    with np.errstate(over="ignore", invalid="ignore"):
+        coefficients = np.real(np.atleast_1d(np.poly(roots)))[::-1]
+    if np.all(np.isfinite(coefficients)) or not np.all(np.isfinite(roots)):
+        return coefficients
+    magnitude = np.abs(roots[roots != 0])
+    scale = 2.0 ** np.round(np.mean(np.log2(magnitude))) if len(magnitude) else 1.0
+    return np.real(np.atleast_1d(np.poly(roots / scale)))[::-1]

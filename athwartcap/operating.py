@@ -131,7 +131,15 @@ def combine(first, second):
                  rg=1 / (1 / first.rg + 1 / second.rg), **values)
 
 
-def parts(design, book):
+FORMS = ("schematic", "extracted")
+
+
+def parts(design, book, form="schematic"):
+    """Device families of a design. In the extracted form each leg is its fingers as separate
+    one-finger devices with pre_layout = 0, as Magic writes them, read from the finger table, so
+    the leg carries the gate, bulk and well resistances of its fingers in parallel."""
+    if form not in FORMS:
+        raise OperatingError(f"device form {form!r} is not one of {', '.join(FORMS)}")
     mos = design["transistor"]
     leg = book.device("leg")
     step = book.device("step")
@@ -162,11 +170,17 @@ def parts(design, book):
                    for name in tables.NETWORK}
         return Part(Blend(leg, wide, weight), finger_width * fingers, fingers, rg, network)
 
+    def finger_part(fingers):
+        single = book.device("finger")
+        close("leg finger width", finger, single.width_um)
+        network = {name: single.network_ohm[name] / fingers for name in tables.NETWORK}
+        return Part(single, finger * fingers, fingers, single.rg_ohm / fingers, network)
+
     replica = design["replica"]
     settings = replica["step"]
     legs = design["legs"]
     result = {
-        "leg": leg_part(legs["fingers"], finger),
+        "leg": leg_part(legs["fingers"], finger) if form == "schematic" else finger_part(legs["fingers"]),
         "replica": leg_part(replica["fingers"], replica.get("finger_um", finger)),
         "step_switch": leg_part(settings["switch_fingers"], finger) if settings["fingers"] else None,
         "step": None,
@@ -240,13 +254,13 @@ def cascode(leg, gate, vca, vdd):
                   - leg.current(vca - node, vdd - node, node), 0.0, top, "cascode node")
 
 
-def solve(design, corner, mode, folder=tables.FOLDER):
+def solve(design, corner, mode, folder=tables.FOLDER, form="schematic"):
     """Operating point of the block in the supply bench, from the tables alone."""
     if mode not in MODES:
         raise OperatingError(f"mode {mode!r} is neither high nor low")
     corner = corner if isinstance(corner, corners.Corner) else corners.find(corner)
     book = tables.load(corner, folder)
-    devices = parts(design, book)
+    devices = parts(design, book, form)
     vdd = corner.vdd
     lowpwr = MODES[mode] * vdd
     resistors = design["resistors"]
@@ -302,6 +316,6 @@ def solve(design, corner, mode, folder=tables.FOLDER):
                           lowpwr_current=float(lowpwr_current))
 
 
-def idd_ratio(design, corner, folder=tables.FOLDER):
+def idd_ratio(design, corner, folder=tables.FOLDER, form="schematic"):
     """Supply current of low mode over that of high mode."""
-    return solve(design, corner, "low", folder).idd / solve(design, corner, "high", folder).idd
+    return solve(design, corner, "low", folder, form).idd / solve(design, corner, "high", folder, form).idd

@@ -58,21 +58,22 @@ FIGURES = {
     "supply.idd_high_ma": "idd_high_ma", "supply.idd_ratio": "idd_ratio",
 }
 GAIN_ROW = "s21_high_db"
+
+# The screen models the legs as the layout's extraction writes them, one-finger devices with
+# pre_layout = 0, with the wiring of the back-annotation table.
+EXTRACTED = True
 RANK_FIGURE = "s21_high_db"
 
 # ALLOWANCES
-# mu: the first driver's loss of mu in extraction, schematic (tests/cases/second_simulation.csv)
-# against its sign-off run at 5b0b411 ("cascode_driver" datasheet), largest over the corners and
-# rounded up. mu_min lost 0.110, 0.094 and 0.140 in high mode at tt, ss_hot and ff_cold, and
-# 0.073 to 0.094 in low mode. The wide rows have their minimum near 7 MHz, set by the RC
-# feedback, and lost 0.016 to 0.027. The others: the largest difference between the model and
-# ngspice on the schematic, rounded up (idd_high_ma 0.004 mA and idd_ratio 6.3e-5 against the
-# supply bench at three corners in tests/cases/supply_bench.csv, gain_spread_db 0.011 dB against the sparam bench before the
-# substrate network went into the model and 0.0045 dB after it, on the study variants and the
-# agreement candidates at three corners).
+# How far the model (extracted device form with the back-annotated wiring) sits on the passing side
+# of the layout figures of the sign-off run in tests/fixtures/signoff_run, largest over tt, ss_hot
+# and ff_cold, rounded up (tests/cases/model_residual.csv, python3 -m athwartcap.residual). A row on
+# which the model is pessimistic at every corner holds none: mu_min_high lies 0.007 to 0.158 below
+# the layout, S21 0.04 to 0.06 dB below and the gain spread 0.04 dB above. The supply current
+# misses the extraction's rise of 1.4 to 2.0 mA.
 ALLOWANCES = {
-    "mu_min_high": 0.14, "mu_min_low": 0.14, "mu_wide_min_high": 0.03, "mu_wide_min_low": 0.03,
-    "idd_high_ma": 0.01, "idd_ratio": 1e-4, "gain_spread_db": 0.02,
+    "mu_min_high": 0.0, "mu_min_low": 0.03, "mu_wide_min_high": 0.03, "mu_wide_min_low": 0.03,
+    "idd_high_ma": 2.1, "idd_ratio": 0.003, "gain_spread_db": 0.0,
 }
 
 # MISMATCH ROWS
@@ -160,8 +161,8 @@ def evaluate_scalar(candidates, corner, folder=tables.FOLDER, progress=None, bin
     result = []
     for count, item in enumerate(candidates, start=1):
         drawn = candidate_module.design_of(item, folder=folder)
-        result.append(halfmodel.design_figures(drawn, corner, candidate_module.variant_of(item, drawn, folder),
-                                               folder))
+        variant = candidate_module.variant_of(item, drawn, folder, EXTRACTED)
+        result.append(halfmodel.design_figures(drawn, corner, variant, folder))
         if progress:
             progress(count, len(candidates), screenmodel.PASSES[("point", "sweep")])
     return result
@@ -182,7 +183,8 @@ def evaluate_fast(candidates, corner, folder=tables.FOLDER, progress=None, bindi
             if rule.figure != GAIN_ROW and rule.applies(corner) and np.isfinite(values).all():
                 keep &= np.array([rule.holds(float(value)) for value in values], dtype=bool)
         return keep
-    figures = screenmodel.evaluate(candidates, corner, folder=folder, progress=progress, survivors=survivors)
+    figures = screenmodel.evaluate(candidates, corner, folder=folder, progress=progress, survivors=survivors,
+                                   extracted=EXTRACTED)
     return [screenmodel.row(figures, index) for index in range(len(candidates))]
 
 

@@ -129,11 +129,11 @@ def operating_key(design):
     return json.dumps(parts, sort_keys=True)
 
 
-def operating_point(design, corner, mode, folder=tables.FOLDER):
+def operating_point(design, corner, mode, folder=tables.FOLDER, form="schematic"):
     book = tables.load(corner, folder)
-    key = (id(book), str(book.path), getattr(corner, "name", corner), mode, operating_key(design))
+    key = (id(book), str(book.path), getattr(corner, "name", corner), mode, operating_key(design), form)
     if key not in _POINTS:
-        _POINTS[key] = operating.solve(design, corner, mode, folder)
+        _POINTS[key] = operating.solve(design, corner, mode, folder, form)
     return _POINTS[key]
 
 
@@ -146,7 +146,7 @@ class DeviceSet:
     c_n_side_um: np.ndarray             # per-leg C_N side from the neutralisation condition, NaN if unused
 
 
-def device_set(candidates, corner, base, folder=tables.FOLDER):
+def device_set(candidates, corner, base, folder=tables.FOLDER, extracted=False):
     keys, index = {}, np.empty(len(candidates), dtype=int)
     shared = set()
     for position, item in enumerate(candidates):
@@ -159,25 +159,27 @@ def device_set(candidates, corner, base, folder=tables.FOLDER):
     for (fingers, group_b, step), number in keys.items():
         try:
             _device_key(candidate_module.Candidate(fingers, group_b, step, 1.0, None, 1.0, 1.0, 1.0), number,
-                        corner, base, values, idd, sides, number in shared, folder)
+                        corner, base, values, idd, sides, number in shared, folder, extracted)
         except (operating.OperatingError, tables.TableError, passives.PassiveError,
                 candidate_module.CandidateError, halfmodel.ModelError) as error:
             raise ScreenError(f"{fingers} fingers, {group_b} group B legs, {step} step fingers: {error}") from None
     return DeviceSet(index, values, idd, sides)
 
 
-def _device_key(item, number, corner, base, values, idd, sides, share, folder):
+def _device_key(item, number, corner, base, values, idd, sides, share, folder, extracted):
     drawn = _device_design(item, base)
+    form = "extracted" if extracted else "schematic"
     for mode in MODES:
-        point = operating_point(drawn, corner, mode, folder)
+        point = operating_point(drawn, corner, mode, folder, form)
         for name, value in halfmodel.device_values(point).items():
             values[mode].setdefault(name, np.empty(len(sides)))[number] = value
         idd[mode][number] = point.idd
 
     # A key without a candidate at the cascode place draws no share, so its area is not checked.
     if share:
-        draw = operating_point(drawn, candidate_module.DRAW_CORNER, "high", folder)
-        sides[number] = halfmodel.neutralisation_of(draw, drawn, candidate_module.DRAW_CORNER, folder)[1]
+        draw = operating_point(drawn, candidate_module.DRAW_CORNER, "high", folder, form)
+        sides[number] = halfmodel.neutralisation_of(draw, drawn, candidate_module.DRAW_CORNER, folder,
+                                                    extracted)[1]
 
 
 def _device_design(item, base):
@@ -306,12 +308,25 @@ def characteristic(structure, g, c, labels):
 
 def poly(roots):
     """Real parts of np.poly of each row of roots, ascending. The products are ordered as written
-    here, so the result agrees with np.poly to rounding only."""
+    here, so the result agrees with np.poly to rounding only. A row whose product overflows is
+    given in s / 2^k as nodal.monic gives it."""
+    result = _products(roots)
+    overflow = ~np.isfinite(result).all(axis=1) & np.isfinite(roots).all(axis=1)
+    if overflow.any():
+        magnitude = np.abs(roots[overflow])
+        logs = np.where(magnitude > 0, np.log2(np.where(magnitude > 0, magnitude, 1.0)), np.nan)
+        scale = 2.0 ** np.round(np.nan_to_num(np.nanmean(logs, axis=1)))
+        result[overflow] = _products(roots[overflow] / scale[:, None])
+    return result
+
+
+def _products(roots):
     count, order = roots.shape
     result = np.zeros((count, order + 1), dtype=complex)
     result[:, 0] = 1.0
-    for k in range(order):
-        result[:, 1:k + 2] = result[:, 1:k + 2] + result[:, :k + 1] * (-roots[:, k:k + 1])
+    with np.errstate(over="ignore", invalid="ignore"):
+        for k in range(order):
+            result[:, 1:k + 2] = result[:, 1:k + 2] + result[:, :k + 1] * (-roots[:, k:k + 1])
     return np.real(result)[:, ::-1]
 
 
@@ -323,7 +338,8 @@ def core_coefficients(structure, values, count):
 
 
 # EVALUATION
-def evaluate(candidates, corner, folder=tables.FOLDER, progress=None, base=None, survivors=None, timer=None):
+def evaluate(candidates, corner, folder=tables.FOLDER, progress=None, base=None, survivors=None, timer=None,
+             extracted=False):
     """halfmodel.design_figures of every candidate at one corner, as arrays over the candidates
     in a dict by figure name, with the Routh verdicts as strings.
 
@@ -331,7 +347,8 @@ def evaluate(candidates, corner, folder=tables.FOLDER, progress=None, base=None,
     2.45 GHz point, the denominators and the supply currents come first, and only the candidates
     it keeps are swept. The mu figures of the others are NaN. progress(done, total, name) is
     called after each batch of each pass, with the pass named as in PASSES. timer, a dict,
-    collects seconds by stage."""
+    collects seconds by stage. extracted takes the legs in the extracted device form with the
+    back-annotated wiring (candidate.variant_of)."""
     candidates = list(candidates)
     clock = timer if timer is not None else {}
     for stage in STAGES:
@@ -351,12 +368,12 @@ def evaluate(candidates, corner, folder=tables.FOLDER, progress=None, base=None,
     sizes = drawn_sizes(candidates, base, folder)
     clock["elements"] += time.perf_counter() - started
     started = time.perf_counter()
-    devices = device_set(candidates, corner, base, folder)
+    devices = device_set(candidates, corner, base, folder, extracted)
     clock["operating"] += time.perf_counter() - started
     for mode in MODES:
         result[f"idd_{mode}_ma"] = devices.idd[mode][devices.index] * 1e3
     result["idd_ratio"] = devices.idd["low"][devices.index] / devices.idd["high"][devices.index]
-    context = Context(candidates, corner, base, sizes, devices, labels, result, clock, folder)
+    context = Context(candidates, corner, base, sizes, devices, labels, result, clock, folder, extracted)
 
     everyone = np.arange(len(candidates))
     if survivors is None:
@@ -389,6 +406,7 @@ class Context:
     result: dict
     clock: dict
     folder: object
+    extracted: bool = False
 
 
 def _passes(context, chosen, parts, progress):
@@ -466,6 +484,8 @@ def _batch_values(context, batch, placement, mode):
             leg[drawn_share] = passives.capacitance(side[drawn_share], side[drawn_share], corner, context.folder)
     drawn = _batch_design(batch, context.base, sizes, len(context.base["legs"]["order"]))
     values.update(halfmodel.passive_values(drawn, corner, placement, leg, context.folder))
+    if context.extracted:
+        values.update(halfmodel.wiring_values(drawn))
     return values
 
 
@@ -481,7 +501,7 @@ def _evaluate_batch(context, batch, placement, closed, parts):
         clock["elements"] += time.perf_counter() - started
 
         for kind in halfmodel.KINDS:
-            structure = Structure(kind, "full", mode, placement, closed)
+            structure = Structure(kind, "full", mode, placement, closed, context.extracted)
             started = time.perf_counter()
             g, c = matrices(structure, values, size)
             finite = np.isfinite(g).all(axis=(1, 2)) & np.isfinite(c).all(axis=(1, 2))

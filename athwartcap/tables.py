@@ -29,6 +29,7 @@ class Geometry:
     vgs: tuple                # start, stop, step in volts
     vds: tuple
     vsb: tuple
+    params: str = ""          # further instance parameters
 
 
 # SWEPT DEVICES
@@ -39,8 +40,15 @@ class Geometry:
 # junction capacitance per um differs at other finger counts: the drain side is 0.154 fF/um at
 # 13 fingers and 0.144 fF/um at 2, 4 or 26 fingers (-6 %), the source side is 0.194 fF/um at
 # 13 and 26 fingers but 0.260 at 4 and 0.339 at 2 (tt, VGS = VDS = 1 V).
+#
+# The finger table is one leg finger as Magic writes it: ng = 1, pre_layout = 0, and the leg's
+# extracted diffusion over its 13 fingers (13.1 um2 and 75.24 um a side, signoff run of a8cb0f7).
+# The model's extracted device form reads the legs from it.
+FINGER_DIFFUSION = "ad=1.007692p as=1.007692p pd=5.787692u ps=5.787692u"
 DEVICES = {
     "leg": Geometry(65.0, 0.45, 13, (0.0, 3.3, 0.02), (0.0, 3.3, 0.05), (0.0, 2.5, 0.1)),
+    "finger": Geometry(5.0, 0.45, 1, (0.0, 3.3, 0.02), (0.0, 3.3, 0.05), (0.0, 2.5, 0.1),
+                       f"pre_layout=0 {FINGER_DIFFUSION}"),
     "replica": Geometry(10.5, 0.45, 2, (0.0, 3.3, 0.02), (0.0, 3.3, 0.05), (0.0, 0.1, 0.1)),
     "step": Geometry(1.25, 0.45, 1, (0.0, 3.3, 0.02), (0.0, 3.3, 0.05), (0.0, 1.6, 0.1)),
     "switch": Geometry(0.5, 1.5, 1, (0.0, 3.3, 0.05), (0.0, 3.3, 0.05), (0.0, 0.2, 0.1)),
@@ -99,6 +107,7 @@ def table_keys():
         keys |= {f"{device}_{name}" for name in ("vgs", "vds", "vsb", "width_um", "length_um", "fingers", "rg")
                  + NETWORK}
         keys |= {f"{device}_{name}" for name in QUANTITIES}
+        keys.add(f"{device}_params")
     keys |= {"leg_rg_device", "leg_rg_finger"}
     keys |= {"rppd_w_um", "rppd_l_um", "rppd_ohm", "rppd_substrate_f", "rppd_fit", "rppd_substrate_fit"}
     keys |= {"cmim_w_um", "cmim_l_um", "cmim_f", "cmim_fit"}
@@ -115,7 +124,8 @@ def sweep_deck(corner, name, geometry):
     saves = " ".join(f"{node}[{variable}]" for variable in VARIABLES)
     lines = [header(corner, f"* {name} sweep at {corner.name}"),
              "Vd d 0 0", "Vg g 0 0", "Vb b 0 0",
-             f"X1 d g 0 b {MODEL} w={geometry.width_um:g}u l={geometry.length_um:g}u ng={geometry.fingers}",
+             f"X1 d g 0 b {MODEL} w={geometry.width_um:g}u l={geometry.length_um:g}u ng={geometry.fingers} "
+             f"{geometry.params}".rstrip(),
              ".control", "set num_threads=1", "set filetype=binary", f"save v(g) v(d) i(vd) {saves}"]
     vgs, vds = geometry.vgs, geometry.vds
     for index, vsb in enumerate(grid(geometry.vsb)):
@@ -309,7 +319,8 @@ def build(corner_name, folder=FOLDER):
         data.update({f"{name}_vgs": vgs, f"{name}_vds": vds, f"{name}_vsb": vsb,
                      f"{name}_width_um": np.array(geometry.width_um),
                      f"{name}_length_um": np.array(geometry.length_um),
-                     f"{name}_fingers": np.array(geometry.fingers)})
+                     f"{name}_fingers": np.array(geometry.fingers),
+                     f"{name}_params": np.array(geometry.params)})
         for key, value in per_um(raw, geometry).items():
             data[f"{name}_{key}"] = value
 
@@ -429,7 +440,8 @@ class Tables:
             raise TableError(f"{path}: keys missing {missing}, unexpected {extra}")
         if str(data["corner"]) != self.corner:
             raise TableError(f"{path}: holds corner {data['corner']}, expected {self.corner}")
-        for key in sorted(expected - {"corner"}):
+        texts = {"corner"} | {f"{device}_params" for device in DEVICES}
+        for key in sorted(expected - texts):
             value = np.asarray(data[key])
             if value.dtype.kind not in "fiu" or not np.all(np.isfinite(value)):
                 raise TableError(f"{path}: {key} holds non-finite or non-numeric values")
@@ -445,6 +457,9 @@ class Tables:
         for device, geometry in DEVICES.items():
             drawn = (float(data[f"{device}_width_um"]), float(data[f"{device}_length_um"]),
                      int(data[f"{device}_fingers"]))
+            if str(data[f"{device}_params"]) != geometry.params:
+                raise TableError(f"{path}: {device} was swept with {str(data[f'{device}_params'])!r}, expected "
+                                 f"{geometry.params!r}")
             if drawn != (geometry.width_um, geometry.length_um, geometry.fingers):
                 raise TableError(f"{path}: {device} was swept at w, l, ng = {drawn}, expected "
                                  f"{(geometry.width_um, geometry.length_um, geometry.fingers)}")

@@ -140,11 +140,12 @@ def test_benchmark_times_the_run_in_the_same_call():
 
     def simulate(config, corner, root):
         called.append((config, corner))
-        return variants.Run(str(config), corner, {}, root, 1.5)
+        return variants.Run(str(config), corner, {}, root, 600.0)
 
+    # The stand-in run takes as long as a real one, since the first model call reads the tables.
     model_seconds, run_seconds = agreement.benchmark(design.load(), repeats=1, simulate=simulate)
     assert called == [(variants.MAIN_CONFIG, "tt")]
-    assert run_seconds == 1.5 and 0 < model_seconds < run_seconds
+    assert run_seconds == 600.0 and 0 < model_seconds < run_seconds
 
 
 def report_text():
@@ -211,7 +212,7 @@ SUPPLY_BENCH = {"idd_high_ma": 40.39, "idd_low_ma": 30.81, "idd_ratio": 0.7628}
 @pytest.mark.parametrize("share, beyond", [(0.99, False), (1.01, True)])
 def test_supply_at_each_allowance(name, sign, share, beyond):
     model = dict(SUPPLY_BENCH)
-    model[name] += sign * share * screen.ALLOWANCES[name]
+    model[name] += sign * share * agreement.SCHEMATIC_ALLOWANCES[name]
     assert agreement.supply_misses(model, SUPPLY_BENCH) == ([name] if beyond else [])
 
 
@@ -231,7 +232,7 @@ def gains(high, low):
     (gains(10.40, 11.70), True), (gains(11.70, float("nan")), False),
 ])
 def test_spread_at_its_allowance(model, expected):
-    assert screen.ALLOWANCES["gain_spread_db"] == 0.02
+    assert agreement.SCHEMATIC_ALLOWANCES["gain_spread_db"] == 0.02
     assert agreement.spread_within(model, gains(11.70, 10.40)) is expected
 
 

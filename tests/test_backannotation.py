@@ -1,3 +1,4 @@
+import csv
 from pathlib import Path
 
 import pytest
@@ -157,3 +158,42 @@ def test_committed_table_gate_to_vss_matches_the_second_route():
 
     # The two sides differ by far more than the tolerance, so swapped sides would show.
     assert abs(recorded["P"] - recorded["N"]) > 0.5
+
+
+# EQUAL SHARES
+class Chain:
+    """Source s, then R1 to node a and R2 on to node b, all one net."""
+
+    def __init__(self, first, second):
+        parent = {node: "s" for node in ("s", "a", "b")}
+        self.groups = type("Groups", (), {"find": staticmethod(lambda node: parent[node])})()
+        self.cells = type("Cells", (), {"path": "chain"})()
+        self.wires = [backannotation.Element("R1", ("s", "a"), first, "chain"),
+                      backannotation.Element("R2", ("a", "b"), second, "chain")]
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 8.0), (8.0, 3.0)])
+def test_equal_shares_by_hand(first, second):
+    # half an ampere leaves at a and at b: the power-equivalent resistance is R1 + R2 / 4
+    chain = Chain(first, second)
+    shared = backannotation.equal_share(chain, {"s"}, {"a", "b"}, "chain")
+    assert shared == pytest.approx(first + second / 4)
+    assert backannotation.effective(chain, {"s"}, {"a", "b"}, "chain") == pytest.approx(first)
+
+
+def test_equal_share_to_one_sink_is_the_path():
+    assert backannotation.equal_share(Chain(3.0, 8.0), {"s"}, {"b"}, "chain") == pytest.approx(11.0)
+
+
+def test_equal_share_without_sinks_fails():
+    with pytest.raises(backannotation.BackAnnotationError, match="no end terminal"):
+        backannotation.equal_share(Chain(3.0, 8.0), {"s"}, set(), "chain")
+
+
+def test_committed_table_holds_equal_shares_above_the_shorted_figures():
+    rows = list(csv.reader(line for line in TABLE.read_text().splitlines() if not line.startswith("#")))[1:]
+    shorted = {tuple(row[1:5]): float(row[5]) for row in rows if row[0] == "resistance"}
+    shared = {tuple(row[1:5]): float(row[5]) for row in rows if row[0] == "resistance_shared"}
+    assert shared and set(shared) <= set(shorted)
+    for key, value in shared.items():
+        assert value >= shorted[key] - 1e-4, key

@@ -40,7 +40,8 @@ def test_rows_from_the_limits_file():
     assert {rule.row.name for rule in BINDING if rule.corners} == {f"{name}_mismatch" for name in sampled}
     assert all(rule.corners == ("tt",) for rule in BINDING if rule.corners)
     assert {row.name for row in LEFT} == {"ocp1db_high_dbm", "vstress_max_v", "pae_high_pct"}
-    assert RULES["mu_min_high"].bound() == pytest.approx(1.05 + 0.14)
+    assert RULES["mu_min_high"].bound() == pytest.approx(1.05 + 0.0)
+    assert RULES["mu_min_low"].bound() == pytest.approx(1.05 + 0.03)
     assert RULES["mu_wide_min_low"].bound() == pytest.approx(1.0 + 0.03)
     assert RULES["idd_high_ma"].bound() == pytest.approx(45.0 - screen.ALLOWANCES["idd_high_ma"])
 
@@ -81,7 +82,10 @@ def test_allowance_edges(name, rule):
     assert past.reasons[0].startswith(name)
 
 
-@pytest.mark.parametrize("name, rule", ALLOWANCE_CASES, ids=[name for name, _ in ALLOWANCE_CASES])
+HELD_CASES = [(name, rule) for name, rule in ALLOWANCE_CASES if rule.allowance > 0]
+
+
+@pytest.mark.parametrize("name, rule", HELD_CASES, ids=[name for name, _ in HELD_CASES])
 def test_limit_without_allowance_is_rejected(name, rule):
     # a figure exactly on the limit is still inside the allowance, so it is rejected
     limit = rule.row.minimum if rule.row.minimum is not None else rule.row.maximum
@@ -246,7 +250,7 @@ def test_main_reports_an_error_on_one_line(monkeypatch, capsys, error):
 
 
 def test_main_reports_a_failed_operating_point(monkeypatch, capsys, tmp_path):
-    def fail(design, corner, mode, folder=screen.tables.FOLDER):
+    def fail(design, corner, mode, folder=screen.tables.FOLDER, form="schematic"):
         raise screen.operating.OperatingError("IBIAS node: no solution")
     monkeypatch.setattr(screen.screenmodel, "_POINTS", {})
     monkeypatch.setattr(screen.operating, "solve", fail)
