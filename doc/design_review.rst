@@ -202,10 +202,10 @@ Third review
 ------------
 
 A third review read the sign-off report of the first driver and drew new cases against the
-Routh-Hurwitz code. The rows below are the two that this release mends. The others of that
-review (the allowances after extraction, the bias, the device form and the parasitics) are for
-the parts of the sizing flow that are not built yet (``build:search`` and ``build:mu_allowance``
-on ``signoff/pending``).
+Routh-Hurwitz code, and split the first driver's loss in extraction between its device form and
+its parasitics. The rows below are the four that this release mends. The others of that review
+(the allowances after extraction and the bias) are for the parts of the sizing flow that are not
+built yet (``build:search`` and ``build:mu_allowance`` on ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +251,32 @@ on ``signoff/pending``).
      - ``tests/test_routh.py``: the review's degree-7 case and one of our own are undecided,
        both extreme-range cases stable with 0, our 300 axis-pair draws all undecided, 0 of 300
        stable draws of degree 7 and 8 and 0 of 200 of degree 20 and 27 undecided
+   * - 27
+     - The model and the schematic wrote each leg as one 13-finger device with pre_layout = 1,
+       while the sign-off extraction writes 13 one-finger instances with pre_layout = 0. On the
+       first driver at tt that is 11.71 dB and mu 1.245 against 12.25 dB and mu 1.009. Most of
+       the mu that the screen's allowance called a loss in extraction was this change of
+       netlist, so no schematic or model figure predicted the sign-off.
+     - high
+     - The terms behind it are named in the sizing report (Device form): the kit sets the gate
+       resistance, the bulk and well resistances and the fringe capacitance per device, and
+       pre_layout = 0 drops the fringe term and shortens the overlap. The model reads the legs
+       from a table of one finger as Magic writes it, and a leg of n fingers is n such devices
+       in parallel.
+     - one leg's Y-parameters in four forms (``tests/cases/device_form_leg.csv``,
+       ``tests/test_deviceform.py``); the forms of the model at three corners in
+       ``tests/cases/model_residual.csv``; ``tests/test_extracted_form.py``
+   * - 28
+     - Against the stripped one-finger netlist the parasitics cost 1.33 dB at tt, most of it the
+       gate nodes' wiring capacitance (315 fF a side, 228.5 fF of it to VSS). The gate and output
+       wiring resistance raised mu, the cascode nodes' capacitance (288 fF) and VCA's resistance
+       (30 ohm) lowered it. One lump allowance could not tell these apart.
+     - high
+     - The model reads the wiring back from the sign-off run per net class, side and leg
+       (``athwartcap/backannotation.py``), lumps it per half (``athwartcap/wiring.py``), and
+       the screen's allowances are the model's residual against the sign-off run at three
+       corners. S21 is within 0.06 dB at every corner. mu_min_high is 0.007 to 0.158 low, so
+       its allowance is zero and the screen is pessimistic there. The supply current misses the
+       extraction's 1.4 to 2.0 mA, now held as a 2.1 mA allowance.
+     - ``python3 -m athwartcap.residual`` (sizing report, Back-annotated model);
+       ``tests/test_residual.py``, ``tests/test_wiring.py`` and ``tests/test_backannotation.py``

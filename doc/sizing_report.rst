@@ -829,3 +829,124 @@ these forms. The kit's ``sg13_hv_nmos`` is a subcircuit, and ngspice can drop ``
 subcircuit without a word, so the netlists of the sizing flow are to repeat the finger as 13
 instances and not use the multiplier. The multiplier form only shows that the extracted form
 follows from terms that the kit sets per device.
+
+Back-annotated model
+--------------------
+
+The model now has the layout's device form and wiring as a variant (``Variant(form="extracted",
+wiring=True)``), and the screen uses it. The legs are read from a finger table, one finger of
+5 um with ng = 1, pre_layout = 0 and the extracted leg's mean diffusion (1.0077 um2 and
+5.788 um a side), swept by ``make tables`` like the leg table. A leg of n fingers is n such
+devices in parallel, so its gate resistance and its bulk and well resistances are the finger's
+over n. The replica, step and switch devices keep their schematic tables, which give the same
+operating point (the supply current of the two forms agrees to 1e-5).
+
+The wiring is lumped per half from the back-annotation table (doc/backannotation.rst), as the
+mean of the two sides and scaled to a design's legs (``athwartcap/wiring.py``):
+
+- The output wiring is a resistor from the CG drains to the OUT pin, where R_F, R_SH and the
+  port sit. The VCA wiring is a resistor from the bypass capacitor to the CG gates, and the
+  gate wiring a resistor from the gate node to the group A CS gates, with the gate's
+  capacitance to VSS split half and half across it.
+- Each resistor is the equal-share figure of the table: the power-equivalent resistance when
+  every finger draws the same share of the current, which is the series resistance that many
+  equal loads see through a shared wire. It lies above the figure with the fingers shorted
+  (gate 1.38 against 0.83 ohm, output 12.65 against 11.27 ohm, VCA 32.0 against 29.9 ohm).
+- Capacitors between classes land between the model's nodes. The cascode-node capacitance to
+  VCA and the output's to VCA sit at the CG gates. Nets of the other class (resistor bodies and
+  bias nodes) count as VSS. Cells of the other side are under 1 fF each and are left out, and
+  so are the series resistances under 4 ohm at the R_B end and in the cascode nets and the
+  35 ohm in series with R_BB.
+
+The neutralisation condition of the extracted model adds the wiring's gate to cascode
+capacitance of a leg (4.6 fF) to the CS gate-drain capacitance, since both feed the gate from
+the cascode node.
+
+The table below is ``tests/cases/model_residual.csv``, written by
+``python3 -m athwartcap.residual --write tests/cases/model_residual.csv`` on commit 38521ef,
+against the layout figures of the sign-off run of a8cb0f7 (tests/fixtures/signoff_run). The
+residual is the model less the sign-off figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - s21_high_db
+     - 10.86 against 10.91 (-0.050)
+     - 9.347 against 9.387 (-0.041)
+     - 12.46 against 12.52 (-0.061)
+   * - mu_min_high
+     - 1.061 against 1.135 (-0.074)
+     - 1.178 against 1.185 (-0.007)
+     - 0.924 against 1.081 (-0.158)
+   * - mu_wide_min_high
+     - 1.061 against 1.105 (-0.044)
+     - 1.178 against 1.156 (+0.022)
+     - 0.924 against 1.052 (-0.128)
+   * - mu_min_low
+     - 1.147 against 1.174 (-0.027)
+     - 1.243 against 1.218 (+0.025)
+     - 1.035 against 1.128 (-0.093)
+   * - mu_wide_min_low
+     - 1.147 against 1.134 (+0.014)
+     - 1.206 against 1.180 (+0.026)
+     - 1.035 against 1.085 (-0.050)
+   * - gain_spread_db
+     - 1.377 against 1.334 (+0.043)
+     - 1.365 against 1.316 (+0.049)
+     - 1.385 against 1.343 (+0.042)
+   * - idd_high_ma
+     - 40.39 against 42.08 (-1.69)
+     - 39.42 against 40.85 (-1.43)
+     - 41.68 against 43.72 (-2.04)
+   * - idd_ratio
+     - 0.7628 against 0.7648 (-0.0020)
+     - 0.7643 against 0.7663 (-0.0020)
+     - 0.7571 against 0.7594 (-0.0022)
+
+S21 is now within 0.06 dB of the sign-off at every corner, where the schematic-form model was
+0.77 to 0.85 dB high. The model's mu minimum sits at 4.4 GHz against 5.25 GHz in the sign-off,
+and it is 0.007 to 0.158 low in high mode. The lumped wiring gives the gate and output
+resistances less damping than the distributed wiring does: with the gate resistor at the R_B
+end figure (4.96 ohm) in place of the C_IN plate figure, mu_min_high at tt was 1.159, and with
+no gate resistor 0.969 (runs of the model at 38521ef with the element changed, not kept). The
+supply current misses the extraction's rise of 1.4 to 2.0 mA, which the model does not hold.
+
+The screen holds each row with the largest amount by which the model sits on the passing side
+of the sign-off figure, rounded up (``athwartcap.residual``, ``screen.ALLOWANCES``). Where the
+model is pessimistic at every corner the allowance is zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Allowance now
+     - Before (schematic-form model)
+   * - mu_min_high
+     - 0
+     - 0.14
+   * - mu_min_low
+     - 0.03
+     - 0.14
+   * - mu_wide_min_high, mu_wide_min_low
+     - 0.03
+     - 0.03
+   * - gain_spread_db
+     - 0
+     - 0.02
+   * - idd_high_ma
+     - 2.1 mA
+     - 0.01 mA
+   * - idd_ratio
+     - 0.003
+     - 1e-4
+
+The residual comes from one design, the first driver, so it says nothing of how the error moves
+with the leg count, the passives or C_N at the cascode node. The wiring of other leg widths is
+scaled by the leg count only, not by the fingers of a leg. A candidate's survival is therefore
+a prediction to be confirmed on the extracted form with the same wiring in ngspice and then on
+its own layout. The model is pessimistic in mu_min_high by up to 0.158, which rejects
+candidates that the layout could pass.

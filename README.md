@@ -87,6 +87,13 @@ capacitance and resistance of the last sign-off run's extraction per net class a
 committed tests/cases/backannotation.csv, where COMMIT names the commit of that run
 (doc/backannotation.rst).
 
+    python3 -m athwartcap.residual --write tests/cases/model_residual.csv
+
+compares the model, in the schematic's device form and in the extracted form with the
+back-annotated wiring, with the layout figures of the sign-off run in tests/fixtures/signoff_run
+at three corners and overwrites the committed table, from which the screen's allowances are
+taken (`--run FOLDER` reads another sign-off run; "Sizing report", Back-annotated model).
+
     athwartcap screen run --ceiling --write-report
     athwartcap screen agreement [--corner C]
     athwartcap model benchmark --count 2000
