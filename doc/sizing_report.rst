@@ -417,15 +417,13 @@ The rule reads the rows and corners from the limits file:
 - A candidate is rejected when a Routh-Hurwitz test of its core or full denominator, in either
   half circuit and either mode, at any corner, is not stable (an undecided table rejects).
 - It is rejected when a binding row other than s21_high_db misses at its worst corner, each
-  row held with its allowance. For mu the allowance is the first driver's loss of mu in
-  extraction, its schematic figures above against its sign-off run at 5b0b411 ("cascode_driver"
-  datasheet), largest over the corners and rounded up. mu_min lost 0.110, 0.094 and 0.140 in
-  high mode at tt, ss_hot and ff_cold (0.073 to 0.094 in low mode), so both mu_min rows are held
-  with 0.14. The wide rows have their minimum near 7 MHz, where the RC feedback sets it, and lost
-  0.016 to 0.027, so they are held with 0.03. Of the 34 agreement candidates that pass in ngspice
-  at tt, these allowances reject 11, and the plan's starting figure of 0.11 on all four mu rows
-  would reject 13. The other allowances cover the largest model error against ngspice above:
-  0.01 mA on idd_high_ma, 1e-4 on idd_ratio and 0.02 dB on gain_spread_db.
+  row held with its allowance. The model is the extracted device form with the back-annotated
+  wiring, and each allowance is the largest amount by which that model sat on the passing side
+  of the first driver's sign-off figures at the three corners, rounded up (Back-annotated model
+  below): 0 on mu_min_high and gain_spread_db, 0.03 on mu_min_low and both wide mu rows,
+  2.1 mA on idd_high_ma and 0.003 on idd_ratio. Before the model took the extracted form the
+  mu_min rows were held with 0.14, the first driver's loss of mu from its schematic to its
+  sign-off run at 5b0b411.
 - The rows named ``*_mismatch`` are judged by the sign-off on the 10 mismatch samples at tt
   alone, so the screen holds each at tt only, with its twin's allowance plus the spread of the
   extracted samples beyond the extracted tt figure in the row's bad sense, rounded up. In the
@@ -447,93 +445,95 @@ ceiling would then be set by the search and not by the supply.
 
 .. screen table, written by athwartcap screen run --write-report
 
-Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit 341fd0428d04450117511845b2b59090b58c0415.
-The full grid holds 38880 candidates. 1485 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, gain_spread_db_mismatch 30240, idd_high_ma 7776, idd_high_ma_mismatch 7776, idd_ratio 4320, mu_min_high 1503, mu_min_low 1500, mu_min_low_mismatch 1146, mu_wide_min_high 1110, mu_min_high_mismatch 1062, mu_wide_min_low 897.
-The screen took 337.0 s for the three corners, 115.4 candidates a second.
+Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit 38521effd3e7d030418377cf82c19d41719af627.
+The full grid holds 38880 candidates. 1089 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, gain_spread_db_mismatch 30240, idd_high_ma 15552, idd_high_ma_mismatch 15552, idd_ratio 4320, mu_wide_min_high 1422, mu_wide_min_low 1029, mu_min_high 801, mu_min_low 780, mu_min_low_mismatch 408, mu_min_high_mismatch 360.
+The screen took 871.0 s for the three corners, 44.6 candidates a second.
 
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 | Rank | Fingers | B legs | Step | R_B ohm | R_F kohm | C_F pF | R_SH ohm | C_IN pF | S21 dB (corner) | mu min | mu wide | Spread dB | Idd mA | Ratio |
 +======+=========+========+======+=========+==========+========+==========+=========+=================+========+=========+===========+========+=======+
-| 1    | 14      | 1      | 1    | 1000    | 40       | 2      | 400      | 7       | 11.12 (ss_hot)  | 1.263  | 1.229   | 1.36      | 44.82  | 0.764 |
+| 1    | 13      | 1      | 1    | 450     | 10       | 6      | 600      | 7       | 10.13 (ss_hot)  | 1.054  | 1.054   | 1.41      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 2    | 14      | 1      | 1    | 1000    | 40       | 4      | 400      | 7       | 11.12 (ss_hot)  | 1.263  | 1.230   | 1.36      | 44.82  | 0.764 |
+| 2    | 13      | 1      | 1    | 450     | 10       | 4      | 600      | 7       | 10.13 (ss_hot)  | 1.054  | 1.054   | 1.41      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 3    | 14      | 1      | 1    | 1000    | 40       | 6      | 400      | 7       | 11.12 (ss_hot)  | 1.263  | 1.231   | 1.36      | 44.82  | 0.764 |
+| 3    | 13      | 1      | 1    | 450     | 10       | 2      | 600      | 7       | 10.13 (ss_hot)  | 1.054  | 1.054   | 1.41      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 4    | 14      | 1      | 1    | 1000    | 20       | 2      | 400      | 7       | 11.12 (ss_hot)  | 1.270  | 1.189   | 1.36      | 44.82  | 0.764 |
+| 4    | 13      | 1      | 1    | 300     | 5        | 6      | 1000     | 7       | 10.13 (ss_hot)  | 1.068  | 1.032   | 1.42      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 5    | 14      | 1      | 1    | 1000    | 20       | 4      | 400      | 7       | 11.12 (ss_hot)  | 1.270  | 1.190   | 1.36      | 44.82  | 0.764 |
+| 5    | 13      | 1      | 1    | 300     | 5        | 4      | 1000     | 7       | 10.13 (ss_hot)  | 1.068  | 1.032   | 1.42      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 6    | 14      | 1      | 1    | 1000    | 20       | 6      | 400      | 7       | 11.12 (ss_hot)  | 1.270  | 1.192   | 1.36      | 44.82  | 0.764 |
+| 6    | 13      | 1      | 1    | 300     | 5        | 2      | 1000     | 7       | 10.13 (ss_hot)  | 1.068  | 1.033   | 1.42      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 7    | 14      | 1      | 1    | 1000    | 10       | 6      | 400      | 7       | 11.08 (ss_hot)  | 1.274  | 1.117   | 1.36      | 44.82  | 0.764 |
+| 7    | 13      | 1      | 1    | 450     | 5        | 6      | 600      | 7       | 10.06 (ss_hot)  | 1.112  | 1.059   | 1.41      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 8    | 14      | 1      | 1    | 1000    | 10       | 4      | 400      | 7       | 11.08 (ss_hot)  | 1.274  | 1.115   | 1.36      | 44.82  | 0.764 |
+| 8    | 13      | 1      | 1    | 450     | 5        | 4      | 600      | 7       | 10.06 (ss_hot)  | 1.112  | 1.059   | 1.41      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 9    | 14      | 1      | 1    | 1000    | 10       | 2      | 400      | 7       | 11.08 (ss_hot)  | 1.274  | 1.117   | 1.36      | 44.82  | 0.764 |
+| 9    | 13      | 1      | 1    | 450     | 5        | 2      | 600      | 7       | 10.06 (ss_hot)  | 1.112  | 1.061   | 1.41      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 10   | 14      | 1      | 1    | 700     | 40       | 2      | 400      | 7       | 11.03 (ss_hot)  | 1.263  | 1.241   | 1.36      | 44.82  | 0.764 |
+| 10   | 13      | 1      | 1    | 1000    | 10       | 6      | 400      | 7       | 10.02 (ss_hot)  | 1.067  | 1.067   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 11   | 14      | 1      | 1    | 700     | 40       | 4      | 400      | 7       | 11.03 (ss_hot)  | 1.263  | 1.242   | 1.36      | 44.82  | 0.764 |
+| 11   | 13      | 1      | 1    | 1000    | 10       | 4      | 400      | 7       | 10.02 (ss_hot)  | 1.067  | 1.067   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 12   | 14      | 1      | 1    | 700     | 40       | 6      | 400      | 7       | 11.03 (ss_hot)  | 1.263  | 1.242   | 1.36      | 44.82  | 0.764 |
+| 12   | 13      | 1      | 1    | 1000    | 10       | 2      | 400      | 7       | 10.02 (ss_hot)  | 1.067  | 1.067   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 13   | 14      | 1      | 1    | 700     | 20       | 2      | 400      | 7       | 11.03 (ss_hot)  | 1.270  | 1.212   | 1.36      | 44.82  | 0.764 |
+| 13   | 13      | 1      | 1    | 700     | 10       | 6      | 400      | 7       | 9.95 (ss_hot)   | 1.092  | 1.092   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 14   | 14      | 1      | 1    | 700     | 20       | 4      | 400      | 7       | 11.03 (ss_hot)  | 1.270  | 1.213   | 1.36      | 44.82  | 0.764 |
+| 14   | 13      | 1      | 1    | 700     | 10       | 4      | 400      | 7       | 9.95 (ss_hot)   | 1.092  | 1.092   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 15   | 14      | 1      | 1    | 700     | 20       | 6      | 400      | 7       | 11.03 (ss_hot)  | 1.270  | 1.215   | 1.36      | 44.82  | 0.764 |
+| 15   | 13      | 1      | 1    | 700     | 10       | 2      | 400      | 7       | 9.95 (ss_hot)   | 1.091  | 1.091   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 16   | 14      | 1      | 1    | 700     | 10       | 6      | 400      | 7       | 10.99 (ss_hot)  | 1.274  | 1.160   | 1.36      | 44.82  | 0.764 |
+| 16   | 13      | 1      | 1    | 300     | 10       | 6      | 600      | 7       | 9.93 (ss_hot)   | 1.076  | 1.076   | 1.42      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 17   | 14      | 1      | 1    | 700     | 10       | 4      | 400      | 7       | 10.99 (ss_hot)  | 1.274  | 1.159   | 1.36      | 44.82  | 0.764 |
+| 17   | 13      | 1      | 1    | 300     | 10       | 4      | 600      | 7       | 9.93 (ss_hot)   | 1.076  | 1.076   | 1.42      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 18   | 14      | 1      | 1    | 700     | 10       | 2      | 400      | 7       | 10.99 (ss_hot)  | 1.274  | 1.160   | 1.36      | 44.82  | 0.764 |
+| 18   | 13      | 1      | 1    | 300     | 10       | 2      | 600      | 7       | 9.93 (ss_hot)   | 1.076  | 1.076   | 1.42      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 19   | 14      | 1      | 1    | 700     | 5        | 6      | 400      | 7       | 10.90 (ss_hot)  | 1.279  | 1.063   | 1.36      | 44.82  | 0.764 |
+| 19   | 13      | 1      | 1    | 300     | 5        | 6      | 1000     | 5       | 9.89 (ss_hot)   | 1.068  | 1.032   | 1.42      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 20   | 14      | 1      | 1    | 700     | 5        | 4      | 400      | 7       | 10.90 (ss_hot)  | 1.279  | 1.065   | 1.36      | 44.82  | 0.764 |
+| 20   | 13      | 1      | 1    | 300     | 5        | 4      | 1000     | 5       | 9.89 (ss_hot)   | 1.068  | 1.032   | 1.42      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 
 +-------------------+---------+-----------------------+------------------------+
 | Stretch row       | Limit   | Rank 1 worst (corner) | Survivors that meet it |
 +===================+=========+=======================+========================+
-| s11_high_db       | max -10 | -0.904 (ff_cold)      | 0 of 1485              |
+| s11_high_db       | max -10 | -0.995 (ff_cold)      | 0 of 1089              |
 +-------------------+---------+-----------------------+------------------------+
-| s11_low_db        | max -10 | -0.983 (ff_cold)      | 0 of 1485              |
+| s11_low_db        | max -10 | -1.045 (ff_cold)      | 0 of 1089              |
 +-------------------+---------+-----------------------+------------------------+
-| mu_cm_min_high    | min 1   | 0.896 (ff_cold)       | 987 of 1485            |
+| mu_cm_min_high    | min 1   | 0.501 (ff_cold)       | 0 of 1089              |
 +-------------------+---------+-----------------------+------------------------+
-| mu_cm_min_low     | min 1   | 0.990 (ff_cold)       | 1284 of 1485           |
+| mu_cm_min_low     | min 1   | 0.619 (ff_cold)       | 15 of 1089             |
 +-------------------+---------+-----------------------+------------------------+
-| idd_ratio_stretch | max 0.6 | 0.764 (ss_hot)        | 0 of 1485              |
+| idd_ratio_stretch | max 0.6 | 0.764 (ss_hot)        | 0 of 1089              |
 +-------------------+---------+-----------------------+------------------------+
 
 +---------+----------------+-------------+---------+----------------------+
 | Corner  | Ceiling S21 dB | Leg fingers | Bias uA | Best survivor S21 dB |
 +=========+================+=============+=========+======================+
-| tt      | 13.91          | 15 (675 um) | 653     | 12.66                |
+| tt      | 13.75          | 15 (675 um) | 621     | 11.64                |
 +---------+----------------+-------------+---------+----------------------+
-| ss_hot  | 12.50          | 16 (720 um) | 610     | 11.12                |
+| ss_hot  | 12.34          | 15 (675 um) | 621     | 10.13                |
 +---------+----------------+-------------+---------+----------------------+
-| ff_cold | 15.44          | 15 (675 um) | 653     | 14.30                |
+| ff_cold | 15.28          | 14 (630 um) | 668     | 13.23                |
 +---------+----------------+-------------+---------+----------------------+
 
 .. end of screen table
 
-- Every survivor has one group B leg and one step finger. On the best candidate's passives
-  (a check run of the screen on commit cdfa4ff, not kept), no step gives idd_ratio 0.855 at
-  ff_cold, two step fingers give a gain spread of 1.76 dB, and two group B legs 1.83 to
-  2.56 dB. Every survivor has R_SH at 300 or 400 ohm. At 600 ohm the best candidate's mu_min is
-  1.18 at ff_cold, under the 1.19 that the allowance asks.
-- Fingers 15 miss idd_high_ma at ff_cold with the first driver's bias current (47.96 mA). C_F and C_IN
-  move S21 by hundredths of a dB among the top candidates, so the top three differ only in C_F.
-- The best survivor reaches 11.12 dB at ss_hot in the model, 1.4 dB under the model's lossless
-  ceiling at that corner and 0.88 dB short of the gain row. Its model mu_min is 1.263 and its
-  mu_wide_min 1.229, both at ff_cold.
-- The model's ceiling is higher than the design review's schematic figures (about 12.2 dB at
-  tt, 10.7 to 11.8 dB at ss_hot), which were taken with C_N at zero, an ideal cascode bias and
-  the first driver's C_IN. These candidates still need ngspice runs before either figure is used
+- Every survivor of the run at 38521ef has 13 fingers a leg, one group B leg and one step
+  finger. With the 2.1 mA allowance on idd_high_ma, 14 fingers miss the row at ff_cold (the
+  model gives 44.82 mA against 42.9), where the screen of 341fd04, with 0.01 mA, kept them and
+  ranked them first.
+- The best survivor reaches 10.13 dB at ss_hot in the model, 2.2 dB under the ceiling at that
+  corner and 1.87 dB short of the gain row. Its model mu_min and mu_wide_min are 1.054, both at
+  ff_cold. The first driver (13 fingers, R_F 3 kohm, C_N at the output) is not on the grid.
+- mu_cm_min_high of the best survivor is 0.501 in the model at ff_cold, against 0.857 for the
+  first driver in its sign-off run. The common-mode half circuit carries the same lumped wiring
+  as the differential one, and its residual against the sign-off was not measured, so this
+  stretch figure is not trusted.
+- The ceiling keeps the schematic device form without the wiring, so it is a lossless bound of
+  that form. In the extracted device form the first driver gains 0.53 dB over the schematic
+  form at tt before the wiring is added, so the extracted form's lossless ceiling lies higher
+  than the table gives. These candidates still need ngspice runs before either figure is used
   (the confirmation is not built yet).
 
 Benchmark
