@@ -1,11 +1,23 @@
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_FILE = ROOT / "design" / "cascode_driver.json"
 HALVES = ("P", "N")
+FORMS = ("schematic", "extracted")
+
+# KIT DIFFUSION PATTERN
+# Defaults of the subcircuit sg13_hv_nmos in ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mod.lib,
+# which derives as, ad, ps and pd from them when none are given. With W = max(w / ng, wmin), an
+# end strip gives its finger W z1 and 2 (W + z1), and an inner strip gives each of the two fingers
+# beside it W z2 / 2 and W + z2. Summed per side these are the kit's own figures, for ng = 13
+# as = ad = W (z1 + 6 z2) and ps = pd = 2 (7 W + z1 + 6 z2), 13.1 um2 and 75.24 um at W = 5 um.
+END_STRIP_UM = 0.34                     # z1
+INNER_STRIP_UM = 0.38                   # z2
+LEAST_FINGER_UM = 0.15                  # wmin
 
 
 class DesignError(ValueError):
@@ -131,14 +143,47 @@ def other(half):
     return "N" if half == "P" else "P"
 
 
-def devices(design):
-    """Every device of the block, in a fixed order, with its nets and kit parameters."""
+def strip(index, fingers, finger_um):
+    """Area (um2) and perimeter (um) of diffusion strip index of a device, 0 to fingers, as the
+    share of one finger beside it."""
+    width = max(finger_um, LEAST_FINGER_UM)
+    if index in (0, fingers):
+        return width * END_STRIP_UM, 2 * (width + END_STRIP_UM)
+    return width * INNER_STRIP_UM / 2, width + INNER_STRIP_UM
+
+
+def finger_instances(name, model, nets, fingers, finger_um, length_um):
+    """One instance a finger in the kit's pattern. Even strips are source and odd strips drain,
+    so an odd count has an end strip on each side and an even count both on the source, as the
+    kit's own sums have it. Finger k spans strips k and k + 1 and is written from strip k + 1,
+    so every other finger is turned round, as Magic writes them."""
+    drain, gate, source, bulk = nets
+    result = []
+    for k in range(fingers):
+        first, second = k + 1, k
+        net = {index: source if index % 2 == 0 else drain for index in (first, second)}
+        (ad, pd), (as_, ps) = strip(first, fingers, finger_um), strip(second, fingers, finger_um)
+        result.append(Device(f"{name}_{k + 1}", model, (net[first], gate, net[second], bulk),
+                             {"w": um(finger_um), "l": um(length_um), "ng": 1, "ad": f"{ad:.6g}p",
+                              "pd": f"{pd:.6g}u", "as": f"{as_:.6g}p", "ps": f"{ps:.6g}u", "pre_layout": 0}))
+    return result
+
+
+def devices(design, form="schematic"):
+    """Every device of the block, in a fixed order, with its nets and kit parameters. The
+    schematic form writes a MOS device of several fingers as one instance with ng, the
+    extracted form as one instance a finger with its own diffusion and pre_layout = 0, as the
+    sign-off extraction writes it."""
+    if form not in FORMS:
+        raise DesignError(f"device form {form!r} is not one of {', '.join(FORMS)}")
     mos = design["transistor"]
     finger = mos["finger_um"]
 
     def nmos(name, drain, gate, source, fingers, finger_width=finger, length=mos["l_um"]):
-        return Device(name, mos["model"], (drain, gate, source, "VSS"),
-                      {"w": um(finger_width * fingers), "l": um(length), "ng": fingers})
+        nets = (drain, gate, source, "VSS")
+        if form == "extracted":
+            return finger_instances(name, mos["model"], nets, fingers, finger_width, length)
+        return [Device(name, mos["model"], nets, {"w": um(finger_width * fingers), "l": um(length), "ng": fingers})]
 
     def rppd(name, a, b, key):
         size = design["resistors"][key]
@@ -157,25 +202,24 @@ def devices(design):
         # INPUT AND BIAS
         result.append(cmim(f"XCIN{half}", f"IN{half}", gate, "c_in"))
         result.append(rppd(f"XRB{half}", "IBIAS", gate, "r_b"))
-        result.append(nmos(f"XMREP{half}", "IBIAS", "IBIAS", "VSS", replica["fingers"],
-                           replica.get("finger_um", finger)))
+        result += nmos(f"XMREP{half}", "IBIAS", "IBIAS", "VSS", replica["fingers"], replica.get("finger_um", finger))
         step = replica["step"]
         if step["fingers"]:
-            result.append(nmos(f"XMSTEP{half}", "IBIAS", "IBIAS", f"S{half}", step["fingers"], step["finger_um"]))
-            result.append(nmos(f"XMSTEPSW{half}", f"S{half}", "LPG", "VSS", step["switch_fingers"]))
+            result += nmos(f"XMSTEP{half}", "IBIAS", "IBIAS", f"S{half}", step["fingers"], step["finger_um"])
+            result += nmos(f"XMSTEPSW{half}", f"S{half}", "LPG", "VSS", step["switch_fingers"])
 
         # GROUP B GATE
         result.append(cmim(f"XCAC{half}", gate, gate_b, "c_ac"))
         result.append(rppd(f"XRBB{half}", "IBIAS", gate_b, "r_bb"))
         switch = design["group_b_switch"]
-        result.append(nmos(f"XMSW{half}", gate_b, "LPG", "VSS", 1, switch["w_um"], switch["l_um"]))
+        result += nmos(f"XMSW{half}", gate_b, "LPG", "VSS", 1, switch["w_um"], switch["l_um"])
 
         # LEGS
         for index, group in enumerate(legs["order"], start=1):
             cascode = f"X{half}{index}"
             cs_gate = gate if group == "A" else gate_b
-            result.append(nmos(f"XMCS{half}{index}", cascode, cs_gate, "VSS", legs["fingers"]))
-            result.append(nmos(f"XMCG{half}{index}", out, "VCA", cascode, legs["fingers"]))
+            result += nmos(f"XMCS{half}{index}", cascode, cs_gate, "VSS", legs["fingers"])
+            result += nmos(f"XMCG{half}{index}", out, "VCA", cascode, legs["fingers"])
 
         # FEEDBACK, NEUTRALISATION, SHUNT
         result.append(rppd(f"XRF{half}", out, f"F{half}", "r_f"))
@@ -196,8 +240,25 @@ def devices(design):
     return result
 
 
-def subcircuit(design):
+def leg_nodes(devices, half):
+    """Cascode node of every leg of a half, in leg order, read from its CS device or, in the
+    extracted form, from the fingers of that device (XMCSP1_1 ... XMCSP1_13)."""
+    pattern = re.compile(rf"XMCS{half}(\d+)(?:_\d+)?$")
+    found = {}
+    for device in devices:
+        if match := pattern.match(device.name):
+            found.setdefault(int(match.group(1)), set()).update({device.nets[0], device.nets[2]} - {"VSS"})
+    if not found:
+        raise DesignError(f"the design has no CS devices XMCS{half}1 ... in half {half}")
+    for index, nodes in sorted(found.items()):
+        if len(nodes) != 1:
+            ends = ", ".join(sorted(nodes)) or "VSS only"
+            raise DesignError(f"leg {index} of half {half} has CS channel ends {ends}, expected one cascode node and VSS")
+    return [found[index].pop() for index in sorted(found)]
+
+
+def subcircuit(design, form="schematic"):
     lines = [f".subckt {design['cell']} {' '.join(design['ports'])}"]
-    lines += [device.spice() for device in devices(design)]
+    lines += [device.spice() for device in devices(design, form)]
     lines.append(f".ends {design['cell']}")
     return "\n".join(lines) + "\n"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from athwartcap import design, schematic
+from athwartcap import design, deviceform, schematic
 from athwartcap.design import DesignError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -171,3 +171,158 @@ def test_layout_script_stops_on_a_bad_design(tmp_path, script):
 def test_leg_order_against_the_group_counts(order, message):
     with pytest.raises(DesignError, match=f"leg order {order} {message}"):
         design.check(edited("legs.order", order))
+
+
+# DEVICE FORMS
+
+SCHEMATIC_FORM = ROOT / "tests" / "cases" / "schematic_form.spice"
+KIT_MOS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mod.lib"
+MOS_NAMES = ("XMREP", "XMSTEP", "XMSTEPSW", "XMSW", "XMCS", "XMCG")
+
+
+def size(text):
+    return schematic.number(text)
+
+
+def mos_by_name(devices):
+    return {device.name: device for device in devices if device.model == "sg13_hv_nmos"}
+
+
+def fingers_of(extracted, name):
+    found = [device for device in extracted if device.name.rsplit("_", 1)[0] == name]
+    assert [device.name for device in found] == [f"{name}_{k}" for k in range(1, len(found) + 1)]
+    return found
+
+
+def kit_sums(width, fingers):
+    """as, ad, ps, pd of the kit's sg13_hv_nmos for w and ng when none are given, in m2 and m."""
+    z1, z2, wmin = 0.34e-6, 0.38e-6, 0.15e-6
+    w = max(width / fingers, wmin)
+    ng = fingers
+    if ng % 2:
+        area = w * (z1 + (ng - 1) / 2 * z2)
+        perimeter = 2 * (w * ((ng - 1) / 2 + 1) + z1 + (ng - 1) / 2 * z2)
+        return area, area, perimeter, perimeter
+    return (w * (2 * z1 + max(0, (ng - 2) / 2) * z2), w * z2 / 2 * ng,
+            2 * (w * (2 + max(ng - 2, 0) / 2) + 2 * z1 + max(ng - 2, 0) / 2 * z2), (w + z2) * ng)
+
+
+def test_schematic_form_is_unchanged():
+    data = design.load()
+    lines = SCHEMATIC_FORM.read_text().splitlines(keepends=True)
+    assert lines[0].startswith("* Written by athwartcap.design.subcircuit")
+    assert design.subcircuit(data) == "".join(lines[1:])
+    assert design.devices(data) == design.devices(data, "schematic")
+
+
+def test_unknown_device_form_fails():
+    with pytest.raises(DesignError, match="device form 'nokit'"):
+        design.devices(design.load(), "nokit")
+
+
+def test_kit_strip_widths_are_the_kit_defaults():
+    assert KIT_MOS.is_file(), f"kit model library {KIT_MOS} is missing"
+    text = KIT_MOS.read_text()
+    start = text.index(".subckt sg13_hv_nmos ")
+    defaults = text[start:].split("\n", 2)[1]
+    values = dict(word.split("=", 1) for word in defaults.lstrip("+").split())
+    assert size(values["z1"]) == pytest.approx(design.END_STRIP_UM * 1e-6, rel=1e-12)
+    assert size(values["z2"]) == pytest.approx(design.INNER_STRIP_UM * 1e-6, rel=1e-12)
+    assert size(values["wmin"]) == pytest.approx(design.LEAST_FINGER_UM * 1e-6, rel=1e-12)
+    assert "as='max(w/ng,wmin)*(z1+((ng-1)/2)*z2)'" in text
+
+
+def test_both_forms_hold_every_finger_of_the_design():
+    data = design.load()
+    mos, legs, replica = data["transistor"], data["legs"], data["replica"]
+    step, switch = replica["step"], data["group_b_switch"]
+    schematic_mos = mos_by_name(design.devices(data))
+    extracted = design.devices(data, "extracted")
+
+    # name: (fingers, finger width, length), from the design file
+    expected = {}
+    for half in design.HALVES:
+        expected[f"XMREP{half}"] = (replica["fingers"], replica["finger_um"], mos["l_um"])
+        expected[f"XMSTEP{half}"] = (step["fingers"], step["finger_um"], mos["l_um"])
+        expected[f"XMSTEPSW{half}"] = (step["switch_fingers"], mos["finger_um"], mos["l_um"])
+        expected[f"XMSW{half}"] = (1, switch["w_um"], switch["l_um"])
+        for index in range(1, len(legs["order"]) + 1):
+            for kind in ("XMCS", "XMCG"):
+                expected[f"{kind}{half}{index}"] = (legs["fingers"], mos["finger_um"], mos["l_um"])
+    assert set(schematic_mos) == set(expected)
+
+    for name, (fingers, width, length) in expected.items():
+        device = schematic_mos[name]
+        assert device.params["ng"] == fingers
+        assert size(device.params["w"]) == pytest.approx(fingers * width * 1e-6)
+        assert size(device.params["l"]) == pytest.approx(length * 1e-6)
+        assert set(device.params) == {"w", "l", "ng"}
+        for finger in fingers_of(extracted, name):
+            assert size(finger.params["w"]) == pytest.approx(width * 1e-6)
+            assert size(finger.params["l"]) == pytest.approx(length * 1e-6)
+            assert finger.nets[1] == device.nets[1] and finger.nets[3] == "VSS"
+            assert {finger.nets[0], finger.nets[2]} == {device.nets[0], device.nets[2]}
+
+    leg_instances = [device for device in extracted if device.name.startswith(("XMCS", "XMCG"))]
+    assert len(leg_instances) == 9 * 13 * 2 * 2
+    assert len(mos_by_name(extracted)) == sum(fingers for fingers, _, _ in expected.values()) == 484
+    passives = [device for device in extracted if device.model != "sg13_hv_nmos"]
+    assert passives == [device for device in design.devices(data) if device.model != "sg13_hv_nmos"]
+
+
+def test_extracted_form_is_one_finger_an_instance_after_layout():
+    for device in mos_by_name(design.devices(design.load(), "extracted")).values():
+        assert device.params["ng"] == 1 and device.params["pre_layout"] == 0
+        assert set(device.params) == {"w", "l", "ng", "ad", "pd", "as", "ps", "pre_layout"}
+        assert " m=" not in device.spice()
+
+
+def test_finger_areas_sum_per_side_to_the_kit_figures():
+    data = design.load()
+    extracted = design.devices(data, "extracted")
+    for name, device in mos_by_name(design.devices(data)).items():
+        drain, source = device.nets[0], device.nets[2]
+        totals = {drain: [0.0, 0.0], source: [0.0, 0.0]}
+        for finger in fingers_of(extracted, name):
+            for net, area, perimeter in ((finger.nets[0], "ad", "pd"), (finger.nets[2], "as", "ps")):
+                totals[net][0] += size(finger.params[area])
+                totals[net][1] += size(finger.params[perimeter])
+        kit_as, kit_ad, kit_ps, kit_pd = kit_sums(size(device.params["w"]), device.params["ng"])
+        assert totals[source] == pytest.approx([kit_as, kit_ps], rel=1e-6), name
+        assert totals[drain] == pytest.approx([kit_ad, kit_pd], rel=1e-6), name
+
+
+def test_leg_sums_are_the_reported_figures():
+    extracted = design.devices(design.load(), "extracted")
+    area = sum(size(finger.params["ad"]) for finger in fingers_of(extracted, "XMCSP1") if finger.nets[0] == "XP1")
+    area += sum(size(finger.params["as"]) for finger in fingers_of(extracted, "XMCSP1") if finger.nets[2] == "XP1")
+    assert area == pytest.approx(13.1e-12)
+
+
+def test_leg_fingers_repeat_the_extracted_leg():
+    net, fingers = deviceform.extracted_leg()
+    extracted = fingers_of(design.devices(design.load(), "extracted"), "XMCSP1")
+
+    def strips(ad, pd, as_, ps):
+        return tuple(sorted(((round(ad * 1e12, 6), round(pd * 1e6, 6)), (round(as_ * 1e12, 6), round(ps * 1e6, 6)))))
+
+    mine = sorted(strips(*(size(finger.params[key]) for key in ("ad", "pd", "as", "ps"))) for finger in extracted)
+    theirs = sorted(strips(finger.ad, finger.pd, finger.as_, finger.ps) for finger in fingers)
+    assert mine == theirs
+    assert [finger.nets[0] for finger in extracted[:2]] == ["XP1", "VSS"]
+
+
+def test_legs_read_in_both_forms():
+    data = design.load()
+    for half in design.HALVES:
+        nodes = [f"X{half}{index}" for index in range(1, len(data["legs"]["order"]) + 1)]
+        assert design.leg_nodes(design.devices(data), half) == nodes
+        assert design.leg_nodes(design.devices(data, "extracted"), half) == nodes
+
+
+def test_leg_with_two_cascode_nodes_fails():
+    devices = design.devices(design.load(), "extracted")
+    broken = [design.Device(device.name, device.model, ("XQ", *device.nets[1:]), device.params)
+              if device.name == "XMCSP2_1" else device for device in devices]
+    with pytest.raises(DesignError, match="leg 2 of half P has CS channel ends XP2, XQ"):
+        design.leg_nodes(broken, "P")
