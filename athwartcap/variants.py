@@ -16,6 +16,7 @@ import numpy as np
 from athwartcap import candidate as candidate_module
 from athwartcap import design as design_module
 from athwartcap import files, post, stability, tables
+from athwartcap import wiring as wiring_module
 from athwartcap.design import HALVES, Device, other, um
 
 ROOT = design_module.ROOT
@@ -72,33 +73,44 @@ def checked_size(value, what):
 
 
 def legs(devices, half):
-    """Cascode nodes of one half, leg by leg, read from the drains of its CS devices."""
-    pattern = re.compile(rf"XMCS{half}(\d+)$")
-    found = sorted((int(match.group(1)), device.nets[0]) for device in devices
-                   if (match := pattern.match(device.name)))
-    if not found:
-        raise VariantError(f"the design has no CS devices XMCS{half}1 ... in half {half}")
-    return [node for _, node in found]
+    """Cascode nodes of one half, leg by leg, read from its CS devices in either device form."""
+    try:
+        return design_module.leg_nodes(devices, half)
+    except design_module.DesignError as error:
+        raise VariantError(str(error)) from None
 
 
 PLACE_OF = {"first": ("output", True), "rf_open": ("output", False),
             "cn_cascode": ("cascode", True), "cn_off": ("none", True)}
 
 
-def study_devices(design, place="output", feedback=True, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM):
-    """Devices of a study netlist, from design.devices() of the same design, with C_N at its
-    place (output as drawn, one MIM a leg at the cascode node, or none) and R_F in or out."""
+def study_devices(design, place="output", feedback=True, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_SIDE_UM,
+                  form="schematic", wiring=False):
+    """Devices of a study netlist, from design.devices() of the same design in the given device
+    form, with C_N at its place (output as drawn, one MIM a leg at the cascode node, or none),
+    R_F in or out, and with wiring the lumped wiring of the back-annotation table."""
     if place not in CN_PLACES:
         raise VariantError(f"C_N place {place!r} is not one of {', '.join(CN_PLACES)}")
-    devices = design_module.devices(design)
+    try:
+        devices = design_module.devices(design, form)
+    except design_module.DesignError as error:
+        raise VariantError(str(error)) from None
     drop = set() if feedback else {f"XRF{half}" for half in HALVES}
     if place == "none":
         drop |= {f"XCN{half}" for half in HALVES}
     devices = [device for device in devices if device.name not in drop]
-    if place != "cascode":
-        return devices
+    if place == "cascode":
+        devices = cascode_neutralisation(devices, cn_w_um, cn_l_um)
+    if wiring:
+        try:
+            devices = wiring_module.wired(devices, design)
+        except wiring_module.WiringError as error:
+            raise VariantError(f"lumped wiring: {error}") from None
+    return devices
 
-    # cascode puts one MIM a leg where the output C_N stood
+
+def cascode_neutralisation(devices, cn_w_um, cn_l_um):
+    """The devices with the output C_N of each half replaced by one MIM a leg at its cascode node."""
     width = um(checked_size(cn_w_um, "per-leg C_N width"))
     length = um(checked_size(cn_l_um, "per-leg C_N length"))
     output = {f"XCN{half}": half for half in HALVES}
@@ -140,7 +152,13 @@ def neutralisation(name, design, cn_w_um=DEFAULT_CN_SIDE_UM, cn_l_um=DEFAULT_CN_
 def study_netlist(label, design, devices):
     lines = [f"* {design['cell']}, study variant {label}, written by athwartcap.variants",
              f".subckt {design['cell']} {' '.join(design['ports'])}"]
-    lines += [device.spice() for device in devices]
+    noted = False
+    for device in devices:
+        if isinstance(device, wiring_module.Element) and not noted:
+            lines += ["* LUMPED WIRING", "* Ideal R and C from the back-annotation table for signoff sim on a study. "
+                      "They never go into the signed-off block."]
+            noted = True
+        lines.append(device.spice())
     lines.append(f".ends {design['cell']}")
     return "\n".join(lines) + "\n"
 
@@ -166,9 +184,20 @@ class CandidateStudy:
     size: Neutralisation
 
 
-def candidate_study(candidate, base=None, folder=tables.FOLDER):
-    """Drawn design, devices and C_N size of a candidate's study netlist."""
-    label = study_label(candidate.name)
+def form_suffix(form="schematic", wiring=False):
+    """Label suffix of a study in another device form or with the lumped wiring, so that its
+    folder and sign-off name cannot meet those of the plain study."""
+    if form not in design_module.FORMS:
+        raise VariantError(f"device form {form!r} is not one of {', '.join(design_module.FORMS)}")
+    if form == "schematic" and not wiring:
+        return ""
+    return f"-{form}" + ("-wiring" if wiring else "")
+
+
+def candidate_study(candidate, base=None, folder=tables.FOLDER, form="schematic", wiring=False):
+    """Drawn design, devices and C_N size of a candidate's study netlist. The confirmation study
+    of a candidate is written in the extracted form with the lumped wiring."""
+    label = study_label(candidate.name) + form_suffix(form, wiring)
     try:
         drawn = candidate_module.design_of(candidate, base, folder)
         side = (candidate_module.neutralisation_side(drawn, folder)
@@ -176,14 +205,14 @@ def candidate_study(candidate, base=None, folder=tables.FOLDER):
     except ValueError as error:
         raise VariantError(f"candidate {candidate.name}: {error}") from error
     feedback = candidate.r_f is not None
-    devices = study_devices(drawn, candidate.c_n_place, feedback, side, side)
+    devices = study_devices(drawn, candidate.c_n_place, feedback, side, side, form, wiring)
     return CandidateStudy(label, drawn, devices, study_neutralisation(drawn, candidate.c_n_place, side, side))
 
 
-def write_candidate(candidate, base=None, root=ROOT, folder=tables.FOLDER):
+def write_candidate(candidate, base=None, root=ROOT, folder=tables.FOLDER, form="schematic", wiring=False):
     """Netlist and configuration of one candidate; returns the configuration, relative to the
     root, and the study."""
-    study = candidate_study(candidate, base, folder)
+    study = candidate_study(candidate, base, folder, form, wiring)
     return write_study(study.label, study.design, study.devices, root), study
 
 

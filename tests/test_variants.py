@@ -629,3 +629,39 @@ def test_supply_on_the_command_line_runs_the_first_driver_alone(capsys):
         variants.main(["--supply", "s.csv", "--variant", "rf_open"])
     assert stop.value.code == 2
     assert "--supply runs the first driver alone" in capsys.readouterr().err
+
+
+# DEVICE FORMS OF A STUDY
+
+def test_study_devices_default_to_the_schematic_form(base):
+    assert variants.study_devices(base) == variants.study_devices(base, form="schematic", wiring=False)
+    assert not [device for device in variants.study_devices(base) if "_" in device.name]
+
+
+def test_candidate_confirmation_study_is_extracted_and_wired():
+    plain = variants.candidate_study(grid_candidate(fingers=15, group_b=3))
+    study = variants.candidate_study(grid_candidate(fingers=15, group_b=3), form="extracted", wiring=True)
+    assert study.label == "screen-probe-extracted-wiring"
+    assert study.design == plain.design and study.size == plain.size
+    moved = by_name(study.devices)
+    assert [name for name in moved if name.startswith("XMCSP1_")] == [f"XMCSP1_{k}" for k in range(1, 16)]
+    assert moved["XMCSP1_1"].params["ng"] == 1 and moved["XMCSP1_1"].params["pre_layout"] == 0
+    assert moved["XMCGP1_1"].nets[1] == "VCAGP"
+    assert "RWP_drain_out" in moved and "CWP1_cascode_a_vss" in moved
+    for half, other in (("P", "N"), ("N", "P")):
+        assert moved[f"XCN{half}1"].nets == (f"X{half}1", f"G{other}")
+    assert variants.legs(study.devices, "N") == variants.legs(plain.devices, "N")
+
+
+@pytest.mark.parametrize("form, wiring, suffix", [("schematic", False, ""), ("extracted", False, "-extracted"),
+                                                  ("extracted", True, "-extracted-wiring"),
+                                                  ("schematic", True, "-schematic-wiring")])
+def test_form_suffix(form, wiring, suffix):
+    assert variants.form_suffix(form, wiring) == suffix
+
+
+def test_unknown_form_fails(base):
+    with pytest.raises(VariantError, match="device form 'nokit'"):
+        variants.form_suffix("nokit")
+    with pytest.raises(VariantError, match="device form 'nokit'"):
+        variants.study_devices(base, form="nokit")

@@ -1,0 +1,288 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from athwartcap import backannotation
+from athwartcap import design as design_module
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "tests" / "cases" / "backannotation.csv"
+SIDES = backannotation.SIDES
+
+# TERMINALS OF ONE HALF
+# cascode_a and cascode_b stand for every leg's cascode net of the group, so an element on them is
+# drawn once a leg with the per-leg value. drain is the CG drains' end of the output wiring and out
+# the pin, where R_F, R_SH and the port sit. cg_gate is the CG gates' end of the VCA wiring.
+TERMINALS = ("gate", "gate_b", "cascode_a", "cascode_b", "drain", "out", "cg_gate", "vca", "in",
+             "vss", "vdd")
+PER_LEG = ("cascode_a", "cascode_b")
+
+
+class WiringError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Part:
+    """One lumped element of a half: the table cells it sums, and how it scales with the legs.
+    scale is legs_a or legs_b (per leg of the table times the group's legs), legs (per leg times
+    every leg, or for R per leg over every leg), per_leg, per_leg_a and per_leg_b (the per-leg
+    value, drawn on each leg), fixed (the total), or half (the cells between common nets over
+    two, because both halves share them, and the side's own cells). The table's per-leg figures
+    are over the legs of the first net's class: group A for the gate, group B for gate B, every
+    leg for cascode and output."""
+    name: str
+    kind: str                           # C or R
+    first: str
+    second: str
+    cells: tuple                        # (net, to_net) pairs of the table, same side or common
+    scale: str
+
+
+# ELEMENTS
+# Same-side and common cells only. Cells of the other side are under 1 fF each and are left out,
+# as are the series resistances under 4 ohm (C_IN plate and R_B end to the CS gates, CS drain to
+# CG source). The R_BB end to the group B gate (35 ohm) is in series with R_BB and is left out too.
+# Nets of the other class are mostly resistor bodies and bias nodes, so their share goes to VSS.
+PARTS = (
+    Part("gate_vss", "C", "gate", "vss", (("gate", "vss"), ("gate", "other")), "legs_a"),
+    Part("gate_vca", "C", "gate", "vca", (("gate", "vca"),), "legs_a"),
+    Part("gate_gate_b", "C", "gate", "gate_b", (("gate", "gate_b"),), "legs_a"),
+    Part("gate_drain", "C", "gate", "drain", (("gate", "output"),), "legs_a"),
+    Part("gate_in", "C", "gate", "in", (("gate", "input"),), "legs_a"),
+    Part("gate_cascode", "C", "gate", "cascode_a", (("gate", "cascode"),), "per_leg_a"),
+    Part("gate_b_vss", "C", "gate_b", "vss", (("gate_b", "vss"), ("gate_b", "other")), "legs_b"),
+    Part("gate_b_vca", "C", "gate_b", "vca", (("gate_b", "vca"),), "legs_b"),
+    Part("gate_b_drain", "C", "gate_b", "drain", (("gate_b", "output"),), "legs_b"),
+    Part("gate_b_cascode", "C", "gate_b", "cascode_b", (("gate_b", "cascode"),), "per_leg_b"),
+    Part("cascode_a_vss", "C", "cascode_a", "vss", (("cascode", "vss"), ("cascode", "other")), "per_leg"),
+    Part("cascode_a_drain", "C", "cascode_a", "drain", (("cascode", "output"),), "per_leg"),
+    Part("cascode_a_cg_gate", "C", "cascode_a", "cg_gate", (("cascode", "vca"),), "per_leg"),
+    Part("cascode_b_vss", "C", "cascode_b", "vss", (("cascode", "vss"), ("cascode", "other")), "per_leg"),
+    Part("cascode_b_drain", "C", "cascode_b", "drain", (("cascode", "output"),), "per_leg"),
+    Part("cascode_b_cg_gate", "C", "cascode_b", "cg_gate", (("cascode", "vca"),), "per_leg"),
+    Part("drain_vss", "C", "drain", "vss", (("output", "vss"), ("output", "other"), ("output", "vdd")), "legs"),
+    Part("drain_cg_gate", "C", "drain", "cg_gate", (("output", "vca"),), "legs"),
+    Part("in_vss", "C", "in", "vss", (("input", "vss"), ("input", "other")), "fixed"),
+    Part("vca_vss", "C", "vca", "vss", (("vca", "vss"), ("vca", "vdd"), ("vca", "other")), "half"),
+    Part("drain_out", "R", "drain", "out", (("output:pin", "output:cg_drain"),), "legs"),
+    Part("cg_gate_vca", "R", "cg_gate", "vca", (("vca:bypass", "vca:cg_gate"),), "legs"),
+)
+
+
+@dataclass(frozen=True)
+class Lumped:
+    name: str
+    kind: str
+    first: str
+    second: str
+    value: float                        # F or ohm; a per-leg terminal carries it on each leg
+
+
+def read(path=None):
+    """Cells of the back-annotation table: (quantity, side, net, to_side, to_net) -> row."""
+    path = Path(TABLE if path is None else path)
+    if not path.is_file():
+        raise WiringError(f"missing back-annotation table {path}")
+    try:
+        _, rows = backannotation.load(path)
+    except (UnicodeDecodeError, ValueError) as error:
+        raise WiringError(f"{path}: unreadable back-annotation table: {error}") from None
+    cells = {}
+    for index, row in enumerate(rows, start=1):
+        try:
+            key = (row["quantity"], row["side"], row["net"], row["to_side"], row["to_net"])
+            values = {name: row[name] for name in ("total", "legs", "per_leg", "unit")}
+        except KeyError as error:
+            raise WiringError(f"{path}: row {index} lacks column {error}") from None
+        if None in key or None in values.values():
+            raise WiringError(f"{path}: row {index} is short")
+        if None in row:
+            raise WiringError(f"{path}: row {index} has more fields than columns")
+        if key[0] in UNITS:
+            checked_row(path, index, key, values)
+        if key in cells:
+            raise WiringError(f"{path}: row {index} repeats the cell {'/'.join(key)}")
+        cells[key] = values
+    if not cells:
+        raise WiringError(f"{path}: no rows")
+    return cells
+
+
+# Rows of other quantities are read but not used.
+UNITS = {"capacitance": "fF", "resistance": "ohm"}
+SIDE_NAMES = (*SIDES, backannotation.COMMON)
+
+
+def checked_row(path, index, key, values):
+    """Names, unit and per-leg figure of a capacitance or resistance row."""
+    quantity, side, net, to_side, to_net = key
+    where = f"{path}: row {index}"
+    if quantity == "capacitance":
+        known = (side in SIDE_NAMES and net in backannotation.KINDS
+                 and ((to_side in SIDE_NAMES and to_net in backannotation.KINDS) or (to_side, to_net) == ("*", "all")))
+    else:
+        known = side in SIDES and to_side == side and all(
+            re.fullmatch(r"(\w+):\w+", name) and name.split(":")[0] in backannotation.KINDS for name in (net, to_net))
+    if not known:
+        raise WiringError(f"{where}: unknown {quantity} cell {'/'.join(key)}")
+    if values["unit"] != UNITS[quantity]:
+        raise WiringError(f"{where}: {quantity} in {values['unit']!r}, expected {UNITS[quantity]}")
+
+    # The table prints four decimals, so per_leg repeats total over or times legs to that rounding.
+    total = number(values["total"], f"{where} total")
+    if values["legs"] == "" and values["per_leg"] == "":
+        return
+    legs = number(values["legs"], f"{where} legs")
+    per_leg = number(values["per_leg"], f"{where} per_leg")
+    if legs < 1 or legs != int(legs):
+        raise WiringError(f"{where}: legs {values['legs']!r} is not a count")
+    expected = total / legs if quantity == "capacitance" else total * legs
+    if abs(per_leg - expected) > 1e-4 * (legs + 1):
+        raise WiringError(f"{where}: per_leg {values['per_leg']} does not follow from total {values['total']} "
+                          f"and {values['legs']} legs")
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise WiringError(f"{what}: unparsed value {text!r}") from None
+    if not math.isfinite(value) or value < 0:
+        raise WiringError(f"{what}: value {text!r} is not a finite size")
+    return value
+
+
+def cell_value(cells, quantity, side, net, to_net, field):
+    """Sums of the cells from a net of one side, or of the common side, to a net of the same side
+    and to the common one: the cell between two common nets apart from the rest. None where the
+    table holds none of them."""
+    common = backannotation.COMMON
+    keys = [(quantity, origin, net, to_side, to_net) for origin in (side, common) for to_side in (side, common)]
+    found = {key: number(cells[key][field], f"{'/'.join(key)} {field}") for key in keys if key in cells}
+    if not found:
+        return None
+    shared = sum(value for key, value in found.items() if key[1] == key[3] == common)
+    return shared, sum(found.values()) - shared
+
+
+def part_value(cells, part, side):
+    """Sum of a part's cells on one side: per leg, or the total for fixed parts. A half part
+    takes half of the cells between common nets, which both halves share, and all of its own
+    side's cells."""
+    quantity = "capacitance" if part.kind == "C" else "resistance"
+    field = "total" if part.scale in ("fixed", "half") else "per_leg"
+    total = 0.0
+    for net, to_net in part.cells:
+        found = cell_value(cells, quantity, side, net, to_net, field)
+        if found is None:
+            raise WiringError(f"the table has no cell {net} to {to_net} for {part.name} on side {side}")
+        shared, own = found
+        total += (shared / 2 if part.scale == "half" else shared) + own
+    return total * (1e-15 if part.kind == "C" else 1.0)
+
+
+def elements(design, path=None):
+    """Lumped wiring elements of one half for a design, the mean of both sides of the table,
+    scaled to the design's legs."""
+    cells = read(path)
+    legs = design["legs"]
+    counts = {"legs_a": legs["group_a"], "legs_b": legs["group_b"], "legs": legs["group_a"] + legs["group_b"]}
+    result = []
+    for part in PARTS:
+        value = sum(part_value(cells, part, side) for side in SIDES) / len(SIDES)
+        if part.kind == "R":
+            value /= counts[part.scale]
+        elif part.scale in counts:
+            value *= counts[part.scale]
+        if not value > 0:
+            raise WiringError(f"{part.name} comes out at {value:g}")
+        result.append(Lumped(part.name, part.kind, part.first, part.second, value))
+    return result
+
+
+# LUMPED WIRING ON A DEVICE LIST
+# The elements are ideal R and C lines for the confirmation netlists that signoff sim runs on a
+# study. They stand in for the extraction's wiring and never go into the signed-off block.
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    nets: tuple
+    value: float                        # F or ohm
+
+    def spice(self):
+        return f"{self.name} {' '.join(self.nets)} {self.value:.6g}"
+
+
+def terminal_nets(half, design):
+    """Net of every terminal of one half; cascode_a and cascode_b are left to the legs."""
+    return {"gate": f"G{half}", "gate_b": f"GB{half}", "drain": f"OUTD{half}", "out": f"OUT{half}",
+            "cg_gate": f"VCAG{half}", "vca": "VCA", "in": f"IN{half}", "vss": "VSS", "vdd": "VDD"}
+
+
+def wired(devices, design, path=None):
+    """The devices with the lumped wiring of wiring.elements(design) added to both halves. The
+    CG drains of a half move to OUTD<half>, joined to OUT<half> by drain_out, and the CG gates to
+    VCAG<half>, joined to VCA by cg_gate_vca. An element on cascode_a or cascode_b is drawn once
+    on every leg of that group, on X<half><index>."""
+    lumped = elements(design, path)
+    used = {net for device in devices for net in device.nets}
+    order = design["legs"]["order"]
+    result = list(devices)
+    added = []
+    for half in design_module.HALVES:
+        nets = terminal_nets(half, design)
+        for new in (nets["drain"], nets["cg_gate"]):
+            if new in used:
+                raise WiringError(f"net {new} is already in the device list")
+        for name in ("gate", "gate_b", "out", "vca", "in", "vss", "vdd"):
+            if nets[name] not in used:
+                raise WiringError(f"terminal {name} of half {half}: no device on net {nets[name]}")
+
+        # CG drains and gates
+        pattern = re.compile(rf"XMCG{half}\d+(?:_\d+)?$")
+        moved = 0
+        for position, device in enumerate(result):
+            if not pattern.match(device.name):
+                continue
+            drain, gate, source, bulk = device.nets
+            if gate != "VCA" or nets["out"] not in (drain, source):
+                raise WiringError(f"{device.name} has nets {' '.join(device.nets)}, expected gate VCA and a "
+                                  f"channel end on {nets['out']}")
+            swap = {nets["out"]: nets["drain"]}
+            result[position] = design_module.Device(
+                device.name, device.model, (swap.get(drain, drain), nets["cg_gate"], swap.get(source, source), bulk),
+                device.params)
+            moved += 1
+        if not moved:
+            raise WiringError(f"half {half} has no CG devices XMCG{half}1 ...")
+
+        # Cascode nodes by group
+        try:
+            cascodes = design_module.leg_nodes(result, half)
+        except design_module.DesignError as error:
+            raise WiringError(str(error)) from None
+        if len(cascodes) != len(order):
+            raise WiringError(f"half {half} has {len(cascodes)} legs, the design's order {order} has {len(order)}")
+        groups = {"cascode_a": [], "cascode_b": []}
+        for index, (group, node) in enumerate(zip(order, cascodes), start=1):
+            groups[f"cascode_{group.lower()}"].append((index, node))
+
+        for item in lumped:
+            ends = [item.first, item.second]
+            unknown = [end for end in ends if end not in nets and end not in PER_LEG]
+            if unknown:
+                raise WiringError(f"{item.name}: terminal {unknown[0]} has no net in a study netlist")
+            per_leg = [end for end in ends if end in PER_LEG]
+            if len(per_leg) > 1:
+                raise WiringError(f"{item.name} joins two per-leg terminals")
+            if not per_leg:
+                added.append(Element(f"{item.kind}W{half}_{item.name}", tuple(nets[end] for end in ends), item.value))
+                continue
+            for index, node in groups[per_leg[0]]:
+                named = {**nets, per_leg[0]: node}
+                added.append(Element(f"{item.kind}W{half}{index}_{item.name}", tuple(named[end] for end in ends),
+                                     item.value))
+    return result + added

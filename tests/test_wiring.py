@@ -1,0 +1,222 @@
+import copy
+import re
+from pathlib import Path
+
+import pytest
+
+from athwartcap import design, variants, wiring
+from athwartcap.wiring import WiringError
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "tests" / "cases" / "backannotation.csv"
+
+
+@pytest.fixture(scope="module")
+def base():
+    return design.load()
+
+
+def added(devices):
+    return [device for device in devices if isinstance(device, wiring.Element)]
+
+
+def garbled(tmp_path, old, new):
+    text = TABLE.read_text()
+    assert old in text
+    path = tmp_path / "backannotation.csv"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# ELEMENT VALUES
+
+def test_every_part_comes_out_positive(base):
+    lumped = {item.name: item for item in wiring.elements(base)}
+    assert set(lumped) == {part.name for part in wiring.PARTS}
+    assert all(item.value > 0 for item in lumped.values())
+
+
+def test_values_against_the_table_by_hand(base):
+    lumped = {item.name: item.value for item in wiring.elements(base)}
+
+    # gate to VSS and other, per leg on each side, mean of the sides, times 8 legs of group A
+    side_p = 22.9462 + 0.6446 + 0.0635
+    side_n = 23.0975 + 0.6446 + 0.0635
+    assert lumped["gate_vss"] == pytest.approx((side_p + side_n) / 2 * 8 * 1e-15, rel=1e-9)
+
+    # VCA: half of the cells between common nets, all of the side's own
+    common = 204.93 + 31.1938 + 21.3425
+    assert lumped["vca_vss"] == pytest.approx((common / 2 + (5.6198 + 5.5588) / 2) * 1e-15, rel=1e-9)
+
+    # R per leg times legs, over the design's 9 legs
+    assert lumped["drain_out"] == pytest.approx((121.4396 + 81.4256) / 2 / 9, rel=1e-9)
+    assert lumped["cg_gate_vca"] == pytest.approx((269.3112 + 269.3115) / 2 / 9, rel=1e-9)
+    assert lumped["cascode_a_vss"] == pytest.approx((12.1725 + 0.0042) * 1e-15, rel=1e-9)
+
+
+def test_values_follow_the_legs(base):
+    wider = copy.deepcopy(base)
+    wider["legs"].update(group_a=10, group_b=2, order="AAAAABBAAAAA")
+    mine = {item.name: item.value for item in wiring.elements(base)}
+    theirs = {item.name: item.value for item in wiring.elements(wider)}
+    assert theirs["gate_vss"] == pytest.approx(mine["gate_vss"] * 10 / 8)
+    assert theirs["gate_b_vss"] == pytest.approx(mine["gate_b_vss"] * 2)
+    assert theirs["drain_vss"] == pytest.approx(mine["drain_vss"] * 12 / 9)
+    assert theirs["drain_out"] == pytest.approx(mine["drain_out"] * 9 / 12)
+    assert theirs["cascode_a_vss"] == pytest.approx(mine["cascode_a_vss"])
+    assert theirs["vca_vss"] == pytest.approx(mine["vca_vss"])
+
+
+# ELEMENTS ON THE NETS
+
+@pytest.mark.parametrize("form", design.FORMS)
+def test_cg_devices_move_to_their_own_nets(base, form):
+    devices = wiring.wired(design.devices(base, form), base)
+    for half in design.HALVES:
+        cg = [device for device in devices if re.match(rf"XMCG{half}\d", device.name)]
+        assert cg
+        for device in cg:
+            assert device.nets[1] == f"VCAG{half}"
+            assert f"OUTD{half}" in (device.nets[0], device.nets[2])
+            assert f"OUT{half}" not in device.nets
+        others = [device for device in devices if not isinstance(device, wiring.Element)
+                  and not device.name.startswith("XMCG")]
+        assert not [device.name for device in others if {f"OUTD{half}", f"VCAG{half}"} & set(device.nets)]
+    assert [device.name for device in devices if "VCA" in device.nets and device.name.startswith("XM")] == []
+
+
+def test_output_devices_stay_on_the_pin(base):
+    devices = {device.name: device for device in wiring.wired(design.devices(base, "extracted"), base)}
+    for half in design.HALVES:
+        assert devices[f"XRF{half}"].nets[0] == f"OUT{half}"
+        assert devices[f"XRSH{half}"].nets[0] == f"OUT{half}"
+        assert devices[f"XCN{half}"].nets[0] == f"OUT{half}"
+
+
+def test_resistors_join_the_new_nets(base):
+    elements = {item.name: item for item in added(wiring.wired(design.devices(base, "extracted"), base))}
+    for half in design.HALVES:
+        assert elements[f"RW{half}_drain_out"].nets == (f"OUTD{half}", f"OUT{half}")
+        assert elements[f"RW{half}_cg_gate_vca"].nets == (f"VCAG{half}", "VCA")
+    assert sorted(name for name in elements if name.startswith("R")) == [
+        "RWN_cg_gate_vca", "RWN_drain_out", "RWP_cg_gate_vca", "RWP_drain_out"]
+
+
+def test_one_capacitor_a_leg_on_the_cascode_nets(base):
+    order = base["legs"]["order"]
+    elements = added(wiring.wired(design.devices(base, "extracted"), base))
+    per_leg = [part for part in wiring.PARTS if {part.first, part.second} & set(wiring.PER_LEG)]
+    assert len(per_leg) == 8
+    for half in design.HALVES:
+        for part in per_leg:
+            group = "A" if "cascode_a" in (part.first, part.second) else "B"
+            found = [item for item in elements
+                     if item.name.startswith(f"CW{half}") and item.name.endswith(f"_{part.name}")]
+            legs = [index for index, letter in enumerate(order, start=1) if letter == group]
+            assert [item.name for item in found] == [f"CW{half}{index}_{part.name}" for index in legs]
+            for index, item in zip(legs, found):
+                assert f"X{half}{index}" in item.nets
+
+
+def test_every_element_lands_on_a_net_of_the_block(base):
+    devices = design.devices(base, "extracted")
+    nets = {net for device in devices for net in device.nets} | {f"{net}{half}" for net in ("OUTD", "VCAG")
+                                                                  for half in design.HALVES}
+    elements = added(wiring.wired(devices, base))
+    assert len(elements) == 2 * (len(wiring.PARTS) - 8 + 4 * 8 + 4 * 1)
+    for item in elements:
+        assert set(item.nets) <= nets, item
+        assert item.nets[0] != item.nets[1]
+        assert re.fullmatch(r"[RC]W\S+ \S+ \S+ [0-9.e+-]+", item.spice())
+
+
+def test_wired_study_netlist_says_what_the_elements_are(base):
+    text = variants.study_netlist("probe", base, variants.study_devices(base, form="extracted", wiring=True))
+    lines = text.splitlines()
+    start = lines.index("* LUMPED WIRING")
+    assert "never go into the signed-off block" in lines[start + 1]
+    assert all(re.match(r"[RC]W", line) for line in lines[start + 2:-1])
+    assert lines[-1] == ".ends cascode_driver"
+    assert " m=" not in text
+
+
+def test_net_already_in_use_fails(base):
+    devices = design.devices(base, "extracted") + [design.Device("XRX", "rppd", ("OUTDP", "VSS", "VSS"), {})]
+    with pytest.raises(WiringError, match="net OUTDP is already in the device list"):
+        wiring.wired(devices, base)
+
+
+def test_device_list_without_cg_fails(base):
+    devices = [device for device in design.devices(base, "extracted") if not device.name.startswith("XMCGN")]
+    with pytest.raises(WiringError, match="half N has no CG devices"):
+        wiring.wired(devices, base)
+
+
+# THE TABLE
+
+def test_missing_table_fails(base, tmp_path):
+    with pytest.raises(WiringError, match="missing back-annotation table"):
+        wiring.elements(base, tmp_path / "backannotation.csv")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vss,183.5700,8,22.94x2,fF",
+     "unparsed value"),
+    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vss,183.5700,8,32.9462,fF",
+     "does not follow from total"),
+    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vss,183.5700,8,22.9462,pF",
+     "expected fF"),
+    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vss,183.5700,8,22.9462",
+     "is short"),
+    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vss,183.5700,8,22.9462,fF,1",
+     "more fields"),
+    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gates,-,vss,183.5700,8,22.9462,fF",
+     "unknown capacitance cell"),
+    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vdd,183.5700,8,22.9462,fF",
+     "no cell gate to vss for gate_vss on side P"),
+    ("resistance,N,output:pin,N,output:cg_drain,9.0473,9,81.4256,ohm",
+     "resistance,N,output:pin,P,output:cg_drain,9.0473,9,81.4256,ohm", "unknown resistance cell"),
+    ("resistance,N,output:pin,N,output:cg_drain,9.0473,9,81.4256,ohm",
+     "resistance,N,output:pin,N,output:cg_drain,-9.0473,9,81.4256,ohm", "not a finite size"),
+    ("capacitance,N,gate_b,-,vss,44.9500,1,44.9500,fF", "capacitance,N,gate_b,-,vss,nan,1,nan,fF",
+     "not a finite size"),
+    ("quantity,side,net", "quantity,sides,net", "lacks column 'side'"),
+    ("capacitance,P,gate,P,gate_b,9.7028,8,1.2128,fF", "capacitance,P,gate,P,gate_b,9.7028,8,1.2128,fF\n"
+     "capacitance,P,gate,P,gate_b,9.7028,8,1.2128,fF", "repeats the cell"),
+])
+def test_garbled_table_fails(base, tmp_path, old, new, message):
+    with pytest.raises(WiringError, match=message):
+        wiring.elements(base, garbled(tmp_path, old, new))
+
+
+def test_table_of_other_bytes_fails(base, tmp_path):
+    path = tmp_path / "backannotation.csv"
+    path.write_bytes(TABLE.read_bytes().replace(b"capacitance,P,gate,-,vss", b"capacit\xe4nce,P,gate,-,vss"))
+    with pytest.raises(WiringError, match="unreadable back-annotation table"):
+        wiring.elements(base, path)
+
+
+def test_table_of_no_rows_fails(base, tmp_path):
+    path = tmp_path / "backannotation.csv"
+    path.write_text("\n".join(TABLE.read_text().splitlines()[:4]) + "\n")
+    with pytest.raises(WiringError, match="no rows"):
+        wiring.elements(base, path)
+
+
+def test_rows_of_another_quantity_are_left_alone(base, tmp_path):
+    path = garbled(tmp_path, "resistance,P,vca:bypass", "resistance_shared,P,vca:bypass,P,vca:cg_gate,32.0386,9,"
+                   "288.3473,ohm\nresistance,P,vca:bypass")
+    assert wiring.elements(base, path) == wiring.elements(base)
+
+
+def test_study_with_a_garbled_table_fails_as_a_variant_error(base, tmp_path, monkeypatch):
+    monkeypatch.setattr(wiring, "TABLE", tmp_path / "backannotation.csv")
+    with pytest.raises(variants.VariantError, match="lumped wiring: missing back-annotation table"):
+        variants.study_devices(base, form="extracted", wiring=True)
+
+
+def test_element_on_a_terminal_without_a_net_fails(base, monkeypatch):
+    extra = wiring.Part("cs_gate_vss", "C", "cs_gate", "vss", (("gate", "vss"),), "legs_a")
+    monkeypatch.setattr(wiring, "PARTS", wiring.PARTS + (extra,))
+    with pytest.raises(WiringError, match="cs_gate_vss: terminal cs_gate has no net"):
+        wiring.wired(design.devices(base, "extracted"), base)
