@@ -87,6 +87,16 @@ capacitance and resistance of the last sign-off run's extraction per net class a
 committed tests/cases/backannotation.csv, where COMMIT names the commit of that run
 (doc/backannotation.rst).
 
+    taskset -c 4-7 python3 -m athwartcap.confirmation --write tests/cases/confirmation_form.csv
+    python3 -m athwartcap.confirmation --report
+
+run the sparam and supply benches on the first driver at every corner in three netlist forms and
+overwrite the committed tests/cases/confirmation_form.csv, four signoff sim runs side by side
+(`--jobs`). The schematic form is the drawn netlist, the extracted form writes every finger as its
+own instance with pre_layout = 0 as Magic does, and the third adds the lumped wiring of
+tests/cases/backannotation.csv. The report prints each form's gap to the sign-off run in
+tests/fixtures/signoff_run. The table is written only from a clean tree.
+
     athwartcap screen run --ceiling --write-report
     athwartcap screen agreement [--corner C]
     athwartcap model benchmark --count 2000
