@@ -445,6 +445,17 @@ def resistances(analysis):
     rows, shares = [], []
     vca = (COMMON, "vca")
     bypass = plates("cap_cmim", [vca, (COMMON, "vss")], vca)
+
+    # VCA AS A STAR
+    # The CG gates of both halves hang on the one VCA net. Seen from the gates, the net is a star:
+    # a resistance a from each side's gates to a middle node and b from there to the bypass
+    # plates, with a = R(P gates to N gates) / 2 and b = R(bypass to all gates) - a / 2.
+    gates = {half: {item.terminals[1] for this, item in analysis.cg if this == half} for half in SIDES}
+    between = effective(analysis, gates[SIDES[0]], gates[SIDES[1]], "VCA from the P to the N CG gates")
+    to_all = effective(analysis, bypass, gates[SIDES[0]] | gates[SIDES[1]], "VCA from the bypass to all CG gates")
+    legs = analysis.legs.get((SIDES[0], "cascode"), 0)
+    rows.append((COMMON, "vca:cg_gate_p", "vca:cg_gate_n", between, legs))
+    rows.append((COMMON, "vca:bypass", "vca:star", to_all - between / 4, 0))
     for half in SIDES:
         gate, gate_b, output = (half, "gate"), (half, "gate_b"), (half, "output")
         cg_gates = {item.terminals[1] for this, item in analysis.cg if this == half}

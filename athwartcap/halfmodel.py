@@ -131,7 +131,8 @@ WIRING_NODES = {"gate": "gate", "cs_gate": "cs_gate", "gate_b": "gate_b", "casco
 
 def _wiring(network, vca):
     """Lumped wiring of wiring.PARTS, each leg group's per-leg elements taken together."""
-    nodes = dict(WIRING_NODES, vca=vca)
+    # In the differential half circuit the middle of the VCA star is a virtual ground.
+    nodes = dict(WIRING_NODES, vca=vca, vca_star=GROUND if vca == GROUND else "vca_star")
     for part in wiring.PARTS:
         first, second = nodes[part.first], nodes[part.second]
         if first == second:
@@ -174,7 +175,7 @@ def build(structure):
         if not dm:
             nodes += ["ibias", "vca"]
         if structure.wiring:
-            nodes += ["drain", "cg_gate", "cs_gate"]
+            nodes += ["drain", "cg_gate", "cs_gate"] + ([] if dm else ["vca_star"])
     network = Network(nodes)
 
     # ROUTINGS OF SHARED NODES

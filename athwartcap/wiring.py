@@ -1,10 +1,12 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from athwartcap import backannotation
+from athwartcap import design as design_module
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests" / "cases" / "backannotation.csv"
@@ -14,7 +16,7 @@ SIDES = backannotation.SIDES
 # cascode_a and cascode_b stand for every leg's cascode net of the group, so an element on them is
 # drawn once a leg with the per-leg value. drain is the CG drains' end of the output wiring and out
 # the pin, where R_F, R_SH and the port sit. cg_gate is the CG gates' end of the VCA wiring.
-TERMINALS = ("gate", "cs_gate", "gate_b", "cascode_a", "cascode_b", "drain", "out", "cg_gate", "vca", "in",
+TERMINALS = ("gate", "cs_gate", "gate_b", "cascode_a", "cascode_b", "drain", "out", "cg_gate", "vca_star", "vca", "in",
              "vss", "vdd")
 PER_LEG = ("cascode_a", "cascode_b")
 
@@ -28,9 +30,10 @@ class Part:
     """One lumped element of a half: the table cells it sums, and how it scales with the legs.
     scale is legs_a or legs_b (per leg of the table times the group's legs), legs (per leg times
     every leg, or for R per leg over every leg), per_leg, per_leg_a and per_leg_b (the per-leg
-    value, drawn on each leg), fixed (the total), or half (the total over two, for a common net
-    that both halves share). The table's per-leg figures are over the legs of the first net's
-    class: group A for the gate, group B for gate B, every leg for cascode and output."""
+    value, drawn on each leg), fixed (the total), or half (the cells between common nets over
+    two, because both halves share them, and the side's own cells). The table's per-leg figures
+    are over the legs of the first net's class: group A for the gate, group B for gate B, every
+    leg for cascode and output."""
     name: str
     kind: str                           # C or R
     first: str
@@ -38,14 +41,16 @@ class Part:
     cells: tuple                        # (net, to_net) pairs of the table, same side or common
     scale: str
     fraction: float = 1.0               # share of the cells' sum
+    shared: bool = True                 # R from the equal-share cells, else the shorted ones
 
 
 # ELEMENTS
 # Same-side and common cells only. Cells of the other side are under 1 fF each and are left out,
-# as are the series resistances under 4 ohm (C_IN plate and R_B end to the CS gates, CS drain to
-# CG source). The R_BB end to the group B gate (35 ohm) is in series with R_BB and is left out too.
+# as are the R_B end to the CS gates (which R_B's kilo-ohms follow) and the cascode nets' 0.14 ohm.
+# The R_BB end to the group B gate (35 ohm) is in series with R_BB and is left out too. The gate
+# wiring runs from the C_IN plate, where the signal enters.
 # Nets of the other class are mostly resistor bodies and bias nodes, so their share goes to VSS.
-GATE_NEAR = 0.5
+GATE_NEAR = 0.5                         # share of the gate's capacitance to VSS before the gate wiring
 PARTS = (
     Part("gate_vss", "C", "gate", "vss", (("gate", "vss"), ("gate", "other")), "legs_a", GATE_NEAR),
     Part("cs_gate_vss", "C", "cs_gate", "vss", (("gate", "vss"), ("gate", "other")), "legs_a", 1 - GATE_NEAR),
@@ -70,7 +75,8 @@ PARTS = (
     Part("vca_vss", "C", "vca", "vss", (("vca", "vss"), ("vca", "vdd"), ("vca", "other")), "half"),
     Part("drain_out", "R", "drain", "out", (("output:pin", "output:cg_drain"),), "legs"),
     Part("gate_cs_gate", "R", "gate", "cs_gate", (("input:cin_plate", "gate:cs_gate"),), "legs_a"),
-    Part("cg_gate_vca", "R", "cg_gate", "vca", (("vca:bypass", "vca:cg_gate"),), "legs"),
+    Part("cg_gate_star", "R", "cg_gate", "vca_star", (("vca:cg_gate_p", "vca:cg_gate_n"),), "legs", 0.5, False),
+    Part("star_vca", "R", "vca_star", "vca", (("vca:bypass", "vca:star"),), "fixed", 2.0, False),
 )
 
 
@@ -86,9 +92,9 @@ class Lumped:
 _CACHE = {}
 
 
-def read(path=TABLE):
+def read(path=None):
     """Cells of the back-annotation table: (quantity, side, net, to_side, to_net) -> row."""
-    path = Path(path)
+    path = Path(TABLE if path is None else path)
     if not path.is_file():
         raise WiringError(f"missing back-annotation table {path}")
     stamp = path.stat()
@@ -99,30 +105,68 @@ def read(path=TABLE):
 
 
 def _read(path):
+    if not path.is_file():
+        raise WiringError(f"missing back-annotation table {path}")
     try:
         _, rows = backannotation.load(path)
     except (UnicodeDecodeError, ValueError) as error:
         raise WiringError(f"{path}: unreadable back-annotation table: {error}") from None
     cells = {}
-    for number, row in enumerate(rows, start=1):
+    for index, row in enumerate(rows, start=1):
         try:
             key = (row["quantity"], row["side"], row["net"], row["to_side"], row["to_net"])
             values = {name: row[name] for name in ("total", "legs", "per_leg", "unit")}
         except KeyError as error:
-            raise WiringError(f"{path}: row {number} lacks column {error}") from None
+            raise WiringError(f"{path}: row {index} lacks column {error}") from None
         if None in key or None in values.values():
-            raise WiringError(f"{path}: row {number} is short")
-        number_of(values["total"], f"{path}: row {number} total")
-        for name in ("legs", "per_leg"):
-            if values[name] != "":
-                number_of(values[name], f"{path}: row {number} {name}")
+            raise WiringError(f"{path}: row {index} is short")
+        if None in row:
+            raise WiringError(f"{path}: row {index} has more fields than columns")
+        if key[0] in UNITS:
+            checked_row(path, index, key, values)
+        if key in cells:
+            raise WiringError(f"{path}: row {index} repeats the cell {'/'.join(key)}")
         cells[key] = values
     if not cells:
         raise WiringError(f"{path}: no rows")
     return cells
 
 
-def number_of(text, what):
+# Rows of other quantities are read but not used.
+UNITS = {"capacitance": "fF", "resistance": "ohm", "resistance_shared": "ohm"}
+SIDE_NAMES = (*SIDES, backannotation.COMMON)
+
+
+def checked_row(path, index, key, values):
+    """Names, unit and per-leg figure of a capacitance or resistance row."""
+    quantity, side, net, to_side, to_net = key
+    where = f"{path}: row {index}"
+    if quantity == "capacitance":
+        known = (side in SIDE_NAMES and net in backannotation.KINDS
+                 and ((to_side in SIDE_NAMES and to_net in backannotation.KINDS) or (to_side, to_net) == ("*", "all")))
+    else:
+        known = side in SIDE_NAMES and to_side == side and all(
+            re.fullmatch(r"(\w+):\w+", name) and name.split(":")[0] in backannotation.KINDS for name in (net, to_net))
+    if not known:
+        raise WiringError(f"{where}: unknown {quantity} cell {'/'.join(key)}")
+    if values["unit"] != UNITS[quantity]:
+        raise WiringError(f"{where}: {quantity} in {values['unit']!r}, expected {UNITS[quantity]}")
+
+    # The table prints four decimals, so per_leg repeats total over or times legs to that rounding.
+    total = number(values["total"], f"{where} total")
+    if values["legs"] == "" and values["per_leg"] == "":
+        return
+    legs = number(values["legs"], f"{where} legs")
+    per_leg = number(values["per_leg"], f"{where} per_leg")
+    if legs < 1 or legs != int(legs):
+        raise WiringError(f"{where}: legs {values['legs']!r} is not a count")
+    expected = total / legs if quantity == "capacitance" else total * legs
+    if abs(per_leg - expected) > 1e-4 * (legs + 1):
+        raise WiringError(f"{where}: per_leg {values['per_leg']} does not follow from total {values['total']} "
+                          f"and {values['legs']} legs")
+
+
+def number(text, what):
     try:
         value = float(text)
     except (TypeError, ValueError):
@@ -133,26 +177,35 @@ def number_of(text, what):
 
 
 def cell_value(cells, quantity, side, net, to_net, field):
-    """Sum of the cells from a net of one side, or of the common side, to a net of the same side
-    and to the common one; None where the table holds neither."""
+    """Sums of the cells from a net of one side, or of the common side, to a net of the same side
+    and to the common one: the cell between two common nets apart from the rest. None where the
+    table holds none of them."""
     common = backannotation.COMMON
     keys = [(quantity, origin, net, to_side, to_net) for origin in (side, common) for to_side in (side, common)]
-    found = [number_of(cells[key][field], f"{'/'.join(key)} {field}") for key in keys if key in cells]
-    return sum(found) if found else None
+    found = {key: number(cells[key][field], f"{'/'.join(key)} {field}") for key in keys if key in cells}
+    if not found:
+        return None
+    shared = sum(value for key, value in found.items() if key[1] == key[3] == common)
+    return shared, sum(found.values()) - shared
 
 
 def part_value(cells, part, side):
-    """Sum of a part's cells on one side: per leg, or the total for fixed and half parts."""
-    quantity = "capacitance" if part.kind == "C" else "resistance_shared"
+    """Sum of a part's cells on one side: per leg, or the total for fixed parts. A half part
+    takes half of the cells between common nets, which both halves share, and all of its own
+    side's cells."""
+    quantity = "capacitance" if part.kind == "C" else "resistance_shared" if part.shared else "resistance"
     field = "total" if part.scale in ("fixed", "half") else "per_leg"
-    found = [cell_value(cells, quantity, side, net, to_net, field) for net, to_net in part.cells]
-    if all(value is None for value in found):
-        raise WiringError(f"the table has no cell for {part.name} on side {side}")
-    total = sum(value for value in found if value is not None) * part.fraction
+    total = 0.0
+    for net, to_net in part.cells:
+        found = cell_value(cells, quantity, side, net, to_net, field)
+        if found is None:
+            raise WiringError(f"the table has no cell {net} to {to_net} for {part.name} on side {side}")
+        shared, own = found
+        total += ((shared / 2 if part.scale == "half" else shared) + own) * part.fraction
     return total * (1e-15 if part.kind == "C" else 1.0)
 
 
-def elements(design, path=TABLE):
+def elements(design, path=None):
     """Lumped wiring elements of one half for a design, the mean of both sides of the table,
     scaled to the design's legs."""
     cells = read(path)
@@ -161,13 +214,113 @@ def elements(design, path=TABLE):
     result = []
     for part in PARTS:
         value = sum(part_value(cells, part, side) for side in SIDES) / len(SIDES)
-        if part.kind == "R":
+        if part.kind == "R" and part.scale in counts:
             value /= counts[part.scale]
-        elif part.scale in counts:
+        elif part.kind == "C" and part.scale in counts:
             value *= counts[part.scale]
-        elif part.scale == "half":
-            value /= 2
         if not np.all(np.asarray(value) > 0):
             raise WiringError(f"{part.name} comes out at {np.min(value):g}")
         result.append(Lumped(part.name, part.kind, part.first, part.second, value))
     return result
+
+
+# LUMPED WIRING ON A DEVICE LIST
+# The elements are ideal R and C lines for the confirmation netlists that signoff sim runs on a
+# study. They stand in for the extraction's wiring and never go into the signed-off block.
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    nets: tuple
+    value: float                        # F or ohm
+
+    def spice(self):
+        return f"{self.name} {' '.join(self.nets)} {self.value:.6g}"
+
+
+def terminal_nets(half, design):
+    """Net of every terminal of one half; cascode_a and cascode_b are left to the legs."""
+    return {"gate": f"G{half}", "cs_gate": f"GC{half}", "gate_b": f"GB{half}", "drain": f"OUTD{half}", "out": f"OUT{half}",
+            "cg_gate": f"VCAG{half}", "vca_star": "VCAS", "vca": "VCA", "in": f"IN{half}", "vss": "VSS", "vdd": "VDD"}
+
+
+def wired(devices, design, path=None):
+    """The devices with the lumped wiring of wiring.elements(design) added to both halves. The
+    CG drains of a half move to OUTD<half>, joined to OUT<half> by drain_out, the CG gates to
+    VCAG<half>, joined to the middle node VCAS of the VCA star by cg_gate_star (VCAS joins VCA
+    through star_vca, drawn once a half at twice the star's resistance), and the group A CS gates to GC<half>, joined to
+    G<half> by gate_cs_gate. An element on cascode_a or cascode_b is drawn once
+    on every leg of that group, on X<half><index>."""
+    lumped = elements(design, path)
+    used = {net for device in devices for net in device.nets}
+    order = design["legs"]["order"]
+    result = list(devices)
+    added = []
+    for half in design_module.HALVES:
+        nets = terminal_nets(half, design)
+        for new in (nets["drain"], nets["cg_gate"], nets["vca_star"]):
+            if new in used:
+                raise WiringError(f"net {new} is already in the device list")
+        for name in ("gate", "gate_b", "out", "vca", "in", "vss", "vdd"):
+            if nets[name] not in used:
+                raise WiringError(f"terminal {name} of half {half}: no device on net {nets[name]}")
+
+        # CG drains and gates
+        pattern = re.compile(rf"XMCG{half}\d+(?:_\d+)?$")
+        moved = 0
+        for position, device in enumerate(result):
+            if not pattern.match(device.name):
+                continue
+            drain, gate, source, bulk = device.nets
+            if gate != "VCA" or nets["out"] not in (drain, source):
+                raise WiringError(f"{device.name} has nets {' '.join(device.nets)}, expected gate VCA and a "
+                                  f"channel end on {nets['out']}")
+            swap = {nets["out"]: nets["drain"]}
+            result[position] = design_module.Device(
+                device.name, device.model, (swap.get(drain, drain), nets["cg_gate"], swap.get(source, source), bulk),
+                device.params)
+            moved += 1
+        if not moved:
+            raise WiringError(f"half {half} has no CG devices XMCG{half}1 ...")
+
+        # Group A CS gates
+        if nets["cs_gate"] in used:
+            raise WiringError(f"net {nets['cs_gate']} is already in the device list")
+        pattern = re.compile(rf"XMCS{half}\d+(?:_\d+)?$")
+        moved = 0
+        for position, device in enumerate(result):
+            if pattern.match(device.name) and device.nets[1] == nets["gate"]:
+                drain, gate, source, bulk = device.nets
+                result[position] = design_module.Device(device.name, device.model,
+                                                        (drain, nets["cs_gate"], source, bulk), device.params)
+                moved += 1
+        if not moved:
+            raise WiringError(f"half {half} has no CS device on {nets['gate']}")
+
+        # Cascode nodes by group
+        try:
+            cascodes = design_module.leg_nodes(result, half)
+        except design_module.DesignError as error:
+            raise WiringError(str(error)) from None
+        if len(cascodes) != len(order):
+            raise WiringError(f"half {half} has {len(cascodes)} legs, the design's order {order} has {len(order)}")
+        groups = {"cascode_a": [], "cascode_b": []}
+        for index, (group, node) in enumerate(zip(order, cascodes), start=1):
+            groups[f"cascode_{group.lower()}"].append((index, node))
+
+        for item in lumped:
+            ends = [item.first, item.second]
+            unknown = [end for end in ends if end not in nets and end not in PER_LEG]
+            if unknown:
+                raise WiringError(f"{item.name}: terminal {unknown[0]} has no net in a study netlist")
+            per_leg = [end for end in ends if end in PER_LEG]
+            if len(per_leg) > 1:
+                raise WiringError(f"{item.name} joins two per-leg terminals")
+            if not per_leg:
+                added.append(Element(f"{item.kind}W{half}_{item.name}", tuple(nets[end] for end in ends), item.value))
+                continue
+            for index, node in groups[per_leg[0]]:
+                named = {**nets, per_leg[0]: node}
+                added.append(Element(f"{item.kind}W{half}{index}_{item.name}", tuple(named[end] for end in ends),
+                                     item.value))
+    return result + added

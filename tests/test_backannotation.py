@@ -107,7 +107,7 @@ def test_net_in_capacitor_lines_only_fails(tmp_path):
 
 def test_missing_bypass_capacitor_fails(tmp_path):
     path = variant(tmp_path, "X8 vca__a_30_30t0 VSS__label6xt3 cap_cmim l=57u w=57u\n", "")
-    with pytest.raises(backannotation.BackAnnotationError, match=rf"{path}: side P from vca:bypass .*no start"):
+    with pytest.raises(backannotation.BackAnnotationError, match=rf"{path}: VCA from the bypass to all CG gates: no start"):
         rows_of(path)
 
 
@@ -197,3 +197,13 @@ def test_committed_table_holds_equal_shares_above_the_shorted_figures():
     assert shared and set(shared) <= set(shorted)
     for key, value in shared.items():
         assert value >= shorted[key] - 1e-4, key
+
+
+def test_committed_vca_star_reproduces_the_side_figure():
+    # a + b of the star is the bypass to one side's CG gates, measured on its own
+    rows = list(csv.reader(line for line in TABLE.read_text().splitlines() if not line.startswith("#")))[1:]
+    cell = {tuple(row[:5]): float(row[5]) for row in rows}
+    between = cell[("resistance", "-", "vca:cg_gate_p", "-", "vca:cg_gate_n")]
+    middle = cell[("resistance", "-", "vca:bypass", "-", "vca:star")]
+    side = cell[("resistance", "P", "vca:bypass", "P", "vca:cg_gate")]
+    assert between / 2 + middle == pytest.approx(side, rel=0.01)

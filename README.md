@@ -94,6 +94,16 @@ back-annotated wiring, with the layout figures of the sign-off run in tests/fixt
 at three corners and overwrites the committed table, from which the screen's allowances are
 taken (`--run FOLDER` reads another sign-off run; "Sizing report", Back-annotated model).
 
+    taskset -c 4-7 python3 -m athwartcap.confirmation --write tests/cases/confirmation_form.csv
+    python3 -m athwartcap.confirmation --report
+
+run the sparam and supply benches on the first driver at every corner in three netlist forms and
+overwrite the committed tests/cases/confirmation_form.csv, four signoff sim runs side by side
+(`--jobs`). The schematic form is the drawn netlist, the extracted form writes every finger as its
+own instance with pre_layout = 0 as Magic does, and the third adds the lumped wiring of
+tests/cases/backannotation.csv. The report prints each form's gap to the sign-off run in
+tests/fixtures/signoff_run. The table is written only from a clean tree.
+
     athwartcap screen run --ceiling --write-report
     athwartcap screen agreement [--corner C]
     athwartcap model benchmark --count 2000
