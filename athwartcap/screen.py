@@ -68,11 +68,10 @@ RANK_FIGURE = "s21_high_db"
 # How far the model (extracted device form with the back-annotated wiring) sits on the passing side
 # of the layout figures of the sign-off run in tests/fixtures/signoff_run, largest over tt, ss_hot
 # and ff_cold, rounded up (tests/cases/model_residual.csv, python3 -m athwartcap.residual). A row on
-# which the model is pessimistic at every corner holds none: mu_min_high lies 0.007 to 0.158 below
-# the layout, S21 0.04 to 0.06 dB below and the gain spread 0.04 dB above. The supply current
-# misses the extraction's rise of 1.4 to 2.0 mA.
+# which the model is pessimistic at every corner holds none: S21 lies 0.05 dB below the layout and
+# the gain spread 0.04 dB above. The supply current misses the extraction's rise of 1.4 to 2.0 mA.
 ALLOWANCES = {
-    "mu_min_high": 0.0, "mu_min_low": 0.03, "mu_wide_min_high": 0.03, "mu_wide_min_low": 0.03,
+    "mu_min_high": 0.06, "mu_min_low": 0.07, "mu_wide_min_high": 0.03, "mu_wide_min_low": 0.03,
     "idd_high_ma": 2.1, "idd_ratio": 0.003, "gain_spread_db": 0.0,
 }
 

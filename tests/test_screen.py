@@ -40,8 +40,8 @@ def test_rows_from_the_limits_file():
     assert {rule.row.name for rule in BINDING if rule.corners} == {f"{name}_mismatch" for name in sampled}
     assert all(rule.corners == ("tt",) for rule in BINDING if rule.corners)
     assert {row.name for row in LEFT} == {"ocp1db_high_dbm", "vstress_max_v", "pae_high_pct"}
-    assert RULES["mu_min_high"].bound() == pytest.approx(1.05 + 0.0)
-    assert RULES["mu_min_low"].bound() == pytest.approx(1.05 + 0.03)
+    assert RULES["mu_min_high"].bound() == pytest.approx(1.05 + 0.06)
+    assert RULES["mu_min_low"].bound() == pytest.approx(1.05 + 0.07)
     assert RULES["mu_wide_min_low"].bound() == pytest.approx(1.0 + 0.03)
     assert RULES["idd_high_ma"].bound() == pytest.approx(45.0 - screen.ALLOWANCES["idd_high_ma"])
 
