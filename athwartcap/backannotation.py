@@ -340,30 +340,38 @@ def capacitance(analysis):
 
 # WIRING RESISTANCE
 
-def effective(analysis, sources, sinks, what):
-    """Ohms between the sources shorted together and the sinks shorted together, through the wiring."""
+def _net(analysis, sources, sinks, what):
+    """The one net that holds both terminal sets."""
     group = analysis.groups.find
-    path = analysis.cells.path
     if not sources or not sinks:
         missing = "start" if not sources else "end"
-        raise BackAnnotationError(f"{path}: {what}: no {missing} terminal found")
+        raise BackAnnotationError(f"{analysis.cells.path}: {what}: no {missing} terminal found")
     roots = {group(node) for node in sources | sinks}
     if len(roots) != 1:
-        raise BackAnnotationError(f"{path}: {what}: the terminals sit on {len(roots)} nets with no wiring between them")
+        raise BackAnnotationError(f"{analysis.cells.path}: {what}: the terminals sit on {len(roots)} nets with no "
+                                  "wiring between them")
+    return roots.pop()
+
+
+def _solve(analysis, laplacian, keep, current, what):
+    try:
+        return np.linalg.solve(laplacian[np.ix_(keep, keep)], current)
+    except np.linalg.LinAlgError as error:
+        raise BackAnnotationError(f"{analysis.cells.path}: {what}: the wiring network is singular") from error
+
+
+def effective(analysis, sources, sinks, what):
+    """Ohms between the sources shorted together and the sinks shorted together, through the wiring."""
+    root = _net(analysis, sources, sinks, what)
     if sources & sinks:
         return 0.0
-    laplacian, index = _laplacian(analysis, roots.pop(), sources, sinks)
+    laplacian, _ = _laplacian(analysis, root, sources, sinks)
 
     # Node 1 (the sinks) is the reference, so its row and column go. One ampere into node 0.
     keep = [position for position in range(laplacian.shape[0]) if position != 1]
-    reduced = laplacian[np.ix_(keep, keep)]
     current = np.zeros(len(keep))
     current[0] = 1.0
-    try:
-        voltage = np.linalg.solve(reduced, current)
-    except np.linalg.LinAlgError as error:
-        raise BackAnnotationError(f"{path}: {what}: the wiring network is singular") from error
-    return float(voltage[0])
+    return float(_solve(analysis, laplacian, keep, current, what)[0])
 
 
 def equal_share(analysis, sources, sinks, what):
@@ -371,28 +379,18 @@ def equal_share(analysis, sources, sinks, what):
     one ampere, the power-equivalent series resistance of many equal loads fed through the wiring.
     With N sinks and transfer resistances R_ij to the grounded sources this is sum R_ij / N^2. It is
     at least the shorted-sinks figure of effective(), since the shares cannot redistribute."""
-    group = analysis.groups.find
-    path = analysis.cells.path
-    if not sources or not sinks:
-        missing = "start" if not sources else "end"
-        raise BackAnnotationError(f"{path}: {what}: no {missing} terminal found")
-    roots = {group(node) for node in sources | sinks}
-    if len(roots) != 1:
-        raise BackAnnotationError(f"{path}: {what}: the terminals sit on {len(roots)} nets with no wiring between them")
+    root = _net(analysis, sources, sinks, what)
     sinks = sinks - sources
     if not sinks:
         return 0.0
-    laplacian, index = _laplacian(analysis, roots.pop(), sources, set(), separate=sinks)
+    laplacian, index = _laplacian(analysis, root, sources, set(), separate=sinks)
+
+    # Node 0 (the sources) is the reference.
     keep = list(range(1, laplacian.shape[0]))
-    reduced = laplacian[np.ix_(keep, keep)]
     current = np.zeros(len(keep))
     for node in sinks:
         current[index[node] - 1] = 1.0 / len(sinks)
-    try:
-        voltage = np.linalg.solve(reduced, current)
-    except np.linalg.LinAlgError as error:
-        raise BackAnnotationError(f"{path}: {what}: the wiring network is singular") from error
-    return float(voltage @ current)
+    return float(_solve(analysis, laplacian, keep, current, what) @ current)
 
 
 def _laplacian(analysis, root, sources, sinks, separate=()):

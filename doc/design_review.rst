@@ -273,10 +273,11 @@ built yet (``build:search`` and ``build:mu_allowance`` on ``signoff/pending``).
        (30 ohm) lowered it. One lump allowance could not tell these apart.
      - high
      - The model reads the wiring back from the sign-off run per net class, side and leg
-       (``athwartcap/backannotation.py``), lumps it per half (``athwartcap/wiring.py``), and
-       the screen's allowances are the model's residual against the sign-off run at three
-       corners. S21 is within 0.06 dB at every corner. mu_min_high is 0.007 to 0.158 low, so
-       its allowance is zero and the screen is pessimistic there. The supply current misses the
-       extraction's 1.4 to 2.0 mA, now held as a 2.1 mA allowance.
+       (``athwartcap/backannotation.py``), lumps it per half with the VCA net as a star
+       (``athwartcap/wiring.py``), and the screen's allowances are the model's residual against
+       the sign-off run at three corners. S21 is within 0.06 dB at every corner, mu_min_high
+       within -0.025 to +0.052, held as a 0.06 allowance. The supply current misses the
+       extraction's 1.4 to 2.0 mA, which runs of the extracted netlist put on the VSS wiring
+       resistance, now held as a 2.1 mA allowance.
      - ``python3 -m athwartcap.residual`` (sizing report, Back-annotated model);
        ``tests/test_residual.py``, ``tests/test_wiring.py`` and ``tests/test_backannotation.py``

@@ -420,8 +420,8 @@ The rule reads the rows and corners from the limits file:
   row held with its allowance. The model is the extracted device form with the back-annotated
   wiring, and each allowance is the largest amount by which that model sat on the passing side
   of the first driver's sign-off figures at the three corners, rounded up (Back-annotated model
-  below): 0 on mu_min_high and gain_spread_db, 0.03 on mu_min_low and both wide mu rows,
-  2.1 mA on idd_high_ma and 0.003 on idd_ratio. Before the model took the extracted form the
+  below): 0.06 on mu_min_high, 0.07 on mu_min_low, 0.03 on both wide mu rows, 0 on
+  gain_spread_db, 2.1 mA on idd_high_ma and 0.003 on idd_ratio. Before the model took the extracted form the
   mu_min rows were held with 0.14, the first driver's loss of mu from its schematic to its
   sign-off run at 5b0b411.
 - The rows named ``*_mismatch`` are judged by the sign-off on the 10 mismatch samples at tt
@@ -845,25 +845,83 @@ The wiring is lumped per half from the back-annotation table (doc/backannotation
 mean of the two sides and scaled to a design's legs (``athwartcap/wiring.py``):
 
 - The output wiring is a resistor from the CG drains to the OUT pin, where R_F, R_SH and the
-  port sit. The VCA wiring is a resistor from the bypass capacitor to the CG gates, and the
-  gate wiring a resistor from the gate node to the group A CS gates, with the gate's
-  capacitance to VSS split half and half across it.
-- Each resistor is the equal-share figure of the table: the power-equivalent resistance when
+  port sit. The gate wiring is a resistor from the gate node, where C_IN, R_B, C_F and C_N sit,
+  to the group A CS gates, with the gate's capacitance to VSS split half and half across it.
+- Each of these is the equal-share figure of the table: the power-equivalent resistance when
   every finger draws the same share of the current, which is the series resistance that many
   equal loads see through a shared wire. It lies above the figure with the fingers shorted
-  (gate 1.38 against 0.83 ohm, output 12.65 against 11.27 ohm, VCA 32.0 against 29.9 ohm).
+  (gate 1.38 against 0.83 ohm, output 12.65 against 11.27 ohm).
+- The CG gates of both halves hang on the one VCA net, so VCA is a star: 20.4 ohm from each
+  side's gates to a middle node (half the 40.8 ohm between the P and N gates) and 9.6 ohm from
+  there to the bypass plates (the 19.8 ohm from the bypass to all gates less a quarter of the
+  40.8 ohm). The two arms give back the 29.9 ohm from the bypass to one side's gates. In the
+  differential half circuit the middle node is a virtual ground. One resistor of 29.9 ohm a half
+  would have put 59.8 ohm between the halves.
 - Capacitors between classes land between the model's nodes. The cascode-node capacitance to
   VCA and the output's to VCA sit at the CG gates. Nets of the other class (resistor bodies and
   bias nodes) count as VSS. Cells of the other side are under 1 fF each and are left out, and
-  so are the series resistances under 4 ohm at the R_B end and in the cascode nets and the
-  35 ohm in series with R_BB.
+  so are the R_B end's 4.0 ohm (in series with R_B), the cascode nets' 0.14 ohm and the 35 ohm
+  in series with R_BB.
 
 The neutralisation condition of the extracted model adds the wiring's gate to cascode
 capacitance of a leg (4.6 fF) to the CS gate-drain capacitance, since both feed the gate from
 the cascode node.
 
+The confirmation netlists take the same forms (``design.devices(design, "extracted")`` and
+``wiring.wired``): every finger is its own instance with pre_layout = 0 and the kit's diffusion
+of its strip (an end strip 0.34 um, a shared strip half of 0.38 um), and the lumped wiring is
+drawn as ideal R and C lines on new nets for the CG drains, the CG gates, the group A CS gates
+and the middle of the VCA star. These elements stand in for the extraction in a confirmation
+netlist run by ``signoff sim``, never in the signed-off block. ``python3 -m athwartcap.confirmation``
+ran the first driver in three forms on commit 1452a14 (``tests/cases/confirmation_form.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form, tt
+     - S21 high (dB)
+     - mu_min high
+     - at (GHz)
+     - mu_wide_min high
+     - idd_high (mA)
+   * - schematic
+     - 11.713
+     - 1.2453
+     - 4.37
+     - 1.1254
+     - 40.390
+   * - extracted device form
+     - 12.249
+     - 1.0089
+     - 10
+     - 1.0089
+     - 40.390
+   * - extracted form with the lumped wiring
+     - 10.833
+     - 1.1606
+     - 5.01
+     - 1.1263
+     - 40.360
+   * - sign-off extraction (a8cb0f7)
+     - 10.912
+     - 1.1351
+     - 5.25
+     - 1.1052
+     - 42.078
+
+With the lumped wiring, ngspice lies 0.075 to 0.082 dB under the sign-off S21 and -0.018 to
++0.070 from its mu figures at the three corners. These are listed misses of the bound that a
+stand-in form must hold (0.05 dB and 0.01) in ``tests/test_confirmation.py``. The model repeats
+ngspice on the same forms within 0.05 dB, 0.01 of mu and 0.05 mA at every corner (the same file).
+
+The supply current misses the extraction's rise of 1.4 to 2.0 mA in every form. Runs of the
+extracted netlist itself with its wiring edited (signoff sim at tt on 8c48d2a, not kept) gave
+40.395 mA with every wiring R shorted and C removed and 42.14 mA with only the VSS net's wiring
+resistance kept, so the rise is the resistance of the VSS wiring, which the back-annotation
+table does not hold.
+
 The table below is ``tests/cases/model_residual.csv``, written by
-``python3 -m athwartcap.residual --write tests/cases/model_residual.csv`` on commit 38521ef,
+``python3 -m athwartcap.residual --write tests/cases/model_residual.csv`` on commit 1452a14,
 against the layout figures of the sign-off run of a8cb0f7 (tests/fixtures/signoff_run). The
 residual is the model less the sign-off figure.
 
@@ -875,29 +933,29 @@ residual is the model less the sign-off figure.
      - ss_hot
      - ff_cold
    * - s21_high_db
-     - 10.86 against 10.91 (-0.050)
-     - 9.347 against 9.387 (-0.041)
-     - 12.46 against 12.52 (-0.061)
+     - 10.86 against 10.91 (-0.051)
+     - 9.342 against 9.387 (-0.045)
+     - 12.47 against 12.52 (-0.053)
    * - mu_min_high
-     - 1.061 against 1.135 (-0.074)
-     - 1.178 against 1.185 (-0.007)
-     - 0.924 against 1.081 (-0.158)
+     - 1.154 against 1.135 (+0.019)
+     - 1.237 against 1.185 (+0.052)
+     - 1.056 against 1.081 (-0.025)
    * - mu_wide_min_high
-     - 1.061 against 1.105 (-0.044)
-     - 1.178 against 1.156 (+0.022)
-     - 0.924 against 1.052 (-0.128)
+     - 1.126 against 1.105 (+0.021)
+     - 1.181 against 1.156 (+0.025)
+     - 1.056 against 1.052 (+0.004)
    * - mu_min_low
-     - 1.147 against 1.174 (-0.027)
-     - 1.243 against 1.218 (+0.025)
-     - 1.035 against 1.128 (-0.093)
+     - 1.216 against 1.174 (+0.042)
+     - 1.284 against 1.218 (+0.066)
+     - 1.136 against 1.128 (+0.008)
    * - mu_wide_min_low
-     - 1.147 against 1.134 (+0.014)
+     - 1.155 against 1.134 (+0.021)
      - 1.206 against 1.180 (+0.026)
-     - 1.035 against 1.085 (-0.050)
+     - 1.103 against 1.085 (+0.018)
    * - gain_spread_db
-     - 1.377 against 1.334 (+0.043)
-     - 1.365 against 1.316 (+0.049)
-     - 1.385 against 1.343 (+0.042)
+     - 1.371 against 1.334 (+0.037)
+     - 1.358 against 1.316 (+0.042)
+     - 1.381 against 1.343 (+0.038)
    * - idd_high_ma
      - 40.39 against 42.08 (-1.69)
      - 39.42 against 40.85 (-1.43)
@@ -908,12 +966,11 @@ residual is the model less the sign-off figure.
      - 0.7571 against 0.7594 (-0.0022)
 
 S21 is now within 0.06 dB of the sign-off at every corner, where the schematic-form model was
-0.77 to 0.85 dB high. The model's mu minimum sits at 4.4 GHz against 5.25 GHz in the sign-off,
-and it is 0.007 to 0.158 low in high mode. The lumped wiring gives the gate and output
-resistances less damping than the distributed wiring does: with the gate resistor at the R_B
-end figure (4.96 ohm) in place of the C_IN plate figure, mu_min_high at tt was 1.159, and with
-no gate resistor 0.969 (runs of the model at 38521ef with the element changed, not kept). The
-supply current misses the extraction's rise of 1.4 to 2.0 mA, which the model does not hold.
+0.77 to 0.85 dB high. The model's mu minimum sits at 5.0 GHz against 5.25 GHz in the sign-off.
+How the wiring resistances are lumped decides mu. With the VCA wiring as one 29.9 ohm resistor
+a half and no gate resistor, mu_min_high at tt was 0.969 in the model (commit 38521ef) and 0.978
+in ngspice (the confirmation table of 982e349, since replaced). With the star but no gate
+resistor ngspice gave 1.072 (a run at tt, not kept).
 
 The screen holds each row with the largest amount by which the model sits on the passing side
 of the sign-off figure, rounded up (``athwartcap.residual``, ``screen.ALLOWANCES``). Where the
@@ -926,10 +983,10 @@ model is pessimistic at every corner the allowance is zero.
      - Allowance now
      - Before (schematic-form model)
    * - mu_min_high
-     - 0
+     - 0.06
      - 0.14
    * - mu_min_low
-     - 0.03
+     - 0.07
      - 0.14
    * - mu_wide_min_high, mu_wide_min_low
      - 0.03
@@ -946,7 +1003,7 @@ model is pessimistic at every corner the allowance is zero.
 
 The residual comes from one design, the first driver, so it says nothing of how the error moves
 with the leg count, the passives or C_N at the cascode node. The wiring of other leg widths is
-scaled by the leg count only, not by the fingers of a leg. A candidate's survival is therefore
-a prediction to be confirmed on the extracted form with the same wiring in ngspice and then on
-its own layout. The model is pessimistic in mu_min_high by up to 0.158, which rejects
-candidates that the layout could pass.
+scaled by the leg count only, not by the fingers of a leg, and the replica, step and switch
+keep the schematic's device form in the model. A candidate's survival is therefore a prediction
+to be confirmed on the extracted form with the same wiring in ngspice and then on its own
+layout.
