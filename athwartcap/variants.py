@@ -200,7 +200,9 @@ def candidate_study(candidate, base=None, folder=tables.FOLDER, form="schematic"
     label = study_label(candidate.name) + form_suffix(form, wiring)
     try:
         drawn = candidate_module.design_of(candidate, base, folder)
-        side = (candidate_module.neutralisation_side(drawn, folder)
+        # C_N takes the neutralisation condition of the model in the same form as the netlist.
+        extracted = form == "extracted" and wiring
+        side = (candidate_module.neutralisation_side(drawn, folder, extracted)
                 if candidate.c_n_place == "cascode" else DEFAULT_CN_SIDE_UM)
     except ValueError as error:
         raise VariantError(f"candidate {candidate.name}: {error}") from error

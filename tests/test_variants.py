@@ -642,7 +642,9 @@ def test_candidate_confirmation_study_is_extracted_and_wired():
     plain = variants.candidate_study(grid_candidate(fingers=15, group_b=3))
     study = variants.candidate_study(grid_candidate(fingers=15, group_b=3), form="extracted", wiring=True)
     assert study.label == "screen-probe-extracted-wiring"
-    assert study.design == plain.design and study.size == plain.size
+    assert study.design == plain.design
+    # C_N of the extracted study takes the extracted model's neutralisation condition
+    assert study.size.w_um == candidate.neutralisation_side(plain.design, extracted=True) != plain.size.w_um
     moved = by_name(study.devices)
     assert [name for name in moved if name.startswith("XMCSP1_")] == [f"XMCSP1_{k}" for k in range(1, 16)]
     assert moved["XMCSP1_1"].params["ng"] == 1 and moved["XMCSP1_1"].params["pre_layout"] == 0
