@@ -445,88 +445,88 @@ ceiling would then be set by the search and not by the supply.
 
 .. screen table, written by athwartcap screen run --write-report
 
-Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit 38521effd3e7d030418377cf82c19d41719af627.
-The full grid holds 38880 candidates. 1089 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, gain_spread_db_mismatch 30240, idd_high_ma 15552, idd_high_ma_mismatch 15552, idd_ratio 4320, mu_wide_min_high 1422, mu_wide_min_low 1029, mu_min_high 801, mu_min_low 780, mu_min_low_mismatch 408, mu_min_high_mismatch 360.
-The screen took 871.0 s for the three corners, 44.6 candidates a second.
+Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit 21c7003ae6a39326a4c115d7090e7174b85f20b5.
+The full grid holds 38880 candidates. 846 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, gain_spread_db_mismatch 30240, idd_high_ma 15552, idd_high_ma_mismatch 15552, idd_ratio 4320, mu_wide_min_high 1323, mu_min_high 1260, mu_min_low 1065, mu_wide_min_low 975, mu_min_high_mismatch 798, mu_min_low_mismatch 696.
+The screen took 792.1 s for the three corners, 49.1 candidates a second.
 
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 | Rank | Fingers | B legs | Step | R_B ohm | R_F kohm | C_F pF | R_SH ohm | C_IN pF | S21 dB (corner) | mu min | mu wide | Spread dB | Idd mA | Ratio |
 +======+=========+========+======+=========+==========+========+==========+=========+=================+========+=========+===========+========+=======+
-| 1    | 13      | 1      | 1    | 450     | 10       | 6      | 600      | 7       | 10.13 (ss_hot)  | 1.054  | 1.054   | 1.41      | 41.68  | 0.764 |
+| 1    | 13      | 1      | 1    | 450     | 5        | 6      | 600      | 7       | 9.99 (ss_hot)   | 1.124  | 1.059   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 2    | 13      | 1      | 1    | 450     | 10       | 4      | 600      | 7       | 10.13 (ss_hot)  | 1.054  | 1.054   | 1.41      | 41.68  | 0.764 |
+| 2    | 13      | 1      | 1    | 450     | 5        | 4      | 600      | 7       | 9.99 (ss_hot)   | 1.124  | 1.059   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 3    | 13      | 1      | 1    | 450     | 10       | 2      | 600      | 7       | 10.13 (ss_hot)  | 1.054  | 1.054   | 1.41      | 41.68  | 0.764 |
+| 3    | 13      | 1      | 1    | 450     | 5        | 2      | 600      | 7       | 9.99 (ss_hot)   | 1.124  | 1.061   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 4    | 13      | 1      | 1    | 300     | 5        | 6      | 1000     | 7       | 10.13 (ss_hot)  | 1.068  | 1.032   | 1.42      | 41.68  | 0.764 |
+| 4    | 13      | 1      | 1    | 700     | 5        | 6      | 400      | 7       | 9.81 (ss_hot)   | 1.182  | 1.078   | 1.39      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 5    | 13      | 1      | 1    | 300     | 5        | 4      | 1000     | 7       | 10.13 (ss_hot)  | 1.068  | 1.032   | 1.42      | 41.68  | 0.764 |
+| 5    | 13      | 1      | 1    | 700     | 5        | 4      | 400      | 7       | 9.81 (ss_hot)   | 1.182  | 1.079   | 1.39      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 6    | 13      | 1      | 1    | 300     | 5        | 2      | 1000     | 7       | 10.13 (ss_hot)  | 1.068  | 1.033   | 1.42      | 41.68  | 0.764 |
+| 6    | 13      | 1      | 1    | 700     | 5        | 2      | 400      | 7       | 9.81 (ss_hot)   | 1.182  | 1.081   | 1.39      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 7    | 13      | 1      | 1    | 450     | 5        | 6      | 600      | 7       | 10.06 (ss_hot)  | 1.112  | 1.059   | 1.41      | 41.68  | 0.764 |
+| 7    | 13      | 1      | 1    | 300     | 5        | 6      | 600      | 7       | 9.79 (ss_hot)   | 1.133  | 1.097   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 8    | 13      | 1      | 1    | 450     | 5        | 4      | 600      | 7       | 10.06 (ss_hot)  | 1.112  | 1.059   | 1.41      | 41.68  | 0.764 |
+| 8    | 13      | 1      | 1    | 300     | 5        | 4      | 600      | 7       | 9.79 (ss_hot)   | 1.133  | 1.097   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 9    | 13      | 1      | 1    | 450     | 5        | 2      | 600      | 7       | 10.06 (ss_hot)  | 1.112  | 1.061   | 1.41      | 41.68  | 0.764 |
+| 9    | 13      | 1      | 1    | 300     | 5        | 2      | 600      | 7       | 9.79 (ss_hot)   | 1.133  | 1.098   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 10   | 13      | 1      | 1    | 1000    | 10       | 6      | 400      | 7       | 10.02 (ss_hot)  | 1.067  | 1.067   | 1.40      | 41.68  | 0.764 |
+| 10   | 13      | 1      | 1    | 450     | 5        | 6      | 600      | 5       | 9.74 (ss_hot)   | 1.124  | 1.059   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 11   | 13      | 1      | 1    | 1000    | 10       | 4      | 400      | 7       | 10.02 (ss_hot)  | 1.067  | 1.067   | 1.40      | 41.68  | 0.764 |
+| 11   | 13      | 1      | 1    | 450     | 5        | 4      | 600      | 5       | 9.74 (ss_hot)   | 1.124  | 1.059   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 12   | 13      | 1      | 1    | 1000    | 10       | 2      | 400      | 7       | 10.02 (ss_hot)  | 1.067  | 1.067   | 1.40      | 41.68  | 0.764 |
+| 12   | 13      | 1      | 1    | 450     | 5        | 2      | 600      | 5       | 9.74 (ss_hot)   | 1.124  | 1.061   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 13   | 13      | 1      | 1    | 700     | 10       | 6      | 400      | 7       | 9.95 (ss_hot)   | 1.092  | 1.092   | 1.40      | 41.68  | 0.764 |
+| 13   | 13      | 1      | 1    | 450     | 10       | 6      | 400      | 7       | 9.73 (ss_hot)   | 1.136  | 1.136   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 14   | 13      | 1      | 1    | 700     | 10       | 4      | 400      | 7       | 9.95 (ss_hot)   | 1.092  | 1.092   | 1.40      | 41.68  | 0.764 |
+| 14   | 13      | 1      | 1    | 450     | 10       | 4      | 400      | 7       | 9.73 (ss_hot)   | 1.136  | 1.136   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 15   | 13      | 1      | 1    | 700     | 10       | 2      | 400      | 7       | 9.95 (ss_hot)   | 1.091  | 1.091   | 1.40      | 41.68  | 0.764 |
+| 15   | 13      | 1      | 1    | 450     | 10       | 2      | 400      | 7       | 9.73 (ss_hot)   | 1.136  | 1.136   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 16   | 13      | 1      | 1    | 300     | 10       | 6      | 600      | 7       | 9.93 (ss_hot)   | 1.076  | 1.076   | 1.42      | 41.68  | 0.764 |
+| 16   | 13      | 1      | 1    | 300     | 3        | 6      | 600      | 7       | 9.68 (ss_hot)   | 1.168  | 1.050   | 1.41      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 17   | 13      | 1      | 1    | 300     | 10       | 4      | 600      | 7       | 9.93 (ss_hot)   | 1.076  | 1.076   | 1.42      | 41.68  | 0.764 |
+| 17   | 13      | 1      | 1    | 300     | 3        | 4      | 600      | 7       | 9.68 (ss_hot)   | 1.168  | 1.051   | 1.41      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 18   | 13      | 1      | 1    | 300     | 10       | 2      | 600      | 7       | 9.93 (ss_hot)   | 1.076  | 1.076   | 1.42      | 41.68  | 0.764 |
+| 18   | 13      | 1      | 1    | 300     | 3        | 2      | 600      | 7       | 9.68 (ss_hot)   | 1.168  | 1.053   | 1.41      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 19   | 13      | 1      | 1    | 300     | 5        | 6      | 1000     | 5       | 9.89 (ss_hot)   | 1.068  | 1.032   | 1.42      | 41.68  | 0.764 |
+| 19   | 13      | 1      | 1    | 450     | 5        | 6      | 400      | 7       | 9.66 (ss_hot)   | 1.194  | 1.142   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 20   | 13      | 1      | 1    | 300     | 5        | 4      | 1000     | 5       | 9.89 (ss_hot)   | 1.068  | 1.032   | 1.42      | 41.68  | 0.764 |
+| 20   | 13      | 1      | 1    | 450     | 5        | 4      | 400      | 7       | 9.66 (ss_hot)   | 1.194  | 1.143   | 1.40      | 41.68  | 0.764 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 
 +-------------------+---------+-----------------------+------------------------+
 | Stretch row       | Limit   | Rank 1 worst (corner) | Survivors that meet it |
 +===================+=========+=======================+========================+
-| s11_high_db       | max -10 | -0.995 (ff_cold)      | 0 of 1089              |
+| s11_high_db       | max -10 | -1.129 (ff_cold)      | 0 of 846               |
 +-------------------+---------+-----------------------+------------------------+
-| s11_low_db        | max -10 | -1.045 (ff_cold)      | 0 of 1089              |
+| s11_low_db        | max -10 | -1.166 (ff_cold)      | 0 of 846               |
 +-------------------+---------+-----------------------+------------------------+
-| mu_cm_min_high    | min 1   | 0.501 (ff_cold)       | 0 of 1089              |
+| mu_cm_min_high    | min 1   | 0.504 (ff_cold)       | 0 of 846               |
 +-------------------+---------+-----------------------+------------------------+
-| mu_cm_min_low     | min 1   | 0.619 (ff_cold)       | 15 of 1089             |
+| mu_cm_min_low     | min 1   | 0.633 (ff_cold)       | 9 of 846               |
 +-------------------+---------+-----------------------+------------------------+
-| idd_ratio_stretch | max 0.6 | 0.764 (ss_hot)        | 0 of 1089              |
+| idd_ratio_stretch | max 0.6 | 0.764 (ss_hot)        | 0 of 846               |
 +-------------------+---------+-----------------------+------------------------+
 
 +---------+----------------+-------------+---------+----------------------+
 | Corner  | Ceiling S21 dB | Leg fingers | Bias uA | Best survivor S21 dB |
 +=========+================+=============+=========+======================+
-| tt      | 13.75          | 15 (675 um) | 621     | 11.64                |
+| tt      | 13.75          | 15 (675 um) | 621     | 11.51                |
 +---------+----------------+-------------+---------+----------------------+
-| ss_hot  | 12.34          | 15 (675 um) | 621     | 10.13                |
+| ss_hot  | 12.34          | 15 (675 um) | 621     | 9.99                 |
 +---------+----------------+-------------+---------+----------------------+
-| ff_cold | 15.28          | 14 (630 um) | 668     | 13.23                |
+| ff_cold | 15.28          | 14 (630 um) | 668     | 13.13                |
 +---------+----------------+-------------+---------+----------------------+
 
 .. end of screen table
 
-- Every survivor of the run at 38521ef has 13 fingers a leg, one group B leg and one step
+- Every survivor of the run at 21c7003 has 13 fingers a leg, one group B leg and one step
   finger. With the 2.1 mA allowance on idd_high_ma, 14 fingers miss the row at ff_cold (the
   model gives 44.82 mA against 42.9), where the screen of 341fd04, with 0.01 mA, kept them and
   ranked them first.
-- The best survivor reaches 10.13 dB at ss_hot in the model, 2.2 dB under the ceiling at that
-  corner and 1.87 dB short of the gain row. Its model mu_min and mu_wide_min are 1.054, both at
-  ff_cold. The first driver (13 fingers, R_F 3 kohm, C_N at the output) is not on the grid.
-- mu_cm_min_high of the best survivor is 0.501 in the model at ff_cold, against 0.857 for the
+- The best survivor reaches 9.99 dB at ss_hot in the model, 2.35 dB under the ceiling at that
+  corner and 2.01 dB short of the gain row. Its worst model mu_min is 1.124 and its worst
+  mu_wide_min 1.059. The first driver (13 fingers, R_F 3 kohm, C_N at the output) is not on the grid.
+- mu_cm_min_high of the best survivor is 0.504 in the model at ff_cold, against 0.857 for the
   first driver in its sign-off run. The common-mode half circuit carries the same lumped wiring
   as the differential one, and its residual against the sign-off was not measured, so this
   stretch figure is not trusted.
