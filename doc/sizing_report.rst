@@ -336,8 +336,11 @@ candidates drawn with a fixed seed, and 8 expected near or below the limits) at 
 The runs were made by ``python3 -m athwartcap.agreement --screen --run [--corner C]``, at tt on
 commit 46c154a and at ss_hot and ff_cold on commit a21f480, and the figures are printed by
 ``athwartcap screen agreement [--corner C]``. A candidate passes when mu_min is at least 1.05 and
-mu_wide_min at least 1.0 in both modes. The screen's verdict adds the allowances of the rule
-below.
+mu_wide_min at least 1.0 in both modes. The screen's verdict adds the allowances that the rule
+held before the screen took the extracted form (``agreement.SCHEMATIC_ALLOWANCES``: 0.14 on the
+mu_min rows, 0.03 on the wide rows), because these runs and the model they are compared with are
+both of the schematic's device form. The agreement has not been repeated in the extracted form
+with the wiring, which the screen now uses.
 
 .. list-table::
    :header-rows: 1
