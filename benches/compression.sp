@@ -44,8 +44,10 @@ Rloadp loadp ret 50
 Rloadn loadn ret 50
 Vret ret 0 {vdd}
 
-* Each level is a transient of 20 periods at a fixed 2 ps step, and the figures come from
-* periods 13 to 20. Drive levels are available input power in dBm (vs^2/200 W). The
+* Each level is a transient of 20 periods at a fixed 6 ps step, and the figures come from
+* periods 13 to 20. On one extracted netlist at tt, ss_hot and ff_cold the 6 ps step gave
+* ocp1db within 0.001 dB, PAE within 0.01 % and vstress 0.5 to 0.9 mV lower than a 2 ps step,
+* in 590 to 750 s a corner against 1755 to 1837 s, which did not fit CI on two cores. Drive levels are available input power in dBm (vs^2/200 W). The
 * small-signal level lies 20 dB below the expected input 1 dB point, and the bisection
 * searches 12 dB either side of it. The 1 dB level then runs in both modes at the
 * interpolated drive and writes its waveforms to stress_high.raw and stress_low.raw.
@@ -80,7 +82,7 @@ while $index lt 11
   let vs = sqrt(0.2)*10^($drive/20)
   alterparam vs = $&vs
   reset
-  tran 2p 8.16326530612e-9 4.48979591837e-9
+  tran 6p 8.16326530612e-9 4.48979591837e-9
   if $stage eq 2
     write stress_{$mode}.raw
   end

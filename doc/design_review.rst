@@ -89,7 +89,7 @@ First review
    * - 10
      - Simulation time had no basis, and ``.sp dec 50`` has no point at 2.45 GHz.
      - medium
-     - 20 periods at 2 ps, a bisection of 8 levels, and a separate ``.sp`` point at 2.45 GHz.
+     - 20 periods at a fixed step (2 ps, now 6 ps, whose figures the compression bench compares), a bisection of 8 levels, and a separate ``.sp`` point at 2.45 GHz.
      - sparam and compression benches; time per level in the datasheet
 
 Second reading

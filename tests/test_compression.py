@@ -164,7 +164,7 @@ def test_levels_run_on_the_schematic(tmp_path):
 let vs = sqrt(0.2)*10^({drive}/20)
 alterparam vs = $&vs
 reset
-tran 2p 8.16326530612e-9 4.48979591837e-9
+tran 6p 8.16326530612e-9 4.48979591837e-9
 let stop = time[length(time) - 1]
 echo "level {mode} {drive} $&stop"
 destroy all""" for mode, drive in SCHEMATIC_LEVELS)
