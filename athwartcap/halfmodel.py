@@ -143,7 +143,7 @@ def _wiring(network, vca):
             network.capacitor(first, second, WIRING[part.name])
 
 
-def wiring_values(design, path=wiring.TABLE):
+def wiring_values(design, path=None):
     """Values of the wiring symbols of one half: conductances for R, group totals for the
     per-leg C."""
     legs = design["legs"]

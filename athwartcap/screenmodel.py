@@ -8,7 +8,7 @@ import numpy as np
 import sympy as sp
 
 from athwartcap import candidate as candidate_module
-from athwartcap import corners, halfmodel, operating, passives, routh, stability, tables
+from athwartcap import corners, halfmodel, nodal, operating, passives, routh, stability, tables
 from athwartcap import design as design_module
 from athwartcap.halfmodel import GAIN_HZ, MODES, PORT_OHM, Structure
 
@@ -311,12 +311,8 @@ def poly(roots):
     here, so the result agrees with np.poly to rounding only. A row whose product overflows is
     given in s / 2^k as nodal.monic gives it."""
     result = _products(roots)
-    overflow = ~np.isfinite(result).all(axis=1) & np.isfinite(roots).all(axis=1)
-    if overflow.any():
-        magnitude = np.abs(roots[overflow])
-        logs = np.where(magnitude > 0, np.log2(np.where(magnitude > 0, magnitude, 1.0)), np.nan)
-        scale = 2.0 ** np.round(np.nan_to_num(np.nanmean(logs, axis=1)))
-        result[overflow] = _products(roots[overflow] / scale[:, None])
+    for row in np.flatnonzero(~np.isfinite(result).all(axis=1) & np.isfinite(roots).all(axis=1)):
+        result[row] = nodal.monic(roots[row])
     return result
 
 

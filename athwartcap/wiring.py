@@ -105,8 +105,6 @@ def read(path=None):
 
 
 def _read(path):
-    if not path.is_file():
-        raise WiringError(f"missing back-annotation table {path}")
     try:
         _, rows = backannotation.load(path)
     except (UnicodeDecodeError, ValueError) as error:
