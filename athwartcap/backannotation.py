@@ -500,6 +500,170 @@ def resistances(analysis):
     return rows, shares
 
 
+# SOURCE SHIFT ON VSS
+# The replica sets the legs' gate voltage against its own source. Where VSS wiring carries current
+# between the replica's source and the legs' sources, the two sit apart, and the legs see the
+# difference on their gate-source voltage. The bulk terminals sit on the same wiring, so the
+# replica and the legs also see a source-bulk voltage. Every terminal is solved against the port
+# node, where the bench's ground meets the pin, because the currents of both halves share the wiring.
+
+PORT_NODE = "VSS"
+# Terminal sets that draw current, with the current they are read per: one ampere in each half
+# (split evenly over the set's fingers of that half or of both), or one ampere of the one divider.
+DRAWN_BY = {"vss:cs_source": ("cs", "half"), "vss:replica_source": ("replica", "half"),
+            "vss:step_switch_source": ("step_switch", "half"), "vss:switch_source": ("switch", "half"),
+            "vss:vca_divider": ("vca_divider", "block"), "vss:lowpwr_divider": ("lowpwr_divider", "block")}
+# Each reading is the mean of one terminal set less the mean of another.
+READINGS = {"vss:replica_over_cs": ("replica", "cs"), "vss:replica_over_bulk": ("replica", "replica_bulk"),
+            "vss:cs_over_bulk": ("cs", "cs_bulk")}
+
+
+def vss_terminals(analysis):
+    """Terminals on the VSS net by set, a terminal a finger: the sources and bulks of the CS fingers
+    of each side and of the replica fingers, the sources of the step switch and group B switch
+    fingers, and the VSS ends of the VCA and LOWPWR dividers. The replica is a finger with its gate
+    and one channel end on IBIAS and the other on VSS. A step device has its gate and one end on
+    IBIAS and the other on a node that a step switch joins to VSS. The LOWPWR divider ends on the
+    gate net of the switches."""
+    path = analysis.cells.path
+    group = analysis.groups.find
+    ports = port_groups(analysis.cells, analysis.groups)
+    if "IBIAS" not in ports:
+        raise BackAnnotationError(f"{path}: port IBIAS is missing from the .subckt line or its nets")
+    vss, ibias = ports["VSS"], ports["IBIAS"]
+
+    def ends(item):
+        return {group(node) for node in channel(item)}
+
+    def source(item):
+        found = [node for node in channel(item) if group(node) == vss]
+        if len(found) != 1:
+            raise BackAnnotationError(f"{item.where}: {item.name} has {len(found)} channel ends on VSS, expected one")
+        return found[0]
+
+    def bulk(item):
+        if group(item.terminals[3]) != vss:
+            raise BackAnnotationError(f"{item.where}: the bulk of {item.name} is not on VSS")
+        return item.terminals[3]
+
+    nmos = [item for item in analysis.cells.devices if item.model == "sg13_hv_nmos"]
+    biased = [item for item in nmos if group(item.terminals[1]) == ibias and ibias in ends(item)]
+    replica = [item for item in biased if vss in ends(item)]
+    steps = {root for item in biased if item not in replica for root in ends(item)} - {ibias, vss}
+    step_switches = [item for item in nmos if ends(item) & steps and vss in ends(item)]
+    gates_b = {root for root, (_, kind) in analysis.label.items() if kind == "gate_b"}
+    switches = [item for item in nmos if ends(item) & gates_b and vss in ends(item)]
+    if not replica:
+        raise BackAnnotationError(f"{path}: no replica finger (gate and one channel end on IBIAS, the other on VSS)")
+    result = {"replica": [source(item) for item in replica], "replica_bulk": [bulk(item) for item in replica],
+              "step_switch": [source(item) for item in step_switches], "switch": [source(item) for item in switches]}
+    for half in SIDES:
+        fingers = [item for this, _, item in analysis.cs if this == half]
+        if not fingers:
+            raise BackAnnotationError(f"{path}: side {half} has no CS finger on VSS")
+        result[("cs", half)] = [source(item) for item in fingers]
+        result[("cs_bulk", half)] = [bulk(item) for item in fingers]
+
+    # Dividers to VSS
+    lowpwr = {group(item.terminals[1]) for item in step_switches + switches}
+    result["vca_divider"], result["lowpwr_divider"] = [], []
+    for item in analysis.cells.devices:
+        if item.model != "rppd" or vss not in {group(node) for node in item.terminals[:2]}:
+            continue
+        other = [group(node) for node in item.terminals[:2] if group(node) != vss]
+        kind = "vca_divider" if other and analysis.label[other[0]][1] == "vca" else \
+            "lowpwr_divider" if other and other[0] in lowpwr else None
+        if kind is None:
+            raise BackAnnotationError(f"{item.where}: {item.name} joins VSS to a net that is neither VCA nor the "
+                                      "switches' gate, so its current is unknown")
+        result[kind] += [node for node in item.terminals[:2] if group(node) == vss]
+    return result
+
+
+def shifts(analysis):
+    """Rows of (side, terminals drawn, reading, ohms, legs): each reading per ampere drawn by one
+    terminal set. A set read per half draws one ampere in each half, both halves alike, split
+    evenly over its fingers; the CS fingers split each side's ampere among themselves. A divider
+    draws one ampere."""
+    path = analysis.cells.path
+    group = analysis.groups.find
+    vss = port_groups(analysis.cells, analysis.groups)["VSS"]
+    if PORT_NODE not in analysis.groups.parent or group(PORT_NODE) != vss:
+        raise BackAnnotationError(f"{path}: the VSS net has no port node {PORT_NODE}, the reference of the source shift")
+    terminals = vss_terminals(analysis)
+    nodes = {node for found in terminals.values() for node in found} - {PORT_NODE}
+    laplacian, index = _laplacian(analysis, vss, {PORT_NODE}, set(), separate=nodes)
+
+    # The port node is the reference
+    drawn = {"vss:cs_source": [(terminals[("cs", half)], 1.0) for half in SIDES]}
+    for name, (key, unit) in DRAWN_BY.items():
+        if key != "cs":
+            drawn[name] = [(terminals[key], len(SIDES) if unit == "half" else 1.0)]
+    names = [name for name in DRAWN_BY if drawn[name][0][0]]
+    current = np.zeros((laplacian.shape[0], len(names)))
+    for column, name in enumerate(names):
+        for found, amperes in drawn[name]:
+            for node in found:
+                current[index[node], column] += amperes / len(found)
+    volts = np.zeros_like(current)
+    if laplacian.shape[0] > 1:
+        volts[1:] = _solve(analysis, laplacian, list(range(1, laplacian.shape[0])), current[1:], "VSS source shift")
+
+    def mean(key):
+        return volts[[index[node] for node in terminals[key]]].mean(axis=0)
+
+    rows = []
+    for half in SIDES:
+        sets = {"replica": "replica", "replica_bulk": "replica_bulk", "cs": ("cs", half), "cs_bulk": ("cs_bulk", half)}
+        for reading, (first, second) in READINGS.items():
+            rise = mean(sets[first]) - mean(sets[second])
+            for column, name in enumerate(names):
+                legs = analysis.legs.get((half, "cascode"), 0) if name == "vss:cs_source" else 0
+                rows.append((half, name, reading, float(rise[column]), legs))
+    return rows
+
+
+# CELLS WITH ONE NET'S WIRING
+
+def kept_wiring(path, keep=("VSS",)):
+    """Text of the cells file with its wiring C lines dropped and its wiring R lines shorted, but
+    those of the port nets in keep. A shorted net takes the name of its port, or of its root node,
+    on every device terminal. The Rfloat lines stay, on the shorted names."""
+    cells = read(path)
+    analysis = analyse(cells)
+    group = analysis.groups.find
+    ports = port_groups(cells, analysis.groups)
+    missing = [port for port in keep if port not in ports]
+    if missing:
+        raise BackAnnotationError(f"{cells.path}: no net of port {', '.join(missing)} to keep")
+    kept = {ports[port] for port in keep}
+    names = {root: port for port, root in ports.items()}
+
+    def name(node):
+        if node == GROUND or group(node) in kept:
+            return node
+        root = group(node)
+        return names.get(root, root)
+
+    lines = [f"* {cells.path.name} with the wiring of {', '.join(keep) or 'no net'} alone, "
+             f"written by {COMMAND.split()[-1]}.kept_wiring"]
+    for _, tokens in logical_lines(path):
+        if not tokens or tokens[0].startswith("*") or tokens[0].lower() in (".subckt", ".ends", ".end"):
+            lines.append(" ".join(tokens))
+            continue
+        card = tokens[0][0].lower()
+        if card == "c":
+            continue
+        if card == "r":
+            first, second = tokens[1:3]
+            if GROUND in (first, second) or group(first) in kept:
+                lines.append(" ".join([tokens[0], name(first), name(second), tokens[3]]))
+            continue
+        end = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+        lines.append(" ".join([tokens[0], *map(name, tokens[1:end - 1]), *tokens[end - 1:]]))
+    return "\n".join(lines) + "\n"
+
+
 # TABLE
 
 COLUMNS = ("quantity", "side", "net", "to_side", "to_net", "total", "legs", "per_leg", "unit")
@@ -532,6 +696,9 @@ def table(analysis):
         for half, start, end, ohms, legs in found:
             rows.append((quantity, half, start, half, end, f"{ohms:.4f}", legs or "",
                          f"{ohms * legs:.4f}" if legs else "", "ohm"))
+    for half, drawn, reading, ohms, legs in shifts(analysis):
+        rows.append(("shift", half, drawn, half, reading, f"{ohms:.4f}", legs or "",
+                     f"{ohms * legs:.4f}" if legs else "", "ohm"))
     return rows
 
 
@@ -558,6 +725,7 @@ def main(argv=None):
     parser.add_argument("--cells", required=True, help="extracted cells file written by the sign-off")
     parser.add_argument("--write", help="table to write; the table goes to the terminal without it")
     parser.add_argument("--run", help="commit of the sign-off run that wrote the cells file")
+    parser.add_argument("--layout", help="commit whose layout that run drew, where it is older than the run")
     arguments = parser.parse_args(argv)
     if arguments.write and not arguments.run:
         parser.error("--write needs --run, the commit of the sign-off run")
@@ -567,11 +735,16 @@ def main(argv=None):
         print(f"backannotation: {error}", file=sys.stderr)
         return 1
     if arguments.write:
-        command = f"{COMMAND} --cells {arguments.cells} --run {arguments.run} --write {arguments.write}"
-        write(arguments.write, rows, [
-            f"Generated by {command} from the sign-off run of commit {arguments.run}, do not edit.",
+        layout = f" --layout {arguments.layout}" if arguments.layout else ""
+        command = f"{COMMAND} --cells {arguments.cells} --run {arguments.run}{layout} --write {arguments.write}"
+        header = [f"Generated by {command} from the sign-off run of commit {arguments.run}, do not edit."]
+        if arguments.layout:
+            header.append(f"The layout of that run is the layout of commit {arguments.layout}.")
+        write(arguments.write, rows, header + [
             "Wiring C lines summed per pair of net classes, and wiring R between terminal sets, per side.",
             "per_leg is the capacitance over the legs, or the resistance times the legs.",
+            "A shift row is the rise of one set of VSS terminals over another (to_net), per ampere drawn by",
+            "the terminals of its net in each half, both halves alike, with the VSS port node as reference.",
         ])
     else:
         writer = csv.writer(sys.stdout, lineterminator="\n")

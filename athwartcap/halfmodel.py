@@ -270,12 +270,14 @@ class Variant:
     c_n_leg_um: float | None = None     # or the side of a square per-leg cap_cmim, valued at the corner
     form: str = "schematic"             # device form of the legs, operating.FORMS
     wiring: bool = False                # the back-annotated wiring of wiring.TABLE
+    source_shift: bool = True           # with the wiring in the extracted form, the VSS source shift
 
 
 def element_values(design, corner, mode, variant=Variant(), folder=tables.FOLDER):
     """Values of every element symbol for one half, from the design, the tables and the
     operating point at the corner and mode."""
-    point = operating.solve(design, corner, mode, folder, variant.form)
+    wired = variant.form == "extracted" and variant.wiring and variant.source_shift
+    point = operating.solve(design, corner, mode, folder, variant.form, wired)
     values = device_values(point)
     values.update(passive_values(design, corner, variant.placement, leg_capacitance(design, corner, variant, folder),
                                  folder))
@@ -389,7 +391,7 @@ def neutralisation(design, corner="tt", folder=tables.FOLDER, extracted=False):
     """C_N of one leg at the cascode node, equal to the gate-drain capacitance of its CS device
     at the corner in high mode, and the side of the square cap_cmim that gives it. extracted
     takes the extracted device form and adds the wiring's gate to cascode capacitance of a leg."""
-    point = operating.solve(design, corner, "high", folder, "extracted" if extracted else "schematic")
+    point = operating.solve(design, corner, "high", folder, "extracted" if extracted else "schematic", extracted)
     return neutralisation_of(point, design, corner, folder, extracted)
 
 

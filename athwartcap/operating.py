@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from athwartcap import corners, passives, tables
+from athwartcap import corners, passives, tables, wiring
 
 MODES = {"high": 0.0, "low": 1.0}       # LOWPWR as a fraction of vdd
 GROUPS = ("cs_a", "cg_a", "cs_b", "cg_b", "replica", "step_switch", "switch")
@@ -14,6 +14,9 @@ SCAN_POINTS = 65
 SCAN_ROUNDS = 6                         # 2 V over 64^6
 IBIAS_MAX_V = 2.0                       # the replica alone draws milliamperes there
 FINGER_TOLERANCE = 0.1                  # relative finger width a table may stand in for
+
+SHIFT_ITERATIONS = 40
+SHIFT_TOLERANCE_V = 1e-8
 
 # The benches shunt every node to ground with rshunt = 1e12. The step source node in high mode
 # is held by picoampere leakage, where that shunt moves it by 20 mV, so the solver carries it.
@@ -247,17 +250,75 @@ def gate_b(switch, r_bb, ibias, lpg):
                   0.0, ibias, "node GB")
 
 
-def cascode(leg, gate, vca, vdd):
-    """Node X of a leg, where the CS drain current meets the CG current."""
-    top = min(vca, float(leg.table.axes[2][-1]))
-    return bisect(lambda node: leg.current(gate, node, 0.0) + node / SHUNT_OHM
-                  - leg.current(vca - node, vdd - node, node), 0.0, top, "cascode node")
+def cascode(leg, gate, vca, vdd, bulk=0.0):
+    """Node X of a leg, where the CS drain current meets the CG current; bulk is the CS source
+    over the bulk."""
+    top = min(vca, float(leg.table.axes[2][-1]) - bulk)
+    return bisect(lambda node: leg.current(gate, node, bulk) + node / SHUNT_OHM
+                  - leg.current(vca - node, vdd - node, node + bulk), 0.0, top, "cascode node")
 
 
-def solve(design, corner, mode, folder=tables.FOLDER, form="schematic"):
-    """Operating point of the block in the supply bench, from the tables alone."""
+# SOURCE SHIFT
+# The table's shift rows give three readings on the VSS wiring per ampere drawn into it: the
+# replica's source over the legs' sources, and the replica's and the legs' sources over their own
+# bulks. The legs, the replica, the step switch and the group B switch are read per ampere in each
+# half, the VCA and LOWPWR dividers per ampere of the divider.
+SHIFT_DRAWN = {"legs": "vss:cs_source", "replica": "vss:replica_source", "step": "vss:step_switch_source",
+               "switch": "vss:switch_source", "divider": "vss:vca_divider", "lowpwr": "vss:lowpwr_divider"}
+SHIFT_READINGS = {"gate": "vss:replica_over_cs", "replica_bulk": "vss:replica_over_bulk",
+                  "cs_bulk": "vss:cs_over_bulk"}
+
+
+def source_shift_ohm(design, path=None):
+    """Ohms of each reading per ampere drawn by each set, the mean of both sides, as
+    {reading: {drawn: ohm}}. The legs' figure is the table's per leg over the
+    design's legs, so a reading per ampere of one leg's current stays as read."""
+    try:
+        cells = wiring.read(path)
+    except wiring.WiringError as error:
+        raise OperatingError(str(error)) from None
+    legs = design["legs"]["group_a"] + design["legs"]["group_b"]
+    result = {}
+    for reading, to_net in SHIFT_READINGS.items():
+        result[reading] = {}
+        for name, drawn in SHIFT_DRAWN.items():
+            found = [cells.get(("shift", side, drawn, side, to_net)) for side in wiring.SIDES]
+            if None in found:
+                if name == "step" and not design["replica"]["step"]["fingers"]:
+                    result[reading][name] = 0.0
+                    continue
+                raise OperatingError(f"the back-annotation table has no shift row {drawn} to {to_net} on both sides")
+            field = "per_leg" if name == "legs" else "total"
+            values = [float(row[field]) for row in found]
+            result[reading][name] = sum(values) / len(values) / (legs if name == "legs" else 1)
+    return result
+
+
+def settle(following, start):
+    """Fixed point of a map from the readings to the readings, limited by count."""
+    rise = dict(start)
+    for _ in range(SHIFT_ITERATIONS):
+        after = following(rise)
+        if max(abs(after[name] - rise[name]) for name in rise) < SHIFT_TOLERANCE_V:
+            return after
+        rise = after
+    raise OperatingError(f"the source shift does not settle in {SHIFT_ITERATIONS} steps ("
+                         + ", ".join(f"{name} {rise[name] * 1e3:.4g} then {after[name] * 1e3:.4g} mV"
+                                     for name in rise) + ")")
+
+
+def replica_gate(replica, current, bulk):
+    """Gate of the diode-connected replica against its source at its current and source-bulk voltage."""
+    return float(bisect(lambda gate: replica.current(gate, gate, bulk) - current, 0.0, IBIAS_MAX_V, "replica gate"))
+
+
+def solve(design, corner, mode, folder=tables.FOLDER, form="schematic", wired=False):
+    """Operating point of the block in the supply bench, from the tables alone. wired, in the
+    extracted form, raises the legs' gate-source voltage by the source shift of the table."""
     if mode not in MODES:
         raise OperatingError(f"mode {mode!r} is neither high nor low")
+    if wired and form != "extracted":
+        raise OperatingError("the VSS source shift belongs to the extracted form")
     corner = corner if isinstance(corner, corners.Corner) else corners.find(corner)
     book = tables.load(corner, folder)
     devices = parts(design, book, form)
@@ -287,21 +348,47 @@ def solve(design, corner, mode, folder=tables.FOLDER, form="schematic"):
     source = float(step_source(step, step_switch, ibias, lpg)) if step is not None else 0.0
     node_b = float(gate_b(switch, r_bb, ibias, lpg))
 
-    # LEGS
+    # SOURCE SHIFT
+    # The bias node's currents are held as solved with every source on the port. The replica's
+    # gate then rises by its body effect, and the legs' gates by that and the source shift.
     leg = devices["leg"]
-    x_a = float(cascode(leg, ibias, vca, vdd))
-    x_b = float(cascode(leg, node_b, vca, vdd))
     count_a, count_b = design["legs"]["group_a"], design["legs"]["group_b"]
+    rise = dict.fromkeys(SHIFT_READINGS, 0.0)
+    replica_current = float(devices["replica"].current(ibias, ibias, 0.0))
+    if wired:
+        ohm = source_shift_ohm(design)
+        others = {"replica": replica_current,
+                  "step": float(step.current(ibias - source, ibias - source, source)) if step is not None else 0.0,
+                  "switch": float(switch.current(lpg, node_b, 0.0)), "divider": float(divider_current),
+                  "lowpwr": float(lowpwr_current)}
+
+        # Both groups' cascode nodes in one bisection
+        gates, counts = np.array([ibias, node_b]), np.array([count_a, count_b])
+
+        def following(rise):
+            lift = replica_gate(devices["replica"], replica_current, rise["replica_bulk"]) - ibias + rise["gate"]
+            bulk = rise["cs_bulk"]
+            legs = counts @ leg.current(gates + lift, cascode(leg, gates + lift, vca, vdd, bulk), bulk)
+            drawn = {"legs": float(legs), **others}
+            return {reading: sum(ohm[reading][name] * drawn[name] for name in drawn) for reading in rise}
+        rise = settle(following, rise)
+    replica_bias = replica_gate(devices["replica"], replica_current, rise["replica_bulk"]) if wired else ibias
+    lift = replica_bias - ibias + rise["gate"]
+    bulk = rise["cs_bulk"]
+
+    # LEGS
+    x_a = float(cascode(leg, ibias + lift, vca, vdd, bulk))
+    x_b = float(cascode(leg, node_b + lift, vca, vdd, bulk))
     groups = {
-        "cs_a": leg.group(count_a, ibias, x_a, 0.0),
-        "cg_a": leg.group(count_a, vca - x_a, vdd - x_a, x_a),
-        "cs_b": leg.group(count_b, node_b, x_b, 0.0),
-        "cg_b": leg.group(count_b, vca - x_b, vdd - x_b, x_b),
+        "cs_a": leg.group(count_a, ibias + lift, x_a, bulk),
+        "cg_a": leg.group(count_a, vca - x_a, vdd - x_a, x_a + bulk),
+        "cs_b": leg.group(count_b, node_b + lift, x_b, bulk),
+        "cg_b": leg.group(count_b, vca - x_b, vdd - x_b, x_b + bulk),
         "switch": switch.group(1, lpg, node_b, 0.0),
     }
     # The step device joins the replica group only while its switch is on; in high mode its
     # picoampere current and 2 fF are left out.
-    replica = devices["replica"].group(1, ibias, ibias, 0.0)
+    replica = devices["replica"].group(1, replica_bias, replica_bias, rise["replica_bulk"])
     if step is not None:
         if mode == "low":
             replica = combine(replica, step.group(1, ibias - source, ibias - source, source))
@@ -310,12 +397,14 @@ def solve(design, corner, mode, folder=tables.FOLDER, form="schematic"):
 
     voltages = {"vdd": vdd, "lowpwr": lowpwr, "ibias": ibias, "gate": ibias, "gate_b": node_b,
                 "cascode_a": x_a, "cascode_b": x_b, "vca": vca, "lpg": lpg, "step_source": source,
-                "out": vdd}
+                "out": vdd, "source_shift": rise["gate"], "replica_bulk": rise["replica_bulk"],
+                "cs_bulk": bulk, "replica_gate": replica_bias}
     idd = 2 * (groups["cg_a"].current + groups["cg_b"].current) + bias + divider_current
     return OperatingPoint(corner=corner.name, mode=mode, voltages=voltages, groups=groups, idd=float(idd),
                           lowpwr_current=float(lowpwr_current))
 
 
-def idd_ratio(design, corner, folder=tables.FOLDER, form="schematic"):
+def idd_ratio(design, corner, folder=tables.FOLDER, form="schematic", wired=False):
     """Supply current of low mode over that of high mode."""
-    return solve(design, corner, "low", folder, form).idd / solve(design, corner, "high", folder, form).idd
+    return (solve(design, corner, "low", folder, form, wired).idd
+            / solve(design, corner, "high", folder, form, wired).idd)

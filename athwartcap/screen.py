@@ -68,11 +68,13 @@ RANK_FIGURE = "s21_high_db"
 # How far the model (extracted device form with the back-annotated wiring) sits on the passing side
 # of the layout figures of the sign-off run in tests/fixtures/signoff_run, largest over tt, ss_hot
 # and ff_cold, rounded up (tests/cases/model_residual.csv, python3 -m athwartcap.residual). A row on
-# which the model is pessimistic at every corner holds none: S21 lies 0.05 dB below the layout and
-# the gain spread 0.04 dB above. The supply current misses the extraction's rise of 1.4 to 2.0 mA.
+# which the model is pessimistic at every corner holds none. With the VSS source shift the supply
+# current lies 0.05 to 0.07 mA above the layout and the current ratio 0.0014 to 0.0021 above, and
+# the gain spread lies up to 0.012 dB above. S21, which the screen ranks by and never rejects on,
+# lies 0.07 to 0.11 dB above the layout.
 ALLOWANCES = {
     "mu_min_high": 0.06, "mu_min_low": 0.07, "mu_wide_min_high": 0.03, "mu_wide_min_low": 0.03,
-    "idd_high_ma": 2.1, "idd_ratio": 0.003, "gain_spread_db": 0.0,
+    "idd_high_ma": 0.0, "idd_ratio": 0.0, "gain_spread_db": 0.0,
 }
 
 # MISMATCH ROWS
@@ -323,8 +325,15 @@ def lossless_gain(drawn, corner, folder=tables.FOLDER):
     return float(halfmodel.db(s21)), point.idd * 1e3
 
 
+def supply_ma(drawn, corner, folder=tables.FOLDER):
+    """High-mode supply current of the extracted model with the VSS source shift, as the screen reads it (mA)."""
+    form = "extracted" if EXTRACTED else "schematic"
+    return operating.solve(drawn, corner, "high", folder, form, EXTRACTED).idd * 1e3
+
+
 def supply_limit(path=corners_module.LIMITS):
-    """The bound of the supply row that the ceiling holds, its max less its allowance (mA)."""
+    """The bound of the supply row that the ceiling holds, its max less its allowance (mA). The
+    allowance is the extracted model's, so the ceiling holds the current of that model."""
     row = next((row for row in corners_module.rows(path) if row.name == "idd_high_ma"), None)
     if row is None or row.maximum is None:
         raise ScreenError(f"{path} has no idd_high_ma row with a max, which the gain ceiling needs")
@@ -348,7 +357,7 @@ def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.F
 
         def worst_ma(bias_ua):
             drawn["bias_current_ua"] = bias_ua
-            return max(halfmodel.operating.solve(drawn, corner, "high", folder).idd * 1e3 for corner in corner_list)
+            return max(supply_ma(drawn, corner, folder) for corner in corner_list)
 
         # BIAS FOR THE SUPPLY ROW
         # The supply current rises with the bias current, so the largest bias that keeps
@@ -369,7 +378,8 @@ def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.F
         drawn["bias_current_ua"] = low
 
         for corner in corner_list:
-            gain, idd = lossless_gain(drawn, corner, folder)
+            gain, _ = lossless_gain(drawn, corner, folder)
+            idd = supply_ma(drawn, corner, folder)
             log(f"ceiling: {corner} {count} fingers, bias {low:.0f} uA, {idd:.2f} mA, {gain:.2f} dB")
             if best[corner] is None or gain > best[corner]["s21_db"]:
                 best[corner] = {"s21_db": gain, "fingers": count, "width_um": count * 5.0 * len(drawn["legs"]["order"]),

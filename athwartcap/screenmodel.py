@@ -129,11 +129,11 @@ def operating_key(design):
     return json.dumps(parts, sort_keys=True)
 
 
-def operating_point(design, corner, mode, folder=tables.FOLDER, form="schematic"):
+def operating_point(design, corner, mode, folder=tables.FOLDER, form="schematic", wired=False):
     book = tables.load(corner, folder)
-    key = (id(book), str(book.path), getattr(corner, "name", corner), mode, operating_key(design), form)
+    key = (id(book), str(book.path), getattr(corner, "name", corner), mode, operating_key(design), form, wired)
     if key not in _POINTS:
-        _POINTS[key] = operating.solve(design, corner, mode, folder, form)
+        _POINTS[key] = operating.solve(design, corner, mode, folder, form, wired)
     return _POINTS[key]
 
 
@@ -170,14 +170,14 @@ def _device_key(item, number, corner, base, values, idd, sides, share, folder, e
     drawn = _device_design(item, base)
     form = "extracted" if extracted else "schematic"
     for mode in MODES:
-        point = operating_point(drawn, corner, mode, folder, form)
+        point = operating_point(drawn, corner, mode, folder, form, extracted)
         for name, value in halfmodel.device_values(point).items():
             values[mode].setdefault(name, np.empty(len(sides)))[number] = value
         idd[mode][number] = point.idd
 
     # A key without a candidate at the cascode place draws no share, so its area is not checked.
     if share:
-        draw = operating_point(drawn, candidate_module.DRAW_CORNER, "high", folder, form)
+        draw = operating_point(drawn, candidate_module.DRAW_CORNER, "high", folder, form, extracted)
         sides[number] = halfmodel.neutralisation_of(draw, drawn, candidate_module.DRAW_CORNER, folder,
                                                     extracted)[1]
 

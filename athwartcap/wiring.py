@@ -131,7 +131,7 @@ def _read(path):
 
 
 # Rows of other quantities are read but not used.
-UNITS = {"capacitance": "fF", "resistance": "ohm", "resistance_shared": "ohm"}
+UNITS = {"capacitance": "fF", "resistance": "ohm", "resistance_shared": "ohm", "shift": "ohm"}
 SIDE_NAMES = (*SIDES, backannotation.COMMON)
 
 
@@ -142,6 +142,8 @@ def checked_row(path, index, key, values):
     if quantity == "capacitance":
         known = (side in SIDE_NAMES and net in backannotation.KINDS
                  and ((to_side in SIDE_NAMES and to_net in backannotation.KINDS) or (to_side, to_net) == ("*", "all")))
+    elif quantity == "shift":
+        known = side in SIDES and to_side == side and net in backannotation.DRAWN_BY and to_net in backannotation.READINGS
     else:
         known = side in SIDE_NAMES and to_side == side and all(
             re.fullmatch(r"(\w+):\w+", name) and name.split(":")[0] in backannotation.KINDS for name in (net, to_net))
@@ -151,11 +153,13 @@ def checked_row(path, index, key, values):
         raise WiringError(f"{where}: {quantity} in {values['unit']!r}, expected {UNITS[quantity]}")
 
     # The table prints four decimals, so per_leg repeats total over or times legs to that rounding.
-    total = number(values["total"], f"{where} total")
+    # A shift is a difference of two source voltages and may be negative.
+    signed = quantity == "shift"
+    total = number(values["total"], f"{where} total", signed)
     if values["legs"] == "" and values["per_leg"] == "":
         return
     legs = number(values["legs"], f"{where} legs")
-    per_leg = number(values["per_leg"], f"{where} per_leg")
+    per_leg = number(values["per_leg"], f"{where} per_leg", signed)
     if legs < 1 or legs != int(legs):
         raise WiringError(f"{where}: legs {values['legs']!r} is not a count")
     expected = total / legs if quantity == "capacitance" else total * legs
@@ -164,13 +168,13 @@ def checked_row(path, index, key, values):
                           f"and {values['legs']} legs")
 
 
-def number(text, what):
+def number(text, what, signed=False):
     try:
         value = float(text)
     except (TypeError, ValueError):
         raise WiringError(f"{what}: unparsed value {text!r}") from None
-    if not math.isfinite(value) or value < 0:
-        raise WiringError(f"{what}: value {text!r} is not a finite size")
+    if not math.isfinite(value) or (value < 0 and not signed):
+        raise WiringError(f"{what}: value {text!r} is not a finite {'number' if signed else 'size'}")
     return value
 
 

@@ -1,4 +1,5 @@
 import csv
+import re
 from pathlib import Path
 
 import pytest
@@ -207,3 +208,138 @@ def test_committed_vca_star_reproduces_the_side_figure():
     middle = cell[("resistance", "-", "vca:bypass", "-", "vca:star")]
     side = cell[("resistance", "P", "vca:bypass", "P", "vca:cg_gate")]
     assert between / 2 + middle == pytest.approx(side, rel=0.01)
+
+
+# SOURCE SHIFT ON VSS
+# The case's VSS wiring, port node VSS: RA to m; R1 from m to the first P source, R2 on to the
+# second; R3 and R4 from the port to the N sources in a chain; RR from m to both replica sources,
+# RB from the second P source to the replica bulks, RT from the first P source to the step switch
+# source and RD from m to the VCA divider. The CS bulks sit on the port node.
+SHIFT = CASES / "backannotation_shift.spice"
+
+
+def shift_case(tmp_path, first, second):
+    path = tmp_path / "shift.spice"
+    path.write_text(SHIFT.read_text().replace("R1 VSS__m VSS__sp1 3.0", f"R1 VSS__m VSS__sp1 {first}")
+                    .replace("R2 VSS__sp1 VSS__sp2 8.0", f"R2 VSS__sp1 VSS__sp2 {second}"))
+    return path
+
+
+def shifted(path):
+    return {row[:3]: (row[3], row[4]) for row in backannotation.shifts(backannotation.analyse(backannotation.read(path)))}
+
+
+@pytest.mark.parametrize("r1, r2", [(3.0, 8.0), (8.0, 3.0)])
+def test_source_shift_by_hand(tmp_path, r1, r2):
+    rows = shifted(shift_case(tmp_path, r1, r2))
+    ra, rr, r3, r4 = 0.5, 5.0, 2.0, 6.0
+    expected = {
+        # Half an ampere at each CS source of each side: m sits at RA, the P sources at RA + R1 and
+        # RA + R1 + R2 / 2, the N sources at R3 and R3 + R4 / 2, and the replica and its bulk, which
+        # draw nothing, at m and at the second P source.
+        ("vss:cs_source", "vss:replica_over_cs"): (-(r1 + r2 / 4), ra - (r3 + r4 / 4)),
+        ("vss:cs_source", "vss:replica_over_bulk"): (-(r1 + r2 / 2),) * 2,
+        ("vss:cs_source", "vss:cs_over_bulk"): (ra + r1 + r2 / 4, r3 + r4 / 4),
+        # Two amperes into the replica sources through RR and RA
+        ("vss:replica_source", "vss:replica_over_cs"): (2 * rr, 2 * (rr + ra)),
+        ("vss:replica_source", "vss:replica_over_bulk"): (2 * rr,) * 2,
+        ("vss:replica_source", "vss:cs_over_bulk"): (2 * ra, 0.0),
+        # Two amperes into the step switch source through RT, R1 and RA
+        ("vss:step_switch_source", "vss:replica_over_cs"): (-2 * r1, 2 * ra),
+        ("vss:step_switch_source", "vss:replica_over_bulk"): (-2 * r1,) * 2,
+        ("vss:step_switch_source", "vss:cs_over_bulk"): (2 * (r1 + ra), 0.0),
+        # One ampere into the divider end through RD and RA
+        ("vss:vca_divider", "vss:replica_over_cs"): (0.0, ra),
+        ("vss:vca_divider", "vss:replica_over_bulk"): (0.0, 0.0),
+        ("vss:vca_divider", "vss:cs_over_bulk"): (ra, 0.0),
+    }
+    assert len(rows) == 2 * len(expected)
+    for (drawn, reading), sides in expected.items():
+        for side, ohms in zip(("P", "N"), sides):
+            value, legs = rows[(side, drawn, reading)]
+            assert value == pytest.approx(ohms, abs=1e-9), (side, drawn, reading)
+            assert legs == (2 if drawn == "vss:cs_source" else 0)
+
+
+def test_source_shift_rows_in_the_table():
+    # The shift case has no bypass capacitor or input plates for the other rows, so the table is
+    # written from the small case, where the replica shares the R_B ends' VSS node.
+    rows = [row for row in rows_of(SMALL) if row[0] == "shift"]
+    assert {row[2] for row in rows} == {"vss:cs_source", "vss:replica_source"}
+    assert {row[4] for row in rows} == set(backannotation.READINGS)
+    cs = [row for row in rows if row[2] == "vss:cs_source"]
+    assert all(float(row[7]) == pytest.approx(float(row[5]) * int(row[6]), abs=1e-4) for row in cs)
+    # One leg a side, 0.5 ohm from each CS source and from the replica to the port
+    legs = {row[1]: float(row[5]) for row in cs if row[4] == "vss:replica_over_cs"}
+    assert legs == {"P": pytest.approx(-0.5), "N": pytest.approx(-0.5)}
+
+
+def test_missing_port_node_fails(tmp_path):
+    # Every node named VSS becomes a subnode, so the net keeps its port but loses the port node.
+    title, subckt, body = SHIFT.read_text().split("\n", 2)
+    path = tmp_path / "no_port.spice"
+    path.write_text("\n".join([title, subckt, re.sub(r"(?<=\s)VSS(?=\s|$)", "VSS__pin", body, flags=re.MULTILINE)]))
+    with pytest.raises(backannotation.BackAnnotationError, match="no port node VSS"):
+        shifted(path)
+
+
+def test_missing_replica_fails(tmp_path):
+    path = tmp_path / "no_replica.spice"
+    path.write_text("".join(line for line in SHIFT.read_text().splitlines(keepends=True)
+                            if not line.startswith("XREP")))
+    with pytest.raises(backannotation.BackAnnotationError, match="no replica finger"):
+        shifted(path)
+
+
+def test_unknown_resistor_to_vss_fails(tmp_path):
+    path = tmp_path / "unknown.spice"
+    path.write_text(SHIFT.read_text().replace("XRBOT vca VSS__d", "XRBOT gp VSS__d"))
+    with pytest.raises(backannotation.BackAnnotationError, match="XRBOT joins VSS to a net"):
+        shifted(path)
+
+
+def test_committed_table_holds_the_shift_of_the_cells():
+    header, rows = backannotation.load(TABLE)
+    cells = ROOT / header[0].split("--cells ", 1)[1].split()[0]
+    assert cells.is_file(), f"extracted cells file {cells} is missing: run the sign-off first (make test)"
+    recorded = {(row["side"], row["net"], row["to_net"]): float(row["total"]) for row in rows
+                if row["quantity"] == "shift"}
+    fresh = {row[:3]: row[3] for row in backannotation.shifts(backannotation.analyse(backannotation.read(cells)))}
+    assert set(recorded) == set(fresh)
+    for key, value in fresh.items():
+        assert recorded[key] == pytest.approx(value, rel=1e-3, abs=1e-4), key
+
+
+# CELLS WITH ONE NET'S WIRING
+
+def devices_of(text):
+    lines = [line.split() for line in text.splitlines() if line and not line.startswith("*")]
+    assert not [tokens for tokens in lines if tokens[0][0] in "Cc"]
+    return {tokens[0]: tokens for tokens in lines if tokens[0][0] == "X"}, \
+        {tokens[0] for tokens in lines if tokens[0][0] in "Rr"}
+
+
+def test_kept_wiring_shorts_every_other_net():
+    devices, resistors = devices_of(backannotation.kept_wiring(SMALL))
+    assert resistors == {"Rw10", "Rw11", "Rw12", "Rw13", "Rfloat0"}
+
+    # Ports take their own names, every other net one of its nodes, and VSS keeps its subnodes.
+    assert devices["X1"][1] == "OUTP" and devices["X4"][1] == "INP"
+    assert devices["X1"][2] == devices["X3"][2] == devices["X8"][1]
+    assert devices["X1"][2].startswith("vca__a_30_30")
+    assert devices["X0"][2] == devices["X4"][2] == devices["X6"][2] != devices["X5"][2]
+    assert devices["X0"][1] == devices["X1"][3]
+    assert devices["X0"][3:5] == ["VSS__label6xt0", "VSS__label6xt0"]
+    assert devices["X6"][1] == "IBIAS" and devices["X6"][3:] == ["VSS__label6xt2", "rppd", "l=3.23u", "w=2u",
+                                                                "postsim=1"]
+
+
+def test_kept_wiring_of_no_net_keeps_only_the_float_ties():
+    devices, resistors = devices_of(backannotation.kept_wiring(SMALL, ()))
+    assert resistors == {"Rfloat0"}
+    assert devices["X0"][3:5] == ["VSS", "VSS"] and devices["X8"][2] == "VSS"
+
+
+def test_kept_wiring_of_a_missing_port_fails():
+    with pytest.raises(backannotation.BackAnnotationError, match="no net of port LOWPWR"):
+        backannotation.kept_wiring(SMALL, ("LOWPWR",))

@@ -150,9 +150,11 @@ def test_missing_signoff_figure_fails(tmp_path):
 
 # THE MODEL AGAINST NGSPICE ON THE SAME FORMS
 # The model's extracted variants against signoff sim on the netlists of the same form, the second
-# simulation of the figures that the screen reads.
+# simulation of the figures that the screen reads. The lumped wiring of the study netlists has no
+# VSS wiring, so the model is taken without the source shift there; the shift has its own second
+# simulation (tests/test_supplyshift.py).
 MODEL_FORMS = {"extracted": halfmodel.Variant(form="extracted"),
-               "extracted_wiring": halfmodel.Variant(form="extracted", wiring=True)}
+               "extracted_wiring": halfmodel.Variant(form="extracted", wiring=True, source_shift=False)}
 MODEL_BOUNDS = {"s21_high_db": 0.05, "s21_low_db": 0.05, "mu_min_high": 0.01, "mu_min_low": 0.01,
                 "mu_wide_min_high": 0.01, "mu_wide_min_low": 0.01, "idd_high_ma": 0.05, "idd_low_ma": 0.05}
 

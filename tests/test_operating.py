@@ -238,3 +238,129 @@ def test_neutralisation_capacitor_is_the_cs_cgd(direct):
     measured = direct["high"]["cs"]
     assert leg == pytest.approx(measured["cgd"] + measured["cgdol"], rel=CAPACITANCE_TOLERANCE)
     assert passives.capacitance(side, side, TT) == pytest.approx(leg, rel=0.01)
+
+
+# SOURCE SHIFT
+# A wiring table whose shift rows are all zero but the ones a test sets, so each term of the
+# shift can be worked by hand against the replica's or the legs' current.
+def shift_table(tmp_path, monkeypatch, values, drop=()):
+    from athwartcap import backannotation, wiring
+    lines = [line for line in wiring.TABLE.read_text().splitlines() if not line.startswith("shift,")]
+    for side in backannotation.SIDES:
+        for drawn in backannotation.DRAWN_BY:
+            if drawn in drop:
+                continue
+            for reading in backannotation.READINGS:
+                ohms = values.get((drawn, reading), 0.0)
+                legs = (9, ohms * 9) if drawn == "vss:cs_source" else ("", "")
+                per_leg = f"{legs[1]:.4f}" if legs[0] else ""
+                lines.append(f"shift,{side},{drawn},{side},{reading},{ohms:.4f},{legs[0]},{per_leg},ohm")
+    path = tmp_path / "backannotation.csv"
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(wiring, "TABLE", path)
+
+
+def extracted(mode="high", wired=True):
+    return operating.solve(design.load(), "tt", mode, form="extracted", wired=wired)
+
+
+def test_shift_belongs_to_the_extracted_form():
+    with pytest.raises(OperatingError, match="belongs to the extracted form"):
+        operating.solve(design.load(), "tt", "high", wired=True)
+
+
+def test_schematic_form_carries_no_shift():
+    point = operating.solve(design.load(), "tt", "high")
+    assert point.voltages["source_shift"] == point.voltages["replica_bulk"] == point.voltages["cs_bulk"] == 0.0
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_zero_shift_keeps_the_point(tmp_path, monkeypatch, mode):
+    shift_table(tmp_path, monkeypatch, {})
+    assert extracted(mode).idd == pytest.approx(extracted(mode, wired=False).idd, rel=1e-12)
+
+
+def test_replica_current_through_the_wiring_raises_the_legs_gates(tmp_path, monkeypatch):
+    # 20 ohm per ampere of the replica: 350 uA in high mode gives 7.0 mV on both groups' gates
+    shift_table(tmp_path, monkeypatch, {("vss:replica_source", "vss:replica_over_cs"): 20.0})
+    point, plain = extracted(), extracted(wired=False)
+    replica = point.groups["replica"].current
+    assert replica == pytest.approx(350e-6, rel=1e-6)
+    assert point.voltages["source_shift"] == pytest.approx(20.0 * replica, rel=1e-9)
+    for name in ("cs_a", "cs_b"):
+        assert point.groups[name].vgs - plain.groups[name].vgs == pytest.approx(7.0e-3, rel=1e-6)
+    assert point.idd > plain.idd + 1e-3
+
+
+@pytest.mark.parametrize("ohms", [-0.5, 0.5])
+def test_legs_term_is_found_with_the_legs_current(tmp_path, monkeypatch, ohms):
+    # The table's per leg over the design's 9 legs gives the ohms per ampere of a half's legs.
+    shift_table(tmp_path, monkeypatch, {("vss:cs_source", "vss:replica_over_cs"): ohms})
+    point, plain = extracted(), extracted(wired=False)
+    legs = point.groups["cs_a"].current + point.groups["cs_b"].current
+    assert point.voltages["source_shift"] == pytest.approx(ohms * legs, abs=1e-8)
+    assert (point.idd - plain.idd) * ohms > 0
+
+
+def test_replica_bulk_raises_its_gate(tmp_path, monkeypatch):
+    shift_table(tmp_path, monkeypatch, {("vss:replica_source", "vss:replica_over_bulk"): 30.0})
+    point, plain = extracted(), extracted(wired=False)
+    replica = point.groups["replica"]
+    assert replica.vsb == pytest.approx(30.0 * 350e-6, rel=1e-6)
+    assert replica.current == pytest.approx(plain.groups["replica"].current, rel=1e-9)
+    lift = point.voltages["replica_gate"] - point.voltages["ibias"]
+    assert 0 < lift < replica.vsb
+    assert point.groups["cs_a"].vgs == pytest.approx(plain.groups["cs_a"].vgs + lift, abs=1e-9)
+    assert point.idd > plain.idd
+
+
+def test_legs_bulk_lowers_the_legs_current(tmp_path, monkeypatch):
+    shift_table(tmp_path, monkeypatch, {("vss:cs_source", "vss:cs_over_bulk"): 0.5})
+    point, plain = extracted(), extracted(wired=False)
+    legs = point.groups["cs_a"].current + point.groups["cs_b"].current
+    assert point.groups["cs_a"].vsb == pytest.approx(0.5 * legs, abs=1e-8)
+    assert point.groups["cg_a"].vsb == pytest.approx(point.voltages["cascode_a"] + 0.5 * legs, abs=1e-8)
+    assert point.idd < plain.idd
+
+
+def test_divider_current_through_the_wiring(tmp_path, monkeypatch):
+    # 10 ohm per ampere of the VCA divider, and 10 more per ampere of the LOWPWR divider in low mode
+    shift_table(tmp_path, monkeypatch, {("vss:vca_divider", "vss:replica_over_cs"): 10.0,
+                                        ("vss:lowpwr_divider", "vss:replica_over_cs"): 10.0})
+    high, low = extracted(), extracted("low")
+    divider = high.idd - 2 * (high.groups["cg_a"].current + high.groups["cg_b"].current) - 700e-6
+    assert high.voltages["source_shift"] == pytest.approx(10.0 * divider, rel=1e-6)
+    assert low.voltages["source_shift"] == pytest.approx(10.0 * (divider + low.lowpwr_current), rel=1e-6)
+
+
+def test_shift_terms_per_leg_follow_the_design(tmp_path, monkeypatch):
+    shift_table(tmp_path, monkeypatch, {("vss:cs_source", "vss:replica_over_cs"): -0.9,
+                                        ("vss:replica_source", "vss:replica_over_cs"): 20.0})
+    wider = copy.deepcopy(design.load())
+    wider["legs"].update(group_a=10, group_b=2, order="AAAAABBAAAAA")
+    first, other = operating.source_shift_ohm(design.load()), operating.source_shift_ohm(wider)
+    assert first["gate"]["legs"] == pytest.approx(-0.9)
+    assert other["gate"]["legs"] == pytest.approx(-0.9 * 9 / 12)
+    assert other["gate"]["replica"] == first["gate"]["replica"] == pytest.approx(20.0)
+
+
+def test_missing_shift_row_fails(tmp_path, monkeypatch):
+    shift_table(tmp_path, monkeypatch, {}, drop=("vss:vca_divider",))
+    with pytest.raises(OperatingError, match="no shift row vss:vca_divider to vss:replica_over_cs"):
+        extracted()
+
+
+def test_design_without_a_step_needs_no_step_rows(tmp_path, monkeypatch):
+    shift_table(tmp_path, monkeypatch, {}, drop=("vss:step_switch_source",))
+    stepless = copy.deepcopy(design.load())
+    stepless["replica"]["step"]["fingers"] = 0
+    assert operating.source_shift_ohm(stepless)["gate"]["step"] == 0.0
+    with pytest.raises(OperatingError, match="no shift row vss:step_switch_source"):
+        operating.source_shift_ohm(design.load())
+
+
+def test_shift_that_does_not_settle_fails():
+    with pytest.raises(OperatingError, match="does not settle in 40 steps"):
+        operating.settle(lambda rise: {"gate": 2 * rise["gate"] + 1e-3}, {"gate": 0.0})
+    assert operating.settle(lambda rise: {"gate": 0.5 * rise["gate"] + 1e-3}, {"gate": 0.0})["gate"] == \
+        pytest.approx(2e-3, abs=1e-7)

@@ -79,6 +79,17 @@ def test_committed_residual_is_the_model_now_at_tt():
             assert now[entry[1]][4] == pytest.approx(entry[4], rel=1e-6), entry[1]
 
 
+SUPPLY_BOUND_MA = 0.3
+
+
+@pytest.mark.parametrize("corner", residual.CORNERS)
+def test_model_supply_current_is_the_layouts(corner):
+    # The extracted model with the VSS source shift against the sign-off run of the first layout
+    found = [entry for entry in residual.read() if entry[:3] == ("extracted", "idd_high_ma", corner)]
+    assert len(found) == 1
+    assert abs(found[0][5]) <= SUPPLY_BOUND_MA
+
+
 def test_signoff_values_read_the_layout_rows():
     values = residual.signoff_values()
     assert values[("s21_high_db", "ss_hot")] == pytest.approx(9.3873684)

@@ -250,7 +250,7 @@ def test_main_reports_an_error_on_one_line(monkeypatch, capsys, error):
 
 
 def test_main_reports_a_failed_operating_point(monkeypatch, capsys, tmp_path):
-    def fail(design, corner, mode, folder=screen.tables.FOLDER, form="schematic"):
+    def fail(design, corner, mode, folder=screen.tables.FOLDER, form="schematic", wired=False):
         raise screen.operating.OperatingError("IBIAS node: no solution")
     monkeypatch.setattr(screen.screenmodel, "_POINTS", {})
     monkeypatch.setattr(screen.operating, "solve", fail)
@@ -306,11 +306,12 @@ def test_ceiling_is_above_the_first_driver():
 
 @pytest.mark.parametrize("fingers", [(9, 20), (20, 9)])
 def test_ceiling_leaves_out_a_width_over_the_supply_row(fingers):
-    # 20 fingers draw 10.25 mA at tt with the least bias of the search and 9 fingers 4.76 mA
+    # In the extracted model with the source shift, 20 fingers draw 10.48 mA at tt with the least
+    # bias of the search and 9 fingers 4.88 mA
     lines = []
     best = screen.ceiling(["tt"], fingers=fingers, limit_ma=7.0, log=lines.append)["tt"]
     assert best["fingers"] == 9 and best["idd_ma"] <= 7.0
-    assert "ceiling: 20 fingers draw 10.25 mA at 100 uA, over 7 mA, left out" in lines
+    assert "ceiling: 20 fingers draw 10.48 mA at 100 uA, over 7 mA, left out" in lines
 
 
 def test_ceiling_without_a_width_under_the_supply_row_fails():
@@ -391,3 +392,15 @@ def test_mismatch_spread_covers_the_signed_off_samples():
         assert len(samples) == 10
         beyond = nominal - min(samples) if RULES[name].row.minimum is not None else max(samples) - nominal
         assert 0 <= beyond <= spread < beyond + 0.01 * max(1.0, abs(nominal)), (name, beyond, spread)
+
+
+def test_screen_sees_the_source_shift():
+    from athwartcap import candidate, operating, screenmodel
+    first = Candidate(13, 1, 1, 450.0, 3e3, 4e-12, 400.0, 5e-12, name="first")
+    drawn = candidate.design_of(first)
+    batched = screenmodel.evaluate([first], "tt", extracted=True)["idd_high_ma"][0]
+    shifted = operating.solve(drawn, "tt", "high", form="extracted", wired=True).idd * 1e3
+    plain = operating.solve(drawn, "tt", "high", form="extracted").idd * 1e3
+    assert batched == pytest.approx(shifted, rel=1e-12)
+    assert screen.supply_ma(drawn, "tt") == pytest.approx(shifted, rel=1e-12)
+    assert batched - plain > 1.0

@@ -205,7 +205,7 @@ def test_undrawable_size_fails():
 
 
 def test_operating_point_failure_names_the_device_key(monkeypatch):
-    def fail(design, corner, mode, folder=tables.FOLDER, form="schematic"):
+    def fail(design, corner, mode, folder=tables.FOLDER, form="schematic", wired=False):
         raise operating.OperatingError("IBIAS node: no solution")
     monkeypatch.setattr(screenmodel, "_POINTS", {})
     monkeypatch.setattr(operating, "solve", fail)

@@ -163,6 +163,15 @@ def test_device_list_without_cg_fails(base):
 
 
 # THE TABLE
+SHIFT_ROW = "shift,P,vss:cs_source,P,vss:replica_over_cs,-0.0812,9,-0.7309,ohm"
+
+
+def test_shift_rows_may_be_negative():
+    cells = wiring.read()
+    row = cells[("shift", "P", "vss:cs_source", "P", "vss:replica_over_cs")]
+    assert (row["total"], row["legs"], row["per_leg"], row["unit"]) == ("-0.0812", "9", "-0.7309", "ohm")
+    assert len([key for key in cells if key[0] == "shift"]) == 36
+
 
 def test_missing_table_fails(base, tmp_path):
     with pytest.raises(WiringError, match="missing back-annotation table"):
@@ -191,6 +200,14 @@ def test_missing_table_fails(base, tmp_path):
     ("capacitance,N,gate_b,-,vss,44.9500,1,44.9500,fF", "capacitance,N,gate_b,-,vss,nan,1,nan,fF",
      "not a finite size"),
     ("quantity,side,net", "quantity,sides,net", "lacks column 'side'"),
+    (SHIFT_ROW, SHIFT_ROW.replace("-0.7309", "-0.8309"), "does not follow from total"),
+    (SHIFT_ROW, SHIFT_ROW.replace("-0.0812", "-0.08x2"), "unparsed value"),
+    (SHIFT_ROW, SHIFT_ROW.replace("-0.0812,9,-0.7309", "nan,9,nan"), "not a finite number"),
+    (SHIFT_ROW, SHIFT_ROW.replace("ohm", "fF"), "shift in 'fF', expected ohm"),
+    (SHIFT_ROW, SHIFT_ROW.replace("vss:replica_over_cs", "vss:replica_over_gate"), "unknown shift cell"),
+    (SHIFT_ROW, SHIFT_ROW.replace("P,vss:cs_source,P", "P,vss:cs_source,N"), "unknown shift cell"),
+    (SHIFT_ROW, SHIFT_ROW.replace("shift,P,vss:cs_source,P", "shift,-,vss:cs_source,-"), "unknown shift cell"),
+    (SHIFT_ROW, SHIFT_ROW.replace("vss:cs_source", "vss:cs_drain"), "unknown shift cell"),
     ("capacitance,P,gate,P,gate_b,9.7028,8,1.2128,fF", "capacitance,P,gate,P,gate_b,9.7028,8,1.2128,fF\n"
      "capacitance,P,gate,P,gate_b,9.7028,8,1.2128,fF", "repeats the cell"),
 ])

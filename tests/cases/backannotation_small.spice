@@ -9,6 +9,7 @@ X5 INN__label1xt0 gn__a_40_40t0 cap_cmim l=57u w=57u
 X6 IBIAS__label5xt0 gp__a_20_20t2 VSS__label6xt2 rppd l=3.23u w=2u postsim=1
 X7 IBIAS__label5xt1 gn__a_40_40t2 VSS__label6xt2 rppd l=3.23u w=2u postsim=1
 X8 vca__a_30_30t0 VSS__label6xt3 cap_cmim l=57u w=57u
+X9 IBIAS__label5xt0 IBIAS__label5xt1 VSS__label6xt2 VSS__label6xt2 sg13_hv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5.25u l=0.45u pre_layout=0
 Rw0 INP INP__label0xt0 1.0
 Rw1 INN INN__label1xt0 1.0
 Rw2 gp__a_20_20t0 gp__a_20_20n0 2.0
