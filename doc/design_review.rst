@@ -275,9 +275,10 @@ built yet (``build:search`` and ``build:mu_allowance`` on ``signoff/pending``).
      - The model reads the wiring back from the sign-off run per net class, side and leg
        (``athwartcap/backannotation.py``), lumps it per half with the VCA net as a star
        (``athwartcap/wiring.py``), and the screen's allowances are the model's residual against
-       the sign-off run at three corners. S21 is within 0.06 dB at every corner, mu_min_high
-       within -0.025 to +0.052, held as a 0.06 allowance. The supply current misses the
-       extraction's 1.4 to 2.0 mA, which runs of the extracted netlist put on the VSS wiring
-       resistance, now held as a 2.1 mA allowance.
+       the sign-off run at three corners. mu_min_high is within -0.032 to +0.050, held as a
+       0.06 allowance. The extraction's supply rise of 1.4 to 2.0 mA, which runs of the
+       extracted netlist put on the VSS wiring resistance, is read back as a source shift and
+       applied in the model, which then lies within 0.07 mA of the sign-off with no allowance.
+       With that current S21 reads 0.07 to 0.11 dB above the sign-off.
      - ``python3 -m athwartcap.residual`` (sizing report, Back-annotated model);
        ``tests/test_residual.py``, ``tests/test_wiring.py`` and ``tests/test_backannotation.py``

@@ -424,7 +424,8 @@ The rule reads the rows and corners from the limits file:
   wiring, and each allowance is the largest amount by which that model sat on the passing side
   of the first driver's sign-off figures at the three corners, rounded up (Back-annotated model
   below): 0.06 on mu_min_high, 0.07 on mu_min_low, 0.03 on both wide mu rows, 0 on
-  gain_spread_db, 2.1 mA on idd_high_ma and 0.003 on idd_ratio. Before the model took the extracted form the
+  gain_spread_db, and 0 on idd_high_ma and idd_ratio since the model carries the VSS source
+  shift (2.1 mA and 0.003 before it did). Before the model took the extracted form the
   mu_min rows were held with 0.14, the first driver's loss of mu from its schematic to its
   sign-off run at 5b0b411.
 - The rows named ``*_mismatch`` are judged by the sign-off on the 10 mismatch samples at tt
@@ -441,7 +442,8 @@ The rule reads the rows and corners from the limits file:
 
 The block below was written on one core. The ceiling takes each leg width from 9 to 20 fingers with R_B, R_SH
 and R_F open, C_N at its neutralisation value and C_IN at 7 pF, sets the bias current of each
-width so that idd_high_ma stays under 45 mA less its allowance at every corner, and keeps the
+width so that idd_high_ma of the extracted model with the VSS source shift stays under 45 mA
+less its allowance at every corner, and keeps the
 best S21 per corner. The bias is searched from 100 to 2000 uA. A width that misses the row at
 100 uA is left out, and a width that still holds it at 2000 uA fails the run, because its
 ceiling would then be set by the search and not by the supply.
@@ -917,14 +919,15 @@ With the lumped wiring, ngspice lies 0.075 to 0.082 dB under the sign-off S21 an
 stand-in form must hold (0.05 dB and 0.01) in ``tests/test_confirmation.py``. The model repeats
 ngspice on the same forms within 0.05 dB, 0.01 of mu and 0.05 mA at every corner (the same file).
 
-The supply current misses the extraction's rise of 1.4 to 2.0 mA in every form. Runs of the
-extracted netlist itself with its wiring edited (signoff sim at tt on 8c48d2a, not kept) gave
-40.395 mA with every wiring R shorted and C removed and 42.14 mA with only the VSS net's wiring
-resistance kept, so the rise is the resistance of the VSS wiring, which the back-annotation
-table does not hold.
+The supply current misses the extraction's rise of 1.4 to 2.0 mA in every form of this table,
+because none of the study netlists carries VSS wiring. Runs of the extracted netlist itself with
+its wiring edited put the rise on the resistance of the VSS wiring, between the replica's source
+and the legs' sources. The back-annotation table now holds that wiring as a source shift, and
+the extracted model with the wiring applies it ("Back-annotation of the extracted cells", Source
+shift on VSS). The model is compared with the forms above without the shift.
 
 The table below is ``tests/cases/model_residual.csv``, written by
-``python3 -m athwartcap.residual --write tests/cases/model_residual.csv`` on commit 1452a14,
+``python3 -m athwartcap.residual --write tests/cases/model_residual.csv`` on commit 46d61c3,
 against the layout figures of the sign-off run of a8cb0f7 (tests/fixtures/signoff_run). The
 residual is the model less the sign-off figure.
 
@@ -936,40 +939,43 @@ residual is the model less the sign-off figure.
      - ss_hot
      - ff_cold
    * - s21_high_db
-     - 10.86 against 10.91 (-0.051)
-     - 9.342 against 9.387 (-0.045)
-     - 12.47 against 12.52 (-0.053)
+     - 11.00 against 10.91 (+0.091)
+     - 9.460 against 9.387 (+0.073)
+     - 12.63 against 12.52 (+0.110)
    * - mu_min_high
-     - 1.154 against 1.135 (+0.019)
-     - 1.237 against 1.185 (+0.052)
-     - 1.056 against 1.081 (-0.025)
+     - 1.150 against 1.135 (+0.015)
+     - 1.235 against 1.185 (+0.050)
+     - 1.050 against 1.081 (-0.032)
    * - mu_wide_min_high
-     - 1.126 against 1.105 (+0.021)
-     - 1.181 against 1.156 (+0.025)
-     - 1.056 against 1.052 (+0.004)
+     - 1.123 against 1.105 (+0.018)
+     - 1.179 against 1.156 (+0.023)
+     - 1.050 against 1.052 (-0.002)
    * - mu_min_low
-     - 1.216 against 1.174 (+0.042)
-     - 1.284 against 1.218 (+0.066)
-     - 1.136 against 1.128 (+0.008)
+     - 1.213 against 1.174 (+0.038)
+     - 1.282 against 1.218 (+0.065)
+     - 1.130 against 1.128 (+0.002)
    * - mu_wide_min_low
-     - 1.155 against 1.134 (+0.021)
-     - 1.206 against 1.180 (+0.026)
-     - 1.103 against 1.085 (+0.018)
+     - 1.152 against 1.134 (+0.019)
+     - 1.204 against 1.180 (+0.024)
+     - 1.100 against 1.085 (+0.014)
    * - gain_spread_db
-     - 1.371 against 1.334 (+0.037)
-     - 1.358 against 1.316 (+0.042)
-     - 1.381 against 1.343 (+0.038)
+     - 1.340 against 1.334 (+0.006)
+     - 1.328 against 1.316 (+0.012)
+     - 1.344 against 1.343 (+0.001)
    * - idd_high_ma
-     - 40.39 against 42.08 (-1.69)
-     - 39.42 against 40.85 (-1.43)
-     - 41.68 against 43.72 (-2.04)
+     - 42.15 against 42.08 (+0.068)
+     - 40.90 against 40.85 (+0.055)
+     - 43.77 against 43.72 (+0.049)
    * - idd_ratio
-     - 0.7628 against 0.7648 (-0.0020)
-     - 0.7643 against 0.7663 (-0.0020)
-     - 0.7571 against 0.7594 (-0.0022)
+     - 0.7663 against 0.7648 (+0.0015)
+     - 0.7677 against 0.7663 (+0.0014)
+     - 0.7615 against 0.7594 (+0.0021)
 
-S21 is now within 0.06 dB of the sign-off at every corner, where the schematic-form model was
-0.77 to 0.85 dB high. The model's mu minimum sits at 5.0 GHz against 5.25 GHz in the sign-off.
+With the source shift the supply current is within 0.07 mA of the sign-off at every corner,
+where it was 1.43 to 2.04 mA low. The legs' larger current raises S21 by 0.12 to 0.16 dB, so the
+model now reads S21 0.07 to 0.11 dB above the sign-off, where it was 0.05 dB under it. The screen
+ranks by S21 and never rejects on it, so this error moves the ranking figures and the ceiling,
+not the survivors. The model's mu minimum sits at 5.0 GHz against 5.25 GHz in the sign-off.
 How the wiring resistances are lumped decides mu. With the VCA wiring as one 29.9 ohm resistor
 a half and no gate resistor, mu_min_high at tt was 0.969 in the model (commit 38521ef) and 0.978
 in ngspice (the confirmation table of 982e349, since replaced). With the star but no gate
@@ -998,10 +1004,10 @@ model is pessimistic at every corner the allowance is zero.
      - 0
      - 0.02
    * - idd_high_ma
-     - 2.1 mA
+     - 0 (2.1 mA without the source shift)
      - 0.01 mA
    * - idd_ratio
-     - 0.003
+     - 0 (0.003 without the source shift)
      - 1e-4
 
 The residual comes from one design, the first driver, so it says nothing of how the error moves

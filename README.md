@@ -11,7 +11,7 @@ gives the low-power mode. The block must keep Rollett mu above one in both modes
 | Path | Contents |
 |---|---|
 | `design/cascode_driver.json` | every device size and passive value |
-| `athwartcap/` | design file reader, netlister, stability figures, bench post scripts, Routh-Hurwitz test, lookup tables, operating point, half-circuit model, device form study, back-annotation of the extraction |
+| `athwartcap/` | design file reader, netlister, stability figures, bench post scripts, Routh-Hurwitz test, lookup tables, operating point, half-circuit model, device form study, back-annotation of the extraction and its VSS source shift |
 | `xschem/` | schematic and symbol, written by `athwartcap.schematic` from the design file |
 | `layout/` | device generators and the place-and-wire script |
 | `benches/` | ngspice testbenches (sparam, compression, supply) |
@@ -78,14 +78,21 @@ doc/sizing_report.rst. The compare block is written only from a clean tree, and 
 sparam run beside the model.
 
     taskset -c 6,7 python3 -m athwartcap.deviceform
-    python3 -m athwartcap.backannotation --cells build/signoff/cascode_driver/netlists/cascode_driver.spice --run COMMIT --write tests/cases/backannotation.csv
+    python3 -m athwartcap.backannotation --cells build/signoff/cascode_driver/netlists/cascode_driver.spice --run COMMIT [--layout COMMIT] --write tests/cases/backannotation.csv
 
 compare one leg's Y-parameters in the schematic's and the extractor's device forms and overwrite
 the committed tests/cases/device_form_leg.csv (it needs the extracted netlist of `signoff run
 signoff/cascode_driver.toml --only pex`; "Sizing report", Device form), and sum the wiring
 capacitance and resistance of the last sign-off run's extraction per net class and side into the
-committed tests/cases/backannotation.csv, where COMMIT names the commit of that run
-(doc/backannotation.rst).
+committed tests/cases/backannotation.csv, where COMMIT names the commit of that run and
+`--layout` the older commit whose layout it drew. The same table holds the source shift that the
+VSS wiring puts on the legs' gates per ampere drawn (doc/backannotation.rst).
+
+    python3 -m athwartcap.supplyshift --run COMMIT --corners tt ss_hot ff_cold --write tests/cases/supply_shift.csv
+
+runs the supply bench through `signoff sim` on that cells file with only the VSS net's wiring
+and with no wiring, beside the model with and without the source shift, and overwrites the
+committed table (from a clean tree only; doc/backannotation.rst, Second simulation).
 
     python3 -m athwartcap.residual --write tests/cases/model_residual.csv
 
