@@ -743,8 +743,8 @@ def main(argv=None):
         write(arguments.write, rows, header + [
             "Wiring C lines summed per pair of net classes, and wiring R between terminal sets, per side.",
             "per_leg is the capacitance over the legs, or the resistance times the legs.",
-            "A shift row is the rise of one set of VSS terminals over another (to_net), per ampere drawn by",
-            "the terminals of its net in each half, both halves alike, with the VSS port node as reference.",
+            "A shift row is the rise of one set of VSS terminals over another (to_net) per ampere drawn by the",
+            "terminals of its net, in each half alike or at the one divider, against the VSS port node.",
         ])
     else:
         writer = csv.writer(sys.stdout, lineterminator="\n")

@@ -314,7 +314,8 @@ def replica_gate(replica, current, bulk):
 
 def solve(design, corner, mode, folder=tables.FOLDER, form="schematic", wired=False):
     """Operating point of the block in the supply bench, from the tables alone. wired, in the
-    extracted form, raises the legs' gate-source voltage by the source shift of the table."""
+    extracted form only, takes the source shift of the back-annotation table's VSS wiring into the
+    legs' gate and source-bulk voltages and the replica's source-bulk voltage."""
     if mode not in MODES:
         raise OperatingError(f"mode {mode!r} is neither high nor low")
     if wired and form != "extracted":

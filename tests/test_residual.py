@@ -90,6 +90,23 @@ def test_model_supply_current_is_the_layouts(corner):
     assert abs(found[0][5]) <= SUPPLY_BOUND_MA
 
 
+# S21 within 0.1 dB of the sign-off, the bound the model must hold on a layout whose table it
+# was not read from. With the legs' current right, the first layout's own residual misses it at
+# ff_cold.
+S21_BOUND_DB = 0.1
+
+
+@pytest.mark.parametrize("corner", [
+    "tt", "ss_hot",
+    pytest.param("ff_cold", marks=pytest.mark.xfail(
+        strict=True, reason="the extracted model reads S21 0.110 dB above the sign-off at ff_cold")),
+])
+def test_model_s21_is_the_layouts(corner):
+    found = [entry for entry in residual.read() if entry[:3] == ("extracted", "s21_high_db", corner)]
+    assert len(found) == 1
+    assert abs(found[0][5]) <= S21_BOUND_DB
+
+
 def test_signoff_values_read_the_layout_rows():
     values = residual.signoff_values()
     assert values[("s21_high_db", "ss_hot")] == pytest.approx(9.3873684)
