@@ -398,8 +398,9 @@ def neutralisation_of(point, design, corner="tt", folder=tables.FOLDER, extracte
     legs = design["legs"]["group_a"] + design["legs"]["group_b"]
     leg = (point.groups["cs_a"].cgd + point.groups["cs_b"].cgd) / legs
     if extracted:
-        wired = wiring_values(design)
-        leg = leg + (wired["w_gate_cascode"] + wired["w_gate_b_cascode"]) / legs
+        wired = {item.name: item.value for item in wiring.leg_elements(design)}
+        leg = leg + (wired["gate_cascode"] * design["legs"]["group_a"]
+                     + wired["gate_b_cascode"] * design["legs"]["group_b"]) / legs
     side = round(passives.cmim_side(leg, corner, folder) / MIM_GRID_UM) * MIM_GRID_UM
     if side * side < passives.CMIM_SHARE_UM2 * (1 - 1e-9):
         raise ModelError(f"C_N per leg of {leg * 1e15:.4g} fF is a cap_cmim of {side:.2f} um ({side * side:.4f} um2), "

@@ -448,6 +448,10 @@ def drawn_sizes(candidates, base, folder=tables.FOLDER):
                                   [candidates[k] for k in chosen], "c_n", folder)
     sizes["c_n"] = side
     sizes["group_b"] = np.array([item.group_b for item in candidates], dtype=float)
+    sizes["fingers"] = np.array([item.fingers for item in candidates], dtype=float)
+    sizes["step_fingers"] = np.array([item.step_fingers for item in candidates], dtype=float)
+    count = len(base["legs"]["order"])
+    sizes["order"] = np.array([candidate_module.leg_order(count, item.group_b) for item in candidates], dtype=object)
     sizes["none"] = np.array([item.c_n_place == "none" for item in candidates])
     return sizes
 
@@ -463,8 +467,11 @@ def _batch_design(batch, base, sizes, count):
     for key in ("c_f", "c_in", "c_n"):
         capacitors[key] = {"w_um": sizes[key][batch], "l_um": sizes[key][batch]}
     group_b = sizes["group_b"][batch]
-    return {"resistors": resistors, "capacitors": capacitors,
-            "legs": {"group_a": count - group_b, "group_b": group_b}}
+    replica = dict(base["replica"], step=dict(base["replica"]["step"], fingers=sizes["step_fingers"][batch]))
+    return {"resistors": resistors, "capacitors": capacitors, "transistor": base["transistor"], "replica": replica,
+            "group_b_switch": base["group_b_switch"],
+            "legs": {"group_a": count - group_b, "group_b": group_b, "fingers": sizes["fingers"][batch],
+                     "order": sizes["order"][batch]}}
 
 
 def _batch_values(context, batch, placement, mode):

@@ -1,3 +1,5 @@
+import csv
+import functools
 import math
 import re
 from dataclasses import dataclass
@@ -7,6 +9,7 @@ import numpy as np
 
 from athwartcap import backannotation
 from athwartcap import design as design_module
+from athwartcap import drawn
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests" / "cases" / "backannotation.csv"
@@ -203,23 +206,264 @@ def part_value(cells, part, side):
     return total * (1e-15 if part.kind == "C" else 1.0)
 
 
-def elements(design, path=None):
+# SCALING
+# A capacitance part is the table's figure on the first layout. Its plates and gate tracks are
+# valued from Magic's coefficients on the design's own sizes, and the rest keeps the share of it
+# that each drawn quantity carried on the first layout (tests/cases/wiring_split.csv) and scales
+# with that quantity. A resistance part adds the sheet resistance of the design's own long tracks
+# to what the first layout left over.
+SPLIT = ROOT / "tests" / "cases" / "wiring_split.csv"
+FIRST_LAYOUT = ROOT / "tests" / "cases" / "first_layout.json"
+FIRST_LEGS = {"legs_a": "gate", "legs_b": "gate_b", "legs": "cascode"}   # net class that counts the legs
+
+# Default extraction style of $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech, in aF/um2
+# and aF/um to the substrate, and mohm a square.
+METAL2 = (18.180, 34.798)
+METAL4 = (8.948, 29.083)
+METAL5 = (7.136, 27.527)
+SHEET_MOHM = 88                         # Metal2 to Metal5
+GATE_TRACK_UM = 1.0
+BUS_UM = 2.0
+OUT_TRACK_UM = 2.0
+VCA_TRACK_UM = 1.0
+COLUMN_UM = drawn.RISER_WIDTH
+
+
+MAGIC_TECH = Path("ihp-sg13g2") / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+MAGIC_STYLE = "()"                      # the default extraction style, which the sign-off uses
+MAGIC_TYPES = {"allpoly": "poly", "allm1": "m1", "allm2": "m2", "allm3": "m3", "allm4": "m4", "allm5": "m5",
+               "allm6": "tm1", "alldiffhvnonfet": "diffusion", "pwell": "substrate"}
+
+
+def magic_coefficients(path):
+    """Coefficients of the default style of Magic's extract section by layer: area and perimeter
+    to the substrate, overlap, sidewall and side overlap (aF/um2, aF/um), and sheet resistance
+    (mohm a square)."""
+    result = {"area": {}, "perimeter": {}, "overlap": {}, "sidewall": {}, "side_overlap": {}, "sheet": {}}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise WiringError(f"cannot read Magic's tech file {path}: {error.strerror}") from None
+    styles = ()
+    for number_, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "variants":
+            styles = tuple(words[1].split(","))
+            continue
+        if MAGIC_STYLE not in styles and "*" not in styles:
+            continue
+        try:
+            if words[0] == "resist" and words[1].startswith("(allm"):
+                layer = MAGIC_TYPES.get(words[1].split(")")[0][1:])
+                if layer:
+                    result["sheet"][layer] = float(words[2])
+                continue
+            if styles != (MAGIC_STYLE,):
+                continue
+            types = [MAGIC_TYPES.get(word.split(",")[0]) for word in words[1:]]
+            if words[0] == "defaultareacap" and types[0]:
+                result["area"][types[0]] = float(words[3])
+            elif words[0] == "defaultperimeter" and types[0]:
+                result["perimeter"][types[0]] = float(words[3])
+            elif words[0] == "defaultoverlap" and types[0] and types[2] and types[2] != "substrate":
+                result["overlap"][(types[0], types[2])] = float(words[5])
+            elif words[0] == "defaultsidewall" and types[0]:
+                result["sidewall"][types[0]] = (float(words[3]), float(words[4]))
+            elif words[0] == "defaultsideoverlap" and types[0] and types[2] and types[2] != "substrate":
+                result["side_overlap"][(types[0], types[2])] = float(words[5])
+        except (IndexError, ValueError):
+            raise WiringError(f"{path}:{number_}: cannot read {line.strip()!r}") from None
+    if not result["area"]:
+        raise WiringError(f"{path}: no default coefficients of style {MAGIC_STYLE}")
+    return result
+
+
+def plate(width, length):
+    """Metal5 (bottom) plate of a cap_cmim to the substrate, F."""
+    side_w, side_l = width + 2 * drawn.PLATE_RIM, length + 2 * drawn.PLATE_RIM
+    return (side_w * side_l * METAL5[0] + 2 * (side_w + side_l) * METAL5[1]) * 1e-18
+
+
+def track(length, width, metal):
+    return length * (width * metal[0] + 2 * metal[1]) * 1e-18
+
+
+def ohm(length, width):
+    return SHEET_MOHM * 1e-3 * length / width
+
+
+def _gate(sizes, q):
+    return (plate(sizes["c_in_w"], sizes["c_in_l"]) + plate(sizes["c_f_w"], sizes["c_f_l"])
+            + plate(sizes["c_n_w"], sizes["c_n_l"])
+            + track(q["gate_track"], GATE_TRACK_UM, METAL4) + track(q["gate_bus_track"], BUS_UM, METAL2))
+
+
+def _gate_path(q):
+    """From C_IN's plate to the G bus: its own towers, else C_F's by way of the caps' channel, else
+    the channel and the bus's own track when no plate has a tower."""
+    own, towers = np.asarray(q["towers_c_in"], dtype=float), np.asarray(q["towers_a"], dtype=float)
+    risers = ohm(drawn.RISER_UM, np.where(own > 0, own, np.where(towers > 0, towers, 1.0)))
+    tracks = ohm(q["gate_track"], GATE_TRACK_UM) + ohm(q["gate_bus_track"], BUS_UM)
+    return np.where(towers > 0, risers + ohm(q["gate_link"], GATE_TRACK_UM), tracks)
+
+
+# ABSOLUTE TERMS
+# Capacitance in F and resistance in ohm of each part that the coefficients value directly.
+# The gate's plates are C_IN's and C_F's Metal5 plates, the other half's C_N plate and C_AC's top
+# plate. The plate of C_IN and C_F that faces away from the gate is on a node that is the gate's
+# at 2.45 GHz too: C_IN's top plate is in_vss, and C_F's lies on the feedback node, which the model
+# carries no wiring on.
+ABSOLUTE = {
+    "gate_vss": _gate,
+    "cs_gate_vss": _gate,
+    "gate_b_vss": lambda s, q: (plate(s["c_ac_w"], s["c_ac_l"]) + track(q["gate_b_track"], GATE_TRACK_UM, METAL4)
+                                + track(q["gate_b_bus_track"], BUS_UM, METAL2)),
+    "drain_out": lambda s, q: (ohm(q["out_column"], COLUMN_UM) + ohm(q["out_feeder"], OUT_TRACK_UM)
+                               + ohm(q["out_line"], OUT_TRACK_UM)),
+    "gate_cs_gate": lambda s, q: _gate_path(q),
+    "cg_gate_star": lambda s, q: ohm(q["vca_feeder"], VCA_TRACK_UM),
+    "star_vca": lambda s, q: ohm(q["caps_feeder"], VCA_TRACK_UM) + ohm(q["caps_column"], COLUMN_UM),
+}
+
+
+@dataclass(frozen=True)
+class Share:
+    part: str
+    follows: str                        # a quantity of athwartcap.drawn, or fixed
+    first: float                        # the quantity on the first layout
+    estimate: float                     # fF on the first layout, from Magic's coefficients
+
+
+_SPLITS = {}
+
+
+def read_split(path=None):
+    """Rows of the split table by part."""
+    path = Path(SPLIT if path is None else path)
+    if not path.is_file():
+        raise WiringError(f"missing wiring split {path}")
+    stamp = path.stat()
+    key = (str(path.resolve()), stamp.st_mtime_ns, stamp.st_size)
+    if key not in _SPLITS:
+        _SPLITS[key] = _read_split(path)
+    return _SPLITS[key]
+
+
+def _read_split(path):
+    try:
+        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    except UnicodeDecodeError as error:
+        raise WiringError(f"{path}: unreadable wiring split: {error}") from None
+    rows = list(csv.DictReader(lines))
+    capacitances = {part.name for part in PARTS if part.kind == "C"}
+    result = {}
+    for index, row in enumerate(rows, start=1):
+        where = f"{path}: row {index}"
+        if None in row or None in row.values() or set(row) != {"part", "follows", "first", "estimate", "unit"}:
+            raise WiringError(f"{where} does not hold part, follows, first, estimate and unit")
+        if row["part"] not in capacitances:
+            raise WiringError(f"{where}: {row['part']!r} is no capacitance part")
+        if row["follows"] != "fixed" and row["follows"] not in drawn.QUANTITIES:
+            raise WiringError(f"{where}: {row['part']} follows {row['follows']!r}, which the plan does not draw")
+        if row["unit"] != "fF":
+            raise WiringError(f"{where}: estimate in {row['unit']!r}, expected fF")
+        share = Share(row["part"], row["follows"], number(row["first"], f"{where} first"),
+                      number(row["estimate"], f"{where} estimate"))
+        if share.first <= 0:
+            raise WiringError(f"{where}: {share.part} follows {share.follows}, which is {share.first:g} on the first layout")
+        if any(item.follows == share.follows for item in result.get(share.part, [])):
+            raise WiringError(f"{where} repeats {share.part} on {share.follows}")
+        result.setdefault(share.part, []).append(share)
+    missing = sorted(capacitances - set(result))
+    if missing:
+        raise WiringError(f"{path}: no split of {', '.join(missing)}")
+    for part, shares in result.items():
+        if sum(share.estimate for share in shares) <= 0:
+            raise WiringError(f"{path}: the split of {part} sums to nothing")
+    return result
+
+
+def first_layout():
+    """The design of the layout the table was read from."""
+    return design_module.load(FIRST_LAYOUT)
+
+
+@functools.lru_cache(maxsize=None)
+def _first():
+    design = first_layout()
+    return drawn.design_sizes(design), drawn.quantities(design), design["legs"]
+
+
+def elements(design, path=None, split=None, names=None):
     """Lumped wiring elements of one half for a design, the mean of both sides of the table,
-    scaled to the design's legs."""
+    scaled to what the design draws. Sizes may be arrays over candidates. names picks parts;
+    parts of one leg read only the legs' fingers and length."""
     cells = read(path)
-    legs = design["legs"]
-    counts = {"legs_a": legs["group_a"], "legs_b": legs["group_b"], "legs": legs["group_a"] + legs["group_b"]}
+    shares = read_split(split)
+    parts = [part for part in PARTS if names is None or part.name in names]
+    missing = [part.name for part in parts if part.kind == "C" and part.name not in shares]
+    if missing:
+        raise WiringError(f"no split of {', '.join(missing)} in {SPLIT if split is None else split}")
+    try:
+        if all(part.scale.startswith("per_leg") for part in parts):
+            sizes, q = {}, drawn.leg_quantities(design)
+        else:
+            sizes, q = drawn.design_sizes(design), drawn.quantities(design)
+        first_sizes, first_q, first_legs = _first()
+    except drawn.DrawnError as error:
+        raise WiringError(str(error)) from None
+    counts = {"legs_a": first_legs["group_a"], "legs_b": first_legs["group_b"],
+              "legs": first_legs["group_a"] + first_legs["group_b"]}
+    checked_legs(cells, counts)
     result = []
-    for part in PARTS:
-        value = sum(part_value(cells, part, side) for side in SIDES) / len(SIDES)
-        if part.kind == "R" and part.scale in counts:
-            value /= counts[part.scale]
-        elif part.kind == "C" and part.scale in counts:
-            value *= counts[part.scale]
+    for part in parts:
+        table = sum(part_value(cells, part, side) for side in SIDES) / len(SIDES)
+        absolute = ABSOLUTE.get(part.name)
+        if part.kind == "C":
+            if part.scale in counts:
+                table = table * counts[part.scale]
+            first = part.fraction * absolute(first_sizes, first_q) if absolute else 0.0
+            rest = table - first
+            if rest < 0:
+                raise WiringError(f"{part.name}: the table holds {table * 1e15:.4g} fF, less than the "
+                                  f"{first * 1e15:.4g} fF its plates and tracks give on the first layout")
+            items = shares[part.name]
+            total = sum(item.estimate for item in items)
+            scaled = sum(item.estimate / total * (1.0 if item.follows == "fixed" else q[item.follows] / item.first)
+                         for item in items)
+            value = (part.fraction * absolute(sizes, q) if absolute else 0.0) + rest * scaled
+        else:
+            if part.scale in counts:
+                table = table / counts[part.scale]
+            first = absolute(first_sizes, first_q) if absolute else 0.0
+            rest = table - first
+            if rest < 0:
+                raise WiringError(f"{part.name}: the table holds {table:.4g} ohm, less than the {first:.4g} ohm "
+                                  "of its tracks on the first layout")
+            remainder = counts[part.scale] / q[part.scale] if part.scale in counts else 1.0
+            value = (absolute(sizes, q) if absolute else 0.0) + rest * remainder
         if not np.all(np.asarray(value) > 0):
             raise WiringError(f"{part.name} comes out at {np.min(value):g}")
-        result.append(Lumped(part.name, part.kind, part.first, part.second, value))
+        result.append(Lumped(part.name, part.kind, part.first, part.second,
+                             float(value) if np.ndim(value) == 0 else value))
     return result
+
+
+def leg_elements(design, path=None, split=None):
+    """The elements drawn once a leg, from the legs' fingers and length alone."""
+    return elements(design, path, split, [part.name for part in PARTS if part.scale.startswith("per_leg")])
+
+
+def checked_legs(cells, counts):
+    """The table's leg counts must be the first layout's."""
+    for scale, net in FIRST_LEGS.items():
+        found = {number(row["legs"], f"{'/'.join(key)} legs") for key, row in cells.items()
+                 if key[0] == "capacitance" and key[2] == net and row["legs"] != ""}
+        if found != {counts[scale]}:
+            raise WiringError(f"the table's {net} cells count {sorted(found)} legs, the first layout "
+                              f"{counts[scale]}; the table is of another layout")
 
 
 # LUMPED WIRING ON A DEVICE LIST
