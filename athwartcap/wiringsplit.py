@@ -42,7 +42,13 @@ def draw(design, devices):
     def box(cell, name, left, bottom, right, top):
         result = original(cell, name, left, bottom, right, top)
         if cell.name == design["cell"]:
-            chain = [frame.function for frame in inspect.stack()[1:9] if frame.function in METHODS]
+            chain, frame = [], inspect.currentframe().f_back
+            for _ in range(8):
+                if frame is None:
+                    break
+                if frame.f_code.co_name in METHODS:
+                    chain.append(frame.f_code.co_name)
+                frame = frame.f_back
             record.append((name, result, chain))
         return result
 
@@ -495,9 +501,8 @@ def main():
         design = design_module.load(args.design) if args.design else wiring.first_layout()
         driver, record, columns = draw(design, args.devices)
         if args.measure:
-            planned = drawn.quantities(design)
-            print(json.dumps({"measured": measured(driver, record, columns),
-                              "planned": {key: planned[key] for key in measured(driver, record, columns)}}))
+            planned, found = drawn.quantities(design), measured(driver, record, columns)
+            print(json.dumps({"measured": found, "planned": {key: planned[key] for key in found}}))
             return
         import os
         pdk = Path(args.pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))

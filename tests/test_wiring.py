@@ -1,15 +1,23 @@
 import copy
+import json
+import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from athwartcap import design, halfmodel, variants, wiring
+from athwartcap import candidate, design, drawn, halfmodel, variants, wiring
+from athwartcap.candidate import Candidate
 from athwartcap.wiring import WiringError
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests" / "cases" / "backannotation.csv"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGIC_RC = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
 
 @pytest.fixture(scope="module")
@@ -61,17 +69,16 @@ def test_values_against_the_table_by_hand(base):
     assert lumped["cascode_a_vss"] == pytest.approx((12.1725 + 0.0042) * 1e-15, rel=1e-9)
 
 
-def test_values_follow_the_legs(base):
-    wider = copy.deepcopy(base)
-    wider["legs"].update(group_a=10, group_b=2, order="AAAAABBAAAAA")
-    mine = {item.name: item.value for item in wiring.elements(base)}
-    theirs = {item.name: item.value for item in wiring.elements(wider)}
-    assert theirs["gate_vss"] == pytest.approx(mine["gate_vss"] * 10 / 8)
-    assert theirs["gate_b_vss"] == pytest.approx(mine["gate_b_vss"] * 2)
-    assert theirs["drain_vss"] == pytest.approx(mine["drain_vss"] * 12 / 9)
-    assert theirs["drain_out"] == pytest.approx(mine["drain_out"] * 9 / 12)
-    assert theirs["cascode_a_vss"] == pytest.approx(mine["cascode_a_vss"])
-    assert theirs["vca_vss"] == pytest.approx(mine["vca_vss"])
+def test_first_layout_keeps_the_table_figures():
+    # per leg of the table times the first layout's legs, or over them for R, as the table holds them
+    cells = wiring.read()
+    counts = {"legs_a": 8, "legs_b": 1, "legs": 9}
+    found = {item.name: item.value for item in wiring.elements(wiring.first_layout())}
+    for part in wiring.PARTS:
+        value = sum(wiring.part_value(cells, part, side) for side in wiring.SIDES) / 2
+        if part.scale in counts:
+            value = value / counts[part.scale] if part.kind == "R" else value * counts[part.scale]
+        assert found[part.name] == pytest.approx(value, rel=1e-12), part.name
 
 
 # ELEMENTS ON THE NETS
@@ -225,15 +232,18 @@ def test_study_with_a_garbled_table_fails_as_a_variant_error(base, tmp_path, mon
         variants.study_devices(base, form="extracted", wiring=True)
 
 
-def test_element_on_a_terminal_without_a_net_fails(base, monkeypatch):
+def test_element_on_a_terminal_without_a_net_fails(base, monkeypatch, tmp_path):
     extra = wiring.Part("floating_vss", "C", "floating", "vss", (("gate", "vss"),), "legs_a")
     monkeypatch.setattr(wiring, "PARTS", wiring.PARTS + (extra,))
+    split = tmp_path / "split.csv"
+    split.write_text(wiring.SPLIT.read_text() + "floating_vss,fixed,1,1.0,fF\n")
+    monkeypatch.setattr(wiring, "SPLIT", split)
     with pytest.raises(WiringError, match="floating_vss: terminal floating has no net"):
         wiring.wired(design.devices(base, "extracted"), base)
 
 
 # ELEMENTS OF THE MODEL
-FIRST = design.load()
+FIRST = wiring.first_layout()
 
 
 def cells(side, net, to_side, to_net):
@@ -261,7 +271,7 @@ def test_gate_to_vss_is_split_across_the_gate_resistance():
 def test_cascode_elements_are_per_leg():
     found = by_name(wiring.elements(FIRST))
     assert found["cascode_a_drain"].value == pytest.approx(cells("P", "cascode", "P", "output") / 9 * 1e-15, rel=1e-4)
-    assert found["cascode_a_drain"].value == found["cascode_b_drain"].value
+    assert found["cascode_a_drain"].value == pytest.approx(found["cascode_b_drain"].value, rel=1e-12)
 
 
 def test_output_resistance_is_the_mean_of_the_sides_over_the_legs():
@@ -269,22 +279,19 @@ def test_output_resistance_is_the_mean_of_the_sides_over_the_legs():
     assert by_name(wiring.elements(FIRST))["drain_out"].value == pytest.approx(per_leg / 9, rel=1e-5)
 
 
-def test_elements_scale_with_the_legs():
-    more = copy.deepcopy(FIRST)
-    more["legs"]["group_a"], more["legs"]["group_b"] = 6, 3
-    first, other = by_name(wiring.elements(FIRST)), by_name(wiring.elements(more))
-    assert other["gate_vss"].value == pytest.approx(first["gate_vss"].value * 6 / 8)
-    assert other["gate_b_vss"].value == pytest.approx(first["gate_b_vss"].value * 3)
-    assert other["drain_vss"].value == pytest.approx(first["drain_vss"].value)
-    assert other["cascode_a_vss"].value == first["cascode_a_vss"].value
-    assert other["in_vss"].value == first["in_vss"].value
-
-
-def test_elements_take_arrays_of_legs():
+def test_elements_take_arrays_of_sizes():
     many = copy.deepcopy(FIRST)
-    many["legs"]["group_a"], many["legs"]["group_b"] = np.array([8, 7]), np.array([1, 2])
+    many["legs"].update(group_a=np.array([8, 7]), group_b=np.array([1, 2]), fingers=np.array([13, 15]),
+                        order=np.array(["AAAABAAAA", "AABAAABAA"], dtype=object))
+    many["capacitors"]["c_in"] = {"w_um": np.array([57.0, 65.0]), "l_um": np.array([57.0, 65.0])}
     found = by_name(wiring.elements(many))
-    assert found["gate_b_vss"].value[1] == pytest.approx(2 * found["gate_b_vss"].value[0])
+    for index in range(2):
+        one = copy.deepcopy(FIRST)
+        one["legs"].update(group_a=[8, 7][index], group_b=[1, 2][index], fingers=[13, 15][index],
+                           order=["AAAABAAAA", "AABAAABAA"][index])
+        one["capacitors"]["c_in"] = {"w_um": [57.0, 65.0][index], "l_um": [57.0, 65.0][index]}
+        for item in wiring.elements(one):
+            assert found[item.name].value[index] == pytest.approx(item.value, rel=1e-12), item.name
 
 
 def test_every_terminal_is_known():
@@ -339,3 +346,259 @@ def test_bytes_that_are_not_text_fail(tmp_path):
     path.write_bytes(TABLE.read_bytes() + b"\xff\n")
     with pytest.raises(wiring.WiringError, match="unreadable"):
         wiring.elements(FIRST, path)
+
+
+# SCALING
+# Gate to VSS and other nets, one half before the gate wiring, by hand from the table, Magic's
+# coefficients and the split of the first layout (tests/cases/wiring_split.csv).
+GATE_TABLE_FF = 0.5 * 8 * ((22.9462 + 0.6446 + 0.0635) + (23.0975 + 0.6446 + 0.0635)) / 2
+GATE_SPLIT_FF = {"bars_a": (83.12, 21.6486), "bus_a": (166.985, 17.8150), "c_ac_top": (142.4, 5.3233),
+                 "c_f_perimeter": (208.8, 0.2053), "crossings_a": (98.91, 13.2984), "fingers_a": (104, 38.2914),
+                 "fixed": (1, 7.9701), "towers_a": (20, 14.1859)}
+
+
+def metal5_plate_ff(side):
+    # 0.6 um rim round the MIM; 7.136 aF/um2 and 27.527 aF/um to the substrate
+    plate = side + 1.2
+    return (plate * plate * 7.136 + 4 * plate * 27.527) / 1000
+
+
+def gate_vss_ff(plates_ff, drawn_now):
+    first = 0.5 * (metal5_plate_ff(57) + metal5_plate_ff(51) + metal5_plate_ff(2.6))
+    total = sum(estimate for _, estimate in GATE_SPLIT_FF.values())
+    scaled = sum(estimate * drawn_now.get(name, first_value) / first_value
+                 for name, (first_value, estimate) in GATE_SPLIT_FF.items()) / total
+    return 0.5 * plates_ff + (GATE_TABLE_FF - first) * scaled
+
+
+def sized(fingers, c_in, c_f):
+    result = copy.deepcopy(FIRST)
+    result["legs"]["fingers"] = fingers
+    result["capacitors"]["c_in"] = {"w_um": c_in, "l_um": c_in}
+    result["capacitors"]["c_f"] = {"w_um": c_f, "l_um": c_f}
+    return result
+
+
+def test_metal5_plate_is_magics_lone_figure():
+    # Magic's extraction of a lone 57 um cap_cmim (doc/backannotation.rst, Scaling) puts 30.5796 fF on it
+    assert wiring.plate(57.0, 57.0) * 1e15 == pytest.approx(30.5796, abs=1e-4)
+    assert metal5_plate_ff(57) == pytest.approx(30.5796, abs=1e-4)
+
+
+def test_gate_of_more_fingers_and_larger_plates_by_hand():
+    # 15 fingers: 12.65 um span, 12.05 um gate bar, 19.45 um pitch. The bus runs from R_B's pad at
+    # -1.275 um to 175.65 um (P) or 185.65 um (N); every source strap crosses it. Six towers of the
+    # gaps of legs 1-3 and 6-8 fit C_IN (0 to 66.2 um) and C_F (114.2 to 172.4 um), the first on C_F
+    # only 3.5 um wide.
+    drawn_now = {"bars_a": 8 * 12.05, "bus_a": (176.925 + 186.925) / 2, "c_f_perimeter": 4 * 57 + 4.8,
+                 "crossings_a": 9 * 12.65, "fingers_a": 8 * 15, "towers_a": 3 * 4 + 3.5 + 2 * 4}
+    plates = metal5_plate_ff(65) + metal5_plate_ff(57) + metal5_plate_ff(2.6)
+    found = by_name(wiring.elements(sized(15, 65.0, 57.0)))
+    assert found["gate_vss"].value * 1e15 == pytest.approx(gate_vss_ff(plates, drawn_now), rel=1e-5)
+    assert found["gate_vss"].value * 1e15 == pytest.approx(110.298, abs=1e-3)
+
+
+def test_gate_of_fewer_fingers_and_smaller_plates_by_hand():
+    # 11 fingers: 9.33 um span, 16.13 um pitch. The third gap's tower meets C_IN (0 to 46.2 um) over
+    # 0.81 um only and is not drawn; the sixth meets C_F (94.2 to 135.4 um) over 3.58 um.
+    drawn_now = {"bars_a": 8 * 8.73, "bus_a": (147.045 + 157.045) / 2, "c_f_perimeter": 4 * 40 + 4.8,
+                 "crossings_a": 9 * 9.33, "fingers_a": 8 * 11, "towers_a": 2 * 4 + 3.58 + 2 * 4}
+    plates = metal5_plate_ff(45) + metal5_plate_ff(40) + metal5_plate_ff(2.6)
+    found = by_name(wiring.elements(sized(11, 45.0, 40.0)))
+    assert found["gate_vss"].value * 1e15 == pytest.approx(gate_vss_ff(plates, drawn_now), rel=1e-5)
+    assert found["gate_vss"].value * 1e15 == pytest.approx(78.042, abs=1e-3)
+
+
+def test_gate_that_misses_a_plate_carries_its_caps_channel_track():
+    # 3 of 9 legs in group B leave the gate one tower, under C_IN; it reaches C_F by a 1 um Metal4
+    # track from C_IN's tab to the right edge, valued at 8.948 aF/um2 and 2 x 29.083 aF/um
+    item = copy.deepcopy(FIRST)
+    item["legs"].update(group_a=6, group_b=3, order="ABAABAABA")
+    quantities = drawn.quantities(item)
+    assert quantities["towers_a"] == pytest.approx(4.0)
+    track_ff = quantities["gate_track"] * (8.948 + 2 * 29.083) / 1000
+    assert quantities["gate_track"] > 200
+    plates = 0.5 * (metal5_plate_ff(57) + metal5_plate_ff(51) + metal5_plate_ff(2.6))
+    rest = GATE_TABLE_FF - plates
+    total = sum(estimate for _, estimate in GATE_SPLIT_FF.values())
+    scaled = sum(estimate * quantities[name] / first if name != "fixed" else estimate
+                 for name, (first, estimate) in GATE_SPLIT_FF.items()) / total
+    expected = plates + 0.5 * track_ff + rest * scaled
+    assert by_name(wiring.elements(item))["gate_vss"].value * 1e15 == pytest.approx(expected, rel=1e-9)
+
+
+def test_vca_resistance_follows_its_feeder_by_hand():
+    # The CG gates reach the VCA column over a 1 um Metal4 track, 88 mohm a square. A longer R_F
+    # widens the small row and moves the column right by as much as R_F grows.
+    longer = copy.deepcopy(FIRST)
+    longer["resistors"]["r_f"]["l_um"] = 11.4 + 100.0
+    first, other = by_name(wiring.elements(FIRST)), by_name(wiring.elements(longer))
+    assert other["cg_gate_star"].value - first["cg_gate_star"].value == pytest.approx(0.088 * 100.0, rel=1e-9)
+    assert other["star_vca"].value - first["star_vca"].value == pytest.approx(0.088 * 100.0, rel=1e-9)
+    assert other["drain_out"].value - first["drain_out"].value == pytest.approx(0.044 * 100.0, rel=1e-9)
+
+
+def test_cascode_follows_the_fingers():
+    # the CG's strips follow the fingers, the Metal3 strap the span of 12.65 um against 10.99 um
+    first, other = by_name(wiring.elements(FIRST)), by_name(wiring.elements(sized(15, 57.0, 51.0)))
+    ratio = (10.1547 * 15 / 13 + 1.1206 * 12.65 / 10.99) / (10.1547 + 1.1206)
+    assert other["cascode_a_drain"].value == pytest.approx(first["cascode_a_drain"].value * ratio, rel=1e-5)
+    assert other["cascode_a_drain"].value == pytest.approx(11.0658e-15 * ratio, rel=1e-5)
+
+
+def test_design_without_a_size_the_rule_reads_fails():
+    item = copy.deepcopy(FIRST)
+    del item["capacitors"]["c_f"]["w_um"]
+    with pytest.raises(WiringError, match="the design has no capacitors.c_f.w_um"):
+        wiring.elements(item)
+
+
+def test_design_of_another_finger_width_fails():
+    item = copy.deepcopy(FIRST)
+    item["transistor"]["finger_um"] = 4.0
+    with pytest.raises(WiringError, match="is not the 5 um of the first layout"):
+        wiring.elements(item)
+
+
+def test_leg_order_unlike_the_counts_fails():
+    item = copy.deepcopy(FIRST)
+    item["legs"].update(group_a=6, group_b=3)
+    with pytest.raises(WiringError, match="does not hold 6 A and 3 B legs"):
+        wiring.elements(item)
+
+
+def test_part_that_would_go_negative_fails(tmp_path):
+    # 5 fF a leg to VSS is 20 fF a half before the gate wiring, under the 28.1 fF of the plates
+    text = TABLE.read_text()
+    for side, old in (("P", "183.5700,8,22.9462"), ("N", "184.7800,8,23.0975")):
+        text = text.replace(f"capacitance,{side},gate,-,vss,{old}", f"capacitance,{side},gate,-,vss,40.0000,8,5.0000")
+    with pytest.raises(WiringError, match="gate_vss: the table holds 22.83 fF, less than the 28.15 fF"):
+        wiring.elements(sized(13, 40.0, 40.0), write_table(tmp_path, text))
+
+
+def test_resistance_under_its_tracks_fails(tmp_path):
+    text = TABLE.read_text().replace("resistance,-,vca:bypass,-,vca:star,9.5792", "resistance,-,vca:bypass,-,vca:star,5.0000")
+    with pytest.raises(WiringError, match="star_vca: the table holds 10 ohm, less than the 16.79 ohm"):
+        wiring.elements(FIRST, write_table(tmp_path, text))
+
+
+def test_table_of_another_layout_fails(tmp_path):
+    text = TABLE.read_text().replace("capacitance,P,gate,-,vss,183.5700,8,22.9462",
+                                     "capacitance,P,gate,-,vss,183.5700,7,26.2243")
+    with pytest.raises(WiringError, match="the table is of another layout"):
+        wiring.elements(FIRST, write_table(tmp_path, text))
+
+
+# THE SPLIT
+def split_with(tmp_path, old, new):
+    text = wiring.SPLIT.read_text()
+    assert old in text
+    path = tmp_path / "split.csv"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("gate_vss,towers_a,20,14.1859,fF", "gate_vss,towers_a,20,14.18x9,fF", "unparsed value"),
+    ("gate_vss,towers_a,20,14.1859,fF", "gate_vss,towers_a,20,-14.1859,fF", "not a finite size"),
+    ("gate_vss,towers_a,20,14.1859,fF", "gate_vss,towers_a,0,14.1859,fF", "which is 0 on the first layout"),
+    ("gate_vss,towers_a,20,14.1859,fF", "gate_vss,towers,20,14.1859,fF", "which the plan does not draw"),
+    ("gate_vss,towers_a,20,14.1859,fF", "gate_vsss,towers_a,20,14.1859,fF", "is no capacitance part"),
+    ("gate_vss,towers_a,20,14.1859,fF", "drain_out,towers_a,20,14.1859,fF", "is no capacitance part"),
+    ("gate_vss,towers_a,20,14.1859,fF", "gate_vss,towers_a,20,14.1859,pF", "expected fF"),
+    ("gate_vss,towers_a,20,14.1859,fF", "gate_vss,towers_a,20,14.1859", "does not hold part"),
+    ("gate_vss,towers_a,20,14.1859,fF", "gate_vss,towers_a,20,14.1859,fF\ngate_vss,towers_a,20,1.0,fF", "repeats"),
+    ("in_vss,c_in_top,226.4,8.4635,fF\nin_vss,fixed,1,1.2515,fF\n", "", "no split of in_vss"),
+    ("in_vss,c_in_top,226.4,8.4635,fF\nin_vss,fixed,1,1.2515,fF", "in_vss,fixed,1,0.0000,fF", "sums to nothing"),
+])
+def test_garbled_split_fails(tmp_path, old, new, message):
+    with pytest.raises(WiringError, match=message):
+        wiring.elements(FIRST, split=split_with(tmp_path, old, new))
+
+
+def test_missing_split_fails(tmp_path):
+    with pytest.raises(WiringError, match="missing wiring split"):
+        wiring.elements(FIRST, split=tmp_path / "none.csv")
+
+
+def test_split_of_other_bytes_fails(tmp_path):
+    path = tmp_path / "split.csv"
+    path.write_bytes(wiring.SPLIT.read_bytes() + b"gate_vss,\xff\n")
+    with pytest.raises(WiringError, match="unreadable wiring split"):
+        wiring.elements(FIRST, split=path)
+
+
+def test_coefficients_are_the_kits(tmp_path):
+    magic = wiring.magic_coefficients(Path(PDK_ROOT) / wiring.MAGIC_TECH)
+    for metal, (area, perimeter) in (("m2", wiring.METAL2), ("m4", wiring.METAL4), ("m5", wiring.METAL5)):
+        assert (magic["area"][metal], magic["perimeter"][metal]) == (area, perimeter)
+        assert magic["sheet"][metal] == wiring.SHEET_MOHM
+    garbled = tmp_path / "extract.tech"
+    garbled.write_text("variants ()\n defaultareacap allm5 metal5 x\n")
+    with pytest.raises(WiringError, match="cannot read"):
+        wiring.magic_coefficients(garbled)
+    with pytest.raises(WiringError, match="cannot read Magic's tech file"):
+        wiring.magic_coefficients(tmp_path / "none.tech")
+
+
+# THE PLAN AGAINST THE GENERATOR
+# Each design is drawn by layout/cascode_driver.py and the quantities measured on it are held to
+# athwartcap.drawn's plan. Step fingers stay at 1, which the generator draws.
+PLANNED = {
+    "first": None,
+    "wide_group_b": Candidate(15, 3, 1, 1000.0, 40e3, 6e-12, 1000.0, 7e-12),
+    "c_in_missed": Candidate(11, 3, 1, 450.0, 5e3, 6e-12, 400.0, 3e-12),
+    "group_b_missed": Candidate(12, 2, 1, 450.0, 3e3, 2e-12, 400.0, 3e-12),
+}
+
+
+def tool_python():
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        pytest.fail("PYTHON_EXE is not set; it names the Python with the klayout module")
+    if shutil.which("magic") is None:
+        pytest.fail("magic not found on PATH")
+    return python
+
+
+def device_layouts(design_path, folder):
+    listing = folder / "devices.tcl"
+    run = dict(capture_output=True, text=True, cwd=ROOT, timeout=600)
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "device_list.py"), "--design", str(design_path),
+                             "--output", str(listing)], **run)
+    assert result.returncode == 0, result.stderr
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_RC), str(ROOT / "layout" / "devices.tcl")],
+                            env={**os.environ, "DEVICE_LIST": str(listing), "DEVICE_DIR": str(folder)},
+                            stdin=subprocess.DEVNULL, **run)
+    assert "failed" not in result.stderr + result.stdout, result.stdout
+    result = subprocess.run([tool_python(), str(ROOT / "layout" / "devices_fix.py"), str(folder)], **run)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("name", list(PLANNED))
+def test_plan_is_what_the_generator_draws(name, tmp_path):
+    python = tool_python()
+    design_path = tmp_path / "design.json"
+    item = PLANNED[name]
+    chosen = wiring.first_layout() if item is None else candidate.design_of(item)
+    design_path.write_text(json.dumps(chosen))
+    device_layouts(design_path, tmp_path)
+    result = subprocess.run([python, "-m", "athwartcap.wiringsplit", "--design", str(design_path), "--devices",
+                             str(tmp_path), "--measure"], capture_output=True, text=True, cwd=ROOT, timeout=600)
+    assert result.returncode == 0, result.stderr
+    found = json.loads(result.stdout)
+    assert len(found["measured"]) >= 15
+    for key, value in found["measured"].items():
+        assert found["planned"][key] == pytest.approx(value, abs=1e-6), key
+
+
+def test_split_is_what_the_tool_writes(tmp_path):
+    python = tool_python()
+    device_layouts(wiring.FIRST_LAYOUT, tmp_path)
+    output = tmp_path / "split.csv"
+    result = subprocess.run([python, "-m", "athwartcap.wiringsplit", "--devices", str(tmp_path), "--write", str(output)],
+                            capture_output=True, text=True, cwd=ROOT, timeout=1200,
+                            env={**os.environ, "PDK_ROOT": PDK_ROOT})
+    assert result.returncode == 0, result.stderr
+    rows = [line for line in output.read_text().splitlines() if not line.startswith("#")]
+    assert rows == [line for line in wiring.SPLIT.read_text().splitlines() if not line.startswith("#")]
