@@ -56,9 +56,9 @@ FINGER_UM = 5.0
 LEGS_TOP = 23.225
 SMALL_ROW_HEIGHT = 9.055                # replica of 5.25 um fingers, the tallest in the small row
 
-# Nets of each channel, as the first layout's rows put them there; G joins the caps' channel when
-# its towers miss a plate. The columns take the nets with a track in more than one channel,
-# VSS first, then by name.
+# CHANNELS AND COLUMNS
+# A gate whose towers miss a plate joins the caps' channel too. A column is drawn for every net with
+# a track in more than one channel, VSS first and the rest by name.
 CAPS_CHANNEL = ("F", "GB", "VCA", "VSS")
 SMALL_CHANNEL = ("F", "GB", "IBIAS", "LOWPWR", "LPG", "OUT", "VCA", "VDD", "VSS")
 COLUMNS = ("VSS", "FN", "FP", "IBIAS", "LPG", "OUTN", "OUTP", "VCA", "VDD")

@@ -208,10 +208,10 @@ def part_value(cells, part, side):
 
 # SCALING
 # A capacitance part is the table's figure on the first layout. Its plates and gate tracks are
-# valued from Magic's coefficients on the design's own sizes, and the rest keeps the share of it
-# that each drawn quantity carried on the first layout (tests/cases/wiring_split.csv) and scales
-# with that quantity. A resistance part adds the sheet resistance of the design's own long tracks
-# to what the first layout left over.
+# valued from Magic's coefficients on the design's own sizes. The rest keeps the share of it that
+# each drawn quantity carried on the first layout (tests/cases/wiring_split.csv) and scales with
+# that quantity. A resistance part adds the sheet resistance of the design's own long tracks to
+# what the first layout left over.
 SPLIT = ROOT / "tests" / "cases" / "wiring_split.csv"
 FIRST_LAYOUT = ROOT / "tests" / "cases" / "first_layout.json"
 FIRST_LEGS = {"legs_a": "gate", "legs_b": "gate_b", "legs": "cascode"}   # net class that counts the legs
@@ -310,11 +310,10 @@ def _gate_path(q):
 
 
 # ABSOLUTE TERMS
-# Capacitance in F and resistance in ohm of each part that the coefficients value directly.
-# The gate's plates are C_IN's and C_F's Metal5 plates, the other half's C_N plate and C_AC's top
-# plate. The plate of C_IN and C_F that faces away from the gate is on a node that is the gate's
-# at 2.45 GHz too: C_IN's top plate is in_vss, and C_F's lies on the feedback node, which the model
-# carries no wiring on.
+# Capacitance in F and resistance in ohm of the parts that the coefficients value directly. The
+# plate of C_IN or C_F that faces away from the gate is on the gate's node at 2.45 GHz as well.
+# C_IN's is in_vss, which follows its perimeter, and C_F's lies on the feedback node, which
+# carries no wiring part.
 ABSOLUTE = {
     "gate_vss": _gate,
     "cs_gate_vss": _gate,

@@ -2,6 +2,7 @@ import argparse
 import collections
 import inspect
 import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -19,8 +20,8 @@ from athwartcap import drawn, wiring  # noqa: E402
 COMMAND = "$PYTHON_EXE -m athwartcap.wiringsplit"
 HALO_UM = 8.0                           # Magic's sidehalo in the kit's extract section
 FRINGE_BAND_UM = 0.5
-# aF per um of a top plate's edge to the rim of its own bottom plate: Magic puts 4.084 fF between
-# the plates of a lone 57 um cap_cmim, whose top plate is 56.6 um a side.
+# A top plate's edge takes 18.0 aF/um to the rim of its own bottom plate. Magic puts 4.084 fF
+# between the plates of a lone 57 um cap_cmim, whose top plate is 56.6 um a side.
 RIM_FRINGE = 4.08394e3 / (4 * 56.6)
 LEGS_Y = (cascode_driver.CS_Y - 4.0, cascode_driver.CS_Y + cascode_driver.CG_STEP + 4.0)
 
@@ -166,11 +167,11 @@ class Nets:
 
 
 # ESTIMATE
-# Each shape of a net is split into the component that drew it, and each component's capacitance
-# is estimated from Magic's coefficients: area to the nearest conductor below or to the substrate
-# and to the nearest above, fringe from the net's outline to what lies within 0.5 um outside it
-# below, else to the substrate, and sidewall to facing shapes of other nets on the same layer
-# within the halo. Shielding by a third shape between two facing edges is not looked for.
+# Each component's capacitance comes from Magic's coefficients. Its area couples to the nearest
+# conductor below, else the substrate, and to the nearest above. Its outline fringes onto what lies
+# within 0.5 um outside it below, else the substrate, and onto what lies above. Its sidewall couples
+# to facing shapes of other nets on its layer within the halo, with no search for a third shape
+# between them.
 
 def um(value):
     return int(round(value / 0.001))
@@ -385,6 +386,7 @@ def follows(net, component, mechanism, reached, substrate, per_leg):
 
 def split(driver, nets, record, magic):
     order = driver.design["legs"]["order"]
+    legs = {"gate": order.count("A"), "gate_b": order.count("B")}
     """Estimate in fF of every part's wiring on each quantity it follows, the mean of both sides."""
     estimator = Estimator(nets, magic)
     plates = plate_boxes(driver)
@@ -415,8 +417,10 @@ def split(driver, nets, record, magic):
                                 continue
                             key = follows(net, component, mechanism, reached, other == "substrate",
                                           part in per_leg_parts)
-                            if key is not None:
-                                found[part][key] += weight * value / 1000.0
+                            if key is None:
+                                continue
+                            share = weight / legs[terminal] if part in per_leg_parts and net in ("G", "GB") else weight
+                            found[part][key] += share * value / 1000.0
     return found
 
 
@@ -504,7 +508,6 @@ def main():
             planned, found = drawn.quantities(design), measured(driver, record, columns)
             print(json.dumps({"measured": found, "planned": {key: planned[key] for key in found}}))
             return
-        import os
         pdk = Path(args.pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
         magic = wiring.magic_coefficients(pdk / wiring.MAGIC_TECH)
         if any(layer not in magic[kind] for kind in ("area", "perimeter", "sidewall") for layer in LAYERS[1:]):

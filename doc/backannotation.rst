@@ -66,3 +66,166 @@ to the bypass plates is 9.6 ohm.
 
 Gates A and B together carry 315.1 fF to other nets (228.5 fF of it to VSS) once the 9.7 fF
 between them is left out.
+
+Scaling
+-------
+
+The table describes the first layout only. A design with other leg widths, another group B
+share or other passives is drawn with other wiring, so the model scales each part of the
+table by what the generator draws for that design. The rule is set from the first layout and
+Magic's coefficients alone, and no other layout's extraction went into it.
+
+- The Metal5 plates on the gate (C_IN, C_F and the other half's C_N) and on gate B (C_AC) are
+  valued from Magic's area and perimeter coefficients on the design's own plate sizes. So is a
+  gate track that the generator adds when a gate misses a plate (see below).
+- Everything else in a part keeps the table's figure on the first layout. That figure is split
+  among the quantities its wiring follows, in proportion to an estimate from Magic's
+  coefficients on the first layout's geometry, and each share scales with its quantity.
+- A resistance part adds the sheet resistance of its long tracks, on the lengths the design
+  draws, to what was left of the table's figure on the first layout.
+
+On the first layout every part equals the table's figure, so the model there is unchanged.
+
+The plate that faces away from the gate sits on a node that is the gate's at 2.45 GHz too,
+because C_IN and C_F are about 15 ohm there. C_IN's top plate is the in_vss part and follows
+its perimeter. C_F's top plate (about 7 fF at 51 um) lies on the feedback node, which carries
+no wiring part, and it is left out as it was before.
+
+The quantities come from ``athwartcap/drawn.py``, a plan of the rules of
+``layout/cascode_driver.py`` and of the kit's device footprints. It places the legs at the
+pitch that their fingers set, the caps' row from the plate sizes, the towers where a gap
+between legs meets a plate of its own gate, and the small row from the resistor lengths. The
+columns stand right of the widest row, so every track that runs to a column follows that width,
+which a long R_F sets. The tests draw four designs with the generator (the first layout, 15
+fingers with 3 of 9 legs in group B, a gate whose towers miss C_IN, and a group B without a
+tower) and hold the plan to what is drawn.
+
+======================================  ================================================================
+Part                                    Follows
+======================================  ================================================================
+gate_vss, cs_gate_vss                   Metal5 plates of C_IN, C_F and C_N and a gate track (Metal4,
+                                        1 um) where a plate is missed, by coefficients, then the group A
+                                        fingers, gate bar width, bus length, source straps under the bus,
+                                        tower width and C_AC's top plate perimeter, and a fixed rest
+gate_vca, gate_drain                    group A fingers, tower width (the risers cross the legs' OUT and
+                                        VCA tracks) and bus length
+gate_gate_b                             length the two buses run side by side, group B gate bars under
+                                        the gate bus and C_AC's top plate perimeter
+gate_in                                 C_IN's Metal5 perimeter
+gate_cascode, gate_b_cascode            fingers and span of one leg and the pitch, per leg
+gate_b_vss                              C_AC's Metal5 plate, group B tracks (Metal4) and a bus drawn as a
+                                        track (Metal2), by coefficients, then the group B fingers, bar
+                                        width, bus length, straps under the bus and tower width
+gate_b_vca, gate_b_drain                group B fingers and tower width
+cascode_a/b_vss, _drain, _cg_gate       fingers of the leg (the devices' strips) and its span (the
+                                        Metal3 strap), per leg
+drain_vss, drain_cg_gate                fingers of all legs (CG drain strips), legs (stubs and pin
+                                        risers) and OUT track length to its column, and a fixed rest
+in_vss                                  C_IN's top plate perimeter
+vca_vss                                 fingers of all legs (CG gates), legs (gate stubs), VCA track
+                                        length to its column and C_BYP's top plate perimeter
+drain_out                               Metal5 column from the OUT pin (P half), Metal4 feeder from the
+                                        last leg to the column and a third of the track along the legs,
+                                        by sheet resistance, and a rest over the legs
+gate_cs_gate                            risers under C_IN (or C_F's and the track between the tabs) by
+                                        sheet resistance, and a rest over the group A legs
+cg_gate_star                            VCA feeder from the last leg to the column by sheet resistance
+star_vca                                VCA feeder from C_BYP's tab to the column and the column down to
+                                        the legs' channel, by sheet resistance
+======================================  ================================================================
+
+The coefficients are those of the default style of
+``$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech``. Metal5 takes 7.136 aF/um2 and
+27.527 aF/um to the substrate, Metal4 8.948 aF/um2 and 29.083 aF/um, Metal2 18.180 aF/um2 and
+34.798 aF/um, and Metal2 to Metal5 are 88 mohm a square.
+
+The split is ``tests/cases/wiring_split.csv``, written by ``$PYTHON_EXE -m athwartcap.wiringsplit
+--devices build/devices --write tests/cases/wiring_split.csv`` on the layout of be65def. The tool
+draws the first layout with the generator, finds its nets with klayout, names each shape after
+the method that drew it, and estimates each piece's capacitance: area to the nearest conductor
+below and above or to the substrate, fringe from the net's outline to what lies within 0.5 um
+outside it, and sidewall to facing shapes within Magic's 8 um halo. A top plate lies inside its
+MIM, so it takes the perimeter coefficient of TopMetal1 to the substrate and 18.0 aF/um to the rim
+of its own bottom plate, from the lone cap_cmim below. The estimate leaves out shielding between
+facing edges, so it serves for the split and not as a figure of its own. Per half, against the
+table:
+
+=======================================  ==========  ==========
+Part                                     Table fF    Estimate fF
+=======================================  ==========  ==========
+Gate to VSS and other nets               189.8       175.1
+Gate to VCA                              11.2        7.7
+Gate to gate B                           9.7         9.4
+Gate to output                           7.5         5.7
+Gate to cascode, per leg                 4.5         3.4
+Gate B to VSS and other nets             53.0        50.4
+Cascode to VSS, per leg                  12.2        13.0
+Cascode to output, per leg               11.1        11.3
+Cascode to VCA, per leg                  4.2         7.0
+Output to VSS, other nets and VDD        67.7        92.9
+Output to VCA                            47.3        76.7
+Input to VSS                             7.9         9.7
+VCA to VSS, VDD and other nets, a half   134.3       143.7
+=======================================  ==========  ==========
+
+Checks against Magic
+~~~~~~~~~~~~~~~~~~~~
+
+We extracted a lone 57 um cap_cmim and lone Metal4 straps 300 um long, capacitance only, with
+the kit's rc file in a scratch folder: ``magic -dnull -noconsole -rcfile
+$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc extract.tcl``, where ``extract.tcl``
+reads each GDS, then runs ``extract style ngspice()``, ``extract all``, ``ext2spice cthresh 0``
+and ``ext2spice``. The cap_cmim was ``build/devices/cmim_w57_l57.gds`` of ``make all`` on be65def.
+
+==================================  ==============  ==============
+Shape                               Magic fF        By hand fF
+==================================  ==============  ==============
+cap_cmim 57 um, Metal5 plate        30.5796         30.580
+cap_cmim 57 um, top plate           8.0996          8.464
+cap_cmim 57 um, between plates      4.0839          (18.0 aF/um)
+Metal4 strap 1 um x 300 um          20.1924         20.192
+Metal4 strap 2 um x 300 um          22.9349         22.935
+==================================  ==============  ==============
+
+By hand, the Metal5 plate is 58.2 um a side, so 58.2 x 58.2 x 7.136 + 4 x 58.2 x 27.527 aF =
+24.171 + 6.408 fF. A strap takes its area times the area coefficient and its perimeter, ends
+included, times the perimeter coefficient. The top plate by the TopMetal1 perimeter coefficient
+(4 x 56.6 um x 37.383 aF/um) is 4.5 % over Magic's figure, because part of its fringe lands on
+the Metal5 rim. That is why the top plates keep their first-layout share and scale with their
+perimeter instead.
+
+As a scaled figure, take the first design with 15 fingers a leg, C_IN 65 um and C_F 57 um. A
+leg spans 15 x 0.83 + 0.2 = 12.65 um and the pitch is 19.45 um. The gate bus runs from R_B's pad
+at -1.275 um to 175.65 um in the P half and 185.65 um in the N half, 181.925 um on average, and
+the nine source straps cross it over 113.85 um. The towers of the gaps after legs 1, 2, 3, 6, 7
+and 8 stand at 16.45, 35.90, 55.35, 113.70, 133.15 and 152.60 um. The first three lie on C_IN
+(0 to 66.2 um), and the last three on C_F (114.2 to 172.4 um), the first of them 3.5 um wide, so
+the towers are 23.5 um wide against 20 um. The part before the gate wiring, half of the gate's
+capacitance to VSS and other nets, is then:
+
+- from the table, 0.5 x 8 x 23.730 = 94.920 fF on the first layout, of which the plates of
+  C_IN, C_F and C_N give 0.5 x (30.580 + 25.192 + 0.521) = 28.147 fF, so 66.773 fF is split;
+- the split (fF on the first layout) and each ratio: group A fingers 38.291 x 120/104, bars
+  21.649 x 96.40/83.12, bus 17.815 x 181.925/166.985, towers 14.186 x 23.5/20, straps under the
+  bus 13.298 x 113.85/98.91, fixed 7.970, C_AC's top plate 5.323 and C_F's perimeter
+  0.205 x 232.8/208.8, which sum to 134.196 of 118.738, a factor of 1.13019;
+- plates of 0.5 x (38.562 + 30.580 + 0.521) = 34.832 fF.
+
+So gate_vss is 34.832 + 66.773 x 1.13019 = 110.298 fF, against 94.920 fF on the first layout
+and the same under the old rule, which followed the leg count alone. The model gives the same
+figure (``tests/test_wiring.py``), and an 11-finger design with C_IN 45 um and C_F 40 um gives
+78.042 fF both ways.
+
+Limits
+~~~~~~
+
+- C_F's top plate is on the feedback node, which has no wiring part, so the model leaves out
+  about 7 fF there as the first layout's model did.
+- A gate track in the caps' channel is valued against the substrate only. Its sidewall to the
+  F and gate B tracks beside it (about 62 aF/um each at 0.8 um) is left out, and so is the same
+  for group B's tracks when its bus has no tower.
+- The capacitance of the columns and of group B's tracks is held at the first layout's, although
+  the caps' row grows with the largest plate (11 um more for C_IN of 7 pF) and C_AC's tab moves
+  with C_IN.
+- The estimate puts the output's capacitance to VSS at 93 fF against the table's 68 fF, so the
+  share that follows the OUT track length (63 %) is uncertain by about a third.

@@ -380,7 +380,8 @@ def sized(fingers, c_in, c_f):
 
 
 def test_metal5_plate_is_magics_lone_figure():
-    # Magic's extraction of a lone 57 um cap_cmim (doc/backannotation.rst, Scaling) puts 30.5796 fF on it
+    # Magic's extraction of a lone 57 um cap_cmim (Back-annotation of the extracted cells, Scaling)
+    # puts 30.5796 fF on it
     assert wiring.plate(57.0, 57.0) * 1e15 == pytest.approx(30.5796, abs=1e-4)
     assert metal5_plate_ff(57) == pytest.approx(30.5796, abs=1e-4)
 
