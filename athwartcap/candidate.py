@@ -30,6 +30,7 @@ class Candidate:
     c_n_place: str = "cascode"          # cascode: each leg from the neutralisation condition
     c_n_output_f: float = 0.0           # C_N from the output, for the output place only
     name: str = ""
+    cg_fingers: int | None = None       # per CG leg; None: as many as the CS leg
 
     def key(self):
         return asdict(self)
@@ -72,7 +73,7 @@ def resistor_length(ohm, width_um, folder=tables.FOLDER):
 
 def device_design(candidate, base=None):
     """The base design with the candidate's legs, group B share and replica step, and the base
-    design's passives."""
+    design's passives. A base design's own CG fingers give way to the candidate's."""
     result = copy.deepcopy(base if base is not None else design_module.load())
     legs = result["legs"]
     count = len(legs["order"])
@@ -81,6 +82,11 @@ def device_design(candidate, base=None):
     if candidate.fingers < 1:
         raise CandidateError(f"a leg needs at least one finger, not {candidate.fingers}")
     legs["fingers"] = candidate.fingers
+    legs.pop("cg_fingers", None)
+    if candidate.cg_fingers is not None:
+        if candidate.cg_fingers < 1:
+            raise CandidateError(f"a CG leg needs at least one finger, not {candidate.cg_fingers}")
+        legs["cg_fingers"] = candidate.cg_fingers
     if candidate.step_fingers < 0:
         raise CandidateError(f"step fingers must not be negative, not {candidate.step_fingers}")
     result["replica"]["step"]["fingers"] = candidate.step_fingers

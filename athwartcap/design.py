@@ -108,6 +108,8 @@ def check(design, source="design"):
             _check(size, SIZE, f"{section}.{key}", source)
     if "finger_um" in design["replica"]:
         _check(design["replica"]["finger_um"], positive_size, "replica.finger_um", source)
+    if "cg_fingers" in design["legs"]:
+        _check(design["legs"]["cg_fingers"], positive_count, "legs.cg_fingers", source)
 
     # A step of no fingers is absent, so its sizes are not read
     if design["replica"]["step"]["fingers"]:
@@ -118,6 +120,12 @@ def check(design, source="design"):
         raise DesignError(f"{source}: leg order {order} holds a letter other than A and B")
     if order.count("A") != design["legs"]["group_a"] or order.count("B") != design["legs"]["group_b"]:
         raise DesignError(f"{source}: leg order {order} does not hold the group counts")
+
+
+def cg_fingers(design):
+    """Fingers of a CG device; a design without legs.cg_fingers has CG and CS alike."""
+    legs = design["legs"]
+    return legs.get("cg_fingers", legs["fingers"])
 
 
 def load(path=DESIGN_FILE):
@@ -219,7 +227,7 @@ def devices(design, form="schematic"):
             cascode = f"X{half}{index}"
             cs_gate = gate if group == "A" else gate_b
             result += nmos(f"XMCS{half}{index}", cascode, cs_gate, "VSS", legs["fingers"])
-            result += nmos(f"XMCG{half}{index}", out, "VCA", cascode, legs["fingers"])
+            result += nmos(f"XMCG{half}{index}", out, "VCA", cascode, cg_fingers(design))
 
         # FEEDBACK, NEUTRALISATION, SHUNT
         result.append(rppd(f"XRF{half}", out, f"F{half}", "r_f"))

@@ -179,6 +179,11 @@ def parts(design, book, form="schematic"):
     replica = design["replica"]
     settings = replica["step"]
     legs = design["legs"]
+
+    # The half circuit takes one part for both devices of a leg.
+    if legs.get("cg_fingers", legs["fingers"]) != legs["fingers"]:
+        raise OperatingError(f"the model draws CG legs as wide as CS legs, and this design has "
+                             f"{legs['cg_fingers']} CG fingers to {legs['fingers']} CS fingers")
     result = {
         "leg": leg_part(legs["fingers"], finger) if form == "schematic" else finger_part(legs["fingers"]),
         "replica": leg_part(replica["fingers"], replica.get("finger_um", finger)),

@@ -35,6 +35,22 @@ GRID = {
     "r_sh": (300.0, 400.0, 600.0, 1000.0),
     "c_in": (3e-12, 5e-12, 7e-12),
 }
+
+# DRAWABLE RANGES
+# The layout generators draw every value from the least to the greatest of each axis; the
+# grid-end designs (athwartcap.gridends) pass DRC and LVS at both ends. GRID stays inside.
+DRAWN = {
+    "fingers": (11, 15),
+    "cg_fingers": (9, 17),
+    "group_b": (1, 3),
+    "step_fingers": (0, 2),
+    "r_b": (300.0, 5000.0),
+    "r_f": (2e3, 40e3),
+    "r_sh": (300.0, 3000.0),
+    "c_f": (2e-12, 6e-12),
+    "c_in": (3e-12, 7e-12),
+}
+
 SMALL_GRID = {
     "fingers": (12, 13),
     "group_b": (1, 2),

@@ -73,6 +73,10 @@ def check(candidates, count):
             if value < low or (high is not None and value > high):
                 limit = f"{low} to {high}" if high is not None else f"at least {low}"
                 raise ScreenError(f"{label}: {field} must be {limit}, not {value}")
+        # The device keys leave CG fingers out, so a candidate with its own would be modelled wrongly.
+        if item.cg_fingers is not None and item.cg_fingers != item.fingers:
+            raise ScreenError(f"{label}: the screen draws CG legs as wide as CS legs, not {item.cg_fingers!r} "
+                              f"CG fingers to {item.fingers} CS fingers")
         for field in ("r_b", "r_f", "c_f", "r_sh", "c_in"):
             value = getattr(item, field)
             if field == "r_f" and value is None:

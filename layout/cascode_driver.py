@@ -167,7 +167,10 @@ class Driver:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(design["cell"])
-        self.wrapped = cells.device_cells(self.layout, directory, self.devices)
+        # The legs' end strips follow the kit's pattern, which the extracted device form assumes:
+        # an even count has both on the source.
+        legs = {device_list.cell_name(device) for device in self.devices if device.name.startswith(("XMCS", "XMCG"))}
+        self.wrapped = cells.device_cells(self.layout, directory, self.devices, legs)
         self.halves = [Half(self.top, name) for name in design_module.HALVES]
         self.tracks = {}          # real net: list of (bottom, top, left) in true coordinates
         self.right_edge = 0.0
@@ -188,8 +191,13 @@ class Driver:
 
     def legs(self, half):
         order = self.design["legs"]["order"]
-        mos = self.cell(f"XMCS{half.name}1")
-        left, right = mos_footprint(mos, LEG_STUB)
+        source = self.cell(f"XMCS{half.name}1")
+        cascode = self.cell(f"XMCG{half.name}1")
+
+        # CS and CG are centred on the leg's column, and the wider sets the pitch.
+        footprints = (mos_footprint(source, LEG_STUB), mos_footprint(cascode, LEG_STUB))
+        left, right = min(low for low, _ in footprints), max(high for _, high in footprints)
+        inner, outer = min(source.left, cascode.left), max(source.right, cascode.right)
         pitch = right - left + GAP
         cg_y = CS_Y + CG_STEP
         pins = []
@@ -197,22 +205,22 @@ class Driver:
         for index, group in enumerate(order, start=1):
             x = snap((index - 1) * pitch - left)
             cs, cg = f"XMCS{half.name}{index}", f"XMCG{half.name}{index}"
-            for name, y in ((cs, CS_Y), (cg, cg_y)):
-                if device_list.cell_name(self.by_name[name]) != device_list.cell_name(self.by_name[cs]):
-                    raise cells.LayoutError(f"{name} differs in size from {cs}; a leg needs equal devices")
+            for name, first, y in ((cs, f"XMCS{half.name}1", CS_Y), (cg, f"XMCG{half.name}1", cg_y)):
+                if device_list.cell_name(self.by_name[name]) != device_list.cell_name(self.by_name[first]):
+                    raise cells.LayoutError(f"{name} differs in size from {first}; the legs need equal devices")
                 half.place(self.cell(name).cell, db.DTrans(x, y))
                 self.record(half, name, x, y)
 
             # source to spine, cascode node, gate to its bus
-            half.paint("m3", x + mos.left, SPINE - 0.5, x + mos.right, CS_Y + mos.source_band[1])
-            half.paint("m3", x + mos.left, CS_Y + mos.drain_band[0], x + mos.right, cg_y + mos.source_band[1])
-            bar = mos.gate_bottom
+            half.paint("m3", x + source.left, SPINE - 0.5, x + source.right, CS_Y + source.source_band[1])
+            half.paint("m3", x + inner, CS_Y + source.drain_band[0], x + outer, cg_y + cascode.source_band[1])
+            bar = source.gate_bottom
             bottom, top = BUSES["G" if group == "A" else "GB"]
             half.paint("m1", x + bar.left, bottom, x + bar.right, CS_Y + bar.top)
             half.vias("v1", db.DBox(x + bar.left, bottom, x + bar.right, top))
 
-            pins += mos_pins(half, mos, x, cg_y, ("OUT", "VCA", None), LEG_STUB, wire_source=False)
-            columns.append((x + mos.left - TOWER_SPACE, x + mos.right + TOWER_SPACE, group))
+            pins += mos_pins(half, cascode, x, cg_y, ("OUT", "VCA", None), LEG_STUB, wire_source=False)
+            columns.append((x + inner - TOWER_SPACE, x + outer + TOWER_SPACE, group))
         width = len(order) * pitch - GAP
 
         # A gap between two legs can carry a tower from a gate bus up to Metal5; it belongs to
@@ -228,7 +236,7 @@ class Driver:
             self.bias_resistor(half, f"XRB{half.name}")
             pins.append(self.neutralisation(half, f"XCN{half.name}"))
             width = max(width, self.buses[half.name]["G"][1])
-        return pins, width, cg_y + mos.gate_top.top + 1.3
+        return pins, width, cg_y + cascode.gate_top.top + 1.3
 
     def neutralisation(self, half, name):
         """C_N sits right of the legs by the spine, and the other half's bus crosses the spine to its bottom plate.
@@ -427,11 +435,13 @@ class Driver:
             caps = [f"XCIN{h}", f"XCAC{h}", f"XCF{h}", f"XCBYP{h}"]
             if "G" not in self.buses[h]:
                 caps.append(f"XCN{h}")
+            # A replica step of no fingers has neither the step device nor its switch.
             small = [f"XMREP{h}", f"XMSTEP{h}", f"XMSTEPSW{h}", f"XMSW{h}",
                      f"XRB{h}", f"XRBB{h}", f"XRF{h}", f"XRSH{h}"]
             if h in self.bias_pins:
                 small.remove(f"XRB{h}")
-            small += [pair[h != "P"] for pair in DIVIDERS if pair[h != "P"] in self.by_name]
+            small += [pair[h != "P"] for pair in DIVIDERS]
+            small = [name for name in small if name in self.by_name]
             rows[h] = (legs_pins, legs_width, legs_top, caps, small)
             ordered.setdefault(0, set()).update(pin.net for pin in legs_pins)
 
@@ -468,6 +478,14 @@ class Driver:
 
         columns, right = self.risers()
         self.ports(columns)
+
+        # Every device of the design is placed once.
+        placed = [name for name, _, _ in self.placement]
+        missing = sorted(set(self.by_name) - set(placed))
+        twice = sorted({name for name in placed if placed.count(name) > 1})
+        if missing or twice:
+            raise cells.LayoutError(f"devices not placed: {', '.join(missing) or 'none'}; "
+                                    f"placed twice: {', '.join(twice) or 'none'}")
         extent = self.top.dbbox()
         box(self.top, "boundary", min(-3.0, extent.left - 1.0), extent.bottom - 1.0, right + 1.0, extent.top + 1.0)
         return self.layout

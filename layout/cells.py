@@ -26,6 +26,9 @@ VIA_SPACE = {"v1": 0.29, "v2": 0.29, "v3": 0.29, "v4": 0.29, "tv1": 0.42}
 VIA_ENCLOSURE = {"v1": 0.06, "v2": 0.06, "v3": 0.06, "v4": 0.06, "tv1": 0.42}
 METAL_SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64}
 METAL_WIDTH = {"m1": 0.16, "m2": 0.2, "m3": 0.2, "m4": 0.2, "m5": 0.2, "tm1": 1.64}
+WIDE_GAP = 0.6                # drain to source bar where the bars join wide Metal3 (M3.f)
+NARROW_GAP = 0.24             # drain to source bar of short fingers, bars over 0.39 um (M3.e)
+STRAP_HEIGHT = 0.35           # least bar over a finger's half, for one Via2 row
 
 
 class LayoutError(RuntimeError):
@@ -144,9 +147,10 @@ class Mos:
     """An nmos with its fingers strapped: drain bar and source bar on Metal3, gate bars on Metal1.
 
     The drain bar lies over the upper half of the fingers and the source bar over the lower half.
-    The gate bars join the poly contacts above (top) and below (bottom) the fingers."""
+    The gate bars join the poly contacts above (top) and below (bottom) the fingers. The first
+    strip is a drain, unless source_ends puts an even count's end strips on the source."""
 
-    def __init__(self, layout, device, name):
+    def __init__(self, layout, device, name, source_ends=False):
         self.cell = layout.create_cell(name)
         self.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
         active = extent(device, "activ")
@@ -156,8 +160,11 @@ class Mos:
         if len(strips) < 2 or not pads:
             raise LayoutError(f"{device.name}: unexpected transistor layout")
         reach = strips[0].top
-        gap = 0.6                 # wide Metal3 needs 0.6 um space (M3.f)
         left, right = strips[0].left, strips[-1].right
+
+        # Bars over fingers too short for a via row beside the wide gap are under 0.6 um tall,
+        # so they never form wide metal and the smaller gap is enough.
+        gap = WIDE_GAP if reach - WIDE_GAP / 2 >= STRAP_HEIGHT else NARROW_GAP
 
         # A single finger is strapped over its whole width, drain on the left strip and
         # source on the right one; several fingers share bars over the two halves.
@@ -171,12 +178,13 @@ class Mos:
             self.drain = box(self.cell, "m3", strips[0].left, strips[0].bottom, strips[0].right, reach)
             self.source = box(self.cell, "m3", strips[1].left, strips[1].bottom, strips[1].right, strips[1].top)
         else:
-            if reach - gap / 2 < 0.35:
+            if reach - gap / 2 < STRAP_HEIGHT:
                 raise LayoutError(f"{device.name}: fingers too short to strap in halves")
             self.drain_band = (gap / 2, reach)
             self.source_band = (-reach, -gap / 2)
+            first_drain = 1 if source_ends and len(strips) % 2 == 1 else 0
             for index, strip in enumerate(strips):
-                if index % 2 == 0:
+                if index % 2 == first_drain:
                     area = db.DBox(strip.left, gap / 2, strip.right, strip.top)
                 else:
                     area = db.DBox(strip.left, strip.bottom, strip.right, -gap / 2)
@@ -241,13 +249,14 @@ class Capacitor:
         self.bbox = device.dbbox()
 
 
-def device_cells(layout, directory, devices):
-    """One wrapped cell per distinct device, keyed by the device list's cell name."""
+def device_cells(layout, directory, devices, source_ends=()):
+    """One wrapped cell per distinct device, keyed by the device list's cell name. The cells
+    named in source_ends take the kit's strip pattern for an even finger count."""
     wrapped = {}
     for name, (kind, *_rest) in device_list.distinct(devices).items():
         device = read_device(layout, directory, name)
         if kind == "nmos":
-            wrapped[name] = Mos(layout, device, name)
+            wrapped[name] = Mos(layout, device, name, name in source_ends)
         elif kind == "rppd":
             wrapped[name] = Resistor(device)
         else:

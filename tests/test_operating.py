@@ -206,6 +206,22 @@ def test_geometry_off_the_tables(edit, message):
         operating.solve(changed, "tt", "high")
 
 
+@pytest.mark.parametrize("cg_fingers", [9, 17])
+def test_cg_legs_of_other_fingers_fail_in_both_forms(cg_fingers):
+    changed = copy.deepcopy(design.load())
+    changed["legs"]["cg_fingers"] = cg_fingers
+    book = tables.load("tt")
+    for form in operating.FORMS:
+        with pytest.raises(OperatingError, match=f"{cg_fingers} CG fingers to 13 CS fingers"):
+            operating.parts(changed, book, form)
+
+
+def test_cg_legs_named_as_wide_as_cs_legs_solve():
+    changed = copy.deepcopy(design.load())
+    changed["legs"]["cg_fingers"] = changed["legs"]["fingers"]
+    assert operating.solve(changed, "tt", "high").idd == operating.solve(design.load(), "tt", "high").idd
+
+
 def test_bisection_without_a_root():
     with pytest.raises(OperatingError, match="cascode node: no solution between 0 and 1 V"):
         operating.bisect(lambda node: node + 1.0, 0.0, 1.0, "cascode node")

@@ -173,6 +173,7 @@ def test_unknown_corner_fails():
 def test_limits_just_inside_pass():
     screenmodel.check([dataclasses.replace(SPREAD[0], fingers=1, group_b=8, step_fingers=0)], 9)
     screenmodel.check([dataclasses.replace(SPREAD[0], group_b=1)], 9)
+    screenmodel.check([dataclasses.replace(SPREAD[0], cg_fingers=SPREAD[0].fingers)], 9)
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -188,6 +189,8 @@ def test_limits_just_inside_pass():
     ({"r_f": "3k"}, "r_f must be a finite positive number"),
     ({"c_n_place": "nokit"}, "C_N place 'nokit'"),
     ({"c_n_place": "output", "c_n_output_f": 0.0}, "C_N at the output"),
+    ({"cg_fingers": 17}, "the screen draws CG legs as wide as CS legs, not 17 CG fingers to 13"),
+    ({"cg_fingers": 9}, "the screen draws CG legs as wide as CS legs, not 9 CG fingers to 13"),
 ])
 def test_garbled_candidate_fails(changes, message):
     items = [SPREAD[0], dataclasses.replace(SPREAD[0], name="garbled", **changes)]
