@@ -52,6 +52,7 @@ def test_committed_design_loads():
     ("replica.finger_um", None),
     ("replica.step.switch_fingers", 1),
     ("replica.step.fingers", 0),
+    ("legs.cg_fingers", 1),
 ])
 def test_least_legal_value_loads(tmp_path, where, value):
     loaded = design.load(written(tmp_path, edited(where, value)))
@@ -89,6 +90,11 @@ def test_step_of_no_fingers_loads_without_its_sizes(tmp_path):
     ("replica.step.fingers", -1, "integer of zero or more"),
     ("replica.step.fingers", False, "integer of zero or more"),
     ("replica.step.switch_fingers", 0, "positive integer"),
+    ("legs.cg_fingers", 0, "positive integer"),
+    ("legs.cg_fingers", -9, "positive integer"),
+    ("legs.cg_fingers", "9", "positive integer"),
+    ("legs.cg_fingers", 9.0, "positive integer"),
+    ("legs.cg_fingers", False, "positive integer"),
     ("replica.step.finger_um", 0.0, "positive finite number"),
     ("transistor.model", "", "non-empty string"),
     ("ports", [], "non-empty list"),
@@ -268,6 +274,37 @@ def test_both_forms_hold_every_finger_of_the_design():
     assert len(mos_by_name(extracted)) == sum(fingers for fingers, _, _ in expected.values()) == 484
     passives = [device for device in extracted if device.model != "sg13_hv_nmos"]
     assert passives == [device for device in design.devices(data) if device.model != "sg13_hv_nmos"]
+
+
+def test_cg_fingers_of_null_fail_naming_the_key(tmp_path):
+    data = edited("legs.cg_fingers", 9)
+    data["legs"]["cg_fingers"] = None
+    with pytest.raises(DesignError, match=r"legs[.]cg_fingers must be a positive integer, not null"):
+        design.load(written(tmp_path, data))
+
+
+@pytest.mark.parametrize("cg_fingers", [9, 17])
+def test_cg_legs_take_their_own_fingers_in_both_forms(cg_fingers):
+    data = edited("legs.cg_fingers", cg_fingers)
+    width = data["transistor"]["finger_um"]
+    schematic_mos = mos_by_name(design.devices(data))
+    extracted = design.devices(data, "extracted")
+    for half in design.HALVES:
+        for index in range(1, len(data["legs"]["order"]) + 1):
+            cg, cs = schematic_mos[f"XMCG{half}{index}"], schematic_mos[f"XMCS{half}{index}"]
+            assert cg.params["ng"] == cg_fingers and size(cg.params["w"]) == pytest.approx(cg_fingers * width * 1e-6)
+            assert cs.params["ng"] == 13 and size(cs.params["w"]) == pytest.approx(13 * width * 1e-6)
+            assert len(fingers_of(extracted, cg.name)) == cg_fingers
+            assert len(fingers_of(extracted, cs.name)) == 13
+            assert {device.nets[0] for device in fingers_of(extracted, cg.name)} | {
+                device.nets[2] for device in fingers_of(extracted, cg.name)} == {f"OUT{half}", f"X{half}{index}"}
+
+
+def test_absent_cg_fingers_are_the_cs_fingers():
+    data = design.load()
+    assert "cg_fingers" not in data["legs"]
+    assert design.cg_fingers(data) == data["legs"]["fingers"]
+    assert design.devices(edited("legs.cg_fingers", data["legs"]["fingers"])) == design.devices(data)
 
 
 def test_extracted_form_is_one_finger_an_instance_after_layout():

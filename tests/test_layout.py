@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 LAYOUT = ROOT / "layout"
 DESIGN = ROOT / "design" / "cascode_driver.json"
+ENDS = ROOT / "tests" / "cases" / "grid_ends"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGIC_RC = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
@@ -34,10 +35,10 @@ def run(command, **kwargs):
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=300, **kwargs)
 
 
-def load_design():
+def load_design(path=DESIGN):
     sys.path.insert(0, str(ROOT))
     from athwartcap import design
-    return design, design.load(DESIGN)
+    return design, design.load(path)
 
 
 # DEVICE LIST
@@ -73,15 +74,18 @@ def test_device_list_names_every_distinct_size(tmp_path):
 
 
 # BUILT LAYOUT
+# The first driver, and the grid ends with a replica step of none and of two fingers, each
+# with CG legs of other fingers than its CS legs.
+DESIGNS = {"first": DESIGN, "least": ENDS / "least.json", "greatest": ENDS / "greatest.json"}
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
+
+def build(folder, design_path):
     tool("magic")
     python = klayout_python()
-    folder = tmp_path_factory.mktemp("layout")
     devices = folder / "devices"
     listing = devices / "devices.tcl"
-    result = run([sys.executable, str(LAYOUT / "device_list.py"), "--output", str(listing)])
+    result = run([sys.executable, str(LAYOUT / "device_list.py"), "--design", str(design_path),
+                  "--output", str(listing)])
     assert result.returncode == 0, result.stderr
     result = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_RC), str(LAYOUT / "devices.tcl")],
                  env={**os.environ, "DEVICE_LIST": str(listing), "DEVICE_DIR": str(devices)},
@@ -90,9 +94,20 @@ def built(tmp_path_factory):
     result = run([python, str(LAYOUT / "devices_fix.py"), str(devices)])
     assert result.returncode == 0, result.stderr
     gds = folder / "cascode_driver.gds"
-    result = run([python, str(LAYOUT / "cascode_driver.py"), "--devices", str(devices), "--gds", str(gds)])
+    result = run([python, str(LAYOUT / "cascode_driver.py"), "--design", str(design_path), "--devices", str(devices),
+                  "--gds", str(gds)])
     assert result.returncode == 0, result.stderr
-    return folder, devices, gds
+    return folder, devices, gds, design_path
+
+
+@pytest.fixture(scope="module", params=list(DESIGNS))
+def built(request, tmp_path_factory):
+    return build(tmp_path_factory.mktemp(f"layout_{request.param}"), DESIGNS[request.param])
+
+
+@pytest.fixture(scope="module")
+def first(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("layout_first"), DESIGN)
 
 
 def read_layout(gds):
@@ -123,7 +138,7 @@ print(json.dumps({"top": top.name, "labels": labels, "places": places}))
 
 
 def test_rppd_layouts_carry_extblock(built):
-    _, devices, _ = built
+    _, devices, _, _ = built
     script = r"""
 import sys
 import klayout.db as db
@@ -145,8 +160,8 @@ for path in sorted(Path(sys.argv[1]).glob("rppd_*.gds")):
 
 
 def test_every_port_is_labelled_on_metal(built):
-    _, _, gds = built
-    _, data = load_design()
+    _, _, gds, path = built
+    _, data = load_design(path)
     content = read_layout(gds)
     assert content["top"] == data["cell"]
     labelled = Counter(text for text, _ in content["labels"])
@@ -155,8 +170,8 @@ def test_every_port_is_labelled_on_metal(built):
 
 
 def test_halves_are_mirror_images(built):
-    _, _, gds = built
-    design, data = load_design()
+    _, _, gds, path = built
+    design, data = load_design(path)
     content = read_layout(gds)
     places = Counter((name, round(x, 3), round(y, 3), mirror) for name, x, y, mirror, _ in content["places"])
     upper = Counter((name, x, y) for (name, x, y, mirror), count in places.items() for _ in range(count)
@@ -184,7 +199,7 @@ def test_halves_are_mirror_images(built):
 
 def test_leg_order_follows_the_design(built):
     """Each CS gate lands on the group A bus or the group B bus; read from the Via1 cuts under each CS device."""
-    _, _, gds = built
+    _, _, gds, path = built
     script = r"""
 import json, sys
 import klayout.db as db
@@ -216,12 +231,57 @@ print(json.dumps(cuts))
             columns[-1][0] = x
         else:
             columns.append([x, group])
-    _, data = load_design()
+    _, data = load_design(path)
     assert "".join(group for _, group in columns) == data["legs"]["order"]
 
 
-def test_generator_fails_on_missing_device(built, tmp_path):
-    _, devices, _ = built
+def floorplan():
+    result = run([klayout_python(), "-c", "import sys; sys.path.insert(0, sys.argv[1]); import cascode_driver as c; "
+                  "print(c.CS_Y, c.CS_Y + c.CG_STEP)", str(LAYOUT)])
+    assert result.returncode == 0, result.stderr
+    return [float(word) for word in result.stdout.split()]
+
+
+def test_layout_holds_every_device_of_its_design(built):
+    _, _, gds, path = built
+    design, data = load_design(path)
+    sys.path.insert(0, str(LAYOUT))
+    import device_list
+    expected = Counter(device_list.cell_name(device) + ("" if device.model.endswith("nmos") else "_device")
+                       for device in design.devices(data))
+    assert Counter(name for name, *_ in read_layout(gds)["places"]) == expected
+
+
+def test_replica_step_is_drawn_as_the_design_has_it(built):
+    _, _, gds, path = built
+    _, data = load_design(path)
+    step = data["replica"]["step"]
+    cells = [name for name, *_ in read_layout(gds)["places"] if "_w1p25_" in name]
+    if step["fingers"]:
+        assert cells == [f"sg13_hv_nmos_w1p25_l0p45_ng{step['fingers']}"] * 2
+    else:
+        assert cells == []
+
+
+def test_cs_and_cg_legs_share_each_column(built):
+    _, _, gds, path = built
+    design, data = load_design(path)
+    cs_y, cg_y = floorplan()
+    places = read_layout(gds)["places"]
+    rows = {}
+    for y, fingers in ((cs_y, data["legs"]["fingers"]), (cg_y, design.cg_fingers(data))):
+        for sign in (1, -1):
+            found = [(name, x) for name, x, at, _, _ in places
+                     if abs(at - sign * y) < 1e-6 and name.startswith("sg13_hv_nmos")]
+            assert {name for name, _ in found} == {f"sg13_hv_nmos_w5_l0p45_ng{fingers}"}
+            rows[(y, sign)] = sorted(round(x, 3) for _, x in found)
+    columns = rows[(cs_y, 1)]
+    assert len(columns) == len(data["legs"]["order"])
+    assert all(row == columns for row in rows.values())
+
+
+def test_generator_fails_on_missing_device(first, tmp_path):
+    _, devices, _, _ = first
     partial = tmp_path / "devices"
     shutil.copytree(devices, partial)
     victim = sorted(partial.glob("cmim_*.gds"))[0]
@@ -232,8 +292,8 @@ def test_generator_fails_on_missing_device(built, tmp_path):
     assert "device layout missing" in result.stderr
 
 
-def test_generator_fails_on_garbled_design(built, tmp_path):
-    _, devices, _ = built
+def test_generator_fails_on_garbled_design(first, tmp_path):
+    _, devices, _, _ = first
     garbled = tmp_path / "garbled.json"
     data = json.loads(DESIGN.read_text())
     data["legs"]["order"] = data["legs"]["order"] + "A"

@@ -130,6 +130,24 @@ def test_planted_size_is_caught(base_netlist, case, expected):
     assert sizes(differences) == expected
 
 
+def test_cg_fingers_of_the_design_are_compared(base_netlist):
+    data = design.load(CASES / "schematic_base.json")
+    data["legs"]["cg_fingers"] = data["legs"]["fingers"] + 2
+    differences = schematic.compare(base_netlist, data)
+    assert sizes(differences) == {(name, key) for name in LEGS if name.startswith("XMCG") for key in ("w", "ng")}
+
+
+@pytest.mark.parametrize("name", ["least", "greatest"])
+def test_grid_end_schematic_netlists_to_its_design(tmp_path, name):
+    data = design.load(CASES / "grid_ends" / f"{name}.json")
+    sch, _ = schematic.write(data, tmp_path, f"tests/cases/grid_ends/{name}.json")
+    netlist = schematic.netlist(sch, tmp_path / "netlist").read_text()
+    assert schematic.compare(netlist, data) == []
+    cell, _, instances = schematic.parse(netlist)
+    assert instances["XMCGP1"][2]["ng"] == str(design.cg_fingers(data)) != str(data["legs"]["fingers"])
+    assert ("XMSTEPP" in instances) == (data["replica"]["step"]["fingers"] > 0)
+
+
 def test_swapped_mim_plates_are_caught(base_netlist):
     swapped = re.sub(r"^XCNP (\S+) (\S+) ", r"XCNP \2 \1 ", base_netlist, flags=re.M)
     differences = schematic.compare(swapped, design.load(CASES / "schematic_base.json"))

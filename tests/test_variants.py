@@ -498,6 +498,24 @@ def test_candidate_name_must_suit_a_folder(name):
         variants.study_label(name)
 
 
+def test_candidate_carries_its_cg_fingers_into_the_design(base):
+    drawn = candidate.design_of(grid_candidate(cg_fingers=9), base)
+    assert drawn["legs"]["fingers"] == 13 and drawn["legs"]["cg_fingers"] == 9
+    names = by_name(design.devices(drawn))
+    assert names["XMCGN9"].params["ng"] == 9 and names["XMCSN9"].params["ng"] == 13
+
+
+def test_candidate_without_cg_fingers_has_cg_legs_like_its_cs_legs(base):
+    wide = candidate.design_of(grid_candidate(cg_fingers=17), base)
+    drawn = candidate.design_of(grid_candidate(fingers=11), wide)
+    assert "cg_fingers" not in drawn["legs"] and design.cg_fingers(drawn) == 11
+
+
+def test_candidate_of_no_cg_fingers_fails(base):
+    with pytest.raises(candidate.CandidateError, match="a CG leg needs at least one finger, not 0"):
+        candidate.design_of(grid_candidate(cg_fingers=0), base)
+
+
 def test_candidate_off_the_drawable_range_fails():
     with pytest.raises(VariantError, match="candidate probe"):
         variants.candidate_study(grid_candidate(r_f=1e9))

@@ -41,6 +41,28 @@ Pass the tests, which also build everything, run `signoff run` and print the pen
 
 `.ci/run` makes the virtual environment and `$HOME/.xschem`, then calls `make test`.
 
+## Other designs
+
+The layout generators draw every value of each sizing axis between the least and the greatest
+of the drawable ranges (`DRAWN` in athwartcap/screen.py), and the screen's grid stays inside
+them. The designs in `tests/cases/grid_ends` are written from those ranges by
+
+    python3 -m athwartcap.gridends --write tests/cases/grid_ends
+
+and `make ends`, which `make test` runs, builds each into `build/ends/NAME` and passes it through
+`signoff run --only drc,lvs`. One design is built and judged in its own folder with
+
+    make DESIGN=tests/cases/grid_ends/least.json BUILD=build/ends/least all
+    signoff run signoff/cascode_driver.toml -D build=build/ends/least -D variant=-ends-least --only drc,lvs
+
+which checks the design against the drawable ranges (`python3 -m athwartcap.gridends --check
+DESIGN`, from the tables), writes its schematic into `BUILD/xschem`, netlists it there and builds
+the devices and the GDS there. The run is named `cascode_driver-ends-least` and logs in
+`build/signoff/cascode_driver-ends-least`. Without DESIGN and BUILD, `make all` builds the
+committed schematic into `build/` and a plain `signoff run` judges it as before. `--sample COUNT`
+with `--write FOLDER` writes designs drawn at random inside the ranges, with a fixed seed
+(doc/grid_ends.rst).
+
 ## Sizing tool
 
 `pip install -e .` in the virtual environment gives the `athwartcap` command.
