@@ -237,8 +237,6 @@ def study_config_text(label, main_config=MAIN_CONFIG):
     main = tomllib.loads(text)
     if main.get("include") != LIMITS:
         raise VariantError(f"{main_config} does not include {LIMITS}")
-    if "name" in main:
-        raise VariantError(f"{main_config} names itself, so the variant name cannot be added")
 
     schematic = f"{(VARIANT_FOLDER / label).as_posix()}/{{cell}}.spice"
     lines = text.splitlines()
@@ -246,14 +244,22 @@ def study_config_text(label, main_config=MAIN_CONFIG):
     if len(hits) != 1:
         raise VariantError(f"{main_config} holds {len(hits)} schematic lines, expected one")
     lines[hits[0]] = f'schematic = "{schematic}"'
-    top = next(index for index, line in enumerate(lines) if line.startswith("include"))
-    lines.insert(top + 1, f'name = "cascode_driver-{label}"')
+
+    # The study's name takes the place of the main run's, which lies above the first table.
+    name = f'name = "cascode_driver-{label}"'
+    tables_start = next((index for index, line in enumerate(lines) if line.startswith("[")), len(lines))
+    named = [index for index in range(tables_start) if re.match(r"name\s*=", lines[index])]
+    if named:
+        lines[named[0]] = name
+    else:
+        top = next(index for index, line in enumerate(lines) if line.startswith("include"))
+        lines.insert(top + 1, name)
     result = "\n".join(lines) + "\n"
 
     parsed = tomllib.loads(result)
     if (parsed["library"]["schematic"] != schematic or parsed["bench"] != main["bench"]
-            or parsed["include"] != LIMITS):
-        raise VariantError(f"the configuration of {label} lost a bench, the include or its schematic")
+            or parsed["include"] != LIMITS or parsed["name"] != f"cascode_driver-{label}"):
+        raise VariantError(f"the configuration of {label} lost a bench, the include, its name or its schematic")
     return result
 
 

@@ -137,9 +137,20 @@ def test_config_differs_from_the_main_one_in_name_and_schematic_only():
         assert config["library"].pop("schematic") == f"build/variants/{name}/{{cell}}.spice"
         names.add(config.pop("name"))
         expected = dict(main, library={key: value for key, value in main["library"].items() if key != "schematic"})
+        expected.pop("name", None)
         assert config == expected
     assert names == {f"cascode_driver-{name}" for name in variants.VARIANTS}
     assert "cascode_driver" not in names
+
+
+def test_config_of_an_unnamed_main_run_gets_the_study_name(tmp_path):
+    main = (ROOT / variants.MAIN_CONFIG).read_text()
+    unnamed = tmp_path / "cascode_driver.toml"
+    unnamed.write_text(main.replace('name = "cascode_driver$variant"\n', "", 1))
+    assert "$variant" not in unnamed.read_text()
+    config = tomllib.loads(variants.study_config_text("rf_open", unnamed))
+    assert config["name"] == "cascode_driver-rf_open"
+    assert [bench["name"] for bench in config["bench"]] == ["sparam", "compression", "supply"]
 
 
 def test_write_variant(tmp_path, base):
