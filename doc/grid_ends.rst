@@ -63,10 +63,10 @@ Drawing each axis
 - The step of two 1.25 um fingers is strapped in halves like the other multi-finger devices,
   with a 0.24 um gap between its drain and source bars instead of 0.6 um. The 0.6 um gap is the
   Metal3 space beside wide metal (M3.f, a line over 10 um wide and a run over 10 um), which the
-  leg bars join. On 1.25 um fingers it leaves no room for a Via2 row, and the step's bars are
-  0.475 um tall and under 2 um long, so only M3.e applies (0.24 um beside a line over 0.39 um wide
-  with a run over 1 um). The gap is chosen by finger length, so every device of the first driver
-  keeps the 0.6 um gap.
+  CS source bars join through the VSS spine. On 1.25 um fingers it leaves no room for a Via2 row.
+  The step's bars are 0.475 um tall and 1.86 um long, so only M3.e applies there (0.24 um beside
+  a line over 0.39 um wide with a run over 1 um). The gap is chosen by finger length, so every
+  multi-finger device of the first driver keeps the 0.6 um gap.
 - The CS and CG devices of a leg are centred on one column, whose pitch the wider sets. The
   cascode node's Metal3 spans both devices.
 - An even leg count puts both end strips of each leg device on its source, as the kit's pattern
@@ -111,7 +111,58 @@ holds. ``make ends`` builds each design into ``build/ends/NAME`` and runs ``sign
 signoff/cascode_driver.toml -D build=build/ends/NAME -D variant=-ends-NAME --only drc,lvs``.
 ``make test`` runs it after the main sign-off and fails when one of them fails.
 
-RESULTS
+``taskset -c 2,3 make ends`` on commit a45a2d5, with the tables built, took 1 min 29 s (an
+earlier run on the same layout code took 2 min 13 s while other jobs shared the machine). Every
+design passed both checks. The area is the figure of the sign-off run, and the bounding box is that
+of the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - drc
+     - lvs
+     - Area (um2)
+     - Box (um)
+   * - least
+     - pass
+     - pass
+     - 86,045
+     - 318.5 x 270.2
+   * - greatest
+     - pass
+     - pass
+     - 165,740
+     - 559.4 x 296.3
+   * - least_devices
+     - pass
+     - pass
+     - 159,350
+     - 544.4 x 292.7
+   * - greatest_devices
+     - pass
+     - pass
+     - 92,493
+     - 333.5 x 277.4
+   * - even
+     - pass
+     - pass
+     - 104,610
+     - 380.2 x 275.1
+   * - first driver (for comparison)
+     - pass
+     - pass
+     - 92,888
+     - 339.3 x 273.8
+
+The list holds the ends, while the gate towers and the channel routes pick their places from the
+positions of the capacitor plates over the legs, which move with every size. We therefore also
+built 24 designs drawn at random inside the ranges (``python3 -m athwartcap.gridends --write
+build/sample --sample 24``, seed 22) and ran ``taskset -c 2,3 make ENDS="build/sample/*.json" ends``
+on commit a45a2d5 in 7 min 32 s. All 24 passed drc and lvs, with areas from 93,744 to 147,170 um2.
+They hold 10, 7 and 7 designs with a step of 0, 1 and 2 fingers, 7, 9 and 8 with 1, 2 and 3 group
+B legs, and 14 designs with the CG legs wider than the CS legs, 7 narrower and 3 equal. The sample
+is not part of CI.
 
 Names of runs and the pending list
 ----------------------------------
