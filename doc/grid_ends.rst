@@ -169,8 +169,15 @@ Names of runs and the pending list
 
 The configuration's ``[vars]`` give the build folder (``build``) and a suffix of the run's name
 (``variant``, empty by default), so a plain ``signoff run signoff/cascode_driver.toml`` keeps its
-name and its folder ``build/signoff/cascode_driver``. We probed how the pending keys meet a run of
-another name, with temporary rows on a build folder that did not exist:
+name and its folder ``build/signoff/cascode_driver``. The plain run of commit 2fb81e3 (``taskset -c
+2,3 signoff run signoff/cascode_driver.toml``, 14 min 43 s) ended SIGNOFF OPEN with s21_high_db and
+s21_high_db_mismatch failing under their pending rows, as before, and the committed back-annotation
+table matched its extraction.
+
+We probed how the pending keys meet a run of another name with ``signoff run
+signoff/cascode_driver.toml -D build=build/nothing -D variant=... --only drc,lvs`` (signoff 1.6c),
+on a working tree of be65def whose configuration took its name from a variable, with two temporary
+pending rows for drc and lvs. Both checks failed for want of files, and:
 
 - a key ``cascode_driver:CHECK`` covered the runs named cascode_driver-copy, cascode_driver_copy
   and ends-least alike, since the key of the configuration's file name covers every run of it;

@@ -16,7 +16,7 @@ gives the low-power mode. The block must keep Rollett mu above one in both modes
 | `layout/` | device generators and the place-and-wire script |
 | `benches/` | ngspice testbenches (sparam, compression, supply) |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
-| `doc/` | datasheet, design review, sizing report, lookup tables, second simulation runs, reproduction of the negative-resistance example, stability figures against scikit-rf, the compression bench's solver, back-annotation of the extraction |
+| `doc/` | datasheet, design review, sizing report, lookup tables, second simulation runs, reproduction of the negative-resistance example, stability figures against scikit-rf, the compression bench's solver, back-annotation of the extraction, layout of the sizing grid |
 
 ## Tools
 
