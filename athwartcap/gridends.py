@@ -114,6 +114,7 @@ def stale(target=FOLDER, base=None, folder=tables.FOLDER):
 
 # DRAWABLE RANGES OF A DESIGN
 
+
 def outside(design, drawn=screen.DRAWN, folder=tables.FOLDER):
     """Every axis of a design outside the drawable ranges, as readable lines. Passives compare
     as drawn sizes with the sizes that candidate.design_of draws for the ends of their range."""
@@ -125,6 +126,16 @@ def outside(design, drawn=screen.DRAWN, folder=tables.FOLDER):
         low, high = drawn[axis]
         if not low <= value <= high:
             lines.append(f"{axis} {value} is outside {low} to {high}")
+
+    # The generators are checked on as many legs as the first driver's, in the candidates' orders.
+    count = len(design_module.load()["legs"]["order"])
+    low, high = drawn["group_b"]
+    if len(legs["order"]) != count:
+        lines.append(f"{len(legs['order'])} legs, and the generators are checked on {count}")
+    elif low <= counts["group_b"] <= high:
+        spread = candidate_module.leg_order(count, counts["group_b"])
+        if legs["order"] != spread:
+            lines.append(f"leg order {legs['order']} is not {spread}, the spread of {counts['group_b']} group B legs")
     for axis in RESISTORS:
         size = design["resistors"][axis]
         width = candidate_module.RESISTOR_WIDTH_UM[axis]

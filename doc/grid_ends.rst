@@ -107,7 +107,11 @@ ranges. The step of one finger is that of the first driver.
        R_SH 600 ohm, C_F 4 pF, C_IN 5 pF
 
 The even design carries the even finger counts and the order of two group B legs, which no end
-holds. ``make ends`` builds each design into ``build/ends/NAME`` and runs ``signoff run
+holds. A design built into its own folder (``make DESIGN=... BUILD=... all``) is first checked by
+``python3 -m athwartcap.gridends --check``, which names every axis outside the ranges, a leg count
+other than the first driver's nine and a leg order other than ``candidate.leg_order``'s spread.
+The sizes that no axis moves (C_AC, C_BYP, C_N, R_BB, the dividers, the replica and the switches)
+are not checked, so a design that changes them is built without this assurance. ``make ends`` builds each design into ``build/ends/NAME`` and runs ``signoff run
 signoff/cascode_driver.toml -D build=build/ends/NAME -D variant=-ends-NAME --only drc,lvs``.
 ``make test`` runs it after the main sign-off and fails when one of them fails.
 

@@ -162,6 +162,20 @@ def test_passive_one_grid_step_past_each_end_fails(axis):
         assert len(lines) == 1 and lines[0].startswith(f"{axis} of "), (end, lines)
 
 
+def test_leg_order_other_than_the_spread_fails():
+    data = copy.deepcopy(loaded("even"))
+    data["legs"]["order"] = "ABAAAAABA"
+    design.check(data)
+    assert gridends.outside(data) == ["leg order ABAAAAABA is not AABAAABAA, the spread of 2 group B legs"]
+
+
+def test_other_leg_count_fails():
+    data = copy.deepcopy(loaded("least"))
+    data["legs"].update(order="AAAABAAAAA", group_a=9)
+    design.check(data)
+    assert gridends.outside(data) == ["10 legs, and the generators are checked on 9"]
+
+
 def test_resistor_of_another_width_and_oblong_capacitor_fail():
     data = copy.deepcopy(loaded("least"))
     data["resistors"]["r_f"]["w_um"] = 2.0
