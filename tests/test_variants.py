@@ -137,9 +137,20 @@ def test_config_differs_from_the_main_one_in_name_and_schematic_only():
         assert config["library"].pop("schematic") == f"build/variants/{name}/{{cell}}.spice"
         names.add(config.pop("name"))
         expected = dict(main, library={key: value for key, value in main["library"].items() if key != "schematic"})
+        expected.pop("name", None)
         assert config == expected
     assert names == {f"cascode_driver-{name}" for name in variants.VARIANTS}
     assert "cascode_driver" not in names
+
+
+def test_config_of_an_unnamed_main_run_gets_the_study_name(tmp_path):
+    main = (ROOT / variants.MAIN_CONFIG).read_text()
+    unnamed = tmp_path / "cascode_driver.toml"
+    unnamed.write_text(main.replace('name = "cascode_driver$variant"\n', "", 1))
+    assert "$variant" not in unnamed.read_text()
+    config = tomllib.loads(variants.study_config_text("rf_open", unnamed))
+    assert config["name"] == "cascode_driver-rf_open"
+    assert [bench["name"] for bench in config["bench"]] == ["sparam", "compression", "supply"]
 
 
 def test_write_variant(tmp_path, base):
@@ -496,6 +507,24 @@ def test_candidate_without_neutralisation_or_feedback():
 def test_candidate_name_must_suit_a_folder(name):
     with pytest.raises(VariantError, match="candidate name"):
         variants.study_label(name)
+
+
+def test_candidate_carries_its_cg_fingers_into_the_design(base):
+    drawn = candidate.design_of(grid_candidate(cg_fingers=9), base)
+    assert drawn["legs"]["fingers"] == 13 and drawn["legs"]["cg_fingers"] == 9
+    names = by_name(design.devices(drawn))
+    assert names["XMCGN9"].params["ng"] == 9 and names["XMCSN9"].params["ng"] == 13
+
+
+def test_candidate_without_cg_fingers_has_cg_legs_like_its_cs_legs(base):
+    wide = candidate.design_of(grid_candidate(cg_fingers=17), base)
+    drawn = candidate.design_of(grid_candidate(fingers=11), wide)
+    assert "cg_fingers" not in drawn["legs"] and design.cg_fingers(drawn) == 11
+
+
+def test_candidate_of_no_cg_fingers_fails(base):
+    with pytest.raises(candidate.CandidateError, match="a CG leg needs at least one finger, not 0"):
+        candidate.design_of(grid_candidate(cg_fingers=0), base)
 
 
 def test_candidate_off_the_drawable_range_fails():
