@@ -104,3 +104,18 @@ def test_prediction_is_the_residual_model_on_the_first_driver():
                                                                 "extracted", ("tt",))}
     for row, value in first.items():
         assert figures[(row, "tt")] == pytest.approx(value, rel=1e-12), row
+
+
+# SECOND LAYOUT
+def test_second_layout_file_is_the_generators():
+    assert prediction.SECOND_FILE.read_text() == prediction.second_layout()
+
+
+def test_second_layout_lies_inside_the_drawable_ranges():
+    from athwartcap import gridends
+    assert gridends.outside(design.load(prediction.SECOND_FILE)) == []
+
+
+def test_recorded_prediction_of_the_second_layout_reads_back():
+    figures = prediction.read(prediction.SECOND_PREDICTION)
+    assert len(figures) == len(residual.ROWS) * len(residual.CORNERS)

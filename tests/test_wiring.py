@@ -561,10 +561,12 @@ def test_coefficients_are_the_kits(tmp_path):
 
 # THE PLAN AGAINST THE GENERATOR
 # Each design is drawn by layout/cascode_driver.py and the quantities measured on it are held to
-# athwartcap.drawn's plan. Step fingers stay at 1, which the generator draws.
+# athwartcap.drawn's plan.
 PLANNED = {
     "first": None,
     "wide_group_b": Candidate(15, 3, 1, 1000.0, 40e3, 6e-12, 1000.0, 7e-12),
+    "second_layout": Candidate(15, 3, 2, 1000.0, 40e3, 6e-12, 1000.0, 7e-12),
+    "no_step": Candidate(11, 1, 0, 300.0, 2e3, 2e-12, 300.0, 3e-12),
     "c_in_missed": Candidate(11, 3, 1, 450.0, 5e3, 6e-12, 400.0, 3e-12),
     "group_b_missed": Candidate(12, 2, 1, 450.0, 3e3, 2e-12, 400.0, 3e-12),
 }
