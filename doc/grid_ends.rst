@@ -116,7 +116,10 @@ signoff/cascode_driver.toml -D build=build/ends/NAME -D variant=-ends-NAME --onl
 ``make test`` runs it after the main sign-off and fails when one of them fails.
 
 ``taskset -c 2,3 make ends`` on commit a45a2d5, with the tables built, took 1 min 29 s (an
-earlier run on the same layout code took 2 min 13 s while other jobs shared the machine). Every
+earlier run on the same layout code took 2 min 13 s while other jobs shared the machine). The
+tests that came with the list add about 20 s to pytest. ``taskset -c 2,3 .ci/run`` on a fresh
+clone of commit 7d180fb took 22 min 3 s in all, with the main run ending SIGNOFF OPEN as before,
+the five grid ends passing and 1617 tests passing with 18 listed misses. Every
 design passed both checks. The area is the figure of the sign-off run, and the bounding box is that
 of the top cell.
 
