@@ -14,6 +14,7 @@ SCHEMATIC := $(BUILD)/xschem/cascode_driver.sch
 endif
 
 NETLIST := $(BUILD)/cascode_driver.spice
+BIAS := $(BUILD)/bias.spice
 LAYOUT := $(BUILD)/gds/cascode_driver.gds
 CONFIG := signoff/cascode_driver.toml
 CORNERS := $(shell $(PYTHON) -c 'from athwartcap import corners; print(*(c.name for c in corners.read()))')
@@ -26,7 +27,11 @@ ENDS := $(wildcard tests/cases/grid_ends/*.json)
 
 all: netlist layout
 
-netlist: $(NETLIST)
+netlist: $(NETLIST) $(BIAS)
+
+# BENCH REFERENCE CURRENT
+$(BIAS): $(DESIGN) athwartcap/design.py
+	$(PYTHON) -m athwartcap.design --bias $(DESIGN) --output $@
 
 # SCHEMATIC NETLIST
 $(NETLIST): $(SCHEMATIC) $(SCHEMATIC:.sch=.sym) xschem/xschemrc

@@ -27,13 +27,15 @@ def label(netlist):
     return f"supply-{netlist.replace('_', '-')}"
 
 
-def write_netlists(cells, root=ROOT):
+def write_netlists(cells, root=ROOT, design=None):
     """A study folder and configuration for every netlist, the cells file with only its kept wiring."""
+    design = design_module.load() if design is None else design
     configs = {}
     for netlist, (keep, _) in NETLISTS.items():
         folder = root / variants.VARIANT_FOLDER / label(netlist)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cascode_driver.spice").write_text(backannotation.kept_wiring(cells, keep))
+        (folder / "bias.spice").write_text(design_module.bias_text(design, f"study {label(netlist)}"))
         config = folder / "cascode_driver.toml"
         config.write_text(variants.study_config_text(label(netlist)))
         configs[netlist] = config.relative_to(root)

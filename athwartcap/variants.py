@@ -245,6 +245,14 @@ def study_config_text(label, main_config=MAIN_CONFIG):
         raise VariantError(f"{main_config} holds {len(hits)} schematic lines, expected one")
     lines[hits[0]] = f'schematic = "{schematic}"'
 
+    # The benches' reference current comes from bias.spice in the build folder, so a study takes
+    # its own folder as the build.
+    folder = (VARIANT_FOLDER / label).as_posix()
+    builds = [index for index, line in enumerate(lines) if re.match(r"build\s*=", line)]
+    if len(builds) != 1 or main.get("vars", {}).get("build") != "build":
+        raise VariantError(f"{main_config} holds no single build variable of build")
+    lines[builds[0]] = f'build = "{folder}"'
+
     # The study's name takes the place of the main run's, which lies above the first table.
     name = f'name = "cascode_driver-{label}"'
     tables_start = next((index for index, line in enumerate(lines) if line.startswith("[")), len(lines))
@@ -258,8 +266,10 @@ def study_config_text(label, main_config=MAIN_CONFIG):
 
     parsed = tomllib.loads(result)
     if (parsed["library"]["schematic"] != schematic or parsed["bench"] != main["bench"]
-            or parsed["include"] != LIMITS or parsed["name"] != f"cascode_driver-{label}"):
-        raise VariantError(f"the configuration of {label} lost a bench, the include, its name or its schematic")
+            or parsed["include"] != LIMITS or parsed["name"] != f"cascode_driver-{label}"
+            or parsed["vars"]["build"] != folder):
+        raise VariantError(f"the configuration of {label} lost a bench, the include, its name, its schematic "
+                           f"or its build folder")
     return result
 
 
@@ -267,6 +277,7 @@ def write_study(label, design, devices, root=ROOT):
     folder = root / VARIANT_FOLDER / label
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{design['cell']}.spice").write_text(study_netlist(label, design, devices))
+    (folder / "bias.spice").write_text(design_module.bias_text(design, f"study {label}"))
     config = folder / f"{design['cell']}.toml"
     config.write_text(study_config_text(label))
     return config.relative_to(root)

@@ -9,7 +9,8 @@ Vdd vdd 0 {vdd}
 * LOWPWR: low = 0 selects high mode, low = 1 low mode
 .param low=0
 Vlow lowpwr 0 {low*vdd}
-Ibias vdd ibias 700u
+* The reference current is the design's, from bias.spice beside the netlist.
+Ibias vdd ibias {bias_current}
 
 * DUT
 Xdut inp inn outp outn vdd 0 ibias lowpwr cascode_driver

@@ -363,3 +363,4 @@ def test_leg_with_two_cascode_nodes_fails():
               if device.name == "XMCSP2_1" else device for device in devices]
     with pytest.raises(DesignError, match="leg 2 of half P has CS channel ends XP2, XQ"):
         design.leg_nodes(broken, "P")
+

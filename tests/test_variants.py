@@ -129,14 +129,16 @@ def test_netlist_text(base):
 
 # SIGN-OFF CONFIGURATIONS
 
-def test_config_differs_from_the_main_one_in_name_and_schematic_only():
+def test_config_differs_from_the_main_one_in_name_schematic_and_build_only():
     main = tomllib.loads((ROOT / variants.MAIN_CONFIG).read_text())
     names = set()
     for name in variants.VARIANTS:
         config = tomllib.loads(variants.config_text(name))
         assert config["library"].pop("schematic") == f"build/variants/{name}/{{cell}}.spice"
+        assert config["vars"].pop("build") == f"build/variants/{name}"
         names.add(config.pop("name"))
-        expected = dict(main, library={key: value for key, value in main["library"].items() if key != "schematic"})
+        expected = dict(main, library={key: value for key, value in main["library"].items() if key != "schematic"},
+                        vars={key: value for key, value in main["vars"].items() if key != "build"})
         expected.pop("name", None)
         assert config == expected
     assert names == {f"cascode_driver-{name}" for name in variants.VARIANTS}
@@ -158,6 +160,22 @@ def test_write_variant(tmp_path, base):
     assert config == Path("build/variants/rf_open/cascode_driver.toml")
     assert (tmp_path / config).read_text() == variants.config_text("rf_open")
     assert (tmp_path / "build/variants/rf_open/cascode_driver.spice").read_text() == variants.netlist("rf_open", base)
+
+
+def test_study_takes_its_own_reference_current(tmp_path, base):
+    other = dict(base, bias_current_ua=612.5)
+    config = variants.write_variant("rf_open", other, root=tmp_path)
+    assert tomllib.loads((tmp_path / config).read_text())["spice"]["include"] == ["$build/bias.spice"]
+    bias = (tmp_path / "build/variants/rf_open/bias.spice").read_text()
+    assert ".param bias_current=612.5u" in bias.splitlines()
+
+
+def test_config_of_a_main_run_without_a_build_folder_fails(tmp_path):
+    main = (ROOT / variants.MAIN_CONFIG).read_text()
+    unbuilt = tmp_path / "cascode_driver.toml"
+    unbuilt.write_text(main.replace('build = "build"\n', "", 1))
+    with pytest.raises(variants.VariantError, match="build variable"):
+        variants.study_config_text("rf_open", unbuilt)
 
 
 def test_signoff_reads_the_config(tmp_path):
