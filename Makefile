@@ -22,7 +22,7 @@ TABLES := $(CORNERS:%=build/tables/%.npz)
 
 ENDS := $(wildcard tests/cases/grid_ends/*.json)
 
-.PHONY: all netlist layout tables signoff ends datasheet test clean
+.PHONY: all netlist layout tables signoff ends second datasheet test clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -75,15 +75,24 @@ ends: tables
 	    || status=1; \
 	done; exit $$status
 
+# SECOND LAYOUT
+# The model's second wiring table is read from this layout's extraction, which CI keeps fresh. It
+# may miss rows by design, so only DRC, LVS and the extraction are judged.
+SECOND := tests/cases/second_layout.json
+second: tables
+	$(MAKE) --no-print-directory DESIGN=$(SECOND) BUILD=build/second all
+	signoff run $(CONFIG) -D build=build/second -D variant=-second --only drc,lvs,pex
+
 # RESULTS TABLE OF THE DATASHEET, FROM THE LAST SIGN-OFF RUN
 datasheet:
 	$(PYTHON) -m athwartcap.datasheet
 
-# The sign-off verdict and the grid ends decide the exit status, after the pending list and the
+# The sign-off verdict, the grid ends and the second layout decide the exit status, after the pending list and the
 # tests have run.
 test: all tables
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory ends || status=1; \
+	$(MAKE) --no-print-directory second || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	$(PYTHON) -m pytest -q || status=1; \
 	exit $$status

@@ -82,22 +82,25 @@ RANK_FIGURE = "s21_high_db"
 
 # ALLOWANCES
 # How far the model (extracted device form with the back-annotated wiring) sits on the passing side
-# of the layout figures of the sign-off run in tests/fixtures/signoff_run, largest over tt, ss_hot
-# and ff_cold, rounded up (tests/cases/model_residual.csv, python3 -m athwartcap.residual). A row on
-# which the model is pessimistic at every corner holds none. With the VSS source shift the supply
-# current lies 0.05 to 0.07 mA above the layout and the current ratio 0.0014 to 0.0021 above, and
-# the gain spread lies up to 0.012 dB above. S21, which the screen ranks by and never rejects on,
-# lies 0.07 to 0.11 dB above the layout.
+# of the layout figures, largest over tt, ss_hot and ff_cold and over both signed-off layouts,
+# rounded up: the first driver (tests/fixtures/signoff_run, tests/cases/model_residual.csv, python3
+# -m athwartcap.residual) and the second layout, whose figures the model predicted before it was
+# built (tests/fixtures/signoff_run_second, tests/cases/model_residual_second.csv, python3 -m
+# athwartcap.prediction). A row on which the model is pessimistic at every corner of both holds
+# none. The supply current of the second layout lies 0.06 to 0.09 mA above the model, the first
+# driver's 0.05 to 0.07 mA below it. S21, which the screen ranks by and never rejects on, lies 0.07
+# to 0.16 dB above the layouts.
 ALLOWANCES = {
     "mu_min_high": 0.06, "mu_min_low": 0.07, "mu_wide_min_high": 0.03, "mu_wide_min_low": 0.03,
-    "idd_high_ma": 0.0, "idd_ratio": 0.0, "gain_spread_db": 0.0,
+    "idd_high_ma": 0.1, "idd_ratio": 0.0, "gain_spread_db": 0.0,
 }
 
 # MISMATCH ROWS
 # A row with samples is judged on the mismatch samples at the first corner (tt) alone. The screen
 # holds it at tt with its twin's allowance plus the spread of the extracted samples beyond the
-# extracted nominal, in the row's bad sense, rounded up (sign-off run of a8cb0f7 in tests/fixtures/signoff_run).
-MISMATCH_SPREAD = {"mu_min_high": 0.003, "mu_min_low": 0.003, "gain_spread_db": 0.024, "idd_high_ma": 1.05}
+# extracted nominal, in the row's bad sense, rounded up, the larger of the two signed-off layouts
+# (tests/fixtures/signoff_run and tests/fixtures/signoff_run_second).
+MISMATCH_SPREAD = {"mu_min_high": 0.003, "mu_min_low": 0.003, "gain_spread_db": 0.03, "idd_high_ma": 1.05}
 ALLOWANCES.update({f"{name}_mismatch": ALLOWANCES[name] + spread for name, spread in MISMATCH_SPREAD.items()})
 VERDICTS = [f"routh_{level}_{kind}_{mode}" for level in ("core", "full") for kind in halfmodel.KINDS
             for mode in halfmodel.MODES]

@@ -119,3 +119,43 @@ def test_second_layout_lies_inside_the_drawable_ranges():
 def test_recorded_prediction_of_the_second_layout_reads_back():
     figures = prediction.read(prediction.SECOND_PREDICTION)
     assert len(figures) == len(residual.ROWS) * len(residual.CORNERS)
+
+
+# THE SECOND LAYOUT AGAINST ITS PREDICTION
+# Recorded in tests/cases/second_layout_prediction.csv before the layout was built, compared with
+# its sign-off run (tests/fixtures/signoff_run_second). The misses stay listed with their figures.
+MISSES = {
+    ("s21_high_db", "tt"): "model 0.150 dB above the layout",
+    ("s21_high_db", "ss_hot"): "model 0.145 dB above the layout",
+    ("s21_high_db", "ff_cold"): "model 0.159 dB above the layout",
+    ("mu_min_high", "tt"): "model 0.095 below the layout",
+    ("mu_min_high", "ss_hot"): "model 0.040 below the layout",
+    ("mu_min_high", "ff_cold"): "model 0.164 below the layout",
+    ("mu_wide_min_high", "tt"): "model 0.037 below the layout",
+    ("mu_wide_min_high", "ff_cold"): "model 0.106 below the layout",
+    ("mu_min_low", "ss_hot"): "model 0.036 above the layout, on the unsafe side",
+}
+SECOND_RUN = prediction.ROOT / "tests" / "fixtures" / "signoff_run_second"
+
+
+def second_case(row, corner):
+    marks = [pytest.mark.xfail(strict=True, reason=f"listed miss: {MISSES[row, corner]}")] if (row, corner) in MISSES else []
+    return pytest.param(row, corner, marks=marks, id=f"{row}-{corner}")
+
+
+@pytest.mark.parametrize("row, corner", [second_case(row, corner) for row in prediction.BOUNDS
+                                         for corner in residual.CORNERS])
+def test_second_layout_within_its_prediction(row, corner):
+    rows = prediction.compare(prediction.read(prediction.SECOND_PREDICTION), residual.signoff_values(SECOND_RUN))
+    found = [entry for entry in rows if entry[1:3] == (row, corner)]
+    assert len(found) == 1
+    assert prediction.misses(found) == [], found[0][5]
+
+
+def test_committed_second_residual_is_the_recorded_prediction_against_its_run():
+    rows = prediction.compare(prediction.read(prediction.SECOND_PREDICTION), residual.signoff_values(SECOND_RUN))
+    committed = residual.read(prediction.ROOT / "tests" / "cases" / "model_residual_second.csv")
+    assert sorted(entry[:3] for entry in rows) == sorted(entry[:3] for entry in committed)
+    by_key = {entry[:3]: entry for entry in committed}
+    for entry in rows:
+        assert by_key[entry[:3]][3:] == pytest.approx(entry[3:], rel=1e-7, abs=1e-9)

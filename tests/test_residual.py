@@ -7,6 +7,7 @@ from athwartcap import corners, design, residual, screen
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "tests" / "fixtures" / "signoff_run" / "spec" / "values.csv"
+SECOND = ROOT / "tests" / "cases" / "model_residual_second.csv"
 
 
 # SENSE AND ROUNDING
@@ -62,8 +63,8 @@ def test_uncovered_without_an_allowance_fails():
 
 
 # THE SCREEN'S ALLOWANCES
-def test_screen_allowances_are_those_of_the_committed_residual():
-    rows = residual.read()
+def test_screen_allowances_are_those_of_both_committed_residuals():
+    rows = residual.read() + residual.read(SECOND)
     held = {name: screen.ALLOWANCES[name] for name in residual.ROWS if name in screen.ALLOWANCES}
     derived = residual.allowances(rows)
     assert {name: derived[name] for name in held} == pytest.approx(held)
@@ -153,3 +154,9 @@ def test_garbled_residual_table_fails(tmp_path):
 def test_unknown_form_fails():
     with pytest.raises(residual.ResidualError, match="nokit"):
         residual.residuals(design.load(), {}, "nokit")
+
+
+def test_second_residual_carries_an_allowance_the_first_does_not():
+    first = residual.allowances(residual.read())
+    both = residual.allowances(residual.read() + residual.read(SECOND))
+    assert first["idd_high_ma"] == 0.0 and both["idd_high_ma"] == pytest.approx(0.1)

@@ -381,17 +381,22 @@ def test_progress_lines_name_the_pass():
 
 
 def test_mismatch_spread_covers_the_signed_off_samples():
-    # values.csv of the sign-off fixture holds each row at the corners and its twin at the samples
-    values = {}
-    for line in (ROOT / "tests" / "fixtures" / "signoff_run" / "spec" / "values.csv").read_text().splitlines()[1:]:
-        row, where, value = line.split(",")[:3]
-        values.setdefault(row, {})[where] = float(value)
+    # values.csv of a sign-off fixture holds each row at the corners and its twin at the samples
+    largest = {}
+    for run in ("signoff_run", "signoff_run_second"):
+        values = {}
+        for line in (ROOT / "tests" / "fixtures" / run / "spec" / "values.csv").read_text().splitlines()[1:]:
+            row, where, value = line.split(",")[:3]
+            values.setdefault(row, {})[where] = float(value)
+        for name, spread in screen.MISMATCH_SPREAD.items():
+            samples = [value for where, value in values[f"{name}_mismatch"].items() if where.startswith("tt sample")]
+            nominal = values[name]["tt"]
+            assert len(samples) == 10
+            beyond = nominal - min(samples) if RULES[name].row.minimum is not None else max(samples) - nominal
+            assert 0 <= beyond <= spread, (run, name, beyond, spread)
+            largest[name] = max(largest.get(name, 0.0), beyond)
     for name, spread in screen.MISMATCH_SPREAD.items():
-        samples = [value for where, value in values[f"{name}_mismatch"].items() if where.startswith("tt sample")]
-        nominal = values[name]["tt"]
-        assert len(samples) == 10
-        beyond = nominal - min(samples) if RULES[name].row.minimum is not None else max(samples) - nominal
-        assert 0 <= beyond <= spread < beyond + 0.01 * max(1.0, abs(nominal)), (name, beyond, spread)
+        assert spread < largest[name] + 0.01 * max(1.0, abs(largest[name])), (name, largest[name], spread)
 
 
 def test_screen_sees_the_source_shift():

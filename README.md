@@ -63,6 +63,15 @@ committed schematic into `build/` and a plain `signoff run` judges it as before.
 with `--write FOLDER` writes designs drawn at random inside the ranges, with a fixed seed
 (doc/grid_ends.rst).
 
+The benches take the design's reference current from `BUILD/bias.spice`, which `make netlist`
+writes from the design file (`python3 -m athwartcap.design --bias DESIGN --output FILE`) and the
+configuration includes from its build folder.
+
+The second layout of the wiring's scaling, `tests/cases/second_layout.json`, is built into
+`build/second` and passed through `--only drc,lvs,pex` by `make second`, which `make test` runs,
+so that its back-annotation table (tests/cases/backannotation_second.csv) is held to its
+extraction.
+
 ## Sizing tool
 
 `pip install -e .` in the virtual environment gives the `athwartcap` command.
@@ -122,6 +131,15 @@ compares the model, in the schematic's device form and in the extracted form wit
 back-annotated wiring, with the layout figures of the sign-off run in tests/fixtures/signoff_run
 at three corners and overwrites the committed table, from which the screen's allowances are
 taken (`--run FOLDER` reads another sign-off run; "Sizing report", Back-annotated model).
+
+    python3 -m athwartcap.prediction --write-design tests/cases/second_layout.json
+    python3 -m athwartcap.prediction --design tests/cases/second_layout.json --write tests/cases/second_layout_prediction.csv
+    python3 -m athwartcap.prediction --prediction tests/cases/second_layout_prediction.csv --run build/signoff/cascode_driver-second --write tests/cases/model_residual_second.csv
+
+write the second layout's design file, record the model's prediction of a layout's sign-off
+before that layout is built, and compare a recorded prediction with the layout's sign-off run
+(bounds of 0.1 dB on S21, 0.03 on each mu row and 0.3 mA on the supply current; "Sizing
+report", Second layout).
 
     taskset -c 4-7 python3 -m athwartcap.confirmation --write tests/cases/confirmation_form.csv
     python3 -m athwartcap.confirmation --report
