@@ -95,16 +95,21 @@ class Lumped:
 _CACHE = {}
 
 
+def cached(path, reader, what):
+    """What reader gives for a file, read again only when the file changes."""
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"missing {what} {path}")
+    stamp = path.stat()
+    key = (reader.__name__, str(path.resolve()), stamp.st_mtime_ns, stamp.st_size)
+    if key not in _CACHE:
+        _CACHE[key] = reader(path)
+    return _CACHE[key]
+
+
 def read(path=None):
     """Cells of the back-annotation table: (quantity, side, net, to_side, to_net) -> row."""
-    path = Path(TABLE if path is None else path)
-    if not path.is_file():
-        raise WiringError(f"missing back-annotation table {path}")
-    stamp = path.stat()
-    key = (str(path.resolve()), stamp.st_mtime_ns, stamp.st_size)
-    if key not in _CACHE:
-        _CACHE[key] = _read(path)
-    return _CACHE[key]
+    return cached(TABLE if path is None else path, _read, "back-annotation table")
 
 
 def _read(path):
@@ -339,19 +344,9 @@ class Share:
     estimate: float                     # fF on the first layout, from Magic's coefficients
 
 
-_SPLITS = {}
-
-
 def read_split(path=None):
     """Rows of the split table by part."""
-    path = Path(SPLIT if path is None else path)
-    if not path.is_file():
-        raise WiringError(f"missing wiring split {path}")
-    stamp = path.stat()
-    key = (str(path.resolve()), stamp.st_mtime_ns, stamp.st_size)
-    if key not in _SPLITS:
-        _SPLITS[key] = _read_split(path)
-    return _SPLITS[key]
+    return cached(SPLIT if path is None else path, _read_split, "wiring split")
 
 
 def _read_split(path):

@@ -282,3 +282,93 @@ built yet (``build:search`` and ``build:mu_allowance`` on ``signoff/pending``).
        With that current S21 reads 0.07 to 0.11 dB above the sign-off.
      - ``python3 -m athwartcap.residual`` (sizing report, Back-annotated model);
        ``tests/test_residual.py``, ``tests/test_wiring.py`` and ``tests/test_backannotation.py``
+
+Fourth review
+-------------
+
+A fourth review drew two layouts with the project's generators and signed them off whole, built
+grid points at the ends of each axis, and extracted a lone cap_cmim and a lone leg with Magic.
+Its rows below are answered by this release, except row 35, whose runs are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - The generators built only candidates whose replica step had one finger. A step of none
+       stopped the layout script with ``KeyError: 'XMSTEPP'``, and a step of two with "fingers
+       too short to strap in halves", so two thirds of the grid could not be laid out.
+     - high
+     - The generators draw every value between the least and the greatest of the drawable ranges
+       (``screen.DRAWN``), the CG fingers on their own axis, R_B up to 5 kohm and R_SH up to
+       3 kohm included, and the screen's grid stays inside them. The two-finger step is strapped
+       with a 0.24 um gap, and a step of none leaves the small row (doc/grid_ends.rst).
+     - ``make ends`` in ``make test``: five designs that put every axis at its least and its
+       greatest, and one of even finger counts, each through ``signoff run --only drc,lvs``;
+       24 designs drawn at random inside the ranges passed both checks on a45a2d5 (not in CI);
+       ``tests/test_gridends.py``, ``tests/test_layout.py``
+   * - 30
+     - The model's wiring scaled with the leg count alone. On two other layouts it read S21 0.15
+       to 0.32 dB low and mu up to 0.079 high on the wider one, past the allowances.
+     - high
+     - The wiring scales with what the generator draws: the Metal5 plates and the added gate
+       tracks from Magic's coefficients on the design's sizes, the rest of each part split on
+       the first layout by what it follows (doc/backannotation.rst, Scaling). A second layout of
+       our own (15 fingers, 3 of 9 legs in group B, a step of two, C_F 6 pF, C_IN 7 pF) was
+       predicted and then signed off. Its wiring came close to the scaled parts (gate to VSS 108.5
+       against 105.7 fF at each end of the gate wiring, gate to gate B 26.4 against 34.1 fF),
+       but the model still read S21 0.15 dB high and mu_min_high up to 0.164
+       low, past the bounds of 0.1 dB and 0.03, so the misses lie in the half circuit's lumping
+       and stay listed.
+     - "Sizing report", Second layout; ``tests/test_prediction.py`` (nine listed misses);
+       ``tests/test_wiring.py`` (the gate to VSS of a 15-finger and an 11-finger design by
+       hand, and the plan against the generator on six designs)
+   * - 31
+     - Fitted on exactly two layouts, a rule of "within 0.1 dB on each" holds by construction.
+     - medium
+     - The rule was set from the first layout and the coefficients alone. The prediction of the
+       second layout was committed (b60b258) before the layout was built, and compared with its
+       sign-off run without a change to the model. Its table was read back only afterwards, and
+       only to take the allowances over both layouts and to compare the scaled parts.
+     - ``python3 -m athwartcap.prediction``; ``tests/cases/second_layout_prediction.csv`` and
+       ``tests/cases/model_residual_second.csv``
+   * - 32
+     - Turning C_IN and C_F so that their top plates face the gate saves nothing, because at
+       2.45 GHz both plates sit on the gate's node.
+     - high
+     - Withdrawn from the plan. The plate capacitance of C_IN and C_F counts on the gate
+       whichever way they face, valued from the plate's area and perimeter.
+     - ``test_metal5_plate_is_magics_lone_figure`` (30.58 fF for a lone 57 um cap_cmim by hand
+       against Magic's 30.58 fF) in ``tests/test_wiring.py``
+   * - 33
+     - A table read from a layout that CI does not build goes stale when the generators change.
+     - medium
+     - CI builds and extracts both layouts whose tables the model reads, the second with
+       ``--only drc,lvs,pex`` because it misses rows by design, and fails when a table no longer
+       matches its extraction.
+     - ``make second`` in ``make test``; ``test_committed_table_is_its_layouts_extraction`` for
+       both tables in ``tests/test_backannotation.py``
+   * - 34
+     - The supply current rises in extraction by a share of the current (3.6 to 4.9 % on the
+       first driver), while the screen held a fixed 2.1 mA.
+     - medium
+     - The table carries the VSS wiring's source shift per ampere drawn by each set of VSS
+       terminals, read with the VSS port as reference, and the model's operating point applies
+       it. The rise comes from the bias row's own currents on its 28 ohm path to the port, not
+       from the legs' current. The model now lies within 0.07 mA of the first driver's sign-off
+       and within 0.09 mA of the second layout's, and the allowance is 0.1 mA over both.
+     - doc/backannotation.rst (Source shift on VSS, Second simulation);
+       ``tests/cases/supply_shift.csv``; ``tests/test_supplyshift.py``;
+       ``tests/cases/model_residual_second.csv``
+   * - 35
+     - Crossing runs of every corner pairing with 100 samples would take over 100 thread-hours,
+       and the worst of 100 samples lies about 0.5 mA beyond the worst of 10.
+     - medium
+     - 45 corner points without mismatch, and 100 samples at tt only, with the tail reported per
+       row.
+     - not built yet: the crossing runs of a later issue (``build:crossing_runs``)
