@@ -422,17 +422,19 @@ The rule reads the rows and corners from the limits file:
 - It is rejected when a binding row other than s21_high_db misses at its worst corner, each
   row held with its allowance. The model is the extracted device form with the back-annotated
   wiring, and each allowance is the largest amount by which that model sat on the passing side
-  of the first driver's sign-off figures at the three corners, rounded up (Back-annotated model
-  below): 0.06 on mu_min_high, 0.07 on mu_min_low, 0.03 on both wide mu rows, 0 on
-  gain_spread_db, and 0 on idd_high_ma and idd_ratio since the model carries the VSS source
-  shift (2.1 mA and 0.003 before it did). Before the model took the extracted form the
+  of the sign-off figures of the first driver and the second layout at the three corners,
+  rounded up (Back-annotated model and Second layout below): 0.06 on mu_min_high, 0.07 on
+  mu_min_low, 0.03 on both wide mu rows, 0 on gain_spread_db and idd_ratio, and 0.1 mA on
+  idd_high_ma, from the second layout, since the model carries the VSS source shift (2.1 mA and
+  0.003 before it did). Before the model took the extracted form the
   mu_min rows were held with 0.14, the first driver's loss of mu from its schematic to its
   sign-off run at 5b0b411.
 - The rows named ``*_mismatch`` are judged by the sign-off on the 10 mismatch samples at tt
   alone, so the screen holds each at tt only, with its twin's allowance plus the spread of the
   extracted samples beyond the extracted tt figure in the row's bad sense, rounded up. In the
   sign-off run of a8cb0f7 that spread is 0.0028 on mu_min_high, 0.0025 on mu_min_low, 0.024 dB on
-  gain_spread_db and 1.046 mA on idd_high_ma, held as 0.003, 0.003, 0.024 dB and 1.05 mA.
+  gain_spread_db and 1.046 mA on idd_high_ma, and in the second layout's run 0.0011, 0.0009,
+  0.030 dB and 0.575 mA. The larger of the two is held: 0.003, 0.003, 0.03 dB and 1.05 mA.
   s21_high_db_mismatch, like its twin, never rejects.
 - Stretch rows never reject. A table in the block below gives, for each of them, the worst
   value of the best-ranked survivor and how many survivors meet it. The compression rows
@@ -450,88 +452,90 @@ ceiling would then be set by the search and not by the supply.
 
 .. screen table, written by athwartcap screen run --write-report
 
-Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit 21c7003ae6a39326a4c115d7090e7174b85f20b5.
-The full grid holds 38880 candidates. 846 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, gain_spread_db_mismatch 30240, idd_high_ma 15552, idd_high_ma_mismatch 15552, idd_ratio 4320, mu_wide_min_high 1323, mu_min_high 1260, mu_min_low 1065, mu_wide_min_low 975, mu_min_high_mismatch 798, mu_min_low_mismatch 696.
-The screen took 792.1 s for the three corners, 49.1 candidates a second.
+Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit aeda744ee373a4606c8d9513fd26b658490cdd66.
+The full grid holds 38880 candidates. 989 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, gain_spread_db_mismatch 30240, idd_high_ma 15552, idd_high_ma_mismatch 15552, idd_ratio 4320, mu_wide_min_high 1159, mu_min_high 998, mu_min_low 881, mu_wide_min_low 850, mu_min_high_mismatch 603, mu_min_low_mismatch 565.
+The screen took 868.1 s for the three corners, 44.8 candidates a second.
 
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 | Rank | Fingers | B legs | Step | R_B ohm | R_F kohm | C_F pF | R_SH ohm | C_IN pF | S21 dB (corner) | mu min | mu wide | Spread dB | Idd mA | Ratio |
 +======+=========+========+======+=========+==========+========+==========+=========+=================+========+=========+===========+========+=======+
-| 1    | 13      | 1      | 1    | 450     | 5        | 6      | 600      | 7       | 9.99 (ss_hot)   | 1.124  | 1.059   | 1.40      | 41.68  | 0.764 |
+| 1    | 13      | 1      | 1    | 450     | 5        | 2      | 600      | 7       | 10.14 (ss_hot)  | 1.137  | 1.058   | 1.37      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 2    | 13      | 1      | 1    | 450     | 5        | 4      | 600      | 7       | 9.99 (ss_hot)   | 1.124  | 1.059   | 1.40      | 41.68  | 0.764 |
+| 2    | 13      | 1      | 1    | 450     | 5        | 4      | 600      | 7       | 10.10 (ss_hot)  | 1.137  | 1.057   | 1.37      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 3    | 13      | 1      | 1    | 450     | 5        | 2      | 600      | 7       | 9.99 (ss_hot)   | 1.124  | 1.061   | 1.40      | 41.68  | 0.764 |
+| 3    | 13      | 1      | 1    | 1000    | 10       | 2      | 400      | 7       | 10.09 (ss_hot)  | 1.113  | 1.113   | 1.36      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 4    | 13      | 1      | 1    | 700     | 5        | 6      | 400      | 7       | 9.81 (ss_hot)   | 1.182  | 1.078   | 1.39      | 41.68  | 0.764 |
+| 4    | 13      | 1      | 1    | 450     | 5        | 6      | 600      | 7       | 10.07 (ss_hot)  | 1.137  | 1.056   | 1.37      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 5    | 13      | 1      | 1    | 700     | 5        | 4      | 400      | 7       | 9.81 (ss_hot)   | 1.182  | 1.079   | 1.39      | 41.68  | 0.764 |
+| 5    | 13      | 1      | 1    | 1000    | 10       | 4      | 400      | 7       | 10.05 (ss_hot)  | 1.113  | 1.113   | 1.36      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 6    | 13      | 1      | 1    | 700     | 5        | 2      | 400      | 7       | 9.81 (ss_hot)   | 1.182  | 1.081   | 1.39      | 41.68  | 0.764 |
+| 6    | 13      | 1      | 1    | 1000    | 10       | 6      | 400      | 7       | 10.02 (ss_hot)  | 1.114  | 1.114   | 1.36      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 7    | 13      | 1      | 1    | 300     | 5        | 6      | 600      | 7       | 9.79 (ss_hot)   | 1.133  | 1.097   | 1.40      | 41.68  | 0.764 |
+| 7    | 13      | 1      | 1    | 700     | 10       | 2      | 400      | 7       | 10.01 (ss_hot)  | 1.133  | 1.133   | 1.37      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 8    | 13      | 1      | 1    | 300     | 5        | 4      | 600      | 7       | 9.79 (ss_hot)   | 1.133  | 1.097   | 1.40      | 41.68  | 0.764 |
+| 8    | 13      | 1      | 1    | 700     | 10       | 4      | 400      | 7       | 9.98 (ss_hot)   | 1.134  | 1.134   | 1.37      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 9    | 13      | 1      | 1    | 300     | 5        | 2      | 600      | 7       | 9.79 (ss_hot)   | 1.133  | 1.098   | 1.40      | 41.68  | 0.764 |
+| 9    | 13      | 1      | 1    | 700     | 5        | 2      | 400      | 7       | 9.95 (ss_hot)   | 1.198  | 1.077   | 1.37      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 10   | 13      | 1      | 1    | 450     | 5        | 6      | 600      | 5       | 9.74 (ss_hot)   | 1.124  | 1.059   | 1.40      | 41.68  | 0.764 |
+| 10   | 13      | 1      | 1    | 700     | 10       | 6      | 400      | 7       | 9.94 (ss_hot)   | 1.134  | 1.134   | 1.37      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 11   | 13      | 1      | 1    | 450     | 5        | 4      | 600      | 5       | 9.74 (ss_hot)   | 1.124  | 1.059   | 1.40      | 41.68  | 0.764 |
+| 11   | 13      | 1      | 1    | 300     | 5        | 2      | 600      | 7       | 9.93 (ss_hot)   | 1.144  | 1.096   | 1.38      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 12   | 13      | 1      | 1    | 450     | 5        | 2      | 600      | 5       | 9.74 (ss_hot)   | 1.124  | 1.061   | 1.40      | 41.68  | 0.764 |
+| 12   | 13      | 1      | 1    | 700     | 5        | 4      | 400      | 7       | 9.92 (ss_hot)   | 1.198  | 1.075   | 1.37      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 13   | 13      | 1      | 1    | 450     | 10       | 6      | 400      | 7       | 9.73 (ss_hot)   | 1.136  | 1.136   | 1.40      | 41.68  | 0.764 |
+| 13   | 13      | 1      | 1    | 300     | 5        | 4      | 600      | 7       | 9.90 (ss_hot)   | 1.145  | 1.095   | 1.38      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 14   | 13      | 1      | 1    | 450     | 10       | 4      | 400      | 7       | 9.73 (ss_hot)   | 1.136  | 1.136   | 1.40      | 41.68  | 0.764 |
+| 14   | 13      | 1      | 1    | 700     | 5        | 6      | 400      | 7       | 9.89 (ss_hot)   | 1.198  | 1.074   | 1.37      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 15   | 13      | 1      | 1    | 450     | 10       | 2      | 400      | 7       | 9.73 (ss_hot)   | 1.136  | 1.136   | 1.40      | 41.68  | 0.764 |
+| 15   | 13      | 1      | 1    | 450     | 5        | 2      | 600      | 5       | 9.88 (ss_hot)   | 1.126  | 1.059   | 1.36      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 16   | 13      | 1      | 1    | 300     | 3        | 6      | 600      | 7       | 9.68 (ss_hot)   | 1.168  | 1.050   | 1.41      | 41.68  | 0.764 |
+| 16   | 13      | 1      | 1    | 450     | 20       | 2      | 400      | 7       | 9.87 (ss_hot)   | 1.123  | 1.123   | 1.38      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 17   | 13      | 1      | 1    | 300     | 3        | 4      | 600      | 7       | 9.68 (ss_hot)   | 1.168  | 1.051   | 1.41      | 41.68  | 0.764 |
+| 17   | 13      | 1      | 1    | 450     | 10       | 2      | 400      | 7       | 9.87 (ss_hot)   | 1.157  | 1.157   | 1.37      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 18   | 13      | 1      | 1    | 300     | 3        | 2      | 600      | 7       | 9.68 (ss_hot)   | 1.168  | 1.053   | 1.41      | 41.68  | 0.764 |
+| 18   | 13      | 1      | 1    | 300     | 5        | 6      | 600      | 7       | 9.87 (ss_hot)   | 1.145  | 1.095   | 1.38      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 19   | 13      | 1      | 1    | 450     | 5        | 6      | 400      | 7       | 9.66 (ss_hot)   | 1.194  | 1.142   | 1.40      | 41.68  | 0.764 |
+| 19   | 13      | 1      | 1    | 450     | 5        | 4      | 600      | 5       | 9.85 (ss_hot)   | 1.126  | 1.057   | 1.36      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 20   | 13      | 1      | 1    | 450     | 5        | 4      | 400      | 7       | 9.66 (ss_hot)   | 1.194  | 1.143   | 1.40      | 41.68  | 0.764 |
+| 20   | 13      | 1      | 1    | 450     | 20       | 4      | 400      | 7       | 9.84 (ss_hot)   | 1.123  | 1.123   | 1.38      | 43.77  | 0.768 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 
 +-------------------+---------+-----------------------+------------------------+
 | Stretch row       | Limit   | Rank 1 worst (corner) | Survivors that meet it |
 +===================+=========+=======================+========================+
-| s11_high_db       | max -10 | -1.129 (ff_cold)      | 0 of 846               |
+| s11_high_db       | max -10 | -1.123 (ff_cold)      | 0 of 989               |
 +-------------------+---------+-----------------------+------------------------+
-| s11_low_db        | max -10 | -1.166 (ff_cold)      | 0 of 846               |
+| s11_low_db        | max -10 | -1.162 (ff_cold)      | 0 of 989               |
 +-------------------+---------+-----------------------+------------------------+
-| mu_cm_min_high    | min 1   | 0.504 (ff_cold)       | 0 of 846               |
+| mu_cm_min_high    | min 1   | 0.466 (ff_cold)       | 0 of 989               |
 +-------------------+---------+-----------------------+------------------------+
-| mu_cm_min_low     | min 1   | 0.633 (ff_cold)       | 9 of 846               |
+| mu_cm_min_low     | min 1   | 0.600 (ff_cold)       | 9 of 989               |
 +-------------------+---------+-----------------------+------------------------+
-| idd_ratio_stretch | max 0.6 | 0.764 (ss_hot)        | 0 of 846               |
+| idd_ratio_stretch | max 0.6 | 0.768 (ss_hot)        | 0 of 989               |
 +-------------------+---------+-----------------------+------------------------+
 
 +---------+----------------+-------------+---------+----------------------+
 | Corner  | Ceiling S21 dB | Leg fingers | Bias uA | Best survivor S21 dB |
 +=========+================+=============+=========+======================+
-| tt      | 13.75          | 15 (675 um) | 621     | 11.51                |
+| tt      | 13.74          | 15 (675 um) | 620     | 11.68                |
 +---------+----------------+-------------+---------+----------------------+
-| ss_hot  | 12.34          | 15 (675 um) | 621     | 9.99                 |
+| ss_hot  | 12.34          | 16 (720 um) | 581     | 10.14                |
 +---------+----------------+-------------+---------+----------------------+
-| ff_cold | 15.28          | 14 (630 um) | 668     | 13.13                |
+| ff_cold | 15.28          | 15 (675 um) | 620     | 13.32                |
 +---------+----------------+-------------+---------+----------------------+
 
 .. end of screen table
 
-- Every survivor of the run at 21c7003 has 13 fingers a leg, one group B leg and one step
-  finger. With the 2.1 mA allowance on idd_high_ma, 14 fingers miss the row at ff_cold (the
-  model gives 44.82 mA against 42.9), where the screen of 341fd04, with 0.01 mA, kept them and
-  ranked them first.
-- The best survivor reaches 9.99 dB at ss_hot in the model, 2.35 dB under the ceiling at that
-  corner and 2.01 dB short of the gain row. Its worst model mu_min is 1.124 and its worst
-  mu_wide_min 1.059. The first driver (13 fingers, R_F 3 kohm, C_N at the output) is not on the grid.
-- mu_cm_min_high of the best survivor is 0.504 in the model at ff_cold, against 0.857 for the
+- Every survivor of the run at aeda744 has 13 fingers a leg, one group B leg and one step
+  finger. The model now carries the VSS source shift, so the first driver's 700 uA gives 43.77 mA
+  at ff_cold, and 14 fingers still miss idd_high_ma there.
+- The best survivor reaches 10.14 dB at ss_hot in the model, 2.20 dB under the ceiling at that
+  corner and 1.86 dB short of the gain row. The model reads S21 0.07 to 0.16 dB above both
+  signed-off layouts, so about 10.0 dB is expected after layout. Its worst model mu_min is 1.137
+  and its worst mu_wide_min 1.058. The first driver (13 fingers, R_F 3 kohm, C_N at the output) is
+  not on the grid. The run at 21c7003, before the source shift and the scaled wiring, kept 846
+  candidates, with 9.99 dB for the best.
+- mu_cm_min_high of the best survivor is 0.466 in the model at ff_cold, against 0.857 for the
   first driver in its sign-off run. The common-mode half circuit carries the same lumped wiring
   as the differential one, and its residual against the sign-off was not measured, so this
   stretch figure is not trusted.
@@ -1004,15 +1008,152 @@ model is pessimistic at every corner the allowance is zero.
      - 0
      - 0.02
    * - idd_high_ma
-     - 0 (2.1 mA without the source shift)
+     - 0.1 mA over both layouts (0 on the first driver alone, 2.1 mA without the source shift)
      - 0.01 mA
    * - idd_ratio
      - 0 (0.003 without the source shift)
      - 1e-4
 
-The residual comes from one design, the first driver, so it says nothing of how the error moves
-with the leg count, the passives or C_N at the cascode node. The wiring of other leg widths is
-scaled by the leg count only, not by the fingers of a leg, and the replica, step and switch
-keep the schematic's device form in the model. A candidate's survival is therefore a prediction
-to be confirmed on the extracted form with the same wiring in ngspice and then on its own
-layout.
+The residual above comes from one design, the first driver. How it moves with the leg width, the
+group B share and the passives is measured on a second layout below, and the screen's allowances
+are taken over both.
+
+Second layout
+-------------
+
+The lumped wiring now scales with what the generator draws (doc/backannotation.rst, Scaling),
+from the first layout and Magic's coefficients alone. We drew a second layout far from the first
+driver on the grid to test that rule: 15 fingers a leg, 3 of 9 legs in group B, a replica step of
+2 fingers, C_F 6 pF and C_IN 7 pF, R_B 1 kohm, R_F 5 kohm, R_SH 600 ohm and a bias of 610 uA
+(``tests/cases/second_layout.json``, written by ``python3 -m athwartcap.prediction
+--write-design``). Its C_N stays the first driver's, from the output. R_F and R_SH lie near the
+screen's best, so the layout's mu lies near the limit, where the allowances matter.
+
+The model's prediction of its sign-off was written by ``python3 -m athwartcap.prediction
+--design tests/cases/second_layout.json --write tests/cases/second_layout_prediction.csv`` on
+commit bf8c3ad and committed as b60b258, before the layout was built. The layout was then built
+with ``make DESIGN=tests/cases/second_layout.json BUILD=build/second all`` and signed off whole
+with ``signoff run signoff/cascode_driver.toml -D build=build/second -D variant=-second``
+(tests/fixtures/signoff_run_second, commit 2795851, SIGNOFF FAIL on mu_min_high,
+mu_wide_min_high and gain_spread_db, which this layout misses by design). Neither the model nor
+the wiring rule was changed between the two.
+
+A first run of the same layout on commit b0a2fad drew 47.1 to 50.5 mA against a prediction of
+41.2 to 44.2 mA. The schematic netlist alone drew 46.47 mA at tt, where the model gave 40.8 mA.
+The benches held the first driver's reference current of 700 uA as a number, so every design
+was signed off at that current whatever its design file said. The benches now take it from
+``bias.spice``, written beside the netlist from the design file, and the run above is the
+second, at 610 uA.
+
+The comparison is ``tests/cases/model_residual_second.csv`` (``python3 -m athwartcap.prediction
+--prediction tests/cases/second_layout_prediction.csv --run tests/fixtures/signoff_run_second
+--write tests/cases/model_residual_second.csv``), model less sign-off, with the bounds that the
+model must hold on a layout it never saw:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bound)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - s21_high_db (0.1 dB)
+     - 11.63 against 11.48 (+0.150)
+     - 10.17 against 10.02 (+0.145)
+     - 13.20 against 13.04 (+0.159)
+   * - mu_min_high (0.03)
+     - 0.927 against 1.023 (-0.095)
+     - 1.029 against 1.069 (-0.040)
+     - 0.809 against 0.972 (-0.164)
+   * - mu_wide_min_high (0.03)
+     - 0.927 against 0.965 (-0.037)
+     - 1.017 against 1.010 (+0.007)
+     - 0.809 against 0.915 (-0.106)
+   * - mu_min_low (0.03)
+     - 1.143 against 1.131 (+0.011)
+     - 1.202 against 1.166 (+0.036)
+     - 1.071 against 1.092 (-0.021)
+   * - mu_wide_min_low (0.03)
+     - 1.055 against 1.048 (+0.007)
+     - 1.094 against 1.084 (+0.009)
+     - 1.014 against 1.009 (+0.005)
+   * - gain_spread_db
+     - 3.496 against 3.443 (+0.053)
+     - 3.525 against 3.468 (+0.057)
+     - 3.471 against 3.416 (+0.055)
+   * - idd_high_ma (0.3 mA)
+     - 42.49 against 42.57 (-0.078)
+     - 41.25 against 41.30 (-0.060)
+     - 44.21 against 44.30 (-0.087)
+   * - idd_ratio
+     - 0.5243 against 0.5227
+     - 0.5276 against 0.5262
+     - 0.5145 against 0.5132
+
+The supply current holds its bound at every corner, so the VSS source shift read from the first
+layout carries to the second (its own table reads 29.5 ohm from the replica's sources against
+28.4 ohm on the first). The model misses nine bounds, which stay listed in
+``tests/test_prediction.py``. S21 lies 0.15 dB high on the optimistic side, where the first
+driver's lies 0.07 to 0.11 dB high. mu_min_high and mu_wide_min_high lie up to 0.164 low, on the
+safe side. mu_min_low lies 0.036 high at ss_hot, on the unsafe side, inside the screen's 0.07.
+
+The wiring itself is not where the model misses. The second layout's table was read back only
+after the comparison (``tests/cases/backannotation_second.csv``, from the extraction of the run
+above), and the scaled parts lie close to it. Per half, the scaled part against the part summed
+from the second table in the same way as from the first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - First layout
+     - Scaled to the second
+     - Second layout's table
+   * - gate to VSS, each end of the gate wiring (fF)
+     - 94.9
+     - 105.7
+     - 108.5
+   * - gate to VCA (fF)
+     - 11.2
+     - 8.1
+     - 11.8
+   * - gate to gate B (fF)
+     - 9.7
+     - 34.1
+     - 26.4
+   * - gate B to VSS (fF)
+     - 53.0
+     - 102.2
+     - 109.0
+   * - cascode to output, per leg (fF)
+     - 11.1
+     - 12.8
+     - 12.8
+   * - output to VSS (fF)
+     - 67.7
+     - 70.3
+     - 70.8
+   * - VCA to VSS (fF)
+     - 134.3
+     - 138.3
+     - 140.1
+   * - gate wiring R (ohm)
+     - 1.38
+     - 2.17
+     - 2.33
+   * - CG gates to the VCA star (ohm)
+     - 20.4
+     - 20.2
+     - 20.2
+
+Under the old rule, which scaled by the leg count alone, gate to VSS and gate B to VSS would
+have been 71.2 and 159.1 fF. The figures were printed by a short script over ``wiring.elements``
+and ``wiring.part_value`` on commit 053d4ae (not kept). So the misses of S21 and mu come from the
+lumping of the half circuit and the legs' device form at 15 fingers and three group B legs, not
+from the wiring's values, and the next model change belongs there.
+
+The screen holds each row with the largest optimistic gap over both layouts (``screen.ALLOWANCES``,
+``tests/test_residual.py``). Only idd_high_ma moves, from 0 to 0.1 mA, and the gain spread's
+sample spread from 0.024 to 0.03 dB (the second layout's samples). CI builds the second layout
+and passes it through ``--only drc,lvs,pex`` (``make second``), and ``tests/test_backannotation.py``
+holds both tables to their extractions, row by row.
