@@ -166,8 +166,11 @@ def bias_deck(corner, netlist=SCHEMATIC, bench=BENCH):
     if "\n.control" not in text:
         raise DeviceFormError(f"{bench}: no control block")
     circuit = text.split("\n", 1)[1].split("\n.control", 1)[0]
+    bias = Path(netlist).resolve().parent / "bias.spice"
+    if not bias.is_file():
+        raise DeviceFormError(f"no reference current {bias} beside the netlist: run make netlist")
     lines = [tables.header(corner, f"* leg bias at {corner.name}").rstrip("\n"), f".param vdd={corner.vdd:g}",
-             f".include {Path(netlist).resolve()}", circuit, ".control", "set num_threads=1", "option numdgt=10",
+             f".include {bias}", f".include {Path(netlist).resolve()}", circuit, ".control", "set num_threads=1", "option numdgt=10",
              "op", f"let vgs_0 = v(xdut.{LEG_GATE})", f"let vds_0 = v(xdut.{LEG_DRAIN})", "print vgs_0",
              "print vds_0", ".endc", ".end"]
     return "\n".join(lines) + "\n"

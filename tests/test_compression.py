@@ -54,7 +54,8 @@ def standin_run(tmp_path_factory):
     assert ngspice, "ngspice is not on PATH"
     folder = tmp_path_factory.mktemp("compression_standin")
     body = DECK.read_text().split("\n", 1)[1]
-    (folder / "run.sp").write_text(f"* compression bench on the stand-in\n.param vdd=3.3\n.include {STANDIN}\n{body}")
+    bias = design.bias_text(design.load())
+    (folder / "run.sp").write_text(f"* compression bench on the stand-in\n.param vdd=3.3\n{bias}.include {STANDIN}\n{body}")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=120)
@@ -173,7 +174,7 @@ destroy all""" for mode, drive in SCHEMATIC_LEVELS)
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3
-.include driver.spice
+{design.bias_text(design.load())}.include driver.spice
 {netlist_part(DECK.read_text())}
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartcap import deviceform, tables
+from athwartcap import corners, deviceform, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests" / "cases" / "device_form_leg.csv"
@@ -203,3 +203,13 @@ def test_cdb_figure_follows_its_definition():
     omega = 2 * np.pi * min(deviceform.FREQUENCIES)
     assert deviceform.figures(rows, "instances", 0).cdb == pytest.approx(
         (low["y22"].imag + low["y12"].imag) / omega)
+
+
+def test_bias_deck_reads_the_reference_current_beside_the_netlist(tmp_path):
+    netlist = tmp_path / "cascode_driver.spice"
+    netlist.write_text("* netlist\n")
+    with pytest.raises(deviceform.DeviceFormError, match="no reference current"):
+        deviceform.bias_deck(corners.find("tt"), netlist)
+    (tmp_path / "bias.spice").write_text(".param bias_current=612.5u\n")
+    deck = deviceform.bias_deck(corners.find("tt"), netlist)
+    assert f".include {tmp_path / 'bias.spice'}" in deck.splitlines()

@@ -74,7 +74,8 @@ def supply_bench(tmp_path_factory):
     folder = corners.prepare(tmp_path_factory.mktemp("supply"))
     (folder / "driver.spice").write_text(netlist())
     body = SUPPLY.read_text().split("\n", 1)[1]
-    deck = tables.header(TT, "* supply bench at tt") + f".param vdd={TT.vdd:g}\n.include driver.spice\n" + body
+    deck = (tables.header(TT, "* supply bench at tt") + f".param vdd={TT.vdd:g}\n"
+            + design.bias_text(design.load()) + ".include driver.spice\n" + body)
     stdout = tables.run(folder, "supply.sp", deck)
     figures = {}
     for name in ("idd_high_ma", "idd_low_ma"):

@@ -407,7 +407,8 @@ def sparam_deck():
     body = (ROOT / "benches" / "sparam.sp").read_text().splitlines()[1:]
     header = ["* sparam bench at tt for the balun comparison",
               ".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
-              ".include cells.spice", ".temp 27", ".param vdd=3.3"]
+              ".include cells.spice", ".temp 27", ".param vdd=3.3",
+              *design.bias_text(design.load()).splitlines()]
     return "\n".join(header + body) + "\n"
 
 
