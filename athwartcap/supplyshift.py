@@ -30,16 +30,8 @@ def label(netlist):
 def write_netlists(cells, root=ROOT, design=None):
     """A study folder and configuration for every netlist, the cells file with only its kept wiring."""
     design = design_module.load() if design is None else design
-    configs = {}
-    for netlist, (keep, _) in NETLISTS.items():
-        folder = root / variants.VARIANT_FOLDER / label(netlist)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "cascode_driver.spice").write_text(backannotation.kept_wiring(cells, keep))
-        (folder / "bias.spice").write_text(design_module.bias_text(design, f"study {label(netlist)}"))
-        config = folder / "cascode_driver.toml"
-        config.write_text(variants.study_config_text(label(netlist)))
-        configs[netlist] = config.relative_to(root)
-    return configs
+    return {netlist: variants.write_study_netlist(label(netlist), design, backannotation.kept_wiring(cells, keep), root)
+            for netlist, (keep, _) in NETLISTS.items()}
 
 
 def model(design, corner, wired, folder=tables.FOLDER):
@@ -48,8 +40,8 @@ def model(design, corner, wired, folder=tables.FOLDER):
 
 
 def runs(cells, corners, root=ROOT, log=print, simulate=variants.simulate):
-    configs = write_netlists(cells, root)
     design = design_module.load()
+    configs = write_netlists(cells, root, design)
     rows = []
     for corner in corners:
         for netlist, (_, wired) in NETLISTS.items():

@@ -274,9 +274,15 @@ def study_config_text(label, main_config=MAIN_CONFIG):
 
 
 def write_study(label, design, devices, root=ROOT):
+    return write_study_netlist(label, design, study_netlist(label, design, devices), root)
+
+
+def write_study_netlist(label, design, netlist, root=ROOT):
+    """A study folder with its netlist, the design's reference current and its configuration;
+    returns the configuration, relative to the root."""
     folder = root / VARIANT_FOLDER / label
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{design['cell']}.spice").write_text(study_netlist(label, design, devices))
+    (folder / f"{design['cell']}.spice").write_text(netlist)
     (folder / "bias.spice").write_text(design_module.bias_text(design, f"study {label}"))
     config = folder / f"{design['cell']}.toml"
     config.write_text(study_config_text(label))

@@ -159,7 +159,9 @@ def test_committed_table_is_its_layouts_extraction(table):
     recorded = {tuple(row[name] for name in backannotation.COLUMNS[:5]): row for row in rows}
     assert set(recorded) == set(fresh)
     for key, row in recorded.items():
-        assert float(row["total"]) == pytest.approx(float(fresh[key][5]), rel=1e-3, abs=2e-3), key
+        # A shift row is a few milliohms for the legs' own current, so it is held to 0.1 mohm.
+        absolute = 1e-4 if key[0] == "shift" else 2e-3
+        assert float(row["total"]) == pytest.approx(float(fresh[key][5]), rel=1e-3, abs=absolute), key
         assert str(row["legs"]) == str(fresh[key][6]), key
 
 
@@ -330,18 +332,6 @@ def test_unknown_resistor_to_vss_fails(tmp_path):
     path.write_text(SHIFT.read_text().replace("XRBOT vca VSS__d", "XRBOT gp VSS__d"))
     with pytest.raises(backannotation.BackAnnotationError, match="XRBOT joins VSS to a net"):
         shifted(path)
-
-
-def test_committed_table_holds_the_shift_of_the_cells():
-    header, rows = backannotation.load(TABLE)
-    cells = ROOT / header[0].split("--cells ", 1)[1].split()[0]
-    assert cells.is_file(), f"extracted cells file {cells} is missing: run the sign-off first (make test)"
-    recorded = {(row["side"], row["net"], row["to_net"]): float(row["total"]) for row in rows
-                if row["quantity"] == "shift"}
-    fresh = {row[:3]: row[3] for row in backannotation.shifts(backannotation.analyse(backannotation.read(cells)))}
-    assert set(recorded) == set(fresh)
-    for key, value in fresh.items():
-        assert recorded[key] == pytest.approx(value, rel=1e-3, abs=1e-4), key
 
 
 # CELLS WITH ONE NET'S WIRING

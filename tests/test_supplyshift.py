@@ -63,6 +63,8 @@ def test_netlists_keep_the_vss_wiring_or_none(tmp_path):
     assert plain == backannotation.kept_wiring(SMALL, ())
     assert "Rw10 VSS VSS__label6xt0 0.5" in vss and "Rw10" not in plain
     assert 'schematic = "build/variants/supply-vss-only/{cell}.spice"' in (tmp_path / configs["vss_only"]).read_text()
+    bias = (tmp_path / configs["vss_only"]).parent / "bias.spice"
+    assert ".param bias_current=700u" in bias.read_text().splitlines()
 
 
 # FAILURES
