@@ -60,7 +60,12 @@ KINDS = {
     text: "a non-empty string",
 }
 SIZE = {"w_um": positive_size, "l_um": positive_size}
-RESISTORS = ("r_b", "r_bb", "r_f", "r_sh", "r_top", "r_bot", "r_lowpwr_top", "r_lowpwr_bot")
+RESISTORS = ("r_b", "r_bb", "r_f", "r_sh", "r_lowpwr_top", "r_lowpwr_bot")
+# CASCODE BIAS
+# divider: VCA from r_top and r_bot across the supply, and the replica a diode on IBIAS.
+# stack: a CG replica on the CS replica, both diodes, so that IBIAS sits at the legs' VCA and the
+# CS replica's drain at the legs' cascode node; r_vca joins IBIAS to VCA.
+CIRCUITS = {"divider": ("r_top", "r_bot"), "stack": ("r_vca",)}
 CAPACITORS = ("c_in", "c_ac", "c_f", "c_n", "c_byp")
 STEP_SIZES = {"finger_um": positive_size, "switch_fingers": positive_count}
 SCHEMA = {
@@ -110,6 +115,13 @@ def check(design, source="design"):
         _check(design["replica"]["finger_um"], positive_size, "replica.finger_um", source)
     if "cg_fingers" in design["legs"]:
         _check(design["legs"]["cg_fingers"], positive_count, "legs.cg_fingers", source)
+    circuit = design.get("cascode_bias", "divider")
+    if circuit not in CIRCUITS:
+        raise DesignError(f"{source}: cascode_bias {json.dumps(circuit, default=repr)[:40]} is not one of "
+                          f"{', '.join(CIRCUITS)}")
+    for key in CIRCUITS[circuit]:
+        if key not in design["resistors"]:
+            raise DesignError(f"{source} has no 'resistors.{key}', which the {circuit} bias draws")
 
     # A step of no fingers is absent, so its sizes are not read
     if design["replica"]["step"]["fingers"]:
@@ -120,6 +132,16 @@ def check(design, source="design"):
         raise DesignError(f"{source}: leg order {order} holds a letter other than A and B")
     if order.count("A") != design["legs"]["group_a"] or order.count("B") != design["legs"]["group_b"]:
         raise DesignError(f"{source}: leg order {order} does not hold the group counts")
+
+
+def cascode_bias(design):
+    """The circuit that sets VCA and the replica's drain; a design without the key has the divider."""
+    return design.get("cascode_bias", "divider")
+
+
+def mirror_node(design):
+    """Net of the CS replica's gate and drain, from which R_B and R_BB feed the legs' gates."""
+    return "IBIAS" if cascode_bias(design) == "divider" else "MIRROR"
 
 
 def cg_fingers(design):
@@ -203,22 +225,26 @@ def devices(design, form="schematic"):
 
     legs = design["legs"]
     replica = design["replica"]
+    mirror = mirror_node(design)
     result = []
     for half in HALVES:
         gate, gate_b, out = f"G{half}", f"GB{half}", f"OUT{half}"
 
         # INPUT AND BIAS
         result.append(cmim(f"XCIN{half}", f"IN{half}", gate, "c_in"))
-        result.append(rppd(f"XRB{half}", "IBIAS", gate, "r_b"))
-        result += nmos(f"XMREP{half}", "IBIAS", "IBIAS", "VSS", replica["fingers"], replica.get("finger_um", finger))
+        result.append(rppd(f"XRB{half}", mirror, gate, "r_b"))
+        result += nmos(f"XMREP{half}", mirror, mirror, "VSS", replica["fingers"], replica.get("finger_um", finger))
+        if mirror != "IBIAS":
+            result += nmos(f"XMREPCG{half}", "IBIAS", "IBIAS", mirror, replica["fingers"],
+                           replica.get("finger_um", finger))
         step = replica["step"]
         if step["fingers"]:
-            result += nmos(f"XMSTEP{half}", "IBIAS", "IBIAS", f"S{half}", step["fingers"], step["finger_um"])
+            result += nmos(f"XMSTEP{half}", mirror, mirror, f"S{half}", step["fingers"], step["finger_um"])
             result += nmos(f"XMSTEPSW{half}", f"S{half}", "LPG", "VSS", step["switch_fingers"])
 
         # GROUP B GATE
         result.append(cmim(f"XCAC{half}", gate, gate_b, "c_ac"))
-        result.append(rppd(f"XRBB{half}", "IBIAS", gate_b, "r_bb"))
+        result.append(rppd(f"XRBB{half}", mirror, gate_b, "r_bb"))
         switch = design["group_b_switch"]
         result += nmos(f"XMSW{half}", gate_b, "LPG", "VSS", 1, switch["w_um"], switch["l_um"])
 
@@ -237,8 +263,11 @@ def devices(design, form="schematic"):
         result.append(cmim(f"XCBYP{half}", "VCA", "VSS", "c_byp"))
 
     # CASCODE BIAS
-    result.append(rppd("XRTOP", "VDD", "VCA", "r_top"))
-    result.append(rppd("XRBOT", "VCA", "VSS", "r_bot"))
+    if mirror == "IBIAS":
+        result.append(rppd("XRTOP", "VDD", "VCA", "r_top"))
+        result.append(rppd("XRBOT", "VCA", "VSS", "r_bot"))
+    else:
+        result.append(rppd("XRVCA", "IBIAS", "VCA", "r_vca"))
 
     # SWITCH GATE DIVIDER
     # The switches see LOWPWR through a divider. At the full 3.3 V the group B switch would

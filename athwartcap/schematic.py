@@ -104,7 +104,7 @@ def slot(index):
 # HALVES
 
 def draw_half(sheet, half, y0, named, legs):
-    bias = [f"XRB{half}", f"XMREP{half}", f"XMSTEP{half}", f"XMSTEPSW{half}",
+    bias = [f"XRB{half}", f"XMREP{half}", f"XMREPCG{half}", f"XMSTEP{half}", f"XMSTEPSW{half}",
             f"XCAC{half}", f"XRBB{half}", f"XMSW{half}"]
     feedback = [f"XRF{half}", f"XCF{half}", f"XCN{half}"]
     output = [f"XRSH{half}", f"XCBYP{half}"]
@@ -201,7 +201,7 @@ def schematic(design, source="design/cascode_driver.json"):
     # CASCODE BIAS AND SHARED PORTS
     shared_y = HALF_HEIGHT - 120
     sheet.text("CASCODE BIAS", slot(2) - 100, shared_y - 20, 0.6)
-    for index, name in enumerate(name for name in ("XRTOP", "XRBOT") if name in named):
+    for index, name in enumerate(name for name in ("XRTOP", "XRBOT", "XRVCA") if name in named):
         sheet.device(named.pop(name), slot(index), shared_y)
     placed = {device.nets[0] for device in devices if device.name.startswith("XCIN")}
     placed |= {net for net in design["ports"] if DIRECTIONS.get(net) == "out"}
