@@ -4,6 +4,9 @@ import argparse
 import copy
 import csv
 import json
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -163,8 +166,15 @@ def main(argv=None):
     parser.add_argument("--benches", action="store_true", help="also the supply and compression benches")
     parser.add_argument("--samples", type=int, default=10)
     parser.add_argument("--label", default="")
+    parser.add_argument("--compare", metavar="CSV", help="write the comparison of both circuits")
+    parser.add_argument("--workers", type=int, default=1)
     options = parser.parse_args(argv)
     base = design_module.load(options.design)
+    if options.compare:
+        rows = comparison(base, samples=options.samples, workers=options.workers)
+        write_comparison(ROOT / options.compare, rows, options.design,
+                         variants.commit(ROOT, outputs=(options.compare,), clean=True))
+        return 0
     for circuit in options.circuit or sorted(design_module.CIRCUITS):
         design = variant(base, circuit, options.replica_fingers, options.bias_ua)
         label = circuit + options.label
@@ -177,3 +187,202 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# REFERENCE CURRENT
+# The supply row is held with the extraction shift of each corner added to the schematic figure,
+# and at tt on every mismatch sample as well. The bias current is bisected by count between two
+# currents, the lower of which must hold and the upper fail.
+IDD_LIMIT_MA = 45.0
+BISECTION_STEPS = 7
+
+
+def supply_margin(figures, allowances, limit=IDD_LIMIT_MA):
+    """Least room under the supply row and where it is, from the schematic figures (mA) by corner
+    and the tt samples (key "tt samples", a list), each with its corner's allowance (mA) added."""
+    if not isinstance(figures, dict) or not isinstance(allowances, dict):
+        raise BiasStudyError("supply figures and allowances must be tables by corner")
+    worst = None
+    for corner in CORNERS:
+        if corner not in figures:
+            raise BiasStudyError(f"no supply bench figure at {corner}")
+        if corner not in allowances:
+            raise BiasStudyError(f"no supply allowance at {corner}")
+        values = [(corner, figures[corner])]
+        if corner == "tt":
+            samples = figures.get("tt samples")
+            if not samples:
+                raise BiasStudyError("no supply bench figures of the tt mismatch samples")
+            values += [(f"tt sample {index}", value) for index, value in enumerate(samples, start=1)]
+        for where, value in values:
+            if not isinstance(value, (int, float)) or value != value or not 0 < value < 1e3:
+                raise BiasStudyError(f"supply figure at {where} is not a current in mA: {value!r}")
+            room = limit - (value + allowances[corner])
+            if worst is None or room < worst[0]:
+                worst = (room, where)
+    return worst
+
+
+def supply_figures(label, design, samples=10, log=print):
+    """Supply bench figures of a design on the schematic at every corner and the tt samples."""
+    config = variants.write_study_netlist(f"bias-{label}", design, design_module.subcircuit(design))
+    figures = {}
+    for corner in CORNERS:
+        figures[corner] = variants.supply_figures(variants.simulate(config, corner, bench="supply",
+                                                                    allow_missed=True))["idd_high_ma"]
+    figures["tt samples"] = sample_figures(config, samples)
+    log(f"{label} at {design['bias_current_ua']:.4g} uA: " + ", ".join(
+        f"{corner} {figures[corner]:.3f}" for corner in CORNERS) + f", tt samples up to {max(figures['tt samples']):.3f} mA")
+    return figures
+
+
+def sample_figures(config, samples):
+    """idd_high_ma of every tt mismatch sample, from the values file of signoff sim."""
+    command = ["signoff", "sim", str(config), "supply", "--schematic", "--corner", "tt", "--samples", str(samples)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if result.returncode not in (0, 1):
+        raise BiasStudyError(f"{' '.join(command)} exited {result.returncode}:\n{result.stderr[-1000:]}")
+    folders = re.findall(r"runs in (\S+)$", result.stdout, re.MULTILINE)
+    if len(folders) != 1:
+        raise BiasStudyError(f"{' '.join(command)} named {len(folders)} run folders")
+    values = ROOT / folders[0] / "values.csv"
+    found = {}
+    with open(values, newline="") as handle:
+        for row in csv.DictReader(handle):
+            match = re.fullmatch(r"tt sample (\d+)", row.get("where", ""))
+            if row.get("row") == "idd_high_ma_mismatch" and match:
+                found[int(match.group(1))] = float(row["value"])
+    if sorted(found) != list(range(1, samples + 1)):
+        raise BiasStudyError(f"{values} holds {len(found)} of {samples} tt samples of idd_high_ma")
+    return [found[index] for index in sorted(found)]
+
+
+def largest_bias(design, allowances, low_ua, high_ua, steps=BISECTION_STEPS, samples=10, log=print):
+    """Largest reference current that holds the supply row with its allowances, by bisection;
+    returns it with its figures."""
+    def trial(current):
+        trial_design = copy.deepcopy(design)
+        trial_design["bias_current_ua"] = round(current, 1)
+        figures = supply_figures(f"size-{int(round(current * 10))}", trial_design, samples, log)
+        return trial_design, figures, supply_margin(figures, allowances)
+
+    held = trial(low_ua)
+    if held[2][0] < 0:
+        raise BiasStudyError(f"{low_ua:g} uA already misses the supply row at {held[2][1]}")
+    above = trial(high_ua)
+    if above[2][0] >= 0:
+        raise BiasStudyError(f"{high_ua:g} uA still holds the supply row; widen the search")
+    low, high = low_ua, high_ua
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        result = trial(middle)
+        if result[2][0] >= 0:
+            low, held = middle, result
+        else:
+            high = middle
+    return held
+
+
+# COMPARISON
+COMPARISON = ROOT / "tests" / "cases" / "bias_comparison.csv"
+COMPARISON_COLUMNS = ("circuit", "corner", "mode", "drawn", "ratio", "idd_ma", "bias_ma", "ibias_v", "mirror_v",
+                      "vca_v", "cascode_v", "headroom_v", "idd_sample_min_ma", "idd_sample_max_ma",
+                      "idd_sample_sigma_ma", "vstress_max_v", "ocp1db_high_dbm")
+COMPRESSION_FIGURES = ("vstress_max_v", "ocp1db_high_dbm")
+
+
+def compression_figures(label, design, corner):
+    """vstress_max_v and ocp1db_high_dbm of the compression bench on the schematic, read from
+    the post-processor's log of the run."""
+    config = variants.write_study_netlist(f"bias-{label}-{corner}", design, design_module.subcircuit(design))
+    command = ["signoff", "sim", str(config), "compression", "--schematic", "--corner", corner, "--samples", "0"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    folders = re.findall(r"runs in (\S+)$", result.stdout, re.MULTILINE)
+    if result.returncode not in (0, 1) or len(folders) != 1:
+        raise BiasStudyError(f"{' '.join(command)} exited {result.returncode}:\n{(result.stdout + result.stderr)[-1000:]}")
+    log = ROOT / folders[0] / "compression" / corner / "post.log"
+    text = files.read_text(log, BiasStudyError)
+    figures = {}
+    for name in COMPRESSION_FIGURES:
+        words = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(words) != 1:
+            raise BiasStudyError(f"{log} holds {len(words)} lines '{name} = ...', expected one")
+        figures[name] = float(words[0])
+    return figures
+
+
+def comparison(base, circuits=("divider", "stack"), samples=10, workers=1, log=print):
+    """Rows of the comparison: operating points at every corner and mode, the spread of the
+    supply current over the tt samples, and the compression bench at every corner."""
+    from concurrent.futures import ThreadPoolExecutor
+    designs = {circuit: variant(base, circuit) for circuit in circuits}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        points = {circuit: pool.submit(operating_points, circuit, designs[circuit]) for circuit in circuits}
+        spread = {circuit: pool.submit(sample_figures, variants.write_study_netlist(
+            f"bias-{circuit}", designs[circuit], design_module.subcircuit(designs[circuit])), samples)
+            for circuit in circuits}
+        stress = {(circuit, corner): pool.submit(compression_figures, circuit, designs[circuit], corner)
+                  for circuit in circuits for corner in CORNERS}
+        rows = []
+        for circuit in circuits:
+            values = spread[circuit].result()
+            mean = sum(values) / len(values)
+            sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+            for point in points[circuit].result():
+                row = {"circuit": circuit, "drawn": drawn_ratio(designs[circuit]), **point,
+                       "bias_ma": point["idd_ma"] - 2 * point["legs_ma"],
+                       "headroom_v": point["cascode_v"] - point["leg_vdss_v"]}
+                tt_high = point["corner"] == "tt" and point["mode"] == "high"
+                row.update({"idd_sample_min_ma": min(values) if tt_high else "",
+                            "idd_sample_max_ma": max(values) if tt_high else "",
+                            "idd_sample_sigma_ma": sigma if tt_high else ""})
+                if point["mode"] == "high":
+                    row.update(stress[(circuit, point["corner"])].result())
+                else:
+                    row.update(dict.fromkeys(COMPRESSION_FIGURES, ""))
+                rows.append(row)
+                log(f"{circuit} {point['corner']} {point['mode']}: idd {point['idd_ma']:.3f} mA, ratio {point['ratio']:.3f}")
+    return rows
+
+
+def write_comparison(path, rows, design_path, commit):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by python3 -m athwartcap.biasstudy --compare {Path(path).relative_to(ROOT)} "
+                     f"--design {design_path} on commit {commit}, do not edit.\n"
+                     "# Operating points of the supply bench's circuit on the schematic; idd samples over the 10 tt "
+                     "mismatch samples; compression bench on the schematic in high mode.\n")
+        writer = csv.DictWriter(handle, fieldnames=COMPARISON_COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: row[key] if isinstance(row[key], str) else f"{row[key]:.6g}"
+                             for key in COMPARISON_COLUMNS})
+
+
+def read_comparison(path=COMPARISON):
+    """Rows of the comparison, numbers as floats and empty cells as None."""
+    text = files.read_text(path, BiasStudyError)
+    lines = [line for line in text.splitlines() if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if tuple(reader.fieldnames or ()) != COMPARISON_COLUMNS:
+        raise BiasStudyError(f"{path}: columns {reader.fieldnames} are not {COMPARISON_COLUMNS}")
+    rows = []
+    for number, row in enumerate(reader, start=2):
+        if None in row or None in row.values():
+            raise BiasStudyError(f"{path}: row {number} has {len(row)} cells")
+        parsed = {}
+        for key, word in row.items():
+            if key in ("circuit", "corner", "mode"):
+                parsed[key] = word
+            elif word == "":
+                parsed[key] = None
+            else:
+                try:
+                    parsed[key] = float(word)
+                except ValueError:
+                    raise BiasStudyError(f"{path}: row {number}, {key} is not a number: {word!r}") from None
+        rows.append(parsed)
+    if not rows:
+        raise BiasStudyError(f"{path}: no rows")
+    return rows
