@@ -22,7 +22,7 @@ TABLES := $(CORNERS:%=build/tables/%.npz)
 
 ENDS := $(wildcard tests/cases/grid_ends/*.json)
 
-.PHONY: all netlist layout tables signoff ends second datasheet test clean
+.PHONY: all netlist layout tables signoff ends first second datasheet test clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -75,6 +75,14 @@ ends: tables
 	    || status=1; \
 	done; exit $$status
 
+# FIRST LAYOUT
+# The hand-sized first driver, with the divider bias, is the layout that the model's wiring table and
+# its scaling were read from. CI keeps it built and extracted so that the table stays fresh.
+FIRST := tests/cases/first_layout.json
+first: tables
+	$(MAKE) --no-print-directory DESIGN=$(FIRST) BUILD=build/first all
+	signoff run $(CONFIG) -D build=build/first -D variant=-first --only drc,lvs,pex
+
 # SECOND LAYOUT
 # The model's second wiring table is read from this layout's extraction, which CI keeps fresh. It
 # may miss rows by design, so only DRC, LVS and the extraction are judged.
@@ -87,11 +95,12 @@ second: tables
 datasheet:
 	$(PYTHON) -m athwartcap.datasheet
 
-# The sign-off verdict, the grid ends and the second layout decide the exit status, after the pending list and the
-# tests have run.
+# The sign-off verdict, the grid ends and the first and second layouts decide the exit status, after the pending
+# list and the tests have run.
 test: all tables
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory ends || status=1; \
+	$(MAKE) --no-print-directory first || status=1; \
 	$(MAKE) --no-print-directory second || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	$(PYTHON) -m pytest -q || status=1; \

@@ -357,9 +357,9 @@ def main(argv=None):
     options = parser.parse_args(argv)
     base = design_module.load(ROOT / options.design)
     if options.compare:
+        commit = variants.commit(ROOT, outputs=(options.compare,), clean=True)
         rows = comparison(base, samples=options.samples, workers=options.workers)
-        write_comparison(ROOT / options.compare, rows, options.design,
-                         variants.commit(ROOT, outputs=(options.compare,), clean=True))
+        write_comparison(ROOT / options.compare, rows, options.design, commit)
         return 0
     for circuit in options.circuit or sorted(design_module.CIRCUITS):
         design = variant(base, circuit, options.replica_fingers, options.bias_ua)

@@ -67,10 +67,11 @@ The benches take the design's reference current from `BUILD/bias.spice`, which `
 writes from the design file (`python3 -m athwartcap.design --bias DESIGN --output FILE`) and the
 configuration includes from its build folder.
 
-The second layout of the wiring's scaling, `tests/cases/second_layout.json`, is built into
-`build/second` and passed through `--only drc,lvs,pex` by `make second`, which `make test` runs,
-so that its back-annotation table (tests/cases/backannotation_second.csv) is held to its
-extraction.
+The first driver, `tests/cases/first_layout.json`, with the divider bias, and the second layout
+of the wiring's scaling, `tests/cases/second_layout.json`, are built into `build/first` and
+`build/second` and passed through `--only drc,lvs,pex` by `make first` and `make second`, which
+`make test` runs, so that their back-annotation tables (tests/cases/backannotation.csv and
+tests/cases/backannotation_second.csv) are held to their extractions.
 
 ## Sizing tool
 
