@@ -317,6 +317,8 @@ def write_comparison(path, rows, design_path, commit):
 
 def read_comparison(path=COMPARISON):
     """Rows of the comparison, numbers as floats and empty cells as None."""
+    if not Path(path).is_file():
+        raise BiasStudyError(f"missing comparison {path}")
     text = files.read_text(path, BiasStudyError)
     lines = [line for line in text.splitlines() if not line.startswith("#")]
     reader = csv.DictReader(lines)
