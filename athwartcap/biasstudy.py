@@ -145,11 +145,9 @@ def bench_runs(label, design, corner_names=CORNERS, samples=10, compression=("ff
 
 
 # REFERENCE CURRENT
-# The supply row is held with the extraction shift of each corner added to the schematic figure,
-# and at tt on every mismatch sample as well. The bias current is bisected by count between two
-# currents, the lower of which must hold and the upper fail.
+# The supply row is held at every corner and at tt on every mismatch sample, each with its corner's
+# allowance. The reference current is swept on a fixed list in one signoff sim run.
 IDD_LIMIT_MA = 45.0
-BISECTION_STEPS = 7
 
 
 def supply_margin(figures, allowances, limit=IDD_LIMIT_MA):
@@ -178,21 +176,62 @@ def supply_margin(figures, allowances, limit=IDD_LIMIT_MA):
     return worst
 
 
-def supply_figures(label, design, samples=10, log=print):
-    """Supply bench figures of a design on the schematic at every corner and the tt samples."""
-    config = variants.write_study_netlist(f"bias-{label}", design, design_module.subcircuit(design))
-    figures = {}
-    for corner in CORNERS:
-        figures[corner] = variants.supply_figures(variants.simulate(config, corner, bench="supply",
-                                                                    allow_missed=True))["idd_high_ma"]
-    figures["tt samples"] = sample_figures(config, samples)
-    log(f"{label} at {design['bias_current_ua']:.4g} uA: " + ", ".join(
-        f"{corner} {figures[corner]:.3f}" for corner in CORNERS) + f", tt samples up to {max(figures['tt samples']):.3f} mA")
-    return figures
+def parse_values(path, samples):
+    """Supply figures by reference current from the values file of a signoff sim sweep:
+    {current_ua: {corner: idd, "tt samples": [...]}}."""
+    if not Path(path).is_file():
+        raise BiasStudyError(f"missing values file {path}")
+    pattern = re.compile(r"(\w+) bias_current=([0-9.]+)u(?: sample (\d+))?")
+    table = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") not in ("idd_high_ma", "idd_high_ma_mismatch"):
+                continue
+            match = pattern.fullmatch(row.get("where") or "")
+            if not match:
+                raise BiasStudyError(f"{path}: unparsed place {row.get('where')!r} of {row['row']}")
+            corner, current, sample = match.group(1), float(match.group(2)), match.group(3)
+            try:
+                value = float(row["value"])
+            except (TypeError, ValueError):
+                raise BiasStudyError(f"{path}: {row['row']} at {row['where']} is not a number") from None
+            entry = table.setdefault(current, {})
+            if sample is None:
+                entry[corner] = value
+            elif corner == "tt":
+                entry.setdefault("samples", {})[int(sample)] = value
+    for current, entry in table.items():
+        found = entry.pop("samples", {})
+        if sorted(found) != list(range(1, samples + 1)):
+            raise BiasStudyError(f"{path}: {len(found)} of {samples} tt samples at {current:g} uA")
+        entry["tt samples"] = [found[index] for index in sorted(found)]
+    if not table:
+        raise BiasStudyError(f"{path}: no supply figures")
+    return table
+
+
+def sweep(config, currents, samples=10, schematic=True, defines=(), cores=1):
+    """Supply bench at every corner and the tt samples for each reference current (uA), in one
+    signoff sim run."""
+    command = ["signoff", "sim", str(config), "supply", "-j", str(cores), "--corner", ",".join(CORNERS),
+               "--samples", str(samples), "--at", "bias_current=" + ",".join(f"{current:g}u" for current in currents)]
+    command += ["--schematic"] if schematic else []
+    for define in defines:
+        command += ["-D", define]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    folders = re.findall(r"runs in (\S+)$", result.stdout, re.MULTILINE)
+    if result.returncode not in (0, 1) or len(folders) != 1:
+        raise BiasStudyError(f"{' '.join(command)} exited {result.returncode}:\n{(result.stdout + result.stderr)[-1000:]}")
+    table = parse_values(ROOT / folders[0] / "values.csv", samples)
+    missing = [current for current in currents if float(f"{current:g}") not in table]
+    if missing:
+        raise BiasStudyError(f"{' '.join(command)} gave no figures at {', '.join(f'{value:g}' for value in missing)} uA")
+    return table
 
 
 def sample_figures(config, samples):
-    """idd_high_ma of every tt mismatch sample, from the values file of signoff sim."""
+    """idd_high_ma of every tt mismatch sample of a study at its own reference current."""
     command = ["signoff", "sim", str(config), "supply", "--schematic", "--corner", "tt", "--samples", str(samples)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -213,30 +252,24 @@ def sample_figures(config, samples):
     return [found[index] for index in sorted(found)]
 
 
-def largest_bias(design, allowances, low_ua, high_ua, steps=BISECTION_STEPS, samples=10, log=print):
-    """Largest reference current that holds the supply row with its allowances, by bisection;
-    returns it with its figures."""
-    def trial(current):
-        trial_design = copy.deepcopy(design)
-        trial_design["bias_current_ua"] = round(current, 1)
-        figures = supply_figures(f"size-{int(round(current * 10))}", trial_design, samples, log)
-        return trial_design, figures, supply_margin(figures, allowances)
-
-    held = trial(low_ua)
-    if held[2][0] < 0:
-        raise BiasStudyError(f"{low_ua:g} uA already misses the supply row at {held[2][1]}")
-    above = trial(high_ua)
-    if above[2][0] >= 0:
-        raise BiasStudyError(f"{high_ua:g} uA still holds the supply row; widen the search")
-    low, high = low_ua, high_ua
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        result = trial(middle)
-        if result[2][0] >= 0:
-            low, held = middle, result
-        else:
-            high = middle
-    return held
+def largest_bias(table, allowances, limit=IDD_LIMIT_MA):
+    """Largest swept reference current that holds the supply row with its allowances, with every
+    smaller one holding too, and its least room and where."""
+    if not table:
+        raise BiasStudyError("no swept reference currents")
+    chosen = None
+    for current in sorted(table):
+        room, where = supply_margin(table[current], allowances, limit)
+        if room < 0:
+            break
+        chosen = (current, room, where)
+    if chosen is None:
+        low = min(table)
+        raise BiasStudyError(f"the least swept current, {low:g} uA, already misses the supply row at "
+                             f"{supply_margin(table[low], allowances, limit)[1]}")
+    if chosen[0] == max(table):
+        raise BiasStudyError(f"the greatest swept current, {chosen[0]:g} uA, still holds the supply row; sweep higher")
+    return chosen
 
 
 # COMPARISON
@@ -384,6 +417,25 @@ def write_trade(path, rows, design_path, commit, circuit="stack"):
             writer.writerow({key: f"{row[key]:.6g}" for key in TRADE_COLUMNS})
 
 
+# SWEEP TABLE
+SWEEP_COLUMNS = ("bias_ua", "tt", "ss_hot", "ff_cold", "tt_sample_max", "room_ma", "where")
+
+
+def write_sweep(path, table, allowances, command, commit):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by {command} on commit {commit}, do not edit.\n"
+                     "# idd_high_ma in mA on the extracted netlist at each reference current; room is the least room "
+                     "under 45 mA with the allowances " + ", ".join(f"{corner} {value:g} mA" for corner, value in allowances.items())
+                     + ".\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(SWEEP_COLUMNS)
+        for current in sorted(table):
+            figures = table[current]
+            room, where = supply_margin(figures, allowances)
+            writer.writerow([f"{current:g}", *(f"{figures[corner]:.6g}" for corner in CORNERS),
+                             f"{max(figures['tt samples']):.6g}", f"{room:.4g}", where])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m athwartcap.biasstudy", description=__doc__)
     parser.add_argument("--design", default="design/cascode_driver.json")
@@ -396,8 +448,30 @@ def main(argv=None):
     parser.add_argument("--compare", metavar="CSV", help="write the comparison of both circuits")
     parser.add_argument("--trade", metavar="CSV", help="write the replica size trade of the stack")
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--sweep", metavar="CSV", help="sweep the reference current on the extracted netlist")
+    parser.add_argument("--currents", help="first:last:step in uA, for --sweep")
+    parser.add_argument("--allowance", action="append", default=[], metavar="CORNER=MA")
+    parser.add_argument("-D", dest="defines", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--cores", type=int, default=1)
     options = parser.parse_args(argv)
     base = design_module.load(ROOT / options.design)
+    if options.sweep:
+        commit = variants.commit(ROOT, outputs=(options.sweep,), clean=True)
+        first, last, step = (float(word) for word in options.currents.split(":"))
+        currents = [first + step * index for index in range(int(round((last - first) / step)) + 1)]
+        allowances = dict.fromkeys(CORNERS, 0.0)
+        for item in options.allowance:
+            corner, _, value = item.partition("=")
+            if corner not in allowances:
+                parser.error(f"--allowance {item}: no corner {corner}")
+            allowances[corner] = float(value)
+        table = sweep(variants.MAIN_CONFIG, currents, options.samples, schematic=False, defines=options.defines,
+                      cores=options.cores)
+        command = "python3 -m athwartcap.biasstudy " + " ".join(argv if argv is not None else sys.argv[1:])
+        write_sweep(ROOT / options.sweep, table, allowances, command, commit)
+        current, room, where = largest_bias(table, allowances)
+        print(f"largest reference current {current:g} uA, {room:.3f} mA under the row at {where}")
+        return 0
     if options.trade:
         commit = variants.commit(ROOT, outputs=(options.trade,), clean=True)
         rows = replica_trade(base, samples=options.samples, workers=options.workers)

@@ -144,3 +144,83 @@ def test_comparison_with_a_short_row_fails(tmp_path):
 def test_missing_comparison_fails(tmp_path):
     with pytest.raises(BiasStudyError):
         biasstudy.read_comparison(tmp_path / "none.csv")
+
+
+# SWEEP OF THE REFERENCE CURRENT
+
+def values_file(tmp_path, rows, samples=2):
+    lines = ["row,where,value,unit,netlist"]
+    for current, figures in rows.items():
+        for corner in biasstudy.CORNERS:
+            lines.append(f"idd_high_ma,{corner} bias_current={current}u,{figures[corner]},mA,layout")
+            lines.append(f"idd_ratio,{corner} bias_current={current}u,0.76,,layout")
+        for index, value in enumerate(figures["samples"][:samples], start=1):
+            lines.append(f"idd_high_ma_mismatch,tt bias_current={current}u sample {index},{value},mA,layout")
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+SWEEP = {
+    700: {"tt": 41.0, "ss_hot": 40.8, "ff_cold": 41.3, "samples": (41.2, 41.6)},
+    750: {"tt": 43.9, "ss_hot": 43.7, "ff_cold": 44.2, "samples": (44.1, 44.5)},
+    800: {"tt": 46.8, "ss_hot": 46.6, "ff_cold": 47.1, "samples": (47.0, 47.4)},
+}
+NONE = {"tt": 0.0, "ss_hot": 0.0, "ff_cold": 0.0}
+
+
+def test_sweep_values_are_read_by_current(tmp_path):
+    table = biasstudy.parse_values(values_file(tmp_path, SWEEP), 2)
+    assert table[750.0] == {"tt": 43.9, "ss_hot": 43.7, "ff_cold": 44.2, "tt samples": [44.1, 44.5]}
+
+
+def test_largest_current_that_holds():
+    table = {current: {**{k: v for k, v in figures.items() if k != "samples"}, "tt samples": list(figures["samples"])}
+             for current, figures in SWEEP.items()}
+    current, room, where = biasstudy.largest_bias(table, NONE)
+    assert (current, where) == (750, "tt sample 2")
+    assert room == pytest.approx(0.5)
+
+
+def test_an_allowance_just_past_the_room_moves_the_choice_down():
+    table = {current: {**{k: v for k, v in figures.items() if k != "samples"}, "tt samples": list(figures["samples"])}
+             for current, figures in SWEEP.items()}
+    assert biasstudy.largest_bias(table, {"tt": 0.501, "ss_hot": 0.0, "ff_cold": 0.0})[0] == 700
+    assert biasstudy.largest_bias(table, {"tt": 0.499, "ss_hot": 0.0, "ff_cold": 0.0})[0] == 750
+
+
+def test_a_sweep_whose_top_still_holds_fails():
+    table = {700: {"tt": 41.0, "ss_hot": 40.8, "ff_cold": 41.3, "tt samples": [41.2]}}
+    with pytest.raises(BiasStudyError, match="sweep higher"):
+        biasstudy.largest_bias(table, NONE)
+
+
+def test_a_sweep_whose_bottom_misses_fails():
+    table = {800: {"tt": 46.8, "ss_hot": 46.6, "ff_cold": 47.1, "tt samples": [47.0]},
+             850: {"tt": 48.8, "ss_hot": 48.6, "ff_cold": 49.1, "tt samples": [49.0]}}
+    with pytest.raises(BiasStudyError, match="already misses"):
+        biasstudy.largest_bias(table, NONE)
+
+
+def test_a_missing_sample_in_the_values_fails(tmp_path):
+    with pytest.raises(BiasStudyError, match="1 of 2 tt samples"):
+        biasstudy.parse_values(values_file(tmp_path, SWEEP, samples=1), 2)
+
+
+def test_a_garbled_value_fails(tmp_path):
+    path = values_file(tmp_path, SWEEP)
+    path.write_text(path.read_text().replace("43.9,mA", "43.9x,mA"))
+    with pytest.raises(BiasStudyError, match="not a number"):
+        biasstudy.parse_values(path, 2)
+
+
+def test_an_unparsed_place_fails(tmp_path):
+    path = values_file(tmp_path, SWEEP)
+    path.write_text(path.read_text().replace("tt bias_current=700u,41.0", "tt at 700u,41.0"))
+    with pytest.raises(BiasStudyError, match="unparsed place"):
+        biasstudy.parse_values(path, 2)
+
+
+def test_a_missing_values_file_fails(tmp_path):
+    with pytest.raises(BiasStudyError, match="missing values file"):
+        biasstudy.parse_values(tmp_path / "values.csv", 2)
