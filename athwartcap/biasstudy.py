@@ -128,22 +128,6 @@ def operating_points(label, design, corner_names=CORNERS, folder=FOLDER):
     return rows
 
 
-def bench_runs(label, design, corner_names=CORNERS, samples=10, compression=("ff_cold",), log=print):
-    """Supply bench at every corner, the supply bench's mismatch samples at tt, and the
-    compression bench at the corners named, through signoff sim on a study folder."""
-    config = variants.write_study_netlist(f"bias-{label}", design, design_module.subcircuit(design))
-    result = {}
-    for name in corner_names:
-        run = variants.simulate(config, name, bench="supply", allow_missed=True)
-        result[("supply", name)] = variants.supply_figures(run)
-        log(f"{label} supply {name}: {result[('supply', name)]}")
-    for name in compression:
-        run = variants.simulate(config, name, bench="compression", allow_missed=True)
-        result[("compression", name)] = {key: float(word) for key, word in run.printed.items()}
-        log(f"{label} compression {name}: {result[('compression', name)]}")
-    return config, result
-
-
 # REFERENCE CURRENT
 # The supply row is held at every corner and at tt on every mismatch sample, each with its corner's
 # allowance. The reference current is swept on a fixed list in one signoff sim run.
@@ -442,7 +426,6 @@ def main(argv=None):
     parser.add_argument("--circuit", choices=sorted(design_module.CIRCUITS), action="append")
     parser.add_argument("--replica-fingers", type=int)
     parser.add_argument("--bias-ua", type=float)
-    parser.add_argument("--benches", action="store_true", help="also the supply and compression benches")
     parser.add_argument("--samples", type=int, default=10)
     parser.add_argument("--label", default="")
     parser.add_argument("--compare", metavar="CSV", help="write the comparison of both circuits")
@@ -487,8 +470,6 @@ def main(argv=None):
         label = circuit + options.label
         for row in operating_points(label, design):
             print(json.dumps({"circuit": circuit, "drawn": round(drawn_ratio(design), 4), **row}))
-        if options.benches:
-            bench_runs(label, design, samples=options.samples)
     return 0
 
 
