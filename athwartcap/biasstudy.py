@@ -1,5 +1,3 @@
-"""Cascode bias circuits compared on the schematic: operating points from ngspice at every corner
-and mode, and the supply and compression benches through signoff sim."""
 import argparse
 import copy
 import csv
@@ -421,7 +419,7 @@ def write_sweep(path, table, allowances, command, commit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m athwartcap.biasstudy", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m athwartcap.biasstudy", description="Cascode bias circuits on the schematic, and the reference current on the extracted netlist.")
     parser.add_argument("--design", default="design/cascode_driver.json")
     parser.add_argument("--circuit", choices=sorted(design_module.CIRCUITS), action="append")
     parser.add_argument("--replica-fingers", type=int)
