@@ -10,8 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cells  # noqa: E402
 from cells import box, snap, design_module, device_list, label, stack, via_array  # noqa: E402
 
-GLOBAL_NETS = ("VDD", "VSS", "IBIAS", "LOWPWR", "LPG", "VCA")
-DIVIDERS = (("XRTOP", "XRBOT"), ("XRLTOP", "XRLBOT"))   # one resistor in the P half, one in the N half
+GLOBAL_NETS = ("VDD", "VSS", "IBIAS", "MIRROR", "LOWPWR", "LPG", "VCA")
+# Shared resistors of the small row: the divider pairs have one resistor in each half, and the
+# stack's r_vca stands in the P half.
+SHARED = {"P": ("XRTOP", "XRVCA", "XRLTOP"), "N": ("XRBOT", "XRLBOT")}
 WIDE_NETS = ("VSS", "VDD", "OUT")
 
 # FLOORPLAN (um, P half; the N half is its mirror image about y = 0)
@@ -179,7 +181,7 @@ class Driver:
         self.gaps = {}            # half: (left, right, bus net) of every gap between legs
         self.buses = {}           # half: bus net: [left, right]
         self.plates = {}          # half: (name, generic nets, Metal5 plate, top plate tab) of every capacitor
-        self.bias_pins = {}       # half: IBIAS pin of R_B, joined to the small row's channel
+        self.bias_pins = {}       # half: bias pin of R_B, joined to the small row's channel
 
     def cell(self, name):
         return self.wrapped[device_list.cell_name(self.by_name[name])]
@@ -267,7 +269,7 @@ class Driver:
         return Pin("OUT", tab.left, tab.right, tab.top)
 
     def bias_resistor(self, half, name):
-        """R_B lies on the group A bus left of the first leg; its IBIAS end rises on Metal3 at the left edge."""
+        """R_B lies on the group A bus left of the first leg; its bias end rises on Metal3 at the left edge."""
         wrapped = self.cell(name)
         nets = [generic(net, half.name) for net in self.by_name[name].nets]
         left, right, bottom, top = resistor_footprint(wrapped)
@@ -276,13 +278,14 @@ class Driver:
         cx = snap(bus[0] - TOWER_SPACE - right)
         cy = snap((low + high) / 2)
         pins, turn, _ = resistor_pins(half, wrapped, cx, cy, nets[:2])
-        if [pin.net for pin in sorted(pins, key=lambda pin: pin.left)] != ["IBIAS", "G"]:
-            raise cells.LayoutError(f"{name} must have its IBIAS end on the left")
+        mirror = design_module.mirror_node(self.design)
+        if [pin.net for pin in sorted(pins, key=lambda pin: pin.left)] != [mirror, "G"]:
+            raise cells.LayoutError(f"{name} must have its {mirror} end on the left")
         half.place(wrapped.cell, db.DTrans(cx, cy) * turn)
         self.record(half, name, cx, cy)
         outer, inner = sorted(pins, key=lambda pin: pin.left)
         bus[0] = min(bus[0], inner.left)
-        self.bias_pins[half.name] = Pin("IBIAS", outer.left, outer.left + RISER_WIDTH, outer.start)
+        self.bias_pins[half.name] = Pin(mirror, outer.left, outer.left + RISER_WIDTH, outer.start)
 
     def gate_straps(self, half):
         """Each gate bus rises in the gaps below a capacitor plate of its own net and joins it on Metal5.
@@ -436,11 +439,11 @@ class Driver:
             if "G" not in self.buses[h]:
                 caps.append(f"XCN{h}")
             # A replica step of no fingers has neither the step device nor its switch.
-            small = [f"XMREP{h}", f"XMSTEP{h}", f"XMSTEPSW{h}", f"XMSW{h}",
+            small = [f"XMREP{h}", f"XMREPCG{h}", f"XMSTEP{h}", f"XMSTEPSW{h}", f"XMSW{h}",
                      f"XRB{h}", f"XRBB{h}", f"XRF{h}", f"XRSH{h}"]
             if h in self.bias_pins:
                 small.remove(f"XRB{h}")
-            small += [pair[h != "P"] for pair in DIVIDERS]
+            small += SHARED[h]
             small = [name for name in small if name in self.by_name]
             rows[h] = (legs_pins, legs_width, legs_top, caps, small)
             ordered.setdefault(0, set()).update(pin.net for pin in legs_pins)
