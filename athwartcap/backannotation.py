@@ -518,13 +518,29 @@ READINGS = {"vss:replica_over_cs": ("replica", "cs"), "vss:replica_over_bulk": (
             "vss:cs_over_bulk": ("cs", "cs_bulk")}
 
 
+def mirror_net(analysis, nmos, ibias, vss):
+    """Net of the replica's gate: IBIAS under the divider, or under the stack the one net that the
+    CG replica, a diode on IBIAS, joins to IBIAS."""
+    group = analysis.groups.find
+    diodes = [item for item in nmos if group(item.terminals[1]) == ibias
+              and ibias in {group(node) for node in channel(item)}]
+    others = {group(node) for item in diodes for node in channel(item)} - {ibias}
+    if not diodes or vss in others:
+        return ibias
+    if len(others) != 1:
+        raise BackAnnotationError(f"{analysis.cells.path}: the diodes on IBIAS reach {len(others)} nets and "
+                                  "none reaches VSS, so the replica's gate net is unknown")
+    return others.pop()
+
+
 def vss_terminals(analysis):
     """Terminals on the VSS net by set, a terminal a finger: the sources and bulks of the CS fingers
     of each side and of the replica fingers, the sources of the step switch and group B switch
     fingers, and the VSS ends of the VCA and LOWPWR dividers. The replica is a finger with its gate
-    and one channel end on IBIAS and the other on VSS. A step device has its gate and one end on
-    IBIAS and the other on a node that a step switch joins to VSS. The LOWPWR divider ends on the
-    gate net of the switches."""
+    and one channel end on the mirror node and the other on VSS. A step device has its gate and one
+    end on the mirror node and the other on a node that a step switch joins to VSS. The LOWPWR
+    divider ends on the gate net of the switches. The stack draws no VCA divider, so its set is
+    empty there and shifts() writes no row for it, as for a design without a step."""
     path = analysis.cells.path
     group = analysis.groups.find
     ports = port_groups(analysis.cells, analysis.groups)
@@ -547,14 +563,16 @@ def vss_terminals(analysis):
         return item.terminals[3]
 
     nmos = [item for item in analysis.cells.devices if item.model == "sg13_hv_nmos"]
-    biased = [item for item in nmos if group(item.terminals[1]) == ibias and ibias in ends(item)]
+    mirror = mirror_net(analysis, nmos, ibias, vss)
+    biased = [item for item in nmos if group(item.terminals[1]) == mirror and mirror in ends(item)]
     replica = [item for item in biased if vss in ends(item)]
-    steps = {root for item in biased if item not in replica for root in ends(item)} - {ibias, vss}
+    steps = {root for item in biased if item not in replica for root in ends(item)} - {mirror, vss}
     step_switches = [item for item in nmos if ends(item) & steps and vss in ends(item)]
     gates_b = {root for root, (_, kind) in analysis.label.items() if kind == "gate_b"}
     switches = [item for item in nmos if ends(item) & gates_b and vss in ends(item)]
     if not replica:
-        raise BackAnnotationError(f"{path}: no replica finger (gate and one channel end on IBIAS, the other on VSS)")
+        raise BackAnnotationError(f"{path}: no replica finger (gate and one channel end on the mirror node, "
+                                  "the other on VSS)")
     result = {"replica": [source(item) for item in replica], "replica_bulk": [bulk(item) for item in replica],
               "step_switch": [source(item) for item in step_switches], "switch": [source(item) for item in switches]}
     for half in SIDES:
