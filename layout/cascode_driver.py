@@ -182,6 +182,8 @@ class Driver:
         self.buses = {}           # half: bus net: [left, right]
         self.plates = {}          # half: (name, generic nets, Metal5 plate, top plate tab) of every capacitor
         self.bias_pins = {}       # half: bias pin of R_B, joined to the small row's channel
+        self.replica_pins = {}    # half: IBIAS pin of a replica drawn by the legs
+        self.spine_left = -2.0
 
     def cell(self, name):
         return self.wrapped[device_list.cell_name(self.by_name[name])]
@@ -236,6 +238,8 @@ class Driver:
                                  for net, letter in (("G", "A"), ("GB", "B")) if letter in order}
         if "G" in self.buses[half.name]:
             self.bias_resistor(half, f"XRB{half.name}")
+            if design_module.cascode_bias(self.design) == "stack":
+                self.replica(half, cg_y)
             pins.append(self.neutralisation(half, f"XCN{half.name}"))
             width = max(width, self.buses[half.name]["G"][1])
         return pins, width, cg_y + cascode.gate_top.top + 1.3
@@ -286,6 +290,37 @@ class Driver:
         outer, inner = sorted(pins, key=lambda pin: pin.left)
         bus[0] = min(bus[0], inner.left)
         self.bias_pins[half.name] = Pin(mirror, outer.left, outer.left + RISER_WIDTH, outer.start)
+
+    def replica(self, half, cg_y):
+        """The stack's replicas stand left of R_B as a leg of their own, so that the CS replica's
+        source drops onto the spine beside the port and no current of the small row lifts it.
+
+        The shared strap of MIRROR joins R_B's riser on the right, and an IBIAS riser on the left
+        takes the CG replica's drain and gate up to the small row's channel."""
+        source, cascode = f"XMREP{half.name}", f"XMREPCG{half.name}"
+        wrapped = self.cell(source)
+        if device_list.cell_name(self.by_name[cascode]) != device_list.cell_name(self.by_name[source]):
+            raise cells.LayoutError(f"{cascode} differs in size from {source}; the replicas need equal devices")
+        mirror = self.bias_pins[half.name]
+        x = snap(mirror.left - GAP - wrapped.right)
+        for name, y in ((source, CS_Y), (cascode, cg_y)):
+            half.place(wrapped.cell, db.DTrans(x, y))
+            self.record(half, name, x, y)
+
+        # source to spine, MIRROR strap with the CS gate and R_B's riser
+        half.paint("m3", x + wrapped.left, SPINE - 0.5, x + wrapped.right, CS_Y + wrapped.source_band[1])
+        strap = db.DBox(x + wrapped.left, CS_Y + wrapped.drain_band[0], x + wrapped.right, cg_y + wrapped.source_band[1])
+        half.paint("m3", strap.left, strap.bottom, mirror.right, strap.top)
+        bar = wrapped.gate2_top
+        half.vias("v2", db.DBox(x + bar.left, CS_Y + bar.bottom, x + bar.right, CS_Y + bar.top))
+        self.spine_left = min(self.spine_left, strap.left - 1.0)
+
+        # CG replica's drain and gate to the IBIAS riser
+        pins = mos_pins(half, wrapped, x, cg_y, ("IBIAS", "IBIAS", None), wire_source=False)
+        stub, gate = pins
+        riser = Pin("IBIAS", stub.left - RISER_WIDTH, stub.left, stub.start)
+        half.paint("m3", riser.left, gate.start - 1.0, gate.right, gate.start)
+        self.replica_pins[half.name] = riser
 
     def gate_straps(self, half):
         """Each gate bus rises in the gaps below a capacitor plate of its own net and joins it on Metal5.
@@ -443,6 +478,8 @@ class Driver:
                      f"XRB{h}", f"XRBB{h}", f"XRF{h}", f"XRSH{h}"]
             if h in self.bias_pins:
                 small.remove(f"XRB{h}")
+            if h in self.replica_pins:
+                small = [name for name in small if not name.startswith("XMREP")]
             small += SHARED[h]
             small = [name for name in small if name in self.by_name]
             rows[h] = (legs_pins, legs_width, legs_top, caps, small)
@@ -466,14 +503,16 @@ class Driver:
                 if index == 1:
                     nets -= self.gate_straps(half)
                 pins = [pin for pin in pins if pin.net in nets]
-                if index == 2 and half.name in self.bias_pins:
-                    pins.append(self.bias_pins[half.name])
+                if index == 2:
+                    risers = [found[half.name] for found in (self.bias_pins, self.replica_pins) if half.name in found]
+                    pins += risers
+                    nets |= {pin.net for pin in risers}
                 base = self.channel(half, pins, row_top, sorted(nets)) + 2.0
                 widths.append(width)
             self.right_edge = max(self.right_edge, max(widths))
 
         # SPINE
-        spine = db.DBox(-2.0, -SPINE, self.right_edge + 1.0, SPINE)
+        spine = db.DBox(self.spine_left, -SPINE, self.right_edge + 1.0, SPINE)
         cells.ptap(self.top, db.DBox(spine.left, -1.0, spine.right, 1.0))
         stack(self.top, "m1", "m2", db.DBox(spine.left, -1.0, spine.right, 1.0))
         stack(self.top, "m2", "m4", spine)
