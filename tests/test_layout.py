@@ -74,9 +74,10 @@ def test_device_list_names_every_distinct_size(tmp_path):
 
 
 # BUILT LAYOUT
-# The first driver, and the grid ends with a replica step of none and of two fingers, each
-# with CG legs of other fingers than its CS legs.
-DESIGNS = {"first": DESIGN, "least": ENDS / "least.json", "greatest": ENDS / "greatest.json"}
+# The first driver, the grid ends with a replica step of none and of two fingers, each with CG
+# legs of other fingers than its CS legs, and the first driver with the stacked cascode bias.
+STACK = ROOT / "tests" / "cases" / "stack_driver.json"
+DESIGNS = {"first": DESIGN, "least": ENDS / "least.json", "greatest": ENDS / "greatest.json", "stack": STACK}
 
 
 def build(folder, design_path):
@@ -108,6 +109,11 @@ def built(request, tmp_path_factory):
 @pytest.fixture(scope="module")
 def first(tmp_path_factory):
     return build(tmp_path_factory.mktemp("layout_first"), DESIGN)
+
+
+@pytest.fixture(scope="module")
+def stack(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("layout_stack"), STACK)
 
 
 def read_layout(gds):
@@ -263,16 +269,24 @@ def test_replica_step_is_drawn_as_the_design_has_it(built):
         assert cells == []
 
 
+def replica_cell(design, data):
+    sys.path.insert(0, str(LAYOUT))
+    import device_list
+    return next(device_list.cell_name(device) for device in design.devices(data) if device.name == "XMREPP")
+
+
 def test_cs_and_cg_legs_share_each_column(built):
     _, _, gds, path = built
     design, data = load_design(path)
     cs_y, cg_y = floorplan()
     places = read_layout(gds)["places"]
+    # The stack's replicas stand in the legs' rows left of R_B.
+    replica = replica_cell(design, data) if design.cascode_bias(data) == "stack" else None
     rows = {}
     for y, fingers in ((cs_y, data["legs"]["fingers"]), (cg_y, design.cg_fingers(data))):
         for sign in (1, -1):
             found = [(name, x) for name, x, at, _, _ in places
-                     if abs(at - sign * y) < 1e-6 and name.startswith("sg13_hv_nmos")]
+                     if abs(at - sign * y) < 1e-6 and name.startswith("sg13_hv_nmos") and name != replica]
             assert {name for name, _ in found} == {f"sg13_hv_nmos_w5_l0p45_ng{fingers}"}
             rows[(y, sign)] = sorted(round(x, 3) for _, x in found)
     columns = rows[(cs_y, 1)]
@@ -302,3 +316,100 @@ def test_generator_fails_on_garbled_design(first, tmp_path):
                   "--devices", str(devices), "--gds", str(tmp_path / "out.gds")])
     assert result.returncode != 0
     assert "leg order" in result.stderr
+
+
+# STACK REPLICAS
+# The CS replica's source bar must reach the VSS spine on Metal3 within its own column, which no
+# other device's current crosses.
+REPLICA_STRAP = r"""
+import json, sys
+import klayout.db as db
+sys.path.insert(0, sys.argv[2])
+import cascode_driver
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+metal3 = db.Region(top.begin_shapes_rec(layout.layer(30, 0))).merged()
+found = []
+for instance in top.each_inst():
+    trans = instance.dcplx_trans
+    if instance.cell.name != sys.argv[3] or abs(abs(trans.disp.y) - cascode_driver.CS_Y) > 1e-6:
+        continue
+    bars = [shape.dbbox() for shape in instance.cell.shapes(layout.layer(30, 0)).each()]
+    source = trans * min(bars, key=lambda bar: bar.center().y)
+    sign = 1 if trans.disp.y > 0 else -1
+    near = source.bottom if sign > 0 else source.top
+    column = db.DBox(source.left, sign * cascode_driver.SPINE, source.right, near)
+    gap = db.Region(column.to_itype(layout.dbu)) - metal3
+    found.append([trans.disp.x, trans.disp.y, gap.is_empty()])
+print(json.dumps(found))
+"""
+
+CUT = r"""
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+index = layout.layer(30, 0)
+band = db.Region()
+for y in (float(sys.argv[3]), -float(sys.argv[3])):
+    band.insert(db.DBox(-1000, y - 0.2, 0, y + 0.2).to_itype(layout.dbu))
+kept = db.Region(top.shapes(index)) - band
+top.shapes(index).clear()
+top.shapes(index).insert(kept)
+layout.write(sys.argv[2])
+"""
+
+
+def replica_straps(gds, replica):
+    result = run([klayout_python(), "-c", REPLICA_STRAP, str(gds), str(LAYOUT), replica])
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
+def test_stack_replica_source_drops_onto_the_spine(stack):
+    _, _, gds, path = stack
+    design, data = load_design(path)
+    cs_y, _ = floorplan()
+    straps = replica_straps(gds, replica_cell(design, data))
+    assert sorted(y for _, y, _ in straps) == pytest.approx([-cs_y, cs_y])
+    assert all(x < 0 and joined for x, _, joined in straps), straps
+
+
+def test_stack_replica_strap_with_a_gap_fails(stack, tmp_path):
+    _, _, gds, path = stack
+    design, data = load_design(path)
+    broken = tmp_path / "cut.gds"
+    result = run([klayout_python(), "-c", CUT, str(gds), str(broken), "6.0"])
+    assert result.returncode == 0, result.stderr
+    straps = replica_straps(broken, replica_cell(design, data))
+    assert len(straps) == 2 and not any(joined for _, _, joined in straps), straps
+
+
+def test_divider_replica_stays_in_the_small_row(first):
+    _, _, gds, path = first
+    design, data = load_design(path)
+    assert replica_straps(gds, replica_cell(design, data)) == []
+
+
+PLACEMENT = r"""
+import sys
+sys.path.insert(0, sys.argv[1])
+import cascode_driver
+from athwartcap import design
+record = cascode_driver.Driver.record
+cascode_driver.Driver.record = lambda self, half, name, x, y: None if name.startswith("XMREPCG") \
+    else record(self, half, name, x, y)
+try:
+    cascode_driver.Driver(design.load(sys.argv[2]), sys.argv[3]).build()
+except cascode_driver.cells.LayoutError as error:
+    print(error)
+"""
+
+
+def test_stack_device_left_unplaced_fails(stack):
+    _, devices, _, path = stack
+    result = run([klayout_python(), "-c", PLACEMENT, str(LAYOUT), str(path), str(devices)])
+    assert result.returncode == 0, result.stderr
+    assert "devices not placed: XMREPCGN, XMREPCGP; placed twice: none" in result.stdout
