@@ -367,3 +367,55 @@ def test_kept_wiring_of_no_net_keeps_only_the_float_ties():
 def test_kept_wiring_of_a_missing_port_fails():
     with pytest.raises(backannotation.BackAnnotationError, match="no net of port LOWPWR"):
         backannotation.kept_wiring(SMALL, ("LOWPWR",))
+
+
+# STACK
+# The shift case with the stacked bias: the replicas' gates and the step on the mirror node, a CG
+# replica on each side from IBIAS to it, and r_vca from IBIAS to VCA in place of the divider.
+STACK_EDITS = (("XREPP IBIAS IBIAS VSS__r", "XREPP mirror mirror VSS__r"),
+               ("XREPN VSS__r IBIAS IBIAS", "XREPN VSS__r mirror mirror"),
+               ("XSTEP IBIAS IBIAS sp", "XSTEP mirror mirror sp"),
+               ("XRTOP VDD vca VSS rppd", "XRVCA IBIAS vca VSS rppd"),
+               ("XRBOT vca VSS__d VSS rppd l=27.9u w=0.5u\n",
+                "XREPCGP IBIAS IBIAS mirror VSS sg13_hv_nmos w=5.25u l=0.45u pre_layout=0\n"
+                "XREPCGN mirror IBIAS IBIAS VSS sg13_hv_nmos w=5.25u l=0.45u pre_layout=0\n"))
+
+
+def stack_case(tmp_path, edits=STACK_EDITS):
+    text = SHIFT.read_text()
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = tmp_path / "stack.spice"
+    path.write_text(text)
+    return path
+
+
+def test_stack_shift_rows_are_the_dividers_less_the_vca_divider(tmp_path):
+    divider = shifted(SHIFT)
+    stack = shifted(stack_case(tmp_path))
+    assert set(stack) == {key for key in divider if key[1] != "vss:vca_divider"}
+    for key, (ohms, legs) in stack.items():
+        assert ohms == pytest.approx(divider[key][0], abs=1e-9), key
+        assert legs == divider[key][1]
+
+
+def test_stack_replica_read_from_its_own_source(tmp_path):
+    # RR is the replicas' own path to m, so the replica reading follows it alone.
+    path = stack_case(tmp_path, STACK_EDITS + (("RR VSS__m VSS__r 5.0", "RR VSS__m VSS__r 1.5"),))
+    value, _ = shifted(path)[("P", "vss:replica_source", "vss:replica_over_cs")]
+    assert value == pytest.approx(2 * 1.5, abs=1e-9)
+
+
+def test_stack_with_two_nets_under_the_ibias_diodes_fails(tmp_path):
+    extra = ("XREPCGN mirror IBIAS IBIAS", "XREPCGN other IBIAS IBIAS")
+    with pytest.raises(backannotation.BackAnnotationError, match="reach 2 nets and none reaches VSS"):
+        shifted(stack_case(tmp_path, STACK_EDITS + (extra,)))
+
+
+def test_stack_without_the_cs_replica_fails(tmp_path):
+    path = stack_case(tmp_path)
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("XREPP") and not line.startswith("XREPN")))
+    with pytest.raises(backannotation.BackAnnotationError, match="no replica finger"):
+        shifted(path)
