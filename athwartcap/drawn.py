@@ -330,6 +330,12 @@ SIZES = {
 def design_sizes(design):
     """The sizes of SIZES from a design, each a scalar or an array over candidates. A step of no
     fingers may leave out its switch, which is then not drawn."""
+    # The stack's replicas stand in the legs' rows and r_vca replaces the divider in the small
+    # row, which the plan does not follow yet, so such a design is refused.
+    circuit = design.get("cascode_bias", "divider") if isinstance(design, dict) else "divider"
+    if circuit != "divider":
+        raise DrawnError(f"cascode_bias {circuit!r}: the wiring's rule holds the divider's small row and "
+                         "columns only, and the stack draws its replicas, r_vca and MIRROR otherwise")
     result = {}
     for name, path in SIZES.items():
         if name == "switch_fingers" and "switch_fingers" not in design.get("replica", {}).get("step", {}) \

@@ -471,6 +471,17 @@ def test_design_without_a_size_the_rule_reads_fails():
         wiring.elements(item)
 
 
+def test_stack_design_is_refused_but_its_legs_are_read():
+    item = design.load(ROOT / "tests" / "cases" / "stack_driver.json")
+    with pytest.raises(WiringError, match="cascode_bias 'stack'"):
+        wiring.elements(item)
+    names = [part.name for part in wiring.PARTS if part.scale.startswith("per_leg")]
+    legs = by_name(wiring.elements(item, names=names))
+    first = by_name(wiring.elements(FIRST, names=names))
+    assert {name: element.value for name, element in legs.items()} == \
+        {name: element.value for name, element in first.items()}
+
+
 def test_design_of_another_finger_width_fails():
     item = copy.deepcopy(FIRST)
     item["transistor"]["finger_um"] = 4.0
