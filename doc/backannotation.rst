@@ -134,6 +134,63 @@ fixed-point iteration, at most 40 steps to 10 nV. The schematic form carries no 
 half circuit can leave it out (``Variant(source_shift=False)``) to match a study netlist that has
 no VSS wiring.
 
+Stack layout
+~~~~~~~~~~~~
+
+The stack (``"cascode_bias": "stack"``) puts a CG replica of the same size on the CS replica in
+each half. The reader takes the CG replica as the diode on IBIAS whose other channel end is not
+VSS, and that end's net (MIRROR) as the gate net of the CS replica and the step device. Under
+the divider the replica's gate is IBIAS, as before. The stack draws no VCA divider, because
+r_vca joins IBIAS to VCA and carries no current into VSS. Its table therefore has no
+``vss:vca_divider`` row, in the same way as a design without a step has no step switch row. We
+chose a missing row over a row of zero because a zero would read as a measured figure. A
+divider design modelled on a stack layout's table would then lose its divider's shift without
+notice, while a missing row stops the model.
+
+We drew the first driver with the stack (``tests/cases/stack_driver.json``, written from
+``biasstudy.variant(design.load(), "stack")``) in two ways. Each was built with ``make
+DESIGN=tests/cases/stack_driver.json BUILD=build/stack all`` and judged with ``signoff run
+signoff/cascode_driver.toml -D build=build/stack -D variant=-stack --only drc,lvs,pex``, and DRC,
+LVS and the extraction passed for both. The table was then read with ``python3 -m
+athwartcap.backannotation --cells build/signoff/cascode_driver-stack/netlists/cascode_driver.spice``
+using the reader of aa97fcb.
+
+- Far row (layout of d2ccbf3). Both replicas stand in the far bias row, where the divider
+  design has its replica.
+- Own column (layout of 3797dec). The two replicas form a leg of their own left of R_B. The CS
+  replica's source strap drops on Metal3 onto the VSS spine, which is extended left under it,
+  and the port label stands about 11 um to its right. MIRROR joins R_B's riser, and an IBIAS riser on the left takes
+  the CG replica's drain and gate up to the small row's channel. Its table is
+  ``tests/cases/backannotation_stack.csv``.
+
+``replica_over_cs`` in ohm, the same on both sides:
+
+=====================  ==============  ==============
+Drawn by (``net``)     Far row         Own column
+=====================  ==============  ==============
+CS sources, per half   -0.0811         -0.1812
+Replica sources        27.4389         4.9398
+Step switch sources    18.3486         -0.0903
+Group B switch         18.0405         -0.0903
+LOWPWR divider end     3.7637          -0.0452
+=====================  ==============  ==============
+
+The far row repeats the first driver's cause: 27.4 ohm per ampere of replica current against
+28.4 ohm there, and the bias row's other currents lift the replica's source too. In its own
+column the replica sits by the port, so the small row's currents now lift the legs' sources a
+little more than the replica's. ``replica_over_bulk`` follows ``replica_over_cs`` within
+0.09 ohm in both layouts, and ``cs_over_bulk`` stays under 0.09 ohm.
+
+The 4.94 ohm left is almost all inside the finger's own source terminal. Magic places the
+replica's two fingers on one source subnode, 4.914 ohm from the port node in the new layout and
+27.166 ohm in the far row. Each pair of CS fingers of the legs shares a source strip in the same
+way, and its subnode is 4.651 to 4.746 ohm from the port node. So the strap from the replica to
+the spine adds about 0.2 ohm, and the rest is the source strip, its vias and its bar, which
+every leg finger pair has too. Since the replica and a leg finger carry about the same current,
+that part cancels in the gate-source voltages. It still counts in the reading per ampere of
+replica current, so the goal of under 2 ohm is not met by the layout alone. It would need a
+replica of more source strips, which changes the mirror's matching to the legs.
+
 Second simulation
 -----------------
 
