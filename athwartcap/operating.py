@@ -3,9 +3,11 @@ from dataclasses import dataclass
 import numpy as np
 
 from athwartcap import corners, passives, tables, wiring
+from athwartcap import design as design_module
 
 MODES = {"high": 0.0, "low": 1.0}       # LOWPWR as a fraction of vdd
 GROUPS = ("cs_a", "cg_a", "cs_b", "cg_b", "replica", "step_switch", "switch")
+STACK_GROUPS = ("replica_cg",)          # further groups of a stacked cascode bias
 SMALL_SIGNAL = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cdd", "cdg")
 SUBSTRATE = ("cjd", "cjs", "cbd", "cbs", "cbg", "cdb_channel")
 NETWORK = tables.NETWORK
@@ -98,6 +100,25 @@ class Blend:
                 + self.weight * self.second(quantity, vgs, vds, vsb))
 
 
+class BodyRaised:
+    """Per-um values of a table swept near VSB = 0 only, carried to a higher VSB by the change
+    that a second table, swept over VSB, shows from VSB = 0 at the same VGS and VDS. Currents
+    and conductances take that change as a ratio, capacitances as a difference."""
+
+    def __init__(self, near, body):
+        self.near, self.body = near, body
+        self.axes = (near.axes[0], near.axes[1], body.axes[2])
+
+    def __call__(self, quantity, vgs, vds, vsb):
+        at_zero = self.near(quantity, vgs, vds, 0.0 * np.asarray(vsb, dtype=float))
+        raised = self.body(quantity, vgs, vds, vsb)
+        body_zero = self.body(quantity, vgs, vds, 0.0 * np.asarray(vsb, dtype=float))
+        if quantity in tables.LOGARITHMIC:
+            positive = body_zero > 0
+            return np.where(positive, at_zero * raised / np.where(positive, body_zero, 1.0), raised)
+        return at_zero + raised - body_zero
+
+
 class Part:
     """A device family read from one table, with its width and finger count."""
 
@@ -162,7 +183,7 @@ def parts(design, book, form="schematic"):
     wide = book.device("replica")
     wide_finger = wide.width_um / wide.fingers
 
-    def leg_part(fingers, finger_width):
+    def leg_part(fingers, finger_width, raised=False):
         close("finger width", finger_width, leg_finger)
         weight = (finger_width - leg_finger) / (wide_finger - leg_finger)
         device = float(data["leg_rg_device"])
@@ -171,7 +192,10 @@ def parts(design, book, form="schematic"):
         rg = device + per_finger / fingers
         network = {name: tables.network_resistance(data, name, fingers, finger_width, leg.length_um)
                    for name in tables.NETWORK}
-        return Part(Blend(leg, wide, weight), finger_width * fingers, fingers, rg, network)
+        table = Blend(leg, wide, weight)
+        if raised and weight != 0:
+            table = BodyRaised(table, leg)
+        return Part(table, finger_width * fingers, fingers, rg, network)
 
     def finger_part(fingers):
         single = book.device("finger")
@@ -192,7 +216,12 @@ def parts(design, book, form="schematic"):
         "replica": leg_part(replica["fingers"], replica.get("finger_um", finger)),
         "step_switch": leg_part(settings["switch_fingers"], finger) if settings["fingers"] else None,
         "step": None,
+        "replica_cg": None,
     }
+    # The replica table is swept to VSB = 0.1 V, and the CG replica sits on the CS replica's
+    # drain, so its body effect is read from the leg table.
+    if design_module.cascode_bias(design) == "stack":
+        result["replica_cg"] = leg_part(replica["fingers"], replica.get("finger_um", finger), raised=True)
     if settings["fingers"]:
         close("step finger width", settings["finger_um"], step.width_um / step.fingers)
         finger_um = settings["finger_um"]
@@ -267,7 +296,8 @@ def cascode(leg, gate, vca, vdd, bulk=0.0):
 # The table's shift rows give three readings on the VSS wiring per ampere drawn into it: the
 # replica's source over the legs' sources, and the replica's and the legs' sources over their own
 # bulks. The legs, the replica, the step switch and the group B switch are read per ampere in each
-# half, the VCA and LOWPWR dividers per ampere of the divider.
+# half, the VCA and LOWPWR dividers per ampere of the divider. A stacked cascode bias has no VCA
+# divider.
 SHIFT_DRAWN = {"legs": "vss:cs_source", "replica": "vss:replica_source", "step": "vss:step_switch_source",
                "switch": "vss:switch_source", "divider": "vss:vca_divider", "lowpwr": "vss:lowpwr_divider"}
 SHIFT_READINGS = {"gate": "vss:replica_over_cs", "replica_bulk": "vss:replica_over_bulk",
@@ -290,6 +320,10 @@ def source_shift_ohm(design, path=None):
             found = [cells.get(("shift", side, drawn, side, to_net)) for side in wiring.SIDES]
             if None in found:
                 if name == "step" and not design["replica"]["step"]["fingers"]:
+                    result[reading][name] = 0.0
+                    continue
+                # A stack layout draws no VCA divider, and its current is zero in any case.
+                if name == "divider" and design_module.cascode_bias(design) == "stack" and found == [None, None]:
                     result[reading][name] = 0.0
                     continue
                 raise OperatingError(f"the back-annotation table has no shift row {drawn} to {to_net} on both sides")
@@ -320,73 +354,107 @@ def replica_gate(replica, current, bulk):
 def solve(design, corner, mode, folder=tables.FOLDER, form="schematic", wired=False):
     """Operating point of the block in the supply bench, from the tables alone. wired, in the
     extracted form only, takes the source shift of the back-annotation table's VSS wiring into the
-    legs' gate and source-bulk voltages and the replica's source-bulk voltage."""
+    legs' gate and source-bulk voltages and the replicas' source-bulk voltages."""
     if mode not in MODES:
         raise OperatingError(f"mode {mode!r} is neither high nor low")
     if wired and form != "extracted":
         raise OperatingError("the VSS source shift belongs to the extracted form")
     corner = corner if isinstance(corner, corners.Corner) else corners.find(corner)
+    circuit = design_module.cascode_bias(design)
+    resistors = design["resistors"]
+    missing = [key for key in design_module.CIRCUITS.get(circuit, ()) if key not in resistors]
+    if circuit not in design_module.CIRCUITS or missing:
+        raise OperatingError(f"the {circuit} cascode bias needs resistors {', '.join(missing) or 'of a known circuit'}")
     book = tables.load(corner, folder)
     devices = parts(design, book, form)
     vdd = corner.vdd
     lowpwr = MODES[mode] * vdd
-    resistors = design["resistors"]
 
     # DIVIDERS
-    vca, divider_current = passives.divider(resistors["r_top"], resistors["r_bot"], vdd, corner, folder)
+    # The stack's r_vca carries no DC current, so VCA is the IBIAS node.
+    if circuit == "divider":
+        vca, divider_current = passives.divider(resistors["r_top"], resistors["r_bot"], vdd, corner, folder)
+    else:
+        vca, divider_current = None, 0.0
     lpg, lowpwr_current = passives.divider(resistors["r_lowpwr_top"], resistors["r_lowpwr_bot"], lowpwr,
                                            corner, folder)
     r_bb = passives.resistance(resistors["r_bb"]["w_um"], resistors["r_bb"]["l_um"], corner, folder)
 
-    # BIAS NODE
+    # MIRROR NODE
+    # IBIAS itself in the divider, the CS replica's drain below the CG replica in the stack.
     bias = design["bias_current_ua"] * 1e-6
     step, step_switch, switch = devices["step"], devices["step_switch"], devices["switch"]
 
-    def drawn(ibias):
-        half = devices["replica"].current(ibias, ibias, 0.0)
+    def drawn(mirror):
+        half = devices["replica"].current(mirror, mirror, 0.0)
         if step is not None:
-            source = step_source(step, step_switch, ibias, lpg)
-            half = half + step.current(ibias - source, ibias - source, source)
-        node = gate_b(switch, r_bb, ibias, lpg)
-        return 2 * (half + (ibias - node) / r_bb)
+            source = step_source(step, step_switch, mirror, lpg)
+            half = half + step.current(mirror - source, mirror - source, source)
+        node = gate_b(switch, r_bb, mirror, lpg)
+        return 2 * (half + (mirror - node) / r_bb)
 
-    ibias = float(refine(lambda node: drawn(node) - bias, 0.0, IBIAS_MAX_V, "IBIAS node"))
-    source = float(step_source(step, step_switch, ibias, lpg)) if step is not None else 0.0
-    node_b = float(gate_b(switch, r_bb, ibias, lpg))
+    mirror = float(refine(lambda node: drawn(node) - bias, 0.0, IBIAS_MAX_V, "IBIAS node"
+                          if circuit == "divider" else "MIRROR node"))
+    source = float(step_source(step, step_switch, mirror, lpg)) if step is not None else 0.0
+    node_b = float(gate_b(switch, r_bb, mirror, lpg))
+
+    # STACKED CG REPLICA
+    # Each half's CG replica carries half the reference current, since nothing else draws
+    # from IBIAS; its source-bulk voltage is the CS replica's gate over the bulk.
+    stacked = devices["replica_cg"]
+
+    def cg_replica_gate(gate, bulk):
+        return float(bisect(lambda vgs: stacked.current(vgs, vgs, gate + bulk) - bias / 2, 0.0, IBIAS_MAX_V,
+                            "CG replica gate"))
+
+    if stacked is not None:
+        vca = mirror + cg_replica_gate(mirror, 0.0)
+    ibias = mirror if circuit == "divider" else vca
 
     # SOURCE SHIFT
-    # The bias node's currents are held as solved with every source on the port. The replica's
-    # gate then rises by its body effect, and the legs' gates by that and the source shift.
+    # The mirror node's currents are held as solved with every source on the port. The replica's
+    # gate then rises by its body effect, and the legs' gates by that and the source shift. In
+    # the stack VCA rides on the replica's gate.
     leg = devices["leg"]
     count_a, count_b = design["legs"]["group_a"], design["legs"]["group_b"]
     rise = dict.fromkeys(SHIFT_READINGS, 0.0)
-    replica_current = float(devices["replica"].current(ibias, ibias, 0.0))
+    replica_current = float(devices["replica"].current(mirror, mirror, 0.0))
+
+    def lifted(rise):
+        replica_bias = replica_gate(devices["replica"], replica_current, rise["replica_bulk"])
+        lift = replica_bias - mirror + rise["gate"]
+        if stacked is None:
+            return lift, vca
+        return lift, mirror + lift + cg_replica_gate(replica_bias, rise["replica_bulk"])
+
     if wired:
         ohm = source_shift_ohm(design)
         others = {"replica": replica_current,
-                  "step": float(step.current(ibias - source, ibias - source, source)) if step is not None else 0.0,
+                  "step": float(step.current(mirror - source, mirror - source, source)) if step is not None else 0.0,
                   "switch": float(switch.current(lpg, node_b, 0.0)), "divider": float(divider_current),
                   "lowpwr": float(lowpwr_current)}
 
         # Both groups' cascode nodes in one bisection
-        gates, counts = np.array([ibias, node_b]), np.array([count_a, count_b])
+        gates, counts = np.array([mirror, node_b]), np.array([count_a, count_b])
 
         def following(rise):
-            lift = replica_gate(devices["replica"], replica_current, rise["replica_bulk"]) - ibias + rise["gate"]
+            lift, gate_cg = lifted(rise)
             bulk = rise["cs_bulk"]
-            legs = counts @ leg.current(gates + lift, cascode(leg, gates + lift, vca, vdd, bulk), bulk)
+            legs = counts @ leg.current(gates + lift, cascode(leg, gates + lift, gate_cg, vdd, bulk), bulk)
             drawn = {"legs": float(legs), **others}
             return {reading: sum(ohm[reading][name] * drawn[name] for name in drawn) for reading in rise}
         rise = settle(following, rise)
-    replica_bias = replica_gate(devices["replica"], replica_current, rise["replica_bulk"]) if wired else ibias
-    lift = replica_bias - ibias + rise["gate"]
+        replica_bias = replica_gate(devices["replica"], replica_current, rise["replica_bulk"])
+        lift, vca = lifted(rise)
+    else:
+        replica_bias, lift = mirror, 0.0
     bulk = rise["cs_bulk"]
 
     # LEGS
-    x_a = float(cascode(leg, ibias + lift, vca, vdd, bulk))
+    x_a = float(cascode(leg, mirror + lift, vca, vdd, bulk))
     x_b = float(cascode(leg, node_b + lift, vca, vdd, bulk))
     groups = {
-        "cs_a": leg.group(count_a, ibias + lift, x_a, bulk),
+        "cs_a": leg.group(count_a, mirror + lift, x_a, bulk),
         "cg_a": leg.group(count_a, vca - x_a, vdd - x_a, x_a + bulk),
         "cs_b": leg.group(count_b, node_b + lift, x_b, bulk),
         "cg_b": leg.group(count_b, vca - x_b, vdd - x_b, x_b + bulk),
@@ -397,11 +465,14 @@ def solve(design, corner, mode, folder=tables.FOLDER, form="schematic", wired=Fa
     replica = devices["replica"].group(1, replica_bias, replica_bias, rise["replica_bulk"])
     if step is not None:
         if mode == "low":
-            replica = combine(replica, step.group(1, ibias - source, ibias - source, source))
+            replica = combine(replica, step.group(1, mirror - source, mirror - source, source))
         groups["step_switch"] = step_switch.group(1, lpg, source, 0.0)
     groups["replica"] = replica
+    if stacked is not None:
+        vgs = vca - mirror - lift
+        groups["replica_cg"] = stacked.group(1, vgs, vgs, replica_bias + rise["replica_bulk"])
 
-    voltages = {"vdd": vdd, "lowpwr": lowpwr, "ibias": ibias, "gate": ibias, "gate_b": node_b,
+    voltages = {"vdd": vdd, "lowpwr": lowpwr, "ibias": ibias, "mirror": mirror, "gate": mirror, "gate_b": node_b,
                 "cascode_a": x_a, "cascode_b": x_b, "vca": vca, "lpg": lpg, "step_source": source,
                 "out": vdd, "source_shift": rise["gate"], "replica_bulk": rise["replica_bulk"],
                 "cs_bulk": bulk, "replica_gate": replica_bias}
