@@ -19,6 +19,8 @@ FINGER_TOLERANCE = 0.1                  # relative finger width a table may stan
 
 SHIFT_ITERATIONS = 40
 SHIFT_TOLERANCE_V = 1e-8
+DIODE_ROUNDS = 8
+DIODE_TOLERANCE_V = 1e-6
 
 # The benches shunt every node to ground with rshunt = 1e12. The step source node in high mode
 # is held by picoampere leakage, where that shunt moves it by 20 mV, so the solver carries it.
@@ -101,22 +103,55 @@ class Blend:
 
 
 class BodyRaised:
-    """Per-um values of a table swept near VSB = 0 only, carried to a higher VSB by the change
-    that a second table, swept over VSB, shows from VSB = 0 at the same VGS and VDS. Currents
-    and conductances take that change as a ratio, capacitances as a difference."""
+    """Per-um values of a table swept near VSB = 0 only, carried to a higher VSB by a second
+    table swept over VSB. The second table gives the gate voltage at VSB = 0 that draws its own
+    current at VSB (the threshold shift), at which the first table's current, gm and gds are read.
+    gmb is the second table's, scaled as the current, and the capacitances take the second
+    table's change from VSB = 0."""
+    SHIFTED = ("id", "gm", "gds")
 
     def __init__(self, near, body):
         self.near, self.body = near, body
         self.axes = (near.axes[0], near.axes[1], body.axes[2])
 
+    def unshifted(self, vgs, vds, vsb):
+        """Gate voltage at VSB = 0 of the second table's current at vgs, vds and vsb; zero where
+        that current lies below the table's VGS = 0."""
+        vgs, vds, vsb = (np.asarray(value, dtype=float) for value in np.broadcast_arrays(vgs, vds, vsb))
+        target = self.body("id", vgs, vds, vsb)
+        zero = np.zeros_like(vgs)
+        low, high = zero.copy(), vgs.copy()
+        for _ in range(ITERATIONS):
+            middle = 0.5 * (low + high)
+            above = self.body("id", middle, vds, zero) > target
+            high = np.where(above, middle, high)
+            low = np.where(above, low, middle)
+        return np.where(self.body("id", zero, vds, zero) >= target, zero, 0.5 * (low + high))
+
+    def diode_gate(self, current, vsb, label):
+        """VGS of a diode (VDS = VGS) that carries current per um at vsb. The VDS of the first
+        table's read follows the gate from the second round, and eight rounds settle it to
+        microvolts."""
+        gate = IBIAS_MAX_V / 2
+        for _ in range(DIODE_ROUNDS):
+            unshifted = float(bisect(lambda value: self.near("id", value, gate, 0.0) - current, 0.0, IBIAS_MAX_V,
+                                     label))
+            previous, gate = gate, float(bisect(lambda value: self.body("id", value, value, vsb)
+                                                - self.body("id", unshifted, value, 0.0), unshifted, IBIAS_MAX_V,
+                                                label))
+        if abs(gate - previous) > DIODE_TOLERANCE_V:
+            raise OperatingError(f"{label}: the gate moves {abs(gate - previous) * 1e6:.3g} uV in round {DIODE_ROUNDS}")
+        return gate
+
     def __call__(self, quantity, vgs, vds, vsb):
-        at_zero = self.near(quantity, vgs, vds, 0.0 * np.asarray(vsb, dtype=float))
-        raised = self.body(quantity, vgs, vds, vsb)
-        body_zero = self.body(quantity, vgs, vds, 0.0 * np.asarray(vsb, dtype=float))
-        if quantity in tables.LOGARITHMIC:
-            positive = body_zero > 0
-            return np.where(positive, at_zero * raised / np.where(positive, body_zero, 1.0), raised)
-        return at_zero + raised - body_zero
+        zero = 0.0 * np.asarray(vsb, dtype=float)
+        if quantity in self.SHIFTED + ("gmb",):
+            gate = self.unshifted(vgs, vds, vsb)
+            if quantity in self.SHIFTED:
+                return self.near(quantity, gate, vds, zero)
+            scale = self.near("id", gate, vds, zero) / np.maximum(self.body("id", gate, vds, zero), 1e-30)
+            return self.body("gmb", vgs, vds, vsb) * scale
+        return self.near(quantity, vgs, vds, zero) + self.body(quantity, vgs, vds, vsb) - self.body(quantity, vgs, vds, zero)
 
 
 class Part:
@@ -404,6 +439,8 @@ def solve(design, corner, mode, folder=tables.FOLDER, form="schematic", wired=Fa
     stacked = devices["replica_cg"]
 
     def cg_replica_gate(gate, bulk):
+        if isinstance(stacked.table, BodyRaised):
+            return stacked.table.diode_gate(bias / 2 / stacked.width_um, gate + bulk, "CG replica gate")
         return float(bisect(lambda vgs: stacked.current(vgs, vgs, gate + bulk) - bias / 2, 0.0, IBIAS_MAX_V,
                             "CG replica gate"))
 
