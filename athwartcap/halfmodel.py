@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 import sympy as sp
 
+from athwartcap import design as design_module
 from athwartcap import operating, passives, routh, stability, tables, wiring
 from athwartcap.nodal import GROUND, Network, characteristic, s
 
@@ -11,6 +12,7 @@ MODES = ("high", "low")
 KINDS = ("dm", "cm")
 LEVELS = ("core", "full")
 PLACEMENTS = ("output", "cascode")
+BIASES = tuple(design_module.CIRCUITS)
 PORT_OHM = 50.0
 SWEEP_START_HZ = 100e3
 SWEEP_STOP_HZ = 10e9
@@ -26,16 +28,18 @@ class ModelError(ValueError):
 # ELEMENT SYMBOLS
 # Conductances and capacitances of one half. The transistor groups are cs_a, cg_a, cs_b, cg_b
 # (all legs of a group in parallel). The replica group holds the step device when it is on,
-# whose source sits on the step switch, taken here as ground.
+# whose source sits on the step switch, taken here as ground. The CG replica of a stacked
+# cascode bias is replica_cg.
 DEVICE_FIELDS = ("gm", "gmb", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cm", "gg")
 # The leg groups of the full model also carry the substrate network of the kit's PSP model.
 SUBSTRATE_FIELDS = ("cdd", "cjd", "cjs", "cbd", "cbs", "cbg", "cdb_channel", "g_bulk", "g_well", "g_juns", "g_jund")
 SUBSTRATE_NODES = ("bulk", "well", "source_junction", "drain_junction")
 GROUPS = ("cs_a", "cg_a", "cs_b", "cg_b", "replica")
+STACK_GROUPS = ("replica_cg",)
 LEG_GROUPS = ("cs_a", "cg_a", "cs_b", "cg_b")
 PASSIVES = ("g_port", "c_in", "g_b", "c_rb", "c_ac", "g_bb", "c_rbb", "g_sw", "c_sw",
             "g_f", "c_f", "c_rf", "c_n", "c_na", "c_nb", "g_sh", "c_rsh", "l_feed", "c_block",
-            "g_vca", "c_vca")
+            "g_vca", "c_vca", "c_ibias")
 
 
 def symbol(name):
@@ -58,10 +62,11 @@ class Structure:
     placement: str = "output"
     feedback: bool = True       # False: R_F open, C_F left hanging from the gate
     wiring: bool = False        # the back-annotated wiring of the extracted layout
+    bias: str = "divider"       # cascode bias circuit, design.CIRCUITS; the common mode alone sees it
 
     def check(self):
         for value, allowed in ((self.kind, KINDS), (self.level, LEVELS), (self.mode, MODES),
-                               (self.placement, PLACEMENTS)):
+                               (self.placement, PLACEMENTS), (self.bias, BIASES)):
             if value not in allowed:
                 raise ModelError(f"{value} is not one of {', '.join(allowed)}")
 
@@ -167,20 +172,21 @@ def build(structure):
     structure.check()
     dm = structure.kind == "dm"
     full = structure.level == "full"
+    stack = not dm and structure.bias == "stack"
 
     nodes = ["gate", "cascode_a", "out", "feedback"]
     if full:
         nodes = ["in", "gate", "cs_a_gate", "cg_a_gate", "gate_b", "cs_b_gate", "cg_b_gate",
                  "cascode_a", "cascode_b", "out", "feedback", "port_out"] + substrate_nodes()
         if not dm:
-            nodes += ["ibias", "vca"]
+            nodes += ["ibias", "vca"] + (["mirror"] if stack else [])
         if structure.wiring:
             nodes += ["drain", "cg_gate", "cs_gate"] + ([] if dm else ["vca_star"])
     network = Network(nodes)
 
     # ROUTINGS OF SHARED NODES
-    # In the differential half circuit IBIAS and VCA are virtual grounds.
-    bias = GROUND if dm else "ibias"
+    # In the differential half circuit IBIAS, MIRROR and VCA are virtual grounds.
+    bias = GROUND if dm else "mirror" if stack else "ibias"
     vca = GROUND if dm else "vca"
 
     # CORE: GATE, CASCODE NODE, OUTPUT, FEEDBACK NODE
@@ -249,7 +255,16 @@ def build(structure):
     # COMMON-MODE BIAS NODES
     # Each half holds one replica and one VCA bypass, and half of the
     # VCA divider's conductance, since both halves share these nodes.
-    if not dm:
+    if stack:
+        # The CS replica is a diode on MIRROR and the CG replica a diode from IBIAS onto it;
+        # each half holds half of r_vca's conductance from IBIAS to VCA.
+        network.capacitor("mirror", GROUND, P["c_rb"] + P["c_rbb"])
+        _mos(network, "replica", "mirror", "mirror", GROUND, gate_resistance=False)
+        _mos(network, "replica_cg", "ibias", "ibias", "mirror", gate_resistance=False)
+        network.conductance("ibias", "vca", P["g_vca"])
+        network.capacitor("ibias", GROUND, P["c_ibias"])
+        network.capacitor("vca", GROUND, P["c_vca"])
+    elif not dm:
         network.capacitor("ibias", GROUND, P["c_rb"] + P["c_rbb"])
         _mos(network, "replica", "ibias", "ibias", GROUND, gate_resistance=False)
         network.conductance("vca", GROUND, P["g_vca"])
@@ -308,7 +323,7 @@ def group_values(group, data):
 def device_values(point):
     """Values of the transistor group symbols and of the group B switch at an operating point."""
     values = {}
-    for group in GROUPS:
+    for group in GROUPS + tuple(name for name in STACK_GROUPS if name in point.groups):
         values.update(group_values(group, point.groups[group]))
     switch = point.groups["switch"]
     values.update(g_sw=switch.gds, c_sw=switch.cgd + switch.cdb)
@@ -366,6 +381,19 @@ def passive_values(design, corner, placement, leg=None, folder=tables.FOLDER):
 
     legs = design["legs"]
     c_n = {"c_n": 0.0, "c_na": 0.0, "c_nb": 0.0}
+
+    # CASCODE BIAS
+    # The kit puts half of an rppd's substrate capacitance at each end, and each half circuit
+    # holds half of a shared resistor.
+    circuit = design_module.cascode_bias(design)
+    if circuit == "stack":
+        if "r_vca" not in resistors:
+            raise ModelError("the stack cascode bias has no resistors.r_vca")
+        bias = dict(g_vca=0.5 / resistance("r_vca"), c_vca=capacitance("c_byp") + substrate("r_vca") / 4,
+                    c_ibias=substrate("r_vca") / 4)
+    else:
+        bias = dict(g_vca=(1.0 / resistance("r_top") + 1.0 / resistance("r_bot")) / 2,
+                    c_vca=capacitance("c_byp") + (substrate("r_top") + substrate("r_bot")) / 4)
     if placement == "output":
         c_n["c_n"] = capacitance("c_n")
     else:
@@ -379,9 +407,7 @@ def passive_values(design, corner, placement, leg=None, folder=tables.FOLDER):
         g_f=1.0 / resistance("r_f"), c_f=capacitance("c_f"), c_rf=substrate("r_f") / 2,
         g_sh=1.0 / resistance("r_sh"), c_rsh=substrate("r_sh") / 2,
         l_feed=BIAS_TEE_H, c_block=BIAS_TEE_F,
-        g_vca=(1.0 / resistance("r_top") + 1.0 / resistance("r_bot")) / 2,
-        c_vca=capacitance("c_byp") + (substrate("r_top") + substrate("r_bot")) / 4,
-        **c_n)
+        **bias, **c_n)
 
 
 MIM_GRID_UM = 0.01
@@ -415,7 +441,7 @@ def design_figures(design, corner, variant=Variant(), folder=tables.FOLDER):
     by_mode, points = {}, {}
     for mode in MODES:
         by_mode[mode], points[mode] = element_values(design, corner, mode, variant, folder)
-    result = figures(by_mode, variant.placement, variant.feedback, variant.wiring)
+    result = figures(by_mode, variant.placement, variant.feedback, variant.wiring, design_module.cascode_bias(design))
     result["idd_high_ma"] = points["high"].idd * 1e3
     result["idd_low_ma"] = points["low"].idd * 1e3
     result["idd_ratio"] = points["low"].idd / points["high"].idd
@@ -518,14 +544,15 @@ def core_denominator(structure):
     return evaluate
 
 
-def figures(values_by_mode, placement="output", feedback=True, wired=False):
-    """Model figures of both modes, named as the sparam bench prints them."""
+def figures(values_by_mode, placement="output", feedback=True, wired=False, bias="divider"):
+    """Model figures of both modes, named as the sparam bench prints them; bias is the design's
+    cascode bias circuit."""
     result = {}
     frequency = sweep_frequencies()
     for mode in MODES:
         values = values_by_mode[mode]
         dm = Structure("dm", "full", mode, placement, feedback, wired)
-        cm = Structure("cm", "full", mode, placement, feedback, wired)
+        cm = Structure("cm", "full", mode, placement, feedback, wired, bias)
         sdd = sparameters(dm, values, frequency)
         scc = sparameters(cm, values, frequency)
         point = sparameters(dm, values, [GAIN_HZ])[0]
