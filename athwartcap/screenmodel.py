@@ -14,7 +14,7 @@ from athwartcap.halfmodel import GAIN_HZ, MODES, PORT_OHM, Structure
 
 CHUNK = 32                              # candidates per batch; the cm pencil of 32 is 124 MB
 OPERATING_KEYS = ("transistor", "legs", "replica", "group_b_switch", "bias_current_ua")
-OPERATING_RESISTORS = ("r_top", "r_bot", "r_lowpwr_top", "r_lowpwr_bot", "r_bb")
+OPERATING_RESISTORS = ("r_lowpwr_top", "r_lowpwr_bot", "r_bb")     # and those of the cascode bias
 STAGES = ("operating", "elements", "sweeps", "denominators", "routh")
 PASSES = {("point", "sweep"): "all figures", ("point",): "point figures", ("sweep",): "mu sweep"}
 
@@ -122,14 +122,20 @@ def cmim_sides(farad, candidates, field, folder=tables.FOLDER):
 
 
 # OPERATING POINTS
-# operating.solve reads only the parts of a design in OPERATING_KEYS and OPERATING_RESISTORS,
-# so one point serves every candidate with the same fingers, group B legs and step fingers.
+# operating.solve reads only the parts of a design in OPERATING_KEYS, its cascode bias and
+# operating_resistors, so one point serves every candidate with the same fingers, group B legs
+# and step fingers.
 _POINTS = {}
+
+
+def operating_resistors(design):
+    return OPERATING_RESISTORS + design_module.CIRCUITS[design_module.cascode_bias(design)]
 
 
 def operating_key(design):
     parts = {key: design[key] for key in OPERATING_KEYS}
-    parts["resistors"] = {key: design["resistors"][key] for key in OPERATING_RESISTORS}
+    parts["cascode_bias"] = design_module.cascode_bias(design)
+    parts["resistors"] = {key: design["resistors"][key] for key in operating_resistors(design)}
     return json.dumps(parts, sort_keys=True)
 
 
@@ -189,7 +195,7 @@ def _device_key(item, number, corner, base, values, idd, sides, share, folder, e
 def _device_design(item, base):
     """design_of without the passives, which the operating point does not read."""
     drawn = candidate_module.device_design(item, base)
-    drawn["resistors"] = {key: drawn["resistors"][key] for key in OPERATING_RESISTORS}
+    drawn["resistors"] = {key: drawn["resistors"][key] for key in operating_resistors(drawn)}
     drawn["capacitors"] = {}
     return drawn
 
@@ -473,7 +479,7 @@ def _batch_design(batch, base, sizes, count):
     group_b = sizes["group_b"][batch]
     replica = dict(base["replica"], step=dict(base["replica"]["step"], fingers=sizes["step_fingers"][batch]))
     return {"resistors": resistors, "capacitors": capacitors, "transistor": base["transistor"], "replica": replica,
-            "group_b_switch": base["group_b_switch"],
+            "group_b_switch": base["group_b_switch"], "cascode_bias": design_module.cascode_bias(base),
             "legs": {"group_a": count - group_b, "group_b": group_b, "fingers": sizes["fingers"][batch],
                      "order": sizes["order"][batch]}}
 
@@ -508,7 +514,8 @@ def _evaluate_batch(context, batch, placement, closed, parts):
         clock["elements"] += time.perf_counter() - started
 
         for kind in halfmodel.KINDS:
-            structure = Structure(kind, "full", mode, placement, closed, context.extracted)
+            structure = Structure(kind, "full", mode, placement, closed, context.extracted,
+                                  design_module.cascode_bias(context.base))
             started = time.perf_counter()
             g, c = matrices(structure, values, size)
             finite = np.isfinite(g).all(axis=(1, 2)) & np.isfinite(c).all(axis=(1, 2))
