@@ -397,9 +397,11 @@ def solve(design, corner, mode, folder=tables.FOLDER, form="schematic", wired=Fa
     corner = corner if isinstance(corner, corners.Corner) else corners.find(corner)
     circuit = design_module.cascode_bias(design)
     resistors = design["resistors"]
-    missing = [key for key in design_module.CIRCUITS.get(circuit, ()) if key not in resistors]
-    if circuit not in design_module.CIRCUITS or missing:
-        raise OperatingError(f"the {circuit} cascode bias needs resistors {', '.join(missing) or 'of a known circuit'}")
+    if circuit not in design_module.CIRCUITS:
+        raise OperatingError(f"cascode bias {circuit} is not one of {', '.join(design_module.CIRCUITS)}")
+    missing = [key for key in design_module.CIRCUITS[circuit] if key not in resistors]
+    if missing:
+        raise OperatingError(f"the {circuit} cascode bias needs resistors {', '.join(missing)}")
     book = tables.load(corner, folder)
     devices = parts(design, book, form)
     vdd = corner.vdd

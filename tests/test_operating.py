@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from athwartcap import corners, design, operating, tables
+from athwartcap import biasstudy, corners, design, operating, tables
 from athwartcap.operating import Group, OperatingError
 from athwartcap.tables import TableError
 
@@ -381,3 +381,200 @@ def test_shift_that_does_not_settle_fails():
         operating.settle(lambda rise: {"gate": 2 * rise["gate"] + 1e-3}, {"gate": 0.0})
     assert operating.settle(lambda rise: {"gate": 0.5 * rise["gate"] + 1e-3}, {"gate": 0.0})["gate"] == \
         pytest.approx(2e-3, abs=1e-7)
+
+
+# STACKED CASCODE BIAS
+# Operating points of the supply bench's circuit from ngspice, written by the bias study. The
+# largest differences at three corners and both modes are 0.33 mV on IBIAS and VCA, 0.35 mV on
+# the group A cascode node, 1.1 mV on the group B one and 2.3 mV on node GB (ff_cold, low mode),
+# 0.021 % on idd and 0.012 % on the currents.
+STACK = biasstudy.variant(design.load(), "stack")
+STACK_NODES = {"ibias_v": "ibias", "mirror_v": "mirror", "vca_v": "vca", "gate_b_v": "gate_b",
+               "cascode_v": "cascode_a", "cascode_b_v": "cascode_b", "step_source_v": "step_source"}
+STACK_CASES = [(corner, mode) for corner in biasstudy.CORNERS for mode in MODES]
+
+
+@pytest.fixture(scope="module")
+def stack_points():
+    return biasstudy.read_stack_points()
+
+
+@pytest.fixture(scope="module")
+def stack_solved():
+    return {(corner, mode): operating.solve(STACK, corner, mode) for corner, mode in STACK_CASES}
+
+
+@pytest.mark.parametrize("corner, mode", STACK_CASES)
+@pytest.mark.parametrize("column", STACK_NODES)
+def test_stack_node_voltages_against_ngspice(stack_points, stack_solved, corner, mode, column):
+    tolerance = LEAKAGE_NODE_TOLERANCE_V if (mode, column) == ("high", "step_source_v") else VOLTAGE_TOLERANCE_V
+    found = stack_solved[corner, mode].voltages[STACK_NODES[column]]
+    assert found == pytest.approx(stack_points[corner, mode][column], abs=tolerance)
+
+
+@pytest.mark.parametrize("corner, mode", STACK_CASES)
+def test_stack_currents_against_ngspice(stack_points, stack_solved, corner, mode):
+    point, measured = stack_solved[corner, mode], stack_points[corner, mode]
+    legs = point.groups["cs_a"].current + point.groups["cs_b"].current
+    assert legs * 1e3 == pytest.approx(measured["legs_ma"], rel=CURRENT_TOLERANCE)
+    assert point.groups["replica_cg"].current * 1e6 == pytest.approx(measured["replica_cg_ua"], rel=CURRENT_TOLERANCE)
+    # The step joins the CS replica group in low mode only.
+    replica = measured["replica_ua"] + (measured["step_ua"] if mode == "low" else 0.0)
+    assert point.groups["replica"].current * 1e6 == pytest.approx(replica, rel=CURRENT_TOLERANCE)
+    assert point.idd * 1e3 == pytest.approx(measured["idd_ma"], rel=IDD_TOLERANCE)
+
+
+@pytest.mark.parametrize("corner, mode", STACK_CASES)
+def test_cg_replica_carries_half_the_reference_current(stack_points, corner, mode):
+    # Nothing but the two CG replicas draws DC current from IBIAS, R_BB included.
+    assert stack_points[corner, mode]["replica_cg_ua"] == pytest.approx(350.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("corner", biasstudy.CORNERS)
+def test_stack_supply_against_the_supply_bench(corner):
+    from athwartcap import agreement, variants
+    bench = variants.read_supply(biasstudy.STACK_SUPPLY)
+    assert agreement.supply_misses(agreement.supply_model(STACK, corner), bench[corner]) == []
+
+
+def test_stack_draws_no_divider_current(stack_solved):
+    for point in stack_solved.values():
+        legs = 2 * (point.groups["cg_a"].current + point.groups["cg_b"].current)
+        assert point.idd - legs == pytest.approx(700e-6, rel=1e-9)
+        assert point.voltages["ibias"] == point.voltages["vca"]
+        assert point.voltages["gate"] == point.voltages["mirror"]
+
+
+def test_stack_groups_and_vca_above_the_mirror(stack_solved):
+    point = stack_solved["tt", "high"]
+    assert set(point.groups) == set(operating.GROUPS + operating.STACK_GROUPS)
+    cg = point.groups["replica_cg"]
+    assert cg.vgs == pytest.approx(point.voltages["vca"] - point.voltages["mirror"], abs=1e-12)
+    assert cg.vsb == pytest.approx(point.voltages["mirror"], abs=1e-12)
+    assert cg.width_um == pytest.approx(10.5)
+    assert "replica_cg" not in operating.solve(design.load(), "tt", "high").groups
+
+
+def test_stack_extracted_form_keeps_the_operating_point():
+    for mode in MODES:
+        schematic = operating.solve(STACK, "tt", mode)
+        extracted = operating.solve(STACK, "tt", mode, form="extracted")
+        assert extracted.idd == pytest.approx(schematic.idd, rel=1e-5)
+        assert extracted.voltages["vca"] == schematic.voltages["vca"]
+
+
+# CG REPLICA TABLE
+def test_body_raised_table_is_the_near_table_at_zero_source_bulk():
+    book = tables.load("tt")
+    table = operating.BodyRaised(book.device("replica"), book.device("leg"))
+    for quantity in ("id", "gm", "gds", "cgs", "csb"):
+        assert table(quantity, 1.2, 1.2, 0.0) == pytest.approx(book.device("replica")(quantity, 1.2, 1.2, 0.0),
+                                                                rel=1e-6)
+
+
+def test_body_raised_current_falls_with_source_bulk():
+    book = tables.load("tt")
+    table = operating.BodyRaised(book.device("replica"), book.device("leg"))
+    low, high = (float(table("id", 1.27, 1.27, vsb)) for vsb in (0.9, 1.1))
+    assert high < low
+    assert table.axes[2][-1] == pytest.approx(2.5)
+
+
+def test_cg_replica_against_a_one_device_run():
+    # sg13_hv_nmos w=10.5u l=0.45u ng=2 at tt, VGS = VDS = 1.27058 V, VSB = 1.0 V: ngspice op
+    # gives 368.308 uA (a one-device check run, not kept). The threshold shift reads 0.13 % high,
+    # where the replica table's ratio to the leg table at VSB = 0, carried up, read 0.37 % high.
+    part = operating.parts(STACK, tables.load("tt"))["replica_cg"]
+    assert float(part.current(1.2705824, 1.2705824, 1.0)) == pytest.approx(368.308e-6, rel=0.003)
+
+
+def test_diode_that_does_not_settle_fails(monkeypatch):
+    monkeypatch.setattr(operating, "DIODE_ROUNDS", 1)
+    with pytest.raises(OperatingError, match="CG replica gate: the gate moves"):
+        operating.solve(STACK, "tt", "high")
+
+
+# STACK SOURCE SHIFT
+def stack_extracted(mode="high", wired=True):
+    return operating.solve(STACK, "tt", mode, form="extracted", wired=wired)
+
+
+def test_stack_needs_no_divider_rows(tmp_path, monkeypatch):
+    shift_table(tmp_path, monkeypatch, {}, drop=("vss:vca_divider",))
+    assert operating.source_shift_ohm(STACK)["gate"]["divider"] == 0.0
+    assert stack_extracted().idd == pytest.approx(stack_extracted(wired=False).idd, rel=1e-12)
+    with pytest.raises(OperatingError, match="no shift row vss:vca_divider"):
+        operating.source_shift_ohm(design.load())
+
+
+def test_stack_vca_rides_on_the_replica_gate(tmp_path, monkeypatch):
+    # 20 ohm per ampere of the replica: 350 uA in high mode gives 7.0 mV on the legs' gates, and
+    # VCA, the CG replica's gate over the CS replica's, rises with them.
+    shift_table(tmp_path, monkeypatch, {("vss:replica_source", "vss:replica_over_cs"): 20.0})
+    point, plain = stack_extracted(), stack_extracted(wired=False)
+    assert point.voltages["source_shift"] == pytest.approx(7.0e-3, rel=1e-6)
+    assert point.groups["cs_a"].vgs - plain.groups["cs_a"].vgs == pytest.approx(7.0e-3, rel=1e-6)
+    assert point.voltages["vca"] - plain.voltages["vca"] == pytest.approx(7.0e-3, abs=1e-8)
+
+
+def test_stack_replica_bulk_raises_both_replicas(tmp_path, monkeypatch):
+    shift_table(tmp_path, monkeypatch, {("vss:replica_source", "vss:replica_over_bulk"): 30.0})
+    point, plain = stack_extracted(), stack_extracted(wired=False)
+    bulk = 30.0 * 350e-6
+    assert point.groups["replica"].vsb == pytest.approx(bulk, rel=1e-6)
+    lift = point.voltages["replica_gate"] - point.voltages["mirror"]
+    assert 0 < lift < bulk
+    cg, plain_cg = point.groups["replica_cg"], plain.groups["replica_cg"]
+    assert cg.vsb == pytest.approx(plain_cg.vsb + lift + bulk, abs=1e-9)
+    assert cg.vgs > plain_cg.vgs
+    assert cg.current == pytest.approx(350e-6, rel=1e-6)
+
+
+# STACK INPUTS THAT FAIL
+def test_stack_without_r_vca_fails():
+    broken = copy.deepcopy(STACK)
+    del broken["resistors"]["r_vca"]
+    with pytest.raises(OperatingError, match="stack cascode bias needs resistors r_vca"):
+        operating.solve(broken, "tt", "high")
+
+
+def test_divider_without_r_bot_fails():
+    broken = copy.deepcopy(design.load())
+    del broken["resistors"]["r_bot"]
+    with pytest.raises(OperatingError, match="divider cascode bias needs resistors r_bot"):
+        operating.solve(broken, "tt", "high")
+
+
+def test_unknown_cascode_bias_fails():
+    broken = dict(STACK, cascode_bias="nokit")
+    with pytest.raises(OperatingError, match="cascode bias nokit is not one of divider, stack"):
+        operating.solve(broken, "tt", "high")
+
+
+STACK_CASE_FILE = biasstudy.STACK_POINTS
+
+
+def garbled(tmp_path, edit):
+    lines = STACK_CASE_FILE.read_text().splitlines()
+    path = tmp_path / "points.csv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[1:], "does not begin with the line of its generator"),
+    (lambda lines: lines[:4] + [lines[4].replace("2.354799", "2.35x799")] + lines[5:], "ibias_v of tt high is not a number"),
+    (lambda lines: lines[:4] + [lines[4].rsplit(",", 1)[0]] + lines[5:], "does not hold 14 fields"),
+    (lambda lines: lines[:3] + [lines[3].replace("mirror_v", "mirror")] + lines[4:], "columns"),
+    (lambda lines: lines[:5] + lines[6:], "no row for tt low"),
+    (lambda lines: lines + [lines[4]], "tt high is listed twice"),
+    (lambda lines: lines[:4] + [lines[4].replace("2.354799895", "nan")] + lines[5:], "not finite"),
+])
+def test_garbled_stack_case_file_fails(tmp_path, edit, message):
+    with pytest.raises(biasstudy.BiasStudyError, match=message):
+        biasstudy.read_stack_points(garbled(tmp_path, edit))
+
+
+def test_missing_stack_case_file_fails(tmp_path):
+    with pytest.raises(biasstudy.BiasStudyError, match="missing"):
+        biasstudy.read_stack_points(tmp_path / "none.csv")
