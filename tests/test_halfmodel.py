@@ -180,3 +180,94 @@ def test_band_minimum_edges():
     assert halfmodel.band_minimum(frequency, np.array([0.5, 1.1, 1.2]), 1e8, 1e10) == (1.1, 1e8)
     with pytest.raises(halfmodel.ModelError, match="no sweep point"):
         halfmodel.band_minimum(frequency, np.array([1.0, 1.0, 1.0]), 2e9, 1e10)
+
+
+# STACKED CASCODE BIAS
+# The sparam bench of the first driver with each bias at three corners, written by the bias
+# study. The bounds are the largest errors of the screen agreement on the divider (sizing
+# report, Screen agreement): 0.018 dB in S21 and 0.0040 in mu. The stack's largest are 0.0073 dB,
+# 0.0020 in mu_min, 0.0021 in mu_wide_min and 0.0016 in mu_cm_min (ff_cold, high mode).
+S21_BOUND_DB = 0.018
+MU_BOUND = 0.004
+MU_FIGURES = {"mu_min": "mu_min", "mu_wide_min": "mu_wide_min", "mu_cm_min": "mu_cm_min"}
+
+
+@pytest.fixture(scope="module")
+def stack_sweeps():
+    from athwartcap import biasstudy, design
+    base = design.load()
+    model = {(circuit, corner): halfmodel.design_figures(biasstudy.variant(base, circuit), corner)
+             for circuit in ("divider", "stack") for corner in biasstudy.CORNERS}
+    return biasstudy.read_sparam(), model
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+@pytest.mark.parametrize("mode", halfmodel.MODES)
+def test_stack_sparam_against_ngspice(stack_sweeps, corner, mode):
+    measured, model = stack_sweeps
+    row, figures = measured["stack", corner, mode], model["stack", corner]
+    assert figures[f"s21_{mode}_db"] == pytest.approx(row["s21_db"], abs=S21_BOUND_DB)
+    for column, name in MU_FIGURES.items():
+        assert figures[f"{name}_{mode}"] == pytest.approx(row[column], abs=MU_BOUND), column
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+@pytest.mark.parametrize("mode", halfmodel.MODES)
+def test_stack_moves_the_common_mode_as_ngspice(stack_sweeps, corner, mode):
+    # The stack raises mu_cm_min by 0.010 to 0.018 over the divider in ngspice; the model's step
+    # is within 0.002 of it.
+    measured, model = stack_sweeps
+    ngspice = measured["stack", corner, mode]["mu_cm_min"] - measured["divider", corner, mode]["mu_cm_min"]
+    found = model["stack", corner][f"mu_cm_min_{mode}"] - model["divider", corner][f"mu_cm_min_{mode}"]
+    assert ngspice > 0.005
+    assert found == pytest.approx(ngspice, abs=0.002)
+
+
+def test_stack_vca_impedance_by_hand():
+    # With every capacitance at zero, a current into VCA of the common-mode half circuit sees
+    # 1 / g_vca, then the CG replica, whose source MIRROR rises by i / (gm + gds + the R_BB and
+    # switch path) of the CS replica and so lowers its current by gmb V(MIRROR).
+    from athwartcap import biasstudy, design
+    stack = biasstudy.variant(design.load(), "stack")
+    values, _ = halfmodel.element_values(stack, "tt", "high")
+    values = {key: (0.0 if key.startswith("c") and key != "c_block" else value) for key, value in values.items()}
+    network = halfmodel.network(Structure("cm", bias="stack"))
+    voltage = network.solve(values, [1.0], {"vca": 1.0})[0, network.index["vca"]]
+    g_bb = 1.0 / (1.0 / values["g_bb"] + 1.0 / values["g_sw"])
+    mirror = 1.0 / (values["gm_replica"] + values["gds_replica"] + g_bb)
+    cg = values["gm_replica_cg"] + values["gds_replica_cg"]
+    ibias = mirror + (1.0 + values["gmb_replica_cg"] * mirror) / cg
+    assert voltage.real == pytest.approx(1.0 / values["g_vca"] + ibias, rel=1e-3)
+
+
+def test_bias_enters_the_common_mode_alone():
+    for kind in halfmodel.KINDS:
+        divider = halfmodel.network(Structure(kind))
+        stack = halfmodel.network(Structure(kind, bias="stack"))
+        same = sorted(divider.index) == sorted(stack.index)
+        assert same == (kind == "dm")
+    assert "mirror" in halfmodel.network(Structure("cm", bias="stack")).index
+
+
+def test_unknown_bias_fails():
+    with pytest.raises(halfmodel.ModelError, match="nokit is not one of divider, stack"):
+        halfmodel.build(Structure("cm", bias="nokit"))
+
+
+def test_stack_passives_without_r_vca_fail():
+    from athwartcap import biasstudy, design
+    broken = biasstudy.variant(design.load(), "stack")
+    del broken["resistors"]["r_vca"]
+    with pytest.raises(halfmodel.ModelError, match="no resistors.r_vca"):
+        halfmodel.passive_values(broken, "tt", "output")
+
+
+def test_stack_passives_split_r_vca_over_both_halves():
+    from athwartcap import biasstudy, design
+    stack = biasstudy.variant(design.load(), "stack")
+    values = halfmodel.passive_values(stack, "tt", "output")
+    size = stack["resistors"]["r_vca"]
+    assert values["g_vca"] == pytest.approx(0.5 / passives.resistance(size["w_um"], size["l_um"], "tt"))
+    assert values["c_ibias"] == pytest.approx(passives.substrate_capacitance(size["w_um"], size["l_um"], "tt") / 4)
+    byp = stack["capacitors"]["c_byp"]
+    assert values["c_vca"] - values["c_ibias"] == pytest.approx(passives.capacitance(byp["w_um"], byp["l_um"], "tt"))

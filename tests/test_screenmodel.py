@@ -236,3 +236,34 @@ def test_candidate_without_c_n_draws_no_share(monkeypatch):
 def test_not_a_candidate_fails():
     with pytest.raises(screenmodel.ScreenError, match="candidate 0 is a dict"):
         screenmodel.evaluate([{"fingers": 13}], "tt")
+
+
+# STACKED CASCODE BIAS
+def test_stack_base_against_the_scalar_model():
+    from athwartcap import biasstudy, design
+    base = biasstudy.variant(design.load(), "stack")
+    items = SPREAD[:2]
+    fast = screenmodel.evaluate(items, "tt", base=base)
+    for index, item in enumerate(items):
+        drawn = candidate.design_of(item, base)
+        assert drawn["cascode_bias"] == "stack"
+        expected = halfmodel.design_figures(drawn, "tt", candidate.variant_of(item, drawn))
+        got = screenmodel.row(fast, index)
+        for name, value in expected.items():
+            if isinstance(value, routh.RouthResult):
+                assert got[name] == value.verdict, name
+            elif isinstance(value, int):
+                assert got[name] == value, name
+            else:
+                assert abs(got[name] - value) <= RELATIVE * abs(value), (name, got[name], value)
+    divider = screenmodel.evaluate(items, "tt")
+    assert fast["states_cm_high"][0] == divider["states_cm_high"][0] + 1
+    assert fast["mu_cm_min_high"][0] != divider["mu_cm_min_high"][0]
+
+
+def test_operating_key_names_the_bias():
+    from athwartcap import biasstudy, design
+    first = design.load()
+    stack = biasstudy.variant(first, "stack")
+    assert screenmodel.operating_key(stack) != screenmodel.operating_key(first)
+    assert '"r_vca"' in screenmodel.operating_key(stack) and '"r_top"' not in screenmodel.operating_key(stack)
