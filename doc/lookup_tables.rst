@@ -417,6 +417,40 @@ every corner to the screen's allowances of 0.01 mA and 1e-4, and
 modes to 0.5 % of its own run of the bench. VCA is 2.393 V at every corner, and LPG is 2.600 V
 in low mode. Group B carries under 0.1 uA in low mode.
 
+Stacked cascode bias
+--------------------
+
+With ``"cascode_bias": "stack"`` the solver takes the node of the CS replica's gate and drain
+(MIRROR) as it takes IBIAS in the divider, with the same currents. Each CG replica then
+carries exactly half of the reference current in both modes, because nothing else draws DC
+current from IBIAS, and IBIAS (and VCA, as r_vca carries no current) sits at MIRROR plus the CG
+replica's VGS at a VSB of V(MIRROR). The supply current has no divider term. The source shift
+of the extracted form lifts VCA with the replica's gate, and a missing VCA divider row of the
+wiring table reads as zero for a stack design only.
+
+The replica table is swept to VSB = 0.1 V, so the CG replica is read from it at the gate
+voltage that gives, at VSB = 0 in the leg table, the leg table's current at its own VSB (the
+leg table's threshold shift). Its gmb is the leg table's, scaled as the current, and its
+capacitances take the leg table's change from VSB = 0. In a one-device ``op`` at tt (not kept)
+this reads the current 0.13 % high at VSB = 1.0 V, where carrying the ratio of the two tables
+at VSB = 0 up to that VSB read 0.37 % high.
+
+In the common-mode half circuit the CS replica is a diode on MIRROR, the CG replica a diode
+from IBIAS onto MIRROR, and each half holds half of r_vca's conductance from IBIAS to VCA and a
+quarter of its substrate capacitance at each end. The differential half circuit is unchanged,
+since IBIAS, MIRROR and VCA are virtual grounds there.
+
+The operating points, the supply bench and the sparam bench of the stack on the first driver
+were run by ``taskset -c 0,1 python3 -m athwartcap.biasstudy --write`` on commit 9ef0d5f
+(``tests/cases/stack_operating_points.csv``, ``stack_supply_bench.csv`` and ``stack_sparam.csv``).
+Against these the tables give IBIAS and VCA 0.09 to 0.33 mV low and the group A cascode node
+0.08 to 0.35 mV low, and idd_high_ma 0.0020 to 0.0087 mA low (ff_cold the largest), inside the
+screen's 0.01 mA. The half circuit's S21 is within 0.0067 dB, mu_min within 0.0020, mu_wide_min within 0.0021 and
+mu_cm_min within 0.0016 at every corner and mode, and the step in mu_cm_min from the divider to
+the stack (0.011 to 0.018 in ngspice) within 0.002, from check runs of these comparisons on
+commit a6f4463 (not kept). ``tests/test_operating.py`` and ``tests/test_halfmodel.py`` hold
+them to the bounds of the divider.
+
 Where the tables are approximate
 --------------------------------
 
@@ -434,3 +468,5 @@ Where the tables are approximate
 - In low mode group B is held by subthreshold and leakage currents, so its cascode node
   voltage is only as good as the log interpolation there (0.7 mV off at tt).
 - The step device's 2 fF are left out of the replica group in high mode, when its switch is off.
+- The CG replica of the stack is read at a VSB beyond the replica table through the leg
+  table's threshold shift, which puts VCA 0.1 to 0.3 mV low.

@@ -185,7 +185,7 @@ def test_band_minimum_edges():
 # STACKED CASCODE BIAS
 # The sparam bench of the first driver with each bias at three corners, written by the bias
 # study. The bounds are the largest errors of the screen agreement on the divider (sizing
-# report, Screen agreement): 0.018 dB in S21 and 0.0040 in mu. The stack's largest are 0.0073 dB,
+# report, Screen agreement): 0.018 dB in S21 and 0.0040 in mu. The stack's largest are 0.0067 dB,
 # 0.0020 in mu_min, 0.0021 in mu_wide_min and 0.0016 in mu_cm_min (ff_cold, high mode).
 S21_BOUND_DB = 0.018
 MU_BOUND = 0.004
@@ -214,7 +214,7 @@ def test_stack_sparam_against_ngspice(stack_sweeps, corner, mode):
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 @pytest.mark.parametrize("mode", halfmodel.MODES)
 def test_stack_moves_the_common_mode_as_ngspice(stack_sweeps, corner, mode):
-    # The stack raises mu_cm_min by 0.010 to 0.018 over the divider in ngspice; the model's step
+    # The stack raises mu_cm_min by 0.011 to 0.018 over the divider in ngspice; the model's step
     # is within 0.002 of it.
     measured, model = stack_sweeps
     ngspice = measured["stack", corner, mode]["mu_cm_min"] - measured["divider", corner, mode]["mu_cm_min"]
