@@ -3,6 +3,8 @@ import math
 
 import numpy as np
 
+from athwartcap.design import CIRCUITS
+
 
 class DrawnError(ValueError):
     pass
@@ -52,16 +54,27 @@ RESISTOR_END_INSET = 0.04
 
 # FLOORPLAN HEIGHTS (um) of the first layout's 5 um fingers
 # The legs' channel starts 1 um above the CG gates, and its OUT and VCA tracks sit at fixed heights.
+# The stack's replicas stand by the legs, so its small row is as tall as its tallest device there.
 FINGER_UM = 5.0
 LEGS_TOP = 23.225
 SMALL_ROW_HEIGHT = 9.055                # replica of 5.25 um fingers, the tallest in the small row
+MOS_HEIGHT = 3.805                      # over the finger width, from the row's tap to the gate stub
+RESISTOR_HEIGHT = 0.4                   # over the width
 
 # CHANNELS AND COLUMNS
 # A gate whose towers miss a plate joins the caps' channel too. A column is drawn for every net with
 # a track in more than one channel, VSS first and the rest by name.
 CAPS_CHANNEL = ("F", "GB", "VCA", "VSS")
-SMALL_CHANNEL = ("F", "GB", "IBIAS", "LOWPWR", "LPG", "OUT", "VCA", "VDD", "VSS")
-COLUMNS = ("VSS", "FN", "FP", "IBIAS", "LPG", "OUTN", "OUTP", "VCA", "VDD")
+SMALL_CHANNEL = {"divider": ("F", "GB", "IBIAS", "LOWPWR", "LPG", "OUT", "VCA", "VDD", "VSS"),
+                 "stack": ("F", "GB", "IBIAS", "LOWPWR", "LPG", "MIRROR", "OUT", "VCA", "VDD", "VSS")}
+COLUMNS = {"divider": ("VSS", "FN", "FP", "IBIAS", "LPG", "OUTN", "OUTP", "VCA", "VDD"),
+           "stack": ("VSS", "FN", "FP", "IBIAS", "LPG", "MIRROR", "OUTN", "OUTP", "VCA", "VDD")}
+# The VCA resistor of the small row by half, and the end of it on VCA. The stack's r_vca stands in
+# the P half alone.
+VCA_RESISTORS = {"divider": {"P": ("r_top", "second"), "N": ("r_bot", "first")},
+                 "stack": {"P": ("r_vca", "second")}}
+SHARED = {"divider": {"P": ("r_top", "r_lowpwr_top"), "N": ("r_bot", "r_lowpwr_bot")},
+          "stack": {"P": ("r_vca", "r_lowpwr_top"), "N": ("r_lowpwr_bot",)}}
 CAPS = ("c_in", "c_ac", "c_f", "c_byp")
 PLATES = {"G": ("c_in", "c_f"), "GB": ("c_ac",)}
 
@@ -100,7 +113,7 @@ def half_plan(sizes, half):
     """What the generator draws for one half of a design, from the design's sizes (a dict of
     scalars as design_sizes() gives it), in um."""
     fingers, order = sizes["fingers"], sizes["order"]
-    width = span(fingers, sizes["l_um"])
+    width = max(span(fingers, sizes["l_um"]), span(sizes["cg_fingers"], sizes["l_um"]))    # the wider sets the pitch
     footprint_left = -width / 2 - PIN_SPACE - LEG_STUB
     pitch = (width / 2 + PIN_SPACE + LEG_STUB) - footprint_left + GAP
 
@@ -165,24 +178,37 @@ def half_plan(sizes, half):
     bus_track = {net: not towers[net] for net in PLATES}
 
     # SMALL ROW
+    # The stack's replicas stand left of R_B in the legs' rows, so its small row starts at the step.
+    circuit = sizes["circuit"]
     step = sizes["step_fingers"]
     x = 0.0
-    devices = [("rep", span(sizes["replica_fingers"], sizes["l_um"]) + 2 * (PIN_SPACE + STUB))]
+    devices = []
+    if circuit == "divider":
+        devices.append(("rep", span(sizes["replica_fingers"], sizes["l_um"]) + 2 * (PIN_SPACE + STUB)))
     if step:
         devices.append(("step", span(step, sizes["l_um"]) + 2 * (PIN_SPACE + STUB)))
         devices.append(("step_switch", span(sizes["switch_fingers"], sizes["l_um"]) + 2 * (PIN_SPACE + STUB)))
     devices.append(("switch", span(1, sizes["switch_l_um"]) + 2 * (PIN_SPACE + STUB)))
-    divider = ("r_top", "r_lowpwr_top") if half == "P" else ("r_bot", "r_lowpwr_bot")
-    for key in ("r_bb", "r_f", "r_sh") + divider:
+    resistors = ("r_bb", "r_f", "r_sh") + SHARED[circuit][half]
+    for key in resistors:
         devices.append((key, resistor_footprint(sizes[f"{key}_w"], sizes[f"{key}_l"])[0]))
     starts = {}
     for name, footprint in devices:
         starts[name] = x
         x += footprint + GAP
     small_width = x - GAP
+
+    # The step device's single short finger stays under its switch.
+    if circuit == "divider":
+        small_height = SMALL_ROW_HEIGHT
+    else:
+        heights = [sizes["switch_w_um"] + MOS_HEIGHT] + [sizes[f"{key}_w"] + RESISTOR_HEIGHT for key in resistors]
+        if step:
+            heights.append(FINGER_UM + MOS_HEIGHT)
+        small_height = max(heights)
     return dict(width=width, pitch=pitch, centres=centres, buses=buses, towers=towers, local=local,
                 bus_track=bus_track, plates=plates, caps_height=caps_height, starts=starts,
-                widths=(legs_width, caps_width, small_width))
+                small_height=small_height, widths=(legs_width, caps_width, small_width))
 
 
 def resistor_pad(sizes, start, key, end):
@@ -216,13 +242,13 @@ def _quantities(items):
     sizes = dict(items)
     plans = {half: half_plan(sizes, half) for half in ("P", "N")}
     edge = max(max(plan["widths"]) for plan in plans.values())
-    order, fingers = sizes["order"], sizes["fingers"]
+    order, fingers, circuit = sizes["order"], sizes["fingers"], sizes["circuit"]
     legs_a, legs_b = order.count("A"), order.count("B")
 
     # COLUMNS
     # A gate whose bus has no tower runs it as a track, and it takes a column in each half.
     tracked = [net for net in PLATES if plans["P"]["bus_track"][net]]
-    names = ("VSS",) + tuple(sorted(COLUMNS[1:] + tuple(net + half for net in tracked for half in ("N", "P"))))
+    names = ("VSS",) + tuple(sorted(COLUMNS[circuit][1:] + tuple(net + half for net in tracked for half in ("N", "P"))))
     column = {name: edge + RISER_START + index * RISER_PITCH for index, name in enumerate(names)}
 
     # CHANNELS
@@ -232,11 +258,12 @@ def _quantities(items):
     result = {half: {} for half in plans}
     for half, plan in plans.items():
         caps_channel, caps_top = channel(caps_nets, caps_base + plan["caps_height"])
-        small_channel, _ = channel(SMALL_CHANNEL, caps_top + ROW_GAP + SMALL_ROW_HEIGHT)
+        small_channel, _ = channel(SMALL_CHANNEL[circuit], caps_top + ROW_GAP + plan["small_height"])
         width, pitch, centres = plan["width"], plan["pitch"], plan["centres"]
-        bar = width - 2 * 0.3
+        source_width, cascode_width = span(fingers, sizes["l_um"]), span(sizes["cg_fingers"], sizes["l_um"])
+        bar = source_width - 2 * 0.3
         a_range, b_range = plan["buses"]["G"], plan["buses"].get("GB", (0.0, 0.0))
-        straps = [(x - width / 2, x + width / 2) for x in centres]
+        straps = [(x - source_width / 2, x + source_width / 2) for x in centres]
         bars = [(x - bar / 2, x + bar / 2) for x in centres]
         q = result[half]
         q.update(legs=len(order), legs_a=legs_a, legs_b=legs_b, fingers=len(order) * fingers,
@@ -258,19 +285,20 @@ def _quantities(items):
             q[f"{key}_top"] = 2 * (sizes[f"{key}_w"] + sizes[f"{key}_l"]) - 8 * TOP_INSET
 
         # Tracks run from their first pin to their column. The legs' OUT track starts at the first
-        # leg's stub, the VCA track at its gate stub.
+        # CG's drain stub, the VCA track at its gate stub.
         out_column, vca_column = column[f"OUT{half}"], column["VCA"]
         starts = plan["starts"]
+        out_legs = centres[0] - cascode_width / 2 - PIN_SPACE - LEG_STUB
         out_small = resistor_pad(sizes, starts["r_f"], "r_f", "first")[0]
-        q["out_tracks"] = (out_column + RISER_WIDTH) + (out_column + RISER_WIDTH - out_small)
+        q["out_tracks"] = (out_column + RISER_WIDTH - out_legs) + (out_column + RISER_WIDTH - out_small)
         vca_legs = centres[0] - GATE_COLUMN
         _, _, byp_centre = plan["plates"]["c_byp"]
         vca_caps = byp_centre - (sizes["c_byp_w"] / 2 - TOP_INSET)
-        if half == "P":
-            vca_small = resistor_pad(sizes, starts["r_top"], "r_top", "second")[0]
-        else:
-            vca_small = resistor_pad(sizes, starts["r_bot"], "r_bot", "first")[0]
-        q["vca_tracks"] = sum(vca_column + RISER_WIDTH - left for left in (vca_legs, vca_caps, vca_small))
+        pins = [vca_legs, vca_caps]
+        if half in VCA_RESISTORS[circuit]:
+            key, end = VCA_RESISTORS[circuit][half]
+            pins.append(resistor_pad(sizes, starts[key], key, end)[0])
+        q["vca_tracks"] = sum(vca_column + RISER_WIDTH - left for left in pins)
 
         # A gate that misses a plate runs a track from C_IN's tab along the caps' channel; a bus
         # without a tower runs as a track to its column.
@@ -303,7 +331,7 @@ def _quantities(items):
         # Paths of the wiring resistance. The OUT pin is the top of its column, which in the P
         # half stands in the small row's channel and in the N half in the legs' channel.
         last = centres[-1]
-        stub_right = last - width / 2 - PIN_SPACE
+        stub_right = last - cascode_width / 2 - PIN_SPACE
         out_pin = small_channel["OUT"] if half == "P" else legs_channel["OUT"]
         q["out_column"] = out_pin - legs_channel["OUT"]
         q["out_feeder"] = out_column - stub_right
@@ -315,29 +343,34 @@ def _quantities(items):
 
 
 # DESIGN SIZES
-# Every size the plan reads, by its path in the design dict.
+# Every size the plan reads, by its path in the design dict, and the resistors of each cascode bias.
 SIZES = {
-    "fingers": ("legs", "fingers"), "order": ("legs", "order"), "group_a": ("legs", "group_a"),
+    "fingers": ("legs", "fingers"), "cg_fingers": ("legs", "cg_fingers"), "order": ("legs", "order"), "group_a": ("legs", "group_a"),
     "group_b": ("legs", "group_b"), "l_um": ("transistor", "l_um"), "finger_um": ("transistor", "finger_um"),
     "replica_fingers": ("replica", "fingers"), "step_fingers": ("replica", "step", "fingers"),
     "switch_fingers": ("replica", "step", "switch_fingers"), "switch_l_um": ("group_b_switch", "l_um"),
+    "switch_w_um": ("group_b_switch", "w_um"),
     **{f"{key}_{edge}": ("capacitors", key, f"{edge}_um") for key in CAPS + ("c_n",) for edge in ("w", "l")},
     **{f"{key}_{edge}": ("resistors", key, f"{edge}_um")
-       for key in ("r_b", "r_bb", "r_f", "r_sh", "r_top", "r_bot", "r_lowpwr_top", "r_lowpwr_bot") for edge in ("w", "l")},
+       for key in ("r_b", "r_bb", "r_f", "r_sh", "r_lowpwr_top", "r_lowpwr_bot") for edge in ("w", "l")},
 }
+BIAS_SIZES = {circuit: {f"{key}_{edge}": ("resistors", key, f"{edge}_um") for key in keys for edge in ("w", "l")}
+              for circuit, keys in CIRCUITS.items()}
 
 
 def design_sizes(design):
-    """The sizes of SIZES from a design, each a scalar or an array over candidates. A step of no
-    fingers may leave out its switch, which is then not drawn."""
-    # The stack's replicas stand in the legs' rows and r_vca replaces the divider in the small
-    # row, which the plan does not follow yet, so such a design is refused.
+    """The sizes of SIZES and of the design's cascode bias, each a scalar or an array over
+    candidates, and the bias circuit as circuit. A step of no fingers may leave out its switch,
+    which is then not drawn."""
     circuit = design.get("cascode_bias", "divider") if isinstance(design, dict) else "divider"
-    if circuit != "divider":
-        raise DrawnError(f"cascode_bias {circuit!r}: the wiring's rule holds the divider's small row and "
-                         "columns only, and the stack draws its replicas, r_vca and MIRROR otherwise")
-    result = {}
-    for name, path in SIZES.items():
+    if not isinstance(circuit, str) or circuit not in CIRCUITS:
+        raise DrawnError(f"cascode_bias {circuit!r} is not one of {', '.join(CIRCUITS)}, whose rows the "
+                         "wiring's rule holds")
+    result = {"circuit": circuit}
+    for name, path in {**SIZES, **BIAS_SIZES[circuit]}.items():
+        if name == "cg_fingers" and "cg_fingers" not in design.get("legs", {}):
+            result[name] = result["fingers"]
+            continue
         if name == "switch_fingers" and "switch_fingers" not in design.get("replica", {}).get("step", {}) \
                 and not np.any(np.asarray(result.get("step_fingers", 1))):
             result[name] = 0
@@ -360,9 +393,12 @@ LEG_QUANTITIES = ("leg_fingers", "leg_span", "pitch")
 def leg_quantities(design):
     """The quantities of one leg, which read only the legs' fingers and length."""
     sizes = {}
-    for name in ("fingers", "l_um", "finger_um"):
+    for name in ("fingers", "cg_fingers", "l_um", "finger_um"):
         value = design
         for key in SIZES[name]:
+            if name == "cg_fingers" and key not in value:
+                value = sizes["fingers"]
+                break
             if not isinstance(value, dict) or key not in value:
                 raise DrawnError(f"the design has no {'.'.join(SIZES[name])}, which the wiring's rule reads")
             value = value[key]
@@ -370,7 +406,7 @@ def leg_quantities(design):
     if np.any(sizes["finger_um"] != FINGER_UM):
         raise DrawnError(f"transistor.finger_um {sizes['finger_um']} is not the {FINGER_UM:g} um of the first "
                          "layout, whose row heights the rule holds")
-    width = span(sizes["fingers"], sizes["l_um"])
+    width = np.maximum(span(sizes["fingers"], sizes["l_um"]), span(sizes["cg_fingers"], sizes["l_um"]))
     result = {"leg_fingers": sizes["fingers"], "leg_span": width,
               "pitch": (width / 2 + PIN_SPACE + LEG_STUB) - (-width / 2 - PIN_SPACE - LEG_STUB) + GAP}
     return {name: value if np.ndim(value) else float(value) for name, value in result.items()}
@@ -395,16 +431,19 @@ def quantities(design):
 
 
 def scalar(name, value):
+    if name == "circuit":
+        return value
     if name == "order":
         if not isinstance(value, str):
             raise DrawnError(f"legs.order {value!r} is not a string of A and B")
         return value
+    path = ".".join({**SIZES, **BIAS_SIZES["divider"], **BIAS_SIZES["stack"]}[name])
     try:
         number = float(value)
     except (TypeError, ValueError):
-        raise DrawnError(f"{'.'.join(SIZES[name])} {value!r} is not a number") from None
+        raise DrawnError(f"{path} {value!r} is not a number") from None
     if not math.isfinite(number) or number < 0:
-        raise DrawnError(f"{'.'.join(SIZES[name])} {value!r} is not a size")
+        raise DrawnError(f"{path} {value!r} is not a size")
     return number
 
 
@@ -414,5 +453,6 @@ def check_order(sizes):
         raise DrawnError(f"leg order {order} holds a letter other than A and B")
     if order.count("A") != sizes["group_a"] or order.count("B") != sizes["group_b"]:
         raise DrawnError(f"leg order {order} does not hold {sizes['group_a']:g} A and {sizes['group_b']:g} B legs")
-    if sizes["fingers"] < 1 or sizes["fingers"] != int(sizes["fingers"]):
-        raise DrawnError(f"legs.fingers {sizes['fingers']:g} is not a count")
+    for name in ("fingers", "cg_fingers"):
+        if sizes[name] < 1 or sizes[name] != int(sizes[name]):
+            raise DrawnError(f"legs.{name} {sizes[name]:g} is not a count")

@@ -13,6 +13,7 @@ from athwartcap import drawn
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests" / "cases" / "backannotation.csv"
+STACK_TABLE = ROOT / "tests" / "cases" / "backannotation_stack.csv"
 SIDES = backannotation.SIDES
 
 # TERMINALS OF ONE HALF
@@ -110,6 +111,17 @@ def cached(path, reader, what):
 def read(path=None):
     """Cells of the back-annotation table: (quantity, side, net, to_side, to_net) -> row."""
     return cached(TABLE if path is None else path, _read, "back-annotation table")
+
+
+def shift_table(design):
+    """The table whose shift rows hold for a design's VSS wiring. The stack's replicas stand by
+    the spine, where the first layout had its replica in the far row, so no rule carries the
+    replica's source reading from one to the other, and a stack design reads the stack layout's
+    own rows."""
+    circuit = design_module.cascode_bias(design)
+    if circuit not in design_module.CIRCUITS:
+        raise WiringError(f"cascode_bias {circuit!r} is not one of {', '.join(design_module.CIRCUITS)}")
+    return STACK_TABLE if circuit == "stack" else TABLE
 
 
 def _read(path):

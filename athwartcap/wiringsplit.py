@@ -465,7 +465,7 @@ def measured(driver, record, columns):
         q["gate_b_track"] = length(f"GB{name}")
         q["gate_b_bus_track"] = length(f"GB{name}", ("m2",))
         legs = [x for device, x, _ in driver.placement if re.fullmatch(rf"XMCG{name}\d+", device)]
-        mos = driver.cell(f"XMCS{name}1")
+        mos = driver.cell(f"XMCG{name}1")
         out_pieces = sorted(abs(area.bottom) for _, area, _ in tracks[f"OUT{name}"])
         vca_pieces = sorted(abs(area.bottom) for _, area, _ in tracks["VCA"] if sign * area.center().y > 0)
         column = columns[f"OUT{name}"]

@@ -10,12 +10,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athwartcap import candidate, design, drawn, halfmodel, variants, wiring
+from athwartcap import biasstudy, candidate, design, drawn, halfmodel, variants, wiring
 from athwartcap.candidate import Candidate
 from athwartcap.wiring import WiringError
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLE = ROOT / "tests" / "cases" / "backannotation.csv"
+CASES = ROOT / "tests" / "cases"
+TABLE = CASES / "backannotation.csv"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGIC_RC = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
@@ -471,15 +472,92 @@ def test_design_without_a_size_the_rule_reads_fails():
         wiring.elements(item)
 
 
-def test_stack_design_is_refused_but_its_legs_are_read():
-    item = design.load(ROOT / "tests" / "cases" / "stack_driver.json")
-    with pytest.raises(WiringError, match="cascode_bias 'stack'"):
+def test_design_of_an_unknown_cascode_bias_fails():
+    item = copy.deepcopy(FIRST)
+    item["cascode_bias"] = "ladder"
+    with pytest.raises(WiringError, match="cascode_bias 'ladder' is not one of divider, stack"):
         wiring.elements(item)
-    names = [part.name for part in wiring.PARTS if part.scale.startswith("per_leg")]
-    legs = by_name(wiring.elements(item, names=names))
-    first = by_name(wiring.elements(FIRST, names=names))
-    assert {name: element.value for name, element in legs.items()} == \
-        {name: element.value for name, element in first.items()}
+    with pytest.raises(WiringError, match="cascode_bias 'ladder'"):
+        wiring.shift_table(item)
+
+
+def test_stack_design_without_r_vca_fails():
+    item = design.load(CASES / "stack_driver.json")
+    del item["resistors"]["r_vca"]
+    with pytest.raises(WiringError, match="the design has no resistors.r_vca.w_um"):
+        wiring.elements(item)
+
+
+def test_stack_design_does_not_read_the_divider():
+    item = design.load(CASES / "stack_driver.json")
+    item["resistors"]["r_bot"] = {"w_um": 0.5, "l_um": 500.0}
+    assert by_name(wiring.elements(item))["vca_vss"].value == \
+        by_name(wiring.elements(design.load(CASES / "stack_driver.json")))["vca_vss"].value
+
+
+def test_a_legs_plan_follows_the_wider_device():
+    # 17 CG fingers over 15 CS fingers: the CG's span of 14.31 um sets the pitch and the strap
+    item = sized(15, 57.0, 51.0)
+    item["legs"]["cg_fingers"] = 17
+    legs = drawn.leg_quantities(item)
+    assert legs["leg_span"] == pytest.approx(17 * 0.83 + 0.2)
+    assert legs["pitch"] == pytest.approx(17 * 0.83 + 0.2 + 2 * (0.4 + 2.0) + 2.0)
+    assert drawn.quantities(item)["leg_span"] == pytest.approx(legs["leg_span"])
+    item["legs"]["cg_fingers"] = 2.5
+    with pytest.raises(WiringError, match="legs.cg_fingers 2.5 is not a count"):
+        wiring.elements(item)
+
+
+# THE STACK
+# The stack draws the first driver's sizes with its replicas left of R_B and r_vca in place of the
+# divider, and its own extraction is tests/cases/backannotation_stack.csv. Its elements come from
+# the first layout's table and the rule alone.
+STACK = design.load(CASES / "stack_driver.json")
+STACK_TABLE = CASES / "backannotation_stack.csv"
+STACK_BOUND = {"C": 0.04, "R": 0.001}     # worst on 706c186: drain_vss 3.0 % low, vca_vss 2.2 % high
+
+
+def table_element(cells, part, item):
+    """A part summed from a table as elements() sums the first one, on the design's legs."""
+    legs = {"legs_a": item["legs"]["group_a"], "legs_b": item["legs"]["group_b"]}
+    legs["legs"] = legs["legs_a"] + legs["legs_b"]
+    value = sum(wiring.part_value(cells, part, side) for side in wiring.SIDES) / len(wiring.SIDES)
+    if part.scale in legs:
+        value = value * legs[part.scale] if part.kind == "C" else value / legs[part.scale]
+    return value
+
+
+@pytest.mark.parametrize("part", wiring.PARTS, ids=[part.name for part in wiring.PARTS])
+def test_stack_elements_against_the_stack_table(part):
+    element = by_name(wiring.elements(STACK))[part.name]
+    found = table_element(wiring.read(STACK_TABLE), part, STACK)
+    assert element.value == pytest.approx(found, rel=STACK_BOUND[part.kind])
+
+
+def test_stack_moves_the_columns_by_hand():
+    # Without the replica (4.66 um and the gap) and r_bot (31.52 um and the gap) the N half's small
+    # row ends 40.18 um further left, and MIRROR's column stands 3.2 um before the OUT and VCA
+    # columns. The VCA feeders, 1 um of Metal4, lose 36.98 um at 88 mohm a square. So does the 2 um
+    # OUT feeder, while the P half's OUT pin rises by MIRROR's track (1.8 um) less the 0.25 um
+    # that the step switch's fingers stand under the replica's, up a 2 um column.
+    first, stack = by_name(wiring.elements(FIRST)), by_name(wiring.elements(STACK))
+    moved = (1.86 + 2.8 + 2.0) + (27.9 + 2 * 0.61 + 2 * 1.2 + 2.0) - 3.2
+    assert moved == pytest.approx(36.98)
+    for name in ("cg_gate_star", "star_vca"):
+        assert first[name].value - stack[name].value == pytest.approx(0.088 * moved, rel=1e-9)
+    risen = (1.8 - 0.25) / 2
+    assert first["drain_out"].value - stack["drain_out"].value == \
+        pytest.approx(0.044 * moved - 0.044 * risen, rel=1e-9)
+    assert stack["cg_gate_star"].value == pytest.approx(308.3298 / 2 / 9, rel=1e-4)
+
+
+def test_shift_rows_of_a_stack_are_its_own():
+    assert wiring.shift_table(FIRST) == wiring.TABLE
+    assert wiring.shift_table(STACK) == STACK_TABLE
+    cells = wiring.read(wiring.shift_table(STACK))
+    row = cells[("shift", "P", "vss:replica_source", "P", "vss:replica_over_cs")]
+    assert float(row["total"]) == pytest.approx(4.9398)
+    assert ("shift", "P", "vss:vca_divider", "P", "vss:replica_over_cs") not in cells
 
 
 def test_design_of_another_finger_width_fails():
@@ -580,7 +658,22 @@ PLANNED = {
     "no_step": Candidate(11, 1, 0, 300.0, 2e3, 2e-12, 300.0, 3e-12),
     "c_in_missed": Candidate(11, 3, 1, 450.0, 5e3, 6e-12, 400.0, 3e-12),
     "group_b_missed": Candidate(12, 2, 1, 450.0, 3e3, 2e-12, 400.0, 3e-12),
+    "greatest_end": ("divider", CASES / "grid_ends" / "greatest.json"),
+    "stack_driver": ("stack", CASES / "stack_driver.json"),
+    "stack_second_layout": ("stack", CASES / "second_layout.json"),
+    "stack_least_end": ("stack", CASES / "grid_ends" / "least.json"),
 }
+
+
+def planned_design(name):
+    item = PLANNED[name]
+    if item is None:
+        return wiring.first_layout()
+    if isinstance(item, Candidate):
+        return candidate.design_of(item)
+    circuit, path = item
+    loaded = design.load(path)
+    return loaded if design.cascode_bias(loaded) == circuit else biasstudy.variant(loaded, circuit)
 
 
 def tool_python():
@@ -610,8 +703,7 @@ def device_layouts(design_path, folder):
 def test_plan_is_what_the_generator_draws(name, tmp_path):
     python = tool_python()
     design_path = tmp_path / "design.json"
-    item = PLANNED[name]
-    chosen = wiring.first_layout() if item is None else candidate.design_of(item)
+    chosen = planned_design(name)
     design_path.write_text(json.dumps(chosen))
     device_layouts(design_path, tmp_path)
     result = subprocess.run([python, "-m", "athwartcap.wiringsplit", "--design", str(design_path), "--devices",
