@@ -345,8 +345,9 @@ def _quantities(items):
 # DESIGN SIZES
 # Every size the plan reads, by its path in the design dict, and the resistors of each cascode bias.
 SIZES = {
-    "fingers": ("legs", "fingers"), "cg_fingers": ("legs", "cg_fingers"), "order": ("legs", "order"), "group_a": ("legs", "group_a"),
-    "group_b": ("legs", "group_b"), "l_um": ("transistor", "l_um"), "finger_um": ("transistor", "finger_um"),
+    "fingers": ("legs", "fingers"), "cg_fingers": ("legs", "cg_fingers"), "order": ("legs", "order"),
+    "group_a": ("legs", "group_a"), "group_b": ("legs", "group_b"), "l_um": ("transistor", "l_um"),
+    "finger_um": ("transistor", "finger_um"),
     "replica_fingers": ("replica", "fingers"), "step_fingers": ("replica", "step", "fingers"),
     "switch_fingers": ("replica", "step", "switch_fingers"), "switch_l_um": ("group_b_switch", "l_um"),
     "switch_w_um": ("group_b_switch", "w_um"),
@@ -391,14 +392,11 @@ LEG_QUANTITIES = ("leg_fingers", "leg_span", "pitch")
 
 
 def leg_quantities(design):
-    """The quantities of one leg, which read only the legs' fingers and length."""
+    """The quantities of one leg, which read only the legs' fingers (CS and CG) and length."""
     sizes = {}
-    for name in ("fingers", "cg_fingers", "l_um", "finger_um"):
+    for name in ("fingers", "l_um", "finger_um"):
         value = design
         for key in SIZES[name]:
-            if name == "cg_fingers" and key not in value:
-                value = sizes["fingers"]
-                break
             if not isinstance(value, dict) or key not in value:
                 raise DrawnError(f"the design has no {'.'.join(SIZES[name])}, which the wiring's rule reads")
             value = value[key]
@@ -406,6 +404,7 @@ def leg_quantities(design):
     if np.any(sizes["finger_um"] != FINGER_UM):
         raise DrawnError(f"transistor.finger_um {sizes['finger_um']} is not the {FINGER_UM:g} um of the first "
                          "layout, whose row heights the rule holds")
+    sizes["cg_fingers"] = np.asarray(design["legs"].get("cg_fingers", sizes["fingers"]), dtype=float)
     width = np.maximum(span(sizes["fingers"], sizes["l_um"]), span(sizes["cg_fingers"], sizes["l_um"]))
     result = {"leg_fingers": sizes["fingers"], "leg_span": width,
               "pitch": (width / 2 + PIN_SPACE + LEG_STUB) - (-width / 2 - PIN_SPACE - LEG_STUB) + GAP}
