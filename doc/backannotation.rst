@@ -249,9 +249,12 @@ The quantities come from ``athwartcap/drawn.py``, a plan of the rules of
 pitch that their fingers set, the caps' row from the plate sizes, the towers where a gap
 between legs meets a plate of its own gate, and the small row from the resistor lengths. The
 columns stand right of the widest row, so every track that runs to a column follows that width,
-which a long R_F sets. The tests draw four designs with the generator (the first layout, 15
-fingers with 3 of 9 legs in group B, a gate whose towers miss C_IN, and a group B without a
-tower) and hold the plan to what is drawn.
+which a long R_F sets. Where a design gives its CG legs their own finger count, the wider of
+the CS and CG devices sets the pitch and the leg's strap, the CS device the gate bars and source
+straps, and the CG device the OUT stub. The tests draw ten designs with the generator and hold
+the plan to what is drawn: the first layout, 15 fingers with 1 or 3 of 9 legs in group B, a
+design without a step, a gate whose towers miss C_IN, a group B without a tower, the greatest
+grid end (17 CG fingers over 15 CS fingers), and three stack designs (below).
 
 ======================================  ================================================================
 Part                                    Follows
@@ -369,6 +372,51 @@ and the same under the old rule, which followed the leg count alone. The model g
 figure (``tests/test_wiring.py``), and an 11-finger design with C_IN 45 um and C_F 40 um gives
 78.042 fF both ways.
 
+Stack designs
+~~~~~~~~~~~~~
+
+A stack design has its replicas left of R_B in the legs' rows and r_vca in the P half's small
+row, and the plan follows it. The small row starts at the step device and ends with r_vca and
+r_lowpwr_top in the P half and with r_lowpwr_bot alone in the N half. Its height is that of its
+tallest device, the step switch's 5 um fingers (0.25 um under the replica's) or, without a step,
+the widest resistor or the group B switch. MIRROR takes a track in the small row's channel below
+OUT and a column before the OUT columns. The VCA net keeps its legs' and caps' tracks in both
+halves but has a small-row track in the P half only. On the first driver's sizes the N half's
+small row ends 40.18 um further left, so the OUT and VCA columns stand 36.98 um further left. The
+replica column moves nothing that a part follows, because it stands left of R_B. MIRROR and
+IBIAS are shared by both halves, so they are virtual grounds of the half circuit, and the table
+counts them among the other nets. Neither carries a part.
+
+Every element of a stack design is still scaled from the first layout's table, so no
+capacitance or resistance row of the stack layout's table goes into the rule. Its shift rows are
+the exception (``wiring.shift_table``), because the replica's source lies by the spine and no
+longer in the far row. These are the rows ``vss:cs_source``, ``vss:replica_source``,
+``vss:step_switch_source``, ``vss:switch_source`` and ``vss:lowpwr_divider``, each to the three
+readings.
+
+We checked the rule on ``tests/cases/stack_driver.json`` against its own table
+(``tests/cases/backannotation_stack.csv``, Stack layout above), which never went into the rule.
+The figures were printed by a short script over ``wiring.elements`` and ``wiring.part_value`` on
+commit 30f34ab (not kept). Per half, in fF and ohm:
+
+==============================  ==========  ====================  ===============
+Part                            First       Rule on the stack     Stack table
+==============================  ==========  ====================  ===============
+drain_vss                       67.7        62.1                  64.0
+drain_cg_gate                   47.3        46.5                  46.2
+vca_vss                         134.3       116.1                 113.6
+drain_out                       12.651      11.058                11.058
+cg_gate_star                    20.384      17.129                17.129
+star_vca                        19.158      15.904                15.904
+==============================  ==========  ====================  ===============
+
+Every other part lies within 0.12 % of the stack table. The resistances agree to 0.001 %,
+because the extraction values the shorter tracks at the same sheet resistance. drain_vss is
+3.0 % low and vca_vss 2.2 % high, where the second layout's parts lie up to 29 % from their
+table (the sizing report, Second layout). ``tests/test_wiring.py`` holds every part of the stack
+to its table within 4 % for a capacitance and 0.1 % for a resistance, and it passed with
+``taskset -c 2,3 .venv/bin/python -m pytest -q tests/test_wiring.py`` on commit 30f34ab.
+
 Limits
 ~~~~~~
 
@@ -380,5 +428,8 @@ Limits
 - The capacitance of the columns and of group B's tracks is held at the first layout's, although
   the caps' row grows with the largest plate (11 um more for C_IN of 7 pF) and C_AC's tab moves
   with C_IN.
+- On a stack design the fixed share of vca_vss still holds the divider's second VCA pad with
+  its riser and the VCA column's run down to the N half's small row, about 2.5 fF a half.
+- A leg's per-leg parts follow its CS fingers, also where its CG device has a count of its own.
 - The estimate puts the output's capacitance to VSS at 93 fF against the table's 68 fF, so the
   share that follows the OUT track length (63 %) is uncertain by about a third.
