@@ -136,7 +136,9 @@ def test_one_capacitor_a_leg_on_the_cascode_nets(base):
                 assert f"X{half}{index}" in item.nets
 
 
-def test_every_element_lands_on_a_net_of_the_block(base):
+@pytest.mark.parametrize("bias", ["divider", "stack"])
+def test_every_element_lands_on_a_net_of_the_block(base, bias):
+    base = base if bias == "divider" else design.load(CASES / "stack_driver.json")
     devices = design.devices(base, "extracted")
     nets = {net for device in devices for net in device.nets} | {f"{net}{half}" for net in ("OUTD", "VCAG", "GC")
                                                                   for half in design.HALVES} | {"VCAS"}
