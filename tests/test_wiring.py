@@ -516,7 +516,7 @@ def test_a_legs_plan_follows_the_wider_device():
 # the first layout's table and the rule alone.
 STACK = design.load(CASES / "stack_driver.json")
 STACK_TABLE = CASES / "backannotation_stack.csv"
-STACK_BOUND = {"C": 0.04, "R": 0.001}     # worst on 706c186: drain_vss 3.0 % low, vca_vss 2.2 % high
+STACK_BOUND = {"C": 0.04, "R": 0.001}     # worst on 30f34ab: drain_vss 3.0 % low, vca_vss 2.2 % high
 
 
 def table_element(cells, part, item):
@@ -534,6 +534,12 @@ def test_stack_elements_against_the_stack_table(part):
     element = by_name(wiring.elements(STACK))[part.name]
     found = table_element(wiring.read(STACK_TABLE), part, STACK)
     assert element.value == pytest.approx(found, rel=STACK_BOUND[part.kind])
+
+
+def test_stack_legs_are_the_first_drivers():
+    names = [part.name for part in wiring.PARTS if part.scale.startswith("per_leg")]
+    assert {item.name: item.value for item in wiring.elements(STACK, names=names)} == \
+        {item.name: item.value for item in wiring.elements(FIRST, names=names)}
 
 
 def test_stack_moves_the_columns_by_hand():
