@@ -342,9 +342,10 @@ SHIFT_READINGS = {"gate": "vss:replica_over_cs", "replica_bulk": "vss:replica_ov
 def source_shift_ohm(design, path=None):
     """Ohms of each reading per ampere drawn by each set, the mean of both sides, as
     {reading: {drawn: ohm}}. The legs' figure is the table's per leg over the
-    design's legs, so a reading per ampere of one leg's current stays as read."""
+    design's legs, so a reading per ampere of one leg's current stays as read. Without a path
+    the table of the design's cascode bias is read."""
     try:
-        cells = wiring.read(path)
+        cells = wiring.read(wiring.shift_table(design) if path is None else path)
     except wiring.WiringError as error:
         raise OperatingError(str(error)) from None
     legs = design["legs"]["group_a"] + design["legs"]["group_b"]
