@@ -194,22 +194,33 @@ def parse_values(path, samples):
 
 
 def sweep(config, currents, samples=10, schematic=True, defines=(), cores=1):
-    """Supply bench at every corner and the tt samples for each reference current (uA), in one
-    signoff sim run."""
-    command = ["signoff", "sim", str(config), "supply", "-j", str(cores), "--corner", ",".join(CORNERS),
-               "--samples", str(samples), "--at", "bias_current=" + ",".join(f"{current:g}u" for current in currents)]
-    command += ["--schematic"] if schematic else []
-    for define in defines:
-        command += ["-D", define]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    folders = re.findall(r"runs in (\S+)$", result.stdout, re.MULTILINE)
-    if result.returncode not in (0, 1) or len(folders) != 1:
-        raise BiasStudyError(f"{' '.join(command)} exited {result.returncode}:\n{(result.stdout + result.stderr)[-1000:]}")
-    table = parse_values(ROOT / folders[0] / "values.csv", samples)
-    missing = [current for current in currents if float(f"{current:g}") not in table]
-    if missing:
-        raise BiasStudyError(f"{' '.join(command)} gave no figures at {', '.join(f'{value:g}' for value in missing)} uA")
+    """Supply bench at every corner and the tt samples for each reference current (uA): one
+    signoff sim run of the tt samples and one of the other corners, since signoff sim would run
+    the samples at every corner it is given."""
+    table = {}
+    for corner_list, count in (("tt", samples), (",".join(CORNERS[1:]), 0)):
+        command = ["signoff", "sim", str(config), "supply", "-j", str(cores), "--corner", corner_list,
+                   "--samples", str(count), "--at", "bias_current=" + ",".join(f"{current:g}u" for current in currents)]
+        command += ["--schematic"] if schematic else []
+        for define in defines:
+            command += ["-D", define]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+        folders = re.findall(r"runs in (\S+)$", result.stdout, re.MULTILINE)
+        if result.returncode not in (0, 1) or len(folders) != 1:
+            raise BiasStudyError(f"{' '.join(command)} exited {result.returncode}:\n"
+                                 f"{(result.stdout + result.stderr)[-1000:]}")
+        part = parse_values(ROOT / folders[0] / "values.csv", count)
+        for current, figures in part.items():
+            entry = table.setdefault(current, {})
+            if count == 0:
+                figures.pop("tt samples")
+            entry.update(figures)
+    incomplete = [current for current in currents if float(f"{current:g}") not in table
+                  or any(corner not in table[float(f"{current:g}")] for corner in CORNERS)
+                  or not table[float(f"{current:g}")].get("tt samples")]
+    if incomplete:
+        raise BiasStudyError(f"no full set of supply figures at {', '.join(f'{value:g}' for value in incomplete)} uA")
     return table
 
 
