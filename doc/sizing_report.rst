@@ -1157,3 +1157,150 @@ The screen holds each row with the largest optimistic gap over both layouts (``s
 sample spread from 0.024 to 0.03 dB (the second layout's samples). CI builds the second layout
 and passes it through ``--only drc,lvs,pex`` (``make second``), and ``tests/test_backannotation.py``
 holds both tables to their extractions, row by row.
+
+Gain attempts
+-------------
+
+s21_high_db asks for 12 dB at every corner. The first driver reached 10.91 dB at tt, 9.39 dB at
+ss_hot and 12.52 dB at ff_cold after extraction (tests/fixtures/signoff_run). We make three
+recorded attempts on the row, each signed off in CI, and keep the row on ``signoff/pending`` with
+its best figure while it stays unmet.
+
+First attempt: a bias that follows the legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first driver the CS replica is a diode on IBIAS, so its drain sits at its own gate
+voltage, while the legs' CS drains sit at VCA less the CG's gate-source voltage, and VCA comes
+from the r_top and r_bot divider at 2.393 V at every corner. The replica therefore sees a
+drain voltage 0.06 V below the legs' at tt, 0.14 V above at ss_hot and 0.26 V below at ff_cold,
+and the leg current over the replica current runs from 55.05 at ss_hot to 58.33 at ff_cold
+against 55.71 drawn. The supply row binds at ff_cold, and ss_hot runs more than 2 mA under it.
+
+We compared two cascode biases on the schematic of the first driver at its 700 uA:
+
+- divider: as drawn in the first driver.
+- stack: a CG replica (XMREPCG, the CS replica's size) as a diode on IBIAS, with its source on
+  the CS replica, which is a diode on a new node MIRROR. R_B, R_BB and the replica step hang on
+  MIRROR. IBIAS then sits at the CS replica's gate-source voltage plus the CG replica's at the
+  legs' current density and body bias, which is the VCA that puts the legs' CS drains at
+  MIRROR. r_vca (0.5 by 10.4 um of rppd) joins IBIAS to VCA, and the divider goes.
+
+``python3 -m athwartcap.biasstudy --compare tests/cases/bias_comparison.csv --workers 4`` on
+commit 0a2f084 ran the operating points of the supply bench's circuit in ngspice at every corner
+and mode, the supply bench over the 10 tt mismatch samples and the compression bench in high
+mode at every corner, all through ``signoff sim ... --schematic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - divider tt
+     - divider ss_hot
+     - divider ff_cold
+     - stack tt
+     - stack ss_hot
+     - stack ff_cold
+   * - leg over replica current (55.71 drawn)
+     - 56.46
+     - 55.05
+     - 58.33
+     - 56.25
+     - 56.03
+     - 56.65
+   * - idd_high_ma (mA)
+     - 40.39
+     - 39.42
+     - 41.68
+     - 40.08
+     - 39.92
+     - 40.36
+   * - idd_low_ma (mA)
+     - 30.81
+     - 30.13
+     - 31.56
+     - 30.39
+     - 30.34
+     - 30.33
+   * - drawn by the bias itself (mA)
+     - 0.869
+     - 0.887
+     - 0.855
+     - 0.703
+     - 0.701
+     - 0.707
+   * - MIRROR, or IBIAS for the divider (V)
+     - 1.084
+     - 1.190
+     - 0.977
+     - 1.084
+     - 1.190
+     - 0.977
+   * - VCA (V)
+     - 2.393
+     - 2.393
+     - 2.393
+     - 2.355
+     - 2.589
+     - 2.120
+   * - cascode node (V)
+     - 1.140
+     - 1.046
+     - 1.236
+     - 1.108
+     - 1.209
+     - 1.006
+   * - CS headroom above its saturation voltage (V)
+     - 0.786
+     - 0.641
+     - 0.935
+     - 0.754
+     - 0.801
+     - 0.707
+   * - vstress_max_v (V)
+     - 2.944
+     - 2.885
+     - 2.987
+     - 2.963
+     - 2.790
+     - 3.146
+   * - ocp1db_high_dbm (dBm)
+     - 15.28
+     - 13.73
+     - 16.42
+     - 15.14
+     - 14.57
+     - 15.69
+
+Over the 10 tt samples idd_high_ma ran from 39.07 to 41.04 mA (sigma 0.59 mA) with the divider
+and from 39.59 to 40.97 mA (sigma 0.51 mA) with the stack. The stack holds the leg ratio within
+1.7 % of the drawn ratio at every corner, where the divider runs 4.7 % over at ff_cold, and it
+draws 0.17 mA less for itself, the divider's current. Its cascode node follows MIRROR within
+30 mV. Low mode follows high mode, and idd_ratio moves by under 0.006.
+
+The stack puts VCA 0.27 V lower at ff_cold, so the CG's drain-source swing grows, and
+vstress_max_v rises from 2.987 to 3.146 V there, which is its drain-source voltage and not its
+gate-drain voltage. That holds the 3.3 V row with 0.15 V to spare, so no lift of VCA is needed.
+A lift would have to raise the replica's drain with it, or the skew returns. The compression
+point falls by 0.7 dB at ff_cold and stays 6.6 dB above the 8 dBm row at ss_hot.
+
+We took the stack.
+
+The replica's size trades its reference current, which the row counts since it comes from VDD,
+against the spread of the supply current over the mismatch samples, most of which is the
+replica's own. ``python3 -m athwartcap.biasstudy --trade tests/cases/replica_trade.csv
+--workers 2`` on commit 0bb5478 ran the stack on the schematic at tt with the replica's fingers
+and the reference current scaled together:
+
+=================  ==========  =============  ==================  ===========  ====================
+Replica fingers    Bias (uA)   Nominal (mA)   10 samples (mA)     Sigma (mA)   Room for the legs
+=================  ==========  =============  ==================  ===========  ====================
+1                  350         39.73          38.42 to 40.22      0.67         43.62
+2                  700         40.08          39.59 to 40.97      0.51         43.52
+3                  1050        40.43          39.18 to 40.89      0.56         43.09
+4                  1400        40.78          40.33 to 41.47      0.41         42.97
+=================  ==========  =============  ==================  ===========  ====================
+
+The last column is 45 mA less the reference current and 1.54 sigma, the expected worst of ten
+samples. One and two fingers lie within the error of a sigma taken from ten samples (about 22 %),
+and one finger would double the share of the replica step, which is drawn and tabled at
+1.25 um, so the replica keeps two fingers.
