@@ -369,6 +369,22 @@ def source_shift_ohm(design, path=None):
     return result
 
 
+# The tables start at VSB = 0. A source a fraction of a millivolt below its bulk is read there,
+# which moves the current far less than the model's own error; further below, the solve fails.
+BULK_FLOOR_V = 1e-3
+
+
+def reading_value(name, value):
+    """A reading of the source shift as the solver takes it: the gate reading as it is, a
+    source-over-bulk reading no lower than zero."""
+    if name == "gate":
+        return value
+    if value < -BULK_FLOOR_V:
+        raise OperatingError(f"the source shift puts a source {-value * 1e3:.3g} mV below its bulk ({name}), "
+                             f"under the tables' VSB of zero")
+    return max(value, 0.0)
+
+
 def settle(following, start):
     """Fixed point of a map from the readings to the readings, limited by count."""
     rise = dict(start)
@@ -482,7 +498,8 @@ def solve(design, corner, mode, folder=tables.FOLDER, form="schematic", wired=Fa
             bulk = rise["cs_bulk"]
             legs = counts @ leg.current(gates + lift, cascode(leg, gates + lift, gate_cg, vdd, bulk), bulk)
             drawn = {"legs": float(legs), **others}
-            return {reading: sum(ohm[reading][name] * drawn[name] for name in drawn) for reading in rise}
+            return {reading: reading_value(reading, sum(ohm[reading][name] * drawn[name] for name in drawn))
+                    for reading in rise}
         rise = settle(following, rise)
         replica_bias = replica_gate(devices["replica"], replica_current, rise["replica_bulk"])
         lift, vca = lifted(rise)
