@@ -137,7 +137,7 @@ def benchmark(design, folder=tables.FOLDER, repeats=5, root=ROOT, simulate=varia
         start = time.perf_counter()
         halfmodel.design_figures(design, BENCHMARK_CORNER, Variant(), folder)
         seconds.append(time.perf_counter() - start)
-    run = simulate(variants.MAIN_CONFIG, BENCHMARK_CORNER, root)
+    run = simulate(variants.MAIN_CONFIG, BENCHMARK_CORNER, root, defines=variants.FIRST_DEFINES)
     return statistics.median(seconds), run.seconds
 
 
@@ -227,7 +227,7 @@ def main(argv=None, report=REPORT, simulate=variants.simulate):
         # The block names HEAD, so it is written only from a tree that HEAD holds.
         source = variants.commit(ROOT, (REPORT.relative_to(ROOT),), clean=options.write_report)
         table_source = variants.table_commit(options.table)
-        design = design_module.load()
+        design = design_module.first_driver()
         results = compare(variants.read_results(options.table), design)
         routh_rows = verdicts(design)
         model_seconds, run_seconds = benchmark(design, simulate=simulate)
@@ -507,7 +507,9 @@ def screen_compare(cases, measured, limits, allowance=MU_ALLOWANCE, base=None, f
             raise AgreementError(f"{candidate.name} ran with C_N place {place}, the case file says "
                                  f"{candidate.c_n_place}")
 
-    # The batched evaluator gives the scalar model's figures (tests/test_screenmodel.py).
+    # The batched evaluator gives the scalar model's figures (tests/test_screenmodel.py). The
+    # ngspice tables were run on candidates of the first driver, so that is the default base.
+    base = design_module.first_driver() if base is None else base
     candidates = [candidate for _, candidate, _ in cases]
     figures = screenmodel.evaluate(candidates, corner, folder=folder, base=base)
     return [screen_result(candidate.name, screenmodel.row(figures, index), measured[candidate.name], limits,
@@ -566,11 +568,12 @@ def figure_lines(figure, limits, corner=SCREEN_CORNER):
 
 def screen_runs(cases, root=ROOT, log=print, corner=SCREEN_CORNER):
     """Rows of the ngspice table and of the times table, one signoff sim run a candidate."""
-    if not (root / variants.MAIN_NETLIST).is_file():
-        raise AgreementError(f"{variants.MAIN_NETLIST} is missing; make netlist writes it")
+    if not (root / variants.FIRST_NETLIST).is_file():
+        raise AgreementError(f"{variants.FIRST_NETLIST} is missing; make first writes it")
     rows, times = [], []
+    base = design_module.first_driver()
     for _, candidate, _ in cases:
-        config, study = variants.write_candidate(candidate, root=root)
+        config, study = variants.write_candidate(candidate, base, root=root)
         run = variants.simulate(config, corner, root, allow_missed=True)
         times.append({"config": str(config), "corner": corner, "wall_s": f"{run.seconds:.2f}",
                       "missed": " ".join(run.missed)})

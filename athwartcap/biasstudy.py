@@ -588,7 +588,8 @@ def write_stack_cases(base, command, points=STACK_POINTS, supply=STACK_SUPPLY, s
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m athwartcap.biasstudy", description="Cascode bias circuits on the schematic, and the reference current on the extracted netlist.")
-    parser.add_argument("--design", default="design/cascode_driver.json")
+    # The stack cases under tests/cases are of the first driver with the stacked bias.
+    parser.add_argument("--design", default=str(design_module.FIRST_DRIVER.relative_to(ROOT)))
     parser.add_argument("--circuit", choices=sorted(design_module.CIRCUITS), action="append")
     parser.add_argument("--replica-fingers", type=int)
     parser.add_argument("--bias-ua", type=float)

@@ -6,6 +6,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_FILE = ROOT / "design" / "cascode_driver.json"
+# The hand-sized first driver, with the divider bias, and its own build by make first. Records made
+# from it while it was the design file are evaluated against this file.
+FIRST_DRIVER = ROOT / "tests" / "cases" / "first_layout.json"
+FIRST_BUILD = Path("build/first")
+FIRST_RUN = Path("build/signoff/cascode_driver-first")
 HALVES = ("P", "N")
 FORMS = ("schematic", "extracted")
 
@@ -163,6 +168,10 @@ def load(path=DESIGN_FILE):
         raise DesignError(f"design file {path} is not JSON: {error}") from error
     check(design, f"design file {path}")
     return design
+
+
+def first_driver():
+    return load(FIRST_DRIVER)
 
 
 def um(value):

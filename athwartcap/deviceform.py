@@ -9,10 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from athwartcap import corners, files, tables, variants
+from athwartcap import design as design_module
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ROOT / "build" / "cascode_driver.spice"
-EXTRACTED = ROOT / "build" / "signoff" / "cascode_driver" / "netlists" / "cascode_driver.spice"
+# The table is of the first driver, so both netlists come from its own build (make first).
+SCHEMATIC = ROOT / design_module.FIRST_BUILD / "cascode_driver.spice"
+EXTRACTED = ROOT / design_module.FIRST_RUN / "netlists" / "cascode_driver.spice"
 BENCH = ROOT / "benches" / "sparam.sp"
 TABLE = ROOT / "tests" / "cases" / "device_form_leg.csv"
 FOLDER = ROOT / "build" / "deviceform"
@@ -87,7 +89,7 @@ def extracted_leg(path=EXTRACTED, gate=LEG_GATE):
     """The fingers of the first group A leg that Magic wrote, by drain net name."""
     path = Path(path)
     if not path.is_file():
-        raise DeviceFormError(f"missing extracted netlist {path} (signoff run signoff/cascode_driver.toml --only pex)")
+        raise DeviceFormError(f"missing extracted netlist {path} (make first)")
     legs = {}
     for line in files.read_text(path, DeviceFormError).splitlines():
         words = line.split()
@@ -168,7 +170,7 @@ def bias_deck(corner, netlist=SCHEMATIC, bench=BENCH):
     circuit = text.split("\n", 1)[1].split("\n.control", 1)[0]
     bias = Path(netlist).resolve().parent / "bias.spice"
     if not bias.is_file():
-        raise DeviceFormError(f"no reference current {bias} beside the netlist: run make netlist")
+        raise DeviceFormError(f"no reference current {bias} beside the netlist: run make first")
     lines = [tables.header(corner, f"* leg bias at {corner.name}").rstrip("\n"), f".param vdd={corner.vdd:g}",
              f".include {bias}", f".include {Path(netlist).resolve()}", circuit, ".control", "set num_threads=1", "option numdgt=10",
              "op", f"let vgs_0 = v(xdut.{LEG_GATE})", f"let vds_0 = v(xdut.{LEG_DRAIN})", "print vgs_0",
@@ -211,7 +213,7 @@ def run(folder, deck_name, text):
 
 def bias(corner, folder=FOLDER, netlist=SCHEMATIC):
     if not Path(netlist).is_file():
-        raise DeviceFormError(f"missing schematic netlist {netlist} (make netlist)")
+        raise DeviceFormError(f"missing schematic netlist {netlist} (make first)")
     work = Path(folder) / "bias"
     stdout = run(work, "bias.sp", bias_deck(corner, netlist))
     return float(parse(stdout, "vgs", 1, work / "bias.sp")[0]), float(parse(stdout, "vds", 1, work / "bias.sp")[0])

@@ -71,6 +71,8 @@ def rounded(value):
 
 
 def design_of(name, description, axes, base=None, folder=tables.FOLDER, command=COMMAND):
+    # The committed list is drawn on the first driver, whatever the design file holds now.
+    base = design_module.first_driver() if base is None else base
     item = Candidate(fingers=axes["fingers"], group_b=axes["group_b"], step_fingers=axes["step_fingers"],
                      r_b=axes["r_b"], r_f=axes["r_f"], c_f=axes["c_f"], r_sh=axes["r_sh"], c_in=axes["c_in"],
                      name=name, cg_fingers=axes["cg_fingers"])
@@ -128,7 +130,7 @@ def outside(design, drawn=screen.DRAWN, folder=tables.FOLDER):
             lines.append(f"{axis} {value} is outside {low} to {high}")
 
     # The generators are checked on as many legs as the first driver's, in the candidates' orders.
-    count = len(design_module.load()["legs"]["order"])
+    count = len(design_module.first_driver()["legs"]["order"])
     low, high = drawn["group_b"]
     if len(legs["order"]) != count:
         lines.append(f"{len(legs['order'])} legs, and the generators are checked on {count}")

@@ -179,18 +179,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Residual of the half-circuit model against "
                                      "the layout figures of a sign-off run, at three corners.")
     parser.add_argument("--run", default=str(RUN), help="sign-off run folder holding spec/values.csv")
+    parser.add_argument("--design", default=str(design_module.FIRST_DRIVER),
+                        help="design file of the layout of the run (default the first driver, the fixture's)")
     parser.add_argument("--write", help="residual table to write")
     options = parser.parse_args(argv)
     try:
         signoff = signoff_values(options.run)
-        design = design_module.load()
+        design = design_module.load(options.design)
         rows = [entry for form in FORMS for entry in residuals(design, signoff, form)]
         print(report(rows))
         if options.write:
             source = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                     text=True).stdout.strip() or "unknown"
             write(options.write, rows, source)
-    except (ResidualError, corners_module.CornerError, tables.TableError, halfmodel.ModelError) as error:
+    except (ResidualError, corners_module.CornerError, tables.TableError, halfmodel.ModelError,
+            design_module.DesignError) as error:
         print(f"residual: {error}", file=sys.stderr)
         return 1
     return 0

@@ -22,6 +22,9 @@ from athwartcap.design import HALVES, Device, other, um
 ROOT = design_module.ROOT
 MAIN_CONFIG = Path("signoff/cascode_driver.toml")
 MAIN_NETLIST = Path("build/cascode_driver.spice")
+# The second simulation is of the first driver, so its reference run reads that driver's own build.
+FIRST_NETLIST = design_module.FIRST_BUILD / "cascode_driver.spice"
+FIRST_DEFINES = (f"build={design_module.FIRST_BUILD.as_posix()}",)
 LIMITS = "signoff/cascode_driver.limits.toml"
 VARIANT_FOLDER = Path("build/variants")
 TABLE = Path("tests/cases/second_simulation.csv")
@@ -344,10 +347,12 @@ def missed_rows(stdout, stderr, corner, bench=BENCH):
     return missed
 
 
-def simulate(config, corner, root=ROOT, allow_missed=False, bench=BENCH):
+def simulate(config, corner, root=ROOT, allow_missed=False, bench=BENCH, defines=()):
     """One signoff sim run. A row missed on the schematic makes signoff sim exit 1; with
-    allow_missed that exit is taken as a run, as long as its output holds nothing else."""
+    allow_missed that exit is taken as a run, as long as its output holds nothing else. defines
+    set entries of the configuration's [vars] (NAME=VALUE)."""
     command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner, "--samples", "0"]
+    command += [word for define in defines for word in ("-D", define)]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
     try:
@@ -628,16 +633,16 @@ def compare_rows(first, reference):
 
 def second_simulation(cn_w_um, cn_l_um, variants=VARIANTS, corners=CORNERS, root=ROOT, log=print):
     """Rows of the result table and of the times table, after every run."""
-    design = design_module.load()
-    if not (root / MAIN_NETLIST).is_file():
-        raise VariantError(f"{MAIN_NETLIST} is missing; make netlist writes it")
+    design = design_module.first_driver()
+    if not (root / FIRST_NETLIST).is_file():
+        raise VariantError(f"{FIRST_NETLIST} is missing; make first writes it")
     configs = {name: write_variant(name, design, cn_w_um, cn_l_um, root) for name in variants}
 
     rows, times, differences = [], [], []
     for corner in corners:
         reference = None
         if "first" in variants:
-            reference = simulate(MAIN_CONFIG, corner, root)
+            reference = simulate(MAIN_CONFIG, corner, root, defines=FIRST_DEFINES)
             times.append({"config": str(MAIN_CONFIG), "corner": corner, "wall_s": f"{reference.seconds:.2f}"})
             log(f"{MAIN_CONFIG} {corner}: {reference.seconds:.2f} s")
             reference_rows = run_figures(reference)
@@ -662,7 +667,7 @@ def second_simulation(cn_w_um, cn_l_um, variants=VARIANTS, corners=CORNERS, root
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m athwartcap.variants",
-                                     description="Variant netlists of cascode_driver and their sparam runs.")
+                                     description="Variant netlists of the first driver and their sparam runs.")
     parser.add_argument("--write", metavar="CSV", type=Path,
                         help="run signoff sim for every variant and corner and write the figures here")
     parser.add_argument("--times", metavar="CSV", type=Path, default=TIMES,
@@ -700,7 +705,7 @@ def main(argv=None):
 
     try:
         if options.write is None:
-            design = design_module.load()
+            design = design_module.first_driver()
             for name in variants:
                 print(write_variant(name, design, cn_w_um, cn_l_um))
             return 0

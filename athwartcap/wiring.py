@@ -234,7 +234,7 @@ def part_value(cells, part, side):
 # that quantity. A resistance part adds the sheet resistance of the design's own long tracks to
 # what the first layout left over.
 SPLIT = ROOT / "tests" / "cases" / "wiring_split.csv"
-FIRST_LAYOUT = ROOT / "tests" / "cases" / "first_layout.json"
+FIRST_LAYOUT = design_module.FIRST_DRIVER
 FIRST_LEGS = {"legs_a": "gate", "legs_b": "gate_b", "legs": "cascode"}   # net class that counts the legs
 
 # Default extraction style of $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech, in aF/um2
@@ -397,7 +397,7 @@ def _read_split(path):
 
 def first_layout():
     """The design of the layout the table was read from."""
-    return design_module.load(FIRST_LAYOUT)
+    return design_module.first_driver()
 
 
 @functools.lru_cache(maxsize=None)

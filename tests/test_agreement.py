@@ -11,7 +11,7 @@ MISSES = set()
 
 @pytest.fixture(scope="module")
 def results():
-    return {(r["variant"], r["corner"], r["mode"]): r for r in agreement.compare(TABLE, design.load())}
+    return {(r["variant"], r["corner"], r["mode"]): r for r in agreement.compare(TABLE, design.first_driver())}
 
 
 def case(key):
@@ -138,13 +138,13 @@ def test_benchmark_line_without_a_time_fails(model, run):
 def test_benchmark_times_the_run_in_the_same_call():
     called = []
 
-    def simulate(config, corner, root):
-        called.append((config, corner))
+    def simulate(config, corner, root, defines=()):
+        called.append((config, corner, defines))
         return variants.Run(str(config), corner, {}, root, 600.0)
 
     # The stand-in run takes as long as a real one, since the first model call reads the tables.
-    model_seconds, run_seconds = agreement.benchmark(design.load(), repeats=1, simulate=simulate)
-    assert called == [(variants.MAIN_CONFIG, "tt")]
+    model_seconds, run_seconds = agreement.benchmark(design.first_driver(), repeats=1, simulate=simulate)
+    assert called == [(variants.MAIN_CONFIG, "tt", ("build=build/first",))]
     assert run_seconds == 600.0 and 0 < model_seconds < run_seconds
 
 
@@ -163,7 +163,7 @@ def test_write_report_names_the_commit_and_times_the_run(tmp_path, monkeypatch):
     report = tmp_path / "report.rst"
     report.write_text(report_text())
 
-    def simulate(config, corner, root):
+    def simulate(config, corner, root, defines=()):
         return variants.Run(str(config), corner, {}, root, 1.5)
 
     assert agreement.main(["--write-report"], report=report, simulate=simulate) == 0
@@ -181,7 +181,7 @@ def test_write_report_stops_on_a_failed_run(tmp_path, monkeypatch, capsys):
     report = tmp_path / "report.rst"
     report.write_text(report_text())
 
-    def simulate(config, corner, root):
+    def simulate(config, corner, root, defines=()):
         raise variants.VariantError("signoff sim exited 1")
 
     assert agreement.main(["--write-report"], report=report, simulate=simulate) == 1

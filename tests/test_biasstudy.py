@@ -70,7 +70,7 @@ def test_a_garbled_figure_fails(value):
 # VARIANTS
 
 def test_variant_draws_the_stack_in_place_of_the_divider():
-    stack = biasstudy.variant(design_module.load(design_module.ROOT / "tests" / "cases" / "first_layout.json"), "stack")
+    stack = biasstudy.variant(design_module.first_driver(), "stack")
     names = {device.name for device in design_module.devices(stack)}
     assert {"XMREPCGP", "XMREPCGN", "XRVCA"} <= names
     assert not {"XRTOP", "XRBOT"} & names
@@ -87,7 +87,7 @@ def test_unknown_circuit_fails():
 
 def test_drawn_ratio_by_hand():
     # 9 legs of 13 fingers of 5 um over 2 fingers of 5.25 um
-    design = design_module.load(design_module.ROOT / "tests" / "cases" / "first_layout.json")
+    design = design_module.first_driver()
     assert biasstudy.drawn_ratio(design) == pytest.approx(9 * 13 * 5 / 10.5)
 
 

@@ -161,7 +161,7 @@ MODEL_BOUNDS = {"s21_high_db": 0.05, "s21_low_db": 0.05, "mu_min_high": 0.01, "m
 
 @pytest.fixture(scope="module")
 def model_figures():
-    first = design.load()
+    first = design.first_driver()
     return {(form, corner): halfmodel.design_figures(first, corner, variant)
             for form, variant in MODEL_FORMS.items() for corner in confirmation.CORNERS}
 

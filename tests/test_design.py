@@ -11,6 +11,7 @@ from athwartcap import design, deviceform, schematic
 from athwartcap.design import DesignError
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 LAYOUT = ROOT / "layout"
 
 
@@ -214,7 +215,7 @@ def kit_sums(width, fingers):
 
 
 def test_schematic_form_is_unchanged():
-    data = design.load()
+    data = design.first_driver()
     lines = SCHEMATIC_FORM.read_text().splitlines(keepends=True)
     assert lines[0].startswith("* Written by athwartcap.design.subcircuit")
     assert design.subcircuit(data) == "".join(lines[1:])
@@ -238,8 +239,14 @@ def test_kit_strip_widths_are_the_kit_defaults():
     assert "as='max(w/ng,wmin)*(z1+((ng-1)/2)*z2)'" in text
 
 
-def test_both_forms_hold_every_finger_of_the_design():
-    data = design.load()
+# Fingers of every MOS device of a half pair, by hand: 9 legs of 13 CS and 13 CG fingers, the
+# replica's 2, the step's 1 and its switch's 4 and the group B switch's 1, per half. The stack adds
+# a CG replica of 2 fingers per half.
+@pytest.mark.parametrize("path, total", [(design.DESIGN_FILE, None), (design.FIRST_DRIVER, 484),
+                                         (CASES / "stack_driver.json", 488)],
+                         ids=["design_file", "first_driver", "stack_case"])
+def test_both_forms_hold_every_finger_of_the_design(path, total):
+    data = design.load(path)
     mos, legs, replica = data["transistor"], data["legs"], data["replica"]
     step, switch = replica["step"], data["group_b_switch"]
     schematic_mos = mos_by_name(design.devices(data))
@@ -249,12 +256,15 @@ def test_both_forms_hold_every_finger_of_the_design():
     expected = {}
     for half in design.HALVES:
         expected[f"XMREP{half}"] = (replica["fingers"], replica["finger_um"], mos["l_um"])
+        if design.cascode_bias(data) == "stack":
+            expected[f"XMREPCG{half}"] = (replica["fingers"], replica["finger_um"], mos["l_um"])
         expected[f"XMSTEP{half}"] = (step["fingers"], step["finger_um"], mos["l_um"])
         expected[f"XMSTEPSW{half}"] = (step["switch_fingers"], mos["finger_um"], mos["l_um"])
         expected[f"XMSW{half}"] = (1, switch["w_um"], switch["l_um"])
         for index in range(1, len(legs["order"]) + 1):
             for kind in ("XMCS", "XMCG"):
-                expected[f"{kind}{half}{index}"] = (legs["fingers"], mos["finger_um"], mos["l_um"])
+                expected[f"{kind}{half}{index}"] = (legs["fingers"] if kind == "XMCS" else design.cg_fingers(data),
+                                                    mos["finger_um"], mos["l_um"])
     assert set(schematic_mos) == set(expected)
 
     for name, (fingers, width, length) in expected.items():
@@ -270,8 +280,10 @@ def test_both_forms_hold_every_finger_of_the_design():
             assert {finger.nets[0], finger.nets[2]} == {device.nets[0], device.nets[2]}
 
     leg_instances = [device for device in extracted if device.name.startswith(("XMCS", "XMCG"))]
-    assert len(leg_instances) == 9 * 13 * 2 * 2
-    assert len(mos_by_name(extracted)) == sum(fingers for fingers, _, _ in expected.values()) == 484
+    assert len(leg_instances) == len(legs["order"]) * (legs["fingers"] + design.cg_fingers(data)) * 2
+    assert len(mos_by_name(extracted)) == sum(fingers for fingers, _, _ in expected.values())
+    if total is not None:
+        assert len(mos_by_name(extracted)) == total
     passives = [device for device in extracted if device.model != "sg13_hv_nmos"]
     assert passives == [device for device in design.devices(data) if device.model != "sg13_hv_nmos"]
 
@@ -338,7 +350,7 @@ def test_leg_sums_are_the_reported_figures():
 
 def test_leg_fingers_repeat_the_extracted_leg():
     net, fingers = deviceform.extracted_leg()
-    extracted = fingers_of(design.devices(design.load(), "extracted"), "XMCSP1")
+    extracted = fingers_of(design.devices(design.first_driver(), "extracted"), "XMCSP1")
 
     def strips(ad, pd, as_, ps):
         return tuple(sorted(((round(ad * 1e12, 6), round(pd * 1e6, 6)), (round(as_ * 1e12, 6), round(ps * 1e6, 6)))))

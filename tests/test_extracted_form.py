@@ -9,7 +9,7 @@ from athwartcap.candidate import Candidate
 from athwartcap.halfmodel import Variant
 from athwartcap.nodal import monic
 
-FIRST = design.load()
+FIRST = design.first_driver()
 EXTRACTED = Variant(form="extracted", wiring=True)
 
 

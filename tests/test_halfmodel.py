@@ -195,7 +195,7 @@ MU_FIGURES = {"mu_min": "mu_min", "mu_wide_min": "mu_wide_min", "mu_cm_min": "mu
 @pytest.fixture(scope="module")
 def stack_sweeps():
     from athwartcap import biasstudy, design
-    base = design.load()
+    base = design.first_driver()
     model = {(circuit, corner): halfmodel.design_figures(biasstudy.variant(base, circuit), corner)
              for circuit in ("divider", "stack") for corner in biasstudy.CORNERS}
     return biasstudy.read_sparam(), model
@@ -228,7 +228,7 @@ def test_stack_vca_impedance_by_hand():
     # 1 / g_vca, then the CG replica, whose source MIRROR rises by i / (gm + gds + the R_BB and
     # switch path) of the CS replica and so lowers its current by gmb V(MIRROR).
     from athwartcap import biasstudy, design
-    stack = biasstudy.variant(design.load(), "stack")
+    stack = biasstudy.variant(design.first_driver(), "stack")
     values, _ = halfmodel.element_values(stack, "tt", "high")
     values = {key: (0.0 if key.startswith("c") and key != "c_block" else value) for key, value in values.items()}
     network = halfmodel.network(Structure("cm", bias="stack"))
@@ -256,7 +256,7 @@ def test_unknown_bias_fails():
 
 def test_stack_passives_without_r_vca_fail():
     from athwartcap import biasstudy, design
-    broken = biasstudy.variant(design.load(), "stack")
+    broken = biasstudy.variant(design.first_driver(), "stack")
     del broken["resistors"]["r_vca"]
     with pytest.raises(halfmodel.ModelError, match="no resistors.r_vca"):
         halfmodel.passive_values(broken, "tt", "output")
@@ -264,7 +264,7 @@ def test_stack_passives_without_r_vca_fail():
 
 def test_stack_passives_split_r_vca_over_both_halves():
     from athwartcap import biasstudy, design
-    stack = biasstudy.variant(design.load(), "stack")
+    stack = biasstudy.variant(design.first_driver(), "stack")
     values = halfmodel.passive_values(stack, "tt", "output")
     size = stack["resistors"]["r_vca"]
     assert values["g_vca"] == pytest.approx(0.5 / passives.resistance(size["w_um"], size["l_um"], "tt"))

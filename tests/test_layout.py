@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 LAYOUT = ROOT / "layout"
 DESIGN = ROOT / "design" / "cascode_driver.json"
+FIRST = ROOT / "tests" / "cases" / "first_layout.json"
 ENDS = ROOT / "tests" / "cases" / "grid_ends"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGIC_RC = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
@@ -74,10 +75,12 @@ def test_device_list_names_every_distinct_size(tmp_path):
 
 
 # BUILT LAYOUT
-# The first driver, the grid ends with a replica step of none and of two fingers, each with CG
-# legs of other fingers than its CS legs, and the first driver with the stacked cascode bias.
+# The design file, the first driver with the divider bias, the grid ends with a replica step of
+# none and of two fingers, each with CG legs of other fingers than its CS legs, and the first
+# driver with the stacked cascode bias.
 STACK = ROOT / "tests" / "cases" / "stack_driver.json"
-DESIGNS = {"first": DESIGN, "least": ENDS / "least.json", "greatest": ENDS / "greatest.json", "stack": STACK}
+DESIGNS = {"design_file": DESIGN, "first": FIRST, "least": ENDS / "least.json", "greatest": ENDS / "greatest.json",
+           "stack": STACK}
 
 
 def build(folder, design_path):
@@ -108,7 +111,7 @@ def built(request, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def first(tmp_path_factory):
-    return build(tmp_path_factory.mktemp("layout_first"), DESIGN)
+    return build(tmp_path_factory.mktemp("layout_first"), FIRST)
 
 
 @pytest.fixture(scope="module")

@@ -9,7 +9,7 @@ from athwartcap.operating import Group, OperatingError
 from athwartcap.tables import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "cascode_driver.spice"
+NETLIST = ROOT / design.FIRST_BUILD / "cascode_driver.spice"
 SUPPLY = ROOT / "benches" / "supply.sp"
 TT = corners.find("tt")
 MODES = {"high": 0, "low": 1}
@@ -30,7 +30,7 @@ PROBES = {"cs": ("xmcsp1", ("ids", "gm", "cgs", "cgsol", "cgd", "cgdol")),
 
 
 def netlist():
-    assert NETLIST.is_file(), f"{NETLIST} missing: make netlist"
+    assert NETLIST.is_file(), f"{NETLIST} missing: make first"
     return NETLIST.read_text()
 
 
@@ -44,7 +44,7 @@ def words(stdout, label):
 @pytest.fixture(scope="module")
 def direct(tmp_path_factory):
     """The first driver in a supply-bench-like deck at tt, with node voltages and two leg devices."""
-    assert design.load()["legs"]["order"][4] == "B", "the probe of node XP5 expects group B at leg 5"
+    assert design.first_driver()["legs"]["order"][4] == "B", "the probe of node XP5 expects group B at leg 5"
     results = {}
     text = netlist()
     for mode, low in MODES.items():
@@ -75,7 +75,7 @@ def supply_bench(tmp_path_factory):
     (folder / "driver.spice").write_text(netlist())
     body = SUPPLY.read_text().split("\n", 1)[1]
     deck = (tables.header(TT, "* supply bench at tt") + f".param vdd={TT.vdd:g}\n"
-            + design.bias_text(design.load()) + ".include driver.spice\n" + body)
+            + design.bias_text(design.first_driver()) + ".include driver.spice\n" + body)
     stdout = tables.run(folder, "supply.sp", deck)
     figures = {}
     for name in ("idd_high_ma", "idd_low_ma"):
@@ -87,8 +87,8 @@ def supply_bench(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def solved():
-    current = design.load()
-    return {mode: operating.solve(current, "tt", mode) for mode in MODES}
+    first = design.first_driver()
+    return {mode: operating.solve(first, "tt", mode) for mode in MODES}
 
 
 def per_device(group, name):
@@ -138,7 +138,7 @@ def test_every_group_is_solved(solved):
 
 
 def test_idd_ratio(solved):
-    assert operating.idd_ratio(design.load(), "tt") == pytest.approx(solved["low"].idd / solved["high"].idd,
+    assert operating.idd_ratio(design.first_driver(), "tt") == pytest.approx(solved["low"].idd / solved["high"].idd,
                                                                      rel=1e-12)
 
 
@@ -173,24 +173,24 @@ def test_supply_current_is_legs_bias_and_divider(solved):
 
 @pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
 def test_other_corners_solve(corner):
-    point = operating.solve(design.load(), corner, "high")
+    point = operating.solve(design.first_driver(), corner, "high")
     assert point.corner == corner and 30e-3 < point.idd < 50e-3
 
 
 # INPUTS THAT FAIL
 def test_unknown_mode():
     with pytest.raises(OperatingError, match="neither high nor low"):
-        operating.solve(design.load(), "tt", "medium")
+        operating.solve(design.first_driver(), "tt", "medium")
 
 
 def test_unknown_corner():
     with pytest.raises(corners.CornerError, match="no corner nokit"):
-        operating.solve(design.load(), "nokit", "high")
+        operating.solve(design.first_driver(), "nokit", "high")
 
 
 def test_missing_tables(tmp_path):
     with pytest.raises(TableError, match="table file missing"):
-        operating.solve(design.load(), "tt", "high", tmp_path)
+        operating.solve(design.first_driver(), "tt", "high", tmp_path)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -201,7 +201,7 @@ def test_missing_tables(tmp_path):
     (lambda d: d["group_b_switch"].update(w_um=0.6), "switch table is swept at w = 0.5 um"),
 ])
 def test_geometry_off_the_tables(edit, message):
-    changed = copy.deepcopy(design.load())
+    changed = copy.deepcopy(design.first_driver())
     edit(changed)
     with pytest.raises(OperatingError, match=message):
         operating.solve(changed, "tt", "high")
@@ -209,7 +209,7 @@ def test_geometry_off_the_tables(edit, message):
 
 @pytest.mark.parametrize("cg_fingers", [9, 17])
 def test_cg_legs_of_other_fingers_fail_in_both_forms(cg_fingers):
-    changed = copy.deepcopy(design.load())
+    changed = copy.deepcopy(design.first_driver())
     changed["legs"]["cg_fingers"] = cg_fingers
     book = tables.load("tt")
     for form in operating.FORMS:
@@ -218,9 +218,9 @@ def test_cg_legs_of_other_fingers_fail_in_both_forms(cg_fingers):
 
 
 def test_cg_legs_named_as_wide_as_cs_legs_solve():
-    changed = copy.deepcopy(design.load())
+    changed = copy.deepcopy(design.first_driver())
     changed["legs"]["cg_fingers"] = changed["legs"]["fingers"]
-    assert operating.solve(changed, "tt", "high").idd == operating.solve(design.load(), "tt", "high").idd
+    assert operating.solve(changed, "tt", "high").idd == operating.solve(design.first_driver(), "tt", "high").idd
 
 
 def test_bisection_without_a_root():
@@ -251,7 +251,7 @@ def test_combined_gates_are_in_parallel_in_both_orders():
 def test_neutralisation_capacitor_is_the_cs_cgd(direct):
     # C_N per leg at the cascode node equals the gate-drain capacitance of that leg's CS device
     from athwartcap import halfmodel, passives
-    leg, side = halfmodel.neutralisation(design.load())
+    leg, side = halfmodel.neutralisation(design.first_driver())
     measured = direct["high"]["cs"]
     assert leg == pytest.approx(measured["cgd"] + measured["cgdol"], rel=CAPACITANCE_TOLERANCE)
     assert passives.capacitance(side, side, TT) == pytest.approx(leg, rel=0.01)
@@ -278,16 +278,16 @@ def shift_table(tmp_path, monkeypatch, values, drop=()):
 
 
 def extracted(mode="high", wired=True):
-    return operating.solve(design.load(), "tt", mode, form="extracted", wired=wired)
+    return operating.solve(design.first_driver(), "tt", mode, form="extracted", wired=wired)
 
 
 def test_shift_belongs_to_the_extracted_form():
     with pytest.raises(OperatingError, match="belongs to the extracted form"):
-        operating.solve(design.load(), "tt", "high", wired=True)
+        operating.solve(design.first_driver(), "tt", "high", wired=True)
 
 
 def test_schematic_form_carries_no_shift():
-    point = operating.solve(design.load(), "tt", "high")
+    point = operating.solve(design.first_driver(), "tt", "high")
     assert point.voltages["source_shift"] == point.voltages["replica_bulk"] == point.voltages["cs_bulk"] == 0.0
 
 
@@ -353,9 +353,9 @@ def test_divider_current_through_the_wiring(tmp_path, monkeypatch):
 def test_shift_terms_per_leg_follow_the_design(tmp_path, monkeypatch):
     shift_table(tmp_path, monkeypatch, {("vss:cs_source", "vss:replica_over_cs"): -0.9,
                                         ("vss:replica_source", "vss:replica_over_cs"): 20.0})
-    wider = copy.deepcopy(design.load())
+    wider = copy.deepcopy(design.first_driver())
     wider["legs"].update(group_a=10, group_b=2, order="AAAAABBAAAAA")
-    first, other = operating.source_shift_ohm(design.load()), operating.source_shift_ohm(wider)
+    first, other = operating.source_shift_ohm(design.first_driver()), operating.source_shift_ohm(wider)
     assert first["gate"]["legs"] == pytest.approx(-0.9)
     assert other["gate"]["legs"] == pytest.approx(-0.9 * 9 / 12)
     assert other["gate"]["replica"] == first["gate"]["replica"] == pytest.approx(20.0)
@@ -369,11 +369,11 @@ def test_missing_shift_row_fails(tmp_path, monkeypatch):
 
 def test_design_without_a_step_needs_no_step_rows(tmp_path, monkeypatch):
     shift_table(tmp_path, monkeypatch, {}, drop=("vss:step_switch_source",))
-    stepless = copy.deepcopy(design.load())
+    stepless = copy.deepcopy(design.first_driver())
     stepless["replica"]["step"]["fingers"] = 0
     assert operating.source_shift_ohm(stepless)["gate"]["step"] == 0.0
     with pytest.raises(OperatingError, match="no shift row vss:step_switch_source"):
-        operating.source_shift_ohm(design.load())
+        operating.source_shift_ohm(design.first_driver())
 
 
 def test_shift_that_does_not_settle_fails():
@@ -388,7 +388,7 @@ def test_shift_that_does_not_settle_fails():
 # largest differences at three corners and both modes are 0.33 mV on IBIAS and VCA, 0.35 mV on
 # the group A cascode node, 1.1 mV on the group B one and 2.3 mV on node GB (ff_cold, low mode),
 # 0.021 % on idd and 0.012 % on the currents.
-STACK = biasstudy.variant(design.load(), "stack")
+STACK = biasstudy.variant(design.first_driver(), "stack")
 STACK_NODES = {"ibias_v": "ibias", "mirror_v": "mirror", "vca_v": "vca", "gate_b_v": "gate_b",
                "cascode_v": "cascode_a", "cascode_b_v": "cascode_b", "step_source_v": "step_source"}
 STACK_CASES = [(corner, mode) for corner in biasstudy.CORNERS for mode in MODES]
@@ -452,7 +452,7 @@ def test_stack_groups_and_vca_above_the_mirror(stack_solved):
     assert cg.vgs == pytest.approx(point.voltages["vca"] - point.voltages["mirror"], abs=1e-12)
     assert cg.vsb == pytest.approx(point.voltages["mirror"], abs=1e-12)
     assert cg.width_um == pytest.approx(10.5)
-    assert "replica_cg" not in operating.solve(design.load(), "tt", "high").groups
+    assert "replica_cg" not in operating.solve(design.first_driver(), "tt", "high").groups
 
 
 def test_stack_extracted_form_keeps_the_operating_point():
@@ -504,7 +504,7 @@ def test_stack_needs_no_divider_rows(tmp_path, monkeypatch):
     assert operating.source_shift_ohm(STACK)["gate"]["divider"] == 0.0
     assert stack_extracted().idd == pytest.approx(stack_extracted(wired=False).idd, rel=1e-12)
     with pytest.raises(OperatingError, match="no shift row vss:vca_divider"):
-        operating.source_shift_ohm(design.load())
+        operating.source_shift_ohm(design.first_driver())
 
 
 def test_stack_vca_rides_on_the_replica_gate(tmp_path, monkeypatch):
@@ -539,7 +539,7 @@ def test_stack_without_r_vca_fails():
 
 
 def test_divider_without_r_bot_fails():
-    broken = copy.deepcopy(design.load())
+    broken = copy.deepcopy(design.first_driver())
     del broken["resistors"]["r_bot"]
     with pytest.raises(OperatingError, match="divider cascode bias needs resistors r_bot"):
         operating.solve(broken, "tt", "high")

@@ -99,8 +99,8 @@ def test_command_needs_one_source(capsys):
 
 # MODEL
 def test_prediction_is_the_residual_model_on_the_first_driver():
-    figures = {(row, corner): value for row, corner, value in prediction.predict(design.load(), ("tt",))}
-    first = {entry[1]: entry[3] for entry in residual.residuals(design.load(), residual.signoff_values(),
+    figures = {(row, corner): value for row, corner, value in prediction.predict(design.first_driver(), ("tt",))}
+    first = {entry[1]: entry[3] for entry in residual.residuals(design.first_driver(), residual.signoff_values(),
                                                                 "extracted", ("tt",))}
     for row, value in first.items():
         assert figures[(row, "tt")] == pytest.approx(value, rel=1e-12), row

@@ -73,7 +73,7 @@ def test_screen_allowances_are_those_of_both_committed_residuals():
 
 def test_committed_residual_is_the_model_now_at_tt():
     signoff = residual.signoff_values()
-    now = {entry[1]: entry for entry in residual.residuals(design.load(), signoff, "extracted", ("tt",))}
+    now = {entry[1]: entry for entry in residual.residuals(design.first_driver(), signoff, "extracted", ("tt",))}
     for entry in residual.read():
         if entry[0] == "extracted" and entry[2] == "tt":
             assert now[entry[1]][3] == pytest.approx(entry[3], rel=1e-5), entry[1]
@@ -153,7 +153,7 @@ def test_garbled_residual_table_fails(tmp_path):
 
 def test_unknown_form_fails():
     with pytest.raises(residual.ResidualError, match="nokit"):
-        residual.residuals(design.load(), {}, "nokit")
+        residual.residuals(design.first_driver(), {}, "nokit")
 
 
 def test_second_residual_carries_an_allowance_the_first_does_not():

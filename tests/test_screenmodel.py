@@ -241,7 +241,8 @@ def test_not_a_candidate_fails():
 # STACKED CASCODE BIAS
 def test_stack_base_against_the_scalar_model():
     from athwartcap import biasstudy, design
-    base = biasstudy.variant(design.load(), "stack")
+    first = design.first_driver()
+    base = biasstudy.variant(first, "stack")
     items = SPREAD[:2]
     fast = screenmodel.evaluate(items, "tt", base=base)
     for index, item in enumerate(items):
@@ -256,14 +257,14 @@ def test_stack_base_against_the_scalar_model():
                 assert got[name] == value, name
             else:
                 assert abs(got[name] - value) <= RELATIVE * abs(value), (name, got[name], value)
-    divider = screenmodel.evaluate(items, "tt")
+    divider = screenmodel.evaluate(items, "tt", base=first)
     assert fast["states_cm_high"][0] == divider["states_cm_high"][0] + 1
     assert fast["mu_cm_min_high"][0] != divider["mu_cm_min_high"][0]
 
 
 def test_operating_key_names_the_bias():
     from athwartcap import biasstudy, design
-    first = design.load()
+    first = design.first_driver()
     stack = biasstudy.variant(first, "stack")
     assert screenmodel.operating_key(stack) != screenmodel.operating_key(first)
     assert '"r_vca"' in screenmodel.operating_key(stack) and '"r_top"' not in screenmodel.operating_key(stack)

@@ -43,7 +43,7 @@ def test_vss_wiring_alone_gives_the_rise(rows, corner):
 
 
 def test_model_columns_are_the_model_now(rows):
-    first = design.load()
+    first = design.first_driver()
     for (netlist, corner), row in rows.items():
         if corner != "tt":
             continue

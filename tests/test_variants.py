@@ -714,3 +714,24 @@ def test_unknown_form_fails(base):
         variants.form_suffix("nokit")
     with pytest.raises(VariantError, match="device form 'nokit'"):
         variants.study_devices(base, form="nokit")
+
+
+# SIGNOFF SIM COMMAND
+def test_defines_reach_the_command_line(tmp_path, monkeypatch):
+    called = []
+    (tmp_path / "build/signoff/cascode_driver-first.sim.sparam/spec/sparam/tt").mkdir(parents=True)
+
+    def run(command, **kwargs):
+        called.append(command)
+        return subprocess.CompletedProcess(command, 0, PRINTED, "")
+
+    monkeypatch.setattr(variants.subprocess, "run", run)
+    variants.simulate(variants.MAIN_CONFIG, "tt", tmp_path, defines=variants.FIRST_DEFINES)
+    variants.simulate(variants.MAIN_CONFIG, "tt", tmp_path)
+    assert called[0][-2:] == ["-D", "build=build/first"]
+    assert "-D" not in called[1]
+
+
+def test_second_simulation_without_the_first_build_fails(tmp_path):
+    with pytest.raises(VariantError, match="build/first/cascode_driver.spice is missing; make first writes it"):
+        variants.second_simulation(3.3, 3.3, root=tmp_path)

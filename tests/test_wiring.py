@@ -46,8 +46,9 @@ def test_every_part_comes_out_positive(base):
     assert all(item.value > 0 for item in lumped.values())
 
 
-def test_values_against_the_table_by_hand(base):
-    lumped = {item.name: item.value for item in wiring.elements(base)}
+def test_values_against_the_table_by_hand():
+    # The figures are the first layout's, with the divider's VCA
+    lumped = {item.name: item.value for item in wiring.elements(wiring.first_layout())}
 
     # gate to VSS and other, per leg on each side, mean of the sides, times 8 legs of group A,
     # half of it before the gate wiring
