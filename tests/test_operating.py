@@ -275,6 +275,7 @@ def shift_table(tmp_path, monkeypatch, values, drop=()):
     path = tmp_path / "backannotation.csv"
     path.write_text("\n".join(lines) + "\n")
     monkeypatch.setattr(wiring, "TABLE", path)
+    monkeypatch.setattr(wiring, "STACK_TABLE", path)
 
 
 def extracted(mode="high", wired=True):

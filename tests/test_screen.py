@@ -304,10 +304,18 @@ def test_ceiling_is_above_the_first_driver():
     assert best["fingers"] == 13
 
 
+@pytest.fixture
+def first_base(monkeypatch):
+    """The screen's base is the first driver, with the divider bias and the first layout's shift."""
+    from athwartcap import design as design_module
+    load = design_module.load
+    monkeypatch.setattr(design_module, "load", lambda path=design_module.FIRST_DRIVER: load(path))
+
+
 @pytest.mark.parametrize("fingers", [(9, 20), (20, 9)])
-def test_ceiling_leaves_out_a_width_over_the_supply_row(fingers):
-    # In the extracted model with the source shift, 20 fingers draw 10.48 mA at tt with the least
-    # bias of the search and 9 fingers 4.88 mA
+def test_ceiling_leaves_out_a_width_over_the_supply_row(fingers, first_base):
+    # In the extracted model of the first driver with the source shift, 20 fingers draw 10.48 mA
+    # at tt with the least bias of the search and 9 fingers 4.88 mA
     lines = []
     best = screen.ceiling(["tt"], fingers=fingers, limit_ma=7.0, log=lines.append)["tt"]
     assert best["fingers"] == 9 and best["idd_ma"] <= 7.0
@@ -364,7 +372,7 @@ def test_unswept_mu_is_kept_apart_from_the_reasons():
     assert alone.reasons == ["mu_min_high not a number at ff_cold"] and not alone.survives
 
 
-def test_fast_evaluator_skips_the_sweep_only_for_rejected_candidates():
+def test_fast_evaluator_skips_the_sweep_only_for_rejected_candidates(first_base):
     spread = Candidate(14, 3, 2, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="spread")
     good = Candidate(14, 1, 1, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="good")
     rows = screen.evaluate_fast([spread, good], "ss_hot")
@@ -372,7 +380,7 @@ def test_fast_evaluator_skips_the_sweep_only_for_rejected_candidates():
     assert rows[1]["mu_min_high"] > 1.0
 
 
-def test_progress_lines_name_the_pass():
+def test_progress_lines_name_the_pass(first_base):
     spread = Candidate(14, 3, 2, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="spread")
     good = Candidate(14, 1, 1, 1000.0, 40e3, 2e-12, 400.0, 7e-12, name="good")
     lines = []
@@ -399,7 +407,7 @@ def test_mismatch_spread_covers_the_signed_off_samples():
         assert spread < largest[name] + 0.01 * max(1.0, abs(largest[name])), (name, largest[name], spread)
 
 
-def test_screen_sees_the_source_shift():
+def source_shift_of_the_base():
     from athwartcap import candidate, operating, screenmodel
     first = Candidate(13, 1, 1, 450.0, 3e3, 4e-12, 400.0, 5e-12, name="first")
     drawn = candidate.design_of(first)
@@ -408,4 +416,15 @@ def test_screen_sees_the_source_shift():
     plain = operating.solve(drawn, "tt", "high", form="extracted").idd * 1e3
     assert batched == pytest.approx(shifted, rel=1e-12)
     assert screen.supply_ma(drawn, "tt") == pytest.approx(shifted, rel=1e-12)
-    assert batched - plain > 1.0
+    return batched - plain
+
+
+def test_screen_sees_the_source_shift(first_base):
+    # the first layout's replica sits 14 ohm from the port in the far row
+    assert source_shift_of_the_base() > 1.0
+
+
+def test_screen_sees_the_stack_layouts_small_shift():
+    # the stack's CS replica drops onto the spine beside the port, and the legs' own current
+    # lifts their sources a little above it
+    assert -1.0 < source_shift_of_the_base() < 0.0
