@@ -159,3 +159,52 @@ def test_committed_second_residual_is_the_recorded_prediction_against_its_run():
     by_key = {entry[:3]: entry for entry in committed}
     for entry in rows:
         assert by_key[entry[:3]][3:] == pytest.approx(entry[3:], rel=1e-7, abs=1e-9)
+
+
+# THE STACK DRIVER AGAINST ITS PREDICTION
+# Recorded in tests/cases/driver_prediction.csv before the driver's sign-off run, with the wiring
+# scaled from the first layout and the shift rows of the stack layout's own extraction (the layout
+# does not change with the reference current), compared with tests/fixtures/signoff_run_driver.
+DRIVER_PREDICTION = prediction.ROOT / "tests" / "cases" / "driver_prediction.csv"
+DRIVER_RUN = prediction.ROOT / "tests" / "fixtures" / "signoff_run_driver"
+DRIVER_MISSES = {
+    ("s21_high_db", "ff_cold"): "model 0.118 dB above the layout",
+    ("mu_min_high", "ss_hot"): "model 0.046 above the layout, on the unsafe side",
+    ("mu_min_low", "tt"): "model 0.037 above the layout, on the unsafe side",
+    ("mu_min_low", "ss_hot"): "model 0.060 above the layout, on the unsafe side",
+}
+
+
+def driver_case(row, corner):
+    marks = ([pytest.mark.xfail(strict=True, reason=f"listed miss: {DRIVER_MISSES[row, corner]}")]
+             if (row, corner) in DRIVER_MISSES else [])
+    return pytest.param(row, corner, marks=marks, id=f"{row}-{corner}")
+
+
+@pytest.mark.parametrize("row, corner", [driver_case(row, corner) for row in prediction.BOUNDS
+                                         for corner in residual.CORNERS])
+def test_stack_driver_within_its_prediction(row, corner):
+    rows = prediction.compare(prediction.read(DRIVER_PREDICTION), residual.signoff_values(DRIVER_RUN))
+    found = [entry for entry in rows if entry[1:3] == (row, corner)]
+    assert len(found) == 1
+    assert prediction.misses(found) == [], found[0][5]
+
+
+def test_committed_driver_residual_is_the_recorded_prediction_against_its_run():
+    rows = prediction.compare(prediction.read(DRIVER_PREDICTION), residual.signoff_values(DRIVER_RUN))
+    committed = residual.read(prediction.ROOT / "tests" / "cases" / "model_residual_driver.csv")
+    assert sorted(entry[:3] for entry in rows) == sorted(entry[:3] for entry in committed)
+    by_key = {entry[:3]: entry for entry in committed}
+    for entry in rows:
+        assert by_key[entry[:3]][3:] == pytest.approx(entry[3:], rel=1e-7, abs=1e-9)
+
+
+def test_stack_driver_residual_lies_inside_the_screens_allowances():
+    # The screen's mu allowances were set over the first two layouts; the stack driver's
+    # optimistic gaps still fit under them.
+    from athwartcap import screen
+    rows = prediction.compare(prediction.read(DRIVER_PREDICTION), residual.signoff_values(DRIVER_RUN))
+    for entry in rows:
+        row, optimistic = entry[1], entry[-1]
+        if row in ("mu_min_high", "mu_min_low", "idd_high_ma"):
+            assert optimistic <= screen.ALLOWANCES[row], entry
