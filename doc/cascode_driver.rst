@@ -2,14 +2,15 @@ cascode_driver
 ==============
 
 ``cascode_driver`` is a differential cascode driver for 2.45 GHz in ihp-sg13g2, built of
-sg13_hv_nmos devices with cap_cmim and rppd passives. This is the first, hand-sized driver. The
-sizing tool has not chosen it, and every size is in ``design/cascode_driver.json``.
+sg13_hv_nmos devices with cap_cmim and rppd passives. This is the hand-sized first driver with
+the stacked cascode bias of the first gain attempt ("Sizing report", Gain attempts). The sizing
+tool has not chosen it, and every size is in ``design/cascode_driver.json``.
 
 Circuit
 -------
 
 Each half has the same circuit. The input pin reaches the gate node through C_IN, and R_B biases
-the gate node from IBIAS, which is the drain and gate of a diode-connected replica device. The
+the gate node from MIRROR, which is the drain and gate of a diode-connected replica device. The
 common-source devices are drawn as nine legs, each with its own common-gate device on the shared
 cascode bias VCA. Eight legs (group A) take their gates from the gate node. The ninth (group B)
 sits in the middle of the row and has its own gate node, coupled through C_AC and biased through
@@ -17,7 +18,10 @@ R_BB. RC feedback (R_F in series with C_F) runs from the output to the gate node
 output to VDD, and C_N is cross-coupled from each output to the other half's gate node. The
 plan now takes C_N from the cascode node (the CS drains) and sets it from the neutralisation
 condition. This first driver keeps its C_N at the output until the sizing flow chooses the
-design. VCA comes from an rppd divider on VDD, bypassed by one cap_cmim per half.
+design. A CG replica of the replica's size stands on the replica as a diode on IBIAS, so IBIAS
+sits at the voltage that puts the legs' CS drains at MIRROR, where the replica's drain is, and the
+leg current follows the reference current at every corner. R_VCA joins IBIAS to VCA, which is
+bypassed by one cap_cmim per half.
 
 In low mode LOWPWR turns on two switches through a divider (node LPG, about 2.6 V). The first
 pulls the group B gate node to VSS through a weak device (0.5 um by 1.5 um), so the coupling
@@ -37,7 +41,7 @@ below 3.3 V from gate to drain, because that drain swings below VSS in low mode.
      - 585 um per half
    * - Replica, step device
      - 10.5 um (2 fingers of 5.25 um), 1.25 um (1 finger)
-     - 350 uA each
+     - 387.5 uA together
    * - C_IN, C_AC, C_F, C_BYP
      - 57, 36, 51, 57 um square
      - about 4.9, 1.9, 3.9, 4.9 pF
@@ -47,9 +51,12 @@ below 3.3 V from gate to drain, because that drain swings below VSS in low mode.
    * - R_B, R_BB, R_F, R_SH
      - rppd 2 by 3.23, 0.5 by 97, 1 by 11.4, 4 by 5.95 um
      - about 450 ohm, 50 kohm, 3 kohm, 400 ohm
-   * - VCA divider (shared)
-     - rppd 0.5 by 10.4 and 0.5 by 27.9 um
-     - about 2.4 V
+   * - CG replica
+     - 10.5 um (2 fingers of 5.25 um)
+     - 387.5 uA
+   * - R_VCA (shared)
+     - rppd 0.5 by 10.4 um
+     - about 5.4 kohm, VCA 2.1 to 2.6 V
    * - LPG divider (shared)
      - rppd 0.5 by 25.9 and 0.5 by 97 um
      - about 2.6 V
@@ -71,13 +78,13 @@ Ports
      - differential RF output, open drain, DC fed from outside
    * - VDD
      - supply
-     - 3.3 V, for the cascode divider and R_SH
+     - 3.3 V, for R_SH and the reference current
    * - VSS
      - ground
      - sources, substrate ties, bypass capacitors
    * - IBIAS
      - input
-     - 700 uA bias reference into the replica devices
+     - 775 uA bias reference into the replica stacks, at about 2.1 to 2.6 V
    * - LOWPWR
      - input
      - 3.3 V selects low mode, 0 V high mode
@@ -95,11 +102,11 @@ Modes
    * - high
      - 0 V
      - 18 of 18
-     - about 34 uA/um at tt
+     - about 37 uA/um at tt
    * - low
      - 3.3 V
      - 16 of 18
-     - about 30 uA/um at tt
+     - about 32 uA/um at tt
 
 Testbenches
 -----------
@@ -129,19 +136,20 @@ in the supply current.
 Results after extraction
 ------------------------
 
-The figures below come from ``make all tables`` and ``signoff run signoff/cascode_driver.toml``
-on a clean clone of commit a8cb0f7, limited to four cores (spec check 735 s), and the table is
-written from that run's own output by ``python3 -m athwartcap.datasheet``. The design is the same
-as at commit 93a654d. Every figure is on the netlist that Magic extracted with wiring resistance
-and capacitance (``parasitics = "rc"``, 2026 fF and 7427 resistors of wiring). The sign-off verdict
-was SIGNOFF OPEN, with lock, drc, lvs and pex passing and the gain row and its mismatch twin open.
+The figures below come from ``make all`` and ``signoff run signoff/cascode_driver.toml`` in the
+working tree of commit 20f014b, limited to four cores (spec check 488 s), kept as
+tests/fixtures/signoff_run_driver, and the table is written from that run's own output by
+``python3 -m athwartcap.datasheet``. Every figure is on the netlist that Magic extracted with
+wiring resistance and capacitance (``parasitics = "rc"``, 2037 fF in its C lines and 8346 R lines
+of wiring, summed from the extracted netlist). The sign-off verdict was SIGNOFF OPEN, with lock,
+drc, lvs and pex passing and the gain row and its mismatch twin open.
 Each row without samples is judged at the three corners. The rows named ``*_mismatch`` hold the
 same bounds and are judged by ``signoff`` on the 10 mismatch samples at tt alone, so their corner
 cells are empty.
 
 .. results table, written by python3 -m athwartcap.datasheet
 
-Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascode_driver.toml`` at commit a8cb0f7 (verdict OPEN).
+Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascode_driver.toml`` at commit 6866978 (verdict OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -154,141 +162,141 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
      - tt, 10 samples
    * - mu_min_high
      - at least 1.05
-     - 1.135
-     - 1.185
-     - 1.081
+     - 1.128
+     - 1.175
+     - 1.080
      -
    * - mu_min_low
      - at least 1.05
-     - 1.174
-     - 1.218
-     - 1.128
+     - 1.164
+     - 1.205
+     - 1.122
      -
    * - mu_wide_min_high
      - at least 1
-     - 1.105
-     - 1.156
-     - 1.052
+     - 1.104
+     - 1.152
+     - 1.055
      -
    * - mu_wide_min_low
      - at least 1
-     - 1.134
-     - 1.180
-     - 1.085
+     - 1.133
+     - 1.178
+     - 1.088
      -
    * - s21_high_db
      - at least 12 dB
-     - 10.912
-     - 9.387
-     - 12.520
+     - 11.085
+     - 9.774
+     - 12.519
      -
    * - s21_low_db
      -
-     - 9.578
-     - 8.071
-     - 11.177
+     - 9.751
+     - 8.433
+     - 11.180
      -
    * - gain_spread_db
      - at most 1.5 dB
-     - 1.334
-     - 1.316
-     - 1.343
+     - 1.333
+     - 1.341
+     - 1.340
      -
    * - ocp1db_high_dbm
      - at least 8 dBm
-     - 14.357
-     - 12.944
-     - 15.262
+     - 14.747
+     - 14.140
+     - 15.333
      -
    * - idd_high_ma
      - at most 45 mA
-     - 42.078
-     - 40.846
-     - 43.723
+     - 43.946
+     - 43.841
+     - 44.161
      -
    * - idd_low_ma
      -
-     - 32.182
-     - 31.302
-     - 33.202
+     - 33.594
+     - 33.568
+     - 33.495
      -
    * - idd_ratio
      - at most 0.8
-     - 0.765
+     - 0.764
      - 0.766
-     - 0.759
+     - 0.758
      -
    * - vstress_max_v
      - at most 3.3 V
-     - 2.954
-     - 2.896
-     - 2.993
+     - 2.967
+     - 2.784
+     - 3.158
      -
    * - mu_min_high_mismatch
      - at least 1.05
      -
      -
      -
-     - 1.132 to 1.135
+     - 1.126 to 1.128
    * - mu_min_low_mismatch
      - at least 1.05
      -
      -
      -
-     - 1.172 to 1.175
+     - 1.162 to 1.164
    * - s21_high_db_mismatch
      - at least 12 dB
      -
      -
      -
-     - 10.861 to 10.998
+     - 11.086 to 11.162
    * - gain_spread_db_mismatch
      - at most 1.5 dB
      -
      -
      -
-     - 1.325 to 1.358
+     - 1.325 to 1.350
    * - idd_high_ma_mismatch
      - at most 45 mA
      -
      -
      -
-     - 41.447 to 43.124
+     - 43.888 to 44.880
    * - s11_high_db
      - at most -10 dB (stretch)
-     - -1.269
-     - -1.391
-     - -1.157
+     - -1.312
+     - -1.436
+     - -1.201
      -
    * - s11_low_db
      - at most -10 dB (stretch)
-     - -1.349
-     - -1.467
-     - -1.246
+     - -1.385
+     - -1.504
+     - -1.283
      -
    * - pae_high_pct
      - at least 10 % (stretch)
-     - 16.244
-     - 12.491
-     - 18.930
+     - 17.042
+     - 14.957
+     - 19.189
      -
    * - mu_cm_min_high
      - at least 1 (stretch)
-     - 0.927
-     - 0.957
-     - 0.857
+     - 0.950
+     - 0.976
+     - 0.910
      -
    * - mu_cm_min_low
      - at least 1 (stretch)
-     - 0.985
-     - 1.015
-     - 0.922
+     - 1.005
+     - 1.031
+     - 0.964
      -
    * - idd_ratio_stretch
      - at most 0.6 (stretch)
-     - 0.765
+     - 0.764
      - 0.766
-     - 0.759
+     - 0.758
      -
 
 .. end of results table
