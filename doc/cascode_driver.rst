@@ -137,11 +137,11 @@ Results after extraction
 ------------------------
 
 The figures below come from ``make all`` and ``signoff run signoff/cascode_driver.toml`` in the
-working tree of commit 20f014b, limited to four cores (spec check 488 s), kept as
+clean working tree of commit adc6fad, limited to four cores (spec check 416 s), kept as
 tests/fixtures/signoff_run_driver, and the table is written from that run's own output by
-``python3 -m athwartcap.datasheet``. Every figure is on the netlist that Magic extracted with
-wiring resistance and capacitance (``parasitics = "rc"``, 2037 fF in its C lines and 8346 R lines
-of wiring, summed from the extracted netlist). The sign-off verdict was SIGNOFF OPEN, with lock,
+``python3 -m athwartcap.datasheet --commit adc6fad``. Every figure is on the netlist that Magic
+extracted with wiring resistance and capacitance (``parasitics = "rc"``, 2037 fF in its 872 C
+lines and 8341 R lines, counted in the extracted netlist of that run). The sign-off verdict was SIGNOFF OPEN, with lock,
 drc, lvs and pex passing and the gain row and its mismatch twin open.
 Each row without samples is judged at the three corners. The rows named ``*_mismatch`` hold the
 same bounds and are judged by ``signoff`` on the 10 mismatch samples at tt alone, so their corner
@@ -149,7 +149,7 @@ cells are empty.
 
 .. results table, written by python3 -m athwartcap.datasheet
 
-Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascode_driver.toml`` at commit 6866978 (verdict OPEN).
+Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascode_driver.toml`` at commit adc6fad (verdict OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
      - at least 12 dB
      - 11.085
      - 9.774
-     - 12.519
+     - 12.520
      -
    * - s21_low_db
      -
@@ -249,7 +249,7 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
      -
      -
      -
-     - 11.086 to 11.162
+     - 11.087 to 11.162
    * - gain_spread_db_mismatch
      - at most 1.5 dB
      -
@@ -276,7 +276,7 @@ Written by ``python3 -m athwartcap.datasheet`` from ``signoff run signoff/cascod
      -
    * - pae_high_pct
      - at least 10 % (stretch)
-     - 17.042
+     - 17.043
      - 14.957
      - 19.189
      -

@@ -11,6 +11,7 @@ from athwartcap.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "signoff_run"
+DRIVER_RUN = ROOT / "tests" / "fixtures" / "signoff_run_driver"
 
 
 def copy(tmp_path):
@@ -62,8 +63,8 @@ def test_replaces_only_the_marked_block(tmp_path):
     assert "1.132 to 1.135" in written
 
 
-def test_committed_datasheet_holds_the_fixture_table():
-    text = datasheet.table(datasheet.Results(FIXTURE), "a8cb0f7")
+def test_committed_datasheet_holds_the_driver_run_table():
+    text = datasheet.table(datasheet.Results(DRIVER_RUN), "adc6fad")
     assert text in (ROOT / "doc" / "cascode_driver.rst").read_text()
 
 
