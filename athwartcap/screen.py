@@ -330,6 +330,7 @@ CEILING_FINGERS = tuple(range(9, 21))
 CEILING_C_IN_F = max(GRID["c_in"])
 BIAS_STEPS = 16
 BIAS_RANGE_UA = (100.0, 2000.0)
+BIAS_GROWTH = 1.25
 
 
 def lossless_gain(drawn, corner, folder=tables.FOLDER):
@@ -383,14 +384,22 @@ def ceiling(corner_list, fingers=CEILING_FINGERS, limit_ma=None, folder=tables.F
         # every corner under the limit is found by bisection. A width that misses at the
         # lowest bias is left out, and one that still holds at the highest would be capped
         # by the search range rather than by the supply, so it fails.
-        low, high = BIAS_RANGE_UA
+        # The bracket grows in steps of a quarter from the bottom, because far above the
+        # supply row the stack's reference node runs past VDD and off the device tables.
+        low, top = BIAS_RANGE_UA
         lowest = worst_ma(low)
         if lowest > limit_ma:
             log(f"ceiling: {count} fingers draw {lowest:.2f} mA at {low:.0f} uA, over {limit_ma:g} mA, left out")
             continue
-        if worst_ma(high) <= limit_ma:
-            raise ScreenError(f"ceiling: {count} fingers hold idd_high_ma under {limit_ma:g} mA up to {high:.0f} uA, "
-                              "the top of the bias search")
+        high = low
+        while True:
+            if high >= top:
+                raise ScreenError(f"ceiling: {count} fingers hold idd_high_ma under {limit_ma:g} mA up to {top:.0f} uA, "
+                                  "the top of the bias search")
+            high = min(high * BIAS_GROWTH, top)
+            if worst_ma(high) > limit_ma:
+                break
+            low = high
         for _ in range(BIAS_STEPS):
             middle = 0.5 * (low + high)
             low, high = (middle, high) if worst_ma(middle) <= limit_ma else (low, middle)
