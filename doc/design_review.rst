@@ -203,9 +203,9 @@ Third review
 
 A third review read the sign-off report of the first driver and drew new cases against the
 Routh-Hurwitz code, and split the first driver's loss in extraction between its device form and
-its parasitics. The rows below are the four that this release mends. The others of that review
-(the allowances after extraction and the bias) are for the parts of the sizing flow that are not
-built yet (``build:search`` and ``build:mu_allowance`` on ``signoff/pending``).
+its parasitics. The rows below are the six that this release mends. The others of that review
+(the allowances after extraction) are for the parts of the sizing flow that are not built yet
+(``build:search`` and ``build:mu_allowance`` on ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -230,6 +230,24 @@ built yet (``build:search`` and ``build:mu_allowance`` on ``signoff/pending``).
      - sign-off run of a8cb0f7 (tests/fixtures/signoff_run, the "cascode_driver" datasheet);
        ``test_mismatch_row_is_judged_at_tt_alone`` and
        ``test_mismatch_spread_covers_the_signed_off_samples`` in ``tests/test_screen.py``
+   * - 20
+     - The replica's drain is its gate, while the legs' CS drains sit at VCA less the CG's
+       gate-source voltage, and VCA came from a divider at 2.393 V at every corner. On the first
+       driver the leg current over the replica current ran 55.05 at ss_hot and 58.33 at ff_cold
+       against 55.71 drawn, so the supply row bound at ff_cold and ss_hot ran over 2 mA under
+       it.
+     - medium
+     - First gain attempt ("Sizing report", First attempt: a bias that follows the legs). A CG
+       replica of the replica's size stands on the CS replica as a diode on IBIAS, so IBIAS sits
+       at the VCA that puts the legs' CS drains at the replica's drain (MIRROR), and r_vca joins
+       IBIAS to VCA. The ratio stays within 1.7 % of the drawn one at every corner (56.25,
+       56.03 and 56.65 against 55.71). The replicas were drawn as a leg of their own by the VSS
+       port, which took the extraction's supply rise away. The driver takes 775 uA, chosen on
+       the extracted netlist, and its worst tt sample reaches 44.88 mA.
+     - ``python3 -m athwartcap.biasstudy --compare`` on 0a2f084
+       (``tests/cases/bias_comparison.csv``), ``--sweep`` on 400749d
+       (``tests/cases/bias_sweep.csv``); sign-off run of adc6fad
+       (``tests/fixtures/signoff_run_driver``); ``tests/test_biasstudy.py``
    * - 21
      - The float Routh table called polynomials with a root pair on the imaginary axis stable.
        The review drew 300 of (s^2 + w^2) times a stable factor, degree 7 and 8, and 11 came out
@@ -251,6 +269,20 @@ built yet (``build:search`` and ``build:mu_allowance`` on ``signoff/pending``).
      - ``tests/test_routh.py``: the review's degree-7 case and one of our own are undecided,
        both extreme-range cases stable with 0, our 300 axis-pair draws all undecided, 0 of 300
        stable draws of degree 7 and 8 and 0 of 200 of degree 20 and 27 undecided
+   * - 26
+     - A lift of VCA that does not lift the replica's drain brings back a skew of about 6 % per
+       volt at ss_hot and 18 % per volt at ff_cold, while a stack without a lift puts vstress at
+       about 3.24 V at ff_cold. Held flat with the tt allowance, ss_hot was estimated to gain
+       about 0.13 dB.
+     - medium
+     - The stack has no lift, since VCA and the replica's drain move together. Compared with
+       the compression bench at every corner on the schematic, vstress_max_v rose from 2.987 to
+       3.146 V at ff_cold, which is the CG's drain-source swing, and after extraction it is
+       3.158 V, under the 3.3 V row. With the allowances kept, ss_hot gained 0.38 dB after
+       extraction (9.39 to 9.77 dB), and about 0.3 dB in the back-annotated model against the
+       first driver held at its own cap, more than the estimate because the first driver's
+       extraction shift was skewed towards ff_cold.
+     - the comparison in ``tests/cases/bias_comparison.csv``; sign-off run of adc6fad
    * - 27
      - The model and the schematic wrote each leg as one 13-finger device with pre_layout = 1,
        while the sign-off extraction writes 13 one-finger instances with pre_layout = 0. On the

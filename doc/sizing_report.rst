@@ -446,9 +446,11 @@ The block below was written on one core. The ceiling takes each leg width from 9
 and R_F open, C_N at its neutralisation value and C_IN at 7 pF, sets the bias current of each
 width so that idd_high_ma of the extracted model with the VSS source shift stays under 45 mA
 less its allowance at every corner, and keeps the
-best S21 per corner. The bias is searched from 100 to 2000 uA. A width that misses the row at
-100 uA is left out, and a width that still holds it at 2000 uA fails the run, because its
-ceiling would then be set by the search and not by the supply.
+best S21 per corner. The bias is searched upward from 100 uA in steps of a quarter until the
+row is missed, then by bisection. A width that misses the row at 100 uA is left out, and a width
+that still holds it at 2000 uA fails the run, because its ceiling would then be set by the search
+and not by the supply. The steps keep the search near the row, because far above it the stack's
+reference node runs past VDD and off the device tables.
 
 .. screen table, written by athwartcap screen run --write-report
 
@@ -1304,3 +1306,159 @@ The last column is 45 mA less the reference current and 1.54 sigma, the expected
 samples. One and two fingers lie within the error of a sigma taken from ten samples (about 22 %),
 and one finger would double the share of the replica step, which is drawn and tabled at
 1.25 um, so the replica keeps two fingers.
+
+The replica's wiring
+^^^^^^^^^^^^^^^^^^^^
+
+The first driver drew 1.43 to 2.04 mA (3.6 to 4.9 %) more after extraction than on the
+schematic. Runs of its extracted netlist with every wiring element removed but those of VSS
+gave 103 to 105 % of that rise ("Back-annotation of the extracted cells", Second simulation).
+Its back-annotation table put the CS replica's source 28.4 ohm per ampere of replica current
+above the legs' sources, about 10 mV at 350 uA, and that extra gate-source voltage on the legs
+is the rise. The replica stood in the far bias row, whose other currents lifted its source too.
+
+The stack layout draws the two replicas as a leg of their own left of R_B, and the CS replica's
+source drops onto the VSS spine beside the port ("Back-annotation of the extracted cells",
+Stack layout). Its table, read from ``signoff run signoff/cascode_driver.toml --only
+drc,lvs,pex`` on the design of commit 3797dec (tests/cases/backannotation_stack.csv), gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rise over the CS replica's source, per ampere (ohm)
+     - First driver
+     - Stack driver
+   * - CS replica source
+     - 28.38
+     - 4.94
+   * - Replica step switch source
+     - 19.75
+     - -0.09
+   * - Group B switch source
+     - 19.44
+     - -0.09
+   * - LOWPWR divider
+     - 3.72
+     - -0.05
+   * - Legs' CS sources, per leg
+     - -0.73
+     - -1.63
+
+Nearly all of the 4.94 ohm left lies inside the replica's own source strip, which each pair of
+leg fingers also has (4.65 to 4.75 ohm from the port), so it cancels in the gate-source
+voltages. The step device stays in the far row, where low mode keeps a longer source path for
+it. The model applies the table, and against the stack driver's sign-off run its supply current
+lies within 0.016 mA at every corner (tests/cases/model_residual_driver.csv).
+
+The bias current
+^^^^^^^^^^^^^^^^
+
+With the shift gone the extracted current lies a little under the schematic's, so the bias was
+set on the extracted netlist. ``python3 -m athwartcap.biasstudy --sweep tests/cases/bias_sweep.csv
+--currents 760:810:5 --allowance tt=0.05 --allowance ss_hot=0.05 --allowance ff_cold=0.05
+--cores 4`` on commit 400749d ran the supply bench on the extracted netlist at every corner and
+over the 10 tt samples, from 760 to 810 uA. The worst place is always tt sample 10, about
+0.93 mA above tt. 775 uA leaves 0.07 mA under 45 mA less the 0.05 mA allowance, and 780 uA
+misses by 0.21 mA, so the driver takes 775 uA.
+
+Sign-off
+^^^^^^^^
+
+The stack driver at 775 uA ran ``signoff run signoff/cascode_driver.toml`` on commit adc6fad
+(tests/fixtures/signoff_run_driver, the "cascode_driver" datasheet) and gave SIGNOFF OPEN with
+every row but s21_high_db and s21_high_db_mismatch met. The schematic figures are from
+``signoff sim signoff/cascode_driver.toml sparam --schematic --corner CORNER --samples 0`` on
+the same commit, and for the first driver with ``-D build=build/first -D variant=-first`` after
+``make DESIGN=tests/cases/first_layout.json BUILD=build/first netlist``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First driver tt
+     - ss_hot
+     - ff_cold
+     - Stack driver tt
+     - ss_hot
+     - ff_cold
+   * - s21_high_db, schematic (dB)
+     - 11.71
+     - 10.15
+     - 13.37
+     - 12.04
+     - 10.67
+     - 13.53
+   * - s21_high_db, extracted (dB)
+     - 10.91
+     - 9.39
+     - 12.52
+     - 11.08
+     - 9.77
+     - 12.52
+   * - idd_high_ma, schematic (mA)
+     - 40.39
+     - 39.42
+     - 41.68
+     - 44.34
+     - 44.18
+     - 44.64
+   * - idd_high_ma, extracted (mA)
+     - 42.08
+     - 40.85
+     - 43.72
+     - 43.95
+     - 43.84
+     - 44.16
+   * - idd_high_ma, extracted tt samples (mA)
+     - 41.45 to 43.12
+     -
+     -
+     - 43.89 to 44.88
+     -
+     -
+   * - mu_min_high, extracted
+     - 1.135
+     - 1.185
+     - 1.081
+     - 1.128
+     - 1.175
+     - 1.080
+   * - mu_min_low, extracted
+     - 1.174
+     - 1.218
+     - 1.128
+     - 1.164
+     - 1.205
+     - 1.122
+   * - vstress_max_v, extracted (V)
+     - 2.954
+     - 2.896
+     - 2.993
+     - 2.967
+     - 2.784
+     - 3.158
+   * - ocp1db_high_dbm, extracted (dBm)
+     - 14.36
+     - 12.94
+     - 15.26
+     - 14.75
+     - 14.14
+     - 15.33
+
+The supply row is now full at every place with its allowances kept. The worst tt sample sits at
+44.88 mA and ff_cold at 44.16 mA, where the first driver's worst was 43.72 mA at ff_cold with
+ss_hot 2.9 mA below it. ss_hot gains 0.38 dB after extraction and 0.52 dB on the schematic.
+
+Part of the gain is the higher bias, which the first driver could have taken too, up to its own
+bound at ff_cold. The back-annotated model (``athwartcap.prediction.predict`` on the first
+driver's design with the bias set to 720 uA, where ff_cold reaches 44.98 mA) gives that driver
+9.54 dB at ss_hot, 0.08 dB over its 700 uA. The model gives the stack driver 9.85 dB there, so the
+bias that follows the legs is worth about 0.3 dB at ss_hot against the first driver held at its
+own cap. That is more than the 0.13 dB estimated for the schematic, because the first driver's
+extraction shift was itself skewed towards ff_cold (4.9 % against 3.6 % at ss_hot), and the stack
+layout took that shift away too.
+
+The attempt falls 2.23 dB short at ss_hot and 0.92 dB short at tt. The supply row leaves no more
+current, extraction costs 0.90 dB at ss_hot, and the hand-sized loss elements (R_SH 400 ohm, R_F
+3 kohm, R_B 450 ohm) hold the rest. The next attempts lighten the loss elements at the mu limit
+with C_N at the cascode node, and cut the gate nodes' wiring capacitance.
