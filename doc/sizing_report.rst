@@ -454,76 +454,76 @@ reference node runs past VDD and off the device tables.
 
 .. screen table, written by athwartcap screen run --write-report
 
-Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit aeda744ee373a4606c8d9513fd26b658490cdd66.
-The full grid holds 38880 candidates. 989 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, gain_spread_db_mismatch 30240, idd_high_ma 15552, idd_high_ma_mismatch 15552, idd_ratio 4320, mu_wide_min_high 1159, mu_min_high 998, mu_min_low 881, mu_wide_min_low 850, mu_min_high_mismatch 603, mu_min_low_mismatch 565.
-The screen took 868.1 s for the three corners, 44.8 candidates a second.
+Written by ``athwartcap screen run --grid full --ceiling --write-report`` on commit cfa06aff4b152125975dbe5457466e5e76ba801c with uncommitted changes to tests/benches/s21_balun.sp, tests/test_confirmation.py, tests/test_post_sparam.py.
+The full grid holds 38880 candidates. 633 survive the rule at every corner. Rejections by row (a candidate can miss several, and its mu is not swept at a corner where it misses a row that needs no sweep): gain_spread_db 30240, gain_spread_db_mismatch 30240, idd_high_ma_mismatch 23328, idd_high_ma 15552, idd_ratio 4320, mu_wide_min_high 806, mu_min_high 768, mu_min_low 668, mu_wide_min_low 551, mu_min_high_mismatch 423, mu_min_low_mismatch 400.
+The screen took 916.8 s for the three corners, 42.4 candidates a second.
 
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 | Rank | Fingers | B legs | Step | R_B ohm | R_F kohm | C_F pF | R_SH ohm | C_IN pF | S21 dB (corner) | mu min | mu wide | Spread dB | Idd mA | Ratio |
 +======+=========+========+======+=========+==========+========+==========+=========+=================+========+=========+===========+========+=======+
-| 1    | 13      | 1      | 1    | 450     | 5        | 2      | 600      | 7       | 10.14 (ss_hot)  | 1.137  | 1.058   | 1.37      | 43.77  | 0.768 |
+| 1    | 12      | 1      | 1    | 450     | 5        | 2      | 600      | 7       | 10.17 (ss_hot)  | 1.128  | 1.067   | 1.42      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 2    | 13      | 1      | 1    | 450     | 5        | 4      | 600      | 7       | 10.10 (ss_hot)  | 1.137  | 1.057   | 1.37      | 43.77  | 0.768 |
+| 2    | 12      | 1      | 1    | 1000    | 10       | 2      | 400      | 7       | 10.15 (ss_hot)  | 1.113  | 1.113   | 1.41      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 3    | 13      | 1      | 1    | 1000    | 10       | 2      | 400      | 7       | 10.09 (ss_hot)  | 1.113  | 1.113   | 1.36      | 43.77  | 0.768 |
+| 3    | 12      | 1      | 1    | 450     | 5        | 4      | 600      | 7       | 10.14 (ss_hot)  | 1.128  | 1.065   | 1.42      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 4    | 13      | 1      | 1    | 450     | 5        | 6      | 600      | 7       | 10.07 (ss_hot)  | 1.137  | 1.056   | 1.37      | 43.77  | 0.768 |
+| 4    | 12      | 1      | 1    | 1000    | 10       | 4      | 400      | 7       | 10.11 (ss_hot)  | 1.114  | 1.114   | 1.41      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 5    | 13      | 1      | 1    | 1000    | 10       | 4      | 400      | 7       | 10.05 (ss_hot)  | 1.113  | 1.113   | 1.36      | 43.77  | 0.768 |
+| 5    | 12      | 1      | 1    | 450     | 5        | 6      | 600      | 7       | 10.10 (ss_hot)  | 1.128  | 1.064   | 1.42      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 6    | 13      | 1      | 1    | 1000    | 10       | 6      | 400      | 7       | 10.02 (ss_hot)  | 1.114  | 1.114   | 1.36      | 43.77  | 0.768 |
+| 6    | 12      | 1      | 1    | 1000    | 10       | 6      | 400      | 7       | 10.08 (ss_hot)  | 1.114  | 1.114   | 1.41      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 7    | 13      | 1      | 1    | 700     | 10       | 2      | 400      | 7       | 10.01 (ss_hot)  | 1.133  | 1.133   | 1.37      | 43.77  | 0.768 |
+| 7    | 12      | 1      | 1    | 700     | 10       | 2      | 400      | 7       | 10.06 (ss_hot)  | 1.131  | 1.131   | 1.41      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 8    | 13      | 1      | 1    | 700     | 10       | 4      | 400      | 7       | 9.98 (ss_hot)   | 1.134  | 1.134   | 1.37      | 43.77  | 0.768 |
+| 8    | 12      | 1      | 1    | 700     | 10       | 4      | 400      | 7       | 10.03 (ss_hot)  | 1.131  | 1.131   | 1.41      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 9    | 13      | 1      | 1    | 700     | 5        | 2      | 400      | 7       | 9.95 (ss_hot)   | 1.198  | 1.077   | 1.37      | 43.77  | 0.768 |
+| 9    | 12      | 1      | 1    | 700     | 10       | 6      | 400      | 7       | 10.00 (ss_hot)  | 1.132  | 1.132   | 1.41      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 10   | 13      | 1      | 1    | 700     | 10       | 6      | 400      | 7       | 9.94 (ss_hot)   | 1.134  | 1.134   | 1.37      | 43.77  | 0.768 |
+| 10   | 12      | 1      | 1    | 700     | 5        | 2      | 400      | 7       | 10.00 (ss_hot)  | 1.188  | 1.091   | 1.41      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 11   | 13      | 1      | 1    | 300     | 5        | 2      | 600      | 7       | 9.93 (ss_hot)   | 1.144  | 1.096   | 1.38      | 43.77  | 0.768 |
+| 11   | 12      | 1      | 1    | 700     | 5        | 4      | 400      | 7       | 9.96 (ss_hot)   | 1.189  | 1.088   | 1.41      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 12   | 13      | 1      | 1    | 700     | 5        | 4      | 400      | 7       | 9.92 (ss_hot)   | 1.198  | 1.075   | 1.37      | 43.77  | 0.768 |
+| 12   | 12      | 1      | 1    | 300     | 5        | 2      | 600      | 7       | 9.95 (ss_hot)   | 1.134  | 1.102   | 1.42      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 13   | 13      | 1      | 1    | 300     | 5        | 4      | 600      | 7       | 9.90 (ss_hot)   | 1.145  | 1.095   | 1.38      | 43.77  | 0.768 |
+| 13   | 12      | 1      | 1    | 700     | 5        | 6      | 400      | 7       | 9.93 (ss_hot)   | 1.189  | 1.087   | 1.41      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 14   | 13      | 1      | 1    | 700     | 5        | 6      | 400      | 7       | 9.89 (ss_hot)   | 1.198  | 1.074   | 1.37      | 43.77  | 0.768 |
+| 14   | 12      | 1      | 1    | 450     | 20       | 2      | 400      | 7       | 9.92 (ss_hot)   | 1.120  | 1.120   | 1.42      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 15   | 13      | 1      | 1    | 450     | 5        | 2      | 600      | 5       | 9.88 (ss_hot)   | 1.126  | 1.059   | 1.36      | 43.77  | 0.768 |
+| 15   | 12      | 1      | 1    | 300     | 5        | 4      | 600      | 7       | 9.92 (ss_hot)   | 1.134  | 1.101   | 1.42      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 16   | 13      | 1      | 1    | 450     | 20       | 2      | 400      | 7       | 9.87 (ss_hot)   | 1.123  | 1.123   | 1.38      | 43.77  | 0.768 |
+| 16   | 12      | 1      | 1    | 450     | 10       | 2      | 400      | 7       | 9.91 (ss_hot)   | 1.152  | 1.152   | 1.42      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 17   | 13      | 1      | 1    | 450     | 10       | 2      | 400      | 7       | 9.87 (ss_hot)   | 1.157  | 1.157   | 1.37      | 43.77  | 0.768 |
+| 17   | 12      | 1      | 1    | 450     | 5        | 2      | 600      | 5       | 9.90 (ss_hot)   | 1.113  | 1.067   | 1.41      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 18   | 13      | 1      | 1    | 300     | 5        | 6      | 600      | 7       | 9.87 (ss_hot)   | 1.145  | 1.095   | 1.38      | 43.77  | 0.768 |
+| 18   | 12      | 1      | 1    | 450     | 20       | 4      | 400      | 7       | 9.89 (ss_hot)   | 1.121  | 1.121   | 1.42      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 19   | 13      | 1      | 1    | 450     | 5        | 4      | 600      | 5       | 9.85 (ss_hot)   | 1.126  | 1.057   | 1.36      | 43.77  | 0.768 |
+| 19   | 12      | 1      | 1    | 300     | 5        | 6      | 600      | 7       | 9.89 (ss_hot)   | 1.134  | 1.100   | 1.42      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
-| 20   | 13      | 1      | 1    | 450     | 20       | 4      | 400      | 7       | 9.84 (ss_hot)   | 1.123  | 1.123   | 1.38      | 43.77  | 0.768 |
+| 20   | 12      | 1      | 1    | 450     | 10       | 4      | 400      | 7       | 9.87 (ss_hot)   | 1.152  | 1.152   | 1.42      | 40.87  | 0.765 |
 +------+---------+--------+------+---------+----------+--------+----------+---------+-----------------+--------+---------+-----------+--------+-------+
 
 +-------------------+---------+-----------------------+------------------------+
 | Stretch row       | Limit   | Rank 1 worst (corner) | Survivors that meet it |
 +===================+=========+=======================+========================+
-| s11_high_db       | max -10 | -1.123 (ff_cold)      | 0 of 989               |
+| s11_high_db       | max -10 | -1.156 (ff_cold)      | 0 of 633               |
 +-------------------+---------+-----------------------+------------------------+
-| s11_low_db        | max -10 | -1.162 (ff_cold)      | 0 of 989               |
+| s11_low_db        | max -10 | -1.198 (ff_cold)      | 0 of 633               |
 +-------------------+---------+-----------------------+------------------------+
-| mu_cm_min_high    | min 1   | 0.466 (ff_cold)       | 0 of 989               |
+| mu_cm_min_high    | min 1   | 0.579 (ff_cold)       | 0 of 633               |
 +-------------------+---------+-----------------------+------------------------+
-| mu_cm_min_low     | min 1   | 0.600 (ff_cold)       | 9 of 989               |
+| mu_cm_min_low     | min 1   | 0.702 (ff_cold)       | 18 of 633              |
 +-------------------+---------+-----------------------+------------------------+
-| idd_ratio_stretch | max 0.6 | 0.768 (ss_hot)        | 0 of 989               |
+| idd_ratio_stretch | max 0.6 | 0.765 (ss_hot)        | 0 of 633               |
 +-------------------+---------+-----------------------+------------------------+
 
 +---------+----------------+-------------+---------+----------------------+
 | Corner  | Ceiling S21 dB | Leg fingers | Bias uA | Best survivor S21 dB |
 +=========+================+=============+=========+======================+
-| tt      | 13.74          | 15 (675 um) | 620     | 11.68                |
+| tt      | 14.02          | 15 (675 um) | 685     | 11.51                |
 +---------+----------------+-------------+---------+----------------------+
-| ss_hot  | 12.34          | 16 (720 um) | 581     | 10.14                |
+| ss_hot  | 12.81          | 15 (675 um) | 685     | 10.17                |
 +---------+----------------+-------------+---------+----------------------+
-| ff_cold | 15.28          | 15 (675 um) | 620     | 13.32                |
+| ff_cold | 15.39          | 14 (630 um) | 733     | 12.99                |
 +---------+----------------+-------------+---------+----------------------+
 
 .. end of screen table

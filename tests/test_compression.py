@@ -47,6 +47,10 @@ def available_vs(drive_dbm):
 
 
 # STAND-IN RUN
+def reference_a():
+    return design.load()["bias_current_ua"] * 1e-6
+
+
 @pytest.fixture(scope="module")
 def standin_run(tmp_path_factory):
     """The compression deck on the behavioural stand-in, as signoff would run it."""
@@ -100,8 +104,8 @@ def test_pae_and_supply_current_match_hand_calculation(standin_run):
     vs = available_vs(level.drive_dbm)
     assert level.vs_v == pytest.approx(vs, rel=1e-4)
 
-    # Iq, both outputs' i0, the 700 uA reference, and k vd^2 averaged (k vs^2/2 per output)
-    idd = parameters["iq"] + 2 * parameters["i0"] + 700e-6 + parameters["k"] * vs ** 2
+    # Iq, both outputs' i0, the design's reference current, and k vd^2 averaged (k vs^2/2 per output)
+    idd = parameters["iq"] + 2 * parameters["i0"] + reference_a() + parameters["k"] * vs ** 2
     pout = (fundamental_a(vs) * transfer_ohm()) ** 2 / 200
     pin = vs ** 2 / 200
     pae = 100 * (pout - pin) / (3.3 * idd)
@@ -120,10 +124,12 @@ def test_stress_on_standin_run(standin_run):
     ]
     values, worst = compression.figures(standin_run, devices, PORTS)
 
-    # NA = 1.8 + 1.2 vd, NB = 0.9 + 0.3 vd + 0.5 in low mode, IBIAS 0.7 V, LOWPWR 3.3 V in low mode
+    # NA = 1.8 + 1.2 vd, NB = 0.9 + 0.3 vd + 0.5 in low mode, IBIAS the reference current into
+    # the stand-in's 1 kohm, LOWPWR 3.3 V in low mode
+    ibias_v = reference_a() * 1e3
     assert values["vds_max_v"] == pytest.approx(max(1.8 + 1.2 * vs, 3.3), abs=0.005)
-    assert values["vgs_max_v"] == pytest.approx(max(1.4 + 0.3 * vs, 0.7), abs=0.005)
-    assert values["vgd_max_v"] == pytest.approx(max(0.9 + 0.9 * vs, 2.6), abs=0.005)
+    assert values["vgs_max_v"] == pytest.approx(max(1.4 + 0.3 * vs, ibias_v), abs=0.005)
+    assert values["vgd_max_v"] == pytest.approx(max(0.9 + 0.9 * vs, 3.3 - ibias_v), abs=0.005)
     # The capacitor sees 3.3 V plus the INN swing, which counts for no gate oxide.
     assert values["vstress_max_v"] == pytest.approx(3.3, abs=0.005)
     assert worst[1:] == ("vds", "MB", "low")

@@ -2,13 +2,12 @@ from pathlib import Path
 
 import pytest
 
-from athwartcap import confirmation, design, halfmodel, variants
+from athwartcap import biasstudy, confirmation, design, halfmodel, variants
 from athwartcap.confirmation import ConfirmationError
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / confirmation.TABLE
 SECOND = ROOT / variants.TABLE
-SUPPLY = ROOT / variants.SUPPLY_TABLE
 
 # A stand-in netlist is to hold the figures of the one it stands for to these bounds, as the device
 # form section of the sizing report sets them.
@@ -58,10 +57,15 @@ def test_schematic_form_repeats_the_second_simulation(rows):
         assert row[f"mu_wide_min_{mode}"] == pytest.approx(record["mu_wide_min"], abs=1e-7)
 
 
-def test_schematic_form_repeats_the_supply_bench(rows):
-    for corner, figures in variants.read_supply(SUPPLY).items():
-        assert rows["schematic", corner]["idd_high_ma"] == pytest.approx(figures["idd_high_ma"], abs=1e-8)
-        assert rows["schematic", corner]["idd_low_ma"] == pytest.approx(figures["idd_low_ma"], abs=1e-8)
+def test_schematic_form_repeats_the_first_drivers_operating_points(rows):
+    # The table is of the first driver, whose divider bias the bias comparison ran as an
+    # operating point of the supply bench's circuit, printed to six digits.
+    points = [row for row in biasstudy.read_comparison() if row["circuit"] == "divider"]
+    assert {(row["corner"], row["mode"]) for row in points} == {(corner, mode) for corner in confirmation.CORNERS
+                                                                  for mode in ("high", "low")}
+    for row in points:
+        recorded = rows["schematic", row["corner"]][f"idd_{row['mode']}_ma"]
+        assert recorded == pytest.approx(row["idd_ma"], abs=2e-4)
 
 
 def test_extracted_form_repeats_the_device_form_section(rows):

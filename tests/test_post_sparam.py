@@ -422,6 +422,7 @@ def test_balun_s21_agrees_with_post(tmp_path, capsys):
     balun = tmp_path / "balun"
     balun.mkdir()
     shutil.copy(BALUN_DECK, balun / "s21_balun.sp")
+    (balun / "bias.spice").write_text(design.bias_text(design.load()))
     run_ngspice(balun, "s21_balun.sp")
 
     for mode in post.MODES:

@@ -4,6 +4,7 @@ cascode_driver differential S21 through ideal baluns at 2.45 GHz
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include cells.spice
+.include bias.spice
 .temp 27
 .param vdd=3.3
 
@@ -15,7 +16,7 @@ Vdd vdd 0 {vdd}
 * LOWPWR: low = 0 selects high mode, low = 1 low mode
 .param low=0
 Vlow lowpwr 0 {low*vdd}
-Ibias vdd ibias 700u
+Ibias vdd ibias {bias_current}
 
 * DUT
 Xdut inp inn outp outn vdd 0 ibias lowpwr cascode_driver
