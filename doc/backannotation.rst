@@ -163,6 +163,12 @@ using the reader of aa97fcb.
   the CG replica's drain and gate up to the small row's channel. Its table is
   ``tests/cases/backannotation_stack.csv``.
 
+The driver is now this layout at 775 uA, so its table is read from the extraction of the main
+sign-off run (``--cells build/signoff/cascode_driver/netlists/cascode_driver.spice --run
+adc6fad``), which gave every row of the 3797dec table unchanged. ``make test`` runs the sign-off
+before pytest, and ``tests/test_backannotation.py`` holds the table to that extraction as it does
+the first and second layouts' tables.
+
 ``replica_over_cs`` in ohm, the same on both sides:
 
 =====================  ==============  ==============

@@ -11,7 +11,9 @@ CASES = ROOT / "tests" / "cases"
 SMALL = CASES / "backannotation_small.spice"
 TABLE = CASES / "backannotation.csv"
 SECOND_TABLE = CASES / "backannotation_second.csv"
-TABLES = (TABLE, SECOND_TABLE)
+# The driver's own table, read from the main sign-off run's extraction
+STACK_TABLE = CASES / "backannotation_stack.csv"
+TABLES = (TABLE, SECOND_TABLE, STACK_TABLE)
 
 
 def rows_of(path):
@@ -151,7 +153,7 @@ def cells_of(table):
 
 @pytest.mark.parametrize("table", TABLES, ids=lambda path: path.stem)
 def test_committed_table_is_its_layouts_extraction(table):
-    # make test extracts both layouts before pytest, so a table that no longer matches the
+    # make test extracts every layout before pytest, so a table that no longer matches the
     # extraction of the layout it names fails here. Magic's figures move in about the fifth digit
     # between runs of the same layout.
     _, rows = backannotation.load(table)
