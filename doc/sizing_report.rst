@@ -528,17 +528,21 @@ The screen took 916.8 s for the three corners, 42.4 candidates a second.
 
 .. end of screen table
 
-- Every survivor of the run at aeda744 has 13 fingers a leg, one group B leg and one step
-  finger. The model now carries the VSS source shift, so the first driver's 700 uA gives 43.77 mA
-  at ff_cold, and 14 fingers still miss idd_high_ma there.
-- The best survivor reaches 10.14 dB at ss_hot in the model, 2.20 dB under the ceiling at that
-  corner and 1.86 dB short of the gain row. The model reads S21 0.07 to 0.16 dB above both
-  signed-off layouts, so about 10.0 dB is expected after layout. Its worst model mu_min is 1.137
-  and its worst mu_wide_min 1.058. The first driver (13 fingers, R_F 3 kohm, C_N at the output) is
-  not on the grid. The run at 21c7003, before the source shift and the scaled wiring, kept 846
-  candidates, with 9.99 dB for the best.
-- mu_cm_min_high of the best survivor is 0.466 in the model at ff_cold, against 0.857 for the
-  first driver in its sign-off run. The common-mode half circuit carries the same lumped wiring
+- The run above is of commit a3e43d8, the stack driver at 775 uA as the base. The tree had
+  moved by test and document changes when the block was written, and the header names the tree
+  of that moment. The ceiling rose from 13.74, 12.34 and 15.28 dB (the divider base, run at
+  aeda744) to 14.02, 12.81 and 15.39 dB, since every corner now reaches the supply row together.
+- 633 of 38,880 candidates survive, against 989 with the divider base, all with 11 or 12 fingers
+  a leg, one group B leg and one step finger. The grid keeps the base's 775 uA for every
+  candidate, so 13 fingers draw 43.94 mA at tt and miss idd_high_ma_mismatch, which the screen
+  holds with 0.1 mA and the first driver's sample spread of 1.05 mA. The stack driver's own
+  spread is 0.93 mA. A bias current per candidate and allowances from the latest layout are
+  for the search.
+- The best survivor (12 fingers, R_F 5 kohm, R_SH 600 ohm) reaches 10.17 dB at ss_hot in the
+  model at 40.87 mA, 2.64 dB under the ceiling at that corner. The stack driver itself is not on
+  the grid (R_F 3 kohm), and the model gives it 9.85 dB at ss_hot.
+- mu_cm_min_high of the best survivor is 0.579 in the model at ff_cold, against 0.910 for the
+  stack driver in its sign-off run. The common-mode half circuit carries the same lumped wiring
   as the differential one, and its residual against the sign-off was not measured, so this
   stretch figure is not trusted.
 - The ceiling keeps the schematic device form without the wiring, so it is a lossless bound of
@@ -1462,3 +1466,6 @@ The attempt falls 2.23 dB short at ss_hot and 0.92 dB short at tt. The supply ro
 current, extraction costs 0.90 dB at ss_hot, and the hand-sized loss elements (R_SH 400 ohm, R_F
 3 kohm, R_B 450 ohm) hold the rest. The next attempts lighten the loss elements at the mu limit
 with C_N at the cascode node, and cut the gate nodes' wiring capacitance.
+
+With the stack as the base, the screen's lossless ceiling rose to 14.02 dB at tt, 12.81 dB at
+ss_hot and 15.39 dB at ff_cold, and 633 candidates survive ("The screen", run of a3e43d8).
