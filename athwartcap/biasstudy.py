@@ -86,18 +86,19 @@ def op_deck(design, netlist, corner, mode):
     return "\n".join(lines) + "\n"
 
 
-def parse_op(stdout, path):
+def parse_op(stdout, path, names=OP_FIGURES):
+    """Every 'name = value' line of the names, each exactly once."""
     found = {}
     for line in stdout.splitlines():
         name, equals, word = line.strip().partition(" = ")
-        if equals and name in OP_FIGURES:
+        if equals and name in names:
             if name in found:
                 raise BiasStudyError(f"{path}: {name} printed twice")
             try:
                 found[name] = float(word)
             except ValueError:
                 raise BiasStudyError(f"{path}: unparsed line {line!r}") from None
-    missing = [name for name in OP_FIGURES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise BiasStudyError(f"{path}: no {', '.join(missing)} in the output")
     return found
@@ -112,7 +113,9 @@ def write_netlist(label, design, folder=FOLDER):
     return path
 
 
-def operating_points(label, design, corner_names=CORNERS, folder=FOLDER):
+def operating_points(label, design, corner_names=CORNERS, folder=FOLDER, deck=op_deck,
+                     parse=lambda stdout, path: parse_op(stdout, path)):
+    """One ngspice operating point a corner and mode, in a run folder of its own."""
     netlist = write_netlist(label, design, folder)
     rows = []
     for name in corner_names:
@@ -120,10 +123,10 @@ def operating_points(label, design, corner_names=CORNERS, folder=FOLDER):
         for mode in MODES:
             work = corners.prepare(Path(folder) / label / f"{name}_{mode}")
             try:
-                stdout = tables.run(work, "op.sp", op_deck(design, netlist.resolve(), corner, mode))
+                stdout = tables.run(work, "op.sp", deck(design, netlist.resolve(), corner, mode))
             except tables.TableError as error:
                 raise BiasStudyError(str(error)) from None
-            rows.append({"corner": name, "mode": mode, **parse_op(stdout, work / "op.sp")})
+            rows.append({"corner": name, "mode": mode, **parse(stdout, work / "op.sp")})
     return rows
 
 
@@ -456,38 +459,15 @@ def stack_deck(design, netlist, corner, mode):
 
 
 def stack_points(design, corner_names=CORNERS, folder=FOLDER, label="stack_cases"):
-    netlist = write_netlist(label, design, folder)
-    rows = []
-    for name in corner_names:
-        corner = corners.find(name)
-        for mode in MODES:
-            work = corners.prepare(Path(folder) / label / f"{name}_{mode}")
-            try:
-                stdout = tables.run(work, "op.sp", stack_deck(design, netlist.resolve(), corner, mode))
-            except tables.TableError as error:
-                raise BiasStudyError(str(error)) from None
-            found = parse_op(stdout, work / "op.sp")
-            found.update(parse_probes(stdout, work / "op.sp"))
-            rows.append({"corner": name, "mode": mode, **{key: found[key] for key in STACK_FIGURES}})
-    return rows
+    def parse(stdout, path):
+        found = parse_op(stdout, path)
+        found.update(parse_probes(stdout, path))
+        return {key: found[key] for key in STACK_FIGURES}
+    return operating_points(label, design, corner_names, folder, stack_deck, parse)
 
 
 def parse_probes(stdout, path):
-    names = [name for name, _ in STACK_PROBES]
-    found = {}
-    for line in stdout.splitlines():
-        name, equals, word = line.strip().partition(" = ")
-        if equals and name in names:
-            if name in found:
-                raise BiasStudyError(f"{path}: {name} printed twice")
-            try:
-                found[name] = float(word)
-            except ValueError:
-                raise BiasStudyError(f"{path}: unparsed line {line!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BiasStudyError(f"{path}: no {', '.join(missing)} in the output")
-    return found
+    return parse_op(stdout, path, [name for name, _ in STACK_PROBES])
 
 
 def stack_supply(design, corner_names=CORNERS, log=print):
