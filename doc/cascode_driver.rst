@@ -346,6 +346,12 @@ Known limits
   and the layout adds gate-node capacitance (about 260 fF per gate node, mostly the C_IN and
   C_F plates over the substrate). The row stands on ``signoff/pending``.
 - S11 (stretch) is near -1 dB to -4 dB because there is no input match in this release.
+- Common-mode mu (stretch) falls to 0.910 in high mode and 0.964 in low mode at ff_cold, at
+  2.63 GHz, 0.18 GHz above the 2.45 GHz point and inside the 0.1 to 10 GHz band of the mu rows
+  (sign-off run of adc6fad). The common mode is only conditionally stable there: a common-mode
+  termination with little loss near 2.63 GHz, such as a power stage and its matching network may
+  present, can make the pair oscillate in common mode. At tt and ss_hot the minimum lies near
+  6.5 MHz instead. The rows stand on ``signoff/pending``.
 - The ngspice logs carry r3_cmc warnings "V(i2,c) voltage is greater than specified by vmax"
   on R_B. They come from the model's placeholder limit of 9.9e9 V, which only diverging
   iterates of the first operating-point attempt cross, and no rppd of the driver holds more

@@ -81,6 +81,9 @@ Plots
 ``athwartcap plot sparam RUN --out doc/sparam_tt.png`` draws differential and common-mode mu
 in both modes, and differential S21 and S11, from the same tt run folder of commit 5b0b411. The grey lines are
 the limits of 1.0 and 1.05 and the edges of the 0.1 GHz band and of the 2.45 GHz point. The
-common-mode mu falls below one near 6 MHz in both modes (0.927 in high mode and 0.985 in low
-mode at tt in the sign-off run of the "cascode_driver" datasheet), which are the stretch rows
-mu_cm_min_high and mu_cm_min_low on ``signoff/pending``.
+common-mode mu of the plot dips twice, near 6 MHz and near 2.6 GHz. In the sign-off run of the
+"cascode_driver" datasheet (commit adc6fad) its minimum at tt lies near 6.5 MHz: 0.950 in high
+mode and 1.005 in low mode, so low mode stays above one at tt. At ff_cold the minimum lies at
+2.63 GHz, inside the 0.1 to 10 GHz band and 0.18 GHz above the 2.45 GHz point: 0.910 in high
+mode and 0.964 in low mode. These are the stretch rows mu_cm_min_high and mu_cm_min_low on
+``signoff/pending``.
