@@ -84,6 +84,6 @@ the limits of 1.0 and 1.05 and the edges of the 0.1 GHz band and of the 2.45 GHz
 common-mode mu of the plot dips twice, near 6 MHz and near 2.6 GHz. In the sign-off run of the
 "cascode_driver" datasheet (commit adc6fad) its minimum at tt lies near 6.5 MHz: 0.950 in high
 mode and 1.005 in low mode, so low mode stays above one at tt. At ff_cold the minimum lies at
-2.63 GHz, inside the 0.1 to 10 GHz band and 0.18 GHz above the 2.45 GHz point: 0.910 in high
-mode and 0.964 in low mode. These are the stretch rows mu_cm_min_high and mu_cm_min_low on
+2.63 GHz, inside the band, with the figures that the "cascode_driver" datasheet gives under
+Known limits. These are the stretch rows mu_cm_min_high and mu_cm_min_low on
 ``signoff/pending``.
