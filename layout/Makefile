@@ -10,7 +10,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: all devices device_test clean
 .DELETE_ON_ERROR:
 
-all: $(BUILD)/gds/cascode_driver.gds
+all: $(BUILD)/gds/cascode_driver.gds $(BUILD)/gds/cascode_driver.latchup
 
 devices: $(DEVICES)/done
 
@@ -30,9 +30,15 @@ $(DEVICES)/done: $(DEVICES)/devices.tcl devices.tcl devices_fix.py
 $(BUILD)/gds/cascode_driver.gds: $(DEVICES)/done cascode_driver.py cells.py
 	$(KLAYOUT_PYTHON) cascode_driver.py --design $(DESIGN) --devices $(DEVICES) --gds $@
 
-device_test: $(DEVICES)/done device_test.py cells.py
+device_test: $(DEVICES)/done device_test.py cells.py latchup.py
 	$(KLAYOUT_PYTHON) device_test.py --design $(DESIGN) --devices $(DEVICES) \
 		--gds $(BUILD)/gds/device_test.gds --spice $(BUILD)/device_test.spice
+	$(KLAYOUT_PYTHON) latchup.py $(BUILD)/gds/device_test.gds
+
+# LATCH-UP RULE LU.b
+# The kit's deck, as the sign-off runs it, passes a device of which only a part lies out of reach.
+$(BUILD)/gds/%.latchup: $(BUILD)/gds/%.gds latchup.py
+	$(KLAYOUT_PYTHON) latchup.py $< --report $@
 
 clean:
-	rm -rf $(DEVICES) $(BUILD)/gds/cascode_driver.gds $(BUILD)/gds/device_test.gds $(BUILD)/device_test.spice
+	rm -rf $(DEVICES) $(BUILD)/gds/cascode_driver.gds $(BUILD)/gds/cascode_driver.latchup $(BUILD)/gds/device_test.gds $(BUILD)/device_test.spice

@@ -18,6 +18,7 @@ WIDE_NETS = ("VSS", "VDD", "OUT")
 
 # FLOORPLAN (um, P half; the N half is its mirror image about y = 0)
 SPINE = 3.0                   # VSS spine half height
+TAP = 2.5                     # substrate tap half height under the spine, which keeps the cascodes within LU.b
 BUSES = {"G": (6.2, 8.2), "GB": (3.6, 5.6)}   # group B is the shorter bus, so it lies by the spine
 CS_Y = 11.7
 CG_STEP = 7.4
@@ -513,8 +514,8 @@ class Driver:
 
         # SPINE
         spine = db.DBox(self.spine_left, -SPINE, self.right_edge + 1.0, SPINE)
-        cells.ptap(self.top, db.DBox(spine.left, -1.0, spine.right, 1.0))
-        stack(self.top, "m1", "m2", db.DBox(spine.left, -1.0, spine.right, 1.0))
+        cells.ptap(self.top, db.DBox(spine.left, -TAP, spine.right, TAP))
+        stack(self.top, "m1", "m2", db.DBox(spine.left, -TAP, spine.right, TAP))
         stack(self.top, "m2", "m4", spine)
         self.tracks.setdefault("VSS", []).append(("m4", spine, -2.0))
 

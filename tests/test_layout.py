@@ -416,3 +416,68 @@ def test_stack_device_left_unplaced_fails(stack):
     result = run([klayout_python(), "-c", PLACEMENT, str(LAYOUT), str(path), str(devices)])
     assert result.returncode == 0, result.stderr
     assert "devices not placed: XMREPCGN, XMREPCGP; placed twice: none" in result.stdout
+
+
+# LATCH-UP RULE LU.b
+# The farthest N+Activ lies at the far end of a cascode or of a CG replica, straight above the
+# spine's tap, so the check's figure is the distance between those two edges.
+REACH_EDGES = r"""
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+def region(layer, datatype):
+    return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+activ, psd, nwell = region(1, 0), region(14, 0), region(31, 0)
+nactiv = (activ - psd) - nwell
+ties = (activ & psd) - nwell
+spine = [tie.bbox() for tie in ties.each() if tie.bbox().bottom < 0 < tie.bbox().top]
+legs = [part.bbox() for part in nactiv.each() if abs(part.bbox().center().y) * layout.dbu < float(sys.argv[2])]
+far = max(max(box.top, -box.bottom) for box in legs)
+print(far * layout.dbu, min(min(box.top, -box.bottom) for box in spine) * layout.dbu)
+"""
+
+FAULTS = ROOT / "tests" / "cases" / "faults"
+
+
+def reach_figure(gds):
+    result = run([klayout_python(), str(LAYOUT / "latchup.py"), str(gds)])
+    found = re.search(r"farthest N\+Activ part ([0-9.]+) um", result.stdout)
+    assert found, result.stdout + result.stderr
+    return result, float(found.group(1))
+
+
+def reach_by_hand(gds):
+    _, cg_y = floorplan()
+    result = run([klayout_python(), "-c", REACH_EDGES, str(gds), str(cg_y + 6.0)])
+    assert result.returncode == 0, result.stderr
+    far, tap = (float(word) for word in result.stdout.split())
+    return far - tap
+
+
+def test_every_nactiv_lies_within_reach_of_a_tie(built):
+    _, _, gds, _ = built
+    result, figure = reach_figure(gds)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure == pytest.approx(reach_by_hand(gds), abs=0.01)
+
+
+def test_narrow_spine_tap_fails_latchup(built, tmp_path):
+    _, devices, _, path = built
+    copy = tmp_path / "copy"
+    shutil.copytree(LAYOUT, copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "athwartcap").symlink_to(ROOT / "athwartcap")
+    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULTS / "spine_tap_narrow.patch")],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    gds = tmp_path / "narrow.gds"
+    result = run([klayout_python(), str(copy / "layout" / "cascode_driver.py"), "--design", str(path),
+                  "--devices", str(devices), "--gds", str(gds)])
+    assert result.returncode == 0, result.stderr
+    result, figure = reach_figure(gds)
+    assert result.returncode == 1, result.stdout
+    assert figure > 20.0
+    assert figure == pytest.approx(reach_by_hand(gds), abs=0.01)
+    _, data = load_design(path)
+    assert result.stdout.count("out of reach:") >= 2 * len(data["legs"]["order"])
