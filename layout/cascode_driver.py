@@ -18,7 +18,7 @@ WIDE_NETS = ("VSS", "VDD", "OUT")
 
 # FLOORPLAN (um, P half; the N half is its mirror image about y = 0)
 SPINE = 3.0                   # VSS spine half height
-TAP = 2.5                     # substrate tap half height under the spine, which keeps the cascodes within LU.b
+TAP = 2.5                     # substrate tap diffusion half height under the spine, for LU.b
 BUSES = {"G": (6.2, 8.2), "GB": (3.6, 5.6)}   # group B is the shorter bus, so it lies by the spine
 CS_Y = 11.7
 CG_STEP = 7.4
@@ -514,8 +514,13 @@ class Driver:
 
         # SPINE
         spine = db.DBox(self.spine_left, -SPINE, self.right_edge + 1.0, SPINE)
-        cells.ptap(self.top, db.DBox(spine.left, -TAP, spine.right, TAP))
-        stack(self.top, "m1", "m2", db.DBox(spine.left, -TAP, spine.right, TAP))
+        # The tap's diffusion spans TAP, and its contacts and Metal1 only the middle 2 um. Metal1 over the
+        # whole tap lowers the spine's resistance, under which the legs' sources sit above the replica's,
+        # and so raises the legs' current, over the supply limit in one mismatch sample.
+        box(self.top, "psd", spine.left - 0.1, -TAP - 0.1, spine.right + 0.1, TAP + 0.1)
+        box(self.top, "activ", spine.left, -TAP, spine.right, TAP)
+        cells.ptap(self.top, db.DBox(spine.left, -1.0, spine.right, 1.0))
+        stack(self.top, "m1", "m2", db.DBox(spine.left, -1.0, spine.right, 1.0))
         stack(self.top, "m2", "m4", spine)
         self.tracks.setdefault("VSS", []).append(("m4", spine, -2.0))
 

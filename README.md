@@ -13,7 +13,7 @@ gives the low-power mode. The block must keep Rollett mu above one in both modes
 | `design/cascode_driver.json` | every device size and passive value |
 | `athwartcap/` | design file reader, netlister, stability figures, bench post scripts, Routh-Hurwitz test, lookup tables, operating point, half-circuit model, device form study, back-annotation of the extraction and its VSS source shift |
 | `xschem/` | schematic and symbol, written by `athwartcap.schematic` from the design file |
-| `layout/` | device generators and the place-and-wire script |
+| `layout/` | device generators, the place-and-wire script and the latch-up reach check |
 | `benches/` | ngspice testbenches (sparam, compression, supply) |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `doc/` | datasheet, design review, sizing report, lookup tables, second simulation runs, reproduction of the negative-resistance example, stability figures against scikit-rf, the compression bench's solver, back-annotation of the extraction, layout of the sizing grid |
@@ -40,6 +40,17 @@ Pass the tests, which also build everything, run `signoff run` and print the pen
     .ci/run
 
 `.ci/run` makes the virtual environment and `$HOME/.xschem`, then calls `make test`.
+
+## Latch-up reach
+
+Rule LU.b of the kit (section 7.2, Latch-up, of its KLayout rule table) keeps every part of
+N+Activ in PWell within 20 um of a substrate tie. The kit's KLayout deck flags an N+Activ shape
+only when no part of it comes within reach, and the sign-off's DRC passes a layout in which the
+far end of a device lies out of reach. `make all` therefore runs `layout/latchup.py` on every GDS
+that it builds. The check measures the farthest part of N+Activ from a tie, writes
+`BUILD/gds/cascode_driver.latchup` and stops the build past 20 um. In the driver the farthest
+parts are the far ends of the cascodes and of the CG replicas, reached from the tap diffusion
+under the VSS spine.
 
 ## Other designs
 
