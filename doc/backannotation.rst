@@ -34,19 +34,21 @@ Method
 Both bypass capacitors sit on the one VCA net, so their plates are shorted together for the
 resistance to the CG gates of either side.
 
-Results of the be65def sign-off run
+Results of the a9a52f4 sign-off run
 -----------------------------------
 
 The table is tests/cases/backannotation.csv, written by
-``python3 -m athwartcap.backannotation --cells build/signoff/cascode_driver/netlists/cascode_driver.spice
---run be65def --layout a8cb0f7 --write tests/cases/backannotation.csv`` from the extraction of the
-sign-off run of be65def, whose layout is that of a8cb0f7. Every row but the shift rows is the same
-as in the table of the 8c48d2a run, which drew the same layout. Per side, in fF and ohm:
+``python3 -m athwartcap.backannotation --cells build/signoff/cascode_driver-first/netlists/cascode_driver.spice
+--run a9a52f4 --write tests/cases/backannotation.csv`` from the extraction of the first driver's
+``make first`` run on a9a52f4. The table it replaces was read from the run of d5c70cc on the
+layout of a8cb0f7, whose tap diffusion under the VSS spine was 2 um tall where it is now 5 um.
+Against it the gate nets carry 0.014 to 0.03 fF more to VSS and the cascode nets 0.0003 fF more.
+The totals that hold these rise by as much, and every other row is the same. Per side, in fF and ohm:
 
 =======================================  ==========  ==========
 Figure                                   P           N
 =======================================  ==========  ==========
-Gate A, all pairs                        260.4       261.7
+Gate A, all pairs                        260.5       261.7
 Gate A to VSS                            183.6       184.8
 Gate B, all pairs                        74.1        74.1
 Gate B to VSS                            45.0        45.0
@@ -68,7 +70,7 @@ Equal share, VCA bypass to CG gates      32.0        32.0
 Between the halves, the P CG gates are 40.8 ohm from the N CG gates, and the star's middle arm
 to the bypass plates is 9.6 ohm.
 
-Gates A and B together carry 315.1 fF to other nets (228.5 fF of it to VSS) once the 9.7 fF
+Gates A and B together carry 315.1 fF to other nets (228.6 fF of it to VSS) once the 9.7 fF
 between them is left out.
 
 Source shift on VSS
@@ -107,7 +109,7 @@ legs, so it is the reading per ampere of one leg when every leg draws alike. For
 the model takes the per-leg figure over that design's legs, which keeps the reading per ampere of
 a leg as read from this layout. The other rows do not scale.
 
-The figures of the be65def run, the same on both sides, in ohm:
+The figures of the a9a52f4 run, the same on both sides and as in the table it replaces, in ohm:
 
 =====================  ==================  ====================  =================
 Drawn by (``net``)     replica_over_cs     replica_over_bulk     cs_over_bulk
@@ -165,7 +167,10 @@ using the reader of aa97fcb.
 
 The driver is now this layout at 775 uA, so its table is read from the extraction of the main
 sign-off run (``--cells build/signoff/cascode_driver/netlists/cascode_driver.spice --run
-adc6fad``), which gave every row of the 3797dec table unchanged. ``make test`` runs the sign-off
+a9a52f4``). Against the table of the adc6fad run, whose tap diffusion under the VSS spine was
+2 um tall where it is now 5 um, the gate nets carry 0.014 to 0.03 fF more to VSS and the cascode
+and common nets under 0.003 fF more. The totals that hold these rise by as much, and every other
+row is the same. ``make test`` runs the sign-off
 before pytest, and ``tests/test_backannotation.py`` holds the table to that extraction as it does
 the first and second layouts' tables.
 

@@ -1104,9 +1104,14 @@ driver's lies 0.07 to 0.11 dB high. mu_min_high and mu_wide_min_high lie up to 0
 safe side. mu_min_low lies 0.036 high at ss_hot, on the unsafe side, inside the screen's 0.07.
 
 The wiring itself is not where the model misses. The second layout's table was read back only
-after the comparison (``tests/cases/backannotation_second.csv``, from the extraction of the run
-above), and the scaled parts lie close to it. Per half, the scaled part against the part summed
-from the second table in the same way as from the first:
+after the comparison (from the extraction of the run above), and the scaled parts lie close to it.
+Per half, the scaled part against the part summed from the second table in the same way as from
+the first, both tables as that run read them. The committed tables
+(``tests/cases/backannotation.csv`` and ``tests/cases/backannotation_second.csv``) are now read
+from the ``make first`` and ``make second`` runs of a9a52f4, whose tap diffusion under the VSS
+spine is 5 um tall where it was 2 um. Their gate nets carry 0.014 to 0.05 fF more to VSS and the
+cascode nets under 0.001 fF more, so no figure below moves by 0.1 fF. The totals that hold these
+rise by as much, and every other row is the same.
 
 .. list-table::
    :header-rows: 1

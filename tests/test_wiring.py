@@ -52,8 +52,8 @@ def test_values_against_the_table_by_hand():
 
     # gate to VSS and other, per leg on each side, mean of the sides, times 8 legs of group A,
     # half of it before the gate wiring
-    side_p = 22.9462 + 0.6446 + 0.0635
-    side_n = 23.0975 + 0.6446 + 0.0635
+    side_p = 22.9500 + 0.6446 + 0.0635
+    side_n = 23.1000 + 0.6446 + 0.0635
     assert lumped["gate_vss"] == pytest.approx((side_p + side_n) / 2 * 8 * 1e-15 / 2, rel=1e-9)
     assert lumped["cs_gate_vss"] == pytest.approx(lumped["gate_vss"], rel=1e-12)
 
@@ -190,25 +190,25 @@ def test_missing_table_fails(base, tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vss,183.5700,8,22.94x2,fF",
+    ("capacitance,P,gate,-,vss,183.6000,8,22.9500,fF", "capacitance,P,gate,-,vss,183.6000,8,22.95x0,fF",
      "unparsed value"),
-    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vss,183.5700,8,32.9462,fF",
+    ("capacitance,P,gate,-,vss,183.6000,8,22.9500,fF", "capacitance,P,gate,-,vss,183.6000,8,32.9500,fF",
      "does not follow from total"),
-    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vss,183.5700,8,22.9462,pF",
+    ("capacitance,P,gate,-,vss,183.6000,8,22.9500,fF", "capacitance,P,gate,-,vss,183.6000,8,22.9500,pF",
      "expected fF"),
-    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vss,183.5700,8,22.9462",
+    ("capacitance,P,gate,-,vss,183.6000,8,22.9500,fF", "capacitance,P,gate,-,vss,183.6000,8,22.9500",
      "is short"),
-    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vss,183.5700,8,22.9462,fF,1",
+    ("capacitance,P,gate,-,vss,183.6000,8,22.9500,fF", "capacitance,P,gate,-,vss,183.6000,8,22.9500,fF,1",
      "more fields"),
-    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gates,-,vss,183.5700,8,22.9462,fF",
+    ("capacitance,P,gate,-,vss,183.6000,8,22.9500,fF", "capacitance,P,gates,-,vss,183.6000,8,22.9500,fF",
      "unknown capacitance cell"),
-    ("capacitance,P,gate,-,vss,183.5700,8,22.9462,fF", "capacitance,P,gate,-,vdd,183.5700,8,22.9462,fF",
+    ("capacitance,P,gate,-,vss,183.6000,8,22.9500,fF", "capacitance,P,gate,-,vdd,183.6000,8,22.9500,fF",
      "no cell gate to vss for gate_vss on side P"),
     ("resistance,N,output:pin,N,output:cg_drain,9.0473,9,81.4256,ohm",
      "resistance,N,output:pin,P,output:cg_drain,9.0473,9,81.4256,ohm", "unknown resistance cell"),
     ("resistance,N,output:pin,N,output:cg_drain,9.0473,9,81.4256,ohm",
      "resistance,N,output:pin,N,output:cg_drain,-9.0473,9,81.4256,ohm", "not a finite size"),
-    ("capacitance,N,gate_b,-,vss,44.9500,1,44.9500,fF", "capacitance,N,gate_b,-,vss,nan,1,nan,fF",
+    ("capacitance,N,gate_b,-,vss,44.9640,1,44.9640,fF", "capacitance,N,gate_b,-,vss,nan,1,nan,fF",
      "not a finite size"),
     ("quantity,side,net", "quantity,sides,net", "lacks column 'side'"),
     (SHIFT_ROW, SHIFT_ROW.replace("-0.7309", "-0.8309"), "does not follow from total"),
@@ -334,13 +334,13 @@ def write_table(tmp_path, text):
 
 
 def test_garbled_value_fails(tmp_path):
-    text = TABLE.read_text().replace("capacitance,P,gate,-,vss,183.5700", "capacitance,P,gate,-,vss,18x3.57", 1)
+    text = TABLE.read_text().replace("capacitance,P,gate,-,vss,183.6000", "capacitance,P,gate,-,vss,18x3.60", 1)
     with pytest.raises(wiring.WiringError, match="unparsed value"):
         wiring.elements(FIRST, write_table(tmp_path, text))
 
 
 def test_negative_value_fails(tmp_path):
-    text = TABLE.read_text().replace("capacitance,P,gate,-,vss,183.5700,8,22.9462", "capacitance,P,gate,-,vss,183.5700,8,-22.9462", 1)
+    text = TABLE.read_text().replace("capacitance,P,gate,-,vss,183.6000,8,22.9500", "capacitance,P,gate,-,vss,183.6000,8,-22.9500", 1)
     with pytest.raises(wiring.WiringError, match="not a finite size"):
         wiring.elements(FIRST, write_table(tmp_path, text))
 
@@ -372,7 +372,7 @@ def test_bytes_that_are_not_text_fail(tmp_path):
 # SCALING
 # Gate to VSS and other nets, one half before the gate wiring, by hand from the table, Magic's
 # coefficients and the split of the first layout (tests/cases/wiring_split.csv).
-GATE_TABLE_FF = 0.5 * 8 * ((22.9462 + 0.6446 + 0.0635) + (23.0975 + 0.6446 + 0.0635)) / 2
+GATE_TABLE_FF = 0.5 * 8 * ((22.9500 + 0.6446 + 0.0635) + (23.1000 + 0.6446 + 0.0635)) / 2
 GATE_SPLIT_FF = {"bars_a": (83.12, 21.6486), "bus_a": (166.985, 17.8150), "c_ac_top": (142.4, 5.3233),
                  "c_f_perimeter": (208.8, 0.2053), "crossings_a": (98.91, 13.2984), "fingers_a": (104, 38.2914),
                  "fixed": (1, 7.9701), "towers_a": (20, 14.1859)}
@@ -417,7 +417,7 @@ def test_gate_of_more_fingers_and_larger_plates_by_hand():
     plates = metal5_plate_ff(65) + metal5_plate_ff(57) + metal5_plate_ff(2.6)
     found = by_name(wiring.elements(sized(15, 65.0, 57.0)))
     assert found["gate_vss"].value * 1e15 == pytest.approx(gate_vss_ff(plates, drawn_now), rel=1e-5)
-    assert found["gate_vss"].value * 1e15 == pytest.approx(110.298, abs=1e-3)
+    assert found["gate_vss"].value * 1e15 == pytest.approx(110.312, abs=1e-3)
 
 
 def test_gate_of_fewer_fingers_and_smaller_plates_by_hand():
@@ -428,7 +428,7 @@ def test_gate_of_fewer_fingers_and_smaller_plates_by_hand():
     plates = metal5_plate_ff(45) + metal5_plate_ff(40) + metal5_plate_ff(2.6)
     found = by_name(wiring.elements(sized(11, 45.0, 40.0)))
     assert found["gate_vss"].value * 1e15 == pytest.approx(gate_vss_ff(plates, drawn_now), rel=1e-5)
-    assert found["gate_vss"].value * 1e15 == pytest.approx(78.042, abs=1e-3)
+    assert found["gate_vss"].value * 1e15 == pytest.approx(78.053, abs=1e-3)
 
 
 def test_gate_that_misses_a_plate_carries_its_caps_channel_track():
@@ -586,7 +586,7 @@ def test_leg_order_unlike_the_counts_fails():
 def test_part_that_would_go_negative_fails(tmp_path):
     # 5 fF a leg to VSS is 20 fF a half before the gate wiring, under the 28.1 fF of the plates
     text = TABLE.read_text()
-    for side, old in (("P", "183.5700,8,22.9462"), ("N", "184.7800,8,23.0975")):
+    for side, old in (("P", "183.6000,8,22.9500"), ("N", "184.8000,8,23.1000")):
         text = text.replace(f"capacitance,{side},gate,-,vss,{old}", f"capacitance,{side},gate,-,vss,40.0000,8,5.0000")
     with pytest.raises(WiringError, match="gate_vss: the table holds 22.83 fF, less than the 28.15 fF"):
         wiring.elements(sized(13, 40.0, 40.0), write_table(tmp_path, text))
@@ -599,8 +599,8 @@ def test_resistance_under_its_tracks_fails(tmp_path):
 
 
 def test_table_of_another_layout_fails(tmp_path):
-    text = TABLE.read_text().replace("capacitance,P,gate,-,vss,183.5700,8,22.9462",
-                                     "capacitance,P,gate,-,vss,183.5700,7,26.2243")
+    text = TABLE.read_text().replace("capacitance,P,gate,-,vss,183.6000,8,22.9500",
+                                     "capacitance,P,gate,-,vss,183.6000,7,26.2286")
     with pytest.raises(WiringError, match="the table is of another layout"):
         wiring.elements(FIRST, write_table(tmp_path, text))
 
