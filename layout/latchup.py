@@ -9,7 +9,7 @@ import klayout.db as db
 # PWell lies within 20 um of a pSD-PWell tie. The kit's deck flags a shape only when no part of it
 # comes within reach, so this check measures the farthest part instead.
 REACH = 20.0
-SIDES = 256                   # the circle's vertices lie on it, so the grown tie is never too large
+SIDES = 256                   # vertices on the circle, whose chords fall 1.5 nm inside it at 20 um
 STEP = 0.005                  # drawing grid
 
 

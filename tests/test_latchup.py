@@ -150,5 +150,8 @@ def test_digisub_is_refused(tmp_path):
 
 
 def test_circle_error_is_under_the_grid():
-    sides = 256
-    assert 20 * (1 - math.cos(math.pi / sides)) < 0.005
+    result = run([klayout_python(), "-c", "import sys; sys.path.insert(0, sys.argv[1]); import latchup; "
+                  "print(latchup.SIDES, latchup.REACH, latchup.STEP)", str(CHECK.parent)])
+    assert result.returncode == 0, result.stderr
+    sides, reach, step = (float(word) for word in result.stdout.split())
+    assert reach * (1 - math.cos(math.pi / sides)) < step
