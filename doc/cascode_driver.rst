@@ -146,8 +146,8 @@ drc, lvs and pex passing and the gain row and its mismatch twin open. The layout
 gained a 5 um tall substrate tap diffusion under the VSS spine, which rule LU.b of the kit needs.
 A sign-off run of the layout of a9a52f4 (not kept) read the mu rows within 0.0008, the dB and dBm
 rows within 0.0007, PAE within 0.003 points and the stress within 0.1 mV of the table below, and
-the supply current rows unchanged. Two
-sign-off runs of one earlier layout (CI of ca8bc42 and a08ca30) differed by up to 0.004 in mu.
+the supply current rows unchanged. Two sign-off runs of one earlier layout (CI of ca8bc42 and
+a08ca30) differed by up to 0.004 in mu.
 Each row without samples is judged at the three corners. The rows named ``*_mismatch`` hold the
 same bounds and are judged by ``signoff`` on the 10 mismatch samples at tt alone, so their corner
 cells are empty.
