@@ -517,10 +517,9 @@ class Driver:
         # The tap's diffusion spans TAP, and its contacts and Metal1 only the middle 2 um. Metal1 over the
         # whole tap lowers the spine's resistance, under which the legs' sources sit above the replica's,
         # and so raises the legs' current, over the supply limit in one mismatch sample.
-        box(self.top, "psd", spine.left - 0.1, -TAP - 0.1, spine.right + 0.1, TAP + 0.1)
-        box(self.top, "activ", spine.left, -TAP, spine.right, TAP)
-        cells.ptap(self.top, db.DBox(spine.left, -1.0, spine.right, 1.0))
-        stack(self.top, "m1", "m2", db.DBox(spine.left, -1.0, spine.right, 1.0))
+        contacted = db.DBox(spine.left, -1.0, spine.right, 1.0)
+        cells.ptap(self.top, db.DBox(spine.left, -TAP, spine.right, TAP), contacted)
+        stack(self.top, "m1", "m2", contacted)
         stack(self.top, "m2", "m4", spine)
         self.tracks.setdefault("VSS", []).append(("m4", spine, -2.0))
 

@@ -106,10 +106,11 @@ def extent(cell, name):
 
 # SUBSTRATE TAP
 
-def ptap(cell, area):
-    """Substrate contact row: Activ in pSD with contacts and Metal1 over area."""
+def ptap(cell, area, contacted=None):
+    """Substrate contact row: Activ in pSD over area, with contacts and Metal1 over contacted (default area)."""
     box(cell, "psd", area.left - 0.1, area.bottom - 0.1, area.right + 0.1, area.top + 0.1)
     box(cell, "activ", area.left, area.bottom, area.right, area.top)
+    area = area if contacted is None else contacted
     box(cell, "m1", area.left, area.bottom, area.right, area.top)
     size, space, enclosure = 0.16, 0.2, 0.08
     columns = int((area.width() - 2 * enclosure + space - 0.005) // (size + space))
